@@ -1,0 +1,130 @@
+"""The netlist-to-layout pipeline. `create_cell_layout` reads like the flow:
+
+    netlist -> placement problem -> placement (minimum width that routes) -> geometry -> route -> GDS
+"""
+
+from __future__ import annotations
+
+import json
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from abrail.errors import PlacementError, RoutingError
+from abrail.layout import geometry
+from abrail.layout.shapes import Rect
+from abrail.netlists.circuit import Circuit, load_cell
+from abrail.placement import cpsat, greedy
+from abrail.placement.problem import Placement, Problem, diffusion_breaks, save, violations
+from abrail.placement.router import Route, route
+from abrail.technology.tech import TECH
+
+PLACERS = {"cpsat": cpsat, "greedy": greedy}
+
+
+@dataclass
+class CellLayout:
+    circuit: Circuit
+    problem: Problem
+    placement: Placement
+    geometry: geometry.Geometry
+    route: Route
+    tried: int  # placements tried before one routed
+    seconds: float
+
+    @property
+    def sites(self) -> int:
+        return self.geometry.sites
+
+    def stats(self) -> dict:
+        return {
+            "cell": self.circuit.name,
+            "placer": self.placement.placer,
+            "slots": self.placement.slots,
+            "sites": self.sites,
+            "width_um": self.geometry.width_um,
+            "diffusion_breaks": diffusion_breaks(self.problem, self.placement),
+            "m2_stubs": self.route.m2_stubs,
+            "tracks_used": self.route.tracks_used(),
+            "wirelength_um": self.route.wirelength_um(),
+            "placements_tried": self.tried,
+            "place_route_s": round(self.seconds, 3),
+        }
+
+
+def create_cell_layout(circuit: Circuit, placer: str = "cpsat", symmetric_pairs=None,
+                       max_extra_slots: int = 4, tries_per_width: int = 20) -> CellLayout:
+    """Place and route `circuit` at the smallest width (in gate slots) that routes under the spec's track
+    count. A width that no placement routes at moves to the next; after `max_extra_slots` the error names
+    the last routing failure."""
+    t0 = time.perf_counter()
+    problem = Problem.from_circuit(circuit, TECH.route["middle_tracks"], symmetric_pairs)
+    mod = PLACERS[placer]
+    start = cpsat.min_slots(problem) if placer == "cpsat" else None
+    last_error: Exception | None = None
+    tried = 0
+    widths = range(start, start + max_extra_slots + 1) if start else [None]
+    for slots in widths:
+        for pl in mod.solutions(problem, slots, limit=tries_per_width):
+            tried += 1
+            bad = violations(problem, pl)
+            if bad:
+                raise PlacementError(f"{circuit.name}: {placer} returned an illegal placement: {bad}")
+            try:
+                geo = geometry.build(problem, pl)
+                rt = route(geo, circuit.signal_pins())
+            except RoutingError as e:
+                last_error = e
+                continue
+            return CellLayout(circuit, problem, pl, geo, rt, tried, time.perf_counter() - t0)
+    raise RoutingError(f"{circuit.name}: no placement by {placer} routes ({tried} tried); last: {last_error}")
+
+
+def to_layout(cl: CellLayout) -> db.Layout:
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell(cl.circuit.name)
+    idx = {name: ly.layer(*pair) for name, pair in TECH.L.items()}
+
+    def draw(r: Rect, layer: str | None = None):
+        top.shapes(idx[layer or r.layer]).insert(db.DBox(r.x1, r.y1, r.x2, r.y2))
+
+    shapes = geometry.frame(cl.geometry.width_um) + cl.geometry.fixed + cl.route.shapes
+    # a stable order so the same source gives the same bytes
+    for r in sorted(shapes, key=lambda r: (r.layer, r.x1, r.y1, r.x2, r.y2, r.net or "")):
+        draw(r)
+    H = TECH.row_height_um
+    W = cl.geometry.width_um
+    rail = TECH.frame["rail_width_um"]
+    pins = dict(cl.route.pin_shapes)
+    pins["VSS"] = Rect.span("Metal1", 0, -rail / 2, W, rail / 2, "VSS")
+    pins["VDD"] = Rect.span("Metal1", 0, H - rail / 2, W, H + rail / 2, "VDD")
+    for name in sorted(pins):
+        r = pins[name]
+        draw(r, "Metal1.pin")
+        cx, cy = round((r.x1 + r.x2) / 2, 3), round((r.y1 + r.y2) / 2, 3)
+        top.shapes(idx["Metal1.text"]).insert(db.DText(name, db.DTrans(cx, cy)))
+    return ly
+
+
+def write_gds(ly: db.Layout, path: Path) -> None:
+    opts = db.SaveLayoutOptions()
+    opts.format = "GDS2"
+    opts.gds2_write_timestamps = False
+    opts.gds2_libname = "abrail"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    ly.write(str(path), opts)
+
+
+def build_cell(name: str, out_dir: Path, placer: str = "cpsat", circuit: Circuit | None = None) -> CellLayout:
+    """Build one cell into out_dir: <name>.gds, <name>.placement.json (model inputs and placement, for the
+    z3 re-check), <name>.stats.json."""
+    circuit = circuit or load_cell(name)
+    cl = create_cell_layout(circuit, placer)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    write_gds(to_layout(cl), out_dir / f"{name}.gds")
+    save(out_dir / f"{name}.placement.json", cl.problem, cl.placement)
+    (out_dir / f"{name}.stats.json").write_text(json.dumps(cl.stats(), indent=1, sort_keys=True) + "\n")
+    return cl

@@ -1,0 +1,1 @@
+"""netlists stage of the abrail flow."""

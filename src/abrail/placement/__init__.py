@@ -1,0 +1,1 @@
+"""placement stage of the abrail flow."""

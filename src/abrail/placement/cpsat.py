@@ -1,0 +1,133 @@
+"""The solver placer: OR-Tools CP-SAT, width (gate slots) minimised first, then split gate columns and
+net spans. `solutions(problem, slots)` yields distinct placements at a fixed width so the router can try the
+next one when a placement does not route under the fixed track count."""
+
+from __future__ import annotations
+
+import time
+from collections.abc import Iterator
+
+from ortools.sat.python import cp_model
+
+from abrail.errors import PlacementError
+from abrail.placement.problem import Placement, Problem
+
+NAME = "cpsat"
+
+
+class _Model:
+    def __init__(self, problem: Problem, slots: int | None, max_slots: int):
+        problem.check()
+        self.p = problem
+        m = self.m = cp_model.CpModel()
+        self.slot, self.flip = {}, {}
+        ub = (slots or max_slots) - 1
+        self.width = m.NewIntVar(0, ub, "last_slot")
+        if slots is not None:
+            m.Add(self.width == slots - 1)
+        for d in problem.devices:
+            self.slot[d.name] = m.NewIntVar(0, ub, f"slot_{d.name}")
+            self.flip[d.name] = m.NewBoolVar(f"flip_{d.name}")
+            m.Add(self.slot[d.name] <= self.width)
+        for kind in ("n", "p"):
+            row = problem.row(kind)
+            m.AddAllDifferent([self.slot[d.name] for d in row])
+            for a in row:
+                for b in row:
+                    if a is b:
+                        continue
+                    adj = m.NewBoolVar(f"adj_{a.name}_{b.name}")
+                    m.Add(self.slot[b.name] == self.slot[a.name] + 1).OnlyEnforceIf(adj)
+                    m.Add(self.slot[b.name] != self.slot[a.name] + 1).OnlyEnforceIf(adj.Not())
+                    for fa in (False, True):
+                        for fb in (False, True):
+                            right_a = a.source if fa else a.drain
+                            left_b = b.drain if fb else b.source
+                            if right_a != left_b:
+                                lits = [adj, self.flip[a.name] if fa else self.flip[a.name].Not(),
+                                        self.flip[b.name] if fb else self.flip[b.name].Not()]
+                                m.AddBoolOr([lit.Not() for lit in lits])
+        for a, b in problem.symmetric_pairs:
+            m.Add(self.slot[a] + self.slot[b] == self.width)
+            if a == b:
+                continue
+            m.Add(self.flip[a] != self.flip[b])
+        # split gate columns: a P and an N device in one slot with different gates
+        self.splits = []
+        for pd in problem.row("p"):
+            for nd in problem.row("n"):
+                same = m.NewBoolVar(f"same_{pd.name}_{nd.name}")
+                m.Add(self.slot[pd.name] == self.slot[nd.name]).OnlyEnforceIf(same)
+                m.Add(self.slot[pd.name] != self.slot[nd.name]).OnlyEnforceIf(same.Not())
+                if pd.gate != nd.gate:
+                    self.splits.append(same)
+        # net spans in half-columns
+        self.spans = []
+        for net in problem.signal_nets():
+            cols = []
+            for d in problem.devices:
+                s, f = self.slot[d.name], self.flip[d.name]
+                if d.gate == net:
+                    cols.append(2 * s + 1)
+                if d.source == net:
+                    cols.append(2 * s + 2 * f)
+                if d.drain == net:
+                    cols.append(2 * s + 2 - 2 * f)
+            if len(cols) < 2:
+                continue
+            lo = m.NewIntVar(0, 2 * ub + 2, f"lo_{net}")
+            hi = m.NewIntVar(0, 2 * ub + 2, f"hi_{net}")
+            m.AddMinEquality(lo, cols)
+            m.AddMaxEquality(hi, cols)
+            self.spans.append(hi - lo)
+
+    def solver(self, seconds: float) -> cp_model.CpSolver:
+        s = cp_model.CpSolver()
+        s.parameters.max_time_in_seconds = seconds
+        s.parameters.num_workers = 1  # deterministic: same source, same placement
+        s.parameters.random_seed = 1
+        return s
+
+    def read(self, s: cp_model.CpSolver) -> Placement:
+        where = {d.name: (s.Value(self.slot[d.name]), bool(s.Value(self.flip[d.name]))) for d in self.p.devices}
+        return Placement(s.Value(self.width) + 1, where, NAME)
+
+
+def min_slots(problem: Problem, seconds: float = 30.0) -> int:
+    """The fewest gate slots any legal placement needs (proved optimal, or an error)."""
+    max_slots = 2 * max(len(problem.row("n")), len(problem.row("p"))) + 1
+    mod = _Model(problem, None, max_slots)
+    mod.m.Minimize(mod.width)
+    s = mod.solver(seconds)
+    st = s.Solve(mod.m)
+    if st == cp_model.INFEASIBLE:
+        raise PlacementError(f"{problem.cell}: no legal placement (check the symmetry pairs: "
+                             f"{problem.symmetric_pairs})")
+    if st != cp_model.OPTIMAL:
+        raise PlacementError(f"{problem.cell}: CP-SAT did not prove a minimum width in {seconds} s")
+    return s.Value(mod.width) + 1
+
+
+def solutions(problem: Problem, slots: int, limit: int = 20, seconds: float = 30.0) -> Iterator[Placement]:
+    """Up to `limit` distinct placements at exactly `slots` slots, best (fewest split gates, then
+    shortest spans) first."""
+    mod = _Model(problem, slots, slots)
+    mod.m.Minimize(100 * sum(mod.splits) + sum(mod.spans))
+    for _ in range(limit):
+        t0 = time.perf_counter()
+        s = mod.solver(seconds)
+        st = s.Solve(mod.m)
+        if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+            return
+        pl = mod.read(s)
+        pl.seconds = time.perf_counter() - t0
+        yield pl
+        # no-good: exclude exactly this placement
+        lits = []
+        for d in problem.devices:
+            eq = mod.m.NewBoolVar("")
+            mod.m.Add(mod.slot[d.name] == pl.where[d.name][0]).OnlyEnforceIf(eq)
+            mod.m.Add(mod.slot[d.name] != pl.where[d.name][0]).OnlyEnforceIf(eq.Not())
+            lits.append(eq)
+            lits.append(mod.flip[d.name] if pl.where[d.name][1] else mod.flip[d.name].Not())
+        mod.m.AddBoolOr([x.Not() for x in lits])

@@ -1,0 +1,1 @@
+"""report stage of the abrail flow."""

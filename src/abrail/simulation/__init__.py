@@ -1,0 +1,1 @@
+"""simulation stage of the abrail flow."""

@@ -1,0 +1,1 @@
+"""technology stage of the abrail flow."""

@@ -1,0 +1,50 @@
+"""The slice spec (slice_spec.toml), read once."""
+
+from __future__ import annotations
+
+import tomllib
+from dataclasses import dataclass
+from functools import lru_cache
+from pathlib import Path
+
+from abrail.errors import AbrailError
+
+SPEC_PATH = Path(__file__).with_name("slice_spec.toml")
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    width_sites: int
+    kit_reference: str | None
+    kit_reference_sites: int | None
+
+
+@lru_cache(maxsize=None)
+def load(path: Path = SPEC_PATH) -> dict:
+    with open(path, "rb") as f:
+        return tomllib.load(f)
+
+
+def frame() -> dict:
+    return load()["frame"]
+
+
+def devices() -> dict:
+    return load()["devices"]
+
+
+def routing() -> dict:
+    return load()["routing"]
+
+
+def cell(name: str) -> CellSpec:
+    cells = load()["cells"]
+    if name not in cells:
+        raise AbrailError(f"cell {name} has no entry in {SPEC_PATH.name}: state its width there first")
+    c = cells[name]
+    return CellSpec(name, int(c["width_sites"]), c.get("kit_reference"), c.get("kit_reference_sites"))
+
+
+def cell_names() -> list[str]:
+    return list(load()["cells"])

@@ -1,0 +1,1 @@
+"""verification stage of the abrail flow."""
