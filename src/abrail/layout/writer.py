@@ -55,12 +55,14 @@ class CellLayout:
 
 
 def create_cell_layout(circuit: Circuit, placer: str = "cpsat", symmetric_pairs=None,
-                       max_extra_slots: int = 4, tries_per_width: int = 20) -> CellLayout:
+                       max_extra_slots: int = 4, tries_per_width: int = 20,
+                       middle_tracks: int | None = None) -> CellLayout:
     """Place and route `circuit` at the smallest width (in gate slots) that routes under the spec's track
     count. A width that no placement routes at moves to the next; after `max_extra_slots` the error names
     the last routing failure."""
     t0 = time.perf_counter()
-    problem = Problem.from_circuit(circuit, TECH.route["middle_tracks"], symmetric_pairs)
+    tracks = middle_tracks or TECH.route["middle_tracks"]
+    problem = Problem.from_circuit(circuit, tracks, symmetric_pairs)
     mod = PLACERS[placer]
     start = cpsat.min_slots(problem) if placer == "cpsat" else None
     last_error: Exception | None = None
@@ -74,12 +76,14 @@ def create_cell_layout(circuit: Circuit, placer: str = "cpsat", symmetric_pairs=
                 raise PlacementError(f"{circuit.name}: {placer} returned an illegal placement: {bad}")
             try:
                 geo = geometry.build(problem, pl)
-                rt = route(geo, circuit.signal_pins())
+                rt = route(geo, circuit.signal_pins(), tracks=tracks)
             except RoutingError as e:
                 last_error = e
                 continue
             return CellLayout(circuit, problem, pl, geo, rt, tried, time.perf_counter() - t0)
-    raise RoutingError(f"{circuit.name}: no placement by {placer} routes ({tried} tried); last: {last_error}")
+    raise RoutingError(f"{circuit.name}: no placement by {placer} routes under {tracks} middle track(s) "
+                       f"({tried} placements tried, up to {max_extra_slots} slots over the minimum); "
+                       f"last failure: {last_error}")
 
 
 def to_layout(cl: CellLayout) -> db.Layout:

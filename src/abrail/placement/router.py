@@ -87,10 +87,10 @@ def _any_conflict(xs: list[Rect], ys: list[Rect]) -> bool:
 
 
 class _Builder:
-    def __init__(self, g: Geometry, pins: list[str]):
+    def __init__(self, g: Geometry, pins: list[str], tracks: int | None = None):
         self.g = g
         self.pins = set(pins)
-        self.tracks = TECH.track_y_um
+        self.tracks = TECH.tracks_y(tracks) if tracks else TECH.track_y_um
         self.w = TECH.wire_um
         self.options: list[Option] = []
         self.groups: list[list[int]] = []  # exactly one option of each group
@@ -237,12 +237,12 @@ def _term_of(o: Option, b: "_Builder"):
     return b.term_of_option[o.key]
 
 
-def route(g: Geometry, pins: list[str], seconds: float = 30.0) -> Route:
+def route(g: Geometry, pins: list[str], seconds: float = 30.0, tracks: int | None = None) -> Route:
     """Route one placed slice; RoutingError names the net when it cannot."""
     import time
 
     t0 = time.perf_counter()
-    b = _Builder(g, pins)
+    b = _Builder(g, pins, tracks)
     cell = g.problem.cell
     trunk_of: dict[str, list[int]] = {}
     trunk_ends: list[tuple[int, GateTerminal | None, int, GateTerminal | None, int]] = []

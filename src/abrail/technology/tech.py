@@ -157,6 +157,10 @@ class Tech:
 
     @cached_property
     def track_y_um(self) -> list[float]:
+        """Centres of the spec's middle tracks (see tracks_y)."""
+        return self.tracks_y(self.route["middle_tracks"])
+
+    def tracks_y(self, n: int) -> list[float]:
         """Centres of the middle Metal1 tracks: Metal1 space (M1.b) clear of a contact strip that carries
         a stacked Via1 with its endcap (V1.a/2 + V1.c1), at the widest devices, spread evenly."""
         n_top = self.n_bottom_um + self.dev["nmos_max_width_um"]
@@ -167,7 +171,8 @@ class Tech:
         lo = snap(n_last_cont + strip_reach + self.m1_space_um + self.wire_um / 2)
         hi = p_first_cont - strip_reach - self.m1_space_um - self.wire_um / 2
         hi = round(int(hi / rules.grid_um() + 1e-6) * rules.grid_um(), 4)
-        n = self.route["middle_tracks"]
+        if n < 1:
+            raise ValueError("at least one middle track is needed")
         if n == 1:
             return [snap((lo + hi) / 2)]
         step = (hi - lo) / (n - 1)

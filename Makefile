@@ -1,0 +1,29 @@
+# abrail: the two entry points a new user needs are `make all` and `make test` (see README.md).
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+BUILD ?= build
+STAMP := $(VENV)/.installed
+
+.PHONY: all install cells test clean
+
+all: install cells
+
+$(STAMP): requirements.txt pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip==23.2.1
+	$(PY) -m pip install --quiet -r requirements.txt
+	$(PY) -m pip install --quiet --no-deps -e .
+	touch $(STAMP)
+
+install: $(STAMP)
+
+# build every cell, sign each off, DRC the abutment array, write reports/cells.md
+cells: install
+	$(PY) -m abrail.cli all --build $(BUILD) --report reports/cells.md
+
+test: install
+	$(PY) -m pytest -q -ra
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,50 @@
+"""abrail command line: `abrail all` builds every cell, signs each off and writes reports/cells.md."""
+
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from abrail.errors import AbrailError
+
+
+def main(argv: list[str] | None = None) -> int:
+    ap = argparse.ArgumentParser(prog="abrail")
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    a = sub.add_parser("all", help="build and sign off every cell, write the report")
+    a.add_argument("--build", type=Path, default=Path("build"))
+    a.add_argument("--report", type=Path, default=Path("reports/cells.md"))
+    a.add_argument("--workers", type=int, default=None)
+    c = sub.add_parser("cell", help="build one cell's GDS")
+    c.add_argument("name")
+    c.add_argument("--build", type=Path, default=Path("build"))
+    c.add_argument("--placer", choices=("cpsat", "greedy"), default="cpsat")
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "all":
+            from abrail import flow
+            from abrail.report import cells
+
+            results = flow.run_all(args.build, args.workers)
+            cells.write(results, args.report, "make all")
+            print(args.report.read_text())
+            if not flow.ok(results):
+                print("abrail: at least one cell fails sign-off (see the report)", file=sys.stderr)
+                return 1
+            return 0
+        if args.cmd == "cell":
+            from abrail.layout.writer import build_cell
+
+            cl = build_cell(args.name, args.build / "cells", args.placer)
+            print(json.dumps(cl.stats(), indent=1))
+            return 0
+    except AbrailError as e:
+        print(f"abrail: {e}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

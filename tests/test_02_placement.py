@@ -1,0 +1,100 @@
+"""Level 2: placers (CP-SAT and greedy behind one interface), mirror symmetry, the z3 re-check, and clear
+errors for infeasible or unroutable slices."""
+
+import pytest
+
+from abrail.errors import PlacementError, RoutingError
+from abrail.layout.writer import create_cell_layout
+from abrail.netlists.circuit import load_cell
+from abrail.placement import cpsat, greedy, z3check
+from abrail.placement.problem import Placement, Problem, diffusion_breaks, violations
+from conftest import CASES
+
+PAIRS = [("MNT0", "MNF0"), ("MPT0", "MPF0"), ("MNT1", "MNF1"), ("MPT1", "MPF1")]
+
+
+def dual():
+    return load_cell("tc_dual_inv", CASES / "tc_dual_inv.cdl")
+
+
+def test_cpsat_minimum_width_for_buffer():
+    pr = Problem.from_circuit(load_cell("abrail_buf_1"), 2)
+    assert cpsat.min_slots(pr) == 2  # two gate columns sharing the supply diffusion
+    pl = next(cpsat.solutions(pr, 2))
+    assert violations(pr, pl) == []
+    assert diffusion_breaks(pr, pl) == 0
+
+
+@pytest.mark.parametrize("placer", [cpsat, greedy])
+def test_symmetric_case_is_mirrored(placer):
+    pr = Problem.from_circuit(dual(), 2, PAIRS)
+    slots = cpsat.min_slots(pr) if placer is cpsat else None
+    pl = next(placer.solutions(pr, slots))
+    assert violations(pr, pl) == []
+    for a, b in PAIRS:
+        (sa, fa), (sb, fb) = pl.where[a], pl.where[b]
+        assert sa + sb == pl.slots - 1 and fa != fb
+    assert z3check.check(pr, pl).satisfies
+
+
+def test_symmetric_case_laid_out_is_mirror_symmetric():
+    """The placed devices' diffusion and gates mirror about the slice centre in the drawn geometry."""
+    import klayout.db as db
+
+    from abrail.layout.writer import to_layout
+
+    cl = create_cell_layout(dual(), symmetric_pairs=PAIRS)
+    ly = to_layout(cl)
+    top = ly.top_cell()
+    act = db.Region(top.shapes(ly.layer(1, 0)))
+    gate = db.Region(top.shapes(ly.layer(5, 0))) & act
+    w = round(cl.geometry.width_um / ly.dbu)
+    mirror = db.Trans(db.Trans.M90, w, 0)
+    assert (act ^ act.transformed(mirror)).is_empty()
+    assert (gate ^ gate.transformed(mirror)).is_empty()
+    assert gate.count() == 8
+
+
+def test_impossible_symmetry_is_named():
+    pr = Problem.from_circuit(dual(), 2, [("MNT0", "MPF0")])
+    with pytest.raises(PlacementError, match="mixes NMOS and PMOS"):
+        cpsat.min_slots(pr)
+
+
+def test_z3_confirms_cpsat_and_catches_bad_placements():
+    pr = Problem.from_circuit(load_cell("abrail_buf_1"), 2)
+    pl = next(cpsat.solutions(pr, cpsat.min_slots(pr)))
+    ok = z3check.check(pr, pl)
+    assert ok.satisfies and ok.narrower_is_unsat
+    # an illegal placement (two devices in one slot) fails (a)
+    bad = Placement(pl.slots, dict(pl.where))
+    bad.where["MN0"] = pl.where["MN1"]
+    assert not z3check.check(pr, bad).satisfies
+    # a legal but wider placement fails (b): a narrower one exists
+    wide = Placement(pl.slots + 2, {k: (s * 2, f) for k, (s, f) in pl.where.items()})
+    assert violations(pr, wide) == []
+    r = z3check.check(pr, wide)
+    assert r.satisfies and r.narrower_is_unsat is False
+
+
+def test_greedy_is_legal_and_not_better_than_cpsat():
+    pr = Problem.from_circuit(load_cell("abrail_buf_1"), 2)
+    g = next(greedy.solutions(pr))
+    assert violations(pr, g) == []
+    assert g.slots >= cpsat.min_slots(pr)
+
+
+def test_greedy_lays_out_clean_geometry():
+    cl = create_cell_layout(load_cell("abrail_inv_1"), placer="greedy")
+    assert cl.placement.placer == "greedy" and cl.sites == 3
+
+
+def test_unroutable_slice_names_the_nets():
+    with pytest.raises(RoutingError, match=r"abrail_buf_1: no placement by cpsat routes under 1 middle track.*net"):
+        create_cell_layout(load_cell("abrail_buf_1"), middle_tracks=1, max_extra_slots=0)
+
+
+def test_device_too_wide_for_the_row_is_named():
+    c = load_cell("bad_too_wide", CASES / "bad_too_wide.cdl")
+    with pytest.raises(RoutingError, match="MN0 W=2.0 exceeds the NMOS row"):
+        create_cell_layout(c, max_extra_slots=0)

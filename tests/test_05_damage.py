@@ -1,0 +1,57 @@
+"""Level 5: every check is shown able to fail on a damaged copy."""
+
+import klayout.db as db
+import pytest
+
+from abrail.netlists.circuit import CELL_DIR
+from abrail.technology import kit
+from abrail.verification import damage
+from abrail.verification.kitrun import run_drc, run_lvs
+from abrail.verification.speccheck import check_gds
+from abrail.verification.xor import xor_against_kit
+from conftest import CELLS
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_metal1_space_cut_fails_drc(cell, built, build_dir):
+    gds, what = damage.metal1_space_cut(build_dir / "cells" / f"{cell}.gds", cell,
+                                        build_dir / "damage" / f"{cell}_m1b.gds")
+    r = run_drc(gds, cell, build_dir / "damage" / f"{cell}_m1b_drc")
+    assert r.by_rule.get("M1.b", 0) >= 1, (what, r.by_rule)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_removed_only_contact_fails_lvs(cell, built, build_dir):
+    gds, what = damage.remove_only_contact(build_dir / "cells" / f"{cell}.gds", cell,
+                                           build_dir / "damage" / f"{cell}_cont.gds")
+    r = run_lvs(gds, CELL_DIR / f"{cell}.cdl", cell, build_dir / "damage" / f"{cell}_cont_lvs")
+    assert not r.match, what
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_spec_violation_fails_spec_check(cell, built, build_dir):
+    gds, what = damage.nwell_edge_moved(build_dir / "cells" / f"{cell}.gds", cell,
+                                        build_dir / "damage" / f"{cell}_nw.gds")
+    errors = check_gds(gds, cell)
+    assert any("NWell edges" in e for e in errors), (what, errors)
+
+
+def test_xor_finds_a_copied_kit_cell(tmp_path):
+    kit_ly = db.Layout()
+    kit_ly.read(str(kit.stdcell_gds()))
+    ly = db.Layout()
+    ly.dbu = kit_ly.dbu
+    c = ly.create_cell("renamed")
+    c.copy_tree(kit_ly.cell("sg13g2_buf_1"))
+    c.transform(db.Trans(db.Trans.M90, 1920, 0))  # mirrored, as a disguised copy would be
+    ly.write(str(tmp_path / "renamed.gds"))
+    v = xor_against_kit(tmp_path / "renamed.gds", "renamed")
+    assert not v.unique and v.equal_to[0].startswith("sg13g2_buf_1")
+
+
+def test_lvs_mismatch_on_wrong_schematic(built, build_dir, tmp_path):
+    """The inverter's layout against a schematic with a different PMOS width must not match."""
+    cdl = (CELL_DIR / "abrail_inv_1.cdl").read_text().replace("w=1.12u", "w=0.84u")
+    (tmp_path / "wrong.cdl").write_text(cdl)
+    r = run_lvs(build_dir / "cells" / "abrail_inv_1.gds", tmp_path / "wrong.cdl", "abrail_inv_1", tmp_path / "lvs")
+    assert not r.match

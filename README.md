@@ -1,0 +1,33 @@
+# abrail
+
+Full-custom standard cells for the IHP SG13G2 open process, built to compare dual-rail buffer topologies
+(directional-latch ADLBL, WDDL, SABL) as pitch-matched bit slices. Today the spine stands: a technology
+module that reads the kit's own layer and rule files, a slice spec, hand-written schematics, a CP-SAT placer
+(greedy placer beside it, z3 re-check), a Metal1/Metal2 slice router, a klayout.db layout writer, and sign-off
+with the kit's own DRC and LVS decks, proved on a static inverter and buffer of our own drawing.
+
+## Set-up on a fresh machine
+
+```
+make all     # installs the pinned Python packages into .venv, builds every cell, signs each off, writes reports/cells.md
+make test    # installs if needed, then runs the test suite (the same command CI runs)
+```
+
+Needs what this machine kind provides: `PDK_ROOT` holding `ihp-sg13g2`, `PYTHON_EXE` (a Python with klayout
+and docopt, for the kit's `run_drc.py` / `run_lvs.py`) and Python 3.11 as `python3`. A missing kit is a clear
+error. Build output (GDS, DRC and LVS databases) goes to `build/`, which is never committed.
+
+## The flow, by folder (`src/abrail/`)
+
+| folder | what it does |
+|---|---|
+| `technology/` | `kit.py` (paths into `$PDK_ROOT`), `layers.py` (layer map read from the kit's `sg13g2.lyp`), `rules.py` (rule values read from the kit's DRC rule files, by the kit's rule names), `tech.py` (the `TECH` object every generator reads through), `slice_spec.toml` (the slice numbers, stated once) |
+| `netlists/` | `cells/*.cdl`: schematics written by hand, the LVS references; `circuit.py` reads them strictly |
+| `placement/` | `problem.py` (the grid model), `cpsat.py` (solver placer), `greedy.py` (greedy placer), `z3check.py` (independent re-check), `router.py` (CP-SAT track router) |
+| `layout/` | `geometry.py` (diffusion, contacts, gates, frame), `writer.py` (`create_cell_layout`: netlist to GDS) |
+| `verification/` | `kitrun.py` (kit DRC/LVS), `xor.py` (copy check against every kit cell), `speccheck.py` (GDS against the spec), `abutment.py`, `damage.py` (planted faults) |
+| `report/` | writes `reports/cells.md` |
+| `views/`, `extraction/`, `simulation/` | next: LEF/Liberty, Magic and klayout-pex extraction, ngspice benches |
+
+Tests are numbered by level in `tests/` (technology, netlists, placement, layout, sign-off, damage);
+inputs the project wrote itself are in `tests/cases/`.
