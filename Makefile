@@ -1,5 +1,8 @@
 # abrail: the two entry points a new user needs are `make all` and `make test` (see README.md).
 PYTHON ?= python3
+# klayout-pex needs Python 3.12; it lives in a venv of its own
+PYTHON312 ?= $(shell command -v python3.12 || echo /root/.pyenv/versions/3.12.1/bin/python)
+KPEX_VENV := .venv-kpex
 VENV := .venv
 PY := $(VENV)/bin/python
 BUILD ?= build
@@ -9,11 +12,13 @@ STAMP := $(VENV)/.installed
 
 all: install cells
 
-$(STAMP): requirements.txt pyproject.toml
+$(STAMP): requirements.txt requirements-kpex.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip==23.2.1
 	$(PY) -m pip install --quiet -r requirements.txt
 	$(PY) -m pip install --quiet --no-deps -e .
+	$(PYTHON312) -m venv $(KPEX_VENV)
+	$(KPEX_VENV)/bin/python -m pip install --quiet -r requirements-kpex.txt
 	touch $(STAMP)
 
 install: $(STAMP)

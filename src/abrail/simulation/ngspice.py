@@ -1,0 +1,69 @@
+"""Run ngspice in batch on a deck, with the kit's .spiceinit copied beside it (and num_threads=1, which
+keeps parallel runs from stalling: shared/notes/sg13g2-toolchain.md, trap 2). Corners are the kit's Liberty
+corners."""
+
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from abrail.errors import ToolError
+from abrail.technology import kit
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    lib_section: str  # section of cornerMOSlv.lib
+    vdd: float
+    temp_c: float
+
+
+CORNERS = {
+    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
+    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
+}
+
+
+def corner_header(c: Corner) -> str:
+    return "\n".join([f".lib cornerMOSlv.lib {c.lib_section}", f".temp {c.temp_c}",
+                      f".param vdd_v={c.vdd}", ".option method=gear reltol=1e-4", ""])
+
+
+def _spiceinit(work: Path) -> None:
+    src = kit.kit_dir() / "libs.tech/ngspice/.spiceinit"
+    if not src.exists():
+        raise ToolError(f"the kit's {src} is missing")
+    text = src.read_text() + "\nset num_threads=1\n"
+    (work / ".spiceinit").write_text(text)
+
+
+_MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def run(deck: str, work: Path, name: str = "deck", timeout_s: float = 600) -> dict[str, float]:
+    """Run `deck` (a complete netlist with .end) in `work`; returns every `.meas` result by lower-case name.
+    A failed measurement is absent from the dict (callers decide whether that is an error)."""
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    _spiceinit(work)
+    path = work / f"{name}.sp"
+    path.write_text(deck)
+    log = work / f"{name}.log"
+    if shutil.which("ngspice") is None:
+        raise ToolError("ngspice is not on PATH")
+    proc = subprocess.run(["ngspice", "-b", "-o", str(log), str(path)], cwd=work, capture_output=True, text=True,
+                          env=kit.tool_env(), timeout=timeout_s)
+    out = log.read_text() if log.exists() else proc.stdout
+    if proc.returncode != 0 or "Error" in out and "fatal" in out.lower():
+        raise ToolError(f"ngspice failed on {path} (exit {proc.returncode}); see {log}")
+    res: dict[str, float] = {}
+    for m in _MEAS.finditer(out):
+        try:
+            res[m.group(1).lower()] = float(m.group(2))
+        except ValueError:
+            continue
+    return res
