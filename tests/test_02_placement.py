@@ -53,6 +53,18 @@ def test_symmetric_case_laid_out_is_mirror_symmetric():
     assert (act ^ act.transformed(mirror)).is_empty()
     assert (gate ^ gate.transformed(mirror)).is_empty()
     assert gate.count() == 8
+    for layer in ((5, 0), (6, 0), (8, 0), (19, 0), (10, 0)):  # GatPoly, Cont, Metal1, Via1, Metal2: the routing too
+        reg = db.Region(top.shapes(ly.layer(*layer)))
+        assert (reg ^ reg.transformed(mirror)).is_empty(), layer
+
+
+def test_net_mirror_is_derived_and_checked():
+    pr = Problem.from_circuit(dual(), 2, PAIRS)
+    m = pr.net_mirror()
+    assert m["AT"] == "AF" and m["nT"] == "nF" and m["ZF"] == "ZT" and m["VDD"] == "VDD"
+    bad = Problem.from_circuit(dual(), 2, [("MNT0", "MNF0"), ("MNT1", "MNF0")])
+    with pytest.raises(PlacementError, match="mirrors to both"):
+        bad.net_mirror()
 
 
 def test_impossible_symmetry_is_named():

@@ -83,14 +83,13 @@ def build(problem: Problem, pl: Placement, sites: int | None = None) -> Geometry
     width = round(sites * TECH.site_um, 4)
     x0 = round((width - 2 * pl.slots * TECH.p_um) / 2, 4)
     g = Geometry(problem, pl, width, x0)
+    n_max = problem.nmos_max_um or TECH.dev["nmos_max_width_um"]
+    p_max = problem.pmos_max_um or TECH.dev["pmos_max_width_um"]
     for d in problem.devices:
-        lo, hi = _activ_y(d)
-        if d.kind == "n" and d.w_um > TECH.dev["nmos_max_width_um"] + 1e-9:
-            raise RoutingError(f"{problem.cell}: {d.name} W={d.w_um} exceeds the NMOS row "
-                               f"({TECH.dev['nmos_max_width_um']} um, slice_spec.toml)")
-        if d.kind == "p" and d.w_um > TECH.dev["pmos_max_width_um"] + 1e-9:
-            raise RoutingError(f"{problem.cell}: {d.name} W={d.w_um} exceeds the PMOS row "
-                               f"({TECH.dev['pmos_max_width_um']} um, slice_spec.toml)")
+        if d.kind == "n" and d.w_um > n_max + 1e-9:
+            raise RoutingError(f"{problem.cell}: {d.name} W={d.w_um} exceeds the NMOS row ({n_max} um, slice_spec.toml)")
+        if d.kind == "p" and d.w_um > p_max + 1e-9:
+            raise RoutingError(f"{problem.cell}: {d.name} W={d.w_um} exceeds the PMOS row ({p_max} um, slice_spec.toml)")
         if d.w_um + 1e-9 < rule("Act.a") or d.w_um + 1e-9 < 2 * TECH.activ_cont_enc_um + TECH.cont_um:
             raise RoutingError(f"{problem.cell}: {d.name} W={d.w_um} is too narrow for a contact")
     _diffusion(g)

@@ -19,6 +19,7 @@ from abrail.netlists.circuit import Circuit, load_cell
 from abrail.placement import cpsat, greedy
 from abrail.placement.problem import Placement, Problem, diffusion_breaks, save, violations
 from abrail.placement.router import Route, route
+from abrail.technology import spec
 from abrail.technology.tech import TECH
 
 PLACERS = {"cpsat": cpsat, "greedy": greedy}
@@ -54,6 +55,18 @@ class CellLayout:
         }
 
 
+def mirror_pairs(circuit: Circuit) -> list[tuple[str, str]]:
+    """Devices named <x>_T and <x>_F are the true and false halves of a dual-rail slice: mirror pairs."""
+    names = {d.name for d in circuit.devices}
+    pairs = [(n, n[:-2] + "_F") for n in sorted(names) if n.endswith("_T")]
+    for t, f in pairs:
+        if f not in names:
+            raise PlacementError(f"{circuit.name}: {t} has no mirror partner {f}")
+    if any(n.endswith("_F") and n[:-2] + "_T" not in names for n in names):
+        raise PlacementError(f"{circuit.name}: a _F device has no _T partner")
+    return pairs
+
+
 def create_cell_layout(circuit: Circuit, placer: str = "cpsat", symmetric_pairs=None,
                        max_extra_slots: int = 4, tries_per_width: int = 20,
                        middle_tracks: int | None = None) -> CellLayout:
@@ -61,8 +74,12 @@ def create_cell_layout(circuit: Circuit, placer: str = "cpsat", symmetric_pairs=
     count. A width that no placement routes at moves to the next; after `max_extra_slots` the error names
     the last routing failure."""
     t0 = time.perf_counter()
-    tracks = middle_tracks or TECH.route["middle_tracks"]
-    problem = Problem.from_circuit(circuit, tracks, symmetric_pairs)
+    plan = spec.row_plan(circuit.name)
+    tracks = middle_tracks or plan["middle_tracks"]
+    if symmetric_pairs is None:
+        symmetric_pairs = mirror_pairs(circuit)
+    problem = Problem.from_circuit(circuit, tracks, symmetric_pairs, plan["nmos_max_width_um"],
+                                   plan["pmos_max_width_um"])
     mod = PLACERS[placer]
     start = cpsat.min_slots(problem) if placer == "cpsat" else None
     last_error: Exception | None = None

@@ -33,12 +33,38 @@ class Problem:
     devices: list[Device]
     symmetric_pairs: list[tuple[str, str]] = field(default_factory=list)
     middle_tracks: int = 2
+    nmos_max_um: float = 0.0  # row limits the slice is drawn for (0: the spec's default)
+    pmos_max_um: float = 0.0
 
     @classmethod
     def from_circuit(cls, circuit: Circuit, middle_tracks: int,
-                     symmetric_pairs: list[tuple[str, str]] | None = None) -> "Problem":
+                     symmetric_pairs: list[tuple[str, str]] | None = None,
+                     nmos_max_um: float = 0.0, pmos_max_um: float = 0.0) -> "Problem":
         devs = [Device(d.name, d.kind, d.gate, d.source, d.drain, d.w_um) for d in circuit.devices]
-        return cls(circuit.name, devs, list(symmetric_pairs or []), middle_tracks)
+        return cls(circuit.name, devs, list(symmetric_pairs or []), middle_tracks, nmos_max_um, pmos_max_um)
+
+    def net_mirror(self) -> dict[str, str] | None:
+        """The T<->F map of nets implied by the symmetric pairs (None without pairs). A pair maps gate to
+        gate and, mirrored, the left diffusion of one to the right of the other: source to source and drain
+        to drain. A net mapped two ways is an error naming it."""
+        if not self.symmetric_pairs:
+            return None
+        m: dict[str, str] = {}
+
+        def put(a: str, b: str):
+            for x, y in ((a, b), (b, a)):
+                if m.setdefault(x, y) != y:
+                    raise PlacementError(f"{self.cell}: net {x} mirrors to both {m[x]} and {y}")
+
+        for a, b in self.symmetric_pairs:
+            da, db = self.device(a), self.device(b)
+            put(da.gate, db.gate)
+            put(da.source, db.source)
+            put(da.drain, db.drain)
+        for d in self.devices:
+            for n in (d.gate, d.source, d.drain):
+                m.setdefault(n, n)
+        return m
 
     def row(self, kind: str) -> list[Device]:
         return [d for d in self.devices if d.kind == kind]
@@ -66,12 +92,14 @@ class Problem:
 
     def to_json(self) -> dict:
         return {"cell": self.cell, "devices": [asdict(d) for d in self.devices],
-                "symmetric_pairs": [list(p) for p in self.symmetric_pairs], "middle_tracks": self.middle_tracks}
+                "symmetric_pairs": [list(p) for p in self.symmetric_pairs], "middle_tracks": self.middle_tracks,
+                "nmos_max_um": self.nmos_max_um, "pmos_max_um": self.pmos_max_um}
 
     @classmethod
     def from_json(cls, data: dict) -> "Problem":
         return cls(data["cell"], [Device(**d) for d in data["devices"]],
-                   [tuple(p) for p in data["symmetric_pairs"]], data["middle_tracks"])
+                   [tuple(p) for p in data["symmetric_pairs"]], data["middle_tracks"],
+                   data.get("nmos_max_um", 0.0), data.get("pmos_max_um", 0.0))
 
 
 @dataclass

@@ -90,7 +90,8 @@ class _Builder:
     def __init__(self, g: Geometry, pins: list[str], tracks: int | None = None):
         self.g = g
         self.pins = set(pins)
-        self.tracks = TECH.tracks_y(tracks) if tracks else TECH.track_y_um
+        pr = g.problem
+        self.tracks = TECH.tracks_y(tracks or pr.middle_tracks, pr.nmos_max_um or None, pr.pmos_max_um or None)
         self.w = TECH.wire_um
         self.options: list[Option] = []
         self.groups: list[list[int]] = []  # exactly one option of each group
@@ -313,6 +314,9 @@ def route(g: Geometry, pins: list[str], seconds: float = 30.0, tracks: int | Non
             continue
         if _any_conflict(oi.shapes, oj.shapes):
             m.AddBoolOr([var[i].Not(), var[j].Not()])
+    mirror = g.problem.net_mirror()
+    if mirror is not None:
+        _mirror_constraints(m, var, b, mirror)
     m.Minimize(sum(o.cost * var[i] for i, o in enumerate(b.options)))
     s = cp_model.CpSolver()
     s.parameters.max_time_in_seconds = seconds
@@ -328,6 +332,28 @@ def route(g: Geometry, pins: list[str], seconds: float = 30.0, tracks: int | Non
     r = Route(shapes, tracks, sum(o.m2 for o in chosen), seconds=time.perf_counter() - t0)
     r.pin_shapes = _pins(g, r, pins)
     return r
+
+
+def _shape_key(shapes: list[Rect]) -> tuple:
+    return tuple(sorted((r.layer, round(r.x1, 3), round(r.y1, 3), round(r.x2, 3), round(r.y2, 3), r.net)
+                        for r in shapes))
+
+
+def _mirror_constraints(m: cp_model.CpModel, var, b: "_Builder", mirror: dict[str, str]) -> None:
+    """Mirror symmetry of the routing: an option is chosen exactly when its mirror image about the slice
+    centre (true and false nets swapped) is chosen. An option without a mirror image is never chosen."""
+    W = b.g.width_um
+    index = {}
+    for i, o in enumerate(b.options):
+        index.setdefault((o.net, _shape_key(o.shapes)), []).append(i)
+    for i, o in enumerate(b.options):
+        image = [Rect(r.layer, round(W - r.x2, 4), r.y1, round(W - r.x1, 4), r.y2, mirror.get(r.net, r.net))
+                 for r in o.shapes]
+        js = index.get((mirror.get(o.net, o.net), _shape_key(image)), [])
+        if not js:
+            m.Add(var[i] == 0)
+            continue
+        m.Add(var[i] <= sum(var[j] for j in js))
 
 
 def _pins(g: Geometry, r: Route, pins: list[str]) -> dict[str, Rect]:

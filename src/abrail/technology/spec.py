@@ -46,5 +46,18 @@ def cell(name: str) -> CellSpec:
     return CellSpec(name, int(c["width_sites"]), c.get("kit_reference"), c.get("kit_reference_sites"))
 
 
+def row_plan(name: str) -> dict:
+    """The device-row limits and middle-track count of one cell: the spec's defaults ([devices], [routing])
+    unless the cell's own entry states its own (a slice of small devices buys more tracks)."""
+    d, r = devices(), routing()
+    plan = {"nmos_max_width_um": d["nmos_max_width_um"], "pmos_max_width_um": d["pmos_max_width_um"],
+            "middle_tracks": r["middle_tracks"]}
+    own = load()["cells"].get(name, {})
+    for k in plan:
+        if k in own:
+            plan[k] = own[k]
+    return plan
+
+
 def cell_names() -> list[str]:
     return list(load()["cells"])

@@ -160,11 +160,11 @@ class Tech:
         """Centres of the spec's middle tracks (see tracks_y)."""
         return self.tracks_y(self.route["middle_tracks"])
 
-    def tracks_y(self, n: int) -> list[float]:
+    def tracks_y(self, n: int, nmos_max_um: float | None = None, pmos_max_um: float | None = None) -> list[float]:
         """Centres of the middle Metal1 tracks: Metal1 space (M1.b) clear of a contact strip that carries
         a stacked Via1 with its endcap (V1.a/2 + V1.c1), at the widest devices, spread evenly."""
-        n_top = self.n_bottom_um + self.dev["nmos_max_width_um"]
-        p_bot = self.p_top_um - self.dev["pmos_max_width_um"]
+        n_top = self.n_bottom_um + (nmos_max_um or self.dev["nmos_max_width_um"])
+        p_bot = self.p_top_um - (pmos_max_um or self.dev["pmos_max_width_um"])
         n_last_cont = n_top - self.activ_cont_enc_um - self.cont_um / 2
         p_first_cont = p_bot + self.activ_cont_enc_um + self.cont_um / 2
         strip_reach = max(self.via_um / 2 + self.via_endcap_um, self.cont_um / 2 + self.m1_endcap_um)
