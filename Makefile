@@ -8,7 +8,7 @@ PY := $(VENV)/bin/python
 BUILD ?= build
 STAMP := $(VENV)/.installed
 
-.PHONY: all install cells test clean
+.PHONY: all install cells views test clean
 
 all: install cells
 
@@ -26,6 +26,10 @@ install: $(STAMP)
 # build every cell, sign each off, DRC the abutment array, write reports/cells.md
 cells: install
 	$(PY) -m abrail.cli all --build $(BUILD) --report reports/cells.md
+
+# regenerate the committed views (lef/, lib/) after a cell changes; CI checks they are current
+views: install
+	$(PY) -m abrail.cli views
 
 test: install
 	$(PY) -m pytest -q -ra

@@ -20,7 +20,7 @@ def test_buffer_reads_sizes_in_um():
     c = load_cell("abrail_buf_1")
     sizes = {d.name: (d.kind, d.w_um, d.l_um) for d in c.devices}
     assert sizes["MN1"] == ("n", 0.74, 0.13)
-    assert sizes["MP0"] == ("p", 0.64, 0.13)
+    assert sizes["MP0"] == ("p", 0.84, 0.13)
 
 
 @pytest.mark.parametrize("case,message", [

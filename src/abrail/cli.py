@@ -21,18 +21,35 @@ def main(argv: list[str] | None = None) -> int:
     c.add_argument("name")
     c.add_argument("--build", type=Path, default=Path("build"))
     c.add_argument("--placer", choices=("cpsat", "greedy"), default="cpsat")
+    v = sub.add_parser("views", help="regenerate the committed LEF and Liberty (after a cell changes)")
+    v.add_argument("--build", type=Path, default=Path("build/views"))
     args = ap.parse_args(argv)
     try:
         if args.cmd == "all":
             from abrail import flow
             from abrail.report import cells
 
+            from abrail.report import comparison
+
             results = flow.run_all(args.build, args.workers)
             cells.write(results, args.report, "make all")
             print(args.report.read_text())
-            if not flow.ok(results):
-                print("abrail: at least one cell fails sign-off (see the report)", file=sys.stderr)
+            views = flow.run_views(args.build)
+            comp = args.report.with_name("inv-buf-vs-kit.md")
+            comparison.write(views, comp, "make all")
+            print(comp.read_text())
+            if not flow.ok(results) or not flow.views_ok(views):
+                print("abrail: at least one cell or view fails sign-off (see the reports)", file=sys.stderr)
                 return 1
+            return 0
+        if args.cmd == "views":
+            from abrail.views import lef, liberty
+
+            built = lef.build_lef(args.build)
+            lef.LEF_PATH.write_bytes(built.read_bytes())
+            for k, p in sorted(liberty.write_committed(args.build).items()):
+                print(f"{k}: {p}")
+            print(f"LEF: {lef.LEF_PATH}")
             return 0
         if args.cmd == "cell":
             from abrail.layout.writer import build_cell

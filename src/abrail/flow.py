@@ -81,3 +81,101 @@ def ok(results: dict) -> bool:
     return results["abutment"]["drc_errors"] == 0 and all(
         r["drc_errors"] == 0 and r["lvs_match"] and not r["xor_equal_to"] and not r["spec_errors"]
         for r in results["cells"])
+
+
+# --- issue 3: extraction, function, views, comparison with the kit, routed block ------------------------
+
+def _extract_all(build: Path) -> dict:
+    """Both engines on our cells and on the kit's cells of the same function; capacitance of each output."""
+    from abrail.extraction.engines import ENGINES, extract
+    from abrail.netlists.circuit import load_cell, parse_cdl
+    from abrail.technology import kit
+
+    rows = []
+    jobs = []
+    for name in spec.cell_names():
+        c = load_cell(name)
+        jobs.append((name, build / "cells" / f"{name}.gds", CELL_DIR / f"{name}.cdl", c, "ours"))
+        ref = spec.cell(name).kit_reference
+        if ref:
+            kc = parse_cdl(kit.stdcell_cdl().read_text(), ref, str(kit.stdcell_cdl()))
+            jobs.append((ref, kit.stdcell_gds(), kit.stdcell_cdl(), kc, "kit"))
+    seen = set()
+    for name, gds, cdl, circ, who in jobs:
+        if name in seen:
+            continue
+        seen.add(name)
+        outs = [p for p in circ.pins if circ.directions.get(p) == "O"]
+        per = {}
+        for eng in ENGINES:
+            x = extract(name, gds, cdl, circ.pins, eng, build / "pex" / eng / name)
+            per[eng] = {o: {"total_fF": x.total_fF(o), "coupling_fF": x.coupling_fF(o)} for o in outs}
+        rows.append({"cell": name, "who": who, "outputs": outs, "engines": per})
+    return {"rows": rows}
+
+
+def _functional(build: Path) -> dict:
+    from abrail.extraction.engines import STUDY_ENGINE
+    from abrail.simulation.functional import functional_check_corners
+
+    out = {}
+    for name in spec.cell_names():
+        netlist = build / "pex" / STUDY_ENGINE / name / f"{name}.pex.spice"
+        res = functional_check_corners(name, netlist, build / "functional" / name)
+        out[name] = {k: {"ok": r.ok, "vectors": len(r.vectors), "summary": r.summary()} for k, r in res.items()}
+    return out
+
+
+def _liberty(build: Path) -> dict:
+    from abrail.simulation.bench import extracted_dut
+    from abrail.simulation.ngspice import CORNERS
+    from abrail.views import liberty
+
+    regenerated = liberty.regenerate(build / "lib")
+    diff = liberty.compare_with_committed(regenerated)
+    arcs = {}
+    for name in spec.cell_names():
+        dut = extracted_dut(name, build / "lib")
+        for k, corner in CORNERS.items():
+            a = liberty.check_arc(liberty.lib_path(corner), dut, corner, build / "arc" / name / k)
+            arcs[f"{name}/{k}"] = {"ok": a.ok, "slew_ns": a.slew_ns, "load_pF": a.load_pF,
+                                   "worst_pct": round(100 * max(abs(e) for _, _, e in a.rows.values()), 2)}
+    return {"regenerated_equal": not diff, "diff": diff, "arcs": arcs}
+
+
+def _lef(build: Path) -> dict:
+    from abrail.views import lef
+
+    gds = {n: build / "cells" / f"{n}.gds" for n in spec.cell_names()}
+    built = lef.write_lef(gds, build / "views" / "abrail.lef")
+    return {"regenerated_equal": not lef.compare_with_committed(built),
+            "lef_vs_gds": lef.check_lef_against_gds(lef.LEF_PATH, gds),
+            "pin_access": lef.check_pin_access(gds)}
+
+
+def run_views(build: Path = BUILD) -> dict:
+    """Extraction, functional check, Liberty and LEF regeneration checks, kit comparison, routed block."""
+    from dataclasses import asdict
+
+    from abrail.simulation.bench import compare
+    from abrail.verification.block import run_block
+
+    out: dict = {"timing_s": {}}
+    for key, fn in (("extraction", _extract_all), ("functional", _functional), ("liberty", _liberty),
+                    ("lef", _lef), ("compare", compare)):
+        res, t = _timed(fn, build)
+        out[key] = res
+        out["timing_s"][key] = t
+    blk, t = _timed(run_block, (build / "block").resolve())
+    out["block"] = asdict(blk)
+    out["timing_s"]["block (ORFS, STA, DRC, LVS)"] = t
+    (build / "views.json").write_text(json.dumps(out, indent=1, sort_keys=True, default=str) + "\n")
+    return out
+
+
+def views_ok(v: dict) -> bool:
+    b = v["block"]
+    return (v["liberty"]["regenerated_equal"] and all(a["ok"] for a in v["liberty"]["arcs"].values())
+            and v["lef"]["regenerated_equal"] and not v["lef"]["lef_vs_gds"] and not v["lef"]["pin_access"]
+            and all(r["ok"] for c in v["functional"].values() for r in c.values())
+            and b["drc_errors"] == 0 and b["lvs_match"] and b["in_netlist"] == b["expected"])

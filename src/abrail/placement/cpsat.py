@@ -10,6 +10,7 @@ from collections.abc import Iterator
 from ortools.sat.python import cp_model
 
 from abrail.errors import PlacementError
+from abrail.placement import bounds
 from abrail.placement.problem import Placement, Problem
 
 NAME = "cpsat"
@@ -52,6 +53,9 @@ class _Model:
             if a == b:
                 continue
             m.Add(self.flip[a] != self.flip[b])
+            m.Add(self.slot[a] < self.slot[b])  # the true half left of the false half
+        # a proved lower bound (diffusion-break count), stated so the solver need not rediscover it
+        m.Add(self.width >= bounds.min_slots_bound(problem) - 1)
         # split gate columns: a P and an N device in one slot with different gates
         self.splits = []
         for pd in problem.row("p"):
@@ -93,12 +97,15 @@ class _Model:
         return Placement(s.Value(self.width) + 1, where, NAME)
 
 
-def min_slots(problem: Problem, seconds: float = 30.0) -> int:
-    """The fewest gate slots any legal placement needs (proved optimal, or an error)."""
+def min_slots(problem: Problem, seconds: float = 120.0) -> int:
+    """The fewest gate slots any legal placement needs (proved optimal, or an error). The optimum is one
+    number whatever the search order, so this search may use several workers; the placements themselves
+    come from `solutions`, single-threaded and deterministic."""
     max_slots = 2 * max(len(problem.row("n")), len(problem.row("p"))) + 1
     mod = _Model(problem, None, max_slots)
     mod.m.Minimize(mod.width)
     s = mod.solver(seconds)
+    s.parameters.num_workers = 8
     st = s.Solve(mod.m)
     if st == cp_model.INFEASIBLE:
         raise PlacementError(f"{problem.cell}: no legal placement (check the symmetry pairs: "

@@ -44,6 +44,7 @@ class Option:
     cost: int = 0
     m2: bool = False
     offset: int = 0
+    access: bool = False  # reserved room for a block router's via, not drawn
 
 
 @dataclass
@@ -188,6 +189,14 @@ class _Builder:
             lo = min(term.strip.y1, vy - reach, hi - min_len)
         return Rect.span("Metal1", self.term_x(term) - w / 2, lo, self.term_x(term) + w / 2, hi, term.net)
 
+    def access_shapes(self, net: str, x: float, y: float) -> list[Rect]:
+        """Room for a router's Via1 onto a pin at (x, y): the cut, its Metal1 pad and its Metal2 pad
+        (endcaps along the vertical Metal2 direction). Reserved, not drawn."""
+        v = TECH.via_um
+        return [Rect.centred("Via1", x, y, v, v, net),
+                Rect.centred("Metal1", x, y, v + 2 * TECH.via_endcap_um, v + 2 * rule("V1.c"), net),
+                Rect.centred("Metal2", x, y, TECH.m2_width_um, v + 2 * TECH.m2_endcap_um, net)]
+
     def gate_options(self, term: GateTerminal) -> list[Option]:
         out = []
         gx = self.term_x(term)
@@ -234,6 +243,34 @@ class _Builder:
         return out
 
 
+REACH_UM = 0.3  # more than any spacing rule the router checks (V1.b = 0.22 is the largest)
+
+
+def _near_pairs(options: list[Option]):
+    """Pairs of options whose bounding boxes come within REACH_UM of each other (a sweep over x), so the
+    exact shape-by-shape check runs only where a conflict is possible."""
+    boxes = []
+    for i, o in enumerate(options):
+        if not o.shapes:
+            continue
+        boxes.append((min(r.x1 for r in o.shapes), max(r.x2 for r in o.shapes),
+                      min(r.y1 for r in o.shapes), max(r.y2 for r in o.shapes), i))
+    boxes.sort()
+    for a in range(len(boxes)):
+        x1, x2, y1, y2, i = boxes[a]
+        for b in range(a + 1, len(boxes)):
+            u1, u2, v1, v2, j = boxes[b]
+            if u1 > x2 + REACH_UM:
+                break
+            if v1 > y2 + REACH_UM or y1 > v2 + REACH_UM:
+                continue
+            yield (i, j) if i < j else (j, i)
+
+
+def _devices_on(g: Geometry, net: str) -> int:
+    return sum((d.source == net) + (d.drain == net) + (d.gate == net) for d in g.problem.devices)
+
+
 def _term_of(o: Option, b: "_Builder"):
     return b.term_of_option[o.key]
 
@@ -249,6 +286,9 @@ def route(g: Geometry, pins: list[str], seconds: float = 30.0, tracks: int | Non
     trunk_ends: list[tuple[int, GateTerminal | None, int, GateTerminal | None, int]] = []
     for net, terms in sorted(b.net_terms.items()):
         if len(terms) == 1 and net not in b.pins:
+            if isinstance(terms[0], DiffTerminal) and _devices_on(g, net) >= 2:
+                del b.net_terms[net]  # two devices joined by the diffusion they share: nothing to route
+                continue
             raise RoutingError(f"{cell}: net {net} has one terminal and is no pin: it floats")
         cols = {term.col for term in terms}
         for opt, lg, kl, rg, kr in b.trunks(net):
@@ -266,14 +306,46 @@ def route(g: Geometry, pins: list[str], seconds: float = 30.0, tracks: int | Non
         if len(terms) == 1 and isinstance(terms[0], GateTerminal):
             b.add_group(b.area_options(net, terms[0]), f"net {net} pin stretch")
 
+    # pin access: each signal pin keeps room for one Via1 from the block router, on a diffusion strip's
+    # inner contact or on a gate contact pad. Access options are reserved space only (never drawn).
+    access_of: dict[str, list[int]] = {}
+    needs: dict[int, int] = {}  # access option -> the gate option it sits on
+    for net, terms in sorted(b.net_terms.items()):
+        if net not in b.pins:
+            continue
+        for term in terms:
+            if isinstance(term, DiffTerminal):
+                o = Option(f"access:{net}:{term.row}{term.col}", net, -1,
+                           b.access_shapes(net, b.term_x(term), term.inner_y), access=True)
+                if b.inside(o.shapes) and not _any_conflict(o.shapes, g.fixed):
+                    access_of.setdefault(net, []).append(len(b.options))
+                    b.options.append(o)
+        for i, go in list(enumerate(b.options)):
+            if go.key.startswith(f"gate:{net}:"):
+                cont = next(r for r in go.shapes if r.layer == "Cont")
+                x, y = (cont.x1 + cont.x2) / 2, (cont.y1 + cont.y2) / 2
+                o = Option(f"access:{go.key}", net, go.track, b.access_shapes(net, x, y), access=True)
+                if b.inside(o.shapes) and not _any_conflict(o.shapes, g.fixed):
+                    needs[len(b.options)] = i
+                    access_of.setdefault(net, []).append(len(b.options))
+                    b.options.append(o)
+        if not access_of.get(net):
+            raise RoutingError(f"{cell}: pin {net} has no place a block router's Via1 could land")
+
     m = cp_model.CpModel()
     var = [m.NewBoolVar(o.key) for o in b.options]
+    for net, idxs in access_of.items():
+        m.AddBoolOr([var[i] for i in idxs])
+    for a, gi in needs.items():
+        m.AddImplication(var[a], var[gi])
     nets = sorted(b.net_terms)
     for net in nets:
         m.AddExactlyOne(var[i] for i in trunk_of[net])
     for grp in b.groups:
         m.AddExactlyOne(var[i] for i in grp)
     for i, o in enumerate(b.options):
+        if o.access and o.track < 0:
+            continue
         if not o.key.startswith("trunk:"):
             same_track = [var[j] for j in trunk_of[o.net] if b.options[j].track == o.track]
             m.AddBoolOr(same_track).OnlyEnforceIf(var[i])
@@ -304,12 +376,14 @@ def route(g: Geometry, pins: list[str], seconds: float = 30.0, tracks: int | Non
     for gi, grp in enumerate(b.groups):
         for i in grp:
             group_of[i] = gi
-    for i, j in itertools.combinations(range(len(b.options)), 2):
+    for i, j in _near_pairs(b.options):
         oi, oj = b.options[i], b.options[j]
         if group_of.get(i, ("t", i)) == group_of.get(j, ("t", j)) and i in group_of:
             continue
-        if oi.net == oj.net and oi.track != oj.track:
+        if oi.net == oj.net and oi.track != oj.track and oi.track >= 0 and oj.track >= 0:
             continue  # cannot both be chosen
+        if oi.net == oj.net and (oi.access or oj.access):
+            continue  # a router's via on its own net's metal
         if oi.net == oj.net and (oi.key.startswith("trunk:") or oj.key.startswith("trunk:")):
             continue
         if _any_conflict(oi.shapes, oj.shapes):
@@ -326,7 +400,7 @@ def route(g: Geometry, pins: list[str], seconds: float = 30.0, tracks: int | Non
     if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
         raise RoutingError(f"{cell}: no routing with {len(b.tracks)} middle tracks for nets {', '.join(nets)} "
                            f"({s.StatusName(st)})")
-    chosen = [o for i, o in enumerate(b.options) if s.Value(var[i])]
+    chosen = [o for i, o in enumerate(b.options) if s.Value(var[i]) and not o.access]
     shapes = [r for o in chosen for r in o.shapes]
     tracks = {o.net: o.track for o in chosen if o.key.startswith("trunk:")}
     r = Route(shapes, tracks, sum(o.m2 for o in chosen), seconds=time.perf_counter() - t0)

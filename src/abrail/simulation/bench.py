@@ -1,0 +1,383 @@
+"""Shared ngspice benches for one extracted cell: delay, output transition, supply energy and input charge
+under an ideal input ramp and a chosen output load, and static leakage per input state.
+
+One transient deck holds several independent copies of the cell (one per load), each with its own input
+source and its own VDD/VSS sources, so one ngspice process measures a whole row of a table and every copy's
+supply and input charge can be integrated on its own. The input ramp is linear; its 20-80 % time is the
+slew the caller asks for (Liberty's slew thresholds are 20/80 %, as in the kit's library), so the full ramp
+lasts slew / 0.6. Delays are measured at 50 % of VDD, transitions 20-80 %, as the kit's Liberty states.
+
+Loads are either a plain capacitor to ground or `fanout` real gates: copies of the same extracted cell whose
+inputs hang on the output (their own supplies, not counted in the cell's energy).
+
+`compare` runs the same bench on our cells and on the kit's cells of the same function, both extracted with
+klayout-pex from their GDS, for the report.
+"""
+
+from __future__ import annotations
+
+import json
+import os
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from abrail.errors import AbrailError, ToolError
+from abrail.extraction.engines import STUDY_ENGINE, extract
+from abrail.layout.writer import build_cell
+from abrail.netlists.circuit import CELL_DIR, SUPPLIES, Circuit, load_cell, parse_cdl
+from abrail.simulation import ngspice
+from abrail.simulation.ngspice import CORNERS, Corner
+from abrail.technology import kit, layers, spec
+from abrail.technology.tech import TECH
+
+SLEW_LOW = 0.2  # Liberty slew_lower_threshold_pct (kit library header)
+SLEW_HIGH = 0.8  # slew_upper_threshold_pct
+DELAY_AT = 0.5  # input/output_threshold_pct
+SETTLE_NS = 12.0  # hold after a ramp: the slowest output (0.3 pF, slow corner) settles well within this
+LEAD_NS = 0.2  # quiet time before the first edge
+TMAX_NS = 0.01  # largest time step: keeps the 20/50/80 % crossings finely resolved
+
+
+@dataclass(frozen=True)
+class Dut:
+    """An extracted cell ready for a bench: `.subckt <name> <pins>` in `netlist`, one input, one output."""
+    name: str
+    netlist: Path
+    pins: list[str]  # subckt port order
+    input_pin: str
+    output_pin: str
+    positive_unate: bool  # output follows the input (buffer) or opposes it (inverter)
+    vdd_pin: str = "VDD"
+    vss_pin: str = "VSS"
+
+
+@dataclass(frozen=True)
+class Load:
+    """Output load: a capacitor (fF) plus `fanout` copies of the same cell's input."""
+    cap_fF: float = 0.0
+    fanout: int = 0
+
+    def label(self) -> str:
+        return f"fo{self.fanout}" if self.fanout else f"{self.cap_fF:g}fF"
+
+
+@dataclass(frozen=True)
+class EdgeResult:
+    """One copy of the cell through one input rise and one input fall (times ns, energies fJ, charge fC).
+
+    "out_rise" names the output edge: for an inverter the output rises on the input's falling edge.
+    e_vdd_* is the energy drawn from the cell's VDD source and e_vss_* is VDD times the charge that leaves
+    by its VSS pin, in the window of that output edge. q_in_* is the charge the input source pushes into
+    the pin on the input's rising edge (q_in_rise) and pulls out on its falling edge (q_in_fall)."""
+    load: Load
+    delay_out_rise_ns: float
+    delay_out_fall_ns: float
+    trans_out_rise_ns: float
+    trans_out_fall_ns: float
+    e_vdd_out_rise_fJ: float
+    e_vdd_out_fall_fJ: float
+    e_vss_out_rise_fJ: float
+    e_vss_out_fall_fJ: float
+    q_in_rise_fC: float
+    q_in_fall_fC: float
+
+    @property
+    def e_vdd_cycle_fJ(self) -> float:
+        return self.e_vdd_out_rise_fJ + self.e_vdd_out_fall_fJ
+
+
+def _ramp_ns(slew_ns: float) -> float:
+    return slew_ns / (SLEW_HIGH - SLEW_LOW)
+
+
+def _map_pins(dut: Dut, nets: dict[str, str]) -> str:
+    missing = [p for p in dut.pins if p not in nets]
+    if missing:
+        raise ToolError(f"{dut.name}: bench has no net for pin(s) {missing} (pins {dut.pins})")
+    return " ".join(nets[p] for p in dut.pins)
+
+
+def timeline(slew_ns: float) -> tuple[float, float, float]:
+    """(input rise start, input fall start, stop), ns."""
+    hold = _ramp_ns(slew_ns) + SETTLE_NS
+    t1 = LEAD_NS
+    t2 = t1 + hold
+    return t1, t2, t2 + hold
+
+
+def transient_deck(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load]) -> str:
+    """A deck with one cell copy per load; `.meas` names end in the copy's index."""
+    vdd = corner.vdd
+    ramp = _ramp_ns(slew_ns)
+    t1, t2, stop = timeline(slew_ns)
+    half, lo, hi = DELAY_AT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
+    # windows for the two output edges: from just before the input edge to just before the next one
+    w_in_rise = (t1 - LEAD_NS / 2, t2 - LEAD_NS / 2)
+    w_in_fall = (t2 - LEAD_NS / 2, stop)
+    out_rise_on_in_rise = dut.positive_unate
+    w_out_rise, w_out_fall = (w_in_rise, w_in_fall) if out_rise_on_in_rise else (w_in_fall, w_in_rise)
+    t_out_rise = t1 if out_rise_on_in_rise else t2  # input edge that makes the output rise
+    t_out_fall = t2 if out_rise_on_in_rise else t1
+    in_dir_for_out_rise = "rise" if out_rise_on_in_rise else "fall"
+    in_dir_for_out_fall = "fall" if out_rise_on_in_rise else "rise"
+
+    lines = [f"* bench: {dut.name} at {corner.name}, input slew {slew_ns:g} ns, loads "
+             + ", ".join(ld.label() for ld in loads),
+             f".include {dut.netlist.resolve()}",
+             ngspice.corner_header(corner),
+             f"vddl vddl 0 {vdd}"]
+    for k, ld in enumerate(loads):
+        a, y = f"a{k}", f"y{k}"
+        lines += [
+            f"vdd{k} vdd{k} 0 {vdd}",
+            f"vss{k} vss{k} 0 0",
+            f"vin{k} {a} 0 pwl(0 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {vdd} {t2:.6g}n {vdd} {t2 + ramp:.6g}n 0)",
+            f"xdut{k} " + _map_pins(dut, {dut.input_pin: a, dut.output_pin: y, dut.vdd_pin: f"vdd{k}",
+                                          dut.vss_pin: f"vss{k}"}) + f" {dut.name}",
+        ]
+        if ld.cap_fF:
+            lines.append(f"cl{k} {y} 0 {ld.cap_fF:.6g}f")
+        for j in range(ld.fanout):
+            lines.append(f"xld{k}_{j} " + _map_pins(dut, {dut.input_pin: y, dut.output_pin: f"nc{k}_{j}",
+                                                          dut.vdd_pin: "vddl", dut.vss_pin: "0"})
+                         + f" {dut.name}")
+        lines += [
+            f".meas tran dr{k} trig v({a}) val={half:.6g} {in_dir_for_out_rise}=1 td={t_out_rise:.6g}n"
+            f" targ v({y}) val={half:.6g} rise=1 td={t_out_rise:.6g}n",
+            f".meas tran df{k} trig v({a}) val={half:.6g} {in_dir_for_out_fall}=1 td={t_out_fall:.6g}n"
+            f" targ v({y}) val={half:.6g} fall=1 td={t_out_fall:.6g}n",
+            f".meas tran tr{k} trig v({y}) val={lo:.6g} rise=1 td={t_out_rise:.6g}n"
+            f" targ v({y}) val={hi:.6g} rise=1 td={t_out_rise:.6g}n",
+            f".meas tran tf{k} trig v({y}) val={hi:.6g} fall=1 td={t_out_fall:.6g}n"
+            f" targ v({y}) val={lo:.6g} fall=1 td={t_out_fall:.6g}n",
+            f".meas tran qddr{k} integ i(vdd{k}) from={w_out_rise[0]:.6g}n to={w_out_rise[1]:.6g}n",
+            f".meas tran qddf{k} integ i(vdd{k}) from={w_out_fall[0]:.6g}n to={w_out_fall[1]:.6g}n",
+            f".meas tran qssr{k} integ i(vss{k}) from={w_out_rise[0]:.6g}n to={w_out_rise[1]:.6g}n",
+            f".meas tran qssf{k} integ i(vss{k}) from={w_out_fall[0]:.6g}n to={w_out_fall[1]:.6g}n",
+            f".meas tran qinr{k} integ i(vin{k}) from={w_in_rise[0]:.6g}n to={w_in_rise[1]:.6g}n",
+            f".meas tran qinf{k} integ i(vin{k}) from={w_in_fall[0]:.6g}n to={w_in_fall[1]:.6g}n",
+        ]
+    lines += [f".tran 1p {stop:.6g}n 0 {TMAX_NS:g}n", ".end", ""]
+    return "\n".join(lines)
+
+
+def _need(res: dict[str, float], key: str, where: str) -> float:
+    if key not in res:
+        raise ToolError(f"{where}: ngspice measurement {key} failed (no crossing?); see the deck's log")
+    return res[key]
+
+
+def measure_edges(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load], work: Path,
+                  name: str = "bench") -> list[EdgeResult]:
+    """Run one transient deck; one EdgeResult per load, in order."""
+    res = ngspice.run(transient_deck(dut, corner, slew_ns, loads), work, name)
+    where = f"{dut.name} {corner.name} slew {slew_ns:g} ns ({work / name}.sp)"
+    vdd = corner.vdd
+    out = []
+    for k, ld in enumerate(loads):
+        g = lambda key: _need(res, f"{key}{k}", where)  # noqa: E731 - short local reader
+        # ngspice reports a source's current flowing into its + node from the circuit as negative when the
+        # source delivers charge: VDD and the input source deliver, VSS (0 V, + at the cell) receives.
+        out.append(EdgeResult(
+            load=ld,
+            delay_out_rise_ns=g("dr") * 1e9, delay_out_fall_ns=g("df") * 1e9,
+            trans_out_rise_ns=g("tr") * 1e9, trans_out_fall_ns=g("tf") * 1e9,
+            e_vdd_out_rise_fJ=-g("qddr") * vdd * 1e15, e_vdd_out_fall_fJ=-g("qddf") * vdd * 1e15,
+            e_vss_out_rise_fJ=g("qssr") * vdd * 1e15, e_vss_out_fall_fJ=g("qssf") * vdd * 1e15,
+            q_in_rise_fC=-g("qinr") * 1e15, q_in_fall_fC=g("qinf") * 1e15,
+        ))
+    return out
+
+
+def leakage_deck(dut: Dut, corner: Corner) -> str:
+    """DC sweep of the input over its two logic states; measures the VDD current in each."""
+    vdd = corner.vdd
+    return "\n".join([
+        f"* leakage: {dut.name} at {corner.name}",
+        f".include {dut.netlist.resolve()}",
+        ngspice.corner_header(corner),
+        f"vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        "vin a 0 0",
+        "xdut " + _map_pins(dut, {dut.input_pin: "a", dut.output_pin: "y", dut.vdd_pin: "vdd",
+                                  dut.vss_pin: "vss"}) + f" {dut.name}",
+        f".dc vin 0 {vdd} {vdd}",
+        ".meas dc ilk0 find i(vdd) at=0",
+        f".meas dc ilk1 find i(vdd) at={vdd}",
+        ".end", ""])
+
+
+def leakage_pW(dut: Dut, corner: Corner, work: Path) -> dict[int, float]:
+    """Static power drawn from VDD (pW) with the input at 0 and at 1."""
+    res = ngspice.run(leakage_deck(dut, corner), work, "leakage")
+    where = f"{dut.name} {corner.name} leakage ({work}/leakage.sp)"
+    return {s: -_need(res, f"ilk{s}", where) * corner.vdd * 1e12 for s in (0, 1)}
+
+
+# --- cells ready for a bench -----------------------------------------------------------------------
+
+def one_input_dut(name: str, netlist: Path, circuit: Circuit) -> Dut:
+    """A Dut for a one-input, one-output cell; the sense (inverting or not) comes from the schematic's
+    stage count: an odd number of inverting stages between input and output inverts."""
+    ins = [p for p in circuit.signal_pins() if circuit.directions.get(p) == "I"]
+    outs = [p for p in circuit.signal_pins() if circuit.directions.get(p) == "O"]
+    if len(ins) != 1 or len(outs) != 1:
+        raise AbrailError(f"{name}: the characterizer handles one input and one output; pins {circuit.pins}")
+    inverting_stages = _stages(circuit, ins[0], outs[0])
+    return Dut(name, netlist, list(circuit.pins), ins[0], outs[0], positive_unate=inverting_stages % 2 == 0)
+
+
+def _stages(circuit: Circuit, a: str, y: str) -> int:
+    """Number of static inverting stages (gate net -> drain net) from `a` to `y`."""
+    net, n = a, 0
+    seen = set()
+    while net != y:
+        if net in seen:
+            raise AbrailError(f"{circuit.name}: cannot follow a stage chain from {a} to {y}")
+        seen.add(net)
+        drains = {d.drain if d.source in SUPPLIES else d.source for d in circuit.devices if d.gate == net}
+        if len(drains) != 1:
+            raise AbrailError(f"{circuit.name}: net {net} drives {sorted(drains)}: not a chain of inverters")
+        net, n = drains.pop(), n + 1
+    return n
+
+
+def boundary_area_um2(gds: Path, cell: str) -> tuple[float, float]:
+    """(width, height) in um of the cell's prBoundary (189/4) box in `gds`."""
+    ly = db.Layout()
+    ly.read(str(gds))
+    if not ly.has_cell(cell):
+        raise AbrailError(f"{gds} has no cell {cell}")
+    c = ly.cell(cell)
+    li = ly.find_layer(*layers.layer("prBoundary.boundary").pair)
+    box = db.Region(c.begin_shapes_rec(li)).bbox() if li is not None else db.Box()
+    if box.empty():
+        raise AbrailError(f"{cell} in {gds} has no prBoundary.boundary shape: cannot read its area")
+    return box.width() * ly.dbu, box.height() * ly.dbu
+
+
+def prepare_cell(cell: str, build_dir: Path) -> tuple[Dut, float]:
+    """Build `cell` from source into build_dir/cells, extract it with the study engine, and return its Dut
+    and its area (boundary width x row height, checked against the spec's width)."""
+    build_cell(cell, build_dir / "cells")
+    gds = build_dir / "cells" / f"{cell}.gds"
+    circuit = load_cell(cell)
+    ex = extract(cell, gds, CELL_DIR / f"{cell}.cdl", list(circuit.pins), STUDY_ENGINE, build_dir / "pex" / cell)
+    width_um, height_um = boundary_area_um2(gds, cell)
+    want_um = spec.cell(cell).width_sites * TECH.site_um
+    if abs(width_um - want_um) > 1e-6 or abs(height_um - TECH.row_height_um) > 1e-6:
+        raise AbrailError(f"{cell}: boundary {width_um} x {height_um} um, the spec wants {want_um} x "
+                          f"{TECH.row_height_um} um")
+    return one_input_dut(cell, ex.path, circuit), round(width_um * height_um, 6)
+
+
+def extracted_dut(cell: str, build_dir: Path) -> Dut:
+    """The Dut of our `cell` already extracted by prepare_cell into build_dir (no rebuild)."""
+    path = build_dir / "pex" / cell / f"{cell}.pex.spice"
+    if not path.exists():
+        raise AbrailError(f"{path} is missing: characterize (or prepare_cell) {cell} into {build_dir} first")
+    return one_input_dut(cell, path, load_cell(cell))
+
+
+def prepare_kit_cell(cell: str, build_dir: Path) -> tuple[Dut, float]:
+    """Extract the kit's `cell` from the kit GDS/CDL (run-time copies stay in build_dir/pex) the same way
+    as ours; its area from its prBoundary in the kit GDS."""
+    circuit = parse_cdl(kit.stdcell_cdl().read_text(), cell, str(kit.stdcell_cdl()))
+    ex = extract(cell, kit.stdcell_gds(), kit.stdcell_cdl(), list(circuit.pins), STUDY_ENGINE,
+                 build_dir / "pex" / cell)
+    width_um, height_um = boundary_area_um2(kit.stdcell_gds(), cell)
+    return one_input_dut(cell, ex.path, circuit), round(width_um * height_um, 6)
+
+
+def pool_size() -> int:
+    """Worker threads: the CPUs this process may run on (a CI runner's 2 cores, not the host's count)."""
+    try:
+        return max(1, len(os.sched_getaffinity(0)))
+    except AttributeError:  # platforms without affinity
+        return max(1, os.cpu_count() or 1)
+
+
+def prepare_cells(cells: list[str], build_dir: Path, max_workers: int | None = None,
+                  kit_cells: list[str] = ()) -> dict[str, tuple[Dut, float]]:
+    """Build and extract our `cells` and extract `kit_cells`, in parallel: name -> (Dut, area um2)."""
+    with ThreadPoolExecutor(max_workers=max_workers or pool_size()) as pool:
+        futs = {c: pool.submit(prepare_cell, c, build_dir) for c in cells}
+        futs |= {c: pool.submit(prepare_kit_cell, c, build_dir) for c in kit_cells}
+        return {c: f.result() for c, f in futs.items()}
+
+
+# --- comparison with the kit ------------------------------------------------------------------------
+
+COMPARE_SLEW_NS = 0.0966  # input slew of the comparison: a point of the kit's own Liberty grid
+COMPARE_LOADS = (Load(cap_fF=2.0), Load(cap_fF=26.0), Load(fanout=4))
+ENERGY_LOAD = Load(cap_fF=2.0)
+
+
+def _sig(v: float, digits: int = 4) -> float:
+    return float(f"{v:.{digits}g}")
+
+
+def bench_cell(dut: Dut, area_um2: float, corner: Corner, work: Path, pool: ThreadPoolExecutor):
+    """Submit the comparison bench of one cell at one corner; returns a callable that collects the dict."""
+    edges_f = pool.submit(measure_edges, dut, corner, COMPARE_SLEW_NS, list(COMPARE_LOADS), work / "edges")
+    leak_f = pool.submit(leakage_pW, dut, corner, work / "leakage")
+
+    def collect() -> dict:
+        edges = edges_f.result()
+        leak = leak_f.result()
+        row: dict = {"area_um2": _sig(area_um2, 6), "loads": {}}
+        for e in edges:
+            row["loads"][e.load.label()] = {
+                "tpLH_ps": _sig(e.delay_out_rise_ns * 1e3), "tpHL_ps": _sig(e.delay_out_fall_ns * 1e3),
+                "slew_rise_ps": _sig(e.trans_out_rise_ns * 1e3), "slew_fall_ps": _sig(e.trans_out_fall_ns * 1e3),
+            }
+        e2 = next(e for e in edges if e.load == ENERGY_LOAD)
+        row["energy_per_cycle_fJ"] = _sig(e2.e_vdd_cycle_fJ)
+        row["input_cap_fF"] = _sig((e2.q_in_rise_fC + e2.q_in_fall_fC) / 2 / corner.vdd)
+        row["leakage_pW"] = {f"{dut.input_pin}={s}": _sig(v) for s, v in leak.items()}
+        row["leakage_mean_pW"] = _sig(sum(leak.values()) / len(leak))
+        return row
+    return collect
+
+
+def compare(build_dir: Path, max_workers: int | None = None) -> dict:
+    """Our cells against the kit's cells of the same function, same bench, typ and slow; writes
+    build_dir/compare.json and returns the same dict."""
+    t0 = time.monotonic()
+    ours = spec.cell_names()
+    pairs = {c: spec.cell(c).kit_reference for c in ours}
+    missing = [c for c, k in pairs.items() if not k]
+    if missing:
+        raise AbrailError(f"no kit_reference in the spec for {missing}: the comparison needs one per cell")
+    work = build_dir / "compare"
+    prepared = prepare_cells(ours, work, max_workers, kit_cells=sorted(set(pairs.values())))
+    t_prep = time.monotonic() - t0
+    with ThreadPoolExecutor(max_workers=max_workers or pool_size()) as pool:
+        pending = {(k, c): bench_cell(prepared[c][0], prepared[c][1], CORNERS[k], work / "bench" / c / k, pool)
+                   for k in CORNERS for c in prepared}
+        results = {key: collect() for key, collect in pending.items()}
+    out = {
+        "method": {
+            "extraction": STUDY_ENGINE,
+            "input_slew_ns": COMPARE_SLEW_NS,
+            "slew_thresholds_pct": [SLEW_LOW * 100, SLEW_HIGH * 100],
+            "delay_threshold_pct": DELAY_AT * 100,
+            "loads": [ld.label() for ld in COMPARE_LOADS],
+            "fanout_load": "copies of the same extracted cell's input on the output (their own supply)",
+            "energy": f"VDD energy over one input rise and fall, load {ENERGY_LOAD.label()}",
+            "input_cap": f"charge into the input over a full swing / VDD, mean of rise and fall, load "
+                         f"{ENERGY_LOAD.label()}",
+            "leakage": "VDD x static VDD current per input state",
+        },
+        "pairs": pairs,
+        "corners": {k: {"vdd_v": CORNERS[k].vdd, "temp_c": CORNERS[k].temp_c,
+                        "cells": {c: results[(k, c)] for c in prepared}} for k in CORNERS},
+        "seconds": {"prepare": round(t_prep, 1), "total": round(time.monotonic() - t0, 1)},
+    }
+    build_dir.mkdir(parents=True, exist_ok=True)
+    (build_dir / "compare.json").write_text(json.dumps(out, indent=1, sort_keys=True) + "\n")
+    return out

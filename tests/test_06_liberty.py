@@ -1,0 +1,167 @@
+"""Level 6: Liberty views. Every cell is built, extracted (klayout-pex) and characterized at every corner
+once per session into build/test-lib; the libraries must regenerate byte-identical to lib/*.lib, read in
+OpenSTA, hold delays that grow with load, and agree with a fresh simulation between grid points."""
+
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from abrail.simulation.bench import extracted_dut
+from abrail.simulation.characterize import LOADS_PF, SLEWS_NS
+from abrail.simulation.ngspice import CORNERS
+from abrail.technology import kit, spec
+from abrail.technology.tech import TECH
+from abrail.views import liberty
+from conftest import CELLS, ROOT
+
+BUILD_LIB = ROOT / "build" / "test-lib"
+DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+KIT_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+
+
+@pytest.fixture(scope="session")
+def regenerated() -> dict[str, Path]:
+    if BUILD_LIB.exists():
+        shutil.rmtree(BUILD_LIB)
+    return liberty.regenerate(BUILD_LIB)
+
+
+def _kit_lib(corner: str) -> Path:
+    p = kit.kit_dir() / "libs.ref/sg13g2_stdcell/lib" / KIT_LIB[corner]
+    assert p.exists(), p
+    return p
+
+
+def test_liberty_regenerates_byte_identical(regenerated):
+    assert set(regenerated) == set(CORNERS)
+    assert liberty.compare_with_committed(regenerated) == []
+
+
+def test_compare_catches_a_changed_library(regenerated, tmp_path):
+    """The identity check can fail: one changed digit in a copy of the committed library is reported."""
+    for k in CORNERS:
+        src = liberty.lib_path(CORNERS[k])
+        text = src.read_text()
+        m = re.search(r"area : ([0-9.]+);", text)
+        changed = text[:m.start(1)] + str(float(m.group(1)) + 0.48) + text[m.end(1):]
+        liberty.lib_path(CORNERS[k], tmp_path).write_text(changed)
+    problems = liberty.compare_with_committed({k: liberty.lib_path(CORNERS[k], tmp_path) for k in CORNERS})
+    assert len(problems) == len(CORNERS)
+    assert all("area" in p for p in problems)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_every_cell_present_with_spec_area(corner):
+    lib = liberty.parse_liberty(liberty.lib_path(CORNERS[corner]).read_text())
+    assert lib.args == [liberty.library_name(CORNERS[corner])]
+    assert sorted(c.args[0] for c in lib.find("cell")) == sorted(CELLS)
+    for cell in CELLS:
+        area = float(lib.find("cell", cell)[0].attrs["area"])
+        assert area == pytest.approx(spec.cell(cell).width_sites * TECH.site_um * TECH.row_height_um, abs=1e-4)
+        tables = liberty.cell_tables(lib, cell)
+        assert set(tables) == set(liberty.TABLES)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_units_and_grid_follow_the_kit(corner):
+    """Header units and thresholds are the kit's; our index grids cover the kit's own for the reference
+    cells (sg13g2_inv_1, sg13g2_buf_1)."""
+    ours = liberty.parse_liberty(liberty.lib_path(CORNERS[corner]).read_text())
+    theirs = liberty.parse_liberty(_kit_lib(corner).read_text())
+    for key in ("time_unit", "voltage_unit", "leakage_power_unit", "current_unit", "nom_voltage",
+                "nom_temperature", "input_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_upper_threshold_pct_fall"):
+        number = lambda v: float(re.sub(r"[a-zA-Z]+$", "", v))  # noqa: E731 - "1ns" -> 1.0
+        assert number(ours.attrs[key]) == number(theirs.attrs[key]), key
+    assert ours.complex["capacitive_load_unit"] == theirs.complex["capacitive_load_unit"]
+    for cell in CELLS:
+        ref = spec.cell(cell).kit_reference
+        for name, t in liberty.cell_tables(theirs, ref).items():
+            assert min(SLEWS_NS) <= min(t.index_1) and max(SLEWS_NS) >= max(t.index_1), (ref, name)
+            assert min(LOADS_PF) <= min(t.index_2) and max(LOADS_PF) >= max(t.index_2), (ref, name)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_delay_tables_grow_with_load(cell, corner):
+    tables = liberty.cell_tables(liberty.parse_liberty(liberty.lib_path(CORNERS[corner]).read_text()), cell)
+    for name in DELAY_TABLES:
+        t = tables[name]
+        assert len(t.values) == len(SLEWS_NS) and all(len(r) == len(LOADS_PF) for r in t.values)
+        for row in t.values:
+            assert all(b > a for a, b in zip(row, row[1:])), (name, row)
+            assert all(v > 0 for v in row), (name, row)
+
+
+def _sta(script: str, tmp_path: Path) -> subprocess.CompletedProcess:
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not on PATH")
+    f = tmp_path / "read.tcl"
+    f.write_text(script)
+    return subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True,
+                          timeout=120)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_opensta_reads_the_library(corner, tmp_path):
+    name = liberty.library_name(CORNERS[corner])
+    script = [f"read_liberty {liberty.lib_path(CORNERS[corner])}"]
+    script += [f"report_lib_cell {name}/{c}" for c in CELLS]
+    script += [f'puts "AREA {c} [get_property [get_lib_cells {name}/{c}] area]"' for c in CELLS]
+    r = _sta("\n".join(script) + "\n", tmp_path)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0, out
+    assert "Error" not in out and "Warning" not in out, out
+    for c in CELLS:
+        assert f"Cell {c}" in out
+        area = float(re.search(rf"AREA {c} ([0-9.]+)", out).group(1))
+        assert area == pytest.approx(spec.cell(c).width_sites * TECH.site_um * TECH.row_height_um, abs=1e-4)
+    assert "function=!A" in out  # the inverter
+
+
+def test_opensta_rejects_a_broken_library(tmp_path):
+    """The parse check can fail: a library with an unclosed group does not read."""
+    text = liberty.lib_path(CORNERS["typ"]).read_text()
+    broken = tmp_path / "broken.lib"
+    broken.write_text(text.replace('timing_type : combinational;', 'timing_type : combinational; {', 1))
+    r = _sta(f"read_liberty {broken}\n", tmp_path)
+    assert r.returncode != 0 or "Error" in r.stdout + r.stderr
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_arc_resimulation_within_tolerance(cell, corner, regenerated):
+    dut = extracted_dut(cell, BUILD_LIB)
+    chk = liberty.check_arc(liberty.lib_path(CORNERS[corner]), dut, CORNERS[corner],
+                            BUILD_LIB / "arc" / cell / corner)
+    assert set(chk.rows) == set(DELAY_TABLES)
+    assert chk.ok, chk.rows
+
+
+def _halve_table(text: str, cell: str, table: str) -> str:
+    """The Liberty text with every value of `cell`'s first `table` group halved."""
+    start = text.index(f"cell ({cell})")
+    t = text.index(f"{table} (", start)
+    v0 = text.index("values (", t)
+    v1 = text.index(");", v0)
+    halved = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}", text[v0 + 8:v1])
+    return text[:v0 + 8] + halved + text[v1:]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_halved_delay_table_is_caught(cell, regenerated, tmp_path):
+    damaged = tmp_path / "damaged.lib"
+    good = liberty.lib_path(CORNERS["typ"]).read_text()
+    damaged.write_text(_halve_table(good, cell, "cell_rise"))
+    assert damaged.read_text() != good
+    dut = extracted_dut(cell, BUILD_LIB)
+    chk = liberty.check_arc(damaged, dut, CORNERS["typ"], BUILD_LIB / "arc-damaged" / cell)
+    assert not chk.ok
+    lib_v, sim_v, err = chk.rows["cell_rise"]
+    assert err == pytest.approx(-0.5, abs=0.1)
+    assert all(abs(chk.rows[n][2]) <= liberty.ARC_TOLERANCE for n in DELAY_TABLES if n != "cell_rise")

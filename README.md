@@ -26,8 +26,15 @@ error. Build output (GDS, DRC and LVS databases) goes to `build/`, which is neve
 | `placement/` | `problem.py` (the grid model), `cpsat.py` (solver placer), `greedy.py` (greedy placer), `z3check.py` (independent re-check), `router.py` (CP-SAT track router) |
 | `layout/` | `geometry.py` (diffusion, contacts, gates, frame), `writer.py` (`create_cell_layout`: netlist to GDS) |
 | `verification/` | `kitrun.py` (kit DRC/LVS), `xor.py` (copy check against every kit cell), `speccheck.py` (GDS against the spec), `abutment.py`, `damage.py` (planted faults) |
-| `report/` | writes `reports/cells.md` |
-| `views/`, `extraction/`, `simulation/` | next: LEF/Liberty, Magic and klayout-pex extraction, ngspice benches |
+| `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order |
+| `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage), `characterize.py` (NLDM), `functional.py` (extracted netlist vs Verilog model in Icarus) |
+| `views/` | `lef.py` (LEF from the GDS, LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `verilog/` (models) |
+| `report/` | writes `reports/cells.md` and `reports/inv-buf-vs-kit.md` |
+
+Committed views: `lef/abrail.lef`, `lib/abrail_{typ_1p20V_25C,slow_1p08V_125C}.lib`. After a cell changes,
+`make views` regenerates them; CI fails when the committed ones differ from what the source gives.
+The routed block lives in `block/` (config, constraints, Verilog generated from the spec's cell list);
+`python -m abrail.verification.block` runs it alone.
 
 Tests are numbered by level in `tests/` (technology, netlists, placement, layout, sign-off, damage);
 inputs the project wrote itself are in `tests/cases/`.
