@@ -17,7 +17,7 @@ NAME = "cpsat"
 
 
 class _Model:
-    def __init__(self, problem: Problem, slots: int | None, max_slots: int):
+    def __init__(self, problem: Problem, slots: int | None, max_slots: int, right_edge_nets: set[str] | None = None):
         problem.check()
         self.p = problem
         m = self.m = cp_model.CpModel()
@@ -48,6 +48,16 @@ class _Model:
                                 lits = [adj, self.flip[a.name] if fa else self.flip[a.name].Not(),
                                         self.flip[b.name] if fb else self.flip[b.name].Not()]
                                 m.AddBoolOr([lit.Not() for lit in lits])
+        if right_edge_nets is not None:
+            # a device in the last slot must end on one of these nets (the half-slice's centre edge)
+            for d in problem.devices:
+                at_edge = m.NewBoolVar(f"edge_{d.name}")
+                m.Add(self.slot[d.name] == self.width).OnlyEnforceIf(at_edge)
+                m.Add(self.slot[d.name] != self.width).OnlyEnforceIf(at_edge.Not())
+                for f in (False, True):
+                    right = d.source if f else d.drain
+                    if right not in right_edge_nets:
+                        m.AddBoolOr([at_edge.Not(), self.flip[d.name].Not() if f else self.flip[d.name]])
         for a, b in problem.symmetric_pairs:
             m.Add(self.slot[a] + self.slot[b] == self.width)
             if a == b:
@@ -97,10 +107,55 @@ class _Model:
         return Placement(s.Value(self.width) + 1, where, NAME)
 
 
+def _halves(problem: Problem):
+    """For a slice whose every device is in a mirror pair: the true half alone, the self-mirrored nets
+    (those a shared centre diffusion may carry), and the pairs. None otherwise."""
+    pairs = problem.symmetric_pairs
+    if not pairs or len(pairs) * 2 != len(problem.devices):
+        return None
+    mirror = problem.net_mirror()
+    selfm = {n for n, m in mirror.items() if n == m}
+    half = Problem(problem.cell, [problem.device(a) for a, _ in pairs], [], problem.middle_tracks,
+                   problem.nmos_max_um, problem.pmos_max_um)
+    return half, selfm, pairs
+
+
+def _half_min(half: Problem, edge: set[str] | None, seconds: float) -> int | None:
+    max_slots = 2 * max(len(half.row("n")), len(half.row("p"))) + 1
+    mod = _Model(half, None, max_slots, edge)
+    mod.m.Minimize(mod.width)
+    s = mod.solver(seconds)
+    s.parameters.num_workers = 8
+    st = s.Solve(mod.m)
+    if st == cp_model.INFEASIBLE:
+        return None
+    if st != cp_model.OPTIMAL:
+        raise PlacementError(f"{half.cell}: CP-SAT did not prove the half-slice minimum in {seconds} s")
+    return s.Value(mod.width) + 1
+
+
+def _mirror_full(problem: Problem, pairs, hp: Placement, slots: int) -> Placement:
+    where = dict(hp.where)
+    for a, b in pairs:
+        s, f = hp.where[a]
+        where[b] = (slots - 1 - s, not f)
+    return Placement(slots, where, NAME, hp.seconds)
+
+
 def min_slots(problem: Problem, seconds: float = 120.0) -> int:
     """The fewest gate slots any legal placement needs (proved optimal, or an error). The optimum is one
     number whatever the search order, so this search may use several workers; the placements themselves
     come from `solutions`, single-threaded and deterministic."""
+    halves = _halves(problem)
+    if halves is not None:
+        # true half left of the false half: the slice is the half twice, joined at the centre by a shared
+        # self-mirrored diffusion (2H slots) or by an empty centre slot (2H + 1)
+        half, selfm, _ = halves
+        h_any = _half_min(half, None, seconds)
+        h_even = _half_min(half, selfm, seconds)
+        if h_any is None:
+            raise PlacementError(f"{problem.cell}: the true half has no legal placement")
+        return min(2 * h_even if h_even else 10 ** 6, 2 * h_any + 1)
     max_slots = 2 * max(len(problem.row("n")), len(problem.row("p"))) + 1
     mod = _Model(problem, None, max_slots)
     mod.m.Minimize(mod.width)
@@ -118,7 +173,18 @@ def min_slots(problem: Problem, seconds: float = 120.0) -> int:
 def solutions(problem: Problem, slots: int, limit: int = 20, seconds: float = 30.0) -> Iterator[Placement]:
     """Up to `limit` distinct placements at exactly `slots` slots, best (fewest split gates, then
     shortest spans) first."""
-    mod = _Model(problem, slots, slots)
+    halves = _halves(problem)
+    if halves is not None:
+        half, selfm, pairs = halves
+        even = slots % 2 == 0
+        for hp in _solutions(half, slots // 2, limit, seconds, selfm if even else None):
+            yield _mirror_full(problem, pairs, hp, slots)
+        return
+    yield from _solutions(problem, slots, limit, seconds, None)
+
+
+def _solutions(problem: Problem, slots: int, limit: int, seconds: float, edge) -> Iterator[Placement]:
+    mod = _Model(problem, slots, slots, edge)
     mod.m.Minimize(100 * sum(mod.splits) + sum(mod.spans))
     for _ in range(limit):
         t0 = time.perf_counter()

@@ -12,9 +12,9 @@ Made by `make all` (build/views.json). Every cell, ours and the kit's, is extrac
 | sg13g2_inv_1 | 5.4432 | 2fF | 47.58 | 45.86 | 35.12 | 30.14 |
 | sg13g2_inv_1 | 5.4432 | 26fF | 124.0 | 109.9 | 112.7 | 84.56 |
 | sg13g2_inv_1 | 5.4432 | fo4 | 85.0 | 77.87 | 96.65 | 72.07 |
-| abrail_buf_1 | 9.072 | 2fF | 93.3 | 98.11 | 23.74 | 22.64 |
-| abrail_buf_1 | 9.072 | 26fF | 162.5 | 156.8 | 115.0 | 89.04 |
-| abrail_buf_1 | 9.072 | fo4 | 110.5 | 113.6 | 48.19 | 39.45 |
+| abrail_buf_1 | 9.072 | 2fF | 86.24 | 89.99 | 22.47 | 20.91 |
+| abrail_buf_1 | 9.072 | 26fF | 154.8 | 147.5 | 114.4 | 87.71 |
+| abrail_buf_1 | 9.072 | fo4 | 108.4 | 109.1 | 59.97 | 44.58 |
 | sg13g2_buf_1 | 7.2576 | 2fF | 87.66 | 91.51 | 22.68 | 21.05 |
 | sg13g2_buf_1 | 7.2576 | 26fF | 156.4 | 149.2 | 114.7 | 88.26 |
 | sg13g2_buf_1 | 7.2576 | fo4 | 109.5 | 110.5 | 62.6 | 45.62 |
@@ -23,7 +23,7 @@ Made by `make all` (build/views.json). Every cell, ours and the kit's, is extrac
 |---|---|---|---|
 | abrail_inv_1 | 6.424 | 4.121 | 47.38 |
 | sg13g2_inv_1 | 6.422 | 4.119 | 47.38 |
-| abrail_buf_1 | 14.35 | 2.559 | 87.69 |
+| abrail_buf_1 | 14.77 | 3.202 | 95.95 |
 | sg13g2_buf_1 | 15.16 | 3.303 | 95.95 |
 
 ## slow (1.08 V, 125.0 C)
@@ -36,9 +36,9 @@ Made by `make all` (build/views.json). Every cell, ours and the kit's, is extrac
 | sg13g2_inv_1 | 5.4432 | 2fF | 64.46 | 61.66 | 39.23 | 34.11 |
 | sg13g2_inv_1 | 5.4432 | 26fF | 172.9 | 155.4 | 173.5 | 138.2 |
 | sg13g2_inv_1 | 5.4432 | fo4 | 108.9 | 99.32 | 136.1 | 103.7 |
-| abrail_buf_1 | 9.072 | 2fF | 128.6 | 133.6 | 35.15 | 33.89 |
-| abrail_buf_1 | 9.072 | 26fF | 236.8 | 229.8 | 178.3 | 146.6 |
-| abrail_buf_1 | 9.072 | fo4 | 153.9 | 156.8 | 69.33 | 60.01 |
+| abrail_buf_1 | 9.072 | 2fF | 118.0 | 122.5 | 32.34 | 30.93 |
+| abrail_buf_1 | 9.072 | 26fF | 224.9 | 216.7 | 177.0 | 144.3 |
+| abrail_buf_1 | 9.072 | fo4 | 150.1 | 151.2 | 84.05 | 67.17 |
 | sg13g2_buf_1 | 7.2576 | 2fF | 120.2 | 124.8 | 33.26 | 31.81 |
 | sg13g2_buf_1 | 7.2576 | 26fF | 227.4 | 219.3 | 177.9 | 145.3 |
 | sg13g2_buf_1 | 7.2576 | fo4 | 151.9 | 153.2 | 86.88 | 68.64 |
@@ -47,7 +47,7 @@ Made by `make all` (build/views.json). Every cell, ours and the kit's, is extrac
 |---|---|---|---|
 | abrail_inv_1 | 5.061 | 3.883 | 301.9 |
 | sg13g2_inv_1 | 5.056 | 3.881 | 301.9 |
-| abrail_buf_1 | 11.82 | 2.445 | 468.5 |
+| abrail_buf_1 | 12.18 | 3.04 | 525.5 |
 | sg13g2_buf_1 | 12.54 | 3.14 | 525.5 |
 
 ## Ours against the kit (typ)
@@ -55,9 +55,9 @@ Made by `make all` (build/views.json). Every cell, ours and the kit's, is extrac
 | ours vs kit | area | tpLH 2 fF | tpHL 2 fF | tpLH 26 fF | tpHL 26 fF | energy | input cap |
 |---|---|---|---|---|---|---|---|
 | abrail_inv_1 vs sg13g2_inv_1 | +0.0 % | -0.1 % | -0.1 % | -0.1 % | +0.0 % | +0.0 % | +0.0 % |
-| abrail_buf_1 vs sg13g2_buf_1 | +25.0 % | +6.4 % | +7.2 % | +3.9 % | +5.1 % | -5.3 % | -22.5 % |
+| abrail_buf_1 vs sg13g2_buf_1 | +25.0 % | -1.6 % | -1.7 % | -1.0 % | -1.1 % | -2.6 % | -3.1 % |
 
-What costs the difference where it exceeds 5 %: abrail_inv_1 uses the kit's device widths and is within a few tenths of a percent. abrail_buf_1 is one site wider than sg13g2_buf_1 (the second gate contact and a Via1 site for the block router on pin A do not fit two middle tracks in four sites) and its first stage is smaller (NMOS 0.42 / PMOS 0.64 um against the kit's 0.55 / 0.84 um), which lowers input capacitance and leakage and costs delay; the table above gives the measured figures.
+What costs the difference where it exceeds 5 %: abrail_inv_1 uses the kit's device widths and is within a few tenths of a percent. abrail_buf_1 is one site wider than sg13g2_buf_1 (the second gate contact and a Via1 site for the block router on pin A do not fit two middle tracks in four sites); its devices have the kit's widths, so any delay or energy difference beyond that comes from the drawing (diffusion sharing, wiring capacitance) and the table above gives it.
 
 ## Extraction engines: output-net capacitance (fF)
 
@@ -65,7 +65,7 @@ What costs the difference where it exceeds 5 %: abrail_inv_1 uses the kit's devi
 |---|---|---|---|---|---|
 | abrail_inv_1 | Y | 0.4137 | 0.0504 | 0.3123 | 0.0454 |
 | sg13g2_inv_1 | Y | 0.4652 | 0.0724 | 0.3324 | 0.0575 |
-| abrail_buf_1 | X | 0.4359 | 0.0948 | 0.3142 | 0.0682 |
+| abrail_buf_1 | X | 0.4359 | 0.0948 | 0.3148 | 0.0683 |
 | sg13g2_buf_1 | X | 0.5317 | 0.2455 | 0.3632 | 0.1503 |
 
 The study simulates the klayout-pex 2.5D netlists: Magic 8.3.629 double-counts same-layer sidewall coupling (toolchain note, trap 9), which shows above as Magic's larger totals on every output, ours and the kit's alike.
@@ -73,7 +73,7 @@ The study simulates the klayout-pex 2.5D netlists: Magic 8.3.629 double-counts s
 ## Views and checks
 
 - Liberty regenerated from source equals lib/*.lib byte for byte: **True**.
-- One arc per cell re-simulated between grid points against the table's bilinear interpolation (limit 10 %): abrail_inv_1/typ 2.0 % (ok), abrail_inv_1/slow 1.03 % (ok), abrail_buf_1/typ 0.75 % (ok), abrail_buf_1/slow 0.55 % (ok).
+- One arc per cell re-simulated between grid points against the table's bilinear interpolation (limit 10 %): abrail_inv_1/typ 2.0 % (ok), abrail_inv_1/slow 1.03 % (ok), abrail_buf_1/typ 0.74 % (ok), abrail_buf_1/slow 0.6 % (ok).
 - LEF regenerated equals lef/abrail.lef: **True**; LEF vs GDS problems: 0; pins without a Via1 site: 0.
 - Extracted netlist vs Verilog model (Icarus), same vectors: abrail_inv_1/typ agree (5 vectors), abrail_inv_1/slow agree (5 vectors), abrail_buf_1/typ agree (5 vectors), abrail_buf_1/slow agree (5 vectors).
 
@@ -85,16 +85,16 @@ Instances of our cells in the final netlist: {'abrail_inv_1': 8, 'abrail_buf_1':
 
 | stage | seconds |
 |---|---|
-| extraction | 28.81 |
-| functional | 1.19 |
-| liberty | 15.64 |
-| lef | 0.04 |
-| compare | 11.58 |
-| block (ORFS, STA, DRC, LVS) | 110.54 |
-| block: views | 0.5 |
-| block: orfs | 78.8 |
+| extraction | 15.52 |
+| functional | 0.57 |
+| liberty | 8.08 |
+| lef | 0.01 |
+| compare | 5.06 |
+| block (ORFS, STA, DRC, LVS) | 75.25 |
+| block: views | 0.2 |
+| block: orfs | 41.2 |
 | block: sta | 0.1 |
 | block: write_cdl | 0.1 |
-| block: drc | 25.2 |
-| block: lvs | 5.9 |
-| block: total | 110.5 |
+| block: drc | 28.5 |
+| block: lvs | 5.0 |
+| block: total | 75.2 |
