@@ -1,7 +1,8 @@
 # abrail: the two entry points a new user needs are `make all` and `make test` (see README.md).
 PYTHON ?= python3
 # klayout-pex needs Python 3.12; it lives in a venv of its own
-PYTHON312 ?= $(shell command -v python3.12 || echo /root/.pyenv/versions/3.12.1/bin/python)
+# (pyenv's shim for python3.12 exists but refuses to run unless 3.12 is selected: take the interpreter itself)
+PYTHON312 ?= $(firstword $(wildcard $(shell pyenv root 2>/dev/null)/versions/3.12*/bin/python3.12) $(shell command -v python3.12))
 KPEX_VENV := .venv-kpex
 VENV := .venv
 PY := $(VENV)/bin/python

@@ -7,7 +7,7 @@ from __future__ import annotations
 
 import json
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
@@ -34,6 +34,8 @@ class CellLayout:
     route: Route
     tried: int  # placements tried before one routed
     seconds: float
+    rejected: list = field(default_factory=list)  # placements the router could not route: Placement
+    exhausted: list = field(default_factory=list)  # widths (slots) at which every legal placement was tried
 
     @property
     def sites(self) -> int:
@@ -84,10 +86,14 @@ def create_cell_layout(circuit: Circuit, placer: str = "cpsat", symmetric_pairs=
     start = cpsat.min_slots(problem) if placer == "cpsat" else None
     last_error: Exception | None = None
     tried = 0
+    rejected: list[Placement] = []
+    exhausted: list[int] = []
     widths = range(start, start + max_extra_slots + 1) if start else [None]
     for slots in widths:
+        at_width = 0
         for pl in mod.solutions(problem, slots, limit=tries_per_width):
             tried += 1
+            at_width += 1
             bad = violations(problem, pl)
             if bad:
                 raise PlacementError(f"{circuit.name}: {placer} returned an illegal placement: {bad}")
@@ -96,8 +102,11 @@ def create_cell_layout(circuit: Circuit, placer: str = "cpsat", symmetric_pairs=
                 rt = route(geo, circuit.signal_pins(), tracks=tracks)
             except RoutingError as e:
                 last_error = e
+                rejected.append(pl)
                 continue
-            return CellLayout(circuit, problem, pl, geo, rt, tried, time.perf_counter() - t0)
+            return CellLayout(circuit, problem, pl, geo, rt, tried, time.perf_counter() - t0, rejected, exhausted)
+        if slots is not None and at_width < tries_per_width:
+            exhausted.append(slots)  # the solver ran out of placements before the limit
     raise RoutingError(f"{circuit.name}: no placement by {placer} routes under {tracks} middle track(s) "
                        f"({tried} placements tried, up to {max_extra_slots} slots over the minimum); "
                        f"last failure: {last_error}")
@@ -146,6 +155,6 @@ def build_cell(name: str, out_dir: Path, placer: str = "cpsat", circuit: Circuit
     cl = create_cell_layout(circuit, placer)
     out_dir.mkdir(parents=True, exist_ok=True)
     write_gds(to_layout(cl), out_dir / f"{name}.gds")
-    save(out_dir / f"{name}.placement.json", cl.problem, cl.placement)
+    save(out_dir / f"{name}.placement.json", cl.problem, cl.placement, cl.rejected, cl.exhausted)
     (out_dir / f"{name}.stats.json").write_text(json.dumps(cl.stats(), indent=1, sort_keys=True) + "\n")
     return cl

@@ -162,11 +162,23 @@ def diffusion_breaks(problem: Problem, pl: Placement) -> int:
     return n
 
 
-def save(path: Path, problem: Problem, pl: Placement) -> None:
-    path.write_text(json.dumps({"problem": problem.to_json(), "placement": pl.to_json()}, indent=1,
-                               sort_keys=True) + "\n")
+def save(path: Path, problem: Problem, pl: Placement, rejected: list[Placement] | None = None,
+         exhausted: list[int] | None = None) -> None:
+    """The model's inputs, the chosen placement, and what the router rejected: the placements it could not
+    route and the widths at which it tried every legal placement (so a re-check can prove that no narrower
+    slice routes under the same track count)."""
+    data = {"problem": problem.to_json(), "placement": pl.to_json(),
+            "rejected": [p.to_json() for p in rejected or []], "exhausted_slots": list(exhausted or [])}
+    for r in data["rejected"] + [data["placement"]]:
+        r.pop("seconds", None)
+    path.write_text(json.dumps(data, indent=1, sort_keys=True) + "\n")
 
 
 def load(path: Path) -> tuple[Problem, Placement]:
     data = json.loads(path.read_text())
     return Problem.from_json(data["problem"]), Placement.from_json(data["placement"])
+
+
+def load_rejections(path: Path) -> tuple[list[Placement], list[int]]:
+    data = json.loads(path.read_text())
+    return [Placement.from_json(p) for p in data.get("rejected", [])], list(data.get("exhausted_slots", []))

@@ -2,7 +2,9 @@
 
 (a) `satisfies`: the saved placement, asserted as constants, satisfies every constraint of the grid model
     (slots in range, no overlap, diffusion sharing only between equal nets, mirror symmetry).
-(b) `narrower_is_unsat`: the same model with one slot fewer has no solution, so the width is optimal.
+(b) `narrower_is_unsat`: no slice one site (0.48 um) narrower or more exists: for every slot count that fits
+    in one site less, the model is UNSAT once the placements the router rejected (all of those at that
+    width, as the saved file records) are excluded. So the width is optimal under the fixed track count.
 The model is written here again from the definition in problem.py, on purpose: it shares no code with the
 CP-SAT model it checks.
 """
@@ -42,31 +44,57 @@ def _model(problem: Problem, slots: int):
         s.add(slot[a] + slot[b] == slots - 1)
         if a != b:
             s.add(flip[a] != flip[b])
+            s.add(slot[a] < slot[b])  # the true half left of the false half
     return s, slot, flip
 
 
 @dataclass
 class Z3Check:
     satisfies: bool
-    narrower_is_unsat: bool | None  # None when the placement is already one slot wide
+    narrower_is_unsat: bool | None  # None: no slot count fits in one site less (nothing to prove)
     seconds: float
+    detail: str = ""
 
     @property
     def ok(self) -> bool:
         return self.satisfies and self.narrower_is_unsat is not False
 
 
-def check(problem: Problem, pl: Placement, timeout_s: float = 300.0) -> Z3Check:
+def _exact_width(s: z3.Solver, problem: Problem, slot: dict, slots: int) -> None:
+    """The placement spans exactly `slots`: something in the first and in the last slot."""
+    s.add(z3.Or([slot[d.name] == 0 for d in problem.devices]))
+    s.add(z3.Or([slot[d.name] == slots - 1 for d in problem.devices]))
+
+
+def check(problem: Problem, pl: Placement, rejected: list[Placement] | None = None,
+          timeout_s: float = 300.0) -> Z3Check:
+    from abrail.layout.geometry import width_sites
+
     t0 = time.perf_counter()
     s, slot, flip = _model(problem, pl.slots)
     s.set("timeout", int(timeout_s * 1000))
     for name, (sl, fl) in pl.where.items():
         s.add(slot[name] == sl, flip[name] == fl)
     sat = s.check() == z3.sat
-    narrower = None
-    if pl.slots > 1:
-        s2, _, _ = _model(problem, pl.slots - 1)
+    sites = width_sites(pl.slots)
+    narrower_slots = [n for n in range(1, pl.slots) if width_sites(n) <= sites - 1]
+    narrower: bool | None = None if not narrower_slots else True
+    detail = f"no slot count fits in {sites - 1} sites" if not narrower_slots else ""
+    for n in narrower_slots:
+        s2, sl2, fl2 = _model(problem, n)
         s2.set("timeout", int(timeout_s * 1000))
-        r = s2.check()
-        narrower = True if r == z3.unsat else (False if r == z3.sat else None)
-    return Z3Check(sat, narrower, time.perf_counter() - t0)
+        _exact_width(s2, problem, sl2, n)
+        excluded = 0
+        for r in rejected or []:
+            if r.slots != n:
+                continue
+            excluded += 1
+            s2.add(z3.Not(z3.And([z3.And(sl2[k] == v[0], fl2[k] == v[1]) for k, v in r.where.items()])))
+        res = s2.check()
+        if res == z3.unsat:
+            detail += f"{n} slots: UNSAT ({excluded} router-rejected placements excluded); "
+            continue
+        narrower = False if res == z3.sat else None
+        detail += f"{n} slots: {'a placement the router never tried exists' if res == z3.sat else 'unknown (timeout)'}; "
+        break
+    return Z3Check(sat, narrower, time.perf_counter() - t0, detail.strip())

@@ -53,6 +53,9 @@ def check_gds(gds: Path, cell_name: str, pins: list[str] | None = None) -> list[
     m2_tracks = W / f["m2_track_pitch_um"]
     if abs(m2_tracks - round(m2_tracks)) > 1e-9:
         out.append(f"bit pitch: {W} um is not a whole number of Metal2 tracks ({f['m2_track_pitch_um']} um)")
+    pitch = spec.load()["cells"][cell_name].get("bit_pitch_m2_tracks")
+    if pitch is not None and round(m2_tracks) != pitch:
+        out.append(f"bit pitch: {round(m2_tracks)} Metal2 tracks drawn, spec states {pitch}")
 
     def must_cover(layer: str, box: db.Box, what: str):
         reg = _region(ly, cell, layer)
