@@ -38,7 +38,12 @@ def main(argv: list[str] | None = None) -> int:
             comp = args.report.with_name("inv-buf-vs-kit.md")
             comparison.write(views, comp, "make all")
             print(comp.read_text())
-            if not flow.ok(results) or not flow.views_ok(views):
+            from abrail.report import placement
+
+            rows = flow.placement_study(args.build)
+            placement.write(rows, args.report.with_name("placement.md"), "make all")
+            z3_ok = all(r["z3"]["ok"] for r in rows.values())
+            if not flow.ok(results) or not flow.views_ok(views) or not z3_ok:
                 print("abrail: at least one cell or view fails sign-off (see the reports)", file=sys.stderr)
                 return 1
             return 0

@@ -127,7 +127,7 @@ def _functional(build: Path) -> dict:
 
 
 def _liberty(build: Path) -> dict:
-    from abrail.simulation.bench import extracted_dut
+    from abrail.simulation.bench import extracted_cell
     from abrail.simulation.ngspice import CORNERS
     from abrail.views import liberty
 
@@ -135,11 +135,13 @@ def _liberty(build: Path) -> dict:
     diff = liberty.compare_with_committed(regenerated)
     arcs = {}
     for name in spec.cell_names():
-        dut = extracted_dut(name, build / "lib")
-        for k, corner in CORNERS.items():
-            a = liberty.check_arc(liberty.lib_path(corner), dut, corner, build / "arc" / name / k)
-            arcs[f"{name}/{k}"] = {"ok": a.ok, "slew_ns": a.slew_ns, "load_pF": a.load_pF,
-                                   "worst_pct": round(100 * max(abs(e) for _, _, e in a.rows.values()), 2)}
+        for dut in extracted_cell(name, build / "lib").arcs:
+            for k, corner in CORNERS.items():
+                a = liberty.check_arc(liberty.lib_path(corner), dut, corner,
+                                      build / "arc" / name / f"{dut.input_pin}_{dut.output_pin}" / k)
+                arcs[f"{name} {dut.label}/{k}"] = {
+                    "ok": a.ok, "slew_ns": a.slew_ns, "load_pF": a.load_pF,
+                    "worst_pct": round(100 * max(abs(e) for _, _, e in a.rows.values()), 2)}
     return {"regenerated_equal": not diff, "diff": diff, "arcs": arcs}
 
 
@@ -179,3 +181,42 @@ def views_ok(v: dict) -> bool:
             and v["lef"]["regenerated_equal"] and not v["lef"]["lef_vs_gds"] and not v["lef"]["pin_access"]
             and all(r["ok"] for c in v["functional"].values() for r in c.values())
             and b["drc_errors"] == 0 and b["lvs_match"] and b["in_netlist"] == b["expected"])
+
+
+# --- issue 6: the z3 re-run, the greedy placer beside the solver, and the diffusion-break bound ---------
+
+def _greedy_row(name: str, build: Path) -> dict:
+    from abrail.layout.writer import build_cell as build_one
+
+    out = build / "greedy" / "cells"
+    cl, t = _timed(build_one, name, out, "greedy")
+    gds = out / f"{name}.gds"
+    drc = run_drc(gds, name, build / "greedy" / "drc" / name)
+    lvs = run_lvs(gds, CELL_DIR / f"{name}.cdl", name, build / "greedy" / "lvs" / name)
+    return {**cl.stats(), "seconds": t, "drc_errors": drc.errors, "lvs_match": lvs.match}
+
+
+def placement_study(build: Path = BUILD, workers: int | None = None) -> dict:
+    from abrail.layout.geometry import width_sites
+    from abrail.placement import bounds
+    from abrail.placement.problem import load, load_rejections
+    from abrail.placement.z3check import check
+
+    names = spec.cell_names()
+    rows = {}
+    with ProcessPoolExecutor(max_workers=workers or max(1, min(len(names), os.cpu_count() or 2))) as ex:
+        greedy = dict(zip(names, ex.map(_greedy_row, names, [build] * len(names))))
+    for name in names:
+        path = build / "cells" / f"{name}.placement.json"
+        pr, pl = load(path)
+        rejected, exhausted = load_rejections(path)
+        z = check(pr, pl, rejected)
+        solver = json.loads((build / "cells" / f"{name}.stats.json").read_text())
+        bound_slots = bounds.min_slots_bound(pr)
+        rows[name] = {"solver": solver, "greedy": greedy[name],
+                      "z3": {"satisfies": z.satisfies, "narrower_unsat": z.narrower_is_unsat, "ok": z.ok,
+                             "seconds": round(z.seconds, 3), "detail": z.detail},
+                      "bound_slots": bound_slots, "bound_sites": width_sites(max(1, bound_slots)),
+                      "rejected": len(rejected), "exhausted_slots": exhausted}
+    (build / "placement.json").write_text(json.dumps(rows, indent=1, sort_keys=True) + "\n")
+    return rows
