@@ -1,0 +1,335 @@
+"""Energy-balance sweep of the ADLBL buffer over output-load mismatch, at the typ and slow corners.
+
+One DUT output rail carries 2 fF, the other 2, 4, 8, 14, 20 or 26 fF, both ways round (ZT heavy, ZF heavy;
+2/2 is run once). Each point is one run of the reactive bench (abrail.simulation.handshake) with the same
+fixed-seed random data; the points run in parallel. Per point: mean energy per data value, difference,
+NED and NSD for the DUT's supply and for DUT + neighbours, the lag between the two output rails falling,
+the DUT's delay, the rail checks and the function check. Also: sg13g2_buf_1's delay into the same loads
+(what "drive 1" is measured against) and the planted-fault study of hazard 7.
+
+    python -m abrail.simulation.adlbl_energy [--netlist X] [--jobs 2] [--out reports] [--floor]
+
+writes <out>/adlbl-energy.md and, when matplotlib is installed, <out>/adlbl-energy.png.
+"""
+
+from __future__ import annotations
+
+import argparse
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from abrail.errors import ToolError
+from abrail.simulation import handshake as hs
+from abrail.simulation import ngspice
+from abrail.technology import kit
+
+ROOT = Path(__file__).resolve().parents[3]
+BUILD = ROOT / "build" / "adlbl_energy"
+CASES = ROOT / "tests" / "cases"
+LIGHT_fF = 2.0
+HEAVY_fF = (2.0, 4.0, 8.0, 14.0, 20.0, 26.0)
+CORNERS = ("typ", "slow")
+COUNTED_CYCLES = 32
+SEED = 2008
+MATPLOTLIB_PIN = "matplotlib==3.9.2"  # the plot needs it (pinned in requirements.txt)
+# planted faults of hazard 7: the NOR's ZF input cut, the cut gate left floating with its capacitance and a
+# leakage path to the stated level
+FAULTS = {"cut NOR input ZF, floats high (leak to VDD)": CASES / "adlbl_nor_cut_high.cdl",
+          "cut NOR input ZF, floats low (leak to VSS)": CASES / "adlbl_nor_cut_low.cdl"}
+
+
+@dataclass(frozen=True)
+class Point:
+    corner: str
+    heavy: str        # "ZT", "ZF" or "-" (balanced)
+    load_fF: float
+
+    @property
+    def loads(self) -> tuple[float, float]:
+        if self.heavy == "ZT":
+            return self.load_fF, LIGHT_fF
+        if self.heavy == "ZF":
+            return LIGHT_fF, self.load_fF
+        return LIGHT_fF, LIGHT_fF
+
+    @property
+    def label(self) -> str:
+        return f"{self.corner}_{self.heavy.replace('-', 'bal')}_{self.load_fF:g}fF"
+
+
+def sweep_points(corners=CORNERS) -> list[Point]:
+    pts = []
+    for c in corners:
+        pts.append(Point(c, "-", LIGHT_fF))
+        for heavy in ("ZT", "ZF"):
+            pts += [Point(c, heavy, l) for l in HEAVY_fF if l != LIGHT_fF]
+    return pts
+
+
+def run_point(p: Point, netlist: Path, bits, work: Path, accurate: bool = False) -> hs.BenchResult:
+    zt, zf = p.loads
+    cfg = hs.BenchConfig(p.corner, tuple(bits), zt, zf, accurate=accurate)
+    return hs.run_bench(netlist, cfg, work / (p.label + ("_accurate" if accurate else "")))
+
+
+def run_sweep(netlist: Path = hs.SCHEMATIC, corners=CORNERS, jobs: int = 2, work: Path = BUILD,
+              counted: int = COUNTED_CYCLES) -> dict[Point, hs.BenchResult]:
+    """Every sweep point, `jobs` ngspice runs at a time (each runs single-threaded)."""
+    bits = hs.random_bits(counted, SEED)
+    pts = sweep_points(corners)
+    # the slow points first: they take longest
+    pts.sort(key=lambda p: (p.corner != "slow", -p.load_fF))
+    with ThreadPoolExecutor(max_workers=jobs) as ex:
+        futs = {p: ex.submit(run_point, p, Path(netlist), bits, work) for p in pts}
+        return {p: f.result() for p, f in futs.items()}
+
+
+# --------------------------------------------------------------------------------------------- drive 1
+
+def kit_buf1_delay_ps(corner: str, loads_fF=HEAVY_fF, work: Path = BUILD / "kit_buf1") -> dict[float, float]:
+    """sg13g2_buf_1's falling-output delay (A falling 50 % to X falling 50 %, 50 ps input ramp) into each
+    load, from the kit's own transistor netlist (read in place, not copied)."""
+    c = ngspice.CORNERS[corner]
+    spice = kit.kit_dir() / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    if not spice.exists():
+        raise ToolError(f"the kit's {spice} is missing")
+    lines = [f"* sg13g2_buf_1 delay into {list(loads_fF)} fF ({corner})", ngspice.corner_header(c),
+             f".include {spice}", f"vdd vdd 0 dc {c.vdd}",
+             f"va a 0 pwl(0 {c.vdd} 1n {c.vdd} 1.0625n 0 3n 0)"]
+    for i, load in enumerate(loads_fF):
+        lines += [f"xb{i} x{i} a vdd 0 sg13g2_buf_1", f"cl{i} x{i} 0 {load}f"]
+        lines.append(f".meas tran d{i} trig v(a) val={c.vdd / 2} fall=1 targ v(x{i}) val={c.vdd / 2} fall=1")
+    lines += [".tran 1p 3n", ".end"]
+    res = ngspice.run("\n".join(lines) + "\n", work / corner, "buf1")
+    out = {}
+    for i, load in enumerate(loads_fF):
+        if f"d{i}" not in res:
+            raise ToolError(f"sg13g2_buf_1 delay at {load} fF not measured ({work / corner})")
+        out[load] = res[f"d{i}"] * 1e12
+    return out
+
+
+def dut_delay_curve(results: dict[Point, hs.BenchResult], corner: str) -> dict[float, float]:
+    """The DUT's delay (LReq rising to the first output rail falling) with that first rail at each load:
+    bit 1 of the ZT-heavy points and bit 0 of the ZF-heavy points, averaged; the balanced point at 2 fF."""
+    out = {}
+    for load in HEAVY_fF:
+        vals = []
+        for p, r in results.items():
+            if p.corner != corner or not r.complete:
+                continue
+            if load == LIGHT_fF and p.heavy == "-":
+                vals += [r.mean_of("delay_ps", 0), r.mean_of("delay_ps", 1)]
+            elif p.load_fF == load and p.heavy == "ZT":
+                vals.append(r.mean_of("delay_ps", 1))
+            elif p.load_fF == load and p.heavy == "ZF":
+                vals.append(r.mean_of("delay_ps", 0))
+        if vals:
+            out[load] = sum(vals) / len(vals)
+    return out
+
+
+def matching_load_fF(dut: dict[float, float], kit_ps: dict[float, float]) -> float | None:
+    """The load where the DUT's delay equals sg13g2_buf_1's (linear between sweep loads), None if the
+    curves do not cross inside the sweep."""
+    loads = sorted(set(dut) & set(kit_ps))
+    diff = [dut[l] - kit_ps[l] for l in loads]
+    for (l0, d0), (l1, d1) in zip(zip(loads, diff), zip(loads[1:], diff[1:])):
+        if d0 == 0:
+            return l0
+        if d0 * d1 < 0:
+            return l0 + (l1 - l0) * d0 / (d0 - d1)
+    return None
+
+
+def slope_ps_per_fF(curve: dict[float, float]) -> float:
+    loads = sorted(curve)
+    return float(np.polyfit(loads, [curve[l] for l in loads], 1)[0])
+
+
+# --------------------------------------------------------------------------------------------- faults
+
+def run_faults(corner: str = "typ", work: Path = BUILD / "faults", cycles: int = 6) -> dict[str, hs.BenchResult]:
+    bits = hs.random_bits(cycles, SEED)[: hs.WARMUP_CYCLES + cycles]
+    cfg = hs.BenchConfig(corner, bits)
+    out = {}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = {name: ex.submit(hs.run_bench, path, cfg, work / path.stem) for name, path in FAULTS.items()}
+        for name, f in futs.items():
+            out[name] = f.result()
+    return out
+
+
+# --------------------------------------------------------------------------------------------- report
+
+def _fmt(v: float | None, nd: int = 2) -> str:
+    return "n/a" if v is None else f"{v:.{nd}f}"
+
+
+def write_report(results: dict[Point, hs.BenchResult], kit_delay: dict[str, dict[float, float]],
+                 faults: dict[str, hs.BenchResult], out_md: Path, command: str, runtime_s: float,
+                 floor: dict | None = None, png: Path | None = None) -> None:
+    L: list[str] = ["# ADLBL buffer (abrail_adlbl_buf_1): handshake and energy balance", "",
+                    f"Written by `abrail.simulation.adlbl_energy.write_report`; command: `{command}` "
+                    f"({runtime_s:.0f} s wall).", ""]
+    any_r = next(iter(results.values()))
+    L += [f"Netlist: `{Path(any_r.netlist).relative_to(ROOT) if Path(any_r.netlist).is_relative_to(ROOT) else any_r.netlist}`"
+          f" as DUT; neighbours: the hand-written schematic. Chain: behavioural source -> S -> DUT -> R -> "
+          f"behavioural sink; separate supplies for DUT, S, R, environment. {len(any_r.config.bits)} random bits "
+          f"(seed {SEED}), the first {hs.WARMUP_CYCLES} and the last {hs.COOLDOWN_CYCLES} not counted; the counted part holds every transition "
+          f"0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own "
+          f"handshake cycle for the same bit. NED = (Emax-Emin)/Emax and NSD = sigma/mean over all counted "
+          f"cycles of the point. repeat-change: mean energy of cycles that repeat the previous value minus that of "
+          f"cycles that change it (history, hazard 4). lag: second output rail minus the first falling (50 %); "
+          f"delay: DUT LReq rising to its first output rail falling.", ""]
+    for corner in CORNERS:
+        pts = sorted((p for p in results if p.corner == corner), key=lambda p: (p.heavy != "-", p.heavy, p.load_fF))
+        if not pts:
+            continue
+        c = ngspice.CORNERS[corner]
+        L += [f"## {corner} ({c.lib_section}, {c.vdd} V, {c.temp_c:g} C)", ""]
+        L += ["| heavy rail | load fF | complete | cycle ns | rail checks failed | function fails | "
+              "E0 DUT | E1 DUT | diff DUT | NED DUT | NSD DUT | E0 DUT+nb | E1 DUT+nb | diff DUT+nb | "
+              "NED DUT+nb | NSD DUT+nb | repeat-change DUT | repeat-change DUT+nb | lag ps (0/1) | delay ps (0/1) | "
+              "min LReq-fall to RAck-rise ps |",
+              "|" + "---|" * 21]
+        for p in pts:
+            r = results[p]
+            if not r.complete:
+                L.append(f"| {p.heavy} | {p.load_fF:g} | NO: {r.deadlock} |" + " |" * 18)
+                continue
+            d, n = r.energy_stats("dut"), r.energy_stats("dut+nb")
+            L.append(f"| {p.heavy} | {p.load_fF:g} | yes | {r.cycle_time_ns():.3f} | "
+                     f"{len(r.rail_failures)}/{len(r.rail_checks)} | {len(r.function_failures)} | "
+                     f"{d['E0_fJ']:.2f} | {d['E1_fJ']:.2f} | {d['diff_fJ']:+.3f} | {d['NED']:.4f} | {d['NSD']:.4f} | "
+                     f"{n['E0_fJ']:.2f} | {n['E1_fJ']:.2f} | {n['diff_fJ']:+.3f} | {n['NED']:.4f} | {n['NSD']:.4f} | "
+                     f"{r.history_fJ('dut'):+.3f} | {r.history_fJ('dut+nb'):+.3f} | "
+                     f"{r.mean_of('lag_ps', 0):.0f}/{r.mean_of('lag_ps', 1):.0f} | "
+                     f"{r.mean_of('delay_ps', 0):.0f}/{r.mean_of('delay_ps', 1):.0f} | "
+                     f"{r.min_margin_ps('lreq_fall'):.0f} |")
+        L.append("")
+        worst = [(v["v"], v["rail"], v["phase"], p.label) for p in pts for v in results[p].rail_checks]
+        if worst:
+            pre = [w for w in worst if w[2] in ("precharge", "hold")]
+            ev = [w for w in worst if w[2] == "evaluate"]
+            L += [f"Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): "
+                  f"{sum(len(results[p].rail_checks) for p in pts)} samples; lowest after precharge/hold "
+                  f"{min(pre)[0]:.3f} V ({min(pre)[1]}, {min(pre)[3]}; limit {hs.HIGH_FRACTION * c.vdd:.3f} V), "
+                  f"highest after evaluate {max(ev)[0]:.3f} V ({max(ev)[1]}, {max(ev)[3]}; limit "
+                  f"{hs.LOW_FRACTION * c.vdd:.3f} V), lowest after evaluate (undershoot) {min(ev)[0]:.3f} V, "
+                  f"highest after precharge (overshoot) {max(pre)[0]:.3f} V.", ""]
+        dut = dut_delay_curve(results, corner)
+        kd = kit_delay.get(corner, {})
+        if dut and kd:
+            L += ["Drive: DUT delay (LReq rising to its first output rail falling, that rail at the load; R's input "
+                  "is on it too) against sg13g2_buf_1 (A falling to X falling, 50 ps input ramp, same capacitor):", "",
+                  "| load fF | " + " | ".join(f"{l:g}" for l in sorted(dut)) + " |",
+                  "|---|" + "---|" * len(dut),
+                  "| ADLBL ps | " + " | ".join(f"{dut[l]:.0f}" for l in sorted(dut)) + " |",
+                  "| sg13g2_buf_1 ps | " + " | ".join(f"{kd[l]:.0f}" for l in sorted(dut) if l in kd) + " |", ""]
+            m = matching_load_fF(dut, kd)
+            sd, sk = slope_ps_per_fF(dut), slope_ps_per_fF(kd)
+            L += [(f"Equal delay at {_fmt(m, 1)} fF. " if m is not None else
+                   "The curves do not cross inside 2..26 fF. ")
+                  + f"Least-squares slopes: ADLBL {sd:.2f} ps/fF, sg13g2_buf_1 {sk:.2f} ps/fF: the ADLBL's output "
+                  f"drive is {sk / sd:.2f} of sg13g2_buf_1's.", ""]
+    if floor:
+        L += ["## Numerical floor", "", f"The same point run with the sweep's settings (ngspice trtol 7, {hs.TSTEP_PS} ps largest "
+              f"step) and with ngspice's XSPICE default (trtol 1, {hs.ACCURATE_TSTEP_PS} ps largest step):", "",
+              "| point | settings | diff DUT fJ | NED DUT | NSD DUT | diff DUT+nb fJ | NED DUT+nb | NSD DUT+nb |",
+              "|---|---|---|---|---|---|---|---|"]
+        for (label, mode), r in floor.items():
+            d, n = r.energy_stats("dut"), r.energy_stats("dut+nb")
+            L.append(f"| {label} | {mode} | {d['diff_fJ']:+.3f} | {d['NED']:.4f} | {d['NSD']:.4f} | "
+                     f"{n['diff_fJ']:+.3f} | {n['NED']:.4f} | {n['NSD']:.4f} |")
+        L.append("")
+    if faults:
+        L += ["## Planted faults (hazard 7)", "",
+              "The completion NOR's ZF input cut from ZF (all three gates: MP_nor2_T, MP_nor1_F, MN_nor_F), the "
+              "cut gate a floating node with 0.2 fF to VSS and a 1 GOhm leak to the stated rail "
+              "(tests/cases/adlbl_nor_cut_*.cdl); DUT only, neighbours intact, typ.", "",
+              "| fault | result |", "|---|---|"]
+        for name, r in faults.items():
+            res = (f"DEADLOCK detected: {r.deadlock}" if r.deadlock else
+                   f"no hang: {len(r.cycles)} cycles completed, function failures {len(r.function_failures)}, "
+                   f"rail-check failures {len(r.rail_failures)}")
+            L.append(f"| {name} | {res} |")
+        L.append("")
+    if png is not None:
+        L += [f"Plot: `{png.name}`.", ""]
+    else:
+        L += [f"No plot: matplotlib is not importable (proposed pin `{MATPLOTLIB_PIN}`).", ""]
+    out_md.parent.mkdir(parents=True, exist_ok=True)
+    out_md.write_text("\n".join(L))
+
+
+def plot(results: dict[Point, hs.BenchResult], png: Path) -> Path | None:
+    """NSD and |E1-E0| against the heavy load, DUT and DUT+nb, per corner and orientation. Returns None
+    when matplotlib is not installed (it is not a dependency yet: see MATPLOTLIB_PIN)."""
+    try:
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+    except ImportError:
+        return None
+    png.parent.mkdir(parents=True, exist_ok=True)
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2), dpi=90)
+    for corner in CORNERS:
+        for heavy, style in (("ZT", "-o"), ("ZF", "--s")):
+            pts = sorted([p for p in results if p.corner == corner and (p.heavy == heavy or p.heavy == "-")
+                          and results[p].complete], key=lambda p: p.load_fF)
+            if not pts:
+                continue
+            x = [p.load_fF for p in pts]
+            for ax, key in zip(axes, ("dut", "dut+nb")):
+                ax.plot(x, [abs(results[p].energy_stats(key)["diff_fJ"]) for p in pts], style,
+                        label=f"{corner} {heavy} heavy", ms=3)
+    for ax, title in zip(axes, ("DUT supply", "DUT + neighbours")):
+        ax.set_title(title)
+        ax.set_xlabel("heavy rail load (fF), other rail 2 fF")
+        ax.set_ylabel("|E(1) - E(0)| per cycle (fJ)")
+        ax.grid(alpha=0.3)
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+    return png
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--netlist", type=Path, default=hs.SCHEMATIC, help="DUT netlist (CDL or extracted SPICE)")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--out", type=Path, default=ROOT / "reports")
+    ap.add_argument("--floor", action="store_true", help="also run the numerical-floor check (slow, ~2 min)")
+    args = ap.parse_args(argv)
+    t0 = time.time()
+    results = run_sweep(args.netlist, jobs=args.jobs)
+    kit_delay = {c: kit_buf1_delay_ps(c) for c in CORNERS}
+    faults = run_faults()
+    floor = None
+    if args.floor:
+        bits = hs.random_bits(COUNTED_CYCLES, SEED)
+        floor = {}
+        for p in (Point("typ", "-", LIGHT_fF), Point("typ", "ZF", 26.0)):
+            floor[(p.label, f"trtol 7, {hs.TSTEP_PS} ps (sweep)")] = results[p]
+        with ThreadPoolExecutor(max_workers=args.jobs) as ex:
+            futs = {(p.label, "trtol 1, 2 ps"): ex.submit(run_point, p, args.netlist, bits, BUILD, True)
+                    for p in (Point("typ", "-", LIGHT_fF), Point("typ", "ZF", 26.0))}
+            floor.update({k: f.result() for k, f in futs.items()})
+    png = plot(results, args.out / "adlbl-energy.png")
+    cmd = "python -m abrail.simulation.adlbl_energy" + (f" --netlist {args.netlist}" if args.netlist != hs.SCHEMATIC
+                                                         else "") + (" --floor" if args.floor else "")
+    write_report(results, kit_delay, faults, args.out / "adlbl-energy.md", cmd, time.time() - t0, floor, png)
+    bad = [p.label for p, r in results.items() if not r.complete or r.function_failures]
+    print(f"wrote {args.out / 'adlbl-energy.md'} in {time.time() - t0:.0f} s"
+          + (f"; FAILED points: {bad}" if bad else ""))
+    return 1 if bad else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,568 @@
+"""Reactive handshake and energy bench for the directional-latch buffer (ADLBL, abrail_adlbl_buf_1).
+
+The cell under test (DUT) sits in a chain of real cells: a sender stage S drives it and a receiver stage R
+reads it (real cells drive real cells). Behavioural ends sit outside the chain:
+
+* the source presents one bit per cycle to S by discharging one of S's precharged input rails while S's LAck
+  is high, and holds it until S's LAck falls; S's LReq is a real CMOS NOR of S's input rails. The bit
+  sequence advances on each falling edge of S's LAck (an XSPICE state machine), so the source waits for the
+  circuit, whatever its speed, and stops after the last bit;
+* the sink acknowledges R as an ADLBL fanout would: precharge devices on R's output rails while its
+  acknowledge is low, a pass transistor between them while it is high. It acknowledges once R's RReq is high
+  and both rails are below 10 % VDD, and releases once RReq is low and both rails are above 90 % VDD, each
+  after SINK_DELAY_PS, so it never adds a history term of its own (hazard 5).
+
+The DUT, S, R and the environment (source and sink) have separate supplies. Each supply current is
+integrated inside the simulator (a 1 fF charge meter), so energy uses the simulator's own integration. The
+energy of bit k is booked per cell over that cell's own k-th handshake cycle, cut at its own LAck rising
+edges (the DUT's and the environment's at the DUT's LAck, S's at S's LAck, R's at R's LAck = the DUT's RAck);
+"nb" is S + R and "dut+nb" the three cells together (hazard 8: R's precharge of the DUT's outputs is in R's
+supply). Every handshake event of the DUT is checked
+in causal order; an event that does not follow its cause within `timeout_ns` is a DEADLOCK. Rails are
+sampled at the end of each precharge and each evaluate (hazard 5 of shared/notes/adlbl-design-hazards.md),
+the DUT's outputs are watched for droop while they should hold high, and the rail that falls first at the
+DUT's and at R's output is compared with the bit sent (the buffer's function).
+
+The DUT netlist may be the hand-written CDL (M-lines, converted here to X-lines since the kit's MOS models
+are subcircuits) or an extracted SPICE netlist with the same subcircuit name and pins.
+"""
+
+from __future__ import annotations
+
+import random
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from abrail.errors import NetlistError, ToolError
+from abrail.netlists.circuit import CELL_DIR
+from abrail.simulation import ngspice
+
+CELL = "abrail_adlbl_buf_1"
+PINS = ["AT", "AF", "ZT", "ZF", "LReq", "LAck", "RReq", "RAck", "VDD", "VSS"]
+SCHEMATIC = CELL_DIR / f"{CELL}.cdl"
+
+WIRE_fF = 2.0            # every data wire of the chain other than the DUT's outputs
+WARMUP_CYCLES = 2        # cycles after start-up that are simulated and checked but not counted in statistics
+COOLDOWN_CYCLES = 1      # last cycles, likewise: after the last bit S stops, which changes the DUT's last
+                         # cycle (no overlap of its precharge-off with S's next evaluation)
+HIGH_FRACTION = 0.9      # a rail after precharge must be above this fraction of VDD
+LOW_FRACTION = 0.1       # a rail after evaluate must be below this fraction of VDD
+ENV_GATE_DELAY_PS = 30   # delay of each behavioural gate of the source and the sink
+SINK_DELAY_PS = 100      # the sink's acknowledge after its condition (about one ADLBL evaluation)
+TSTEP_PS = 10            # ngspice's largest time step (it refines on its own error estimate)
+# Simulated time per bit; the source stops after the last bit, so unused time is idle and cheap.
+CYCLE_BUDGET_NS = {"typ": 2.5, "slow": 5.0}
+# ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its own default for analogue circuits and
+# runs about twice as fast here. BenchConfig(accurate=True) keeps trtol=1 and a 2 ps largest step; the
+# difference between the two is reported (reports/adlbl-energy.md, "numerical floor").
+FAST_OPTIONS = ".option xtrtol=7"
+ACCURATE_TSTEP_PS = 2
+
+
+# --------------------------------------------------------------------------------------------- netlists
+
+def to_ngspice(text: str, cell: str = CELL, rename: str | None = None, origin: str = "<text>") -> str:
+    """Return subcircuit `cell` of a CDL or SPICE text in ngspice form: `M<name> d g s b model ...` becomes
+    `XM<name> d g s b model ...` (the kit's sg13_lv_* models are subcircuits); X, C, R, D lines pass;
+    comments and *.PININFO are dropped. Ports must be the ADLBL pins in order. `rename` gives the
+    subcircuit a new name (so a DUT and its neighbours can come from different netlists of the same cell)."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    out: list[str] = []
+    inside = False
+    for ln in lines:
+        w = ln.split()
+        if not w:
+            continue
+        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
+            if w[2:] != PINS:
+                raise NetlistError(f"{origin}: .subckt {cell} has ports {w[2:]}, the bench needs {PINS}")
+            inside = True
+            out.append(f".subckt {rename or cell} {' '.join(PINS)}")
+            continue
+        if not inside:
+            continue
+        if w[0].lower().startswith(".ends"):
+            out.append(f".ends {rename or cell}")
+            break
+        if ln.startswith("*"):
+            continue
+        head = w[0][0].upper()
+        if head == "M":
+            if len(w) < 6 or w[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
+                raise NetlistError(f"{origin}: cannot convert {ln!r} (needs name d g s b sg13_lv_nmos|pmos ...)")
+            out.append("X" + " ".join(w))
+        elif head in "XCRD":
+            out.append(" ".join(w))
+        else:
+            raise NetlistError(f"{origin}: the bench cannot simulate the line {ln!r}")
+    if not inside:
+        raise NetlistError(f"{origin}: no .subckt {cell}")
+    if not out[-1].lower().startswith(".ends"):
+        raise NetlistError(f"{origin}: .subckt {cell} has no .ends")
+    return "\n".join(out) + "\n"
+
+
+# --------------------------------------------------------------------------------------------- data
+
+@dataclass(frozen=True)
+class BenchConfig:
+    corner: str = "typ"
+    bits: tuple[int, ...] = ()
+    load_zt_fF: float = 2.0
+    load_zf_fF: float = 2.0
+    timeout_ns: float = 5.0
+    accurate: bool = False  # ngspice's XSPICE trtol (1) and a 2 ps largest step: the numerical-floor check
+
+
+def transitions(bits) -> set[tuple[int, int]]:
+    return {(bits[i], bits[i + 1]) for i in range(len(bits) - 1)}
+
+
+ALL_TRANSITIONS = {(0, 0), (0, 1), (1, 0), (1, 1)}
+
+
+def random_bits(counted: int = 32, seed: int = 2008) -> tuple[int, ...]:
+    """WARMUP_CYCLES + `counted` + COOLDOWN_CYCLES random bits from a fixed seed, drawn again (same
+    generator) until the counted part holds every transition 0->0, 0->1, 1->0, 1->1."""
+    rng = random.Random(seed)
+    while True:
+        bits = tuple(rng.randint(0, 1) for _ in range(WARMUP_CYCLES + counted + COOLDOWN_CYCLES))
+        if transitions(bits[WARMUP_CYCLES:WARMUP_CYCLES + counted]) >= ALL_TRANSITIONS:
+            return bits
+
+
+def _state_file(bits: tuple[int, ...]) -> str:
+    """XSPICE d_state table: state k outputs (bit k, more=1); the clock (S's LAck falling) moves to state
+    k+1; the final state outputs more=0 and holds, so the source stops."""
+    rows = ["* state: outputs bit, more; input (unused); next state"]
+    n = len(bits)
+    for k, b in enumerate(bits):
+        rows += [f"{k} {b}s 1s 0 -> {k + 1}", f"{k} {b}s 1s 1 -> {k + 1}"]
+    rows += [f"{n} 0s 0s 0 -> {n}", f"{n} 0s 0s 1 -> {n}"]
+    return "\n".join(rows) + "\n"
+
+
+# waveforms written by ngspice, in this order
+PROBES = ["v(lack_s)", "v(a_t)", "v(a_f)", "v(lreq_d)", "v(lack_d)", "v(z_t)", "v(z_f)", "v(lreq_r)", "v(lack_r)",
+          "v(r_t)", "v(r_f)", "v(lack_l)", "v(q_dut)", "v(q_s)", "v(q_r)",
+          "v(q_env)"]
+
+
+def build_deck(dut_spice: Path, nb_spice: Path, cfg: BenchConfig, work: Path) -> str:
+    corner = ngspice.CORNERS[cfg.corner]
+    vdd = corner.vdd
+    tstop_ns = (len(cfg.bits) + 1) * CYCLE_BUDGET_NS[cfg.corner] + cfg.timeout_ns
+    (work / "bits.state").write_text(_state_file(cfg.bits))
+    d = ENV_GATE_DELAY_PS
+    w = WIRE_fF
+    nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
+    options = "" if cfg.accurate else FAST_OPTIONS
+    tstep_ps = ACCURATE_TSTEP_PS if cfg.accurate else TSTEP_PS
+    return f"""* ADLBL handshake bench: source -> S -> DUT -> R -> sink ({cfg.corner}, ZT {cfg.load_zt_fF} fF, ZF {cfg.load_zf_fF} fF)
+{ngspice.corner_header(corner)}
+{options}
+.include {dut_spice}
+.include {nb_spice}
+vdut vdd_dut 0 dc {vdd}
+vs vdd_s 0 dc {vdd}
+vr vdd_r 0 dc {vdd}
+venv vdd_env 0 dc {vdd}
+* the chain (pins AT AF ZT ZF LReq LAck RReq RAck VDD VSS)
+xs as_t as_f a_t a_f lreq_s lack_s lreq_d lack_d vdd_s 0 nb_adlbl
+xd a_t a_f z_t z_f lreq_d lack_d lreq_r lack_r vdd_dut 0 dut_adlbl
+xr z_t z_f r_t r_f lreq_r lack_r lreq_l lack_l vdd_r 0 nb_adlbl
+* wires
+cas_t as_t 0 {w}f
+cas_f as_f 0 {w}f
+ca_t a_t 0 {w}f
+ca_f a_f 0 {w}f
+cz_t z_t 0 {cfg.load_zt_fF}f
+cz_f z_f 0 {cfg.load_zf_fF}f
+cr_t r_t 0 {w}f
+cr_f r_f 0 {w}f
+* source: the bit (state machine clocked by S's LAck falling) selects which of S's input rails is discharged
+* (start up and bits left); the discharge path goes through an NMOS gated by S's LAck itself, as in a real
+* fanin's RAck device, so it holds until S's LAck falls. S's LReq = real CMOS NOR of S's inputs
+vstart start 0 pwl(0 0 0.3n 0 0.32n {vdd})
+aadc_l [lack_s start] [dlack_s dstart] adc_env
+.model adc_env adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)
+ainv_l dlack_s dlack_s_n inv_env
+.model inv_env d_inverter(rise_delay={d}p fall_delay={d}p)
+azero zero pd_env
+arst rst pd_env
+.model pd_env d_pulldown
+astate [zero] dlack_s_n rst [dbit dmore] st_env
+.model st_env d_state(clk_delay={d}p reset_delay={d}p state_file="bits.state" reset_state=0)
+ainvb dbit dbit_n inv_env
+aand_t [dstart dmore dbit] den_t and_env
+aand_f [dstart dmore dbit_n] den_f and_env
+.model and_env d_and(rise_delay={d}p fall_delay={d}p)
+adac [den_t den_f] [en_t en_f] dac_env
+.model dac_env dac_bridge(out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+xsrc_t as_t en_t src_tail 0 {nmos} w=0.5u l=0.13u
+xsrc_f as_f en_f src_tail 0 {nmos} w=0.5u l=0.13u
+xsrc_ack src_tail lack_s 0 0 {nmos} w=1u l=0.13u
+xnsp1 nsn as_t vdd_env vdd_env {pmos} w=0.5u l=0.13u
+xnsp2 lreq_s as_f nsn vdd_env {pmos} w=0.5u l=0.13u
+xnsn1 lreq_s as_t 0 0 {nmos} w=0.3u l=0.13u
+xnsn2 lreq_s as_f 0 0 {nmos} w=0.3u l=0.13u
+* sink: R's fanout, an ADLBL input stage: precharge devices on R's output rails while lack_l is low, a
+* pass transistor between them while it is high. lack_l falls once R's RReq is high and both rails are
+* below {LOW_FRACTION} VDD, and rises once RReq is low and both rails are above {HIGH_FRACTION} VDD, each
+* after {SINK_DELAY_PS} ps (a set/reset latch of two NOR gates, reset at the start)
+xkp_t r_t lack_l vdd_env vdd_env {pmos} w=0.5u l=0.13u
+xkp_f r_f lack_l vdd_env vdd_env {pmos} w=0.5u l=0.13u
+xkn_t r_t lack_l r_f 0 {nmos} w=0.3u l=0.13u
+xkn_f r_f lack_l r_t 0 {nmos} w=0.3u l=0.13u
+aadc_k [lreq_l] [dlreq_l] adc_env
+aadc_lo [r_t r_f] [dlo_t dlo_f] adc_lo
+.model adc_lo adc_bridge(in_low={LOW_FRACTION * vdd} in_high={LOW_FRACTION * vdd} rise_delay=1p fall_delay=1p)
+aadc_hi [r_t r_f] [dhi_t dhi_f] adc_hi
+.model adc_hi adc_bridge(in_low={HIGH_FRACTION * vdd} in_high={HIGH_FRACTION * vdd} rise_delay=1p fall_delay=1p)
+abothlo [dlo_t dlo_f] dbothlo nor_env
+abothhi [dhi_t dhi_f] dbothhi and_env
+ainv_rq dlreq_l dlreq_l_n inv_env
+aset [dlreq_l dbothlo] dset and_env
+areset [dlreq_l_n dbothhi] dreset0 and_env
+ainit dstart dinit inv_env
+aresor [dreset0 dinit] dreset or_env
+alq [dreset dqn] dq nor_env
+alqn [dset dq] dqn nor_env
+.model nor_env d_nor(rise_delay={d}p fall_delay={d}p)
+.model or_env d_or(rise_delay={d}p fall_delay={d}p)
+abuf_k dqn dlack_l buf_env
+.model buf_env d_buffer(rise_delay={SINK_DELAY_PS}p fall_delay={SINK_DELAY_PS}p)
+adac_k [dlack_l] [lack_l] dac_env
+* end of run: once the source has no bits left and the whole chain is idle (every LAck high, every request
+* low) for about 1.5 ns (an RC filter of 0.5 ns, so a passing idle moment does not count), the run stops.
+* A deadlocked chain never gets there: the run then goes on to the end of the budget.
+aadc_idle [lack_d lack_r lreq_s lreq_d lreq_r] [dlack_d dlack_r dlreq_s dlreq_d dlreq_r] adc_env
+ainv_more dmore dnomore inv_env
+aidle_hi [dlack_s dlack_d dlack_r dlack_l dnomore] didle_hi and_env
+aidle_lo [dlreq_s dlreq_d dlreq_r dlreq_l] didle_lo nor_env
+aidle [didle_hi didle_lo] didle and_env
+adac_idle [didle] [idle] dac_env
+rdone idle done 10k
+cdone done 0 50f
+* charge meters: v(q_<supply>) in volts = charge delivered by that supply in fC
+fq_dut 0 q_dut vdut -1
+cq_dut q_dut 0 1f
+rq_dut q_dut 0 1e18
+fq_s 0 q_s vs -1
+cq_s q_s 0 1f
+rq_s q_s 0 1e18
+fq_r 0 q_r vr -1
+cq_r q_r 0 1f
+rq_r q_r 0 1e18
+fq_env 0 q_env venv -1
+cq_env q_env 0 1f
+rq_env q_env 0 1e18
+* start in the idle state: acknowledges high, requests low, rails precharged
+.ic v(lack_s)={vdd} v(lack_d)={vdd} v(lack_r)={vdd} v(q_dut)=0 v(q_s)=0 v(q_r)=0 v(q_env)=0
++ v(lreq_s)=0 v(lreq_d)=0 v(lreq_r)=0 v(lreq_l)=0
++ v(as_t)={vdd} v(as_f)={vdd} v(a_t)={vdd} v(a_f)={vdd} v(z_t)={vdd} v(z_f)={vdd}
++ v(r_t)={vdd} v(r_f)={vdd} v(done)=0
+.tran {tstep_ps}p {tstop_ns:.3f}n
+.control
+set wr_singlescale
+set wr_vecnames
+stop when v(done) gt {0.95 * vdd}
+run
+wrdata {work / 'wave.txt'} {' '.join(PROBES)}
+.endc
+.end
+"""
+
+
+# --------------------------------------------------------------------------------------------- analysis
+
+@dataclass
+class Waves:
+    t: np.ndarray
+    v: dict[str, np.ndarray]
+
+    @classmethod
+    def read(cls, path: Path) -> "Waves":
+        if not path.exists():
+            raise ToolError(f"ngspice wrote no waveforms ({path}); see the log beside it")
+        with path.open() as f:
+            head = f.readline().split()
+        data = np.loadtxt(path, skiprows=1)
+        if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(head):
+            raise ToolError(f"{path}: unreadable or too short")
+        cols = {name.lower(): data[:, i] for i, name in enumerate(head)}
+        return cls(cols.pop("time"), cols)
+
+    def crossings(self, sig: str, level: float, rising: bool) -> np.ndarray:
+        """Times where `sig` crosses `level` in the given direction (linear interpolation)."""
+        y = self.v[sig]
+        if rising:
+            idx = np.nonzero((y[:-1] < level) & (y[1:] >= level))[0]
+        else:
+            idx = np.nonzero((y[:-1] > level) & (y[1:] <= level))[0]
+        t0, t1, y0, y1 = self.t[idx], self.t[idx + 1], y[idx], y[idx + 1]
+        return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
+
+    def at(self, sig: str, time: float) -> float:
+        return float(np.interp(time, self.t, self.v[sig]))
+
+    def extreme(self, sig: str, t0: float, t1: float, lowest: bool) -> float:
+        m = (self.t >= t0) & (self.t <= t1)
+        vals = np.concatenate(([self.at(sig, t0), self.at(sig, t1)], self.v[sig][m]))
+        return float(vals.min() if lowest else vals.max())
+
+    def energy_fJ(self, meter: str, vdd: float, t0: float, t1: float) -> float:
+        """Energy delivered between t0 and t1 by the supply whose charge meter is `meter` (1 V = 1 fC)."""
+        return float(vdd * (self.at(meter, t1) - self.at(meter, t0)))
+
+
+class Deadlock(Exception):
+    """A handshake event did not follow its cause within the timeout."""
+
+    def __init__(self, cycle: int, event: str, since_ns: float, timeout_ns: float):
+        self.cycle, self.event, self.since_ns, self.timeout_ns = cycle, event, since_ns, timeout_ns
+        super().__init__(f"DEADLOCK in cycle {cycle}: {event} did not happen within {timeout_ns} ns "
+                         f"after {since_ns:.3f} ns")
+
+
+# The DUT's events per cycle: name, waveform, rising?, the events it must follow (their latest time).
+# Events 6 (lreq_fall) and 7 (rack_fall) are concurrent; everything else is ordered by cause.
+EVENTS = [
+    ("lreq_rise", "lreq_d", True, ("start",)),
+    ("zt_fall", "z_t", False, ("lreq_rise",)),
+    ("zf_fall", "z_f", False, ("lreq_rise",)),
+    ("rreq_rise", "lreq_r", True, ("lreq_rise",)),
+    ("lack_fall", "lack_d", False, ("rreq_rise",)),
+    ("lreq_fall", "lreq_d", False, ("lack_fall",)),
+    ("rt_fall", "r_t", False, ("rreq_rise",)),
+    ("rf_fall", "r_f", False, ("rreq_rise",)),
+    ("rack_fall", "lack_r", False, ("rreq_rise",)),
+    ("rreq_fall", "lreq_r", False, ("rack_fall",)),
+    ("rack_rise", "lack_r", True, ("rreq_fall",)),
+    ("lack_rise", "lack_d", True, ("rreq_fall", "lreq_fall")),
+]
+
+
+@dataclass
+class Cycle:
+    index: int
+    bit: int
+    times_ns: dict[str, float]
+    first_rail: str          # 'T' or 'F': the DUT output rail that fell first (50 %)
+    receiver_first: str      # the same at R's output
+    energy_fJ: dict[str, float] = field(default_factory=dict)
+
+    @property
+    def lag_ps(self) -> float:
+        """Second DUT output rail falling minus the first (50 % crossings)."""
+        return abs(self.times_ns["zf_fall"] - self.times_ns["zt_fall"]) * 1e3
+
+    @property
+    def delay_ps(self) -> float:
+        """DUT LReq rising to its first output rail falling."""
+        return (min(self.times_ns["zf_fall"], self.times_ns["zt_fall"]) - self.times_ns["lreq_rise"]) * 1e3
+
+    @property
+    def input_lag_ps(self) -> float:
+        return abs(self.times_ns["af_fall"] - self.times_ns["at_fall"]) * 1e3
+
+    def margin_ps(self, before: str, after: str = "rack_rise") -> float:
+        """Time from `before` to `after`. lreq_fall -> rack_rise must stay positive: the PDN is gated by
+        LReq and RAck only, so RAck rising while LReq is still high would discharge both outputs through
+        the precharged sense amplifier (a relative-timing assumption of this architecture)."""
+        return (self.times_ns[after] - self.times_ns[before]) * 1e3
+
+
+@dataclass
+class BenchResult:
+    config: BenchConfig
+    netlist: str
+    cycles: list[Cycle]
+    deadlock: Deadlock | None
+    rail_checks: list[dict]        # one per (rail, phase, edge): t_ns, v, limit_v, ok
+    sim_time_ns: float
+
+    @property
+    def complete(self) -> bool:
+        return self.deadlock is None and len(self.cycles) == len(self.config.bits)
+
+    @property
+    def counted(self) -> list[Cycle]:
+        last = len(self.config.bits) - COOLDOWN_CYCLES
+        return [c for c in self.cycles if WARMUP_CYCLES <= c.index < last]
+
+    @property
+    def rail_failures(self) -> list[dict]:
+        return [r for r in self.rail_checks if not r["ok"]]
+
+    @property
+    def function_failures(self) -> list[Cycle]:
+        want = {1: "T", 0: "F"}
+        return [c for c in self.cycles if c.first_rail != want[c.bit] or c.receiver_first != want[c.bit]]
+
+    def cycle_time_ns(self) -> float:
+        c = self.counted
+        return (c[-1].times_ns["lack_rise"] - c[0].times_ns["start"]) / len(c)
+
+    def energy_stats(self, supply: str) -> dict[str, float]:
+        """Mean energy per data value, their difference, NED = (Emax-Emin)/Emax and NSD = sigma/mean over
+        all counted cycles."""
+        e = np.array([c.energy_fJ[supply] for c in self.counted])
+        bits = np.array([c.bit for c in self.counted])
+        e0, e1 = float(e[bits == 0].mean()), float(e[bits == 1].mean())
+        return {"E0_fJ": e0, "E1_fJ": e1, "diff_fJ": e1 - e0, "NED": float((e.max() - e.min()) / e.max()),
+                "NSD": float(e.std() / e.mean()), "mean_fJ": float(e.mean())}
+
+    def transition_means(self, supply: str) -> dict[tuple[int, int], float]:
+        """Mean energy of the counted cycles by (previous bit, bit): history shows as repeat vs change."""
+        by: dict[tuple[int, int], list[float]] = {}
+        for c in self.counted:
+            by.setdefault((self.config.bits[c.index - 1], c.bit), []).append(c.energy_fJ[supply])
+        return {k: float(np.mean(v)) for k, v in sorted(by.items())}
+
+    def history_fJ(self, supply: str) -> float:
+        """Mean energy of repeated values (0->0, 1->1) minus that of changed values (0->1, 1->0)."""
+        m = self.transition_means(supply)
+        return (m[0, 0] + m[1, 1] - m[0, 1] - m[1, 0]) / 2
+
+    def mean_of(self, attr: str, bit: int | None = None) -> float:
+        vals = [getattr(c, attr) for c in self.counted if bit is None or c.bit == bit]
+        return float(np.mean(vals))
+
+    def min_margin_ps(self, before: str, after: str = "rack_rise") -> float:
+        return min(c.margin_ps(before, after) for c in self.cycles)
+
+
+def _first_after(times: np.ndarray, t: float) -> float | None:
+    later = times[times > t]
+    return float(later[0]) if later.size else None
+
+
+def analyse(w: Waves, cfg: BenchConfig, netlist: str) -> BenchResult:
+    vdd = ngspice.CORNERS[cfg.corner].vdd
+    half = 0.5 * vdd
+    ns = 1e-9
+    timeout = cfg.timeout_ns * ns
+    t_end = float(w.t[-1])
+    sigs = {sig for _, sig, _, _ in EVENTS} | {"a_t", "a_f", "lack_s"}
+    edges = {(sig, up): w.crossings(f"v({sig})", half, up) for sig in sigs for up in (True, False)}
+
+    cycles: list[Cycle] = []
+    deadlock: Deadlock | None = None
+    t_start = 0.0  # LAck starts high
+    r_start = 0.0
+    for k, bit in enumerate(cfg.bits):
+        times = {"start": t_start}
+        try:
+            for name, sig, up, causes in EVENTS:
+                after = max(times[c] for c in causes)
+                t = _first_after(edges[sig, up], after)
+                if t is None or t - after > timeout:
+                    if t is None and t_end - after < timeout:
+                        raise ToolError(f"the simulation ended {(t_end - after) / ns:.2f} ns after the cause of "
+                                        f"{name} in cycle {k}, before its timeout: raise CYCLE_BUDGET_NS")
+                    raise Deadlock(k, name, after / ns, cfg.timeout_ns)
+                times[name] = t
+        except Deadlock as dl:
+            deadlock = dl
+            break
+        for rail, sig in (("at_fall", "a_t"), ("af_fall", "a_f")):
+            times[rail] = _first_after(edges[sig, False], t_start) or float("nan")
+        cyc = Cycle(k, bit, {n: v / ns for n, v in times.items()},
+                    "T" if times["zt_fall"] < times["zf_fall"] else "F",
+                    "T" if times["rt_fall"] < times["rf_fall"] else "F")
+        # each cell's energy for bit k over its own k-th handshake cycle (cut at its own LAck rising):
+        # S's from its LAck, R's from its LAck (= the DUT's RAck), the DUT's and the environment's from the
+        # DUT's LAck
+        s_rises = np.concatenate(([0.0], edges["lack_s", True]))
+        e = cyc.energy_fJ
+        for supply in ("dut", "env"):
+            e[supply] = w.energy_fJ(f"v(q_{supply})", vdd, times["start"], times["lack_rise"])
+        e["s"] = (w.energy_fJ("v(q_s)", vdd, s_rises[k], s_rises[k + 1])
+                  if k + 1 < len(s_rises) else float("nan"))
+        e["r"] = w.energy_fJ("v(q_r)", vdd, r_start, times["rack_rise"])
+        e["nb"] = e["s"] + e["r"]
+        e["dut+nb"] = e["dut"] + e["nb"]
+        cycles.append(cyc)
+        t_start = times["lack_rise"]
+        r_start = times["rack_rise"]
+
+    checks = _rail_checks(w, vdd, cycles)
+    return BenchResult(cfg, netlist, cycles, deadlock, checks, t_end / ns)
+
+
+def _rail_checks(w: Waves, vdd: float, cycles: list[Cycle]) -> list[dict]:
+    """Hazard 5: every rail above HIGH_FRACTION*VDD when its receiver's precharge ends (receiver's LAck
+    rising through 20 % VDD, its precharge devices still on) and below LOW_FRACTION*VDD when its
+    receiver's precharge starts (LAck falling through 80 % VDD). One-sided, so over- and undershoot pass
+    (hazard 9); the values are kept. Also 'hold': the DUT's outputs stay above HIGH_FRACTION*VDD from the
+    end of their precharge until the DUT's next LReq (a clamp or PDN that fires early shows here)."""
+    if not cycles:
+        return []
+    t0 = cycles[0].times_ns["start"] * 1e-9
+    t1 = cycles[-1].times_ns["lack_rise"] * 1e-9
+    hi, lo = HIGH_FRACTION * vdd, LOW_FRACTION * vdd
+    out = []
+    for rails, lack in ((("a_t", "a_f"), "lack_d"), (("z_t", "z_f"), "lack_r"), (("r_t", "r_f"), "lack_l")):
+        ends = w.crossings(f"v({lack})", 0.2 * vdd, True)
+        starts = w.crossings(f"v({lack})", 0.8 * vdd, False)
+        for rail in rails:
+            for phase, times in (("precharge", ends), ("evaluate", starts)):
+                for t in times[(times > t0) & (times <= t1 + 1e-12)]:
+                    v = w.at(f"v({rail})", t)
+                    ok = v > hi if phase == "precharge" else v < lo
+                    out.append({"rail": rail, "phase": phase, "t_ns": t * 1e9, "v": v,
+                                "limit_v": hi if phase == "precharge" else lo, "ok": ok})
+    for prev, nxt in zip(cycles, cycles[1:]):
+        ta = (prev.times_ns["rack_rise"]) * 1e-9
+        tb = nxt.times_ns["lreq_rise"] * 1e-9
+        for rail in ("z_t", "z_f"):
+            v = w.extreme(f"v({rail})", ta, tb, lowest=True)
+            out.append({"rail": rail, "phase": "hold", "t_ns": ta * 1e9, "v": v, "limit_v": hi, "ok": v > hi})
+    return out
+
+
+# --------------------------------------------------------------------------------------------- running
+
+def prepare_netlists(dut_netlist: Path, work: Path, neighbour_netlist: Path | None = None) -> tuple[Path, Path]:
+    """Write the DUT and the neighbours (default: the hand-written schematic) as ngspice subcircuits
+    dut_adlbl / nb_adlbl into `work`."""
+    dut_netlist = Path(dut_netlist)
+    nb = Path(neighbour_netlist or SCHEMATIC)
+    for p in (dut_netlist, nb):
+        if not p.exists():
+            raise NetlistError(f"no netlist {p}")
+    work.mkdir(parents=True, exist_ok=True)
+    dut_text = to_ngspice(dut_netlist.read_text(), CELL, "dut_adlbl", str(dut_netlist))
+    dut = work / "dut.spice"
+    dut.write_text(dut_text)
+    nbp = work / "neighbours.spice"
+    nbp.write_text(to_ngspice(nb.read_text(), CELL, "nb_adlbl", str(nb)))
+    return dut, nbp
+
+
+def run_bench(dut_netlist: Path, cfg: BenchConfig, work: Path, neighbour_netlist: Path | None = None) -> BenchResult:
+    """Simulate the chain with `dut_netlist` as the DUT under `cfg` and analyse every cycle. A deadlock is
+    recorded in the result (not raised), so that callers and tests can look at it; a simulation that
+    fails to run raises ToolError."""
+    if not cfg.bits:
+        raise ValueError("the bench needs a bit sequence (BenchConfig.bits)")
+    if cfg.corner not in ngspice.CORNERS:
+        raise ValueError(f"unknown corner {cfg.corner}; use one of {list(ngspice.CORNERS)}")
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    dut, nb = prepare_netlists(dut_netlist, work, neighbour_netlist)
+    wave = work / "wave.txt"
+    if wave.exists():
+        wave.unlink()
+    ngspice.run(build_deck(dut, nb, cfg, work), work, "handshake", timeout_s=900)
+    result = analyse(Waves.read(wave), cfg, str(dut_netlist))
+    wave.unlink()  # large; the result keeps what the report needs
+    return result

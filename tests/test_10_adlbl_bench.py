@@ -1,0 +1,122 @@
+"""Level 10: the ADLBL buffer's schematic and its reactive handshake bench (abrail.simulation.handshake).
+
+The bench runs the hand-written schematic in a chain (source -> S -> DUT -> R -> sink) at typ and slow: every
+cycle must complete, every rail must pass the precharge/evaluate checks and the outputs must follow the
+buffer's function. Planted faults show that the checks can fail: a cut completion-NOR input left floating
+high must be reported as a DEADLOCK within the timeout, and a swapped PDN must fail the function check.
+"""
+
+from pathlib import Path
+
+import pytest
+
+from abrail.errors import NetlistError
+from abrail.netlists.circuit import load_cell
+from abrail.simulation import handshake as hs
+from conftest import CASES, ROOT
+
+CELL = hs.CELL
+WORK = ROOT / "build" / "adlbl_bench_test"  # not under build/test, which other sessions wipe
+COUNTED = 8  # per run: enough for every transition, short enough for CI
+
+
+def _mirror(net: str) -> str:
+    pairs = {"AT": "AF", "sT": "sF", "ZT": "ZF", "nT": "nF"}
+    pairs.update({v: k for k, v in pairs.items()})
+    return pairs.get(net, net)
+
+
+def test_schematic_is_mirror_symmetric_and_in_the_slice_rows():
+    c = load_cell(CELL)
+    assert c.pins == hs.PINS
+    devs = {d.name: d for d in c.devices}
+    for d in c.devices:
+        assert 0.30 <= d.w_um <= 0.50, d.name
+        assert d.l_um == 0.13, d.name
+        assert d.name.endswith(("_T", "_F")), d.name
+        twin = devs.get(d.name[:-1] + ("F" if d.name.endswith("_T") else "T"))
+        assert twin is not None, f"{d.name} has no mirror twin"
+        assert (twin.kind, twin.w_um) == (d.kind, d.w_um), d.name
+        # drain/source may swap in the twin (the pass transistor AT->AF / AF->AT)
+        assert twin.gate == _mirror(d.gate), d.name
+        assert {twin.drain, twin.source} == {_mirror(d.drain), _mirror(d.source)}, d.name
+
+
+def test_converter_makes_x_lines_and_checks_ports():
+    text = hs.SCHEMATIC.read_text()
+    out = hs.to_ngspice(text, CELL, "dut_adlbl")
+    lines = out.splitlines()
+    assert lines[0] == ".subckt dut_adlbl " + " ".join(hs.PINS)
+    assert lines[-1] == ".ends dut_adlbl"
+    body = lines[1:-1]
+    assert len(body) == len(load_cell(CELL).devices)
+    assert all(ln.startswith("XM") and (" sg13_lv_nmos " in ln or " sg13_lv_pmos " in ln) for ln in body)
+    # an extracted netlist comes as X-lines and capacitors: they pass unchanged
+    extracted = out.replace("dut_adlbl", CELL).replace(".ends", "C1 ZT VSS 0.3f\n.ends")
+    again = hs.to_ngspice(extracted, CELL, "dut_adlbl")
+    assert again.splitlines()[1:-2] == body and again.splitlines()[-2] == "C1 ZT VSS 0.3f"
+    with pytest.raises(NetlistError, match="ports"):
+        hs.to_ngspice(text.replace("RReq RAck VDD VSS", "RAck RReq VDD VSS", 1), CELL)
+    with pytest.raises(NetlistError, match="cannot simulate"):
+        hs.to_ngspice(text.replace(".ENDS", "L1 ZT ZF 1n\n.ENDS"), CELL)
+    with pytest.raises(NetlistError, match="no .subckt"):
+        hs.to_ngspice(text, "other_cell")
+
+
+@pytest.mark.parametrize("case", ["adlbl_nor_cut_high", "adlbl_nor_cut_low", "adlbl_inverting_pdn"])
+def test_fault_cases_are_the_schematic_but_for_the_fault(case):
+    """The planted faults must track the schematic: same devices, only the stated nets changed."""
+    good = load_cell(CELL)
+    text = (CASES / f"{case}.cdl").read_text()
+    bad_lines = [ln for ln in text[text.index(".SUBCKT"):].splitlines() if ln[:1] == "M"]
+    good_lines = [ln for ln in hs.SCHEMATIC.read_text().splitlines() if ln[:1] == "M"]
+    assert len(bad_lines) == len(good.devices) == len(good_lines)
+    changed = [(g, b) for g, b in zip(good_lines, bad_lines) if g != b]
+    if case.startswith("adlbl_nor_cut"):
+        assert {b.split()[0] for _, b in changed} == {"MP_nor2_T", "MP_nor1_F", "MN_nor_F"}
+        assert all(b.split()[2] == "ZFcut" and g.split()[2] == "ZF" for g, b in changed)
+        rail = "VDD" if case.endswith("high") else "VSS"
+        assert f"Rleak ZFcut {rail} 1G" in text
+    else:
+        assert {b.split()[0] for _, b in changed} == {"MN_pdn_T", "MN_pdn_F"}
+
+
+def _run(netlist: Path, corner: str, tag: str, **loads) -> hs.BenchResult:
+    bits = hs.random_bits(COUNTED)
+    cfg = hs.BenchConfig(corner, bits, **loads)
+    return hs.run_bench(netlist, cfg, WORK / f"{tag}_{corner}")
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+def test_schematic_handshake_completes_and_buffers(corner):
+    r = _run(hs.SCHEMATIC, corner, "schematic", load_zt_fF=2.0, load_zf_fF=26.0)
+    assert r.deadlock is None, str(r.deadlock)
+    assert r.complete and len(r.cycles) == len(r.config.bits)
+    assert hs.transitions([c.bit for c in r.counted]) >= hs.ALL_TRANSITIONS
+    assert not r.function_failures, [(c.index, c.bit, c.first_rail, c.receiver_first) for c in r.function_failures]
+    assert r.rail_checks and not r.rail_failures, r.rail_failures[:5]
+    phases = {x["phase"] for x in r.rail_checks}
+    assert phases == {"precharge", "evaluate", "hold"}
+    # every counted cycle has its energy booked on every supply
+    for c in r.counted:
+        assert set(c.energy_fJ) >= {"dut", "s", "r", "nb", "dut+nb", "env"}
+        assert c.energy_fJ["dut"] > 0 and c.energy_fJ["r"] > 0
+    # the PDN's relative-timing assumption (LReq low before RAck rises again) holds
+    assert r.min_margin_ps("lreq_fall") > 0
+
+
+def test_cut_nor_input_floating_high_deadlocks_within_the_timeout():
+    r = _run(CASES / "adlbl_nor_cut_high.cdl", "typ", "nor_cut_high")
+    assert r.deadlock is not None, "the cut NOR input (floating high) did not hang the handshake"
+    assert r.deadlock.cycle == 0 and r.deadlock.event == "rreq_rise"
+    assert r.deadlock.timeout_ns == r.config.timeout_ns
+    # the detector fired inside the simulated time: cause + timeout <= end of the run
+    assert r.deadlock.since_ns + r.deadlock.timeout_ns <= r.sim_time_ns
+    assert not r.complete
+
+
+def test_inverting_pdn_fails_the_function_check():
+    r = _run(CASES / "adlbl_inverting_pdn.cdl", "typ", "inverting_pdn")
+    assert r.deadlock is None
+    assert len(r.function_failures) == len(r.cycles) > 0
+    assert all(c.first_rail == ("F" if c.bit else "T") for c in r.cycles)
