@@ -270,4 +270,226 @@ library (abrail_slow_1p08V_125C) {
       }
     }
   }
+  cell (abrail_wddl_buf_1) {
+    area : 14.5152;
+    cell_leakage_power : 937.08;
+    leakage_power () {
+      value : 1073.9;
+      when : "!AT&!AF&!ZT&!ZF";
+    }
+    leakage_power () {
+      value : 937.08;
+      when : "!AT&AF&!ZT&ZF";
+    }
+    leakage_power () {
+      value : 937.08;
+      when : "AT&!AF&ZT&!ZF";
+    }
+    leakage_power () {
+      value : 800.21;
+      when : "AT&AF&ZT&ZF";
+    }
+    pin (AT) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0024057;
+      rise_capacitance : 0.0024046;
+      rise_capacitance_range (0.0023948, 0.0024085);
+      fall_capacitance : 0.0024068;
+      fall_capacitance_range (0.0023998, 0.0024091);
+    }
+    pin (AF) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0024057;
+      rise_capacitance : 0.0024046;
+      rise_capacitance_range (0.0023948, 0.0024085);
+      fall_capacitance : 0.0024068;
+      fall_capacitance_range (0.0023998, 0.0024091);
+    }
+    pin (ZT) {
+      direction : "output";
+      function : "AT";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "AT";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.088632, 0.19191, 0.25957, 0.37107, 0.55752, 0.86811, 1.3857", \
+            "0.12562, 0.2287, 0.29649, 0.40812, 0.59463, 0.90526, 1.4228", \
+            "0.16039, 0.26337, 0.33124, 0.44296, 0.62955, 0.94024, 1.4579", \
+            "0.21737, 0.32272, 0.39038, 0.50204, 0.68864, 0.99937, 1.517", \
+            "0.29817, 0.41038, 0.47791, 0.58925, 0.7754, 1.0859, 1.6034", \
+            "0.40777, 0.53591, 0.60292, 0.71365, 0.89953, 1.2095, 1.7263", \
+            "0.5538, 0.7122, 0.7809, 0.89069, 1.0754, 1.3846, 1.9009" \
+          );
+        }
+        rise_transition (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03162, 0.16398, 0.2601, 0.41934, 0.68611, 1.1308, 1.8719", \
+            "0.031439, 0.16397, 0.26009, 0.41932, 0.6861, 1.1308, 1.8719", \
+            "0.032653, 0.164, 0.26008, 0.41932, 0.6861, 1.1308, 1.8719", \
+            "0.0414, 0.16497, 0.26028, 0.41932, 0.6861, 1.1308, 1.8719", \
+            "0.056358, 0.16982, 0.26289, 0.42061, 0.68656, 1.1308, 1.8719", \
+            "0.080654, 0.18179, 0.26971, 0.42459, 0.68912, 1.1323, 1.8724", \
+            "0.11727, 0.2118, 0.28871, 0.4347, 0.69492, 1.1365, 1.8751" \
+          );
+        }
+        cell_fall (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.094935, 0.18763, 0.24544, 0.34037, 0.49892, 0.76291, 1.2027", \
+            "0.13086, 0.22355, 0.28147, 0.37647, 0.53507, 0.79909, 1.2389", \
+            "0.16495, 0.25791, 0.31591, 0.411, 0.56966, 0.83372, 1.2736", \
+            "0.21978, 0.31592, 0.3738, 0.46883, 0.62749, 0.89156, 1.3314", \
+            "0.29463, 0.39803, 0.45632, 0.5516, 0.70973, 0.97345, 1.4131", \
+            "0.38995, 0.50788, 0.56653, 0.66126, 0.81955, 1.0834, 1.5222", \
+            "0.50411, 0.64824, 0.70975, 0.80455, 0.96183, 1.2246, 1.6635" \
+          );
+        }
+        fall_transition (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.030423, 0.13579, 0.21186, 0.33859, 0.55113, 0.90551, 1.4962", \
+            "0.030484, 0.13583, 0.21185, 0.3386, 0.55113, 0.90552, 1.4962", \
+            "0.031858, 0.13593, 0.21188, 0.3386, 0.55113, 0.90552, 1.4962", \
+            "0.039961, 0.13775, 0.21253, 0.33867, 0.55114, 0.90551, 1.4962", \
+            "0.054441, 0.14485, 0.21732, 0.34122, 0.55222, 0.90557, 1.4962", \
+            "0.0786, 0.15919, 0.22659, 0.34728, 0.55659, 0.90853, 1.4975", \
+            "0.115, 0.19, 0.24852, 0.36057, 0.56411, 0.9142, 1.5019" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "AT";
+        rise_power (abrail_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0051839, 0.0055803, 0.0056102, 0.005627, 0.0056364, 0.0056409, 0.0056438", \
+            "0.0050354, 0.0054166, 0.0054701, 0.005505, 0.0055256, 0.0055364, 0.0055425", \
+            "0.0049279, 0.0052748, 0.005342, 0.0053924, 0.0054258, 0.0054461, 0.0054579", \
+            "0.004975, 0.0052502, 0.0053263, 0.0053912, 0.0054409, 0.0054738, 0.0054945", \
+            "0.0051064, 0.0053156, 0.005389, 0.0054621, 0.0055252, 0.0055728, 0.0056054", \
+            "0.0055766, 0.0056476, 0.005711, 0.0057815, 0.0058506, 0.0059101, 0.0059556", \
+            "0.0067197, 0.0065573, 0.0065954, 0.0066502, 0.0067146, 0.0067784, 0.0068338" \
+          );
+        }
+        fall_power (abrail_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0050347, 0.0054494, 0.0054804, 0.0054992, 0.0055104, 0.005517, 0.0055205", \
+            "0.0048994, 0.0053154, 0.0053645, 0.0053961, 0.0054153, 0.0054268, 0.0054332", \
+            "0.0047977, 0.0052003, 0.005266, 0.0053127, 0.0053434, 0.0053623, 0.0053733", \
+            "0.0048344, 0.0051599, 0.0052399, 0.0053033, 0.0053486, 0.0053787, 0.0053973", \
+            "0.004961, 0.0052155, 0.0052954, 0.0053735, 0.0054348, 0.0054788, 0.0055079", \
+            "0.0054262, 0.0055133, 0.0055898, 0.0056705, 0.0057426, 0.0058001, 0.0058413", \
+            "0.0065573, 0.0063755, 0.0064253, 0.0064925, 0.0065656, 0.0066324, 0.0066848" \
+          );
+        }
+      }
+    }
+    pin (ZF) {
+      direction : "output";
+      function : "AF";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "AF";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.088632, 0.19191, 0.25957, 0.37107, 0.55752, 0.86811, 1.3857", \
+            "0.12562, 0.2287, 0.29649, 0.40812, 0.59463, 0.90526, 1.4228", \
+            "0.16039, 0.26337, 0.33124, 0.44296, 0.62955, 0.94024, 1.4579", \
+            "0.21737, 0.32272, 0.39038, 0.50204, 0.68864, 0.99937, 1.517", \
+            "0.29817, 0.41038, 0.47791, 0.58925, 0.7754, 1.0859, 1.6034", \
+            "0.40777, 0.53591, 0.60292, 0.71365, 0.89953, 1.2095, 1.7263", \
+            "0.5538, 0.7122, 0.7809, 0.89069, 1.0754, 1.3846, 1.9009" \
+          );
+        }
+        rise_transition (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.03162, 0.16398, 0.2601, 0.41934, 0.68611, 1.1308, 1.8719", \
+            "0.031439, 0.16397, 0.26009, 0.41932, 0.6861, 1.1308, 1.8719", \
+            "0.032653, 0.164, 0.26008, 0.41932, 0.6861, 1.1308, 1.8719", \
+            "0.0414, 0.16497, 0.26028, 0.41932, 0.6861, 1.1308, 1.8719", \
+            "0.056358, 0.16982, 0.26289, 0.42061, 0.68656, 1.1308, 1.8719", \
+            "0.080654, 0.18179, 0.26971, 0.42459, 0.68912, 1.1323, 1.8724", \
+            "0.11727, 0.2118, 0.28871, 0.4347, 0.69492, 1.1365, 1.8751" \
+          );
+        }
+        cell_fall (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.094935, 0.18763, 0.24544, 0.34037, 0.49892, 0.76291, 1.2027", \
+            "0.13086, 0.22355, 0.28147, 0.37647, 0.53507, 0.79909, 1.2389", \
+            "0.16495, 0.25791, 0.31591, 0.411, 0.56966, 0.83372, 1.2736", \
+            "0.21978, 0.31592, 0.3738, 0.46883, 0.62749, 0.89156, 1.3314", \
+            "0.29463, 0.39803, 0.45632, 0.5516, 0.70973, 0.97345, 1.4131", \
+            "0.38995, 0.50788, 0.56653, 0.66126, 0.81955, 1.0834, 1.5222", \
+            "0.50411, 0.64824, 0.70975, 0.80455, 0.96183, 1.2246, 1.6635" \
+          );
+        }
+        fall_transition (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.030423, 0.13579, 0.21186, 0.33859, 0.55113, 0.90551, 1.4962", \
+            "0.030484, 0.13583, 0.21185, 0.3386, 0.55113, 0.90552, 1.4962", \
+            "0.031858, 0.13593, 0.21188, 0.3386, 0.55113, 0.90552, 1.4962", \
+            "0.039961, 0.13775, 0.21253, 0.33867, 0.55114, 0.90551, 1.4962", \
+            "0.054441, 0.14485, 0.21732, 0.34122, 0.55222, 0.90557, 1.4962", \
+            "0.0786, 0.15919, 0.22659, 0.34728, 0.55659, 0.90853, 1.4975", \
+            "0.115, 0.19, 0.24852, 0.36057, 0.56411, 0.9142, 1.5019" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "AF";
+        rise_power (abrail_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0051839, 0.0055803, 0.0056102, 0.005627, 0.0056364, 0.0056409, 0.0056438", \
+            "0.0050354, 0.0054166, 0.0054701, 0.005505, 0.0055256, 0.0055364, 0.0055425", \
+            "0.0049279, 0.0052748, 0.005342, 0.0053924, 0.0054258, 0.0054461, 0.0054579", \
+            "0.004975, 0.0052502, 0.0053263, 0.0053912, 0.0054409, 0.0054738, 0.0054945", \
+            "0.0051064, 0.0053156, 0.005389, 0.0054621, 0.0055252, 0.0055728, 0.0056054", \
+            "0.0055766, 0.0056476, 0.005711, 0.0057815, 0.0058506, 0.0059101, 0.0059556", \
+            "0.0067197, 0.0065573, 0.0065954, 0.0066502, 0.0067146, 0.0067784, 0.0068338" \
+          );
+        }
+        fall_power (abrail_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0050347, 0.0054494, 0.0054804, 0.0054992, 0.0055104, 0.005517, 0.0055205", \
+            "0.0048994, 0.0053154, 0.0053645, 0.0053961, 0.0054153, 0.0054268, 0.0054332", \
+            "0.0047977, 0.0052003, 0.005266, 0.0053127, 0.0053434, 0.0053623, 0.0053733", \
+            "0.0048344, 0.0051599, 0.0052399, 0.0053033, 0.0053486, 0.0053787, 0.0053973", \
+            "0.004961, 0.0052155, 0.0052954, 0.0053735, 0.0054348, 0.0054788, 0.0055079", \
+            "0.0054262, 0.0055133, 0.0055898, 0.0056705, 0.0057426, 0.0058001, 0.0058413", \
+            "0.0065573, 0.0063755, 0.0064253, 0.0064925, 0.0065656, 0.0066324, 0.0066848" \
+          );
+        }
+      }
+    }
+  }
 }

@@ -46,7 +46,7 @@ library (abrail_typ_1p20V_25C) {
   }
   cell (abrail_buf_1) {
     area : 9.072;
-    cell_leakage_power : 95.955;
+    cell_leakage_power : 95.954;
     leakage_power () {
       value : 108.24;
       when : "!A&!X";
@@ -265,6 +265,228 @@ library (abrail_typ_1p20V_25C) {
             "0.0033483, 0.0024068, 0.0022753, 0.0021757, 0.0021485, 0.0021574, 0.0021805", \
             "0.0058792, 0.0039164, 0.0034773, 0.0030893, 0.0027765, 0.0025602, 0.0024293", \
             "0.01125, 0.0077876, 0.0068127, 0.0058464, 0.0049385, 0.0041561, 0.0035386" \
+          );
+        }
+      }
+    }
+  }
+  cell (abrail_wddl_buf_1) {
+    area : 14.5152;
+    cell_leakage_power : 175.38;
+    leakage_power () {
+      value : 200.42;
+      when : "!AT&!AF&!ZT&!ZF";
+    }
+    leakage_power () {
+      value : 175.38;
+      when : "!AT&AF&!ZT&ZF";
+    }
+    leakage_power () {
+      value : 175.38;
+      when : "AT&!AF&ZT&!ZF";
+    }
+    leakage_power () {
+      value : 150.35;
+      when : "AT&AF&ZT&ZF";
+    }
+    pin (AT) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0025155;
+      rise_capacitance : 0.0025145;
+      rise_capacitance_range (0.0024986, 0.0025222);
+      fall_capacitance : 0.0025166;
+      fall_capacitance_range (0.002506, 0.0025221);
+    }
+    pin (AF) {
+      direction : "input";
+      max_transition : 2.5074;
+      capacitance : 0.0025155;
+      rise_capacitance : 0.0025145;
+      rise_capacitance_range (0.0024986, 0.0025222);
+      fall_capacitance : 0.0025166;
+      fall_capacitance_range (0.002506, 0.0025221);
+    }
+    pin (ZT) {
+      direction : "output";
+      function : "AT";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "AT";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.05655, 0.12262, 0.16584, 0.23701, 0.35599, 0.55419, 0.88448", \
+            "0.091431, 0.15725, 0.20054, 0.27182, 0.39088, 0.58913, 0.91945", \
+            "0.11895, 0.18612, 0.22932, 0.3006, 0.41969, 0.61798, 0.94832", \
+            "0.15815, 0.22854, 0.27169, 0.34277, 0.4617, 0.6599, 0.99021", \
+            "0.21177, 0.289, 0.33181, 0.4027, 0.52156, 0.71943, 1.0495", \
+            "0.28304, 0.37392, 0.41699, 0.48725, 0.60551, 0.80318, 1.133", \
+            "0.37804, 0.49135, 0.5381, 0.60886, 0.72681, 0.92407, 1.2534" \
+          );
+        }
+        rise_transition (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.020512, 0.10569, 0.1678, 0.27084, 0.44345, 0.73112, 1.2107", \
+            "0.020823, 0.10572, 0.16788, 0.27089, 0.44346, 0.73113, 1.2107", \
+            "0.026611, 0.10618, 0.16798, 0.2709, 0.44346, 0.73114, 1.2107", \
+            "0.033301, 0.10838, 0.16902, 0.27135, 0.44355, 0.73113, 1.2107", \
+            "0.044759, 0.11358, 0.17198, 0.27307, 0.44467, 0.73169, 1.2107", \
+            "0.062058, 0.12615, 0.17941, 0.27681, 0.44698, 0.73341, 1.2119", \
+            "0.088914, 0.15445, 0.19993, 0.28912, 0.45372, 0.73767, 1.2147" \
+          );
+        }
+        cell_fall (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.062403, 0.11902, 0.15365, 0.21043, 0.30525, 0.46308, 0.72602", \
+            "0.096413, 0.1532, 0.1879, 0.24476, 0.33964, 0.4975, 0.76046", \
+            "0.12337, 0.18187, 0.2166, 0.27347, 0.36834, 0.52623, 0.7892", \
+            "0.16092, 0.22326, 0.2583, 0.31522, 0.40986, 0.56762, 0.83051", \
+            "0.20962, 0.27888, 0.31414, 0.37099, 0.46589, 0.62359, 0.8861", \
+            "0.26983, 0.35151, 0.38799, 0.44482, 0.53915, 0.69659, 0.95933", \
+            "0.34121, 0.44265, 0.4835, 0.54239, 0.63705, 0.79428, 1.0564" \
+          );
+        }
+        fall_transition (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.020761, 0.082667, 0.12821, 0.20444, 0.33256, 0.54616, 0.90228", \
+            "0.02073, 0.08268, 0.1282, 0.20441, 0.33257, 0.54615, 0.90229", \
+            "0.02517, 0.083633, 0.12862, 0.20454, 0.33253, 0.54618, 0.90228", \
+            "0.032171, 0.087457, 0.13097, 0.20572, 0.33295, 0.54618, 0.90229", \
+            "0.043283, 0.094375, 0.1357, 0.20892, 0.33513, 0.54757, 0.90274", \
+            "0.060857, 0.10854, 0.14562, 0.21482, 0.33861, 0.55042, 0.90495", \
+            "0.087458, 0.13687, 0.1687, 0.23097, 0.34855, 0.55622, 0.90903" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "AT";
+        rise_power (abrail_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0063576, 0.006925, 0.0069744, 0.0070041, 0.0070212, 0.0070312, 0.0070371", \
+            "0.0061055, 0.0066017, 0.0066895, 0.006754, 0.0067964, 0.0068221, 0.0068372", \
+            "0.0063034, 0.0066049, 0.0067044, 0.0067866, 0.0068474, 0.0068874, 0.0069125", \
+            "0.0064188, 0.006681, 0.0067804, 0.0068752, 0.0069538, 0.0070113, 0.0070498", \
+            "0.0069772, 0.0070751, 0.0071619, 0.0072521, 0.0073403, 0.0074143, 0.0074685", \
+            "0.0083752, 0.0081781, 0.0082313, 0.0083059, 0.008391, 0.0084719, 0.0085404", \
+            "0.011517, 0.010792, 0.010788, 0.010821, 0.010881, 0.010954, 0.011027" \
+          );
+        }
+        fall_power (abrail_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0062644, 0.006768, 0.0068126, 0.0068405, 0.0068576, 0.0068678, 0.0068742", \
+            "0.0059944, 0.0065277, 0.0066114, 0.00667, 0.0067084, 0.0067328, 0.0067468", \
+            "0.0060788, 0.0064756, 0.0065755, 0.006652, 0.0067058, 0.0067404, 0.0067623", \
+            "0.0062547, 0.0065704, 0.0066865, 0.0067847, 0.0068579, 0.0069083, 0.0069408", \
+            "0.0068209, 0.0069709, 0.0070761, 0.0071783, 0.0072641, 0.0073326, 0.0073792", \
+            "0.0082591, 0.0080626, 0.0081379, 0.0082304, 0.0083251, 0.0084057, 0.008467", \
+            "0.011423, 0.010652, 0.01067, 0.010726, 0.010804, 0.010887, 0.010959" \
+          );
+        }
+      }
+    }
+    pin (ZF) {
+      direction : "output";
+      function : "AF";
+      min_capacitance : 0.001;
+      max_capacitance : 0.3;
+      timing () {
+        related_pin : "AF";
+        timing_sense : positive_unate;
+        timing_type : combinational;
+        cell_rise (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.05655, 0.12262, 0.16584, 0.23701, 0.35599, 0.55419, 0.88448", \
+            "0.091431, 0.15725, 0.20054, 0.27182, 0.39088, 0.58913, 0.91945", \
+            "0.11895, 0.18612, 0.22932, 0.3006, 0.41969, 0.61798, 0.94832", \
+            "0.15815, 0.22854, 0.27169, 0.34277, 0.4617, 0.6599, 0.99021", \
+            "0.21177, 0.289, 0.33181, 0.4027, 0.52156, 0.71943, 1.0495", \
+            "0.28304, 0.37392, 0.41699, 0.48725, 0.60551, 0.80318, 1.133", \
+            "0.37804, 0.49135, 0.5381, 0.60886, 0.72681, 0.92407, 1.2534" \
+          );
+        }
+        rise_transition (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.020512, 0.10569, 0.1678, 0.27084, 0.44345, 0.73112, 1.2107", \
+            "0.020823, 0.10572, 0.16788, 0.27089, 0.44346, 0.73113, 1.2107", \
+            "0.026611, 0.10618, 0.16798, 0.2709, 0.44346, 0.73114, 1.2107", \
+            "0.033301, 0.10838, 0.16902, 0.27135, 0.44355, 0.73113, 1.2107", \
+            "0.044759, 0.11358, 0.17198, 0.27307, 0.44467, 0.73169, 1.2107", \
+            "0.062058, 0.12615, 0.17941, 0.27681, 0.44698, 0.73341, 1.2119", \
+            "0.088914, 0.15445, 0.19993, 0.28912, 0.45372, 0.73767, 1.2147" \
+          );
+        }
+        cell_fall (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.062403, 0.11902, 0.15365, 0.21043, 0.30525, 0.46308, 0.72602", \
+            "0.096413, 0.1532, 0.1879, 0.24476, 0.33964, 0.4975, 0.76046", \
+            "0.12337, 0.18187, 0.2166, 0.27347, 0.36834, 0.52623, 0.7892", \
+            "0.16092, 0.22326, 0.2583, 0.31522, 0.40986, 0.56762, 0.83051", \
+            "0.20962, 0.27888, 0.31414, 0.37099, 0.46589, 0.62359, 0.8861", \
+            "0.26983, 0.35151, 0.38799, 0.44482, 0.53915, 0.69659, 0.95933", \
+            "0.34121, 0.44265, 0.4835, 0.54239, 0.63705, 0.79428, 1.0564" \
+          );
+        }
+        fall_transition (abrail_delay_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.020761, 0.082667, 0.12821, 0.20444, 0.33256, 0.54616, 0.90228", \
+            "0.02073, 0.08268, 0.1282, 0.20441, 0.33257, 0.54615, 0.90229", \
+            "0.02517, 0.083633, 0.12862, 0.20454, 0.33253, 0.54618, 0.90228", \
+            "0.032171, 0.087457, 0.13097, 0.20572, 0.33295, 0.54618, 0.90229", \
+            "0.043283, 0.094375, 0.1357, 0.20892, 0.33513, 0.54757, 0.90274", \
+            "0.060857, 0.10854, 0.14562, 0.21482, 0.33861, 0.55042, 0.90495", \
+            "0.087458, 0.13687, 0.1687, 0.23097, 0.34855, 0.55622, 0.90903" \
+          );
+        }
+      }
+      internal_power () {
+        related_pin : "AF";
+        rise_power (abrail_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0063576, 0.006925, 0.0069744, 0.0070041, 0.0070212, 0.0070312, 0.0070371", \
+            "0.0061055, 0.0066017, 0.0066895, 0.006754, 0.0067964, 0.0068221, 0.0068372", \
+            "0.0063034, 0.0066049, 0.0067044, 0.0067866, 0.0068474, 0.0068874, 0.0069125", \
+            "0.0064188, 0.006681, 0.0067804, 0.0068752, 0.0069538, 0.0070113, 0.0070498", \
+            "0.0069772, 0.0070751, 0.0071619, 0.0072521, 0.0073403, 0.0074143, 0.0074685", \
+            "0.0083752, 0.0081781, 0.0082313, 0.0083059, 0.008391, 0.0084719, 0.0085404", \
+            "0.011517, 0.010792, 0.010788, 0.010821, 0.010881, 0.010954, 0.011027" \
+          );
+        }
+        fall_power (abrail_power_7x7) {
+          index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
+          index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
+          values ( \
+            "0.0062644, 0.006768, 0.0068126, 0.0068405, 0.0068576, 0.0068678, 0.0068742", \
+            "0.0059944, 0.0065277, 0.0066114, 0.00667, 0.0067084, 0.0067328, 0.0067468", \
+            "0.0060788, 0.0064756, 0.0065755, 0.006652, 0.0067058, 0.0067404, 0.0067623", \
+            "0.0062547, 0.0065704, 0.0066865, 0.0067847, 0.0068579, 0.0069083, 0.0069408", \
+            "0.0068209, 0.0069709, 0.0070761, 0.0071783, 0.0072641, 0.0073326, 0.0073792", \
+            "0.0082591, 0.0080626, 0.0081379, 0.0082304, 0.0083251, 0.0084057, 0.008467", \
+            "0.011423, 0.010652, 0.01067, 0.010726, 0.010804, 0.010887, 0.010959" \
           );
         }
       }

@@ -1,6 +1,7 @@
 """Level 6: Liberty views. Every cell is built, extracted (klayout-pex) and characterized at every corner
-once per session into build/test-lib; the libraries must regenerate byte-identical to lib/*.lib, read in
-OpenSTA, hold delays that grow with load, and agree with a fresh simulation between grid points."""
+once per session into build/test-lib; the libraries must regenerate byte-identical to lib/*.lib, hold every
+timing arc the schematic has (and no other) with its sense, read in OpenSTA, hold delays that grow with
+load, and agree with a fresh simulation of every arc between grid points."""
 
 from __future__ import annotations
 
@@ -11,7 +12,9 @@ from pathlib import Path
 
 import pytest
 
-from abrail.simulation.bench import extracted_dut
+from abrail.netlists.circuit import load_cell
+from abrail.simulation import functional
+from abrail.simulation.bench import extracted_cell
 from abrail.simulation.characterize import LOADS_PF, SLEWS_NS
 from abrail.simulation.ngspice import CORNERS
 from abrail.technology import kit, spec
@@ -63,8 +66,52 @@ def test_every_cell_present_with_spec_area(corner):
     for cell in CELLS:
         area = float(lib.find("cell", cell)[0].attrs["area"])
         assert area == pytest.approx(spec.cell(cell).width_sites * TECH.site_um * TECH.row_height_um, abs=1e-4)
-        tables = liberty.cell_tables(lib, cell)
-        assert set(tables) == set(liberty.TABLES)
+        for arc, tables in liberty.arc_tables(lib, cell).items():
+            assert set(tables) == set(liberty.TABLES), arc
+
+
+def _schematic_arcs(cell: str) -> dict[tuple[str, str], str]:
+    return {(a.input, a.output): "positive_unate" if a.positive_unate else "negative_unate"
+            for a in functional.arcs(load_cell(cell))}
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_arcs_pins_and_leakage_follow_the_schematic(cell, corner):
+    """Exactly the schematic's arcs, each with its sense; a capacitance on every input pin; one leakage
+    value per input state, its `when` agreeing with the schematic's truth table."""
+    lib = liberty.parse_liberty(liberty.lib_path(CORNERS[corner]).read_text())
+    grp = lib.find("cell", cell)[0]
+    circuit = load_cell(cell)
+    ins, outs = functional.io_pins(circuit)
+    senses = {(t.attrs["related_pin"], pin.args[0]): t.attrs["timing_sense"]
+              for pin in grp.find("pin") for t in pin.find("timing")}
+    assert senses == _schematic_arcs(cell)
+    assert set(liberty.arc_tables(lib, cell)) == set(senses)  # internal power on the same arcs
+    for p in ins:
+        pin = grp.find("pin", p)[0]
+        assert pin.attrs["direction"] == "input"
+        assert 0.0005 < float(pin.attrs["capacitance"]) < 0.05, (p, pin.attrs["capacitance"])
+    table = functional.truth_table(circuit)
+    whens = [g.attrs["when"] for g in grp.find("leakage_power")]
+    assert len(whens) == 2 ** len(ins)
+    for code, when in enumerate(whens):
+        lits = dict((w.lstrip("!"), 0 if w.startswith("!") else 1) for w in when.split("&"))
+        assert lits == {p: (code >> (len(ins) - 1 - i)) & 1 for i, p in enumerate(ins)} | table[code]
+    values = [float(g.attrs["value"]) for g in grp.find("leakage_power")]
+    assert all(v > 0 for v in values)
+    assert float(grp.attrs["cell_leakage_power"]) == pytest.approx(sum(values) / len(values), rel=1e-3)
+
+
+@pytest.mark.skipif("abrail_wddl_buf_1" not in CELLS, reason="the WDDL pair is not in the spec")
+def test_wddl_pair_has_two_positive_arcs_and_no_cross_arc():
+    lib = liberty.parse_liberty(liberty.lib_path(CORNERS["typ"]).read_text())
+    grp = lib.find("cell", "abrail_wddl_buf_1")[0]
+    senses = {(t.attrs["related_pin"], pin.args[0]): t.attrs["timing_sense"]
+              for pin in grp.find("pin") for t in pin.find("timing")}
+    assert senses == {("AT", "ZT"): "positive_unate", ("AF", "ZF"): "positive_unate"}
+    assert {p.args[0]: p.attrs.get("function") for p in grp.find("pin")} == {
+        "AT": None, "AF": None, "ZT": "AT", "ZF": "AF"}
 
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -79,8 +126,9 @@ def test_units_and_grid_follow_the_kit(corner):
         number = lambda v: float(re.sub(r"[a-zA-Z]+$", "", v))  # noqa: E731 - "1ns" -> 1.0
         assert number(ours.attrs[key]) == number(theirs.attrs[key]), key
     assert ours.complex["capacitive_load_unit"] == theirs.complex["capacitive_load_unit"]
-    for cell in CELLS:
-        ref = spec.cell(cell).kit_reference
+    refs = [spec.cell(c).kit_reference for c in CELLS if spec.cell(c).kit_reference]
+    assert refs, "no cell has a kit reference to hold the grid against"
+    for ref in refs:
         for name, t in liberty.cell_tables(theirs, ref).items():
             assert min(SLEWS_NS) <= min(t.index_1) and max(SLEWS_NS) >= max(t.index_1), (ref, name)
             assert min(LOADS_PF) <= min(t.index_2) and max(LOADS_PF) >= max(t.index_2), (ref, name)
@@ -89,13 +137,15 @@ def test_units_and_grid_follow_the_kit(corner):
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("cell", CELLS)
 def test_delay_tables_grow_with_load(cell, corner):
-    tables = liberty.cell_tables(liberty.parse_liberty(liberty.lib_path(CORNERS[corner]).read_text()), cell)
-    for name in DELAY_TABLES:
-        t = tables[name]
-        assert len(t.values) == len(SLEWS_NS) and all(len(r) == len(LOADS_PF) for r in t.values)
-        for row in t.values:
-            assert all(b > a for a, b in zip(row, row[1:])), (name, row)
-            assert all(v > 0 for v in row), (name, row)
+    arcs = liberty.arc_tables(liberty.parse_liberty(liberty.lib_path(CORNERS[corner]).read_text()), cell)
+    assert arcs
+    for arc, tables in arcs.items():
+        for name in DELAY_TABLES:
+            t = tables[name]
+            assert len(t.values) == len(SLEWS_NS) and all(len(r) == len(LOADS_PF) for r in t.values)
+            for row in t.values:
+                assert all(b > a for a, b in zip(row, row[1:])), (arc, name, row)
+                assert all(v > 0 for v in row), (arc, name, row)
 
 
 def _sta(script: str, tmp_path: Path) -> subprocess.CompletedProcess:
@@ -122,6 +172,18 @@ def test_opensta_reads_the_library(corner, tmp_path):
         area = float(re.search(rf"AREA {c} ([0-9.]+)", out).group(1))
         assert area == pytest.approx(spec.cell(c).width_sites * TECH.site_um * TECH.row_height_um, abs=1e-4)
     assert "function=!A" in out  # the inverter
+    sections = {m.group(1): m.group(0) for m in re.finditer(r"^Cell (\S+)\n(?:(?!Cell ).*\n?)*", out, re.M)}
+    for c in CELLS:
+        circuit = load_cell(c)
+        ins, outs = functional.io_pins(circuit)
+        table = functional.truth_table(circuit)
+        # OpenSTA's arcs are the schematic's, e.g. the WDDL pair's AT -> ZT and AF -> ZF and no cross arc
+        shown = set(re.findall(r"^ (\S+) -> (\S+)\s*$", sections[c], re.M))
+        assert shown == set(_schematic_arcs(c)), (c, sections[c])
+        for o in outs:  # every output whose function is one input (ZT=AT, ZF=AF; the buffer's X=A)
+            f = functional.function_expr(ins, table, o)
+            if f in ins:
+                assert re.search(rf"^\s*{o} output function={f}\s*$", sections[c], re.M), (c, o, sections[c])
 
 
 def test_opensta_rejects_a_broken_library(tmp_path):
@@ -136,15 +198,20 @@ def test_opensta_rejects_a_broken_library(tmp_path):
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("cell", CELLS)
 def test_arc_resimulation_within_tolerance(cell, corner, regenerated):
-    dut = extracted_dut(cell, BUILD_LIB)
-    chk = liberty.check_arc(liberty.lib_path(CORNERS[corner]), dut, CORNERS[corner],
-                            BUILD_LIB / "arc" / cell / corner)
-    assert set(chk.rows) == set(DELAY_TABLES)
-    assert chk.ok, chk.rows
+    """Every arc of the cell, re-simulated between grid points, within ARC_TOLERANCE of its own tables."""
+    duts = extracted_cell(cell, BUILD_LIB).arcs
+    assert {(d.input_pin, d.output_pin) for d in duts} == set(_schematic_arcs(cell))
+    for dut in duts:
+        chk = liberty.check_arc(liberty.lib_path(CORNERS[corner]), dut, CORNERS[corner],
+                                BUILD_LIB / "arc" / cell / f"{dut.input_pin}_{dut.output_pin}" / corner)
+        assert (chk.input_pin, chk.output_pin) == (dut.input_pin, dut.output_pin)
+        assert set(chk.rows) == set(DELAY_TABLES)
+        assert chk.ok, (dut.label, chk.rows)
 
 
 def _halve_table(text: str, cell: str, table: str) -> str:
-    """The Liberty text with every value of `cell`'s first `table` group halved."""
+    """The Liberty text with every value of `cell`'s first `table` group halved (the first arc of its
+    first output: the writer's order, and the order of BenchCell.arcs)."""
     start = text.index(f"cell ({cell})")
     t = text.index(f"{table} (", start)
     v0 = text.index("values (", t)
@@ -159,9 +226,13 @@ def test_halved_delay_table_is_caught(cell, regenerated, tmp_path):
     good = liberty.lib_path(CORNERS["typ"]).read_text()
     damaged.write_text(_halve_table(good, cell, "cell_rise"))
     assert damaged.read_text() != good
-    dut = extracted_dut(cell, BUILD_LIB)
-    chk = liberty.check_arc(damaged, dut, CORNERS["typ"], BUILD_LIB / "arc-damaged" / cell)
+    first, *others = extracted_cell(cell, BUILD_LIB).arcs
+    work = BUILD_LIB / "arc-damaged" / cell
+    chk = liberty.check_arc(damaged, first, CORNERS["typ"], work / f"{first.input_pin}_{first.output_pin}")
     assert not chk.ok
     lib_v, sim_v, err = chk.rows["cell_rise"]
     assert err == pytest.approx(-0.5, abs=0.1)
     assert all(abs(chk.rows[n][2]) <= liberty.ARC_TOLERANCE for n in DELAY_TABLES if n != "cell_rise")
+    for dut in others:  # the damage is charged to its own arc only
+        other = liberty.check_arc(damaged, dut, CORNERS["typ"], work / f"{dut.input_pin}_{dut.output_pin}")
+        assert other.ok, (dut.label, other.rows)

@@ -14,7 +14,7 @@ import pytest
 from abrail.errors import NetlistError, ToolError
 from abrail.extraction.engines import STUDY_ENGINE, extract
 from abrail.layout.writer import build_cell
-from abrail.netlists.circuit import CELL_DIR, SUPPLIES, load_cell
+from abrail.netlists.circuit import CELL_DIR, SUPPLIES, load_cell, parse_cdl
 from abrail.simulation import functional
 from abrail.simulation.ngspice import CORNERS
 from conftest import CASES, CELLS, ROOT
@@ -72,6 +72,67 @@ def test_model_ports_match_schematic(cell):
     assert model.outputs == _outputs(cell)
 
 
+# --- the schematic's logic (switch level), the source of the characterizer's arcs -------------------
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_schematic_truth_table_equals_model(cell, tmp_path):
+    """Two independent descriptions agree: the switch-level evaluation of the hand-written schematic (what
+    the characterizer takes its arcs and Liberty functions from) and the Verilog model in Icarus."""
+    model = functional.read_model(cell)
+    circuit = load_cell(cell)
+    table = functional.truth_table(circuit)
+    ins, _ = functional.io_pins(circuit)
+    assert ins == model.inputs
+    vectors = functional.vectors_for(model.inputs)
+    sim = functional.run_model(model, vectors, tmp_path / "icarus")
+    n = len(ins)
+    for vec, got in zip(vectors, sim):
+        code = sum(vec[p] << (n - 1 - i) for i, p in enumerate(ins))
+        assert got == {o: str(v) for o, v in table[code].items()}, (vec, got, table[code])
+
+
+@pytest.mark.skipif("abrail_wddl_buf_1" not in CELLS, reason="the WDDL pair is not in the spec")
+def test_wddl_pair_arcs():
+    """The WDDL pair: AT -> ZT and AF -> ZF, both positive unate, the other rail held at 0; no cross arc."""
+    arcs = functional.arcs(load_cell("abrail_wddl_buf_1"))
+    assert arcs == [functional.Arc("AT", "ZT", True, (("AF", 0),)), functional.Arc("AF", "ZF", True, (("AT", 0),))]
+
+
+def _case(name: str):
+    return parse_cdl((CASES / f"{name}.cdl").read_text(), name, str(CASES / f"{name}.cdl"))
+
+
+def test_arcs_of_a_gate_pair_need_their_side_inputs():
+    """A WDDL AND pair (tests/cases/wddl_and2_pair.cdl): the side inputs are set so each arc is sensitive
+    (BT = 1 for AT -> ZT, BF = 0 for AF -> ZF), and no arc crosses the rails."""
+    c = _case("wddl_and2_pair")
+    arcs = {(a.input, a.output): a for a in functional.arcs(c)}
+    assert set(arcs) == {("AT", "ZT"), ("BT", "ZT"), ("AF", "ZF"), ("BF", "ZF")}
+    assert all(a.positive_unate for a in arcs.values())
+    assert dict(arcs["AT", "ZT"].side)["BT"] == 1 and dict(arcs["BT", "ZT"].side)["AT"] == 1
+    assert dict(arcs["AF", "ZF"].side)["BF"] == 0 and dict(arcs["BF", "ZF"].side)["AF"] == 0
+    table = functional.truth_table(c)
+    for code, outs in table.items():
+        at, af, bt, bf = ((code >> (3 - i)) & 1 for i in range(4))
+        assert outs == {"ZT": at & bt, "ZF": af | bf}, code
+
+
+@pytest.mark.parametrize("case, message", [("wddl_bad_xor", "non-unate"),
+                                           ("wddl_bad_floating", "driven to no full level"),
+                                           ("wddl_bad_ratioed", "pulled to both VDD and VSS")])
+def test_cells_the_characterizer_cannot_handle_are_clear_errors(case, message):
+    with pytest.raises(NetlistError, match=message):
+        functional.arcs(_case(case))
+
+
+def test_cell_with_bidirectional_pins_is_a_clear_error():
+    """A cell whose signal pins are not all I or O (e.g. the ADLBL's precharged rails) is refused by name."""
+    c = _case("wddl_and2_pair")
+    c.directions = dict(c.directions, AT="B")
+    with pytest.raises(NetlistError, match="not PININFO I or O"):
+        functional.arcs(c)
+
+
 # --- the check itself -------------------------------------------------------------------------------
 
 @pytest.mark.parametrize("corner", list(CORNERS))
@@ -101,6 +162,26 @@ def test_inverted_model_is_a_mismatch(cell, extracted, tmp_path):
     assert len(r.mismatches) == len(r.vectors) * len(r.outputs)  # every sample is wrong
     m = r.mismatches[0]
     assert f"vector {m.index}" in str(m) and f"expected {m.expected}" in str(m) and f"measured {m.measured}" in str(m)
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if len(_outputs(c)) > 1])
+def test_swapped_rails_in_model_is_a_mismatch(cell, extracted, tmp_path):
+    """Damage for a multi-output cell: the model's outputs take each other's expression (for the WDDL pair
+    ZT = AF, ZF = AT). Caught exactly on the vectors where the two expressions differ."""
+    text = functional.read_model(cell).path.read_text()
+    assigns = re.findall(r"assign\s+(\w+)\s*=\s*([^;]+);", text)
+    lhs, rhs = [a for a, _ in assigns], [b for _, b in assigns]
+    assert len(set(rhs)) > 1
+    rotated = dict(zip(lhs, rhs[1:] + rhs[:1]))
+    damaged = re.sub(r"assign\s+(\w+)\s*=\s*([^;]+);", lambda m: f"assign {m.group(1)} = {rotated[m.group(1)]};",
+                     text)
+    model = tmp_path / f"{cell}.v"
+    model.write_text(damaged)
+    r = functional.functional_check(cell, extracted[cell], "typ", tmp_path / "w", model_path=model)
+    assert not r.ok
+    good = functional.functional_check(cell, extracted[cell], "typ", tmp_path / "g")
+    differ = {(k, o) for k in range(len(r.vectors)) for o in r.outputs if r.expected[k][o] != good.expected[k][o]}
+    assert differ and {(m.index, m.output) for m in r.mismatches} == differ
 
 
 @pytest.mark.parametrize("kind", ["pmos", "nmos"])

@@ -43,7 +43,14 @@ def main(argv: list[str] | None = None) -> int:
             rows = flow.placement_study(args.build)
             placement.write(rows, args.report.with_name("placement.md"), "make all")
             z3_ok = all(r["z3"]["ok"] for r in rows.values())
-            if not flow.ok(results) or not flow.views_ok(views) or not z3_ok:
+            from abrail.simulation import wddl_bench
+
+            wddl_bench.run_study(args.build, args.report.parent, command="make all")
+            from abrail.simulation import adlbl_energy
+
+            # schematic-level until the ADLBL slice is drawn (reports/adlbl-energy.md says which netlist)
+            adlbl_rc = adlbl_energy.main(["--out", str(args.report.parent)])
+            if not flow.ok(results) or not flow.views_ok(views) or not z3_ok or adlbl_rc:
                 print("abrail: at least one cell or view fails sign-off (see the reports)", file=sys.stderr)
                 return 1
             return 0

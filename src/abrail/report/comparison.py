@@ -24,6 +24,9 @@ def render(v: dict, command: str) -> str:
         f"Input capacitance: {m['input_cap']}. Leakage: {m['leakage']}.",
         "",
     ]
+    if c.get("not_compared"):
+        L += [f"Not in this comparison (the spec names no kit cell of the same function): "
+              f"{', '.join(c['not_compared'])}. Their views and the routed block are checked below.", ""]
     for corner, cd in c["corners"].items():
         L += [f"## {corner} ({cd['vdd_v']} V, {cd['temp_c']} C)", "",
               "| cell | area um2 | load | tpLH ps | tpHL ps | slew rise ps | slew fall ps |",
@@ -49,8 +52,8 @@ def render(v: dict, command: str) -> str:
         a, b = cd[ours], cd[kitc]
         la = {k: v for k, v in a["loads"].items()}
         lb = {k: v for k, v in b["loads"].items()}
-        keys = list(la)
-        small, big = keys[0], keys[1]
+        caps = sorted((k for k in la if k.endswith("fF")), key=lambda k: float(k[:-2]))
+        small, big = caps[0], caps[-1]
         L.append(f"| {ours} vs {kitc} | {_pct(a['area_um2'], b['area_um2'])} | "
                  f"{_pct(la[small]['tpLH_ps'], lb[small]['tpLH_ps'])} | {_pct(la[small]['tpHL_ps'], lb[small]['tpHL_ps'])} | "
                  f"{_pct(la[big]['tpLH_ps'], lb[big]['tpLH_ps'])} | {_pct(la[big]['tpHL_ps'], lb[big]['tpHL_ps'])} | "
@@ -77,7 +80,7 @@ def render(v: dict, command: str) -> str:
     lib = v["liberty"]
     L += ["## Views and checks", "",
           f"- Liberty regenerated from source equals lib/*.lib byte for byte: **{lib['regenerated_equal']}**.",
-          "- One arc per cell re-simulated between grid points against the table's bilinear interpolation "
+          "- Every timing arc of every cell re-simulated between grid points against its table's bilinear interpolation "
           "(limit 10 %): " + ", ".join(f"{k} {a['worst_pct']} % ({'ok' if a['ok'] else 'FAIL'})"
                                        for k, a in lib["arcs"].items()) + ".",
           f"- LEF regenerated equals lef/abrail.lef: **{v['lef']['regenerated_equal']}**; LEF vs GDS problems: "

@@ -1,5 +1,10 @@
 """Shared ngspice benches for one extracted cell: delay, output transition, supply energy and input charge
-under an ideal input ramp and a chosen output load, and static leakage per input state.
+of one timing arc under an ideal input ramp and a chosen output load, and static leakage per input state.
+
+A cell may have several inputs and outputs (a dual-rail pair, later gates). Its arcs come from the
+schematic (abrail.simulation.functional.arcs: a switch-level evaluation of the hand-written CDL); a bench
+measures one arc at a time, with the cell's other inputs held by ideal sources at the values that make the
+arc sensitive and its other outputs left unloaded.
 
 One transient deck holds several independent copies of the cell (one per load), each with its own input
 source and its own VDD/VSS sources, so one ngspice process measures a whole row of a table and every copy's
@@ -28,7 +33,8 @@ import klayout.db as db
 from abrail.errors import AbrailError, ToolError
 from abrail.extraction.engines import STUDY_ENGINE, extract
 from abrail.layout.writer import build_cell
-from abrail.netlists.circuit import CELL_DIR, SUPPLIES, Circuit, load_cell, parse_cdl
+from abrail.netlists.circuit import CELL_DIR, Circuit, load_cell, parse_cdl
+from abrail.simulation import functional
 from abrail.simulation import ngspice
 from abrail.simulation.ngspice import CORNERS, Corner
 from abrail.technology import kit, layers, spec
@@ -44,7 +50,9 @@ TMAX_NS = 0.01  # largest time step: keeps the 20/50/80 % crossings finely resol
 
 @dataclass(frozen=True)
 class Dut:
-    """An extracted cell ready for a bench: `.subckt <name> <pins>` in `netlist`, one input, one output."""
+    """One timing arc of an extracted cell, ready for a bench: `.subckt <name> <pins>` in `netlist`, the
+    switching input and the output it drives. `side` ties the cell's other inputs (pin, 0|1) so the arc is
+    sensitive; `idle_outputs` are the cell's other outputs, left unloaded."""
     name: str
     netlist: Path
     pins: list[str]  # subckt port order
@@ -53,6 +61,37 @@ class Dut:
     positive_unate: bool  # output follows the input (buffer) or opposes it (inverter)
     vdd_pin: str = "VDD"
     vss_pin: str = "VSS"
+    side: tuple[tuple[str, int], ...] = ()
+    idle_outputs: tuple[str, ...] = ()
+
+    @property
+    def label(self) -> str:
+        return f"{self.input_pin}->{self.output_pin}"
+
+
+@dataclass
+class BenchCell:
+    """An extracted cell and everything a bench needs from its schematic: inputs and outputs in pin order,
+    its truth table (input code, first input most significant -> output values) and its arcs."""
+    name: str
+    netlist: Path
+    pins: list[str]
+    inputs: list[str]
+    outputs: list[str]
+    truth: dict[int, dict[str, int]]
+    arcs: list[Dut]
+    vdd_pin: str = "VDD"
+    vss_pin: str = "VSS"
+
+    def only_arc(self) -> Dut:
+        """The arc of a one-input, one-output cell (the kit comparison bench handles only those)."""
+        if len(self.arcs) != 1:
+            raise AbrailError(f"{self.name} has {len(self.arcs)} timing arcs "
+                              f"({', '.join(a.label for a in self.arcs)}); this bench wants exactly one")
+        return self.arcs[0]
+
+    def function(self, output: str) -> str:
+        return functional.function_expr(self.inputs, self.truth, output)
 
 
 @dataclass(frozen=True)
@@ -94,11 +133,23 @@ def _ramp_ns(slew_ns: float) -> float:
     return slew_ns / (SLEW_HIGH - SLEW_LOW)
 
 
-def _map_pins(dut: Dut, nets: dict[str, str]) -> str:
+def _map_pins(dut: Dut | BenchCell, nets: dict[str, str]) -> str:
     missing = [p for p in dut.pins if p not in nets]
     if missing:
         raise ToolError(f"{dut.name}: bench has no net for pin(s) {missing} (pins {dut.pins})")
     return " ".join(nets[p] for p in dut.pins)
+
+
+TIE_NET = {1: "vddl", 0: "0"}  # ideal nets that hold a side input (their charge is not the cell's energy)
+
+
+def _arc_nets(dut: Dut, a: str, y: str, vdd: str, vss: str, idle: str) -> dict[str, str]:
+    """Nets for one instance of an arc's cell: the switching input on `a`, the arc's output on `y`, side
+    inputs tied, idle outputs on their own nets named `idle`_<pin>."""
+    nets = {dut.input_pin: a, dut.output_pin: y, dut.vdd_pin: vdd, dut.vss_pin: vss}
+    nets |= {p: TIE_NET[v] for p, v in dut.side}
+    nets |= {p: f"{idle}_{p}" for p in dut.idle_outputs}
+    return nets
 
 
 def timeline(slew_ns: float) -> tuple[float, float, float]:
@@ -136,15 +187,13 @@ def transient_deck(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load]) 
             f"vdd{k} vdd{k} 0 {vdd}",
             f"vss{k} vss{k} 0 0",
             f"vin{k} {a} 0 pwl(0 0 {t1:.6g}n 0 {t1 + ramp:.6g}n {vdd} {t2:.6g}n {vdd} {t2 + ramp:.6g}n 0)",
-            f"xdut{k} " + _map_pins(dut, {dut.input_pin: a, dut.output_pin: y, dut.vdd_pin: f"vdd{k}",
-                                          dut.vss_pin: f"vss{k}"}) + f" {dut.name}",
+            f"xdut{k} " + _map_pins(dut, _arc_nets(dut, a, y, f"vdd{k}", f"vss{k}", f"nc{k}")) + f" {dut.name}",
         ]
         if ld.cap_fF:
             lines.append(f"cl{k} {y} 0 {ld.cap_fF:.6g}f")
         for j in range(ld.fanout):
-            lines.append(f"xld{k}_{j} " + _map_pins(dut, {dut.input_pin: y, dut.output_pin: f"nc{k}_{j}",
-                                                          dut.vdd_pin: "vddl", dut.vss_pin: "0"})
-                         + f" {dut.name}")
+            lines.append(f"xld{k}_{j} " + _map_pins(dut, _arc_nets(dut, y, f"nc{k}_{j}", "vddl", "0",
+                                                                    f"nc{k}_{j}")) + f" {dut.name}")
         lines += [
             f".meas tran dr{k} trig v({a}) val={half:.6g} {in_dir_for_out_rise}=1 td={t_out_rise:.6g}n"
             f" targ v({y}) val={half:.6g} rise=1 td={t_out_rise:.6g}n",
@@ -193,57 +242,45 @@ def measure_edges(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load], w
     return out
 
 
-def leakage_deck(dut: Dut, corner: Corner) -> str:
-    """DC sweep of the input over its two logic states; measures the VDD current in each."""
+def leakage_deck(cell: BenchCell, corner: Corner) -> str:
+    """One copy of the cell per input state (code s: first input most significant), each with its own VDD
+    source; a DC sweep of a dummy source (connected to nothing) gives every copy's static VDD current."""
     vdd = corner.vdd
-    return "\n".join([
-        f"* leakage: {dut.name} at {corner.name}",
-        f".include {dut.netlist.resolve()}",
-        ngspice.corner_header(corner),
-        f"vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        "vin a 0 0",
-        "xdut " + _map_pins(dut, {dut.input_pin: "a", dut.output_pin: "y", dut.vdd_pin: "vdd",
-                                  dut.vss_pin: "vss"}) + f" {dut.name}",
-        f".dc vin 0 {vdd} {vdd}",
-        ".meas dc ilk0 find i(vdd) at=0",
-        f".meas dc ilk1 find i(vdd) at={vdd}",
-        ".end", ""])
+    n = len(cell.inputs)
+    lines = [f"* leakage: {cell.name} at {corner.name}, {2 ** n} input states",
+             f".include {cell.netlist.resolve()}",
+             ngspice.corner_header(corner),
+             f"vhi hi 0 {vdd}",
+             "vdummy dummy 0 0"]
+    for s in range(2 ** n):
+        nets = {cell.vdd_pin: f"vdd{s}", cell.vss_pin: "0"}
+        nets |= {p: "hi" if (s >> (n - 1 - i)) & 1 else "0" for i, p in enumerate(cell.inputs)}
+        nets |= {p: f"y{s}_{p}" for p in cell.outputs}
+        lines += [f"vdd{s} vdd{s} 0 {vdd}", f"xdut{s} " + _map_pins(cell, nets) + f" {cell.name}"]
+    lines.append(".dc vdummy 0 1 1")  # two points: `find ... at=` needs an interval
+    lines += [f".meas dc ilk{s} find i(vdd{s}) at=0" for s in range(2 ** n)]
+    return "\n".join(lines + [".end", ""])
 
 
-def leakage_pW(dut: Dut, corner: Corner, work: Path) -> dict[int, float]:
-    """Static power drawn from VDD (pW) with the input at 0 and at 1."""
-    res = ngspice.run(leakage_deck(dut, corner), work, "leakage")
-    where = f"{dut.name} {corner.name} leakage ({work}/leakage.sp)"
-    return {s: -_need(res, f"ilk{s}", where) * corner.vdd * 1e12 for s in (0, 1)}
+def leakage_pW(cell: BenchCell, corner: Corner, work: Path) -> dict[int, float]:
+    """Static power drawn from VDD (pW) in every input state: input code -> pW."""
+    res = ngspice.run(leakage_deck(cell, corner), work, "leakage")
+    where = f"{cell.name} {corner.name} leakage ({work}/leakage.sp)"
+    return {s: -_need(res, f"ilk{s}", where) * corner.vdd * 1e12 for s in range(2 ** len(cell.inputs))}
 
 
 # --- cells ready for a bench -----------------------------------------------------------------------
 
-def one_input_dut(name: str, netlist: Path, circuit: Circuit) -> Dut:
-    """A Dut for a one-input, one-output cell; the sense (inverting or not) comes from the schematic's
-    stage count: an odd number of inverting stages between input and output inverts."""
-    ins = [p for p in circuit.signal_pins() if circuit.directions.get(p) == "I"]
-    outs = [p for p in circuit.signal_pins() if circuit.directions.get(p) == "O"]
-    if len(ins) != 1 or len(outs) != 1:
-        raise AbrailError(f"{name}: the characterizer handles one input and one output; pins {circuit.pins}")
-    inverting_stages = _stages(circuit, ins[0], outs[0])
-    return Dut(name, netlist, list(circuit.pins), ins[0], outs[0], positive_unate=inverting_stages % 2 == 0)
-
-
-def _stages(circuit: Circuit, a: str, y: str) -> int:
-    """Number of static inverting stages (gate net -> drain net) from `a` to `y`."""
-    net, n = a, 0
-    seen = set()
-    while net != y:
-        if net in seen:
-            raise AbrailError(f"{circuit.name}: cannot follow a stage chain from {a} to {y}")
-        seen.add(net)
-        drains = {d.drain if d.source in SUPPLIES else d.source for d in circuit.devices if d.gate == net}
-        if len(drains) != 1:
-            raise AbrailError(f"{circuit.name}: net {net} drives {sorted(drains)}: not a chain of inverters")
-        net, n = drains.pop(), n + 1
-    return n
+def bench_cell_of(name: str, netlist: Path, circuit: Circuit) -> BenchCell:
+    """A BenchCell from the extracted `netlist` and the schematic `circuit`: the truth table and the arcs
+    (with their sense and sensitizing side inputs) from functional.arcs, a switch-level evaluation of the
+    schematic, so any static combinational cell works and anything else fails with a clear message."""
+    ins, outs = functional.io_pins(circuit)
+    table = functional.truth_table(circuit)
+    duts = [Dut(name, netlist, list(circuit.pins), a.input, a.output, a.positive_unate, side=a.side,
+                idle_outputs=tuple(o for o in outs if o != a.output))
+            for a in functional.arcs(circuit, table)]
+    return BenchCell(name, netlist, list(circuit.pins), ins, outs, table, duts)
 
 
 def boundary_area_um2(gds: Path, cell: str) -> tuple[float, float]:
@@ -260,9 +297,9 @@ def boundary_area_um2(gds: Path, cell: str) -> tuple[float, float]:
     return box.width() * ly.dbu, box.height() * ly.dbu
 
 
-def prepare_cell(cell: str, build_dir: Path) -> tuple[Dut, float]:
-    """Build `cell` from source into build_dir/cells, extract it with the study engine, and return its Dut
-    and its area (boundary width x row height, checked against the spec's width)."""
+def prepare_cell(cell: str, build_dir: Path) -> tuple[BenchCell, float]:
+    """Build `cell` from source into build_dir/cells, extract it with the study engine, and return its
+    BenchCell and its area (boundary width x row height, checked against the spec's width)."""
     build_cell(cell, build_dir / "cells")
     gds = build_dir / "cells" / f"{cell}.gds"
     circuit = load_cell(cell)
@@ -272,25 +309,26 @@ def prepare_cell(cell: str, build_dir: Path) -> tuple[Dut, float]:
     if abs(width_um - want_um) > 1e-6 or abs(height_um - TECH.row_height_um) > 1e-6:
         raise AbrailError(f"{cell}: boundary {width_um} x {height_um} um, the spec wants {want_um} x "
                           f"{TECH.row_height_um} um")
-    return one_input_dut(cell, ex.path, circuit), round(width_um * height_um, 6)
+    return bench_cell_of(cell, ex.path, circuit), round(width_um * height_um, 6)
 
 
-def extracted_dut(cell: str, build_dir: Path) -> Dut:
-    """The Dut of our `cell` already extracted by prepare_cell into build_dir (no rebuild)."""
+def extracted_cell(cell: str, build_dir: Path) -> BenchCell:
+    """The BenchCell of our `cell` already extracted by prepare_cell into build_dir (no rebuild); its
+    `arcs` are the Duts of every timing arc."""
     path = build_dir / "pex" / cell / f"{cell}.pex.spice"
     if not path.exists():
         raise AbrailError(f"{path} is missing: characterize (or prepare_cell) {cell} into {build_dir} first")
-    return one_input_dut(cell, path, load_cell(cell))
+    return bench_cell_of(cell, path, load_cell(cell))
 
 
-def prepare_kit_cell(cell: str, build_dir: Path) -> tuple[Dut, float]:
+def prepare_kit_cell(cell: str, build_dir: Path) -> tuple[BenchCell, float]:
     """Extract the kit's `cell` from the kit GDS/CDL (run-time copies stay in build_dir/pex) the same way
     as ours; its area from its prBoundary in the kit GDS."""
     circuit = parse_cdl(kit.stdcell_cdl().read_text(), cell, str(kit.stdcell_cdl()))
     ex = extract(cell, kit.stdcell_gds(), kit.stdcell_cdl(), list(circuit.pins), STUDY_ENGINE,
                  build_dir / "pex" / cell)
     width_um, height_um = boundary_area_um2(kit.stdcell_gds(), cell)
-    return one_input_dut(cell, ex.path, circuit), round(width_um * height_um, 6)
+    return bench_cell_of(cell, ex.path, circuit), round(width_um * height_um, 6)
 
 
 def pool_size() -> int:
@@ -302,7 +340,7 @@ def pool_size() -> int:
 
 
 def prepare_cells(cells: list[str], build_dir: Path, max_workers: int | None = None,
-                  kit_cells: list[str] = ()) -> dict[str, tuple[Dut, float]]:
+                  kit_cells: list[str] = ()) -> dict[str, tuple[BenchCell, float]]:
     """Build and extract our `cells` and extract `kit_cells`, in parallel: name -> (Dut, area um2)."""
     with ThreadPoolExecutor(max_workers=max_workers or pool_size()) as pool:
         futs = {c: pool.submit(prepare_cell, c, build_dir) for c in cells}
@@ -321,10 +359,12 @@ def _sig(v: float, digits: int = 4) -> float:
     return float(f"{v:.{digits}g}")
 
 
-def bench_cell(dut: Dut, area_um2: float, corner: Corner, work: Path, pool: ThreadPoolExecutor):
-    """Submit the comparison bench of one cell at one corner; returns a callable that collects the dict."""
+def bench_cell(cell: BenchCell, area_um2: float, corner: Corner, work: Path, pool: ThreadPoolExecutor):
+    """Submit the comparison bench of one one-arc cell at one corner; returns a callable that collects the
+    dict."""
+    dut = cell.only_arc()
     edges_f = pool.submit(measure_edges, dut, corner, COMPARE_SLEW_NS, list(COMPARE_LOADS), work / "edges")
-    leak_f = pool.submit(leakage_pW, dut, corner, work / "leakage")
+    leak_f = pool.submit(leakage_pW, cell, corner, work / "leakage")
 
     def collect() -> dict:
         edges = edges_f.result()
@@ -346,13 +386,16 @@ def bench_cell(dut: Dut, area_um2: float, corner: Corner, work: Path, pool: Thre
 
 def compare(build_dir: Path, max_workers: int | None = None) -> dict:
     """Our cells against the kit's cells of the same function, same bench, typ and slow; writes
-    build_dir/compare.json and returns the same dict."""
+    build_dir/compare.json and returns the same dict. Only cells with a kit_reference in the spec are
+    compared (the kit has no cell of a dual-rail pair's function); the others are listed under
+    "not_compared" and left out of the bench."""
     t0 = time.monotonic()
-    ours = spec.cell_names()
-    pairs = {c: spec.cell(c).kit_reference for c in ours}
-    missing = [c for c, k in pairs.items() if not k]
-    if missing:
-        raise AbrailError(f"no kit_reference in the spec for {missing}: the comparison needs one per cell")
+    names = spec.cell_names()
+    pairs = {c: spec.cell(c).kit_reference for c in names if spec.cell(c).kit_reference}
+    not_compared = [c for c in names if c not in pairs]
+    ours = list(pairs)
+    if not ours:
+        raise AbrailError("no cell of the spec has a kit_reference: there is nothing to compare with the kit")
     work = build_dir / "compare"
     prepared = prepare_cells(ours, work, max_workers, kit_cells=sorted(set(pairs.values())))
     t_prep = time.monotonic() - t0
@@ -374,6 +417,7 @@ def compare(build_dir: Path, max_workers: int | None = None) -> dict:
             "leakage": "VDD x static VDD current per input state",
         },
         "pairs": pairs,
+        "not_compared": not_compared,
         "corners": {k: {"vdd_v": CORNERS[k].vdd, "temp_c": CORNERS[k].temp_c,
                         "cells": {c: results[(k, c)] for c in prepared}} for k in CORNERS},
         "seconds": {"prepare": round(t_prep, 1), "total": round(time.monotonic() - t0, 1)},

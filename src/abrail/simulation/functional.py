@@ -203,6 +203,154 @@ def _sample_times_ps(count: int) -> list[float]:
     return [(k + SAMPLE_AT) * PERIOD_PS for k in range(count)]
 
 
+# --- the schematic's own logic: switch-level evaluation ----------------------------------------------
+#
+# Why a switch-level evaluation of the hand-written schematic (and not the Verilog model, nor a DC sweep in
+# ngspice): the timing arcs and their sense must come from the circuit that is characterized, not from a
+# second hand-written description of it; the Verilog model is checked against the extracted netlist
+# separately (functional_check) and against this evaluation in the tests, so the two agree or a test fails.
+# A switch-level evaluation is exact for static CMOS (every node has a full-swing path to one rail and
+# none to the other), needs no simulator, and refuses everything else with a clear error: a ratioed fight
+# between VDD and VSS, a floating or precharged output, a non-unate arc. Those cells (e.g. the ADLBL with
+# its handshake) need their own bench, not this characterizer.
+
+@dataclass(frozen=True)
+class Arc:
+    """A combinational timing arc of a static cell: `output` depends on `input`. `side` holds the other
+    inputs at values that make the arc sensitive (the lowest such input code, first input most significant),
+    as (pin, 0|1) pairs in pin order."""
+    input: str
+    output: str
+    positive_unate: bool
+    side: tuple[tuple[str, int], ...]
+
+
+def io_pins(circuit: Circuit) -> tuple[list[str], list[str]]:
+    """(inputs, outputs) in schematic order; every signal pin must be declared I or O in *.PININFO."""
+    ins, outs, other = [], [], []
+    for p in circuit.signal_pins():
+        d = circuit.directions.get(p)
+        (ins if d == "I" else outs if d == "O" else other).append(p)
+    if other:
+        raise NetlistError(f"{circuit.name}: signal pins {other} are not PININFO I or O; the combinational "
+                           f"characterizer handles input and output pins only")
+    if not ins or not outs:
+        raise NetlistError(f"{circuit.name}: needs at least one input and one output pin (PININFO I/O)")
+    return ins, outs
+
+
+def switch_level(circuit: Circuit, values: dict[str, int]) -> dict[str, int]:
+    """Every net's logic value with the inputs at `values` (a static CMOS evaluation to a fixed point).
+
+    An NMOS conducts with its gate at 1, a PMOS at 0. A net takes the value of the driven nets (VDD, VSS,
+    inputs) it reaches through devices that surely conduct, once no device that might conduct (gate not yet
+    known) could join it to the opposite value. Nets still unknown at the fixed point are left out."""
+    known = {"VDD": 1, "VSS": 0} | dict(values)
+    driven = set(known)
+
+    def conducts(d) -> bool | None:
+        g = known.get(d.gate)
+        return None if g is None else (g == 1) == (d.kind == "n")
+
+    def reach(net: str, maybe: bool, state: dict) -> set[int]:
+        """Values of the driven nets reachable from `net` through conducting (or maybe conducting) devices;
+        a driven net ends a path (it is a source, not a wire)."""
+        seen, todo, found = {net}, [net], set()
+        while todo:
+            n = todo.pop()
+            for d in circuit.devices:
+                c = state[d.name]
+                if not (c or (maybe and c is None)):
+                    continue
+                for a, b in ((d.drain, d.source), (d.source, d.drain)):
+                    if a == n and b not in seen:
+                        seen.add(b)
+                        if b in driven:
+                            found.add(known[b])
+                        else:
+                            todo.append(b)
+        return found
+
+    while True:
+        state = {d.name: conducts(d) for d in circuit.devices}
+        changed = False
+        for net in sorted(circuit.nets - driven - set(known)):
+            sure = reach(net, False, state)
+            if len(sure) > 1:
+                raise NetlistError(f"{circuit.name}: with inputs {values} net {net} is pulled to both VDD and "
+                                   f"VSS (ratioed or shorted); the characterizer handles static CMOS only")
+            if sure and reach(net, True, state) == sure:
+                known[net] = sure.pop()
+                changed = True
+        if not changed:
+            return known
+
+
+def truth_table(circuit: Circuit) -> dict[int, dict[str, int]]:
+    """Input code (first input = most significant bit) -> {output: value}, from switch_level."""
+    ins, outs = io_pins(circuit)
+    n = len(ins)
+    table = {}
+    for code in range(2 ** n):
+        vals = {p: (code >> (n - 1 - i)) & 1 for i, p in enumerate(ins)}
+        net = switch_level(circuit, vals)
+        undriven = [o for o in outs if o not in net]
+        if undriven:
+            raise NetlistError(f"{circuit.name}: with inputs {vals} outputs {undriven} are driven to no full "
+                               f"level (floating or precharged); not a static combinational cell")
+        table[code] = {o: net[o] for o in outs}
+    return table
+
+
+def arcs(circuit: Circuit, table: dict[int, dict[str, int]] | None = None) -> list[Arc]:
+    """Every timing arc of a static combinational cell, outputs in pin order, then inputs in pin order.
+    An arc input -> output exists when flipping the input flips the output for some value of the other
+    inputs. A non-unate arc (the output follows the input for some side values and opposes it for
+    others) is an error: characterizing it needs both senses, which this characterizer does not do."""
+    ins, outs = io_pins(circuit)
+    table = table or truth_table(circuit)
+    n = len(ins)
+    out = []
+    for o in outs:
+        for i, p in enumerate(ins):
+            bit = 1 << (n - 1 - i)
+            sensitive = [c for c in sorted(table) if not c & bit and table[c][o] != table[c | bit][o]]
+            if not sensitive:
+                continue
+            senses = {table[c | bit][o] == 1 for c in sensitive}  # True: output rises with the input
+            if len(senses) > 1:
+                raise NetlistError(f"{circuit.name}: arc {p} -> {o} is non-unate; the characterizer handles "
+                                   f"positive or negative unate arcs only")
+            c0 = sensitive[0]
+            side = tuple((q, (c0 >> (n - 1 - j)) & 1) for j, q in enumerate(ins) if q != p)
+            out.append(Arc(p, o, senses.pop(), side))
+    for o in outs:
+        if not any(a.output == o for a in out):
+            raise NetlistError(f"{circuit.name}: output {o} depends on no input (a constant output)")
+    for p in ins:
+        if not any(a.input == p for a in out):
+            raise NetlistError(f"{circuit.name}: input {p} reaches no output (no timing arc starts there)")
+    return out
+
+
+def function_expr(inputs: list[str], table: dict[int, dict[str, int]], output: str) -> str:
+    """A Liberty function for `output`: the input itself, its complement `!(A)`, or else the sum of the
+    minterms where the output is 1, e.g. `(A&!B)|(!A&B)`."""
+    n = len(inputs)
+    col = [table[c][output] for c in range(2 ** n)]
+    for i, p in enumerate(inputs):
+        follows = [(c >> (n - 1 - i)) & 1 for c in range(2 ** n)]
+        if col == follows:
+            return p
+        if col == [1 - v for v in follows]:
+            return f"!({p})"
+    terms = ["&".join(p if (c >> (n - 1 - i)) & 1 else f"!{p}" for i, p in enumerate(inputs))
+             for c in range(2 ** n) if col[c]]
+    if not terms or len(terms) == 2 ** n:
+        raise NetlistError(f"output {output} is constant; a cell output must depend on an input")
+    return "|".join(f"({t})" for t in terms)
+
+
 # --- ngspice on the extracted netlist ---------------------------------------------------------------
 
 def _subckt_ports(text: str, cell: str, path: Path) -> list[str]:

@@ -4,8 +4,12 @@
   deterministic: fixed order, fixed number format (5 significant digits), no dates, no paths.
 - `regenerate` characterizes every cell again into build/ and writes the libraries there;
   `compare_with_committed` says how they differ from lib/*.lib (empty list: byte-identical).
-- `check_arc` re-simulates one arc at an (input slew, load) point between grid points and compares with the
-  Liberty table interpolated bilinearly; more than ARC_TOLERANCE off fails.
+- `check_arc` re-simulates one arc (input -> output) at an (input slew, load) point between grid points and
+  compares with that arc's Liberty tables interpolated bilinearly; more than ARC_TOLERANCE off fails.
+
+A cell may have several inputs and outputs: one `pin` group per input (its capacitance), one per output
+(its function, then one `timing` and one `internal_power` group per related input), one `leakage_power`
+group per input state, its `when` naming every input and output value of that state.
 
 Units and conventions follow the kit's Liberty header (time ns, capacitance pF, leakage pW, energy pJ,
 thresholds 50 % / 20-80 %); the operating conditions are named like the kit's (<lib>_<corner>_1p20V_25C).
@@ -34,9 +38,10 @@ def library_name(corner: Corner) -> str:
     return f"{LIBRARY}_{corner.name}_{corner.vdd:.2f}V_{corner.temp_c:.0f}C".replace(".", "p")
 
 
-def _n(v: float) -> str:
-    """The one number format of the file."""
-    s = f"{v:.5g}"
+def _n(v: float, digits: int = 5) -> str:
+    """The one number format of the file (5 significant digits; areas, exact on the 0.005 um grid, get
+    more: 8 sites are 14.5152 um2, which 5 digits would round off)."""
+    s = f"{v:.{digits}g}"
     return "0" if s in ("-0", "0") else s
 
 
@@ -55,40 +60,54 @@ def _table(name: str, template: str, t: list[list[float]], ind: str) -> list[str
     return lines
 
 
+def _when(ch: CellChar, code: int) -> str:
+    """The state's inputs, then the outputs they give, e.g. "!A&Y" (all pins, so STA needs no function)."""
+    n = len(ch.inputs)
+    vals = [(p, (code >> (n - 1 - i)) & 1) for i, p in enumerate(ch.inputs)]
+    vals += [(o, ch.truth[code][o]) for o in ch.outputs]
+    return "&".join(f"{'' if v else '!'}{p}" for p, v in vals)
+
+
 def _cell(ch: CellChar) -> list[str]:
-    a, y = ch.input_pin, ch.output_pin
     out = [f"  cell ({ch.cell}) {{",
-           f"    area : {_n(ch.area_um2)};",
+           f"    area : {_n(ch.area_um2, 10)};",
            f"    cell_leakage_power : {_n(ch.cell_leakage_pW)};"]
     for state in sorted(ch.leakage_pW):
-        ystate = state if ch.positive_unate else 1 - state
-        when = f"{'' if state else '!'}{a}&{'' if ystate else '!'}{y}"
-        out += ["    leakage_power () {", f"      value : {_n(ch.leakage_pW[state])};", f'      when : "{when}";',
+        out += ["    leakage_power () {", f"      value : {_n(ch.leakage_pW[state])};",
+                f'      when : "{_when(ch, state)}";', "    }"]
+    for a in ch.inputs:
+        c = ch.pin_caps[a]
+        out += [f"    pin ({a}) {{",
+                '      direction : "input";',
+                f"      max_transition : {_n(SLEWS_NS[-1])};",
+                f"      capacitance : {_n(c.cap_pF)};",
+                f"      rise_capacitance : {_n(c.rise_pF)};",
+                f"      rise_capacitance_range ({_n(c.rise_range_pF[0])}, {_n(c.rise_range_pF[1])});",
+                f"      fall_capacitance : {_n(c.fall_pF)};",
+                f"      fall_capacitance_range ({_n(c.fall_range_pF[0])}, {_n(c.fall_range_pF[1])});",
                 "    }"]
-    out += [f"    pin ({a}) {{",
-            '      direction : "input";',
-            f"      max_transition : {_n(SLEWS_NS[-1])};",
-            f"      capacitance : {_n(ch.cap_pF)};",
-            f"      rise_capacitance : {_n(ch.cap_rise_pF)};",
-            f"      rise_capacitance_range ({_n(ch.cap_rise_range_pF[0])}, {_n(ch.cap_rise_range_pF[1])});",
-            f"      fall_capacitance : {_n(ch.cap_fall_pF)};",
-            f"      fall_capacitance_range ({_n(ch.cap_fall_range_pF[0])}, {_n(ch.cap_fall_range_pF[1])});",
-            "    }",
-            f"    pin ({y}) {{",
-            '      direction : "output";',
-            f'      function : "{ch.function}";',
-            f"      min_capacitance : {_n(LOADS_PF[0])};",
-            f"      max_capacitance : {_n(LOADS_PF[-1])};",
-            "      timing () {",
-            f'        related_pin : "{a}";',
-            f"        timing_sense : {'positive_unate' if ch.positive_unate else 'negative_unate'};",
-            "        timing_type : combinational;"]
-    for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-        out += _table(name, DELAY_TEMPLATE, ch.tables[name], "        ")
-    out += ["      }", "      internal_power () {", f'        related_pin : "{a}";']
-    for name in ("rise_power", "fall_power"):
-        out += _table(name, POWER_TEMPLATE, ch.tables[name], "        ")
-    out += ["      }", "    }", "  }"]
+    for y in ch.outputs:
+        arcs = [a for a in ch.arcs if a.output_pin == y]
+        out += [f"    pin ({y}) {{",
+                '      direction : "output";',
+                f'      function : "{ch.functions[y]}";',
+                f"      min_capacitance : {_n(LOADS_PF[0])};",
+                f"      max_capacitance : {_n(LOADS_PF[-1])};"]
+        for arc in arcs:
+            out += ["      timing () {",
+                    f'        related_pin : "{arc.input_pin}";',
+                    f"        timing_sense : {'positive_unate' if arc.positive_unate else 'negative_unate'};",
+                    "        timing_type : combinational;"]
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                out += _table(name, DELAY_TEMPLATE, arc.tables[name], "        ")
+            out += ["      }"]
+        for arc in arcs:
+            out += ["      internal_power () {", f'        related_pin : "{arc.input_pin}";']
+            for name in ("rise_power", "fall_power"):
+                out += _table(name, POWER_TEMPLATE, arc.tables[name], "        ")
+            out += ["      }"]
+        out += ["    }"]
+    out += ["  }"]
     return out
 
 
@@ -302,19 +321,40 @@ class Table:
                 + (1 - u) * v * t[i][j + 1] + u * v * t[i + 1][j + 1])
 
 
-def cell_tables(lib: Group, cell: str) -> dict[str, Table]:
-    """The timing and internal-power tables of a one-output cell, by Liberty table name."""
+def arc_tables(lib: Group, cell: str) -> dict[tuple[str, str], dict[str, Table]]:
+    """Every arc's timing and internal-power tables: (related input, output) -> {Liberty table name: Table}.
+    A table name given twice for one arc is an error (the reader would otherwise keep only one)."""
     cells = lib.find("cell", cell)
     if not cells:
         raise AbrailError(f"the Liberty has no cell {cell}")
-    out: dict[str, Table] = {}
+    out: dict[tuple[str, str], dict[str, Table]] = {}
     for pin in cells[0].find("pin"):
         for grp in pin.find("timing") + pin.find("internal_power"):
+            related = grp.attrs.get("related_pin")
+            if not related:
+                raise AbrailError(f"cell {cell} pin {pin.args[0]}: a {grp.kind} group has no related_pin")
+            tables = out.setdefault((related, pin.args[0]), {})
             for t in grp.groups:
                 if t.kind in TABLES:
+                    if t.kind in tables:
+                        raise AbrailError(f"cell {cell}: arc {related} -> {pin.args[0]} has two {t.kind} tables")
                     vals = [_floats(r) for r in t.complex["values"]]
-                    out[t.kind] = Table(_floats(t.complex["index_1"][0]), _floats(t.complex["index_2"][0]), vals)
+                    tables[t.kind] = Table(_floats(t.complex["index_1"][0]), _floats(t.complex["index_2"][0]),
+                                           vals)
     return out
+
+
+def cell_tables(lib: Group, cell: str, related_pin: str | None = None, output: str | None = None
+                ) -> dict[str, Table]:
+    """The tables of one arc by Liberty table name. Without `related_pin`/`output` the cell must have
+    exactly one arc (a one-input, one-output cell)."""
+    arcs = arc_tables(lib, cell)
+    keys = [k for k in arcs if (related_pin is None or k[0] == related_pin) and (output is None or k[1] == output)]
+    if len(keys) != 1:
+        want = f"{related_pin or '*'} -> {output or '*'}"
+        raise AbrailError(f"cell {cell}: {len(keys)} arcs match {want} (arcs: "
+                          f"{', '.join(f'{a} -> {b}' for a, b in arcs)}); name the arc")
+    return arcs[keys[0]]
 
 
 # --- arc re-simulation ------------------------------------------------------------------------------
@@ -325,6 +365,8 @@ DEFAULT_ARC_POINT = (0.2394, 0.0519)  # ns, pF: between grid points 3 and 4 of e
 @dataclass
 class ArcCheck:
     cell: str
+    input_pin: str
+    output_pin: str
     corner: str
     slew_ns: float
     load_pF: float
@@ -338,19 +380,20 @@ class ArcCheck:
 def check_arc(lib_file: Path, dut: Dut, corner: Corner, work: Path,
               point: tuple[float, float] = DEFAULT_ARC_POINT) -> ArcCheck:
     """Simulate `dut`'s arc at (input slew ns, load pF) and compare delay and transition with the Liberty
-    tables of `lib_file` interpolated bilinearly. The point must lie strictly between grid points, else
-    the check would only compare the grid with itself."""
+    tables of the same arc (related pin = dut's input, pin = dut's output) in `lib_file`, interpolated
+    bilinearly. The point must lie strictly between grid points, else the check would only compare the
+    grid with itself."""
     slew_ns, load_pF = point
     if slew_ns in SLEWS_NS or load_pF in LOADS_PF:
         raise AbrailError(f"arc check point {point} lies on the grid: choose one between grid points")
-    tables = cell_tables(parse_liberty(lib_file.read_text()), dut.name)
+    tables = cell_tables(parse_liberty(lib_file.read_text()), dut.name, dut.input_pin, dut.output_pin)
     e = measure_edges(dut, corner, slew_ns, [Load(cap_fF=load_pF * 1000)], work, "arc")[0]
     sim = {"cell_rise": e.delay_out_rise_ns, "cell_fall": e.delay_out_fall_ns,
            "rise_transition": e.trans_out_rise_ns, "fall_transition": e.trans_out_fall_ns}
     rows = {}
     for name, s in sim.items():
         if name not in tables:
-            raise AbrailError(f"{lib_file}: cell {dut.name} has no {name} table")
+            raise AbrailError(f"{lib_file}: cell {dut.name} arc {dut.label} has no {name} table")
         lib_v = tables[name].lookup(slew_ns, load_pF)
         rows[name] = (lib_v, s, (lib_v - s) / s)
-    return ArcCheck(dut.name, corner.name, slew_ns, load_pF, rows)
+    return ArcCheck(dut.name, dut.input_pin, dut.output_pin, corner.name, slew_ns, load_pF, rows)

@@ -1,8 +1,10 @@
 * abrail_wddl_buf_1: WDDL buffer pair (Tiri and Verbauwhede, DATE 2004), drive 1. Written by hand; the LVS
 * reference. Two positive (non-inverting) static CMOS buffers, one per rail: AT -> ZT and AF -> ZF. The
 * precharge wave (spacer 00) enters at the inputs and passes through as 00; in evaluate exactly one rail rises.
-* Sizing: each rail is our abrail_buf_1 (first stage NMOS 0.42 / PMOS 0.64 um, output stage 0.74 / 1.12 um,
-* the drive of sg13g2_buf_1), so the rival sees the same per-rail drive as the static baseline.
+* Sizing: each rail has the output stage of abrail_buf_1 (NMOS 0.74 / PMOS 1.12 um, the drive of
+* sg13g2_buf_1), so the rival sees the same per-rail drive as the static baseline; the first stage is
+* smaller than abrail_buf_1's (0.42 / 0.64 um against 0.55 / 0.84 um) to keep the load on the fanin's rails
+* low, at the cost of some delay.
 * Devices <x>_T and <x>_F are the true and false halves, drawn mirror-symmetric.
 .SUBCKT abrail_wddl_buf_1 AT AF ZT ZF VDD VSS
 *.PININFO AT:I AF:I ZT:O ZF:O VDD:B VSS:B

@@ -1,10 +1,14 @@
 # abrail
 
 Full-custom standard cells for the IHP SG13G2 open process, built to compare dual-rail buffer topologies
-(directional-latch ADLBL, WDDL, SABL) as pitch-matched bit slices. Today the spine stands: a technology
-module that reads the kit's own layer and rule files, a slice spec, hand-written schematics, a CP-SAT placer
-(greedy placer beside it, z3 re-check), a Metal1/Metal2 slice router, a klayout.db layout writer, and sign-off
-with the kit's own DRC and LVS decks, proved on a static inverter and buffer of our own drawing.
+(directional-latch ADLBL, WDDL, SABL) as pitch-matched bit slices. What stands today:
+
+- cells drawn, signed off and in the routed block: `abrail_inv_1`, `abrail_buf_1` (static baseline, measured
+  beside sg13g2_inv_1 / sg13g2_buf_1) and `abrail_wddl_buf_1` (WDDL buffer pair, mirror-symmetric slice);
+- the directional-latch buffer `abrail_adlbl_buf_1` as a hand-written schematic with its reactive handshake
+  bench and energy sweep (schematic level; its slice is not drawn yet);
+- reports in `reports/`: `cells.md` (sign-off), `inv-buf-vs-kit.md` (extracted comparison with the kit),
+  `placement.md` (solver vs greedy vs bound, z3 re-check), `wddl-energy.md`, `adlbl-energy.md`.
 
 ## Set-up on a fresh machine
 
@@ -27,7 +31,7 @@ error. Build output (GDS, DRC and LVS databases) goes to `build/`, which is neve
 | `layout/` | `geometry.py` (diffusion, contacts, gates, frame), `writer.py` (`create_cell_layout`: netlist to GDS) |
 | `verification/` | `kitrun.py` (kit DRC/LVS), `xor.py` (copy check against every kit cell), `speccheck.py` (GDS against the spec), `abutment.py`, `damage.py` (planted faults) |
 | `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order |
-| `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage), `characterize.py` (NLDM), `functional.py` (extracted netlist vs Verilog model in Icarus) |
+| `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage), `characterize.py` (NLDM), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep) |
 | `views/` | `lef.py` (LEF from the GDS, LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `verilog/` (models) |
 | `report/` | writes `reports/cells.md` and `reports/inv-buf-vs-kit.md` |
 
