@@ -35,8 +35,12 @@ def render(results: dict, command: str) -> str:
     ]
     wider = [r for r in results["cells"] if r["kit_reference_sites"] and r["stats"]["sites"] > r["kit_reference_sites"]]
     if wider:
+        from abrail.technology import spec
+
         for r in wider:
-            lines.append(f"- {r['cell']} is wider than {r['kit_reference']}: see the placement stats in build/.")
+            why = spec.load()["cells"][r["cell"]].get("wider_because", "no reason stated in the spec")
+            lines.append(f"- {r['cell']} is {r['stats']['sites'] - r['kit_reference_sites']} site(s) wider than "
+                         f"{r['kit_reference']}: {why}.")
     else:
         lines.append("Every cell is as narrow as its kit counterpart, with ptap1/ntap1 in the cell.")
     lines += ["", "## Stage times (s)", "", "| stage | seconds |", "|---|---|"]

@@ -1,6 +1,6 @@
 # ADLBL buffer (abrail_adlbl_buf_1): handshake and energy balance
 
-Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy --floor` (313 s wall).
+Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy` (364 s wall).
 
 Netlist: `src/abrail/netlists/cells/abrail_adlbl_buf_1.cdl` as DUT; neighbours: the hand-written schematic. Chain: behavioural source -> S -> DUT -> R -> behavioural sink; separate supplies for DUT, S, R, environment. 35 random bits (seed 2008), the first 2 and the last 1 not counted; the counted part holds every transition 0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own handshake cycle for the same bit. NED = (Emax-Emin)/Emax and NSD = sigma/mean over all counted cycles of the point. repeat-change: mean energy of cycles that repeat the previous value minus that of cycles that change it (history, hazard 4). lag: second output rail minus the first falling (50 %); delay: DUT LReq rising to its first output rail falling.
 
@@ -57,17 +57,6 @@ Drive: DUT delay (LReq rising to its first output rail falling, that rail at the
 | sg13g2_buf_1 ps | 87 | 97 | 113 | 136 | 159 | 181 |
 
 The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 9.86 ps/fF, sg13g2_buf_1 3.88 ps/fF: the ADLBL's output drive is 0.39 of sg13g2_buf_1's.
-
-## Numerical floor
-
-The same point run with the sweep's settings (ngspice trtol 7, 10 ps largest step) and with ngspice's XSPICE default (trtol 1, 2 ps largest step):
-
-| point | settings | diff DUT fJ | NED DUT | NSD DUT | diff DUT+nb fJ | NED DUT+nb | NSD DUT+nb |
-|---|---|---|---|---|---|---|---|
-| typ_bal_2fF | trtol 7, 10 ps (sweep) | +0.003 | 0.0004 | 0.0001 | +0.007 | 0.0004 | 0.0001 |
-| typ_ZF_26fF | trtol 7, 10 ps (sweep) | -0.024 | 0.0006 | 0.0002 | -0.227 | 0.0016 | 0.0004 |
-| typ_bal_2fF | trtol 1, 2 ps | +0.002 | 0.0001 | 0.0000 | -0.001 | 0.0001 | 0.0000 |
-| typ_ZF_26fF | trtol 1, 2 ps | -0.029 | 0.0004 | 0.0002 | -0.256 | 0.0011 | 0.0005 |
 
 ## Planted faults (hazard 7)
 

@@ -7,17 +7,19 @@ Width is the drawn prBoundary in 0.48 um sites; the kit column is the kit cell o
 |---|---|---|---|---|---|---|---|---|---|
 | abrail_inv_1 | 3 | sg13g2_inv_1 (3) | 0 | match | pass | unique (closest sg13g2_inv_1 (MY), XOR 1.032 um2) | cpsat | 1 | 0 |
 | abrail_buf_1 | 5 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (R0), XOR 3.150 um2) | cpsat | 3 | 0 |
+| abrail_wddl_buf_1 | 8 | - | 0 | match | pass | unique (closest sg13g2_or2_2 (R0), XOR 8.657 um2) | cpsat | 6 | 4 |
 
 Abutment array (our cells with sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_fill_1; a normal row, a row mirrored about x sharing VDD, a normal row sharing VSS; our cells also flipped about y): kit DRC errors **0**.
 
-- abrail_buf_1 is wider than sg13g2_buf_1: see the placement stats in build/.
+- abrail_buf_1 is 1 site(s) wider than sg13g2_buf_1: 4 sites place and route, but only with a Metal2 stub over pin A that leaves a block router no Via1 site (ORFS stopped with DRT-0073); with a Via1 site reserved on every pin, every 4-site placement fails to route in two middle tracks (z3 re-check: all four were tried).
 
 ## Stage times (s)
 
 | stage | seconds |
 |---|---|
-| cells (parallel, 2 workers) | 10.84 |
-| abutment array build | 0.01 |
-| abutment array DRC | 11.02 |
-| abrail_inv_1: place_route_write 0.04, drc 7.97, lvs 2.55, xor 0.15, spec 0.0 | 10.71 |
-| abrail_buf_1: place_route_write 0.18, drc 7.88, lvs 2.59, xor 0.17, spec 0.0 | 10.82 |
+| abutment array DRC | 19.53 |
+| abutment array build | 0.03 |
+| cells (parallel, 3 workers) | 18.79 |
+| abrail_inv_1: drc 12.7, lvs 4.58, place_route_write 0.05, spec 0.0, xor 0.29 | 17.62 |
+| abrail_buf_1: drc 12.76, lvs 4.61, place_route_write 0.21, spec 0.0, xor 0.3 | 17.88 |
+| abrail_wddl_buf_1: drc 13.14, lvs 4.76, place_route_write 0.5, spec 0.0, xor 0.35 | 18.75 |

@@ -2,6 +2,8 @@
 
 Made by `make all` (build/views.json). Every cell, ours and the kit's, is extracted with kpex 2.5D from its GDS and simulated in the same ngspice bench: input slew 0.0966 ns, delay at 50 %, slew 20-80 %, fanout load = copies of the same extracted cell's input on the output (their own supply). Energy: VDD energy over one input rise and fall, load 2fF. Input capacitance: charge into the input over a full swing / VDD, mean of rise and fall, load 2fF. Leakage: VDD x static VDD current per input state.
 
+Not in this comparison (the spec names no kit cell of the same function): abrail_wddl_buf_1. Their views and the routed block are checked below.
+
 ## typ (1.2 V, 25.0 C)
 
 | cell | area um2 | load | tpLH ps | tpHL ps | slew rise ps | slew fall ps |
@@ -67,34 +69,36 @@ What costs the difference where it exceeds 5 %: abrail_inv_1 uses the kit's devi
 | sg13g2_inv_1 | Y | 0.4652 | 0.0724 | 0.3324 | 0.0575 |
 | abrail_buf_1 | X | 0.4359 | 0.0948 | 0.3148 | 0.0683 |
 | sg13g2_buf_1 | X | 0.5317 | 0.2455 | 0.3632 | 0.1503 |
+| abrail_wddl_buf_1 | ZT | 0.7492 | 0.4524 | 0.473 | 0.2727 |
+| abrail_wddl_buf_1 | ZF | 0.7492 | 0.4524 | 0.473 | 0.2727 |
 
 The study simulates the klayout-pex 2.5D netlists: Magic 8.3.629 double-counts same-layer sidewall coupling (toolchain note, trap 9), which shows above as Magic's larger totals on every output, ours and the kit's alike.
 
 ## Views and checks
 
 - Liberty regenerated from source equals lib/*.lib byte for byte: **True**.
-- One arc per cell re-simulated between grid points against the table's bilinear interpolation (limit 10 %): abrail_inv_1/typ 2.0 % (ok), abrail_inv_1/slow 1.03 % (ok), abrail_buf_1/typ 0.74 % (ok), abrail_buf_1/slow 0.6 % (ok).
+- Every timing arc of every cell re-simulated between grid points against its table's bilinear interpolation (limit 10 %): abrail_inv_1 A->Y/typ 2.0 % (ok), abrail_inv_1 A->Y/slow 1.03 % (ok), abrail_buf_1 A->X/typ 0.74 % (ok), abrail_buf_1 A->X/slow 0.6 % (ok), abrail_wddl_buf_1 AT->ZT/typ 0.74 % (ok), abrail_wddl_buf_1 AT->ZT/slow 0.54 % (ok), abrail_wddl_buf_1 AF->ZF/typ 0.74 % (ok), abrail_wddl_buf_1 AF->ZF/slow 0.54 % (ok).
 - LEF regenerated equals lef/abrail.lef: **True**; LEF vs GDS problems: 0; pins without a Via1 site: 0.
-- Extracted netlist vs Verilog model (Icarus), same vectors: abrail_inv_1/typ agree (5 vectors), abrail_inv_1/slow agree (5 vectors), abrail_buf_1/typ agree (5 vectors), abrail_buf_1/slow agree (5 vectors).
+- Extracted netlist vs Verilog model (Icarus), same vectors: abrail_inv_1/typ agree (5 vectors), abrail_inv_1/slow agree (5 vectors), abrail_buf_1/typ agree (5 vectors), abrail_buf_1/slow agree (5 vectors), abrail_wddl_buf_1/typ agree (17 vectors), abrail_wddl_buf_1/slow agree (17 vectors).
 
 ## Routed block (OpenROAD-flow-scripts, ihp-sg13g2)
 
-Instances of our cells in the final netlist: {'abrail_inv_1': 8, 'abrail_buf_1': 8} (expected {'abrail_inv_1': 8, 'abrail_buf_1': 8}); in the final GDS: {'abrail_inv_1': 8, 'abrail_buf_1': 8}. OpenSTA read abrail_typ_1p20V_25C.lib, abrail_slow_1p08V_125C.lib; worst slack 7.6369 ns. Kit DRC (--no_density) on the merged final GDS: **0** errors. Kit LVS against the block's CDL with our hand-written CDL: **match**.
+Instances of our cells in the final netlist: {'abrail_inv_1': 8, 'abrail_buf_1': 8, 'abrail_wddl_buf_1': 8} (expected {'abrail_inv_1': 8, 'abrail_buf_1': 8, 'abrail_wddl_buf_1': 8}); in the final GDS: {'abrail_inv_1': 8, 'abrail_buf_1': 8, 'abrail_wddl_buf_1': 8}. OpenSTA read abrail_typ_1p20V_25C.lib, abrail_slow_1p08V_125C.lib; worst slack 7.6265 ns. Kit DRC (--no_density) on the merged final GDS: **0** errors. Kit LVS against the block's CDL with our hand-written CDL: **match**.
 
 ## Stage times (s)
 
 | stage | seconds |
 |---|---|
-| extraction | 15.52 |
-| functional | 0.57 |
-| liberty | 8.08 |
-| lef | 0.01 |
-| compare | 5.06 |
-| block (ORFS, STA, DRC, LVS) | 75.25 |
-| block: views | 0.2 |
-| block: orfs | 41.2 |
-| block: sta | 0.1 |
-| block: write_cdl | 0.1 |
-| block: drc | 28.5 |
-| block: lvs | 5.0 |
-| block: total | 75.2 |
+| extraction | 27.12 |
+| functional | 2.89 |
+| liberty | 24.33 |
+| lef | 0.03 |
+| compare | 7.62 |
+| block (ORFS, STA, DRC, LVS) | 119.66 |
+| block: views | 1.1 |
+| block: orfs | 54.2 |
+| block: sta | 0.2 |
+| block: write_cdl | 0.2 |
+| block: drc | 56.8 |
+| block: lvs | 7.2 |
+| block: total | 119.7 |
