@@ -64,49 +64,9 @@ ACCURATE_TSTEP_PS = 2
 # --------------------------------------------------------------------------------------------- netlists
 
 def to_ngspice(text: str, cell: str = CELL, rename: str | None = None, origin: str = "<text>") -> str:
-    """Return subcircuit `cell` of a CDL or SPICE text in ngspice form: `M<name> d g s b model ...` becomes
-    `XM<name> d g s b model ...` (the kit's sg13_lv_* models are subcircuits); X, C, R, D lines pass;
-    comments and *.PININFO are dropped. Ports must be the ADLBL pins in order. `rename` gives the
-    subcircuit a new name (so a DUT and its neighbours can come from different netlists of the same cell)."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    out: list[str] = []
-    inside = False
-    for ln in lines:
-        w = ln.split()
-        if not w:
-            continue
-        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
-            if w[2:] != PINS:
-                raise NetlistError(f"{origin}: .subckt {cell} has ports {w[2:]}, the bench needs {PINS}")
-            inside = True
-            out.append(f".subckt {rename or cell} {' '.join(PINS)}")
-            continue
-        if not inside:
-            continue
-        if w[0].lower().startswith(".ends"):
-            out.append(f".ends {rename or cell}")
-            break
-        if ln.startswith("*"):
-            continue
-        head = w[0][0].upper()
-        if head == "M":
-            if len(w) < 6 or w[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                raise NetlistError(f"{origin}: cannot convert {ln!r} (needs name d g s b sg13_lv_nmos|pmos ...)")
-            out.append("X" + " ".join(w))
-        elif head in "XCRD":
-            out.append(" ".join(w))
-        else:
-            raise NetlistError(f"{origin}: the bench cannot simulate the line {ln!r}")
-    if not inside:
-        raise NetlistError(f"{origin}: no .subckt {cell}")
-    if not out[-1].lower().startswith(".ends"):
-        raise NetlistError(f"{origin}: .subckt {cell} has no .ends")
-    return "\n".join(out) + "\n"
+    """Subcircuit `cell` of a CDL or SPICE text in ngspice form, ports checked against the ADLBL pins
+    (see ngspice.subckt_to_ngspice)."""
+    return ngspice.subckt_to_ngspice(text, cell, PINS, rename, origin)
 
 
 # --------------------------------------------------------------------------------------------- data

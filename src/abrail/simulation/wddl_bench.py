@@ -98,47 +98,9 @@ def random_bits(n: int = CYCLES, seed: int = SEED) -> tuple[int, ...]:
 # --------------------------------------------------------------------------------------------- netlists
 
 def to_ngspice(text: str, rename: str, origin: str = "<text>") -> str:
-    """Subcircuit CELL of a CDL or SPICE text, renamed to `rename`, in ngspice form (`M` device lines become
-    `X` lines: the kit's sg13_lv_* models are subcircuits). Ports must be PINS in order."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    out: list[str] = []
-    inside = False
-    for ln in lines:
-        w = ln.split()
-        if not w:
-            continue
-        if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == CELL:
-            if w[2:] != PINS:
-                raise NetlistError(f"{origin}: .subckt {CELL} has ports {w[2:]}, the bench needs {PINS}")
-            inside = True
-            out.append(f".subckt {rename} {' '.join(PINS)}")
-            continue
-        if not inside:
-            continue
-        if w[0].lower().startswith(".ends"):
-            out.append(f".ends {rename}")
-            break
-        if ln.startswith("*"):
-            continue
-        head = w[0][0].upper()
-        if head == "M":
-            if len(w) < 6 or w[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-                raise NetlistError(f"{origin}: cannot convert {ln!r} (needs name d g s b sg13_lv_nmos|pmos ...)")
-            out.append("X" + " ".join(w))
-        elif head in "XCRD":
-            out.append(" ".join(w))
-        else:
-            raise NetlistError(f"{origin}: the bench cannot simulate the line {ln!r}")
-    if not inside:
-        raise NetlistError(f"{origin}: no .subckt {CELL}")
-    if not out[-1].lower().startswith(".ends"):
-        raise NetlistError(f"{origin}: .subckt {CELL} has no .ends")
-    return "\n".join(out) + "\n"
+    """Subcircuit CELL of a CDL or SPICE text, renamed to `rename`, in ngspice form, ports checked against
+    PINS (see ngspice.subckt_to_ngspice)."""
+    return ngspice.subckt_to_ngspice(text, CELL, PINS, rename, origin)
 
 
 def extract_cell(work: Path) -> Path:
