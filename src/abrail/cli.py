@@ -50,6 +50,10 @@ def main(argv: list[str] | None = None) -> int:
 
             # schematic-level until the ADLBL slice is drawn (reports/adlbl-energy.md says which netlist)
             adlbl_rc = adlbl_energy.main(["--out", str(args.report.parent)])
+            from abrail.report import energy_compare
+
+            energy_compare.write(args.build / "wddl-energy.json", adlbl_energy.BUILD / "adlbl-energy.json",
+                                 args.report.with_name("energy-compare.md"), "make all")
             if not flow.ok(results) or not flow.views_ok(views) or not z3_ok or adlbl_rc:
                 print("abrail: at least one cell or view fails sign-off (see the reports)", file=sys.stderr)
                 return 1

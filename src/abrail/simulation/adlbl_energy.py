@@ -300,6 +300,25 @@ def plot(results: dict[Point, hs.BenchResult], png: Path) -> Path | None:
     return png
 
 
+def write_rows(results: dict, path: Path, netlist: str) -> Path:
+    """The energy table as rows with the column names the WDDL bench uses, so the two topologies can sit in
+    one table (report/energy_compare.py)."""
+    import json
+
+    rows = []
+    for p, r in sorted(results.items(), key=lambda kv: (kv[0].corner, kv[0].heavy, kv[0].load_fF)):
+        if not r.complete:
+            continue
+        for supply, key in (("DUT", "dut"), ("DUT+neighbours", "dut+nb")):
+            st = r.energy_stats(key)
+            rows.append({"topology": "ADLBL", "corner": p.corner, "load_heavy_rail": p.heavy,
+                         "heavy_fF": p.load_fF, "light_fF": LIGHT_fF, "supply": supply, "E0_fJ": st["E0_fJ"],
+                         "E1_fJ": st["E1_fJ"], "dE_fJ": st["diff_fJ"], "NED": st["NED"], "NSD": st["NSD"]})
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"netlist": netlist, "rows": rows}, indent=1) + "\n")
+    return path
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--netlist", type=Path, default=hs.SCHEMATIC, help="DUT netlist (CDL or extracted SPICE)")
@@ -325,6 +344,7 @@ def main(argv=None) -> int:
     cmd = "python -m abrail.simulation.adlbl_energy" + (f" --netlist {args.netlist}" if args.netlist != hs.SCHEMATIC
                                                          else "") + (" --floor" if args.floor else "")
     write_report(results, kit_delay, faults, args.out / "adlbl-energy.md", cmd, time.time() - t0, floor, png)
+    write_rows(results, BUILD / "adlbl-energy.json", str(args.netlist))
     bad = [p.label for p, r in results.items() if not r.complete or r.function_failures]
     print(f"wrote {args.out / 'adlbl-energy.md'} in {time.time() - t0:.0f} s"
           + (f"; FAILED points: {bad}" if bad else ""))
