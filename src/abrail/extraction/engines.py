@@ -55,12 +55,9 @@ def magicrc() -> Path:
 
 def _parse(text: str, cell: str) -> tuple[list[str], list[str], dict[tuple[str, str], float]]:
     """Return (subckt ports, body lines, caps) of `cell` in a SPICE text (continuations joined)."""
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
+    from abrail.simulation.ngspice import join_continuations
+
+    lines = join_continuations(text)
     ports: list[str] | None = None
     body: list[str] = []
     caps: dict[tuple[str, str], float] = {}

@@ -243,22 +243,8 @@ wrdata {work / 'wave.txt'} {' '.join(PROBES)}
 
 # --------------------------------------------------------------------------------------------- analysis
 
-@dataclass
-class Waves:
-    t: np.ndarray
-    v: dict[str, np.ndarray]
-
-    @classmethod
-    def read(cls, path: Path) -> "Waves":
-        if not path.exists():
-            raise ToolError(f"ngspice wrote no waveforms ({path}); see the log beside it")
-        with path.open() as f:
-            head = f.readline().split()
-        data = np.loadtxt(path, skiprows=1)
-        if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(head):
-            raise ToolError(f"{path}: unreadable or too short")
-        cols = {name.lower(): data[:, i] for i, name in enumerate(head)}
-        return cls(cols.pop("time"), cols)
+class Waves(ngspice.Waves):
+    """The bench's waveforms (reading: ngspice.Waves)."""
 
     def crossings(self, sig: str, level: float, rising: bool) -> np.ndarray:
         """Times where `sig` crosses `level` in the given direction (linear interpolation)."""

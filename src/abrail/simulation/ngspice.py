@@ -77,12 +77,7 @@ def subckt_to_ngspice(text: str, cell: str, pins: list[str], rename: str | None 
     name (so a DUT and its neighbours can come from different netlists of the same cell)."""
     from abrail.errors import NetlistError
 
-    lines: list[str] = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
+    lines = join_continuations(text)
     out: list[str] = []
     inside = False
     for ln in lines:
@@ -116,3 +111,36 @@ def subckt_to_ngspice(text: str, cell: str, pins: list[str], rename: str | None 
     if not out[-1].lower().startswith(".ends"):
         raise NetlistError(f"{origin}: .subckt {cell} has no .ends")
     return "\n".join(out) + "\n"
+
+
+def join_continuations(text: str) -> list[str]:
+    """SPICE lines with `+` continuation lines joined onto the line they continue."""
+    lines: list[str] = []
+    for raw in text.splitlines():
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:].strip()
+        else:
+            lines.append(raw.rstrip())
+    return lines
+
+
+class Waves:
+    """Waveforms written by `wrdata` with wr_singlescale and wr_vecnames: time plus one column per vector."""
+
+    def __init__(self, t, v: dict):
+        self.t = t
+        self.v = v
+
+    @classmethod
+    def read(cls, path: Path) -> "Waves":
+        import numpy as np
+
+        if not path.exists():
+            raise ToolError(f"ngspice wrote no waveforms ({path}); see the log beside it")
+        with path.open() as f:
+            head = f.readline().split()
+        data = np.loadtxt(path, skiprows=1)
+        if data.ndim != 2 or data.shape[0] < 10 or data.shape[1] != len(head):
+            raise ToolError(f"{path}: unreadable or too short")
+        cols = {name.lower(): data[:, i] for i, name in enumerate(head)}
+        return cls(cols.pop("time"), cols)
