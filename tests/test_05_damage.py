@@ -29,6 +29,20 @@ def test_removed_only_contact_fails_lvs(cell, built, build_dir):
 
 
 @pytest.mark.parametrize("cell", CELLS)
+def test_swapped_pins_fail_lvs(cell, built, build_dir):
+    out = damage.plant_swap(cell, build_dir / "cells" / f"{cell}.gds", build_dir / "damage")
+    assert out.caught, out.how
+    assert "exchanged" in out.how and "mismatch" in out.how
+
+
+def test_generic_suite_catches_every_damage(built, build_dir):
+    """The suite the report tabulates: every generic damage on one cell, each caught by its own check."""
+    rows = damage.run_generic(["abrail_buf_1"], build_dir / "cells", build_dir / "damage-suite")
+    assert [r.check for r in rows] == ["kit DRC", "kit LVS", "kit LVS", "spec check", "LEF-vs-GDS"]
+    assert all(r.caught for r in rows), [r for r in rows if not r.caught]
+
+
+@pytest.mark.parametrize("cell", CELLS)
 def test_spec_violation_fails_spec_check(cell, built, build_dir):
     gds, what = damage.nwell_edge_moved(build_dir / "cells" / f"{cell}.gds", cell,
                                         build_dir / "damage" / f"{cell}_nw.gds")

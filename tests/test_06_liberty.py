@@ -19,6 +19,7 @@ from abrail.simulation.characterize import LOADS_PF, SLEWS_NS
 from abrail.simulation.ngspice import CORNERS
 from abrail.technology import kit, spec
 from abrail.technology.tech import TECH
+from abrail.verification import damage
 from abrail.views import liberty
 from conftest import CELLS, ROOT
 
@@ -209,22 +210,11 @@ def test_arc_resimulation_within_tolerance(cell, corner, regenerated):
         assert chk.ok, (dut.label, chk.rows)
 
 
-def _halve_table(text: str, cell: str, table: str) -> str:
-    """The Liberty text with every value of `cell`'s first `table` group halved (the first arc of its
-    first output: the writer's order, and the order of BenchCell.arcs)."""
-    start = text.index(f"cell ({cell})")
-    t = text.index(f"{table} (", start)
-    v0 = text.index("values (", t)
-    v1 = text.index(");", v0)
-    halved = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}", text[v0 + 8:v1])
-    return text[:v0 + 8] + halved + text[v1:]
-
-
 @pytest.mark.parametrize("cell", CELLS)
 def test_halved_delay_table_is_caught(cell, regenerated, tmp_path):
     damaged = tmp_path / "damaged.lib"
     good = liberty.lib_path(CORNERS["typ"]).read_text()
-    damaged.write_text(_halve_table(good, cell, "cell_rise"))
+    damaged.write_text(damage.liberty_table_halved(good, cell, "cell_rise"))
     assert damaged.read_text() != good
     first, *others = extracted_cell(cell, BUILD_LIB).arcs
     work = BUILD_LIB / "arc-damaged" / cell

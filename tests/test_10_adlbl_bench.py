@@ -23,6 +23,8 @@ COUNTED = 8  # per run: enough for every transition, short enough for CI
 def _mirror(net: str) -> str:
     pairs = {"AT": "AF", "sT": "sF", "ZT": "ZF", "nT": "nF"}
     pairs.update({v: k for k, v in pairs.items()})
+    if net.endswith(("_T", "_F")):
+        return net[:-1] + ("F" if net.endswith("_T") else "T")
     return pairs.get(net, net)
 
 
@@ -33,8 +35,9 @@ def test_schematic_is_mirror_symmetric_and_in_the_slice_rows():
     for d in c.devices:
         assert 0.30 <= d.w_um <= 0.50, d.name
         assert d.l_um == 0.13, d.name
-        assert d.name.endswith(("_T", "_F")), d.name
-        twin = devs.get(d.name[:-1] + ("F" if d.name.endswith("_T") else "T"))
+        assert d.name.endswith(("_T", "_F", "_C")), d.name
+        # a centred device (_C, the pass transistor) is its own mirror image
+        twin = d if d.name.endswith("_C") else devs.get(d.name[:-1] + ("F" if d.name.endswith("_T") else "T"))
         assert twin is not None, f"{d.name} has no mirror twin"
         assert (twin.kind, twin.w_um) == (d.kind, d.w_um), d.name
         # drain/source may swap in the twin (the pass transistor AT->AF / AF->AT)
@@ -73,7 +76,7 @@ def test_fault_cases_are_the_schematic_but_for_the_fault(case):
     assert len(bad_lines) == len(good.devices) == len(good_lines)
     changed = [(g, b) for g, b in zip(good_lines, bad_lines) if g != b]
     if case.startswith("adlbl_nor_cut"):
-        assert {b.split()[0] for _, b in changed} == {"MP_nor2_T", "MP_nor1_F", "MN_nor_F"}
+        assert {b.split()[0] for _, b in changed} == {"MP_nor1_T", "MP_nor2_F", "MN_nor_T"}
         assert all(b.split()[2] == "ZFcut" and g.split()[2] == "ZF" for g, b in changed)
         rail = "VDD" if case.endswith("high") else "VSS"
         assert f"Rleak ZFcut {rail} 1G" in text

@@ -10,6 +10,65 @@ from pathlib import Path
 from abrail.errors import AbrailError
 
 
+def _main_job(args) -> int:
+    """Build and sign off every cell, the views, the placement study, the benches, the planted faults and
+    the reports; each stage timed. Non-zero when anything fails sign-off or a damage goes uncaught."""
+    import time
+
+    from abrail import flow
+    from abrail.report import cells, comparison, energy_compare, first_release, placement
+    from abrail.simulation import adlbl_energy, wddl_bench
+    from abrail.technology import spec
+    from abrail.verification import damage
+
+    stages: dict[str, float] = {}
+
+    def stage(name, fn, *a, **kw):
+        t0 = time.time()
+        out = fn(*a, **kw)
+        stages[name] = time.time() - t0
+        return out
+
+    reports = args.report.parent
+    results = stage("cells: build, DRC, LVS, XOR, spec, abutment", flow.run_all, args.build, args.workers)
+    cells.write(results, args.report, "make all")
+    print(args.report.read_text())
+    views = stage("views: extraction, functional, Liberty, LEF, block", flow.run_views, args.build)
+    comp = reports / "inv-buf-vs-kit.md"
+    comparison.write(views, comp, "make all")
+    print(comp.read_text())
+    rows = stage("placement study: z3, greedy, bound", flow.placement_study, args.build)
+    placement.write(rows, reports / "placement.md", "make all")
+    z3_ok = all(r["z3"]["ok"] for r in rows.values())
+    stage("WDDL bench and energy sweep", wddl_bench.run_study, args.build, reports, command="make all")
+    # schematic-level until the ADLBL slice is drawn (reports/adlbl-energy.md says which netlist)
+    adlbl_rc = stage("ADLBL handshake bench and energy sweep", adlbl_energy.main, ["--out", str(reports)])
+    adlbl_json = adlbl_energy.BUILD / "adlbl-energy.json"
+    energy_compare.write(args.build / "wddl-energy.json", adlbl_json, reports / "energy-compare.md", "make all")
+    names = spec.cell_names()
+    damages = stage("planted faults", damage.run_generic, names, args.build / "cells", args.build / "damage",
+                    args.build / "lib")
+    uncaught = [d for d in damages if not d.caught]
+    first_release.write(reports / "first-release.md", build=args.build, command="make all", stage_seconds=stages,
+                        damages=damages, adlbl_json=adlbl_json, not_done=NOT_DONE)
+    print((reports / "first-release.md").read_text())
+    if not flow.ok(results) or not flow.views_ok(views) or not z3_ok or adlbl_rc or uncaught:
+        print("abrail: at least one cell or view fails sign-off, or a planted fault went uncaught (see the reports)",
+              file=sys.stderr)
+        return 1
+    return 0
+
+
+# open work the first-release report states (removed as each lands)
+NOT_DONE = [
+    "the ADLBL slice (layout, DRC/LVS, extraction, sense-amplifier output capacitances, extracted handshake "
+    "and energy bench, LEF/Liberty/Verilog, block): issue 4; its bench and energy rows here are schematic level",
+    "the ADLBL planted faults in the layout (pass-transistor contact, ZT/ZF exchanged, NOR input cut): issue 7; "
+    "the NOR-cut and inverted-PDN faults run on the schematic (tests/test_10_adlbl_bench.py, adlbl-energy.md)",
+    "drives 2 and 4, SABL, Monte Carlo, GF(2^4) inverter and correlation analysis",
+]
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="abrail")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -26,38 +85,7 @@ def main(argv: list[str] | None = None) -> int:
     args = ap.parse_args(argv)
     try:
         if args.cmd == "all":
-            from abrail import flow
-            from abrail.report import cells
-
-            from abrail.report import comparison
-
-            results = flow.run_all(args.build, args.workers)
-            cells.write(results, args.report, "make all")
-            print(args.report.read_text())
-            views = flow.run_views(args.build)
-            comp = args.report.with_name("inv-buf-vs-kit.md")
-            comparison.write(views, comp, "make all")
-            print(comp.read_text())
-            from abrail.report import placement
-
-            rows = flow.placement_study(args.build)
-            placement.write(rows, args.report.with_name("placement.md"), "make all")
-            z3_ok = all(r["z3"]["ok"] for r in rows.values())
-            from abrail.simulation import wddl_bench
-
-            wddl_bench.run_study(args.build, args.report.parent, command="make all")
-            from abrail.simulation import adlbl_energy
-
-            # schematic-level until the ADLBL slice is drawn (reports/adlbl-energy.md says which netlist)
-            adlbl_rc = adlbl_energy.main(["--out", str(args.report.parent)])
-            from abrail.report import energy_compare
-
-            energy_compare.write(args.build / "wddl-energy.json", adlbl_energy.BUILD / "adlbl-energy.json",
-                                 args.report.with_name("energy-compare.md"), "make all")
-            if not flow.ok(results) or not flow.views_ok(views) or not z3_ok or adlbl_rc:
-                print("abrail: at least one cell or view fails sign-off (see the reports)", file=sys.stderr)
-                return 1
-            return 0
+            return _main_job(args)
         if args.cmd == "views":
             from abrail.views import lef, liberty
 

@@ -314,8 +314,13 @@ def write_rows(results: dict, path: Path, netlist: str) -> Path:
             rows.append({"topology": "ADLBL", "corner": p.corner, "load_heavy_rail": p.heavy,
                          "heavy_fF": p.load_fF, "light_fF": LIGHT_fF, "supply": supply, "E0_fJ": st["E0_fJ"],
                          "E1_fJ": st["E1_fJ"], "dE_fJ": st["diff_fJ"], "NED": st["NED"], "NSD": st["NSD"]})
+    points = [{"corner": p.corner, "load_heavy_rail": p.heavy, "heavy_fF": p.load_fF, "complete": r.complete,
+               "cycles": len(r.cycles), "bits": len(r.config.bits),
+               "deadlock": None if r.deadlock is None else str(r.deadlock),
+               "function_failures": len(r.function_failures), "rail_failures": len(r.rail_failures)}
+              for p, r in sorted(results.items(), key=lambda kv: (kv[0].corner, kv[0].heavy, kv[0].load_fF))]
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"netlist": netlist, "rows": rows}, indent=1) + "\n")
+    path.write_text(json.dumps({"netlist": netlist, "rows": rows, "points": points}, indent=1) + "\n")
     return path
 
 

@@ -2,11 +2,16 @@
 
 from __future__ import annotations
 
+import re
+from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
 from abrail.errors import AbrailError
+from abrail.netlists.circuit import CELL_DIR, load_cell
+from abrail.verification.kitrun import run_drc, run_lvs
+from abrail.verification.speccheck import check_gds
 from abrail.technology.rules import rule
 from abrail.technology.tech import TECH
 
@@ -88,3 +93,138 @@ def nwell_edge_moved(gds: Path, cell: str, out: Path, by_um: float = 0.05) -> tu
     c.shapes(li).clear()
     c.shapes(li).insert(grown)
     return _save(ly, out), f"NWell grown by {by_um} um in y"
+
+
+def pin_labels_swapped(gds: Path, cell: str, out: Path, pins: tuple[str, str]) -> tuple[Path, str]:
+    """Exchange the Metal1 pin labels of two pins (two inputs of an asymmetric cell, or an input and its
+    output): the layout is unchanged, the nets LVS names are not."""
+    ly, c = _load(gds, cell)
+    li = ly.find_layer(*TECH.L["Metal1.text"])
+    texts = {s.text_string: s for s in c.shapes(li).each() if s.is_text()}
+    missing = [p for p in pins if p not in texts]
+    if missing:
+        raise AbrailError(f"{cell}: no Metal1 pin label {missing} to swap")
+    a, b = (texts[p] for p in pins)
+    ta, tb = a.text, b.text
+    a.text = db.Text(tb.string, ta.trans)
+    b.text = db.Text(ta.string, tb.trans)
+    return _save(ly, out), f"pin labels {pins[0]} and {pins[1]} exchanged"
+
+
+def lef_pin_moved(lef_text: str, cell: str, pin: str, by_um: float) -> str:
+    """`lef_text` with the first RECT of `pin` in `cell` moved by `by_um` in x."""
+    start = lef_text.index(f"MACRO {cell}\n")
+    p = lef_text.index(f"  PIN {pin}\n", start)
+    m = re.compile(r"RECT ([-0-9. ]+) ;").search(lef_text, p)
+    x1, y1, x2, y2 = (float(v) for v in m.group(1).split())
+    moved = f"RECT {x1 + by_um:.3f} {y1:.3f} {x2 + by_um:.3f} {y2:.3f} ;"
+    return lef_text[:m.start()] + moved + lef_text[m.end():]
+
+
+def liberty_table_halved(lib_text: str, cell: str, table: str) -> str:
+    """`lib_text` with every value of `cell`'s first `table` group halved (the first arc of its first
+    output: the writer's order, and the order of BenchCell.arcs)."""
+    start = lib_text.index(f"cell ({cell})")
+    t = lib_text.index(f"{table} (", start)
+    v0 = lib_text.index("values (", t)
+    v1 = lib_text.index(");", v0)
+    halved = re.sub(r"-?\d+\.?\d*(?:e-?\d+)?", lambda m: f"{float(m.group(0)) / 2:.5g}", lib_text[v0 + 8:v1])
+    return lib_text[:v0 + 8] + halved + lib_text[v1:]
+
+
+# --------------------------------------------------------------------------------------------- the suite
+
+@dataclass(frozen=True)
+class Outcome:
+    """One planted damage on one cell: which check was run on the damaged copy and what it said."""
+    damage: str
+    cell: str
+    check: str
+    caught: bool
+    how: str
+
+
+def plant_m1_space(cell: str, gds: Path, work: Path) -> Outcome:
+    bad, what = metal1_space_cut(gds, cell, work / f"{cell}_m1b.gds")
+    r = run_drc(bad, cell, work / f"{cell}_m1b_drc")
+    n = r.by_rule.get("M1.b", 0)
+    return Outcome("Metal1 space one grid step under M1.b", cell, "kit DRC", n >= 1,
+                   f"{what}; M1.b errors: {n}")
+
+
+def plant_contact(cell: str, gds: Path, work: Path) -> Outcome:
+    bad, what = remove_only_contact(gds, cell, work / f"{cell}_cont.gds")
+    r = run_lvs(bad, CELL_DIR / f"{cell}.cdl", cell, work / f"{cell}_cont_lvs")
+    return Outcome("only contact of a node removed", cell, "kit LVS", not r.match,
+                   f"{what}; LVS {'match' if r.match else 'mismatch'}")
+
+
+def _swap_pair(cell: str) -> tuple[str, str]:
+    """Two inputs when the cell has two (the dual-rail pair: AT and AF), else its input and output."""
+    c = load_cell(cell)
+    ins = [p for p in c.signal_pins() if c.directions[p] == "I"]
+    outs = [p for p in c.signal_pins() if c.directions[p] == "O"]
+    if len(ins) >= 2:
+        return ins[0], ins[1]
+    if ins and outs:
+        return ins[0], outs[0]
+    raise AbrailError(f"{cell}: no two pins to swap")
+
+
+def plant_swap(cell: str, gds: Path, work: Path) -> Outcome:
+    bad, what = pin_labels_swapped(gds, cell, work / f"{cell}_swap.gds", _swap_pair(cell))
+    r = run_lvs(bad, CELL_DIR / f"{cell}.cdl", cell, work / f"{cell}_swap_lvs")
+    return Outcome("two pins swapped", cell, "kit LVS", not r.match,
+                   f"{what}; LVS {'match' if r.match else 'mismatch'}")
+
+
+def plant_nwell(cell: str, gds: Path, work: Path) -> Outcome:
+    bad, what = nwell_edge_moved(gds, cell, work / f"{cell}_nw.gds")
+    errors = [e for e in check_gds(bad, cell) if "NWell edges" in e]
+    return Outcome("NWell edge off the spec", cell, "spec check", bool(errors),
+                   f"{what}; {errors[0] if errors else 'no NWell error'}")
+
+
+def plant_lef(cell: str, gds: Path, work: Path) -> Outcome:
+    from abrail.views import lef
+
+    pin = next(p for p in lef.read_lef(lef.LEF_PATH)[cell].pins if p not in ("VDD", "VSS"))
+    bad = work / f"{cell}_moved_pin.lef"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(lef_pin_moved(lef.LEF_PATH.read_text(), cell, pin, 2 * TECH.site_um))
+    problems = [p for p in lef.check_lef_against_gds(bad, {cell: gds}) if f"{cell}.{pin}: LEF shape" in p]
+    return Outcome("LEF pin moved off its layout shape", cell, "LEF-vs-GDS", bool(problems),
+                   f"pin {pin} moved by 2 sites; {problems[0] if problems else 'not reported'}")
+
+
+def plant_liberty(cell: str, gds: Path, work: Path, lib_build: Path) -> Outcome:
+    from abrail.simulation.bench import extracted_cell
+    from abrail.simulation.ngspice import CORNERS
+    from abrail.views import liberty
+
+    bad = work / f"{cell}_halved.lib"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    bad.write_text(liberty_table_halved(liberty.lib_path(CORNERS["typ"]).read_text(), cell, "cell_rise"))
+    first = extracted_cell(cell, lib_build).arcs[0]
+    chk = liberty.check_arc(bad, first, CORNERS["typ"], work / f"{cell}_arc")
+    lib_v, sim_v, err = chk.rows["cell_rise"]
+    return Outcome("Liberty delay halved", cell, "arc re-simulation", not chk.ok,
+                   f"{first.label} cell_rise: Liberty {lib_v:.4g} ns vs simulated {sim_v:.4g} ns ({err:+.0%})")
+
+
+GENERIC = {"m1_space": plant_m1_space, "contact": plant_contact, "swap": plant_swap,
+           "nwell": plant_nwell, "lef_pin": plant_lef}
+
+
+def run_generic(cells: list[str], gds_dir: Path, work: Path, lib_build: Path | None = None,
+                workers: int = 2) -> list[Outcome]:
+    """Every generic damage on every cell (the Liberty one when `lib_build` holds the characterized
+    cells); in parallel, in a stable order."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    jobs = [(fn, cell) for cell in cells for fn in GENERIC.values()]
+    with ThreadPoolExecutor(max_workers=workers) as ex:
+        futs = [ex.submit(fn, cell, gds_dir / f"{cell}.gds", work) for fn, cell in jobs]
+        if lib_build is not None:
+            futs += [ex.submit(plant_liberty, cell, gds_dir / f"{cell}.gds", work, lib_build) for cell in cells]
+        return [f.result() for f in futs]

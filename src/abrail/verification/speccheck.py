@@ -119,3 +119,40 @@ def check_gds(gds: Path, cell_name: str, pins: list[str] | None = None) -> list[
         elif not pin_reg.interacting(db.Region(db.Box(labels[p], labels[p]).enlarged(1))).count():
             out.append(f"pin {p}: label not on a Metal1.pin shape")
     return out
+
+
+def measure_gds(gds: Path, cell_name: str) -> dict:
+    """The slice numbers as drawn (um, sites, tracks), read from the GDS for the report beside the spec's."""
+    f = spec.frame()
+    ly = db.Layout()
+    ly.read(str(gds))
+    cell = ly.cell(cell_name)
+    if cell is None:
+        raise ValueError(f"no cell {cell_name} in {gds}")
+    dbu = ly.dbu
+    b = _region(ly, cell, "prBoundary").bbox()
+    W, H = b.width() * dbu, b.height() * dbu
+    left = db.Region(_box(0, -1, 0.001, H + 1, dbu))  # a sliver at x = 0: the layers' edges at the cell side
+
+    def span(layer: str, y_lo: float, y_hi: float) -> tuple[float, float] | None:
+        reg = _region(ly, cell, layer) & db.Region(_box(0, y_lo, W, y_hi, dbu)) & left.sized(0)
+        if reg.is_empty():
+            return None
+        bb = reg.bbox()
+        return round(bb.bottom * dbu, 3), round(bb.top * dbu, 3)
+
+    nwell = _region(ly, cell, "NWell").bbox()
+    rail = span("Metal1", -1, f["rail_width_um"])
+    psd_p = span("pSD", 1.0, H)
+    cont = _region(ly, cell, "Cont")
+    t = f["tap_activ_height_um"]
+    return {
+        "width_sites": round(W / f["site_width_um"], 3),
+        "bit_pitch_m2_tracks": round(W / f["m2_track_pitch_um"], 3),
+        "row_height_um": round(H, 3),
+        "vss_rail_width_um": None if rail is None else round(rail[1] - rail[0], 3),
+        "nwell_bottom_um": round(nwell.bottom * dbu, 3),
+        "pmos_psd_um": psd_p,
+        "ptap_contacts": (cont & db.Region(_box(0, -t / 2, W, t / 2, dbu))).count(),
+        "ntap_contacts": (cont & db.Region(_box(0, H - t / 2, W, H + t / 2, dbu))).count(),
+    }

@@ -28,9 +28,12 @@
 * the fanout's LAck (our RAck) rises, both caused by RReq falling; at slow, 26 fF, RAck rose 110 ps before c
 * fell and the clamp pulled the freshly precharged outputs down again. RReq falls before either.
 *
-* Mirror symmetry for the layout: every device is one of a _T/_F pair whose nets map by AT<->AF, sT<->sF,
-* ZT<->ZF, nT<->nF and every other net to itself; a shared device is two parallel devices (the pass
-* transistor: one AT->AF, one AF->AT).
+* Mirror symmetry for the layout: every device but one is one of a _T/_F pair whose nets map by AT<->AF,
+* sT<->sF, ZT<->ZF, nT<->nF and every other _T net to its _F net (tail, t3, cn1, cn2, cp1, cp2, c), the rest
+* to themselves. Each half holds its own PDN stack, clamp, NOR branch and half of the C-element, so that the
+* only nets joining the halves are the pins and the latch/NOR cross-couplings. The true half (_T) holds AT's
+* devices and the PDN that pulls ZF (gate sT). The pass transistor MN_pass_C (AT-LAck-AF) is one device
+* centred on the mirror line: its own mirror image (drain and source swap).
 *
 * Sizes (um, L = 0.13 everywhere; the slice rows take 0.30 <= W <= 0.50, 0.30 so that a contact fits):
 *  MN_sa 0.50: the sense node must follow its input rail faster than the pass transistor discharges the other
@@ -39,19 +42,18 @@
 *    (slow) before the fanin's handshake ended the precharge (NOR(ZT,ZF) falls once the rails pass about
 *    half VDD); two reach 1.00 V (> 90 %).
 *  MP_ps 0.30: the sense nodes are internal (a few fF).
-*  MN_pass 2 x 0.50: the directional discharge of the second rail; 2 x 0.30 also latched correctly but the
-*    rail-to-rail lag was about 10 % longer (typ, 2/26 fF) (hazard 2, the lag is the timing exposure, reported).
-*  MN_pdn 0.50, MN_lreq 2 x 0.50, MN_rack 2 x 0.50: the output discharge stack (3 deep), the shared devices
-*    twice the PDN width so that the stack is set by MN_pdn.
+*  MN_pass_C 0.50: the directional discharge of the second rail, one device on the mirror line (hazard 2,
+*    the rail-to-rail lag is the timing exposure, reported in reports/adlbl-energy.md).
+*  MN_pdn, MN_lreq, MN_rack 0.50 each: the output discharge stack (3 deep), one stack per half.
 *  MN_clamp 0.30: holds a discharged rail at ground, carries only leakage and coupled charge.
 *  NOR: MN_nor 0.30 each; pull-up stacks 0.50 (two in series per stack, two stacks).
 *  C-element (Martin's static 12-transistor form incl. the output inverter, each split into a _T/_F pair):
 *    main series stacks 2 x 0.50 (LAck drives 6 precharge gates, 2 pass gates and the fanin's RAck stack),
 *    hold branches and the inverter 2 x 0.30.
 * Drive 1: the unit drive of the family within the slice rows: one 0.50 um PDN device per rail in series
-*  with the shared LReq and RAck devices (2 x 0.50 each). Measured against sg13g2_buf_1 (falling delay into
+*  with its own LReq and RAck devices (0.50 each). Measured against sg13g2_buf_1 (falling delay into
 *  the same capacitor, reports/adlbl-energy.md "Drive"): the delays do not cross within 2..26 fF; the
-*  ADLBL's delay slope is about 2.7x buf_1's (6.4 vs 2.35 ps/fF at typ), i.e. about 0.37 of buf_1's drive.
+*  ADLBL's delay slope is about 4.1x buf_1's (9.6 vs 2.35 ps/fF at typ), i.e. about 0.24 of buf_1's drive.
 .SUBCKT abrail_adlbl_buf_1 AT AF ZT ZF LReq LAck RReq RAck VDD VSS
 *.PININFO AT:B AF:B ZT:O ZF:O LReq:I LAck:O RReq:O RAck:I VDD:B VSS:B
 * directional latch: sense amplifier with its NMOS sources on the input rails (hazard 1)
@@ -67,50 +69,49 @@ MP_pib_F AF LAck VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
 MP_ps_T sT LAck VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 MP_ps_F sF LAck VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 * pass transistor between the input rails, plain enable LAck (hazard 2), split AT->AF / AF->AT
-MN_pass_T AT LAck AF VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_pass_F AF LAck AT VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_pass_C AT LAck AF VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 * pull-down network: ZT follows sF, ZF follows sT; tail -> LReq (glitch block) -> t3 -> RAck -> VSS
-MN_pdn_T ZT sF tail VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_pdn_F ZF sT tail VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_lreq_T tail LReq t3 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_lreq_F tail LReq t3 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_rack_T t3 RAck VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_rack_F t3 RAck VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_pdn_T ZF sT tail_T VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_pdn_F ZT sF tail_F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_lreq_T tail_T LReq t3_T VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_lreq_F tail_F LReq t3_F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_rack_T t3_T RAck VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_rack_F t3_F RAck VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
 * clamp: holds the discharged outputs low while RReq=1 until the fanout's acknowledge (RAck low) (hazard 3)
-MN_clamp_T ZT RReq t3 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MN_clamp_F ZF RReq t3 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN_clamp_T ZF RReq t3_T VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN_clamp_F ZT RReq t3_F VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 * completion NOR: RReq = NOR(ZT, ZF), two pull-up stacks with the input order swapped (hazard 4)
-MP_nor1_T nT ZT VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MP_nor2_T RReq ZF nT VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MP_nor1_F nF ZF VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MP_nor2_F RReq ZT nF VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MN_nor_T RReq ZT VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MN_nor_F RReq ZF VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP_nor1_T nT ZF VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_nor2_T RReq ZT nT VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_nor1_F nF ZT VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_nor2_F RReq ZF nF VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MN_nor_T RReq ZF VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN_nor_F RReq ZT VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
 * C-element c = C(RReq, LReq), LAck = NOT c is its internal node (hazard 6). Static, no ratioed keeper:
 * LAck pull-down = RReq.LReq + c.(RReq+LReq); pull-up = /RReq./LReq + /c.(/RReq+/LReq).
-MN_cs1_T LAck RReq cn1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_cs1_F LAck RReq cn1 VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_cs2_T cn1 LReq VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_cs2_F cn1 LReq VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
-MN_ch1_T LAck c cn2 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MN_ch1_F LAck c cn2 VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MN_ch2_T cn2 RReq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MN_ch2_F cn2 RReq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MN_ch3_T cn2 LReq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MN_ch3_F cn2 LReq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MP_cs1_T cp1 RReq VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MP_cs1_F cp1 RReq VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MP_cs2_T LAck LReq cp1 VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MP_cs2_F LAck LReq cp1 VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
-MP_ch1_T LAck c cp2 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_ch1_F LAck c cp2 VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_ch2_T cp2 RReq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_ch2_F cp2 RReq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_ch3_T cp2 LReq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_ch3_F cp2 LReq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN_cs1_T LAck RReq cn1_T VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_cs1_F LAck RReq cn1_F VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_cs2_T cn1_T LReq VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_cs2_F cn1_F LReq VSS VSS sg13_lv_nmos m=1 w=0.50u l=0.13u ng=1
+MN_ch1_T LAck c_T cn2_T VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN_ch1_F LAck c_F cn2_F VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN_ch2_T cn2_T RReq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN_ch2_F cn2_F RReq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN_ch3_T cn2_T LReq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN_ch3_F cn2_F LReq VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP_cs1_T cp1_T RReq VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_cs1_F cp1_F RReq VDD VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_cs2_T LAck LReq cp1_T VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_cs2_F LAck LReq cp1_F VDD sg13_lv_pmos m=1 w=0.50u l=0.13u ng=1
+MP_ch1_T LAck c_T cp2_T VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP_ch1_F LAck c_F cp2_F VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP_ch2_T cp2_T RReq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP_ch2_F cp2_F RReq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP_ch3_T cp2_T LReq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP_ch3_F cp2_F LReq VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 * output inverter of the C-element: c = NOT LAck (drives the hold branches)
-MN_ci_T c LAck VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MN_ci_F c LAck VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
-MP_ci_T c LAck VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
-MP_ci_F c LAck VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MN_ci_T c_T LAck VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MN_ci_F c_F LAck VSS VSS sg13_lv_nmos m=1 w=0.30u l=0.13u ng=1
+MP_ci_T c_T LAck VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
+MP_ci_F c_F LAck VDD VDD sg13_lv_pmos m=1 w=0.30u l=0.13u ng=1
 .ENDS

@@ -1,0 +1,40 @@
+"""Level 13: the first-release report reads the slice numbers from the drawn GDS and refuses to write a
+section from a run that did not happen."""
+
+import pytest
+
+from abrail.errors import AbrailError
+from abrail.report import first_release
+from abrail.technology import spec
+from abrail.verification import damage
+from abrail.verification.speccheck import measure_gds
+from conftest import CELLS
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_measured_slice_numbers_equal_the_spec(cell, built, build_dir):
+    m = measure_gds(build_dir / "cells" / f"{cell}.gds", cell)
+    f, s = spec.frame(), spec.load()["cells"][cell]
+    assert m["width_sites"] == s["width_sites"]
+    assert m["row_height_um"] == f["row_height_um"]
+    assert m["vss_rail_width_um"] == f["rail_width_um"]
+    assert m["nwell_bottom_um"] == f["nwell_bottom_um"]
+    assert m["pmos_psd_um"] == (f["pmos_psd_bottom_um"], f["pmos_psd_top_um"])
+    assert m["ptap_contacts"] >= 1 and m["ntap_contacts"] >= 1
+
+
+def test_measurement_sees_a_moved_nwell_edge(built, build_dir):
+    cell = CELLS[0]
+    bad, _ = damage.nwell_edge_moved(build_dir / "cells" / f"{cell}.gds", cell, build_dir / "report" / "nw.gds")
+    m = measure_gds(bad, cell)
+    assert m["nwell_bottom_um"] == pytest.approx(spec.frame()["nwell_bottom_um"] - 0.05)
+
+
+def test_report_without_the_main_job_is_a_clear_error(tmp_path):
+    with pytest.raises(AbrailError, match="results.json is missing"):
+        first_release.render(tmp_path, "make all", {}, [], tmp_path / "adlbl.json", [])
+
+
+def test_uncaught_damage_is_marked(tmp_path):
+    row = damage.Outcome("x", "abrail_inv_1", "kit DRC", False, "no error")
+    assert "**NO**" in "\n".join(first_release._damage([row]))

@@ -1,6 +1,6 @@
 # ADLBL buffer (abrail_adlbl_buf_1): handshake and energy balance
 
-Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy` (336 s wall).
+Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy` (381 s wall).
 
 Netlist: `src/abrail/netlists/cells/abrail_adlbl_buf_1.cdl` as DUT; neighbours: the hand-written schematic. Chain: behavioural source -> S -> DUT -> R -> behavioural sink; separate supplies for DUT, S, R, environment. 35 random bits (seed 2008), the first 2 and the last 1 not counted; the counted part holds every transition 0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own handshake cycle for the same bit. NED = (Emax-Emin)/Emax and NSD = sigma/mean over all counted cycles of the point. repeat-change: mean energy of cycles that repeat the previous value minus that of cycles that change it (history, hazard 4). lag: second output rail minus the first falling (50 %); delay: DUT LReq rising to its first output rail falling.
 
@@ -8,55 +8,55 @@ Netlist: `src/abrail/netlists/cells/abrail_adlbl_buf_1.cdl` as DUT; neighbours: 
 
 | heavy rail | load fF | complete | cycle ns | rail checks failed | function fails | E0 DUT | E1 DUT | diff DUT | NED DUT | NSD DUT | E0 DUT+nb | E1 DUT+nb | diff DUT+nb | NED DUT+nb | NSD DUT+nb | repeat-change DUT | repeat-change DUT+nb | lag ps (0/1) | delay ps (0/1) | min LReq-fall to RAck-rise ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| - | 2 | yes | 1.468 | 0/484 | 0 | 86.74 | 86.74 | +0.003 | 0.0004 | 0.0001 | 242.97 | 242.97 | +0.007 | 0.0004 | 0.0001 | +0.002 | -0.005 | 89/89 | 113/113 | 469 |
-| ZF | 4 | yes | 1.494 | 0/484 | 0 | 86.71 | 86.69 | -0.023 | 0.0007 | 0.0002 | 245.98 | 245.95 | -0.034 | 0.0005 | 0.0001 | +0.003 | +0.002 | 93/107 | 129/113 | 466 |
-| ZF | 8 | yes | 1.544 | 0/484 | 0 | 86.67 | 86.61 | -0.059 | 0.0010 | 0.0003 | 251.93 | 251.87 | -0.065 | 0.0005 | 0.0001 | -0.000 | -0.001 | 101/143 | 157/114 | 472 |
-| ZF | 14 | yes | 1.618 | 0/484 | 0 | 86.61 | 86.54 | -0.073 | 0.0011 | 0.0004 | 260.70 | 260.63 | -0.078 | 0.0006 | 0.0002 | -0.003 | +0.000 | 114/194 | 198/114 | 468 |
-| ZF | 20 | yes | 1.687 | 0/486 | 0 | 86.57 | 86.51 | -0.061 | 0.0011 | 0.0004 | 269.16 | 269.05 | -0.108 | 0.0008 | 0.0002 | +0.001 | -0.017 | 126/242 | 235/114 | 467 |
-| ZF | 26 | yes | 1.749 | 0/486 | 0 | 86.54 | 86.51 | -0.024 | 0.0006 | 0.0002 | 276.92 | 276.69 | -0.227 | 0.0016 | 0.0004 | +0.000 | +0.005 | 136/284 | 267/114 | 467 |
-| ZT | 4 | yes | 1.494 | 0/484 | 0 | 86.69 | 86.72 | +0.030 | 0.0007 | 0.0002 | 245.95 | 245.97 | +0.017 | 0.0004 | 0.0001 | -0.002 | +0.003 | 107/93 | 113/129 | 473 |
-| ZT | 8 | yes | 1.544 | 0/484 | 0 | 86.60 | 86.67 | +0.068 | 0.0010 | 0.0004 | 251.87 | 251.93 | +0.057 | 0.0004 | 0.0001 | +0.003 | -0.003 | 143/101 | 114/157 | 472 |
-| ZT | 14 | yes | 1.617 | 0/484 | 0 | 86.54 | 86.62 | +0.084 | 0.0012 | 0.0005 | 260.62 | 260.71 | +0.094 | 0.0006 | 0.0002 | -0.001 | +0.001 | 194/114 | 114/198 | 470 |
-| ZT | 20 | yes | 1.685 | 0/486 | 0 | 86.51 | 86.58 | +0.071 | 0.0011 | 0.0004 | 269.03 | 269.17 | +0.142 | 0.0009 | 0.0003 | +0.005 | -0.010 | 242/126 | 114/235 | 469 |
-| ZT | 26 | yes | 1.747 | 0/486 | 0 | 86.51 | 86.54 | +0.030 | 0.0007 | 0.0002 | 276.72 | 276.96 | +0.240 | 0.0017 | 0.0005 | +0.004 | +0.059 | 284/136 | 114/267 | 462 |
+| - | 2 | yes | 1.660 | 0/484 | 0 | 82.80 | 82.80 | -0.001 | 0.0005 | 0.0001 | 231.17 | 231.17 | -0.002 | 0.0004 | 0.0001 | +0.000 | +0.007 | 126/126 | 147/147 | 572 |
+| ZF | 4 | yes | 1.700 | 0/484 | 0 | 82.78 | 82.75 | -0.029 | 0.0009 | 0.0002 | 234.15 | 234.11 | -0.032 | 0.0005 | 0.0001 | -0.005 | -0.011 | 133/155 | 170/147 | 570 |
+| ZF | 8 | yes | 1.779 | 0/484 | 0 | 82.74 | 82.70 | -0.046 | 0.0013 | 0.0004 | 240.02 | 239.97 | -0.049 | 0.0007 | 0.0002 | +0.010 | +0.009 | 147/212 | 211/148 | 567 |
+| ZF | 14 | yes | 1.892 | 0/484 | 0 | 82.70 | 82.67 | -0.030 | 0.0009 | 0.0003 | 248.70 | 248.63 | -0.064 | 0.0005 | 0.0002 | +0.005 | +0.003 | 167/295 | 272/148 | 566 |
+| ZF | 20 | yes | 1.996 | 0/484 | 0 | 82.64 | 82.70 | +0.063 | 0.0012 | 0.0004 | 257.14 | 257.12 | -0.027 | 0.0004 | 0.0001 | +0.007 | +0.006 | 186/370 | 327/148 | 567 |
+| ZF | 26 | yes | 2.087 | 0/484 | 0 | 82.59 | 82.76 | +0.164 | 0.0023 | 0.0010 | 265.12 | 265.08 | -0.048 | 0.0008 | 0.0002 | +0.009 | -0.015 | 204/434 | 377/148 | 570 |
+| ZT | 4 | yes | 1.700 | 0/484 | 0 | 82.75 | 82.78 | +0.026 | 0.0008 | 0.0002 | 234.11 | 234.14 | +0.029 | 0.0006 | 0.0001 | +0.002 | +0.009 | 155/133 | 147/170 | 573 |
+| ZT | 8 | yes | 1.778 | 0/484 | 0 | 82.68 | 82.75 | +0.070 | 0.0016 | 0.0005 | 239.94 | 240.02 | +0.080 | 0.0008 | 0.0002 | +0.001 | +0.006 | 212/147 | 148/211 | 569 |
+| ZT | 14 | yes | 1.889 | 0/484 | 0 | 82.67 | 82.69 | +0.019 | 0.0008 | 0.0002 | 248.64 | 248.68 | +0.043 | 0.0005 | 0.0001 | -0.002 | -0.003 | 295/167 | 148/272 | 571 |
+| ZT | 20 | yes | 1.992 | 0/484 | 0 | 82.69 | 82.64 | -0.055 | 0.0011 | 0.0003 | 257.11 | 257.15 | +0.036 | 0.0004 | 0.0001 | +0.008 | +0.016 | 370/186 | 148/327 | 568 |
+| ZT | 26 | yes | 2.084 | 0/484 | 0 | 82.76 | 82.60 | -0.160 | 0.0022 | 0.0010 | 265.09 | 265.15 | +0.065 | 0.0009 | 0.0002 | +0.006 | +0.046 | 435/204 | 148/377 | 568 |
 
-Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5332 samples; lowest after precharge/hold 1.156 V (z_t, typ_ZT_26fF; limit 1.080 V), highest after evaluate -0.012 V (r_f, typ_ZF_20fF; limit 0.120 V), lowest after evaluate (undershoot) -0.042 V, highest after precharge (overshoot) 1.239 V.
+Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5324 samples; lowest after precharge/hold 1.170 V (z_t, typ_ZT_26fF; limit 1.080 V), highest after evaluate -0.009 V (z_t, typ_ZT_26fF; limit 0.120 V), lowest after evaluate (undershoot) -0.049 V, highest after precharge (overshoot) 1.233 V.
 
 Drive: DUT delay (LReq rising to its first output rail falling, that rail at the load; R's input is on it too) against sg13g2_buf_1 (A falling to X falling, 50 ps input ramp, same capacitor):
 
 | load fF | 2 | 4 | 8 | 14 | 20 | 26 |
 |---|---|---|---|---|---|---|
-| ADLBL ps | 113 | 129 | 157 | 198 | 235 | 267 |
+| ADLBL ps | 147 | 170 | 211 | 272 | 327 | 377 |
 | sg13g2_buf_1 ps | 61 | 66 | 77 | 91 | 104 | 117 |
 
-The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 6.43 ps/fF, sg13g2_buf_1 2.35 ps/fF: the ADLBL's output drive is 0.37 of sg13g2_buf_1's.
+The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 9.60 ps/fF, sg13g2_buf_1 2.35 ps/fF: the ADLBL's output drive is 0.24 of sg13g2_buf_1's.
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
 | heavy rail | load fF | complete | cycle ns | rail checks failed | function fails | E0 DUT | E1 DUT | diff DUT | NED DUT | NSD DUT | E0 DUT+nb | E1 DUT+nb | diff DUT+nb | NED DUT+nb | NSD DUT+nb | repeat-change DUT | repeat-change DUT+nb | lag ps (0/1) | delay ps (0/1) | min LReq-fall to RAck-rise ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| - | 2 | yes | 2.377 | 0/486 | 0 | 68.47 | 68.48 | +0.003 | 0.0005 | 0.0002 | 191.46 | 191.47 | +0.012 | 0.0011 | 0.0003 | -0.005 | -0.027 | 151/151 | 189/189 | 617 |
-| ZF | 4 | yes | 2.421 | 0/486 | 0 | 68.45 | 68.42 | -0.027 | 0.0009 | 0.0003 | 193.76 | 193.71 | -0.057 | 0.0011 | 0.0003 | -0.000 | +0.013 | 158/182 | 214/189 | 622 |
-| ZF | 8 | yes | 2.506 | 0/486 | 0 | 68.40 | 68.34 | -0.059 | 0.0014 | 0.0005 | 198.30 | 198.20 | -0.105 | 0.0013 | 0.0004 | -0.004 | -0.014 | 174/240 | 261/189 | 635 |
-| ZF | 14 | yes | 2.629 | 0/486 | 0 | 68.34 | 68.27 | -0.073 | 0.0017 | 0.0006 | 204.97 | 204.84 | -0.128 | 0.0015 | 0.0004 | -0.006 | -0.018 | 198/322 | 325/189 | 647 |
-| ZF | 20 | yes | 2.739 | 0/488 | 0 | 68.28 | 68.22 | -0.060 | 0.0016 | 0.0005 | 211.21 | 211.04 | -0.167 | 0.0017 | 0.0005 | +0.010 | +0.032 | 219/394 | 380/189 | 665 |
-| ZF | 26 | yes | 2.833 | 0/488 | 0 | 68.23 | 68.19 | -0.036 | 0.0012 | 0.0003 | 216.91 | 216.43 | -0.477 | 0.0038 | 0.0012 | +0.003 | +0.015 | 239/450 | 423/189 | 679 |
-| ZT | 4 | yes | 2.420 | 0/486 | 0 | 68.42 | 68.44 | +0.028 | 0.0009 | 0.0003 | 193.70 | 193.74 | +0.042 | 0.0011 | 0.0003 | +0.002 | +0.015 | 182/158 | 189/214 | 625 |
-| ZT | 8 | yes | 2.505 | 0/486 | 0 | 68.34 | 68.40 | +0.052 | 0.0015 | 0.0004 | 198.23 | 198.28 | +0.051 | 0.0013 | 0.0003 | -0.009 | -0.033 | 240/174 | 189/261 | 632 |
-| ZT | 14 | yes | 2.626 | 0/486 | 0 | 68.27 | 68.34 | +0.070 | 0.0017 | 0.0006 | 204.84 | 204.95 | +0.106 | 0.0014 | 0.0004 | +0.002 | +0.010 | 322/198 | 189/325 | 651 |
-| ZT | 20 | yes | 2.737 | 0/488 | 0 | 68.22 | 68.30 | +0.072 | 0.0016 | 0.0006 | 211.08 | 211.26 | +0.183 | 0.0017 | 0.0005 | -0.004 | -0.005 | 394/219 | 189/380 | 668 |
-| ZT | 26 | yes | 2.830 | 0/488 | 0 | 68.20 | 68.24 | +0.036 | 0.0010 | 0.0003 | 216.41 | 216.95 | +0.533 | 0.0037 | 0.0013 | -0.002 | -0.007 | 451/239 | 189/423 | 681 |
+| - | 2 | yes | 2.701 | 0/486 | 0 | 65.34 | 65.34 | -0.002 | 0.0002 | 0.0001 | 182.31 | 182.32 | +0.004 | 0.0001 | 0.0000 | +0.000 | +0.006 | 214/214 | 242/242 | 779 |
+| ZF | 4 | yes | 2.770 | 0/486 | 0 | 65.33 | 65.31 | -0.020 | 0.0005 | 0.0002 | 184.77 | 184.75 | -0.020 | 0.0003 | 0.0001 | -0.001 | +0.006 | 227/262 | 279/243 | 785 |
+| ZF | 8 | yes | 2.903 | 0/486 | 0 | 65.33 | 65.29 | -0.044 | 0.0008 | 0.0003 | 189.56 | 189.49 | -0.070 | 0.0006 | 0.0002 | +0.001 | +0.009 | 253/357 | 348/243 | 789 |
+| ZF | 14 | yes | 3.091 | 0/486 | 0 | 65.31 | 65.28 | -0.034 | 0.0007 | 0.0003 | 196.35 | 196.22 | -0.132 | 0.0014 | 0.0004 | +0.002 | +0.011 | 290/492 | 444/243 | 787 |
+| ZF | 20 | yes | 3.255 | 0/486 | 0 | 65.28 | 65.29 | +0.013 | 0.0005 | 0.0001 | 202.59 | 202.44 | -0.158 | 0.0017 | 0.0005 | +0.004 | +0.014 | 325/602 | 526/244 | 793 |
+| ZF | 26 | yes | 3.386 | 0/486 | 0 | 65.26 | 65.33 | +0.073 | 0.0013 | 0.0006 | 208.07 | 207.81 | -0.253 | 0.0024 | 0.0007 | +0.009 | -0.046 | 359/681 | 584/244 | 803 |
+| ZT | 4 | yes | 2.769 | 0/486 | 0 | 65.31 | 65.34 | +0.023 | 0.0005 | 0.0002 | 184.75 | 184.77 | +0.018 | 0.0002 | 0.0001 | +0.001 | +0.000 | 262/227 | 243/279 | 783 |
+| ZT | 8 | yes | 2.901 | 0/486 | 0 | 65.29 | 65.33 | +0.045 | 0.0008 | 0.0003 | 189.50 | 189.56 | +0.059 | 0.0008 | 0.0002 | -0.002 | +0.014 | 357/253 | 243/348 | 785 |
+| ZT | 14 | yes | 3.087 | 0/486 | 0 | 65.27 | 65.31 | +0.036 | 0.0007 | 0.0003 | 196.20 | 196.34 | +0.140 | 0.0015 | 0.0004 | +0.002 | -0.008 | 492/290 | 243/444 | 786 |
+| ZT | 20 | yes | 3.250 | 0/486 | 0 | 65.29 | 65.28 | -0.009 | 0.0004 | 0.0001 | 202.43 | 202.59 | +0.162 | 0.0016 | 0.0005 | +0.008 | -0.030 | 602/325 | 244/526 | 798 |
+| ZT | 26 | yes | 3.380 | 0/486 | 0 | 65.33 | 65.26 | -0.071 | 0.0013 | 0.0005 | 207.80 | 208.04 | +0.243 | 0.0025 | 0.0007 | +0.006 | -0.016 | 682/359 | 244/585 | 807 |
 
-Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5354 samples; lowest after precharge/hold 0.996 V (z_f, slow_ZF_26fF; limit 0.972 V), highest after evaluate -0.016 V (r_f, slow_bal_2fF; limit 0.108 V), lowest after evaluate (undershoot) -0.035 V, highest after precharge (overshoot) 1.115 V.
+Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5346 samples; lowest after precharge/hold 0.990 V (z_t, slow_ZT_26fF; limit 0.972 V), highest after evaluate -0.008 V (z_t, slow_ZT_26fF; limit 0.108 V), lowest after evaluate (undershoot) -0.021 V, highest after precharge (overshoot) 1.109 V.
 
 Drive: DUT delay (LReq rising to its first output rail falling, that rail at the load; R's input is on it too) against sg13g2_buf_1 (A falling to X falling, 50 ps input ramp, same capacitor):
 
 | load fF | 2 | 4 | 8 | 14 | 20 | 26 |
 |---|---|---|---|---|---|---|
-| ADLBL ps | 189 | 214 | 261 | 325 | 380 | 423 |
+| ADLBL ps | 242 | 279 | 348 | 444 | 526 | 585 |
 | sg13g2_buf_1 ps | 87 | 97 | 113 | 136 | 159 | 181 |
 
-The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 9.86 ps/fF, sg13g2_buf_1 3.88 ps/fF: the ADLBL's output drive is 0.39 of sg13g2_buf_1's.
+The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 14.50 ps/fF, sg13g2_buf_1 3.88 ps/fF: the ADLBL's output drive is 0.27 of sg13g2_buf_1's.
 
 ## Planted faults (hazard 7)
 
@@ -64,7 +64,7 @@ The completion NOR's ZF input cut from ZF (all three gates: MP_nor2_T, MP_nor1_F
 
 | fault | result |
 |---|---|
-| cut NOR input ZF, floats high (leak to VDD) | DEADLOCK detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 0.965 ns |
+| cut NOR input ZF, floats high (leak to VDD) | DEADLOCK detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.049 ns |
 | cut NOR input ZF, floats low (leak to VSS) | no hang: 8 cycles completed, function failures 0, rail-check failures 0 |
 
 Plot: `adlbl-energy.png`.

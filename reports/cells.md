@@ -17,9 +17,9 @@ Abutment array (our cells with sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g
 
 | stage | seconds |
 |---|---|
-| abutment array DRC | 19.53 |
+| cells (parallel, 3 workers) | 19.09 |
 | abutment array build | 0.03 |
-| cells (parallel, 3 workers) | 18.79 |
-| abrail_inv_1: drc 12.7, lvs 4.58, place_route_write 0.05, spec 0.0, xor 0.29 | 17.62 |
-| abrail_buf_1: drc 12.76, lvs 4.61, place_route_write 0.21, spec 0.0, xor 0.3 | 17.88 |
-| abrail_wddl_buf_1: drc 13.14, lvs 4.76, place_route_write 0.5, spec 0.0, xor 0.35 | 18.75 |
+| abutment array DRC | 16.39 |
+| abrail_inv_1: place_route_write 0.06, drc 14.01, lvs 4.14, xor 0.27, spec 0.0 | 18.48 |
+| abrail_buf_1: place_route_write 0.32, drc 13.88, lvs 4.28, xor 0.32, spec 0.0 | 18.8 |
+| abrail_wddl_buf_1: place_route_write 0.72, drc 13.89, lvs 4.1, xor 0.35, spec 0.0 | 19.06 |
