@@ -106,6 +106,18 @@ def test_schematic_handshake_completes_and_buffers(corner):
         assert c.energy_fJ["dut"] > 0 and c.energy_fJ["r"] > 0
     # the PDN's relative-timing assumption (LReq low before RAck rises again) holds
     assert r.min_margin_ps("lreq_fall") > 0
+    # the Verilog model's chain on the same bits agrees cycle by cycle
+    model = hs.run_model(r.config.bits, WORK / f"model_{corner}")
+    assert not model.hung and len(model.dut) == len(r.config.bits)
+    assert hs.model_mismatches(r, model) == []
+    if corner == "typ":  # a model with its outputs exchanged (in all three model stages: S and the DUT invert
+        # twice, so R's output is the inverted one) disagrees in every cycle
+        swapped = WORK / "model_swapped" / "swapped.v"
+        swapped.parent.mkdir(parents=True, exist_ok=True)
+        swapped.write_text(hs.MODEL.read_text().replace("ZT = hold_zt", "ZT = hold_zf")
+                           .replace("ZF = hold_zf", "ZF = hold_zt"))
+        bad = hs.model_mismatches(r, hs.run_model(r.config.bits, swapped.parent, swapped))
+        assert len([m for m in bad if "R output" in m]) == len(r.cycles), bad
 
 
 def test_cut_nor_input_floating_high_deadlocks_within_the_timeout():
@@ -123,3 +135,12 @@ def test_inverting_pdn_fails_the_function_check():
     assert r.deadlock is None
     assert len(r.function_failures) == len(r.cycles) > 0
     assert all(c.first_rail == ("F" if c.bit else "T") for c in r.cycles)
+    bad = hs.model_mismatches(r, hs.run_model(r.config.bits, WORK / "model_inverting"))
+    assert len([m for m in bad if "DUT output" in m]) == len(r.cycles)
+
+
+def test_model_hang_against_a_completed_run_is_a_mismatch():
+    r = hs.BenchResult(hs.BenchConfig("typ", (1, 0)), "x", [], None, [], 0.0)
+    assert hs.model_mismatches(r, hs.ModelRun([], [], True)) == ["model hangs, simulation completes"]
+    with pytest.raises(ValueError, match="1..64 bits"):
+        hs.run_model(tuple([0] * 65), WORK / "model_too_long")

@@ -104,13 +104,15 @@ def _handshake(adlbl: dict) -> list[str]:
     L = ["## ADLBL handshake", "",
          f"From build/adlbl_energy/adlbl-energy.json ({Path(adlbl['netlist']).name}): every sweep point of the "
          "reactive chain (sender, DUT, receiver).", "",
-         "| corner | points | complete | deadlocks | cycles per point | function failures | rail-level failures |",
-         "|---|---|---|---|---|---|---|"]
+         "| corner | points | complete | deadlocks | cycles per point | function failures | rail-level failures | "
+         "cycles disagreeing with the Verilog model |",
+         "|---|---|---|---|---|---|---|---|"]
     for corner in sorted({p["corner"] for p in pts}):
         c = [p for p in pts if p["corner"] == corner]
         L.append(f"| {corner} | {len(c)} | {sum(p['complete'] for p in c)} | {sum(p['deadlock'] is not None for p in c)} | "
                  f"{min(p['cycles'] for p in c)}..{max(p['cycles'] for p in c)} | "
-                 f"{sum(p['function_failures'] for p in c)} | {sum(p['rail_failures'] for p in c)} |")
+                 f"{sum(p['function_failures'] for p in c)} | {sum(p['rail_failures'] for p in c)} | "
+                 f"{sum(p['model_mismatches'] for p in c)} |")
     return L + [""]
 
 

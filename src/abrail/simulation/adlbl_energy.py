@@ -317,7 +317,8 @@ def write_rows(results: dict, path: Path, netlist: str) -> Path:
     points = [{"corner": p.corner, "load_heavy_rail": p.heavy, "heavy_fF": p.load_fF, "complete": r.complete,
                "cycles": len(r.cycles), "bits": len(r.config.bits),
                "deadlock": None if r.deadlock is None else str(r.deadlock),
-               "function_failures": len(r.function_failures), "rail_failures": len(r.rail_failures)}
+               "function_failures": len(r.function_failures), "rail_failures": len(r.rail_failures),
+               "model_mismatches": len(hs.model_mismatches(r, hs.run_model(r.config.bits, path.parent / "model")))}
               for p, r in sorted(results.items(), key=lambda kv: (kv[0].corner, kv[0].heavy, kv[0].load_fF))]
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps({"netlist": netlist, "rows": rows, "points": points}, indent=1) + "\n")

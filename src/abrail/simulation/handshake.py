@@ -512,3 +512,69 @@ def run_bench(dut_netlist: Path, cfg: BenchConfig, work: Path, neighbour_netlist
     result = analyse(Waves.read(wave), cfg, str(dut_netlist))
     wave.unlink()  # large; the result keeps what the report needs
     return result
+
+
+# --------------------------------------------------------------------------------------------- Verilog model
+
+MODEL = Path(__file__).resolve().parents[1] / "views" / "verilog" / f"{CELL}.v"
+CHAIN_TB = Path(__file__).with_name("adlbl_chain_tb.v")
+
+
+@dataclass
+class ModelRun:
+    """The Verilog model's chain on a bit sequence: per cycle the rail that fell first at the DUT's and at
+    R's output ('T'/'F'), and whether the model's chain hung."""
+    dut: list[str]
+    r: list[str]
+    hung: bool
+
+
+def run_model(bits: tuple[int, ...], work: Path, model: Path = MODEL, timeout_s: float = 120) -> ModelRun:
+    """Run the model's reactive chain (adlbl_chain_tb.v, three model instances) in Icarus Verilog."""
+    import shutil
+    import subprocess
+
+    if not 0 < len(bits) <= 64:
+        raise ValueError(f"the model bench takes 1..64 bits, got {len(bits)}")
+    for exe in ("iverilog", "vvp"):
+        if shutil.which(exe) is None:
+            raise ToolError(f"{exe} (Icarus Verilog) is not on PATH")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    image = work / "chain.vvp"
+    word = "".join(str(b) for b in reversed(bits))
+    comp = subprocess.run(["iverilog", "-g2012", "-s", "adlbl_chain_tb", f"-Padlbl_chain_tb.N={len(bits)}",
+                           f"-Padlbl_chain_tb.BITS=64'b{word}", "-o", str(image), str(CHAIN_TB), str(model)],
+                          capture_output=True, text=True, timeout=timeout_s)
+    if comp.returncode != 0:
+        raise ToolError(f"iverilog failed on {model} (exit {comp.returncode}): {comp.stderr.strip()[:500]}")
+    sim = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=timeout_s)
+    (work / "model.log").write_text(sim.stdout + sim.stderr)
+    if sim.returncode != 0:
+        raise ToolError(f"vvp failed on {image} (exit {sim.returncode}); see {work}/model.log")
+    seen: dict[str, dict[int, str]] = {"DUT": {}, "R": {}}
+    hung = True
+    for line in sim.stdout.splitlines():
+        w = line.split()
+        if w and w[0] in seen:
+            seen[w[0]][int(w[1])] = w[2]
+        elif w and w[0] == "END":
+            hung = False
+    return ModelRun([seen["DUT"][k] for k in sorted(seen["DUT"])], [seen["R"][k] for k in sorted(seen["R"])], hung)
+
+
+def model_mismatches(result: BenchResult, model: ModelRun) -> list[str]:
+    """Where the simulated chain and the Verilog model's chain disagree on the same bits: a cycle whose first
+    falling rail differs at the DUT's or R's output, or a chain that completes in one and hangs in the
+    other."""
+    out = []
+    if model.hung != (result.deadlock is not None):
+        out.append(f"model {'hangs' if model.hung else 'completes'}, simulation "
+                   f"{'deadlocks' if result.deadlock else 'completes'}")
+    for c in result.cycles:
+        for where, sim, mod in (("DUT", c.first_rail, model.dut), ("R", c.receiver_first, model.r)):
+            m = mod[c.index] if c.index < len(mod) else "none"
+            if sim != m:
+                out.append(f"cycle {c.index} (bit {c.bit}): {where} output rail falling first: simulated {sim}, "
+                           f"model {m}")
+    return out
