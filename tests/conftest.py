@@ -28,3 +28,24 @@ def build_dir() -> Path:
 def built(build_dir) -> dict:
     """name -> CellLayout, with <name>.gds in build_dir/cells."""
     return {name: build_cell(name, build_dir / "cells") for name in CELLS}
+
+
+_FILE_SECONDS: dict[str, float] = {}
+
+
+def pytest_runtest_logreport(report):
+    """Wall time per test file (setup, call and teardown, fixtures included): the CI stage table."""
+    name = report.nodeid.split("::")[0]
+    _FILE_SECONDS[name] = _FILE_SECONDS.get(name, 0.0) + report.duration
+
+
+def pytest_terminal_summary(terminalreporter):
+    if not _FILE_SECONDS:
+        return
+    tr = terminalreporter
+    tr.write_sep("-", "stage times (s) by test level")
+    tr.write_line("| test level | seconds |")
+    tr.write_line("|---|---|")
+    for name in sorted(_FILE_SECONDS):
+        tr.write_line(f"| {name} | {_FILE_SECONDS[name]:.0f} |")
+    tr.write_line(f"| all levels | {sum(_FILE_SECONDS.values()):.0f} |")
