@@ -144,3 +144,40 @@ def test_model_hang_against_a_completed_run_is_a_mismatch():
     assert hs.model_mismatches(r, hs.ModelRun([], [], True)) == ["model hangs, simulation completes"]
     with pytest.raises(ValueError, match="1..64 bits"):
         hs.run_model(tuple([0] * 65), WORK / "model_too_long")
+
+
+def test_handshake_liberty_reads_in_opensta_and_grows_with_load(tmp_path):
+    import re
+    import shutil
+    import subprocess
+
+    from abrail.simulation.ngspice import CORNERS
+    from abrail.views import liberty, liberty_handshake as lh
+
+    ch = lh.characterize(hs.SCHEMATIC, "typ", 10.0, WORK / "liberty")
+    for pin in ("ZT", "ZF"):
+        d = ch.arcs[("LReq", pin)]["cell_fall"]
+        assert len(d) == len(lh.LOADS_FF) and all(b > a for a, b in zip(d, d[1:])), (pin, d)
+    assert 0 < ch.arcs[("LReq", "RReq")]["cell_rise"][0] < ch.arcs[("LReq", "LAck")]["cell_fall"][0]
+    assert set(ch.pin_cap_pF) == {"LReq", "RAck"} and all(0 < c < 0.02 for c in ch.pin_cap_pF.values())
+    text = lh.insert_into(liberty.lib_path(CORNERS["typ"]).read_text(), [ch])
+    lib = tmp_path / "with_adlbl.lib"
+    lib.write_text(text)
+    if shutil.which("sta") is None:
+        pytest.fail("OpenSTA (sta) is not on PATH")
+    name = liberty.library_name(CORNERS["typ"])
+    (tmp_path / "r.tcl").write_text(f"read_liberty {lib}\nreport_lib_cell {name}/{hs.CELL}\n")
+    r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tmp_path / "r.tcl")], capture_output=True,
+                       text=True, timeout=120)
+    out = r.stdout + r.stderr
+    assert r.returncode == 0 and "Error" not in out and "Warning" not in out, out
+    assert set(re.findall(r"^ (\S+) -> (\S+)\s*$", out, re.M)) == {("LReq", "ZT"), ("LReq", "ZF"),
+                                                                   ("LReq", "RReq"), ("LReq", "LAck")}, out
+
+
+def test_handshake_liberty_refuses_a_faulty_netlist():
+    from abrail.errors import ToolError
+    from abrail.views import liberty_handshake as lh
+
+    with pytest.raises(ToolError, match="did not complete correctly"):
+        lh.characterize(CASES / "adlbl_inverting_pdn.cdl", "typ", 10.0, WORK / "liberty_bad")

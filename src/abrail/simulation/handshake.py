@@ -38,6 +38,7 @@ import numpy as np
 from abrail.errors import NetlistError, ToolError
 from abrail.netlists.circuit import CELL_DIR
 from abrail.simulation import ngspice
+from abrail.simulation.bench import SLEW_HIGH, SLEW_LOW
 
 CELL = "abrail_adlbl_buf_1"
 PINS = ["AT", "AF", "ZT", "ZF", "LReq", "LAck", "RReq", "RAck", "VDD", "VSS"]
@@ -256,6 +257,18 @@ class Waves(ngspice.Waves):
         t0, t1, y0, y1 = self.t[idx], self.t[idx + 1], y[idx], y[idx + 1]
         return t0 + (level - y0) * (t1 - t0) / (y1 - y0)
 
+    def slew(self, sig: str, t50: float, rising: bool, vdd: float) -> float:
+        """The 20-80 % transition time of the edge of `sig` that crosses 50 % at t50 (Liberty's slew
+        thresholds, bench.SLEW_LOW/SLEW_HIGH): the last crossing of the first threshold before t50 to the
+        first crossing of the second after it."""
+        first, second = (SLEW_LOW, SLEW_HIGH) if rising else (SLEW_HIGH, SLEW_LOW)
+        before = self.crossings(sig, first * vdd, rising)
+        after = self.crossings(sig, second * vdd, rising)
+        before, after = before[before <= t50], after[after >= t50]
+        if not len(before) or not len(after):
+            return float("nan")
+        return float(after[0] - before[-1])
+
     def at(self, sig: str, time: float) -> float:
         return float(np.interp(time, self.t, self.v[sig]))
 
@@ -267,6 +280,10 @@ class Waves(ngspice.Waves):
     def energy_fJ(self, meter: str, vdd: float, t0: float, t1: float) -> float:
         """Energy delivered between t0 and t1 by the supply whose charge meter is `meter` (1 V = 1 fC)."""
         return float(vdd * (self.at(meter, t1) - self.at(meter, t0)))
+
+
+# the DUT's output edges whose transition time the Liberty view needs (and its input LReq's, the condition)
+SLEW_EVENTS = ("lreq_rise", "zt_fall", "zf_fall", "rreq_rise", "lack_fall")
 
 
 class Deadlock(Exception):
@@ -304,6 +321,7 @@ class Cycle:
     first_rail: str          # 'T' or 'F': the DUT output rail that fell first (50 %)
     receiver_first: str      # the same at R's output
     energy_fJ: dict[str, float] = field(default_factory=dict)
+    slews_ns: dict[str, float] = field(default_factory=dict)  # SLEW_EVENTS: 20-80 % transition time
 
     @property
     def lag_ps(self) -> float:
@@ -424,6 +442,9 @@ def analyse(w: Waves, cfg: BenchConfig, netlist: str) -> BenchResult:
         cyc = Cycle(k, bit, {n: v / ns for n, v in times.items()},
                     "T" if times["zt_fall"] < times["zf_fall"] else "F",
                     "T" if times["rt_fall"] < times["rf_fall"] else "F")
+        for name, sig, up, _ in EVENTS:
+            if name in SLEW_EVENTS:
+                cyc.slews_ns[name] = w.slew(f"v({sig})", times[name], up, vdd) / ns
         # each cell's energy for bit k over its own k-th handshake cycle (cut at its own LAck rising):
         # S's from its LAck, R's from its LAck (= the DUT's RAck), the DUT's and the environment's from the
         # DUT's LAck

@@ -17,9 +17,9 @@ Abutment array (our cells with sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g
 
 | stage | seconds |
 |---|---|
-| cells (parallel, 3 workers) | 19.09 |
+| cells (parallel, 3 workers) | 24.97 |
 | abutment array build | 0.03 |
-| abutment array DRC | 16.39 |
-| abrail_inv_1: place_route_write 0.06, drc 14.01, lvs 4.14, xor 0.27, spec 0.0 | 18.48 |
-| abrail_buf_1: place_route_write 0.32, drc 13.88, lvs 4.28, xor 0.32, spec 0.0 | 18.8 |
-| abrail_wddl_buf_1: place_route_write 0.72, drc 13.89, lvs 4.1, xor 0.35, spec 0.0 | 19.06 |
+| abutment array DRC | 21.43 |
+| abrail_inv_1: place_route_write 0.07, drc 19.28, lvs 4.95, xor 0.31, spec 0.0 | 24.61 |
+| abrail_buf_1: place_route_write 0.37, drc 19.12, lvs 5.01, xor 0.35, spec 0.0 | 24.85 |
+| abrail_wddl_buf_1: place_route_write 0.77, drc 18.75, lvs 5.01, xor 0.39, spec 0.0 | 24.92 |
