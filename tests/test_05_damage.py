@@ -5,6 +5,7 @@ import pytest
 
 from abrail.netlists.circuit import CELL_DIR
 from abrail.technology import kit
+from abrail.technology.tech import TECH
 from abrail.verification import damage
 from abrail.verification.kitrun import run_drc, run_lvs
 from abrail.verification.speccheck import check_gds
@@ -69,3 +70,19 @@ def test_lvs_mismatch_on_wrong_schematic(built, build_dir, tmp_path):
     (tmp_path / "wrong.cdl").write_text(cdl)
     r = run_lvs(build_dir / "cells" / "abrail_inv_1.gds", tmp_path / "wrong.cdl", "abrail_inv_1", tmp_path / "lvs")
     assert not r.match
+
+
+def test_gate_contacts_removed_floats_the_gate(built, build_dir):
+    cell = "abrail_inv_1"
+    gds = build_dir / "cells" / f"{cell}.gds"
+    ly = db.Layout()
+    ly.read(str(gds))
+    poly = db.Region(ly.top_cell().begin_shapes_rec(ly.find_layer(*TECH.L["GatPoly"]))).merged()
+    centre = next(iter(poly.each())).bbox().center()
+    bad, what = damage.gate_contacts_removed(gds, cell, build_dir / "damage" / "inv_gate.gds",
+                                             centre.x * ly.dbu, centre.y * ly.dbu)
+    assert "removed 1 contact" in what
+    r = run_lvs(bad, CELL_DIR / f"{cell}.cdl", cell, build_dir / "damage" / "inv_gate_lvs")
+    assert not r.match, what
+    with pytest.raises(Exception, match="0 gate polys"):
+        damage.gate_contacts_removed(gds, cell, build_dir / "damage" / "x.gds", -5.0, -5.0)

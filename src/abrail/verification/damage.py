@@ -228,3 +228,23 @@ def run_generic(cells: list[str], gds_dir: Path, work: Path, lib_build: Path | N
         if lib_build is not None:
             futs += [ex.submit(plant_liberty, cell, gds_dir / f"{cell}.gds", work, lib_build) for cell in cells]
         return [f.result() for f in futs]
+
+
+def gate_contacts_removed(gds: Path, cell: str, out: Path, x_um: float, y_um: float) -> tuple[Path, str]:
+    """Remove every contact of the gate poly that passes through (x_um, y_um) (the poly of one device's
+    gate, with whatever pad it carries): the gate then floats."""
+    ly, c = _load(gds, cell)
+    lc = ly.find_layer(*TECH.L["Cont"])
+    lp = ly.find_layer(*TECH.L["GatPoly"])
+    at = db.Point(round(x_um / ly.dbu), round(y_um / ly.dbu))
+    polys = [p for p in db.Region(c.shapes(lp)).merged().each() if p.inside(at) or p.bbox().contains(at)
+             and db.Region(p).interacting(db.Region(db.Box(at, at).enlarged(1))).count()]
+    if len(polys) != 1:
+        raise AbrailError(f"{cell}: {len(polys)} gate polys at ({x_um}, {y_um}), expected one")
+    hits = [s for s in c.shapes(lc).each() if db.Region(s.polygon).interacting(db.Region(polys[0])).count()]
+    if not hits:
+        raise AbrailError(f"{cell}: the gate poly at ({x_um}, {y_um}) has no contact")
+    where = [str(s.dbox) for s in hits]
+    for s in hits:
+        c.shapes(lc).erase(s)
+    return _save(ly, out), f"removed {len(hits)} contact(s) of the gate poly at ({x_um}, {y_um}): {where}"

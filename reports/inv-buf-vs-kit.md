@@ -89,16 +89,16 @@ Instances of our cells in the final netlist: {'abrail_inv_1': 8, 'abrail_buf_1':
 
 | stage | seconds |
 |---|---|
-| extraction | 29.88 |
-| functional | 2.99 |
-| liberty | 26.59 |
-| lef | 0.03 |
-| compare | 8.56 |
-| block (ORFS, STA, DRC, LVS) | 107.4 |
-| block: views | 0.9 |
-| block: orfs | 54.0 |
-| block: sta | 0.1 |
-| block: write_cdl | 0.1 |
-| block: drc | 44.6 |
-| block: lvs | 7.6 |
-| block: total | 107.4 |
+| extraction | 36.28 |
+| functional | 3.32 |
+| liberty | 37.1 |
+| lef | 0.04 |
+| compare | 7.86 |
+| block (ORFS, STA, DRC, LVS) | 145.48 |
+| block: views | 1.2 |
+| block: orfs | 85.0 |
+| block: sta | 0.2 |
+| block: write_cdl | 0.2 |
+| block: drc | 50.7 |
+| block: lvs | 8.2 |
+| block: total | 145.5 |
