@@ -66,7 +66,8 @@ def test_converter_makes_x_lines_and_checks_ports():
         hs.to_ngspice(text, "other_cell")
 
 
-@pytest.mark.parametrize("case", ["adlbl_nor_cut_high", "adlbl_nor_cut_low", "adlbl_inverting_pdn"])
+@pytest.mark.parametrize("case", ["adlbl_nor_cut_high", "adlbl_nor_cut_low", "adlbl_inverting_pdn",
+                                  "adlbl_pass_cut_low", "adlbl_pass_cut_high", "adlbl_outputs_swapped"])
 def test_fault_cases_are_the_schematic_but_for_the_fault(case):
     """The planted faults must track the schematic: same devices, only the stated nets changed."""
     good = load_cell(CELL)
@@ -80,6 +81,12 @@ def test_fault_cases_are_the_schematic_but_for_the_fault(case):
         assert all(b.split()[2] == "ZFcut" and g.split()[2] == "ZF" for g, b in changed)
         rail = "VDD" if case.endswith("high") else "VSS"
         assert f"Rleak ZFcut {rail} 1G" in text
+    elif case.startswith("adlbl_pass_cut"):
+        assert [(g.split()[0], g.split()[2], b.split()[2]) for g, b in changed] == [("MN_pass_C", "LAck", "LAckcut")]
+        assert f"Rleak LAckcut {'VDD' if case.endswith('high') else 'VSS'} 1G" in text
+    elif case == "adlbl_outputs_swapped":
+        swap = {"ZT": "ZF", "ZF": "ZT"}
+        assert changed and all([swap.get(w, w) for w in g.split()] == b.split() for g, b in changed)
     else:
         assert {b.split()[0] for _, b in changed} == {"MN_pdn_T", "MN_pdn_F"}
 
@@ -136,6 +143,31 @@ def test_inverting_pdn_fails_the_function_check():
     assert len(r.function_failures) == len(r.cycles) > 0
     assert all(c.first_rail == ("F" if c.bit else "T") for c in r.cycles)
     bad = hs.model_mismatches(r, hs.run_model(r.config.bits, WORK / "model_inverting"))
+    assert len([m for m in bad if "DUT output" in m]) == len(r.cycles)
+
+
+def test_cut_pass_gate_floating_low_deadlocks():
+    """Issue 7, fault 1 on the schematic: with the pass transistor's gate cut and floating low, the second
+    input rail never discharges, so the sender's completion never comes: a deadlock at the DUT's LReq."""
+    r = _run(CASES / "adlbl_pass_cut_low.cdl", "typ", "pass_cut_low")
+    assert r.deadlock is not None and r.deadlock.cycle == 0 and r.deadlock.event == "lreq_rise"
+    assert hs.model_mismatches(r, hs.run_model(r.config.bits, WORK / "model_pass")) == [
+        "model completes, simulation deadlocks"]
+
+
+def test_cut_pass_gate_floating_high_is_not_visible_in_the_bench():
+    """The same cut floating high leaves the pass transistor always on, which still discharges the second
+    rail (and only shorts the rails during precharge, when both are pulled high): the handshake and the
+    function are intact. The bench cannot see this float level; LVS of the layout is the check for it."""
+    r = _run(CASES / "adlbl_pass_cut_high.cdl", "typ", "pass_cut_high")
+    assert r.complete and not r.function_failures
+
+
+def test_outputs_exchanged_fail_function_and_model():
+    """Issue 7, fault 2 on the schematic: ZT and ZF exchanged inside the cell."""
+    r = _run(CASES / "adlbl_outputs_swapped.cdl", "typ", "outputs_swapped")
+    assert r.deadlock is None and len(r.function_failures) == len(r.cycles) > 0
+    bad = hs.model_mismatches(r, hs.run_model(r.config.bits, WORK / "model_swapped_out"))
     assert len([m for m in bad if "DUT output" in m]) == len(r.cycles)
 
 

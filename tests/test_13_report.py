@@ -38,3 +38,14 @@ def test_report_without_the_main_job_is_a_clear_error(tmp_path):
 def test_uncaught_damage_is_marked(tmp_path):
     row = damage.Outcome("x", "abrail_inv_1", "kit DRC", False, "no error")
     assert "**NO**" in "\n".join(first_release._damage([row]))
+
+
+def test_adlbl_fault_rows_expect_the_bench_to_see_all_but_the_stated_one():
+    rows = first_release.adlbl_fault_rows({"faults": [
+        {"fault": "cut NOR input ZF, floats high (leak to VDD)", "netlist": "x.cdl", "deadlock": None,
+         "cycles": 8, "function_failures": 0, "model_mismatches": []},
+        {"fault": "pass transistor gate cut, floats high (leak to VDD)", "netlist": "y.cdl", "deadlock": None,
+         "cycles": 8, "function_failures": 0, "model_mismatches": []}]})
+    assert [(r.caught, r.expect_caught, r.as_expected) for r in rows] == [(False, True, False), (False, False, True)]
+    text = "\n".join(first_release._damage(rows))
+    assert "**NO**" in text and "not visible to this check, as expected" in text

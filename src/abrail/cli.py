@@ -48,7 +48,8 @@ def _main_job(args) -> int:
     names = spec.cell_names()
     damages = stage("planted faults", damage.run_generic, names, args.build / "cells", args.build / "damage",
                     args.build / "lib")
-    uncaught = [d for d in damages if not d.caught]
+    damages += first_release.adlbl_fault_rows(json.loads(adlbl_json.read_text()))
+    uncaught = [d for d in damages if not d.as_expected]
     first_release.write(reports / "first-release.md", build=args.build, command="make all", stage_seconds=stages,
                         damages=damages, adlbl_json=adlbl_json, not_done=NOT_DONE)
     print((reports / "first-release.md").read_text())

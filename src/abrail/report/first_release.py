@@ -122,7 +122,10 @@ def _damage(rows: list[Outcome]) -> list[str]:
          "tests/test_05_damage.py, test_06 and test_08 run in CI); a damage that goes uncaught fails the main job.",
          "", "| damage | cell | check | caught | how |", "|---|---|---|---|---|"]
     for r in rows:
-        L.append(f"| {r.damage} | {r.cell} | {r.check} | {'yes' if r.caught else '**NO**'} | {r.how} |")
+        caught = ("yes" if r.caught else "no (not visible to this check, as expected)") if r.as_expected else \
+            ("**YES, unexpected**" if r.caught else "**NO**")
+        L.append(f"| {r.damage} | {r.cell} | {r.check} | {caught} | "
+                 f"{r.how} |")
     return L + [""]
 
 
@@ -153,3 +156,28 @@ def write(path: Path, **kw) -> Path:
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(render(**kw))
     return path
+
+
+# the ADLBL faults the bench cannot see by design, and the check that sees them instead
+INVISIBLE_TO_BENCH = {"cut NOR input ZF, floats low (leak to VSS)":
+                      "the NOR becomes an inverter of the other rail and the chain keeps running with correct data "
+                      "(hazard 7); LVS of the layout sees the cut",
+                      "pass transistor gate cut, floats high (leak to VDD)":
+                      "the pass transistor stays on, which still discharges the second rail; LVS of the layout "
+                      "sees the cut"}
+
+
+def adlbl_fault_rows(adlbl: dict) -> list[Outcome]:
+    """The ADLBL schematic faults that the handshake bench ran (adlbl-energy.json), as damage rows."""
+    out = []
+    for f in adlbl.get("faults", []):
+        caught = f["deadlock"] is not None or f["function_failures"] > 0 or bool(f["model_mismatches"])
+        how = (f"deadlock detected: {f['deadlock']}" if f["deadlock"] else
+               f"{f['cycles']} cycles, function failures {f['function_failures']}, "
+               f"model disagreements {len(f['model_mismatches'])}")
+        if f["fault"] in INVISIBLE_TO_BENCH:
+            how += f"; {INVISIBLE_TO_BENCH[f['fault']]}"
+        out.append(Outcome(f["fault"], f"abrail_adlbl_buf_1 schematic ({f['netlist']})",
+                           "handshake bench: deadlock detector, function, Verilog model", caught, how,
+                           f["fault"] not in INVISIBLE_TO_BENCH))
+    return out

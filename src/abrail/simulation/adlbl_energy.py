@@ -39,7 +39,10 @@ MATPLOTLIB_PIN = "matplotlib==3.9.2"  # the plot needs it (pinned in requirement
 # planted faults of hazard 7: the NOR's ZF input cut, the cut gate left floating with its capacitance and a
 # leakage path to the stated level
 FAULTS = {"cut NOR input ZF, floats high (leak to VDD)": CASES / "adlbl_nor_cut_high.cdl",
-          "cut NOR input ZF, floats low (leak to VSS)": CASES / "adlbl_nor_cut_low.cdl"}
+          "cut NOR input ZF, floats low (leak to VSS)": CASES / "adlbl_nor_cut_low.cdl",
+          "pass transistor gate cut, floats low (leak to VSS)": CASES / "adlbl_pass_cut_low.cdl",
+          "pass transistor gate cut, floats high (leak to VDD)": CASES / "adlbl_pass_cut_high.cdl",
+          "outputs ZT and ZF exchanged": CASES / "adlbl_outputs_swapped.cdl"}
 
 
 @dataclass(frozen=True)
@@ -248,16 +251,19 @@ def write_report(results: dict[Point, hs.BenchResult], kit_delay: dict[str, dict
                      f"{n['diff_fJ']:+.3f} | {n['NED']:.4f} | {n['NSD']:.4f} |")
         L.append("")
     if faults:
-        L += ["## Planted faults (hazard 7)", "",
-              "The completion NOR's ZF input cut from ZF (all three gates: MP_nor2_T, MP_nor1_F, MN_nor_F), the "
-              "cut gate a floating node with 0.2 fF to VSS and a 1 GOhm leak to the stated rail "
-              "(tests/cases/adlbl_nor_cut_*.cdl); DUT only, neighbours intact, typ.", "",
+        L += ["## Planted faults (hazard 7, issue 7)", "",
+              "Each a copy of the schematic with one fault (tests/cases/adlbl_*.cdl, each says what it changes): "
+              "the completion NOR's ZF input cut (all three gates: MP_nor1_T, MP_nor2_F, MN_nor_T), the pass "
+              "transistor's gate cut, each cut gate a floating node with 0.2 fF to VSS and a 1 GOhm leak to the "
+              "stated rail; the outputs ZT and ZF exchanged inside the cell. DUT only, neighbours intact, typ. "
+              "'model' compares the cycles with the Verilog model's chain on the same bits.", "",
               "| fault | result |", "|---|---|"]
         for name, r in faults.items():
             res = (f"DEADLOCK detected: {r.deadlock}" if r.deadlock else
                    f"no hang: {len(r.cycles)} cycles completed, function failures {len(r.function_failures)}, "
                    f"rail-check failures {len(r.rail_failures)}")
-            L.append(f"| {name} | {res} |")
+            mm = hs.model_mismatches(r, hs.run_model(r.config.bits, BUILD / "faults" / "model"))
+            L.append(f"| {name} | {res}; model disagreements: {len(mm)}{' (' + mm[0] + ')' if mm else ''} |")
         L.append("")
     if png is not None:
         L += [f"Plot: `{png.name}`.", ""]
@@ -300,7 +306,7 @@ def plot(results: dict[Point, hs.BenchResult], png: Path) -> Path | None:
     return png
 
 
-def write_rows(results: dict, path: Path, netlist: str) -> Path:
+def write_rows(results: dict, path: Path, netlist: str, faults: dict | None = None) -> Path:
     """The energy table as rows with the column names the WDDL bench uses, so the two topologies can sit in
     one table (report/energy_compare.py)."""
     import json
@@ -321,7 +327,12 @@ def write_rows(results: dict, path: Path, netlist: str) -> Path:
                "model_mismatches": len(hs.model_mismatches(r, hs.run_model(r.config.bits, path.parent / "model")))}
               for p, r in sorted(results.items(), key=lambda kv: (kv[0].corner, kv[0].heavy, kv[0].load_fF))]
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps({"netlist": netlist, "rows": rows, "points": points}, indent=1) + "\n")
+    planted = [{"fault": name, "netlist": str(Path(r.netlist).name), "deadlock": None if r.deadlock is None else str(r.deadlock),
+                "cycles": len(r.cycles), "function_failures": len(r.function_failures),
+                "model_mismatches": hs.model_mismatches(r, hs.run_model(r.config.bits, path.parent / "model"))}
+               for name, r in (faults or {}).items()]
+    path.write_text(json.dumps({"netlist": netlist, "rows": rows, "points": points, "faults": planted}, indent=1)
+                    + "\n")
     return path
 
 
@@ -350,7 +361,7 @@ def main(argv=None) -> int:
     cmd = "python -m abrail.simulation.adlbl_energy" + (f" --netlist {args.netlist}" if args.netlist != hs.SCHEMATIC
                                                          else "") + (" --floor" if args.floor else "")
     write_report(results, kit_delay, faults, args.out / "adlbl-energy.md", cmd, time.time() - t0, floor, png)
-    write_rows(results, BUILD / "adlbl-energy.json", str(args.netlist))
+    write_rows(results, BUILD / "adlbl-energy.json", str(args.netlist), faults)
     bad = [p.label for p, r in results.items() if not r.complete or r.function_failures]
     print(f"wrote {args.out / 'adlbl-energy.md'} in {time.time() - t0:.0f} s"
           + (f"; FAILED points: {bad}" if bad else ""))

@@ -142,6 +142,11 @@ class Outcome:
     check: str
     caught: bool
     how: str
+    expect_caught: bool = True  # False: a fault this check cannot see (the row says which check does)
+
+    @property
+    def as_expected(self) -> bool:
+        return self.caught == self.expect_caught
 
 
 def plant_m1_space(cell: str, gds: Path, work: Path) -> Outcome:
