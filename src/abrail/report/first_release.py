@@ -161,7 +161,7 @@ def write(path: Path, **kw) -> Path:
 # the ADLBL faults the bench cannot see by design, and the check that sees them instead
 INVISIBLE_TO_BENCH = {"cut NOR input ZF, floats low (leak to VSS)":
                       "the NOR becomes an inverter of the other rail and the chain keeps running with correct data "
-                      "(hazard 7); LVS of the layout sees the cut",
+                      "(hazard 7); only LVS of a layout can see the cut (the ADLBL layout is not drawn yet)",
                       "pass transistor gate cut, floats high (leak to VDD)":
                       "the pass transistor stays on, which still discharges the second rail; LVS of the layout "
                       "sees the cut"}

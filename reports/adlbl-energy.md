@@ -1,6 +1,6 @@
 # ADLBL buffer (abrail_adlbl_buf_1): handshake and energy balance
 
-Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy` (384 s wall).
+Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy` (347 s wall).
 
 Netlist: `src/abrail/netlists/cells/abrail_adlbl_buf_1.cdl` as DUT; neighbours: the hand-written schematic. Chain: behavioural source -> S -> DUT -> R -> behavioural sink; separate supplies for DUT, S, R, environment. 35 random bits (seed 2008), the first 2 and the last 1 not counted; the counted part holds every transition 0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own handshake cycle for the same bit. NED = (Emax-Emin)/Emax and NSD = sigma/mean over all counted cycles of the point. repeat-change: mean energy of cycles that repeat the previous value minus that of cycles that change it (history, hazard 4). lag: second output rail minus the first falling (50 %); delay: DUT LReq rising to its first output rail falling.
 
@@ -58,13 +58,16 @@ Drive: DUT delay (LReq rising to its first output rail falling, that rail at the
 
 The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 14.50 ps/fF, sg13g2_buf_1 3.88 ps/fF: the ADLBL's output drive is 0.27 of sg13g2_buf_1's.
 
-## Planted faults (hazard 7)
+## Planted faults (hazard 7, issue 7)
 
-The completion NOR's ZF input cut from ZF (all three gates: MP_nor2_T, MP_nor1_F, MN_nor_F), the cut gate a floating node with 0.2 fF to VSS and a 1 GOhm leak to the stated rail (tests/cases/adlbl_nor_cut_*.cdl); DUT only, neighbours intact, typ.
+Each a copy of the schematic with one fault (tests/cases/adlbl_*.cdl, each says what it changes): the completion NOR's ZF input cut (all three gates: MP_nor1_T, MP_nor2_F, MN_nor_T), the pass transistor's gate cut, each cut gate a floating node with 0.2 fF to VSS and a 1 GOhm leak to the stated rail; the outputs ZT and ZF exchanged inside the cell. DUT only, neighbours intact, typ. 'model' compares the cycles with the Verilog model's chain on the same bits.
 
 | fault | result |
 |---|---|
-| cut NOR input ZF, floats high (leak to VDD) | DEADLOCK detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.049 ns |
-| cut NOR input ZF, floats low (leak to VSS) | no hang: 8 cycles completed, function failures 0, rail-check failures 0 |
+| cut NOR input ZF, floats high (leak to VDD) | DEADLOCK detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.049 ns; model disagreements: 1 (model completes, simulation deadlocks) |
+| cut NOR input ZF, floats low (leak to VSS) | no hang: 8 cycles completed, function failures 0, rail-check failures 0; model disagreements: 0 |
+| pass transistor gate cut, floats low (leak to VSS) | DEADLOCK detected: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns; model disagreements: 1 (model completes, simulation deadlocks) |
+| pass transistor gate cut, floats high (leak to VDD) | no hang: 8 cycles completed, function failures 0, rail-check failures 0; model disagreements: 0 |
+| outputs ZT and ZF exchanged | no hang: 8 cycles completed, function failures 8, rail-check failures 0; model disagreements: 16 (cycle 0 (bit 0): DUT output rail falling first: simulated T, model F) |
 
 Plot: `adlbl-energy.png`.

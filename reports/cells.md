@@ -17,9 +17,9 @@ Abutment array (our cells with sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g
 
 | stage | seconds |
 |---|---|
-| cells (parallel, 3 workers) | 24.97 |
+| cells (parallel, 3 workers) | 18.01 |
 | abutment array build | 0.03 |
-| abutment array DRC | 21.43 |
-| abrail_inv_1: place_route_write 0.07, drc 19.28, lvs 4.95, xor 0.31, spec 0.0 | 24.61 |
-| abrail_buf_1: place_route_write 0.37, drc 19.12, lvs 5.01, xor 0.35, spec 0.0 | 24.85 |
-| abrail_wddl_buf_1: place_route_write 0.77, drc 18.75, lvs 5.01, xor 0.39, spec 0.0 | 24.92 |
+| abutment array DRC | 19.93 |
+| abrail_inv_1: place_route_write 0.05, drc 13.25, lvs 3.97, xor 0.22, spec 0.0 | 17.49 |
+| abrail_buf_1: place_route_write 0.25, drc 13.42, lvs 3.9, xor 0.26, spec 0.0 | 17.83 |
+| abrail_wddl_buf_1: place_route_write 0.52, drc 13.28, lvs 3.89, xor 0.29, spec 0.0 | 17.98 |

@@ -89,16 +89,16 @@ Instances of our cells in the final netlist: {'abrail_inv_1': 8, 'abrail_buf_1':
 
 | stage | seconds |
 |---|---|
-| extraction | 36.28 |
-| functional | 3.32 |
-| liberty | 37.1 |
+| extraction | 30.81 |
+| functional | 2.81 |
+| liberty | 25.83 |
 | lef | 0.04 |
-| compare | 7.86 |
-| block (ORFS, STA, DRC, LVS) | 145.48 |
-| block: views | 1.2 |
-| block: orfs | 85.0 |
-| block: sta | 0.2 |
-| block: write_cdl | 0.2 |
-| block: drc | 50.7 |
-| block: lvs | 8.2 |
-| block: total | 145.5 |
+| compare | 8.63 |
+| block (ORFS, STA, DRC, LVS) | 100.58 |
+| block: views | 1.1 |
+| block: orfs | 60.7 |
+| block: sta | 0.1 |
+| block: write_cdl | 0.1 |
+| block: drc | 32.4 |
+| block: lvs | 5.8 |
+| block: total | 100.6 |

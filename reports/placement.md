@@ -4,9 +4,9 @@ Made by `make all` (build/placement.json). The solver is OR-Tools CP-SAT; z3 re-
 
 | slice | solver sites | greedy sites | bound sites | solver / bound | z3 (a) | z3 (b) | z3 s | breaks solver / greedy | M1 tracks solver / greedy | M2 stubs solver / greedy | wirelength um solver / greedy | place+route s solver / greedy | greedy DRC / LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| abrail_inv_1 | 3 | 3 | 3 | 1.00 | pass | n/a | 0.027 | 0 / 0 | 2 / 2 | 0 / 0 | 2.02 / 2.02 | 0.046 / 0.043 | 0 / match |
-| abrail_buf_1 | 5 | 5 | 4 | 1.25 | pass | UNSAT | 0.043 | 2 / 2 | 2 / 2 | 0 / 0 | 4.86 / 4.86 | 0.347 / 0.086 | 0 / match |
-| abrail_wddl_buf_1 | 8 | 9 | 7 | 1.14 | pass | UNSAT | 0.232 | 4 / 6 | 2 / 2 | 4 / 2 | 15.2 / 12.12 | 0.747 / 0.126 | 0 / match |
+| abrail_inv_1 | 3 | 3 | 3 | 1.00 | pass | n/a | 0.017 | 0 / 0 | 2 / 2 | 0 / 0 | 2.02 / 2.02 | 0.038 / 0.036 | 0 / match |
+| abrail_buf_1 | 5 | 5 | 4 | 1.25 | pass | UNSAT | 0.032 | 2 / 2 | 2 / 2 | 0 / 0 | 4.86 / 4.86 | 0.236 / 0.032 | 0 / match |
+| abrail_wddl_buf_1 | 8 | 9 | 7 | 1.14 | pass | UNSAT | 0.137 | 4 / 6 | 2 / 2 | 4 / 2 | 15.2 / 12.12 | 0.51 / 0.083 | 0 / match |
 
 z3 details: abrail_inv_1: no slot count fits in 2 sites; abrail_buf_1: 1 slots: UNSAT (0 router-rejected placements excluded); 2 slots: UNSAT (4 router-rejected placements excluded);; abrail_wddl_buf_1: 1 slots: UNSAT (0 router-rejected placements excluded); 2 slots: UNSAT (0 router-rejected placements excluded); 3 slots: UNSAT (0 router-rejected placements excluded); 4 slots: UNSAT (0 router-rejected placements excluded); 5 slots: UNSAT (4 router-rejected placements excluded);
 
