@@ -4,10 +4,10 @@ errors for infeasible or unroutable slices."""
 import pytest
 
 from abrail.errors import PlacementError, RoutingError
-from abrail.layout.writer import create_cell_layout
+from abrail.layout.writer import create_cell_layout, mirror_pairs
 from abrail.netlists.circuit import load_cell
 from abrail.placement import cpsat, greedy, z3check
-from abrail.placement.problem import Placement, Problem, diffusion_breaks, violations
+from abrail.placement.problem import Device, Placement, Problem, diffusion_breaks, violations
 from conftest import CASES
 
 PAIRS = [("MNT0", "MNF0"), ("MPT0", "MPF0"), ("MNT1", "MNF1"), ("MPT1", "MPF1")]
@@ -110,3 +110,54 @@ def test_device_too_wide_for_the_row_is_named():
     c = load_cell("bad_too_wide", CASES / "bad_too_wide.cdl")
     with pytest.raises(RoutingError, match="MN0 W=2.0 exceeds the NMOS row"):
         create_cell_layout(c, max_extra_slots=0)
+
+
+# --- centred devices (a pair (a, a): the ADLBL pass transistor on the mirror line) ---------------------------
+
+def _adlbl_problem():
+    c = load_cell("abrail_adlbl_buf_1")
+    return Problem.from_circuit(c, 4, mirror_pairs(c), 0.5, 0.5)
+
+
+@pytest.mark.parametrize("placer", ["cpsat", "greedy"])
+def test_centred_device_sits_in_the_centre_slot(placer):
+    pr = _adlbl_problem()
+    assert pr.centred() == ["MN_pass_C"]
+    pl = next(cpsat.solutions(pr, cpsat.min_slots(pr), limit=1)) if placer == "cpsat" else next(greedy.solutions(pr))
+    assert pl.slots % 2 == 1 and pl.where["MN_pass_C"][0] == (pl.slots - 1) // 2
+    assert violations(pr, pl) == []
+    assert z3check.check(pr, pl, [], timeout_s=60, narrower=False).satisfies
+
+
+def test_centred_device_off_centre_is_a_violation():
+    pr = _adlbl_problem()
+    pl = next(greedy.solutions(pr))
+    s, f = pl.where["MN_pass_C"]
+    moved = Placement(pl.slots, {**pl.where, "MN_pass_C": (s - 1, f)}, pl.placer)
+    assert any("MN_pass_C" in v for v in violations(pr, moved))
+    assert not z3check.check(pr, moved, [], timeout_s=60, narrower=False).satisfies
+
+
+def test_bad_centred_devices_are_named():
+    pr = _adlbl_problem()
+    d = pr.device("MN_pass_C")
+    two = Problem(pr.cell, pr.devices + [Device("MN_x_C", "n", "LAck", "AF", "AT", 0.5)],
+                  pr.symmetric_pairs + [("MN_x_C", "MN_x_C")], 4, 0.5, 0.5)
+    with pytest.raises(PlacementError, match="2 centred devices in one row"):
+        two.check()
+    same = Problem(pr.cell, [x if x is not d else Device(d.name, "n", d.gate, "AT", "AT", d.w_um)
+                             for x in pr.devices], pr.symmetric_pairs, 4, 0.5, 0.5)
+    with pytest.raises(PlacementError, match="source = drain"):
+        same.check()
+
+
+def test_placement_only_row_proves_the_adlbl_placement(tmp_path):
+    """Issue 6 on the unrouted ADLBL: the saved placement satisfies the model (a) and one site narrower is
+    UNSAT (b), re-checked by z3 from the saved file; greedy is legal and not narrower; the bound holds."""
+    from abrail import flow
+
+    r = flow.placement_only_row("abrail_adlbl_buf_1", tmp_path)
+    assert r["z3"]["satisfies"] and r["z3"]["narrower_unsat"] is True, r["z3"]
+    assert r["bound_sites"] <= r["solver"]["sites"] <= r["greedy"]["sites"]
+    assert (tmp_path / "placement_only" / "abrail_adlbl_buf_1.placement.json").exists()
+    assert r["solver"]["lvs_match"] is None and r["not_routed"]

@@ -218,5 +218,50 @@ def placement_study(build: Path = BUILD, workers: int | None = None) -> dict:
                              "seconds": round(z.seconds, 3), "detail": z.detail},
                       "bound_slots": bound_slots, "bound_sites": width_sites(max(1, bound_slots)),
                       "rejected": len(rejected), "exhausted_slots": exhausted}
+    for name in spec.placement_only():
+        rows[name] = placement_only_row(name, build)
     (build / "placement.json").write_text(json.dumps(rows, indent=1, sort_keys=True) + "\n")
     return rows
+
+
+def placement_only_row(name: str, build: Path, z3_timeout_s: float = 900.0) -> dict:
+    """A schematic that is placed but not routed: the CP-SAT placement at its minimum width, saved with the
+    model's inputs; the z3 re-run from the saved file ((a) and (b), the placement model alone: no router
+    took part, so nothing is excluded); the greedy placer; the bound. Routing columns are None."""
+    import time
+
+    from abrail.layout.geometry import width_sites
+    from abrail.layout.writer import mirror_pairs
+    from abrail.netlists.circuit import load_cell
+    from abrail.placement import bounds, cpsat, greedy
+    from abrail.placement.problem import Problem, diffusion_breaks, load, save
+    from abrail.placement.z3check import check
+
+    own = spec.placement_only()[name]
+    circuit = load_cell(name)
+    pr = Problem.from_circuit(circuit, own["middle_tracks"], mirror_pairs(circuit), own["nmos_max_width_um"],
+                              own["pmos_max_width_um"])
+    t0 = time.perf_counter()
+    slots = cpsat.min_slots(pr)
+    pl = next(cpsat.solutions(pr, slots, limit=1))
+    t_solver = time.perf_counter() - t0
+    path = build / "placement_only" / f"{name}.placement.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    save(path, pr, pl)
+    pr2, pl2 = load(path)
+    z = check(pr2, pl2, [], timeout_s=z3_timeout_s)
+    t0 = time.perf_counter()
+    g = next(greedy.solutions(pr))
+    t_greedy = time.perf_counter() - t0
+    bound_slots = bounds.min_slots_bound(pr)
+
+    def side(p, seconds: float) -> dict:
+        return {"sites": width_sites(p.slots), "slots": p.slots, "diffusion_breaks": diffusion_breaks(pr, p),
+                "tracks_used": {"Metal1": None}, "m2_stubs": None, "wirelength_um": None,
+                "place_route_s": round(seconds, 3), "drc_errors": None, "lvs_match": None}
+
+    return {"solver": side(pl, t_solver), "greedy": side(g, t_greedy), "not_routed": own["why"],
+            "z3": {"satisfies": z.satisfies, "narrower_unsat": z.narrower_is_unsat, "ok": z.ok,
+                   "seconds": round(z.seconds, 3), "detail": "placement model only: " + z.detail},
+            "bound_slots": bound_slots, "bound_sites": width_sites(max(1, bound_slots)),
+            "rejected": 0, "exhausted_slots": []}

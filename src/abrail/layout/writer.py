@@ -66,7 +66,8 @@ def mirror_pairs(circuit: Circuit) -> list[tuple[str, str]]:
             raise PlacementError(f"{circuit.name}: {t} has no mirror partner {f}")
     if any(n.endswith("_F") and n[:-2] + "_T" not in names for n in names):
         raise PlacementError(f"{circuit.name}: a _F device has no _T partner")
-    return pairs
+    # a device named <x>_C sits on the mirror line, its own mirror image (the ADLBL pass transistor)
+    return pairs + [(n, n) for n in sorted(names) if n.endswith("_C")]
 
 
 def create_cell_layout(circuit: Circuit, placer: str = "cpsat", symmetric_pairs=None,

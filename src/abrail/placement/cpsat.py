@@ -17,7 +17,8 @@ NAME = "cpsat"
 
 
 class _Model:
-    def __init__(self, problem: Problem, slots: int | None, max_slots: int, right_edge_nets: set[str] | None = None):
+    def __init__(self, problem: Problem, slots: int | None, max_slots: int, right_edge_nets: set[str] | None = None,
+                 centred: list[str] | None = None):
         problem.check()
         self.p = problem
         m = self.m = cp_model.CpModel()
@@ -58,6 +59,13 @@ class _Model:
                     right = d.source if f else d.drain
                     if right not in right_edge_nets:
                         m.AddBoolOr([at_edge.Not(), self.flip[d.name].Not() if f else self.flip[d.name]])
+        if centred:
+            # a half slice whose last slot is the centre: the centred devices sit there, nothing else does
+            for d in problem.devices:
+                if d.name in centred:
+                    m.Add(self.slot[d.name] == self.width)
+                else:
+                    m.Add(self.slot[d.name] < self.width)
         for a, b in problem.symmetric_pairs:
             m.Add(self.slot[a] + self.slot[b] == self.width)
             if a == b:
@@ -108,21 +116,23 @@ class _Model:
 
 
 def _halves(problem: Problem):
-    """For a slice whose every device is in a mirror pair: the true half alone, the self-mirrored nets
-    (those a shared centre diffusion may carry), and the pairs. None otherwise."""
-    pairs = problem.symmetric_pairs
-    if not pairs or len(pairs) * 2 != len(problem.devices):
+    """For a slice whose every device is in a mirror pair or centred: the true half alone (with the
+    centred devices, which take the half's last slot), the self-mirrored nets (those a shared centre
+    diffusion may carry), the pairs and the centred devices. None otherwise."""
+    pairs = [(a, b) for a, b in problem.symmetric_pairs if a != b]
+    centred = problem.centred()
+    if not problem.symmetric_pairs or len(pairs) * 2 + len(centred) != len(problem.devices):
         return None
     mirror = problem.net_mirror()
     selfm = {n for n, m in mirror.items() if n == m}
-    half = Problem(problem.cell, [problem.device(a) for a, _ in pairs], [], problem.middle_tracks,
-                   problem.nmos_max_um, problem.pmos_max_um)
-    return half, selfm, pairs
+    half = Problem(problem.cell, [problem.device(a) for a, _ in pairs] + [problem.device(c) for c in centred],
+                   [], problem.middle_tracks, problem.nmos_max_um, problem.pmos_max_um)
+    return half, selfm, pairs, centred
 
 
-def _half_min(half: Problem, edge: set[str] | None, seconds: float) -> int | None:
-    max_slots = 2 * max(len(half.row("n")), len(half.row("p"))) + 1
-    mod = _Model(half, None, max_slots, edge)
+def _half_min(half: Problem, edge: set[str] | None, seconds: float, centred: list[str] | None = None) -> int | None:
+    max_slots = 2 * max(len(half.row("n")), len(half.row("p"))) + 2
+    mod = _Model(half, None, max_slots, edge, centred)
     mod.m.Minimize(mod.width)
     s = mod.solver(seconds)
     s.parameters.num_workers = 8
@@ -135,7 +145,7 @@ def _half_min(half: Problem, edge: set[str] | None, seconds: float) -> int | Non
 
 
 def _mirror_full(problem: Problem, pairs, hp: Placement, slots: int) -> Placement:
-    where = dict(hp.where)
+    where = dict(hp.where)  # the true half, and the centred devices in the centre slot
     for a, b in pairs:
         s, f = hp.where[a]
         where[b] = (slots - 1 - s, not f)
@@ -150,7 +160,14 @@ def min_slots(problem: Problem, seconds: float = 120.0) -> int:
     if halves is not None:
         # true half left of the false half: the slice is the half twice, joined at the centre by a shared
         # self-mirrored diffusion (2H slots) or by an empty centre slot (2H + 1)
-        half, selfm, _ = halves
+        half, selfm, _, centred = halves
+        if centred:
+            # the half's last slot is the centre slot: the slice is 2H - 1 slots
+            h = _half_min(half, None, seconds, centred)
+            if h is None:
+                raise PlacementError(f"{problem.cell}: the true half with the centred device(s) "
+                                     f"{', '.join(centred)} has no legal placement")
+            return 2 * h - 1
         h_any = _half_min(half, None, seconds)
         h_even = _half_min(half, selfm, seconds)
         if h_any is None:
@@ -175,7 +192,13 @@ def solutions(problem: Problem, slots: int, limit: int = 20, seconds: float = 30
     shortest spans) first."""
     halves = _halves(problem)
     if halves is not None:
-        half, selfm, pairs = halves
+        half, selfm, pairs, centred = halves
+        if centred:
+            if slots % 2 == 0:
+                return  # a centred device needs a centre slot
+            for hp in _solutions(half, (slots + 1) // 2, limit, seconds, None, centred):
+                yield _mirror_full(problem, pairs, hp, slots)
+            return
         even = slots % 2 == 0
         for hp in _solutions(half, slots // 2, limit, seconds, selfm if even else None):
             yield _mirror_full(problem, pairs, hp, slots)
@@ -183,8 +206,9 @@ def solutions(problem: Problem, slots: int, limit: int = 20, seconds: float = 30
     yield from _solutions(problem, slots, limit, seconds, None)
 
 
-def _solutions(problem: Problem, slots: int, limit: int, seconds: float, edge) -> Iterator[Placement]:
-    mod = _Model(problem, slots, slots, edge)
+def _solutions(problem: Problem, slots: int, limit: int, seconds: float, edge,
+               centred: list[str] | None = None) -> Iterator[Placement]:
+    mod = _Model(problem, slots, slots, edge, centred)
     mod.m.Minimize(100 * sum(mod.splits) + sum(mod.spans))
     for _ in range(limit):
         t0 = time.perf_counter()

@@ -87,9 +87,10 @@ def solutions(problem: Problem, slots: int | None = None, limit: int = 1, second
 def _mirror(problem: Problem, full: Placement) -> Placement:
     """Greedy with symmetry: place the devices that are first of a pair (and unpaired ones) as above,
     then mirror their partners about the centre."""
-    first = {a for a, b in problem.symmetric_pairs}
-    second = {b: a for a, b in problem.symmetric_pairs}
-    unpaired = [d for d in problem.devices if d.name not in first and d.name not in second]
+    centred = problem.centred()
+    first = {a for a, b in problem.symmetric_pairs if a != b}
+    second = {b: a for a, b in problem.symmetric_pairs if a != b}
+    unpaired = [d for d in problem.devices if d.name not in first and d.name not in second and d.name not in centred]
     if unpaired:
         raise PlacementError(f"{problem.cell}: greedy symmetric placement needs every device in a pair; "
                              f"unpaired: {[d.name for d in unpaired]}")
@@ -97,6 +98,18 @@ def _mirror(problem: Problem, full: Placement) -> Placement:
     hp = next(solutions(half))
     slots = 2 * hp.slots + 1  # one empty slot between the halves: a break keeps the halves independent
     where = dict(hp.where)
+    centre: dict[str, tuple[int, bool]] = {}
+    for c in centred:
+        # the centred device takes the centre slot; it shares diffusion with the half's last device if
+        # one orientation lets it, else an empty slot goes on each side
+        d = problem.device(c)
+        last = [x for x in half.row(d.kind) if hp.where[x.name][0] == hp.slots - 1]
+        fits = [f for f in (False, True) if last and hp.right_net(last[0]) == (d.drain if f else d.source)]
+        centre[c] = (0, fits[0]) if fits else (1, False)
+    pad = max((gap for gap, _ in centre.values()), default=0)
+    slots += 2 * pad
+    for c, (_, f) in centre.items():
+        where[c] = ((slots - 1) // 2, f)
     for b, a in second.items():
         s, f = hp.where[a]
         where[b] = (slots - 1 - s, not f)

@@ -5,6 +5,8 @@ half-column 2s+1 and its diffusion terminals on half-columns 2s and 2s+2; `flipp
 left. Two devices of one row in neighbouring slots share the diffusion between them, which is legal only if
 the nets there are equal; otherwise at least one slot stays empty between them (a diffusion break).
 Symmetry pairs (a, b) mirror about the slice centre: slot(a) + slot(b) = S - 1, flipped(b) = not flipped(a).
+A pair (a, a) is a centred device: it sits in the centre slot and is its own mirror image, so its source and
+drain nets are each other's mirror (the ADLBL pass transistor between AT and AF).
 """
 
 from __future__ import annotations
@@ -59,12 +61,21 @@ class Problem:
         for a, b in self.symmetric_pairs:
             da, db = self.device(a), self.device(b)
             put(da.gate, db.gate)
+            if a == b:  # a centred device: its left diffusion mirrors onto its right
+                if da.source == da.drain:
+                    raise PlacementError(f"{self.cell}: centred device {a} has source = drain = {da.source}")
+                put(da.source, da.drain)
+                continue
             put(da.source, db.source)
             put(da.drain, db.drain)
         for d in self.devices:
             for n in (d.gate, d.source, d.drain):
                 m.setdefault(n, n)
         return m
+
+    def centred(self) -> list[str]:
+        """Devices that are their own mirror image (pairs (a, a))."""
+        return [a for a, b in self.symmetric_pairs if a == b]
 
     def row(self, kind: str) -> list[Device]:
         return [d for d in self.devices if d.kind == kind]
@@ -89,6 +100,13 @@ class Problem:
                 raise PlacementError(f"{self.cell}: symmetric pair ({a}, {b}) mixes NMOS and PMOS")
             if abs(da.w_um - db.w_um) > 1e-9:
                 raise PlacementError(f"{self.cell}: symmetric pair ({a}, {b}) has unequal widths")
+        for kind in ("n", "p"):
+            c = [a for a in self.centred() if self.device(a).kind == kind]
+            if len(c) > 1:
+                raise PlacementError(f"{self.cell}: {len(c)} centred devices in one row ({', '.join(c)}); "
+                                     f"a row has one centre slot")
+        if self.centred():
+            self.net_mirror()  # names a centred device whose nets do not mirror
 
     def to_json(self) -> dict:
         return {"cell": self.cell, "devices": [asdict(d) for d in self.devices],
@@ -148,7 +166,7 @@ def violations(problem: Problem, pl: Placement) -> list[str]:
                            f"({pl.right_net(a)} vs {pl.left_net(b)})")
     for a, b in problem.symmetric_pairs:
         (sa, fa), (sb, fb) = pl.where[a], pl.where[b]
-        if sa + sb != pl.slots - 1 or fa == fb:
+        if sa + sb != pl.slots - 1 or (fa == fb and a != b):
             out.append(f"symmetric pair ({a}, {b}) is not mirrored about the slice centre")
     return out
 

@@ -55,9 +55,11 @@ def _placement(rows: dict) -> list[str]:
     for name, r in rows.items():
         s, g, z = r["solver"], r["greedy"], r["z3"]
         zb = {True: "UNSAT", None: "n/a (no narrower width)", False: "FAIL"}[z["narrower_unsat"]]
-        L.append(f"| {name} | {s['sites']} / {g['sites']} / {r['bound_sites']} | {s['sites'] / r['bound_sites']:.2f} | "
-                 f"{'pass' if z['satisfies'] else 'FAIL'} | {zb} | {z['seconds']} | {g['drc_errors']} / "
-                 f"{'match' if g['lvs_match'] else 'NO MATCH'} |")
+        dl = ("not routed" if g["lvs_match"] is None else
+              f"{g['drc_errors']} / {'match' if g['lvs_match'] else 'NO MATCH'}")
+        L.append(f"| {name}{' (placement only)' if r.get('not_routed') else ''} | {s['sites']} / {g['sites']} / "
+                 f"{r['bound_sites']} | {s['sites'] / r['bound_sites']:.2f} | "
+                 f"{'pass' if z['satisfies'] else 'FAIL'} | {zb} | {z['seconds']} | {dl} |")
     return L + [""]
 
 

@@ -17,15 +17,24 @@ def render(rows: dict, command: str) -> str:
          "breaks solver / greedy | M1 tracks solver / greedy | M2 stubs solver / greedy | wirelength um solver / greedy | "
          "place+route s solver / greedy | greedy DRC / LVS |",
          "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    def v(x) -> str:
+        return "n/a" if x is None else str(x)
+
     for name, r in rows.items():
         s, g, z = r["solver"], r["greedy"], r["z3"]
         zb = {True: "UNSAT", None: "n/a", False: "FAIL"}[z["narrower_unsat"]]
+        dl = ("not routed" if g["lvs_match"] is None else
+              f"{g['drc_errors']} / {'match' if g['lvs_match'] else 'NO MATCH'}")
         L.append(f"| {name} | {s['sites']} | {g['sites']} | {r['bound_sites']} | {s['sites'] / r['bound_sites']:.2f} | "
                  f"{'pass' if z['satisfies'] else 'FAIL'} | {zb} | {z['seconds']} | "
-                 f"{s['diffusion_breaks']} / {g['diffusion_breaks']} | {s['tracks_used']['Metal1']} / "
-                 f"{g['tracks_used']['Metal1']} | {s['m2_stubs']} / {g['m2_stubs']} | {s['wirelength_um']} / "
-                 f"{g['wirelength_um']} | {s['place_route_s']} / {g['place_route_s']} | "
-                 f"{g['drc_errors']} / {'match' if g['lvs_match'] else 'NO MATCH'} |")
+                 f"{s['diffusion_breaks']} / {g['diffusion_breaks']} | {v(s['tracks_used']['Metal1'])} / "
+                 f"{v(g['tracks_used']['Metal1'])} | {v(s['m2_stubs'])} / {v(g['m2_stubs'])} | {v(s['wirelength_um'])} / "
+                 f"{v(g['wirelength_um'])} | {s['place_route_s']} / {g['place_route_s']} | {dl} |")
+    for name, r in rows.items():
+        if r.get("not_routed"):
+            L += ["", f"{name}: placement only, not routed ({r['not_routed']}); its z3 (b) proves the placement "
+                      "model alone (no narrower legal mirrored placement), no router took part; times are "
+                      "placement only."]
     L += ["", "z3 details: " + "; ".join(f"{n}: {r['z3']['detail']}" for n, r in rows.items()), ""]
     return "\n".join(L) + "\n"
 

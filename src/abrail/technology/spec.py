@@ -61,3 +61,14 @@ def row_plan(name: str) -> dict:
 
 def cell_names() -> list[str]:
     return list(load()["cells"])
+
+
+def placement_only() -> dict[str, dict]:
+    """Schematics placed but not routed (the spec's [placement_only.<cell>]): row limits, tracks, why."""
+    out = {}
+    for name, own in load().get("placement_only", {}).items():
+        for k in ("nmos_max_width_um", "pmos_max_width_um", "middle_tracks", "why"):
+            if k not in own:
+                raise ValueError(f"slice_spec.toml [placement_only.{name}] lacks {k}")
+        out[name] = dict(own)
+    return out
