@@ -17,9 +17,9 @@ Abutment array (our cells with sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g
 
 | stage | seconds |
 |---|---|
-| cells (parallel, 3 workers) | 18.01 |
+| cells (parallel, 3 workers) | 21.67 |
 | abutment array build | 0.03 |
-| abutment array DRC | 19.93 |
-| abrail_inv_1: place_route_write 0.05, drc 13.25, lvs 3.97, xor 0.22, spec 0.0 | 17.49 |
-| abrail_buf_1: place_route_write 0.25, drc 13.42, lvs 3.9, xor 0.26, spec 0.0 | 17.83 |
-| abrail_wddl_buf_1: place_route_write 0.52, drc 13.28, lvs 3.89, xor 0.29, spec 0.0 | 17.98 |
+| abutment array DRC | 21.18 |
+| abrail_inv_1: place_route_write 0.06, drc 15.78, lvs 4.58, xor 0.29, spec 0.0 | 20.71 |
+| abrail_buf_1: place_route_write 0.36, drc 15.81, lvs 4.61, xor 0.34, spec 0.0 | 21.12 |
+| abrail_wddl_buf_1: place_route_write 0.76, drc 15.84, lvs 4.65, xor 0.39, spec 0.0 | 21.64 |

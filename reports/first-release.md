@@ -26,9 +26,10 @@ From build/placement.json (details: placement.md). z3 (a): the saved placement s
 
 | slice | solver / greedy / bound sites | solver / bound | z3 (a) | z3 (b) | z3 s | greedy DRC / LVS |
 |---|---|---|---|---|---|---|
-| abrail_buf_1 | 5 / 5 / 4 | 1.25 | pass | UNSAT | 0.032 | 0 / match |
+| abrail_adlbl_buf_1 (placement only) | 34 / 57 / 33 | 1.03 | pass | UNSAT | 306.496 | not routed |
+| abrail_buf_1 | 5 / 5 / 4 | 1.25 | pass | UNSAT | 0.035 | 0 / match |
 | abrail_inv_1 | 3 / 3 / 3 | 1.00 | pass | n/a (no narrower width) | 0.017 | 0 / match |
-| abrail_wddl_buf_1 | 8 / 9 / 7 | 1.14 | pass | UNSAT | 0.137 | 0 / match |
+| abrail_wddl_buf_1 | 8 / 9 / 7 | 1.14 | pass | UNSAT | 0.205 | 0 / match |
 
 ## INV and BUF against the kit
 
@@ -90,7 +91,7 @@ Each damage is planted in a copy (`abrail.verification.damage.run_generic`, the 
 | cut NOR input ZF, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.049 ns |
 | cut NOR input ZF, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the NOR becomes an inverter of the other rail and the chain keeps running with correct data (hazard 7); only LVS of a layout can see the cut (the ADLBL layout is not drawn yet) |
 | pass transistor gate cut, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
-| pass transistor gate cut, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the pass transistor stays on, which still discharges the second rail; only LVS of a layout can see the cut (the ADLBL layout is not drawn yet) |
+| pass transistor gate cut, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the pass transistor stays on, which still discharges the second rail; LVS of the layout sees the cut |
 | outputs ZT and ZF exchanged | abrail_adlbl_buf_1 schematic (adlbl_outputs_swapped.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | 8 cycles, function failures 8, model disagreements 16 |
 
 ## Main-job stage times
@@ -99,12 +100,12 @@ Wall seconds of each stage of `make all` in this run.
 
 | stage | seconds |
 |---|---|
-| cells: build, DRC, LVS, XOR, spec, abutment | 38 |
-| views: extraction, functional, Liberty, LEF, block | 169 |
-| placement study: z3, greedy, bound | 13 |
-| WDDL bench and energy sweep | 33 |
-| ADLBL handshake bench and energy sweep | 347 |
+| cells: build, DRC, LVS, XOR, spec, abutment | 43 |
+| views: extraction, functional, Liberty, LEF, block | 186 |
+| placement study: z3, greedy, bound | 357 |
+| WDDL bench and energy sweep | 40 |
+| ADLBL handshake bench and energy sweep | 388 |
 | planted faults | 35 |
-| total | 636 |
+| total | 1048 |
 
 CI (`.ci/run`: install, then `make test`) prints its own stage table at the end of its log.

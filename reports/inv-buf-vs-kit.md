@@ -89,16 +89,16 @@ Instances of our cells in the final netlist: {'abrail_inv_1': 8, 'abrail_buf_1':
 
 | stage | seconds |
 |---|---|
-| extraction | 30.81 |
-| functional | 2.81 |
-| liberty | 25.83 |
-| lef | 0.04 |
-| compare | 8.63 |
-| block (ORFS, STA, DRC, LVS) | 100.58 |
-| block: views | 1.1 |
-| block: orfs | 60.7 |
+| extraction | 33.14 |
+| functional | 3.21 |
+| liberty | 25.91 |
+| lef | 0.05 |
+| compare | 7.67 |
+| block (ORFS, STA, DRC, LVS) | 115.51 |
+| block: views | 1.2 |
+| block: orfs | 57.4 |
 | block: sta | 0.1 |
-| block: write_cdl | 0.1 |
-| block: drc | 32.4 |
-| block: lvs | 5.8 |
-| block: total | 100.6 |
+| block: write_cdl | 0.2 |
+| block: drc | 48.8 |
+| block: lvs | 7.8 |
+| block: total | 115.5 |
