@@ -7,7 +7,8 @@ Full-custom standard cells for the IHP SG13G2 open process, built to compare dua
   beside sg13g2_inv_1 / sg13g2_buf_1) and `abrail_wddl_buf_1` (WDDL buffer pair, mirror-symmetric slice);
 - the directional-latch buffer `abrail_adlbl_buf_1` as a hand-written schematic with its reactive handshake
   bench, energy sweep and Verilog model (the bench's cycles are compared with the model's chain on the same
-  bits); schematic level, its slice is not drawn yet;
+  bits) and a Liberty cell writer for its handshake arcs; schematic level: its slice is placed and the
+  placement proved (placement-only row of the placement study) but does not route yet;
 - planted faults on every drawn cell (spacing, contact, swapped pins, spec edge, LEF pin, Liberty delay),
   each shown caught by its check;
 - reports in `reports/`: `first-release.md` (the one-page state: slice numbers spec vs drawn, sign-off,
@@ -37,7 +38,7 @@ error. Build output (GDS, DRC and LVS databases) goes to `build/`, which is neve
 | `verification/` | `kitrun.py` (kit DRC/LVS), `xor.py` (copy check against every kit cell), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
 | `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order; `netcaps.py` (capacitance of schematic nets, internal ones found by their place in the circuit) |
 | `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage), `characterize.py` (NLDM), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep; `adlbl_chain_tb.v` runs the same chain on the Verilog model) |
-| `views/` | `lef.py` (LEF from the GDS, LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `verilog/` (models) |
+| `views/` | `lef.py` (LEF from the GDS, LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench), `verilog/` (models) |
 | `report/` | writes the reports: `first_release.py`, `cells.py`, `comparison.py`, `placement.py`, `energy_compare.py` |
 
 Committed views: `lef/abrail.lef`, `lib/abrail_{typ_1p20V_25C,slow_1p08V_125C}.lib`. After a cell changes,
