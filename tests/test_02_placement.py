@@ -126,7 +126,7 @@ def test_centred_device_sits_in_the_centre_slot(placer):
     pl = next(cpsat.solutions(pr, cpsat.min_slots(pr), limit=1)) if placer == "cpsat" else next(greedy.solutions(pr))
     assert pl.slots % 2 == 1 and pl.where["MN_pass_C"][0] == (pl.slots - 1) // 2
     assert violations(pr, pl) == []
-    assert z3check.check(pr, pl, [], timeout_s=60, narrower=False).satisfies
+    assert z3check.check(pr, pl, [], timeout_s=60, prove_narrower=False).satisfies
 
 
 def test_centred_device_off_centre_is_a_violation():
@@ -135,7 +135,7 @@ def test_centred_device_off_centre_is_a_violation():
     s, f = pl.where["MN_pass_C"]
     moved = Placement(pl.slots, {**pl.where, "MN_pass_C": (s - 1, f)}, pl.placer)
     assert any("MN_pass_C" in v for v in violations(pr, moved))
-    assert not z3check.check(pr, moved, [], timeout_s=60, narrower=False).satisfies
+    assert not z3check.check(pr, moved, [], timeout_s=60, prove_narrower=False).satisfies
 
 
 def test_bad_centred_devices_are_named():
@@ -161,3 +161,12 @@ def test_placement_only_row_proves_the_adlbl_placement(tmp_path):
     assert r["bound_sites"] <= r["solver"]["sites"] <= r["greedy"]["sites"]
     assert (tmp_path / "placement_only" / "abrail_adlbl_buf_1.placement.json").exists()
     assert r["solver"]["lvs_match"] is None and r["not_routed"]
+
+
+def test_z3_detail_says_when_no_narrower_width_exists():
+    c = load_cell("abrail_inv_1")
+    pr = Problem.from_circuit(c, 2)
+    pl = next(cpsat.solutions(pr, cpsat.min_slots(pr), limit=1))
+    z = z3check.check(pr, pl, [])
+    assert z.narrower_is_unsat is None and "no slot count fits" in z.detail
+    assert z3check.check(pr, pl, [], prove_narrower=False).detail == "(b) not asked"

@@ -67,8 +67,8 @@ def _exact_width(s: z3.Solver, problem: Problem, slot: dict, slots: int) -> None
 
 
 def check(problem: Problem, pl: Placement, rejected: list[Placement] | None = None,
-          timeout_s: float = 300.0, narrower: bool = True) -> Z3Check:
-    """(a), and (b) unless `narrower` is False (then narrower_is_unsat is None: not asked)."""
+          timeout_s: float = 300.0, prove_narrower: bool = True) -> Z3Check:
+    """(a), and (b) unless `prove_narrower` is False (then narrower_is_unsat is None: not asked)."""
     from abrail.layout.geometry import width_sites
 
     t0 = time.perf_counter()
@@ -78,9 +78,9 @@ def check(problem: Problem, pl: Placement, rejected: list[Placement] | None = No
         s.add(slot[name] == sl, flip[name] == fl)
     sat = s.check() == z3.sat
     sites = width_sites(pl.slots)
-    narrower_slots = [n for n in range(1, pl.slots) if width_sites(n) <= sites - 1] if narrower else []
+    narrower_slots = [n for n in range(1, pl.slots) if width_sites(n) <= sites - 1] if prove_narrower else []
     narrower: bool | None = None if not narrower_slots else True
-    detail = ("(b) not asked" if not narrower else
+    detail = ("(b) not asked" if not prove_narrower else
               f"no slot count fits in {sites - 1} sites" if not narrower_slots else "")
     for n in narrower_slots:
         s2, sl2, fl2 = _model(problem, n)

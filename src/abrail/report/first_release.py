@@ -9,6 +9,7 @@ import json
 from pathlib import Path
 
 from abrail.errors import AbrailError
+from abrail.report.placement import greedy_signoff_text, z3_narrower_text
 from abrail.technology import spec
 from abrail.verification.damage import Outcome
 from abrail.verification.speccheck import measure_gds
@@ -54,9 +55,7 @@ def _placement(rows: dict) -> list[str]:
          "|---|---|---|---|---|---|---|"]
     for name, r in rows.items():
         s, g, z = r["solver"], r["greedy"], r["z3"]
-        zb = {True: "UNSAT", None: "n/a (no narrower width)", False: "FAIL"}[z["narrower_unsat"]]
-        dl = ("not routed" if g["lvs_match"] is None else
-              f"{g['drc_errors']} / {'match' if g['lvs_match'] else 'NO MATCH'}")
+        zb, dl = z3_narrower_text(z), greedy_signoff_text(g)
         L.append(f"| {name}{' (placement only)' if r.get('not_routed') else ''} | {s['sites']} / {g['sites']} / "
                  f"{r['bound_sites']} | {s['sites'] / r['bound_sites']:.2f} | "
                  f"{'pass' if z['satisfies'] else 'FAIL'} | {zb} | {z['seconds']} | {dl} |")

@@ -6,6 +6,18 @@ from __future__ import annotations
 from pathlib import Path
 
 
+def z3_narrower_text(z: dict) -> str:
+    """The z3 (b) cell of a placement row."""
+    return {True: "UNSAT", None: "n/a", False: "FAIL"}[z["narrower_unsat"]]
+
+
+def greedy_signoff_text(g: dict) -> str:
+    """The greedy layout's DRC / LVS cell of a placement row ("not routed" for a placement-only row)."""
+    if g["lvs_match"] is None:
+        return "not routed"
+    return f"{g['drc_errors']} / {'match' if g['lvs_match'] else 'NO MATCH'}"
+
+
 def render(rows: dict, command: str) -> str:
     L = ["# Placement: solver, z3 re-check, greedy, lower bound", "",
          f"Made by `{command}` (build/placement.json). The solver is OR-Tools CP-SAT; z3 re-checks the saved "
@@ -22,9 +34,7 @@ def render(rows: dict, command: str) -> str:
 
     for name, r in rows.items():
         s, g, z = r["solver"], r["greedy"], r["z3"]
-        zb = {True: "UNSAT", None: "n/a", False: "FAIL"}[z["narrower_unsat"]]
-        dl = ("not routed" if g["lvs_match"] is None else
-              f"{g['drc_errors']} / {'match' if g['lvs_match'] else 'NO MATCH'}")
+        zb, dl = z3_narrower_text(z), greedy_signoff_text(g)
         L.append(f"| {name} | {s['sites']} | {g['sites']} | {r['bound_sites']} | {s['sites'] / r['bound_sites']:.2f} | "
                  f"{'pass' if z['satisfies'] else 'FAIL'} | {zb} | {z['seconds']} | "
                  f"{s['diffusion_breaks']} / {g['diffusion_breaks']} | {v(s['tracks_used']['Metal1'])} / "

@@ -28,7 +28,7 @@ From build/placement.json (details: placement.md). z3 (a): the saved placement s
 |---|---|---|---|---|---|---|
 | abrail_adlbl_buf_1 (placement only) | 34 / 57 / 33 | 1.03 | pass | UNSAT | 306.496 | not routed |
 | abrail_buf_1 | 5 / 5 / 4 | 1.25 | pass | UNSAT | 0.035 | 0 / match |
-| abrail_inv_1 | 3 / 3 / 3 | 1.00 | pass | n/a (no narrower width) | 0.017 | 0 / match |
+| abrail_inv_1 | 3 / 3 / 3 | 1.00 | pass | n/a | 0.017 | 0 / match |
 | abrail_wddl_buf_1 | 8 / 9 / 7 | 1.14 | pass | UNSAT | 0.205 | 0 / match |
 
 ## INV and BUF against the kit
