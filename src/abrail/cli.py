@@ -63,9 +63,10 @@ def _main_job(args) -> int:
 # open work the first-release report states (removed as each lands)
 NOT_DONE = [
     "the ADLBL slice (layout, DRC/LVS, extraction, sense-amplifier output capacitances, extracted handshake "
-    "and energy bench, LEF/Liberty/Verilog, block): issue 4; its bench and energy rows here are schematic level",
-    "the ADLBL planted faults in the layout (pass-transistor contact, ZT/ZF exchanged, NOR input cut): issue 7; "
-    "the NOR-cut and inverted-PDN faults run on the schematic (tests/test_10_adlbl_bench.py, adlbl-energy.md)",
+    "and energy bench, LEF, the Liberty cell in the committed libraries, block): issue 4; its placement is "
+    "proved (placement-only row), its bench, energy and fault rows here are schematic level",
+    "the ADLBL planted faults in the layout, extracted and LVS'd: issue 7; the pass-gate cut, ZT/ZF exchange "
+    "and NOR-input cut run on the schematic (tests/test_10_adlbl_bench.py, the table below)",
     "drives 2 and 4, SABL, Monte Carlo, GF(2^4) inverter and correlation analysis",
 ]
 
