@@ -17,9 +17,9 @@ Abutment array (our cells with sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g
 
 | stage | seconds |
 |---|---|
-| cells (parallel, 3 workers) | 21.67 |
+| cells (parallel, 3 workers) | 19.57 |
 | abutment array build | 0.03 |
-| abutment array DRC | 21.18 |
-| abrail_inv_1: place_route_write 0.06, drc 15.78, lvs 4.58, xor 0.29, spec 0.0 | 20.71 |
-| abrail_buf_1: place_route_write 0.36, drc 15.81, lvs 4.61, xor 0.34, spec 0.0 | 21.12 |
-| abrail_wddl_buf_1: place_route_write 0.76, drc 15.84, lvs 4.65, xor 0.39, spec 0.0 | 21.64 |
+| abutment array DRC | 18.94 |
+| abrail_inv_1: place_route_write 0.06, drc 14.09, lvs 4.45, xor 0.26, spec 0.0 | 18.86 |
+| abrail_buf_1: place_route_write 0.33, drc 14.17, lvs 4.46, xor 0.3, spec 0.0 | 19.26 |
+| abrail_wddl_buf_1: place_route_write 0.73, drc 14.16, lvs 4.32, xor 0.34, spec 0.0 | 19.55 |

@@ -4,8 +4,8 @@ Made by `make all`; every number below comes from that run's files in the build 
 
 Not in this release (open work, stated rather than left out):
 
-- the ADLBL slice (layout, DRC/LVS, extraction, sense-amplifier output capacitances, extracted handshake and energy bench, LEF/Liberty/Verilog, block): issue 4; its bench and energy rows here are schematic level
-- the ADLBL planted faults in the layout (pass-transistor contact, ZT/ZF exchanged, NOR input cut): issue 7; the NOR-cut and inverted-PDN faults run on the schematic (tests/test_10_adlbl_bench.py, adlbl-energy.md)
+- the ADLBL slice (layout, DRC/LVS, extraction, sense-amplifier output capacitances, extracted handshake and energy bench, LEF, the Liberty cell in the committed libraries, block): issue 4; its placement is proved (placement-only row), its bench, energy and fault rows here are schematic level
+- the ADLBL planted faults in the layout, extracted and LVS'd: issue 7; the pass-gate cut, ZT/ZF exchange and NOR-input cut run on the schematic (tests/test_10_adlbl_bench.py, the table below)
 - drives 2 and 4, SABL, Monte Carlo, GF(2^4) inverter and correlation analysis
 
 ## Slice numbers: spec and drawn
@@ -26,10 +26,10 @@ From build/placement.json (details: placement.md). z3 (a): the saved placement s
 
 | slice | solver / greedy / bound sites | solver / bound | z3 (a) | z3 (b) | z3 s | greedy DRC / LVS |
 |---|---|---|---|---|---|---|
-| abrail_adlbl_buf_1 (placement only) | 34 / 57 / 33 | 1.03 | pass | UNSAT | 306.496 | not routed |
+| abrail_adlbl_buf_1 (placement only) | 34 / 57 / 33 | 1.03 | pass | UNSAT | 265.757 | not routed |
 | abrail_buf_1 | 5 / 5 / 4 | 1.25 | pass | UNSAT | 0.035 | 0 / match |
-| abrail_inv_1 | 3 / 3 / 3 | 1.00 | pass | n/a | 0.017 | 0 / match |
-| abrail_wddl_buf_1 | 8 / 9 / 7 | 1.14 | pass | UNSAT | 0.205 | 0 / match |
+| abrail_inv_1 | 3 / 3 / 3 | 1.00 | pass | n/a | 0.018 | 0 / match |
+| abrail_wddl_buf_1 | 8 / 9 / 7 | 1.14 | pass | UNSAT | 0.173 | 0 / match |
 
 ## INV and BUF against the kit
 
@@ -100,12 +100,12 @@ Wall seconds of each stage of `make all` in this run.
 
 | stage | seconds |
 |---|---|
-| cells: build, DRC, LVS, XOR, spec, abutment | 43 |
-| views: extraction, functional, Liberty, LEF, block | 186 |
-| placement study: z3, greedy, bound | 357 |
-| WDDL bench and energy sweep | 40 |
-| ADLBL handshake bench and energy sweep | 388 |
-| planted faults | 35 |
-| total | 1048 |
+| cells: build, DRC, LVS, XOR, spec, abutment | 39 |
+| views: extraction, functional, Liberty, LEF, block | 154 |
+| placement study: z3, greedy, bound | 314 |
+| WDDL bench and energy sweep | 42 |
+| ADLBL handshake bench and energy sweep | 316 |
+| planted faults | 27 |
+| total | 891 |
 
 CI (`.ci/run`: install, then `make test`) prints its own stage table at the end of its log.

@@ -89,16 +89,16 @@ Instances of our cells in the final netlist: {'abrail_inv_1': 8, 'abrail_buf_1':
 
 | stage | seconds |
 |---|---|
-| extraction | 33.14 |
-| functional | 3.21 |
-| liberty | 25.91 |
-| lef | 0.05 |
-| compare | 7.67 |
-| block (ORFS, STA, DRC, LVS) | 115.51 |
-| block: views | 1.2 |
-| block: orfs | 57.4 |
+| extraction | 26.15 |
+| functional | 2.81 |
+| liberty | 21.69 |
+| lef | 0.04 |
+| compare | 6.62 |
+| block (ORFS, STA, DRC, LVS) | 96.34 |
+| block: views | 1.0 |
+| block: orfs | 48.5 |
 | block: sta | 0.1 |
-| block: write_cdl | 0.2 |
-| block: drc | 48.8 |
-| block: lvs | 7.8 |
-| block: total | 115.5 |
+| block: write_cdl | 0.1 |
+| block: drc | 40.6 |
+| block: lvs | 6.0 |
+| block: total | 96.3 |

@@ -4,12 +4,12 @@ Made by `make all` (build/placement.json). The solver is OR-Tools CP-SAT; z3 re-
 
 | slice | solver sites | greedy sites | bound sites | solver / bound | z3 (a) | z3 (b) | z3 s | breaks solver / greedy | M1 tracks solver / greedy | M2 stubs solver / greedy | wirelength um solver / greedy | place+route s solver / greedy | greedy DRC / LVS |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| abrail_inv_1 | 3 | 3 | 3 | 1.00 | pass | n/a | 0.017 | 0 / 0 | 2 / 2 | 0 / 0 | 2.02 / 2.02 | 0.04 / 0.026 | 0 / match |
-| abrail_buf_1 | 5 | 5 | 4 | 1.25 | pass | UNSAT | 0.035 | 2 / 2 | 2 / 2 | 0 / 0 | 4.86 / 4.86 | 0.333 / 0.05 | 0 / match |
-| abrail_wddl_buf_1 | 8 | 9 | 7 | 1.14 | pass | UNSAT | 0.205 | 4 / 6 | 2 / 2 | 4 / 2 | 15.2 / 12.12 | 0.736 / 0.118 | 0 / match |
-| abrail_adlbl_buf_1 | 34 | 57 | 33 | 1.03 | pass | UNSAT | 306.496 | 9 / 25 | n/a / n/a | n/a / n/a | n/a / n/a | 30.57 / 0.001 | not routed |
+| abrail_inv_1 | 3 | 3 | 3 | 1.00 | pass | n/a | 0.018 | 0 / 0 | 2 / 2 | 0 / 0 | 2.02 / 2.02 | 0.041 / 0.025 | 0 / match |
+| abrail_buf_1 | 5 | 5 | 4 | 1.25 | pass | UNSAT | 0.035 | 2 / 2 | 2 / 2 | 0 / 0 | 4.86 / 4.86 | 0.312 / 0.045 | 0 / match |
+| abrail_wddl_buf_1 | 8 | 9 | 7 | 1.14 | pass | UNSAT | 0.173 | 4 / 6 | 2 / 2 | 4 / 2 | 15.2 / 12.12 | 0.707 / 0.084 | 0 / match |
+| abrail_adlbl_buf_1 | 34 | 57 | 33 | 1.03 | pass | UNSAT | 265.757 | 9 / 25 | n/a / n/a | n/a / n/a | n/a / n/a | 31.345 / 0.001 | not routed |
 
 abrail_adlbl_buf_1: placement only, not routed (the slice does not route yet under the mirror symmetry (issue 4): 8 nets cross the slice centre); its z3 (b) proves the placement model alone (no narrower legal mirrored placement), no router took part; times are placement only.
 
-z3 details: abrail_inv_1: (b) not asked; abrail_buf_1: 1 slots: UNSAT (0 router-rejected placements excluded); 2 slots: UNSAT (4 router-rejected placements excluded);; abrail_wddl_buf_1: 1 slots: UNSAT (0 router-rejected placements excluded); 2 slots: UNSAT (0 router-rejected placements excluded); 3 slots: UNSAT (0 router-rejected placements excluded); 4 slots: UNSAT (0 router-rejected placements excluded); 5 slots: UNSAT (4 router-rejected placements excluded);; abrail_adlbl_buf_1: placement model only: 1 slots: UNSAT (0 router-rejected placements excluded); 2 slots: UNSAT (0 router-rejected placements excluded); 3 slots: UNSAT (0 router-rejected placements excluded); 4 slots: UNSAT (0 router-rejected placements excluded); 5 slots: UNSAT (0 router-rejected placements excluded); 6 slots: UNSAT (0 router-rejected placements excluded); 7 slots: UNSAT (0 router-rejected placements excluded); 8 slots: UNSAT (0 router-rejected placements excluded); 9 slots: UNSAT (0 router-rejected placements excluded); 10 slots: UNSAT (0 router-rejected placements excluded); 11 slots: UNSAT (0 router-rejected placements excluded); 12 slots: UNSAT (0 router-rejected placements excluded); 13 slots: UNSAT (0 router-rejected placements excluded); 14 slots: UNSAT (0 router-rejected placements excluded); 15 slots: UNSAT (0 router-rejected placements excluded); 16 slots: UNSAT (0 router-rejected placements excluded); 17 slots: UNSAT (0 router-rejected placements excluded); 18 slots: UNSAT (0 router-rejected placements excluded); 19 slots: UNSAT (0 router-rejected placements excluded); 20 slots: UNSAT (0 router-rejected placements excluded); 21 slots: UNSAT (0 router-rejected placements excluded); 22 slots: UNSAT (0 router-rejected placements excluded); 23 slots: UNSAT (0 router-rejected placements excluded); 24 slots: UNSAT (0 router-rejected placements excluded); 25 slots: UNSAT (0 router-rejected placements excluded); 26 slots: UNSAT (0 router-rejected placements excluded); 27 slots: UNSAT (0 router-rejected placements excluded); 28 slots: UNSAT (0 router-rejected placements excluded);
+z3 details: abrail_inv_1: no slot count fits in 2 sites; abrail_buf_1: 1 slots: UNSAT (0 router-rejected placements excluded); 2 slots: UNSAT (4 router-rejected placements excluded);; abrail_wddl_buf_1: 1 slots: UNSAT (0 router-rejected placements excluded); 2 slots: UNSAT (0 router-rejected placements excluded); 3 slots: UNSAT (0 router-rejected placements excluded); 4 slots: UNSAT (0 router-rejected placements excluded); 5 slots: UNSAT (4 router-rejected placements excluded);; abrail_adlbl_buf_1: placement model only: 1 slots: UNSAT (0 router-rejected placements excluded); 2 slots: UNSAT (0 router-rejected placements excluded); 3 slots: UNSAT (0 router-rejected placements excluded); 4 slots: UNSAT (0 router-rejected placements excluded); 5 slots: UNSAT (0 router-rejected placements excluded); 6 slots: UNSAT (0 router-rejected placements excluded); 7 slots: UNSAT (0 router-rejected placements excluded); 8 slots: UNSAT (0 router-rejected placements excluded); 9 slots: UNSAT (0 router-rejected placements excluded); 10 slots: UNSAT (0 router-rejected placements excluded); 11 slots: UNSAT (0 router-rejected placements excluded); 12 slots: UNSAT (0 router-rejected placements excluded); 13 slots: UNSAT (0 router-rejected placements excluded); 14 slots: UNSAT (0 router-rejected placements excluded); 15 slots: UNSAT (0 router-rejected placements excluded); 16 slots: UNSAT (0 router-rejected placements excluded); 17 slots: UNSAT (0 router-rejected placements excluded); 18 slots: UNSAT (0 router-rejected placements excluded); 19 slots: UNSAT (0 router-rejected placements excluded); 20 slots: UNSAT (0 router-rejected placements excluded); 21 slots: UNSAT (0 router-rejected placements excluded); 22 slots: UNSAT (0 router-rejected placements excluded); 23 slots: UNSAT (0 router-rejected placements excluded); 24 slots: UNSAT (0 router-rejected placements excluded); 25 slots: UNSAT (0 router-rejected placements excluded); 26 slots: UNSAT (0 router-rejected placements excluded); 27 slots: UNSAT (0 router-rejected placements excluded); 28 slots: UNSAT (0 router-rejected placements excluded);
 
