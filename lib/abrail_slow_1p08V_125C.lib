@@ -497,7 +497,7 @@ library (abrail_slow_1p08V_125C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.45913 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.49335 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
     area : 94.3488;
     pin (AT) {
       direction : inout;
@@ -512,10 +512,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.38311, 0.42018, 0.48947, 0.58996, 0.68855, 0.7812");
+          values ("0.3786, 0.41614, 0.48581, 0.58609, 0.68482, 0.77737");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.74425, 0.83888, 1.027, 1.3134, 1.6031, 1.8931");
+          values ("0.70557, 0.82257, 1.0442, 1.3356, 1.6206, 1.9072");
         }
       }
     }
@@ -526,16 +526,16 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.37613, 0.41307, 0.48232, 0.58232, 0.68086, 0.77346");
+          values ("0.38629, 0.42378, 0.49349, 0.59431, 0.69344, 0.78625");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.74258, 0.83641, 1.0251, 1.313, 1.6035, 1.8942");
+          values ("0.68998, 0.80627, 1.0332, 1.326, 1.6095, 1.8947");
         }
       }
     }
     pin (LReq) {
       direction : input;
-      capacitance : 0.010901;
+      capacitance : 0.01104;
     }
     pin (LAck) {
       direction : output;
@@ -544,10 +544,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (scalar) {
-          values ("1.6348");
+          values ("1.6403");
         }
         fall_transition (scalar) {
-          values ("0.23676");
+          values ("0.23242");
         }
       }
     }
@@ -558,16 +558,16 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("1.3351");
+          values ("1.3337");
         }
         rise_transition (scalar) {
-          values ("0.4636");
+          values ("0.5004");
         }
       }
     }
     pin (RAck) {
       direction : input;
-      capacitance : 0.0030191;
+      capacitance : 0.0028371;
     }
   }
 }

@@ -497,7 +497,7 @@ library (abrail_typ_1p20V_25C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.2994 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.31892 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
     area : 94.3488;
     pin (AT) {
       direction : inout;
@@ -512,10 +512,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.23153, 0.25415, 0.29628, 0.35708, 0.41635, 0.47149");
+          values ("0.22824, 0.2514, 0.294, 0.35501, 0.41438, 0.46906");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.45668, 0.51332, 0.62784, 0.80222, 0.97764, 1.1526");
+          values ("0.45602, 0.51865, 0.63641, 0.81057, 0.98539, 1.1599");
         }
       }
     }
@@ -526,16 +526,16 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.22754, 0.25017, 0.29231, 0.35291, 0.41213, 0.46704");
+          values ("0.23206, 0.25526, 0.298, 0.35942, 0.41908, 0.474");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.45514, 0.51187, 0.62692, 0.80193, 0.97773, 1.1528");
+          values ("0.44839, 0.51391, 0.63299, 0.80622, 0.97977, 1.1532");
         }
       }
     }
     pin (LReq) {
       direction : input;
-      capacitance : 0.011204;
+      capacitance : 0.011339;
     }
     pin (LAck) {
       direction : output;
@@ -544,10 +544,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (scalar) {
-          values ("0.99358");
+          values ("0.99897");
         }
         fall_transition (scalar) {
-          values ("0.15321");
+          values ("0.14953");
         }
       }
     }
@@ -558,16 +558,16 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.81078");
+          values ("0.81347");
         }
         rise_transition (scalar) {
-          values ("0.30111");
+          values ("0.31854");
         }
       }
     }
     pin (RAck) {
       direction : input;
-      capacitance : 0.0031227;
+      capacitance : 0.0029407;
     }
   }
 }

@@ -51,6 +51,52 @@ def test_spec_violation_fails_spec_check(cell, built, build_dir):
     assert any("NWell edges" in e for e in errors), (what, errors)
 
 
+@pytest.mark.parametrize("edge", ["bottom", "top"])
+def test_metal2_near_the_rail_band_fails_spec_check_at_its_edge(edge, built, build_dir):
+    """A block's power grid lands via stacks on the rails (Metal2 pads V1.a/2 + M2.c1 = 0.145 um about the
+    row edge; measured: ORFS's strap vias shorted the first ADLBL slice's edge-hugging Metal2 to VDD/VSS).
+    Metal2 whose near edge is Mn.b = 0.21 past that band (0.355 um from the row edge) passes the spec check;
+    one grid step closer fails, at the bottom and at the top of the row."""
+    from abrail.technology.rules import rule
+
+    cell = "abrail_inv_1"
+    H = TECH.row_height_um
+    keep = TECH.rail_band_um + rule("Mn.b")
+    assert keep == pytest.approx(0.355)
+
+    def with_m2(near_um: float, name: str):
+        ly = db.Layout()
+        ly.read(str(build_dir / "cells" / f"{cell}.gds"))
+        y0, y1 = (near_um, near_um + 0.2) if edge == "bottom" else (H - near_um - 0.2, H - near_um)
+        ly.cell(cell).shapes(ly.layer(*TECH.L["Metal2"])).insert(db.DBox(0.5, y0, 0.9, y1).to_itype(ly.dbu))
+        out = build_dir / "damage" / f"{cell}_{name}_{edge}.gds"
+        out.parent.mkdir(parents=True, exist_ok=True)
+        ly.write(str(out))
+        return check_gds(out, cell)
+
+    assert with_m2(round(keep, 3), "m2_rail_in") == []
+    assert any(e.startswith("rail band:") for e in with_m2(round(keep - 0.005, 3), "m2_rail_past"))
+
+
+def test_rail_band_statement_is_checked_both_ways(built, build_dir, monkeypatch):
+    """The ADLBL's Metal2 enters the rail band and its spec says why (it then stays out of the block); with
+    the statement dropped its spec check fails, a cell that states it without drawing there fails too, and
+    the spec refuses such a cell in the block."""
+    from abrail.errors import AbrailError
+    from abrail.technology import spec
+
+    adlbl, inv = "abrail_adlbl_buf_1", "abrail_inv_1"
+    assert spec.rail_band_why(adlbl) and adlbl not in spec.block_cells()
+    assert check_gds(build_dir / "cells" / f"{adlbl}.gds", adlbl) == []
+    real = spec.rail_band_why
+    monkeypatch.setattr(spec, "rail_band_why", lambda n: None)
+    assert any(e.startswith("rail band: Metal2 at") for e in check_gds(build_dir / "cells" / f"{adlbl}.gds", adlbl))
+    monkeypatch.setattr(spec, "rail_band_why", lambda n: "stated" if n == inv else real(n))
+    assert any("drop the statement" in e for e in check_gds(build_dir / "cells" / f"{inv}.gds", inv))
+    with pytest.raises(AbrailError, match=f"{inv} draws Metal2 in the rail band and cannot be in the block"):
+        spec.block_cells()
+
+
 def test_xor_finds_a_copied_kit_cell(tmp_path):
     kit_ly = db.Layout()
     kit_ly.read(str(kit.stdcell_gds()))

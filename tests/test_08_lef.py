@@ -1,6 +1,7 @@
 """Level 8: the LEF view. It is written from the built GDS, must equal the committed lef/abrail.lef byte for
-byte, must agree with the GDS (pins on the labelled net's Metal1, SIZE equal to the boundary), and every
-signal pin must be reachable by a Via1 from Metal2. Each check is shown able to fail on a damaged copy."""
+byte, must agree with the GDS (pins on the labelled net's Metal1, Via1 and Metal2, none of a pin's own metal
+in OBS, SIZE equal to the boundary), and every signal pin must be reachable by a router working from Metal2
+up. Each check is shown able to fail on a damaged copy, and the access rule at its edge on both sides."""
 
 import re
 
@@ -100,7 +101,7 @@ def test_wrong_size_is_caught(cell, gds_by_cell, build_dir):
 
 
 @pytest.mark.parametrize("cell", CELLS)
-def test_signal_pins_reachable_by_via1(cell, gds_by_cell):
+def test_signal_pins_reachable_from_metal2(cell, gds_by_cell):
     assert lef.check_pin_access({cell: gds_by_cell[cell]}) == []
 
 
@@ -125,21 +126,152 @@ def test_metal2_over_a_pin_is_caught(cell, gds_by_cell, build_dir):
 
 def test_pin_access_check_accepts_the_kit_cells():
     """The access check is not stricter than a real router needs: every signal pin of the kit's cells (which
-    ORFS routes) has a site. Cells the reader refuses (e.g. a label written twice) are left out."""
+    ORFS routes) is reachable. The one cell the reader refuses is named with its reason (a label written
+    twice), so a new refusal fails here instead of hiding."""
     from abrail.technology import kit
 
     ly = db.Layout()
     ly.read(str(kit.stdcell_gds()))
-    checked, unreachable = 0, []
+    checked, unreachable, refused = 0, [], {}
     for c in ly.each_cell():
         try:
             geo = lef.read_cell(kit.stdcell_gds(), c.name)
-        except lef.LefError:
+        except lef.LefError as e:
+            refused[c.name] = str(e)
             continue
         for pin in geo.net_metal1:
             if pin not in ("VDD", "VSS"):
                 checked += 1
-                if lef.pin_access_sites(geo, pin).is_empty():
+                if lef.unreachable_why(geo, pin):
                     unreachable.append(f"{c.name}.{pin}")
-    assert checked > 250
+    assert refused == {"sg13g2_nor4_2": "sg13g2_nor4_2: label VDD appears twice on Metal1.text"}
+    assert checked == 277
     assert unreachable == []
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS if any(l == "Metal2" for p in lef.read_lef(lef.LEF_PATH)[c].pins.values()
+                                                          for l, _ in p.shapes)])
+def test_pin_metal2_in_obs_is_caught(cell, gds_by_cell, build_dir):
+    """Damage: a pin's own Metal2 written as OBS (as the LEF writer once did, which left the ADLBL's RReq no
+    access point in OpenROAD, DRT-0073) is caught by the LEF-vs-GDS check."""
+    text = lef.LEF_PATH.read_text()
+    start = text.index(f"MACRO {cell}\n")
+    pin = next(p for p, v in lef.read_lef(lef.LEF_PATH)[cell].pins.items() if any(l == "Metal2" for l, _ in v.shapes))
+    p0 = text.index(f"  PIN {pin}\n", start)
+    m2 = text.index("      LAYER Metal2 ;\n", p0)
+    rect = re.compile(r"        RECT [-0-9. ]+ ;\n").match(text, m2 + len("      LAYER Metal2 ;\n"))
+    obs = text.index("  OBS\n", start)
+    layer = text.index("    LAYER Metal2 ;\n", obs) + len("    LAYER Metal2 ;\n")
+    moved = rect.group(0)[2:]
+    bad_text = text[:layer] + moved + text[layer:]
+    bad_text = bad_text[:rect.start()] + bad_text[rect.end():]
+    bad = build_dir / "lef" / f"{cell}_{pin}_m2_in_obs.lef"
+    bad.write_text(bad_text)
+    problems = lef.check_lef_against_gds(bad, {cell: gds_by_cell[cell]})
+    assert any(f"metal of pin {pin}'s own net" in p for p in problems), problems
+
+
+# ------------------------------------------------------------------------------ the access rule at its edge
+
+def _access_case(path, above_bottom_um: float | None = None, beside_gap_um: float | None = None):
+    """A made-up cell for the access rule's edges (label A; shapes of no label belong to no pin's net).
+    - `above_bottom_um`: pin A a Metal1 bar (x 1.0..1.4, y 1.6..1.8), a Metal2 bar below it (top at 1.2: a
+      Via1 pad fits above it, no minimum-area stub leaves downward) and one above it, its bottom at
+      `above_bottom_um` (the upward stub's edge);
+    - `beside_gap_um`: pin A a 0.2 um Metal1 square ringed by other Metal1 0.2 um away (no Via1 pad fits),
+      joined by a Via1 to its own Metal2 (x 1.1..1.3, y 1.6..3.0), and another net's Metal2 bar
+      `beside_gap_um` to the right of it (the Via2 landing's edge)."""
+    ly = db.Layout()
+    ly.dbu = 0.001
+    c = ly.create_cell("acc")
+    L = {k: ly.layer(*TECH.L[k]) for k in ("Metal1", "Metal1.pin", "Metal1.text", "Metal2", "Via1", "prBoundary")}
+
+    def put(layer, *v):
+        c.shapes(L[layer]).insert(db.DBox(*v).to_itype(ly.dbu))
+
+    put("prBoundary", 0, 0, 2.4, TECH.row_height_um)
+    pin = (1.0, 1.6, 1.4, 1.8) if above_bottom_um is not None else (1.1, 1.6, 1.3, 1.8)
+    put("Metal1", *pin)
+    put("Metal1.pin", *pin)
+    c.shapes(L["Metal1.text"]).insert(db.Text("A", db.Trans(1200, 1700)))
+    if above_bottom_um is not None:
+        put("Metal2", 0.2, 0.9, 2.2, 1.2)
+        put("Metal2", 0.2, above_bottom_um, 2.2, above_bottom_um + 0.3)
+    if beside_gap_um is not None:
+        for ring in ((0.7, 1.2, 0.9, 2.2), (1.5, 1.2, 1.7, 2.2), (0.7, 1.2, 1.7, 1.4), (0.7, 2.0, 1.7, 2.2)):
+            put("Metal1", *ring)
+        put("Metal2", 1.1, 1.6, 1.3, 3.0)
+        put("Via1", 1.105, 1.605, 1.295, 1.795)
+        put("Metal2", 1.3 + beside_gap_um, 1.3, 1.6 + beside_gap_um, 3.4)
+    ly.write(str(path))
+    return lef.read_cell(path, "acc")
+
+
+def test_via1_exit_edge(build_dir):
+    """A Via1 on the pin's Metal1 (centre y 1.695..1.705) with its minimum-area Metal2 stub upward (Mn.d /
+    Mn.a = 0.72 um long, top at centre + 0.62) needs the next Metal2 at centre + 0.62 + Mn.b: a bar at 2.525
+    leaves the way out, one grid step lower it does not; the Via1 site itself stays in both."""
+    (build_dir / "lef").mkdir(parents=True, exist_ok=True)
+    edge = round(1.695 + (0.72 - 0.1) + 0.21, 3)
+    inside = _access_case(build_dir / "lef" / "acc_in.gds", above_bottom_um=edge)
+    past = _access_case(build_dir / "lef" / "acc_past.gds", above_bottom_um=round(edge - 0.005, 3))
+    assert not lef.pin_access_sites(past, "A").is_empty()
+    assert not lef.via1_exit_sites(inside, "A").is_empty() and lef.unreachable_why(inside, "A") is None
+    assert lef.via1_exit_sites(past, "A").is_empty()
+    assert "no Metal2 stub of the minimum area leaves it" in lef.unreachable_why(past, "A")
+
+
+def test_via2_landing_edge(build_dir):
+    """A Via2 cut (Vn.a 0.19) on the pin's own 0.2 um Metal2 (x 1.1..1.3) may sit flush with its left edge
+    (centre 1.195); its pad, Vn.c = 0.005 past the cut across the wire, then ends at 1.295, and the next
+    net's Metal2 must keep Mn.b = 0.21: a bar 0.205 from the wire is just inside, one grid step closer is
+    past; with no Via1 site on the pin, it is then unreachable."""
+    (build_dir / "lef").mkdir(parents=True, exist_ok=True)
+    inside = _access_case(build_dir / "lef" / "l2_in.gds", beside_gap_um=0.205)
+    past = _access_case(build_dir / "lef" / "l2_past.gds", beside_gap_um=0.2)
+    assert lef.pin_access_sites(inside, "A").is_empty()
+    assert not lef.via2_landing_sites(inside, "A").is_empty() and lef.unreachable_why(inside, "A") is None
+    assert lef.via2_landing_sites(past, "A").is_empty()
+    assert "no Via1 site on the pin" in lef.unreachable_why(past, "A")
+
+
+def test_pin_metal2_at_the_row_edge_offered_for_access_is_caught(gds_by_cell, build_dir):
+    """Damage: a pin net's Metal2 that hugs the row edge (written as OBS: a router's Via2 landed there hangs
+    its pad toward the next row, 4 Mn.b violations in the block) moved into the pin's PORT is caught."""
+    cell = "abrail_adlbl_buf_1"
+    geo = lef.read_cell(gds_by_cell[cell], cell)
+    band = lef.edge_band(geo.boundary, geo.dbu)
+    pin, box = next((p, reg.bbox()) for p in sorted(geo.net_metal2) for reg in
+                    [r for r in geo.net_metal2[p].each()] if not (db.Region(reg) & band).is_empty())
+    text = lef.LEF_PATH.read_text()
+    start = text.index(f"MACRO {cell}\n")
+    obs = text.index("  OBS\n", start)
+    m2 = text.index("    LAYER Metal2 ;\n", obs)
+    d = geo.dbu
+    rect = next(r for r in re.finditer(r"      RECT ([-0-9. ]+) ;\n", text[m2:text.index(f"END {cell}", m2)])
+                if not (db.Region(db.Box(*[round(float(v) / d) for v in r.group(1).split()])) & band).is_empty()
+                and not (db.Region(db.Box(*[round(float(v) / d) for v in r.group(1).split()]))
+                         & geo.net_metal2[pin]).is_empty())
+    a, b = m2 + rect.start(), m2 + rect.end()
+    moved = text[:a] + text[b:]
+    p0 = moved.index(f"  PIN {pin}\n", start)
+    port_m2 = moved.index("      LAYER Metal2 ;\n", p0) + len("      LAYER Metal2 ;\n")
+    moved = moved[:port_m2] + "  " + rect.group(0) + moved[port_m2:]
+    bad = build_dir / "lef" / f"{cell}_{pin}_edge_in_port.lef"
+    bad.write_text(moved)
+    problems = lef.check_lef_against_gds(bad, {cell: gds_by_cell[cell]})
+    assert any(f"{cell}.{pin}: PORT Metal2 within Mn.b of the row edge" in p for p in problems), problems
+
+
+def test_edge_band_edge():
+    """A pin net's Metal2 is OBS when it comes within Mn.b (0.21 um) of the row's bottom or top edge: a
+    wire whose bottom is 0.21 from the edge stays in the PORT, one grid step closer does not; the same at
+    the top."""
+    dbu = 0.001
+    bnd = db.Box(0, 0, 2400, round(TECH.row_height_um / dbu))
+    band = lef.edge_band(bnd, dbu)
+    top = bnd.top
+    assert (db.Region(db.Box(100, 210, 500, 410)) & band).is_empty()
+    assert not (db.Region(db.Box(100, 205, 500, 405)) & band).is_empty()
+    assert (db.Region(db.Box(100, top - 410, 500, top - 210)) & band).is_empty()
+    assert not (db.Region(db.Box(100, top - 405, 500, top - 205)) & band).is_empty()

@@ -119,7 +119,10 @@ class Grid:
         yn, yp = max(n_cont), min(p_cont)
         mids = TECH.tracks_y(middle_tracks, pr.nmos_max_um or None, pr.pmos_max_um or None)
         # the outer Metal2 levels hug the row edges (half a Metal2 space inside, so an abutted or flipped row
-        # keeps Mn.b): far enough from the Via1 pads on the row's contacts that a wire there passes them all
+        # keeps Mn.b): far enough from the Via1 pads on the row's contacts that a wire there passes them all.
+        # They lie in the band about the row edge where a block's power grid lands its via stacks on the
+        # rails (TECH.rail_band_um): a cell that uses them says so in the spec and stays out of the block
+        # (speccheck's rail band check; without them the ADLBL does not route, see slice_spec.toml).
         H = TECH.row_height_um
         y_lo = snap(rule("Mn.b") / 2 + self.w2 / 2 + 0.0025)
         y_hi = snap(H - y_lo)

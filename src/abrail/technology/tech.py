@@ -112,6 +112,15 @@ class Tech:
         return rule("M1.c1")
 
     @cached_property
+    def rail_band_um(self) -> float:
+        """Half-height, about each row edge, of the Metal2 that a block's power grid may draw on the rail: the
+        Metal2 pad of a Via1 on the Metal1 rail (V1.a / 2 + M2.c1 endcap). ORFS on ihp-sg13g2 lands its
+        strap-to-rail via stacks there (1.84 x 0.29 um Metal2 pads centred on the row edge, measured in the
+        block), through any cell under a strap; a cell's own Metal2 keeps Mn.b from this band or is shorted
+        to a supply."""
+        return snap(rule("V1.a") / 2 + rule("M2.c1"))
+
+    @cached_property
     def via_um(self) -> float:
         return rule("V1.a")
 

@@ -7,8 +7,18 @@ What a macro holds (following the kit's sg13g2_stdcell.lef conventions, e.g. sg1
 - CLASS CORE, ORIGIN 0 0, FOREIGN, SIZE from the prBoundary (189/4), SYMMETRY X Y, SITE CoreSite;
 - one PIN per Metal1.text label that sits on a Metal1.pin shape; DIRECTION from the schematic's PININFO,
   USE POWER / GROUND for VDD / VSS (with SHAPE ABUTMENT, as the kit's rails), SIGNAL otherwise; the PORT
-  is every Metal1 shape of the pin's net (the net traced through Metal1, Via1 and Metal2), as drawn;
-- OBS: the Metal1 of no pin net, and all Via1 and Metal2.
+  is every Metal1, Via1 and Metal2 shape of the pin's net (the net traced through Metal1, Via1 and Metal2),
+  as drawn;
+- OBS: the Metal1, Via1 and Metal2 of no pin net, and a pin net's Metal2 shapes that come within Mn.b of
+  the row's top or bottom edge (see below).
+Why the pin's own Via1 and Metal2 are in its PORT and not in OBS: a router takes an OBS shape for another
+net's metal. A pin whose own Metal2 runs beside its Metal1 (the ADLBL's RReq) then has no Via1 site that
+keeps Mn.b from that "obstruction", and OpenROAD stops in pin access (DRT-0073); in the PORT the same metal
+is the pin's and can even be reached on Metal2 directly.
+Why Metal2 at the row edges is OBS all the same: OpenROAD chooses a pin's access points on the cell alone,
+without its neighbours. A Via2 it lands on a Metal2 wire hugging the row edge (centred on a Metal3 track, not
+on the wire) hangs its pad toward the edge, within Mn.b of the abutting row's Metal2: measured in the block,
+4 Mn.b violations that detailed routing could not remove. As OBS, that metal is not offered for access.
 Numbers are written from the GDS database units, shapes sorted, so the same GDS gives the same bytes.
 """
 
@@ -64,7 +74,7 @@ class CellGeometry:
     net_metal1: dict[str, db.Region]           # pin label -> Metal1 of the whole traced net
     net_metal2: dict[str, db.Region]           # pin label -> Metal2 of that net
     net_via1: dict[str, db.Region]             # pin label -> Via1 of that net
-    port_shapes: dict[str, list[Shape]]        # pin label -> drawn Metal1 shapes of that net
+    port_shapes: dict[str, dict[str, list[Shape]]]  # pin label -> layer -> drawn shapes of that net
     obs: dict[str, list[Shape]] = field(default_factory=dict)  # layer -> drawn shapes not in a pin
     layer_regions: dict[str, db.Region] = field(default_factory=dict)
 
@@ -149,19 +159,41 @@ def read_cell(gds: Path, name: str) -> CellGeometry:
                 out.append(s)
         return sorted(out, key=Shape.key)
 
-    m1_drawn = drawn("Metal1")
-    port_shapes = {p: [] for p in pin_shapes}
-    obs_m1: list[Shape] = []
-    for s in m1_drawn:
-        r = _region_of(s)
-        owners = [p for p, reg in net_metal1.items() if not (r & reg).is_empty()]
-        if len(owners) > 1:
-            raise LefError(f"{name}: one Metal1 shape {s} lies on the nets {owners}: pins are shorted")
-        (port_shapes[owners[0]] if owners else obs_m1).append(s)
-    obs = {"Metal1": obs_m1, "Via1": drawn("Via1"), "Metal2": drawn("Metal2")}
+    nets = {"Metal1": net_metal1, "Via1": net_via1, "Metal2": net_metal2}
+    port_shapes: dict[str, dict[str, list[Shape]]] = {p: {k: [] for k in ROUTING_LAYERS} for p in pin_shapes}
+    obs: dict[str, list[Shape]] = {k: [] for k in ROUTING_LAYERS}
+    edges = edge_band(boundary, ly.dbu)
+    for layer in ROUTING_LAYERS:
+        for s in drawn(layer):
+            r = _region_of(s)
+            owners = [p for p, reg in nets[layer].items() if not (r & reg).is_empty()]
+            if len(owners) > 1:
+                raise LefError(f"{name}: one {layer} shape {s} lies on the nets {owners}: pins are shorted")
+            at_edge = layer == "Metal2" and not (r & edges).is_empty()
+            (port_shapes[owners[0]][layer] if owners and not at_edge else obs[layer]).append(s)
     layer_regions = {k: db.Region(cell.begin_shapes_rec(idx[k])).merged() for k in ROUTING_LAYERS}
     return CellGeometry(name, ly.dbu, boundary, pin_shapes, net_metal1, net_metal2, net_via1, port_shapes,
                         {k: v for k, v in obs.items() if v}, layer_regions)
+
+
+def edge_band(boundary: db.Box, dbu: float) -> db.Region:
+    """The strips within Mn.b of the row's bottom and top edges (over the whole cell width and beyond):
+    a pin net's Metal2 there is written as OBS, not offered for access (module text)."""
+    d = round(rule("Mn.b") / dbu)
+    w = boundary.width()
+    return db.Region([db.Box(-d, boundary.bottom - d, w + d, boundary.bottom + d - 1),
+                      db.Box(-d, boundary.top - d + 1, w + d, boundary.top + d)])
+
+
+def port_regions(geo: CellGeometry, pin: str) -> dict[str, db.Region]:
+    """The pin's PORT metal per routing layer, as the LEF writes it."""
+    out = {}
+    for layer in ROUTING_LAYERS:
+        r = db.Region()
+        for sh in geo.port_shapes[pin][layer]:
+            r += _region_of(sh)
+        out[layer] = r.merged()
+    return out
 
 
 # --------------------------------------------------------------------------------------------- writing LEF
@@ -207,8 +239,11 @@ def macro_text(geo: CellGeometry) -> str:
                   f"    USE {USES.get(pin, 'SIGNAL')} ;"]
         if pin in SUPPLIES:
             lines.append("    SHAPE ABUTMENT ;")
-        lines += ["    PORT", "      LAYER Metal1 ;"]
-        lines += _shape_lines(geo.port_shapes[pin], d, "        ")
+        lines.append("    PORT")
+        for layer in ROUTING_LAYERS:
+            if geo.port_shapes[pin][layer]:
+                lines.append(f"      LAYER {layer} ;")
+                lines += _shape_lines(geo.port_shapes[pin][layer], d, "        ")
         lines += ["    END", f"  END {pin}"]
     if geo.obs:
         lines.append("  OBS")
@@ -355,9 +390,10 @@ def check_lef_against_gds(lef: Path, gds_by_cell: dict[str, Path]) -> list[str]:
     """Every problem found between the LEF and the GDS (empty list: they agree). Checked per cell:
     - the macro exists and SIZE equals the prBoundary;
     - the pin set equals the GDS's labelled pins; DIRECTION/USE agree with the schematic;
-    - every pin shape lies on the GDS Metal1 of the net carrying that pin's label;
-    - the pin's Metal1.pin shape is covered by the pin's LEF shapes;
-    - every OBS shape lies on the GDS shapes of its layer."""
+    - every pin shape lies on the GDS Metal1, Via1 or Metal2 of the net carrying that pin's label;
+    - the pin's Metal1.pin shape, and all of its net's Metal1, Via1 and Metal2, are covered by the PORT;
+    - every OBS shape lies on the GDS shapes of its layer and on no pin's net (a router takes OBS for
+      another net's metal: a pin's own metal there can leave its pin with no access point, DRT-0073)."""
     macros = read_lef(lef)
     problems: list[str] = []
     for name, gds in gds_by_cell.items():
@@ -382,27 +418,52 @@ def check_lef_against_gds(lef: Path, gds_by_cell: dict[str, Path]) -> list[str]:
                 problems.append(f"{name}.{pname}: no PORT shape")
             if pname not in geo.net_metal1:
                 continue
-            net = geo.net_metal1[pname]
-            cover = db.Region()
+            nets = _pin_nets(geo, pname)
+            cover = {layer: db.Region() for layer in ROUTING_LAYERS}
             for layer, reg in pin.shapes:
-                if layer != "Metal1":
-                    problems.append(f"{name}.{pname}: PORT on {layer}; abrail pins are Metal1 only")
+                if layer not in nets:
+                    problems.append(f"{name}.{pname}: PORT on {layer}; abrail pins are on {'/'.join(ROUTING_LAYERS)}")
                     continue
-                off = reg - net
+                off = reg - nets[layer]
                 if not off.is_empty():
-                    problems.append(f"{name}.{pname}: LEF shape {reg.bbox()} is off the GDS Metal1 of net "
+                    problems.append(f"{name}.{pname}: LEF shape {reg.bbox()} is off the GDS {layer} of net "
                                     f"{pname} by {off.area() * geo.dbu ** 2:.4f} um2")
-                cover += reg
-            uncovered = geo.pin_shapes[pname] - cover
+                cover[layer] += reg
+            uncovered = geo.pin_shapes[pname] - cover["Metal1"]
             if not uncovered.is_empty():
                 problems.append(f"{name}.{pname}: the GDS Metal1.pin shape is not covered by the LEF port "
                                 f"({uncovered.bbox()})")
+            edges = edge_band(geo.boundary, geo.dbu)
+            for layer, reg in nets.items():
+                left = reg - cover[layer]
+                if layer == "Metal2":  # a pin net's Metal2 shapes at the row edges are OBS (module text)
+                    own_obs = [o for lyr, o in m.obs if lyr == "Metal2" and not (o & reg).is_empty()]
+                    for o in own_obs:
+                        left -= o
+                if not left.is_empty():
+                    problems.append(f"{name}.{pname}: GDS {layer} of net {pname} at {left.bbox()} is not in "
+                                    f"its PORT")
+                if layer == "Metal2" and not (cover[layer] & edges).is_empty():
+                    problems.append(f"{name}.{pname}: PORT Metal2 within Mn.b of the row edge at "
+                                    f"{(cover[layer] & edges).bbox()} (a router's Via2 there reaches the next row)")
         for layer, reg in m.obs:
             if layer not in geo.layer_regions:
                 problems.append(f"{name}: OBS on {layer}, a layer the cell does not draw")
-            elif not (reg - geo.layer_regions[layer]).is_empty():
+                continue
+            if not (reg - geo.layer_regions[layer]).is_empty():
                 problems.append(f"{name}: OBS {layer} {reg.bbox()} is off the GDS {layer}")
+            for pname in sorted(geo.net_metal1):
+                if layer == "Metal2" and not (reg & edge_band(geo.boundary, geo.dbu)).is_empty():
+                    continue  # a pin net's Metal2 shape touching the row edge band is OBS on purpose
+                if pname in m.pins and not (reg & _pin_nets(geo, pname)[layer]).is_empty():
+                    problems.append(f"{name}: OBS {layer} {reg.bbox()} is metal of pin {pname}'s own net "
+                                    f"(a router takes it for another net's: no access point, DRT-0073)")
     return problems
+
+
+def _pin_nets(geo: CellGeometry, pin: str) -> dict[str, db.Region]:
+    """The GDS shapes of one pin's net, per routing layer."""
+    return {"Metal1": geo.net_metal1[pin], "Via1": geo.net_via1[pin], "Metal2": geo.net_metal2[pin]}
 
 
 def check_or_raise(lef: Path, gds_by_cell: dict[str, Path]) -> None:
@@ -413,53 +474,115 @@ def check_or_raise(lef: Path, gds_by_cell: dict[str, Path]) -> None:
 
 # --------------------------------------------------------------------------------------------- pin access
 
+def _keepout(region: db.Region, space: int, box: db.Box) -> db.Region:
+    """Centres where a shape `box` (relative to its centre) comes closer than `space` to `region`, with
+    square corners (stricter than a Euclidean corner check); an exact fit is allowed."""
+    if region.is_empty():
+        return db.Region()
+    return region.minkowski_sum(db.Box(-box.right - space + 1, -box.top - space + 1,
+                                       -box.left + space - 1, -box.bottom + space - 1))
+
+
+def _pad(cut: int, enc: tuple[int, int]) -> db.Box:
+    half = cut // 2
+    return db.Box(-half - enc[0], -half - enc[1], half + enc[0], half + enc[1])
+
+
 def pin_access_sites(geo: CellGeometry, pin: str) -> db.Region:
     """Where a router may drop a Via1 onto `pin` (the region of possible cut centres; empty: none).
 
-    Why: ORFS routes from Metal2 up (the platform's MIN_ROUTING_LAYER), so a signal pin is reachable only
-    through a Via1 on it. A site needs: the cut (V1.a) on the pin's Metal1; the via's Metal1 pad (V1.c on
-    one axis, V1.c1 on the other; it may stick out of the pin, as a router's via does) at least M1.b from
-    the Metal1 of any other net; its Metal2 pad (M2.c / M2.c1) at least Mn.b from the cell's Metal2 of any
-    other net; the cut at least V1.b from any other net's Via1. Spacing is taken with square corners
-    (stricter than a Euclidean corner check). Sites are regions with a tolerance of one database unit, so
-    an exact fit counts. On the kit's own cells (sg13g2_stdcell.gds) it finds a site on all 277 signal pins."""
-    dbu = geo.dbu
-    u = lambda um: round(um / dbu)  # noqa: E731 - um to database units
-    half = u(rule("V1.a")) // 2
-
-    def keepout(region: db.Region, space: int, ex: int, ey: int) -> db.Region:
-        if region.is_empty():
-            return db.Region()
-        dx, dy = space + half + ex - 1, space + half + ey - 1
-        return region.minkowski_sum(db.Box(-dx, -dy, dx, dy))
-
+    Why: ORFS routes from Metal2 up (the platform's MIN_ROUTING_LAYER), so a pin is reachable through a
+    Via1 on its Metal1 (or a Via2 on its own Metal2: `via2_landing_sites`). A site needs: the cut (V1.a) on
+    the pin's Metal1; the via's Metal1 pad (V1.c on one axis, V1.c1 on the other; it may stick out of the
+    pin, as a router's via does) at least M1.b from the Metal1 of any other net; its Metal2 pad (M2.c /
+    M2.c1) at least Mn.b from the cell's Metal2 of any other net; the cut at least V1.b from any other net's
+    Via1. Spacing is taken with square corners (stricter than a Euclidean corner check). Sites are regions
+    with a tolerance of one database unit, so an exact fit counts. On the kit's own cells
+    (sg13g2_stdcell.gds) it finds a site on all 277 signal pins."""
+    u = lambda um: round(um / geo.dbu)  # noqa: E731 - um to database units
+    cut = u(rule("V1.a"))
+    half = cut // 2
     m1 = geo.net_metal1[pin].merged()
-    other = {layer: geo.layer_regions[layer] - own
-             for layer, own in (("Metal1", geo.net_metal1[pin]), ("Metal2", geo.net_metal2[pin]),
-                                ("Via1", geo.net_via1[pin]))}
+    other = _other_nets(geo, pin)
     on_pin = m1.sized(-(half - 1), -(half - 1), 2)
-    free = on_pin - keepout(other["Via1"], u(rule("V1.b")), 0, 0)
+    free = on_pin - _keepout(other["Via1"], u(rule("V1.b")), _pad(cut, (0, 0)))
     enc_m1 = (u(rule("V1.c")), u(rule("V1.c1")))
     enc_m2 = (u(rule("M2.c")), u(rule("M2.c1")))
     sites = db.Region()
-    for ax, ay in (enc_m1, enc_m1[::-1]):
-        m1_ok = free - keepout(other["Metal1"], u(rule("M1.b")), ax, ay)
-        for bx, by in (enc_m2, enc_m2[::-1]):
-            sites += m1_ok - keepout(other["Metal2"], u(rule("Mn.b")), bx, by)
+    for e1 in (enc_m1, enc_m1[::-1]):
+        m1_ok = free - _keepout(other["Metal1"], u(rule("M1.b")), _pad(cut, e1))
+        for e2 in (enc_m2, enc_m2[::-1]):
+            sites += m1_ok - _keepout(other["Metal2"], u(rule("Mn.b")), _pad(cut, e2))
     return sites.merged()
 
 
+def via1_exit_sites(geo: CellGeometry, pin: str) -> db.Region:
+    """The Via1 sites (`pin_access_sites`) from which a Metal2 stub leaves in the layer's preferred
+    (vertical) direction, up or down: a wire of minimum width (Mn.a) long enough to hold the minimum Metal2
+    area (Mn.d) alone, at least Mn.b from the cell's Metal2 of any other net.
+
+    Why: a Via1 pad alone is under the minimum Metal2 area, so a router must draw a stub with it, and it
+    then leaves on Metal2. Measured in the block (OpenROAD 26Q2): the ADLBL's RAck had Via1 sites only
+    between other nets' horizontal Metal2; it passed pin access, but every route out of it shorted a
+    neighbour's Metal2 (20 violations left after 64 detailed-routing iterations)."""
+    u = lambda um: round(um / geo.dbu)  # noqa: E731
+    w = u(rule("Mn.a"))
+    length = -(-u(rule("Mn.d") / rule("Mn.a")) // 1)  # the stub's length holding Mn.d alone
+    other = _other_nets(geo, pin)["Metal2"]
+    sites = pin_access_sites(geo, pin)
+    out = db.Region()
+    for stub in (db.Box(-w // 2, -w // 2, w // 2, length - w // 2), db.Box(-w // 2, w // 2 - length, w // 2, w // 2)):
+        out += sites - _keepout(other, u(rule("Mn.b")), stub)
+    return out.merged()
+
+
+def via2_landing_sites(geo: CellGeometry, pin: str) -> db.Region:
+    """Where a router's Via2 may land from Metal3 on the pin's own Metal2 (cut centres; the cells draw no
+    Metal3): the cut (Vn.a) on the pin's Metal2, its Metal2 pad (Vn.c on one axis, Vn.c1 on the other) at
+    least Mn.b from the Metal2 of any other net."""
+    u = lambda um: round(um / geo.dbu)  # noqa: E731
+    cut = u(rule("Vn.a"))
+    m2 = port_regions(geo, pin)["Metal2"]
+    if m2.is_empty():
+        return db.Region()
+    on_pin = m2.sized(-(cut // 2 - 1), -(cut // 2 - 1), 2)
+    other = _other_nets(geo, pin)["Metal2"]
+    enc = (u(rule("Vn.c")), u(rule("Vn.c1")))
+    sites = db.Region()
+    for e in (enc, enc[::-1]):
+        sites += on_pin - _keepout(other, u(rule("Mn.b")), _pad(cut, e))
+    return sites.merged()
+
+
+def _other_nets(geo: CellGeometry, pin: str) -> dict[str, db.Region]:
+    """What a router sees as obstruction when it reaches `pin`: the cell's Metal1, Metal2 and Via1 that are
+    not in the pin's PORT (other nets' metal, and the pin net's own Metal2 at the row edges, which is OBS)."""
+    return {layer: geo.layer_regions[layer] - own for layer, own in port_regions(geo, pin).items()}
+
+
+def unreachable_why(geo: CellGeometry, pin: str) -> str | None:
+    """None when a router working from Metal2 up can reach `pin`: through a Via2 landing on its own Metal2
+    (`via2_landing_sites`) or a Via1 with a way out on Metal2 (`via1_exit_sites`); else why not."""
+    if not via2_landing_sites(geo, pin).is_empty() or not via1_exit_sites(geo, pin).is_empty():
+        return None
+    why = ("a Via1 fits but no Metal2 stub of the minimum area leaves it up or down"
+           if not pin_access_sites(geo, pin).is_empty() else
+           "no Via1 site on the pin keeps M1.b / Mn.b / V1.b from the other nets' Metal1 / Metal2 / Via1")
+    return (f"{why}, and no Via2 lands on its own Metal2 with Mn.b kept (pin Metal1 "
+            f"{geo.net_metal1[pin].bbox()}); a router working from Metal2 cannot reach it")
+
+
 def check_pin_access(gds_by_cell: dict[str, Path]) -> list[str]:
-    """Every signal pin that no Via1 can reach (empty list: all reachable). Supplies are reached by
-    abutment and the power grid, not by the signal router, and are not checked."""
+    """Every signal pin that a router working from Metal2 up cannot reach (`unreachable_why`; empty list:
+    all reachable). Supplies are reached by abutment and the power grid, not by the signal router, and are
+    not checked."""
     problems = []
     for name, gds in gds_by_cell.items():
         geo = read_cell(gds, name)
         for pin in sorted(geo.net_metal1):
             if pin in SUPPLIES:
                 continue
-            if pin_access_sites(geo, pin).is_empty():
-                problems.append(f"{name}.{pin}: no Via1 site on the pin keeps M1.b / Mn.b / V1.b from the "
-                                f"other nets' Metal1 / Metal2 / Via1 (pin Metal1 {geo.net_metal1[pin].bbox()}); "
-                                f"a router working from Metal2 cannot reach it")
+            why = unreachable_why(geo, pin)
+            if why:
+                problems.append(f"{name}.{pin}: {why}")
     return problems
