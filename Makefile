@@ -9,7 +9,7 @@ PY := $(VENV)/bin/python
 BUILD ?= build
 STAMP := $(VENV)/.installed
 
-.PHONY: all install cells views test clean
+.PHONY: all install cells views test release clean
 
 all: install cells
 
@@ -17,7 +17,7 @@ $(STAMP): requirements.txt requirements-kpex.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip==23.2.1
 	$(PY) -m pip install --quiet -r requirements.txt
-	$(PY) -m pip install --quiet --no-deps -e .
+	$(PY) -m pip install --quiet --no-deps --no-build-isolation -e .
 	$(PYTHON312) -m venv $(KPEX_VENV)
 	$(KPEX_VENV)/bin/python -m pip install --quiet -r requirements-kpex.txt
 	touch $(STAMP)
@@ -34,6 +34,10 @@ views: install
 
 test: install
 	$(PY) -m pytest -q -ra
+
+# a release is cut only when every row of the brief is met (the not-met list of the last test run is empty)
+release: test
+	$(PY) -m abrail.report.not_met --release
 
 clean:
 	rm -rf $(BUILD)

@@ -17,6 +17,17 @@ CELLS = spec.cell_names()
 STATIC = spec.static_cells()  # cells with a combinational function (NLDM Liberty, Verilog check)
 
 
+def pytest_sessionstart(session):
+    """One check of the machine before any test: a missing kit or tool is one line each, not a failure in
+    every test that needs it."""
+    from abrail.technology import kit
+
+    problems = kit.machine_problems()
+    if problems:
+        pytest.exit("abrail: this machine cannot run the tests:\n" + "\n".join(f"abrail: {p}" for p in problems),
+                    returncode=2)
+
+
 @pytest.fixture(scope="session")
 def build_dir() -> Path:
     if BUILD.exists():
@@ -32,21 +43,46 @@ def built(build_dir) -> dict:
 
 
 _FILE_SECONDS: dict[str, float] = {}
+_OUTCOMES: dict[str, str] = {}
+_FIGURES: dict[str, float] = {}
+
+
+@pytest.fixture(scope="session")
+def record_figure():
+    """record_figure(name, value): a figure this run measured, for the not-met list (brief.toml)."""
+    def rec(name: str, value: float) -> None:
+        _FIGURES[name] = float(value)
+    return rec
 
 
 def pytest_runtest_logreport(report):
-    """Wall time per test file (setup, call and teardown, fixtures included): the CI stage table."""
+    """Wall time per test file (setup, call and teardown, fixtures included): the CI stage table (information,
+    never a verdict); and each test's outcome, the evidence of the not-met list."""
     name = report.nodeid.split("::")[0]
     _FILE_SECONDS[name] = _FILE_SECONDS.get(name, 0.0) + report.duration
+    if report.failed:
+        _OUTCOMES[report.nodeid] = "failed"
+    elif report.skipped:
+        _OUTCOMES.setdefault(report.nodeid, "skipped")
+    elif report.when == "call":
+        _OUTCOMES.setdefault(report.nodeid, "passed")
 
 
 def pytest_terminal_summary(terminalreporter):
-    if not _FILE_SECONDS:
-        return
+    import json
+
+    from abrail.report import not_met
+
     tr = terminalreporter
-    tr.write_sep("-", "stage times (s) by test level")
-    tr.write_line("| test level | seconds |")
-    tr.write_line("|---|---|")
-    for name in sorted(_FILE_SECONDS):
-        tr.write_line(f"| {name} | {_FILE_SECONDS[name]:.0f} |")
-    tr.write_line(f"| all levels | {sum(_FILE_SECONDS.values()):.0f} |")
+    if _FILE_SECONDS:
+        tr.write_sep("-", "stage times (s) by test level")
+        tr.write_line("| test level | seconds |")
+        tr.write_line("|---|---|")
+        for name in sorted(_FILE_SECONDS):
+            tr.write_line(f"| {name} | {_FILE_SECONDS[name]:.0f} |")
+        tr.write_line(f"| all levels | {sum(_FILE_SECONDS.values()):.0f} |")
+    not_met.EVIDENCE.parent.mkdir(parents=True, exist_ok=True)
+    not_met.EVIDENCE.write_text(json.dumps({"outcomes": _OUTCOMES, "figures": _FIGURES}, indent=0,
+                                           sort_keys=True) + "\n")
+    tr.write_sep("-", "the brief: rows not yet met (src/abrail/report/brief.toml)")
+    tr.write_line(not_met.text(not_met.standing(not_met.Evidence(_OUTCOMES, _FIGURES))))

@@ -55,3 +55,69 @@ def test_tracks_clear_the_widest_devices():
 def test_snap_rounds_up_to_grid():
     assert rules.snap(0.1501) == pytest.approx(0.155)
     assert rules.snap(0.15) == pytest.approx(0.15)
+
+
+# ------------------------------------------------------------------------------ bad input, one line each
+
+def _one_line(text: str) -> str:
+    lines = [ln for ln in text.strip().splitlines() if ln.strip()]
+    assert len(lines) == 1, text
+    return lines[0]
+
+
+def test_a_kit_named_nokit_is_one_line(monkeypatch, tmp_path):
+    """PDK_ROOT holding a kit named nokit (no ihp-sg13g2 beside it): one line naming what is wrong."""
+    (tmp_path / "nokit").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError) as e:
+        kit.pdk_root()
+    assert _one_line(str(e.value)) == (f"PDK_ROOT={tmp_path} has no ihp-sg13g2 folder: abrail builds for "
+                                       f"IHP SG13G2 only")
+
+
+@pytest.mark.parametrize("tracks", [0, -1])
+def test_zero_or_negative_track_count_is_one_line(tracks, monkeypatch):
+    from abrail.errors import AbrailError
+    from abrail.layout.writer import create_cell_layout
+    from abrail.netlists.circuit import load_cell
+    from abrail.technology import spec
+
+    with pytest.raises(AbrailError) as e:
+        create_cell_layout(load_cell("abrail_inv_1"), middle_tracks=tracks)
+    assert _one_line(str(e.value)).endswith(f"middle_tracks = {tracks}; the track count is a whole number >= 1")
+    data = {**spec.load(), "cells": {**spec.load()["cells"],
+                                     "abrail_inv_1": {**spec.load()["cells"]["abrail_inv_1"], "middle_tracks": tracks}}}
+    monkeypatch.setattr(spec, "load", lambda path=None: data)
+    with pytest.raises(AbrailError) as e:
+        spec.row_plan("abrail_inv_1")
+    assert _one_line(str(e.value)) == (f"slice_spec.toml: abrail_inv_1 middle_tracks = {tracks}; the track count "
+                                       f"is a whole number >= 1")
+
+
+def test_unknown_cell_lists_the_known_ones(capsys):
+    from abrail import cli
+    from abrail.technology import spec
+
+    assert cli.main(["cell", "abrail_nosuch_1"]) == 2
+    line = _one_line(capsys.readouterr().err)
+    assert line == f"abrail: unknown cell abrail_nosuch_1: slice_spec.toml states {', '.join(spec.cell_names())}"
+
+
+def test_make_test_without_the_kit_is_one_check_at_the_start(tmp_path):
+    """The test run itself, with PDK_ROOT pointing at a folder with no ihp-sg13g2 (a kit named nokit): it
+    stops before any test with the machine's problems, one line each, and exit code 2."""
+    import os
+    import subprocess
+    import sys
+    from pathlib import Path
+
+    (tmp_path / "nokit").mkdir()
+    env = {**os.environ, "PDK_ROOT": str(tmp_path)}
+    root = Path(__file__).resolve().parents[1]
+    r = subprocess.run([sys.executable, "-m", "pytest", "-q", "-p", "no:cacheprovider", "tests/test_00_technology.py"],
+                       cwd=root, env=env, capture_output=True, text=True, timeout=120)
+    assert r.returncode == 2, r.stdout + r.stderr
+    out = r.stdout + r.stderr
+    assert f"abrail: PDK_ROOT={tmp_path} has no ihp-sg13g2 folder" in out
+    assert len(out.strip().splitlines()) <= 6, out
+    assert " passed" not in out and " failed" not in out

@@ -128,7 +128,7 @@ def test_centred_device_sits_in_the_centre_slot(placer):
     pl = next(cpsat.solutions(pr, cpsat.min_slots(pr), limit=1)) if placer == "cpsat" else next(greedy.solutions(pr))
     assert pl.slots % 2 == 1 and pl.where["MN_pass_C"][0] == (pl.slots - 1) // 2
     assert violations(pr, pl) == []
-    assert z3check.check(pr, pl, [], timeout_s=60, prove_narrower=False).satisfies
+    assert z3check.check(pr, pl, [], prove_narrower=False).satisfies
 
 
 def test_centred_device_off_centre_is_a_violation():
@@ -137,7 +137,7 @@ def test_centred_device_off_centre_is_a_violation():
     s, f = pl.where["MN_pass_C"]
     moved = Placement(pl.slots, {**pl.where, "MN_pass_C": (s - 1, f)}, pl.placer)
     assert any("MN_pass_C" in v for v in violations(pr, moved))
-    assert not z3check.check(pr, moved, [], timeout_s=60, prove_narrower=False).satisfies
+    assert not z3check.check(pr, moved, [], prove_narrower=False).satisfies
 
 
 def test_bad_centred_devices_are_named():
@@ -170,19 +170,19 @@ def test_floorplan_holds_in_cpsat_and_z3():
     slots = cpsat.min_slots(pr)
     pl = next(cpsat.solutions(pr, slots, limit=1))
     assert violations(pr, pl) == []
-    assert z3check.check(pr, pl, [], timeout_s=120, prove_narrower=False).satisfies
-    assert z3check.model_minimum_proved(pr, slots, timeout_s=300) is True
+    assert z3check.check(pr, pl, [], prove_narrower=False).satisfies
+    assert z3check.model_minimum_proved(pr, slots) is True
     centre = (pl.slots - 1) // 2
     into = Placement(pl.slots, {**pl.where, "MN_rack_T": (centre - 1, pl.where["MN_rack_T"][1]),
                                 "MN_rack_F": (centre + 1, pl.where["MN_rack_F"][1])}, pl.placer)
     assert any("corridor" in v for v in violations(pr, into))
-    assert not z3check.check(pr, into, [], timeout_s=120, prove_narrower=False).satisfies
+    assert not z3check.check(pr, into, [], prove_narrower=False).satisfies
     # the C-element group before the latch group in the PMOS row: out of order
     sa, ci = pl.where["MP_sa_T"], pl.where["MP_ci_T"]
     swapped = Placement(pl.slots, {**pl.where, "MP_sa_T": ci, "MP_ci_T": sa,
                                    "MP_sa_F": pl.where["MP_ci_F"], "MP_ci_F": pl.where["MP_sa_F"]}, pl.placer)
     assert any("floorplan" in v for v in violations(pr, swapped))
-    assert not z3check.check(pr, swapped, [], timeout_s=120, prove_narrower=False).satisfies
+    assert not z3check.check(pr, swapped, [], prove_narrower=False).satisfies
 
 
 def test_floorplan_naming_a_device_of_the_wrong_row_is_refused():
@@ -260,3 +260,25 @@ def test_spine_router_names_an_unroutable_slice(tmp_path):
     pl = next(cpsat.solutions(pr, cpsat.min_slots(pr), limit=1))
     with pytest.raises(RoutingError, match=r"no spine routing .*INFEASIBLE"):
         spine_router.route(geometry.build(pr, pl), c.signal_pins(), 4, seconds=60)
+
+
+# ------------------------------------------------------------------------------ counted limits, unknown is an error
+
+def test_z3_unknown_at_its_rlimit_is_an_error():
+    """z3 bounded by a resource count, not a clock: spent before an answer, it raises (never a verdict)."""
+    from abrail.placement.limits import SolverUnknown
+
+    pr = _floorplanned_adlbl()
+    slots = cpsat.min_slots(pr)
+    with pytest.raises(SolverUnknown, match="z3 answered unknown"):
+        z3check.model_minimum_proved(pr, slots, rlimit=1000)
+    assert z3check.model_minimum_proved(pr, slots) is True
+
+
+def test_cpsat_without_an_answer_in_its_deterministic_time_is_an_error():
+    """CP-SAT bounded in deterministic seconds: stopped before a proof of the minimum, it raises."""
+    from abrail.placement.limits import SolverUnknown
+
+    pr = _floorplanned_adlbl()
+    with pytest.raises(SolverUnknown, match="deterministic seconds"):
+        cpsat.min_slots(pr, seconds=1e-6)

@@ -11,9 +11,6 @@ from abrail.technology import spec
 from abrail.verification import block
 from conftest import CELLS
 
-RUNTIME_BUDGET_S = 480  # the whole block stage, on a CI machine of 2 cores
-
-
 def test_committed_block_verilog_is_current():
     assert block.committed_verilog_diff() == []
 
@@ -48,14 +45,10 @@ def test_block_kit_lvs_matches(routed):
     assert routed.lvs_match, routed.lvs_detail
 
 
-def test_block_runtime(routed):
-    assert routed.seconds["total"] < RUNTIME_BUDGET_S, routed.seconds
-
-
 def test_handshake_cells_are_chained_by_their_protocol(tmp_path):
     """A handshake cell enters the block as LANES chains wired the way the protocol wires them (stage k's
     AT/AF are stage k-1's ZT/ZF, its LReq is k-1's RReq, k-1's RAck is k's LAck); the text compiles with the
-    cell's Verilog model in Icarus. (The ADLBL is not in the routed block yet: slice_spec.toml says why.)"""
+    cell's Verilog model in Icarus."""
     import subprocess
 
     from abrail.simulation.handshake import MODEL

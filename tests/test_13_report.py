@@ -32,7 +32,7 @@ def test_measurement_sees_a_moved_nwell_edge(built, build_dir):
 
 def test_report_without_the_main_job_is_a_clear_error(tmp_path):
     with pytest.raises(AbrailError, match="results.json is missing"):
-        first_release.render(tmp_path, "make all", {}, [], tmp_path / "adlbl.json", [])
+        first_release.render(tmp_path, "make all", [], tmp_path / "adlbl.json", "Not yet met: 0")
 
 
 def test_uncaught_damage_is_marked(tmp_path):

@@ -24,19 +24,23 @@ def _main_job(args) -> int:
     stages: dict[str, float] = {}
 
     def stage(name, fn, *a, **kw):
+        print(f"abrail: {name} ...", flush=True)
         t0 = time.time()
         out = fn(*a, **kw)
         stages[name] = time.time() - t0
+        print(f"abrail: {name}: done in {stages[name]:.0f} s", flush=True)
         return out
 
     reports = args.report.parent
     results = stage("cells: build, DRC, LVS, XOR, spec, abutment", flow.run_all, args.build, args.workers)
     cells.write(results, args.report, "make all")
     print(args.report.read_text())
+    print(cells.stage_times(results))
     views = stage("views: extraction, functional, Liberty, LEF, block", flow.run_views, args.build)
     comp = reports / "inv-buf-vs-kit.md"
     comparison.write(views, comp, "make all")
     print(comp.read_text())
+    print(comparison.stage_times(views))
     rows = stage("placement study: z3, greedy, bound", flow.placement_study, args.build)
     placement.write(rows, reports / "placement.md", "make all")
     z3_ok = all(r["z3"]["ok"] for r in rows.values())
@@ -60,23 +64,19 @@ def _main_job(args) -> int:
                      args.build / "adlbl_faults")
     damages += first_release.adlbl_fault_rows(json.loads(adlbl_json.read_text()))
     uncaught = [d for d in damages if not d.as_expected]
-    first_release.write(reports / "first-release.md", build=args.build, command="make all", stage_seconds=stages,
-                        damages=damages, adlbl_json=adlbl_json, not_done=NOT_DONE)
+    from abrail.report import not_met
+
+    open_rows = not_met.text(not_met.standing())
+    first_release.write(reports / "first-release.md", build=args.build, command="make all", damages=damages,
+                        adlbl_json=adlbl_json, not_met_text=open_rows)
     print((reports / "first-release.md").read_text())
+    print("main-job stage seconds: " + ", ".join(f"{k} {v:.0f}" for k, v in stages.items()))
+    print(open_rows)
     if not flow.ok(results) or not flow.views_ok(views) or not z3_ok or adlbl_rc or uncaught:
         print("abrail: at least one cell or view fails sign-off, or a planted fault went uncaught (see the reports)",
               file=sys.stderr)
         return 1
     return 0
-
-
-# open work the first-release report states (removed as each lands)
-NOT_DONE = [
-    "the ADLBL in the routed block: OpenROAD places it and global-routes the block, but its detailed router "
-    "finds no access point on RReq (DRT-0073); the block Verilog chains it by its protocol and the block's "
-    "LVS switches to netgen for it (issue 4)",
-    "drives 2 and 4, SABL, Monte Carlo, GF(2^4) inverter and correlation analysis",
-]
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -114,6 +114,9 @@ def main(argv: list[str] | None = None) -> int:
             from abrail.layout.writer import create_cell_layout, hint_path
             from abrail.netlists.circuit import load_cell
             from abrail.placement.spine_router import save_hint
+            from abrail.technology import spec
+
+            spec.cell(args.name)
 
             cl = create_cell_layout(load_cell(args.name),
                                     fresh_route={"workers": args.workers, "seconds": args.seconds})
@@ -125,6 +128,9 @@ def main(argv: list[str] | None = None) -> int:
             return 0
         if args.cmd == "cell":
             from abrail.layout.writer import build_cell
+            from abrail.technology import spec
+
+            spec.cell(args.name)  # an unknown name fails here, listing the known cells
 
             cl = build_cell(args.name, args.build / "cells", args.placer)
             print(json.dumps(cl.stats(), indent=1))

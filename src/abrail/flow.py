@@ -62,7 +62,11 @@ def run_all(build: Path = BUILD, workers: int | None = None) -> dict:
     workers = workers or max(1, min(len(names), os.cpu_count() or 2))
     t0 = time.perf_counter()
     with ProcessPoolExecutor(max_workers=workers) as ex:
-        rows = list(ex.map(sign_off_cell, names, [build] * len(names)))
+        rows = []
+        for r in ex.map(sign_off_cell, names, [build] * len(names)):
+            rows.append(r)
+            print(f"abrail: {r['cell']} signed off (DRC {r['drc_errors']}, LVS {'match' if r['lvs_match'] else 'NO MATCH'})",
+                  flush=True)
     t_cells = round(time.perf_counter() - t0, 2)
     array_gds, t_arr_build = _timed(build_array, {n: build / "cells" / f"{n}.gds" for n in names},
                                     build / "abutment" / "abrail_abut_array.gds")

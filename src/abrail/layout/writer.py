@@ -83,7 +83,9 @@ def create_cell_layout(circuit: Circuit, placer: str = "cpsat", symmetric_pairs=
     knows no floorplan: it places the bare problem."""
     t0 = time.perf_counter()
     plan = spec.row_plan(circuit.name)
-    tracks = middle_tracks or plan["middle_tracks"]
+    tracks = plan["middle_tracks"] if middle_tracks is None else middle_tracks
+    if isinstance(tracks, bool) or not isinstance(tracks, int) or tracks < 1:
+        raise PlacementError(f"{circuit.name}: middle_tracks = {tracks!r}; the track count is a whole number >= 1")
     max_extra_slots = plan["max_extra_slots"] if max_extra_slots is None else max_extra_slots
     tries_per_width = plan["tries_per_width"] if tries_per_width is None else tries_per_width
     if symmetric_pairs is None:

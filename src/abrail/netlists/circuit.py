@@ -127,5 +127,6 @@ def parse_cdl(text: str, cell: str, origin: str = "<text>") -> Circuit:
 def load_cell(cell: str, path: Path | None = None) -> Circuit:
     path = path or CELL_DIR / f"{cell}.cdl"
     if not path.exists():
-        raise NetlistError(f"no hand-written schematic {path} for cell {cell}")
+        known = ", ".join(sorted(p.stem for p in CELL_DIR.glob("*.cdl")))
+        raise NetlistError(f"no hand-written schematic {path} for cell {cell} (the schematics: {known})")
     return parse_cdl(path.read_text(), cell, str(path))

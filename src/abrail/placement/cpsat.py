@@ -11,6 +11,7 @@ from ortools.sat.python import cp_model
 
 from abrail.errors import PlacementError
 from abrail.placement import bounds
+from abrail.placement.limits import SolverUnknown, cpsat_solver, cpsat_status
 from abrail.placement.problem import Placement, Problem
 
 NAME = "cpsat"
@@ -131,12 +132,10 @@ class _Model:
                 m.Add(2 * self.slot[d.name] <= self.width - 2 - 2 * k).OnlyEnforceIf(far)
                 m.Add(2 * self.slot[d.name] >= self.width + 2 + 2 * k).OnlyEnforceIf(far.Not())
 
-    def solver(self, seconds: float) -> cp_model.CpSolver:
-        s = cp_model.CpSolver()
-        s.parameters.max_time_in_seconds = seconds
-        s.parameters.num_workers = 1  # deterministic: same source, same placement
-        s.parameters.random_seed = 1
-        return s
+    def solver(self, seconds: float, workers: int = 1) -> cp_model.CpSolver:
+        """Bounded in deterministic seconds (CP-SAT's counted work units, limits.py): same source, same
+        placement on every machine."""
+        return cpsat_solver(seconds, workers)
 
     def read(self, s: cp_model.CpSolver) -> Placement:
         where = {d.name: (s.Value(self.slot[d.name]), bool(s.Value(self.flip[d.name]))) for d in self.p.devices}
@@ -162,13 +161,13 @@ def _half_min(half: Problem, edge: set[str] | None, seconds: float, centred: lis
     max_slots = 2 * max(len(half.row("n")), len(half.row("p"))) + 2
     mod = _Model(half, None, max_slots, edge, centred)
     mod.m.Minimize(mod.width)
-    s = mod.solver(seconds)
-    s.parameters.num_workers = 8
-    st = s.Solve(mod.m)
-    if st == cp_model.INFEASIBLE:
+    s = mod.solver(seconds, workers=8)
+    st = cpsat_status(s, s.Solve(mod.m), f"{half.cell}: the half-slice minimum")
+    if st == "INFEASIBLE":
         return None
-    if st != cp_model.OPTIMAL:
-        raise PlacementError(f"{half.cell}: CP-SAT did not prove the half-slice minimum in {seconds} s")
+    if st != "OPTIMAL":
+        raise SolverUnknown(f"{half.cell}: CP-SAT found a half slice but did not prove its minimum within "
+                            f"{seconds:g} deterministic seconds; raise the limit")
     return s.Value(mod.width) + 1
 
 
@@ -204,14 +203,14 @@ def min_slots(problem: Problem, seconds: float = 120.0) -> int:
     max_slots = 2 * max(len(problem.row("n")), len(problem.row("p"))) + 1
     mod = _Model(problem, None, max_slots)
     mod.m.Minimize(mod.width)
-    s = mod.solver(seconds)
-    s.parameters.num_workers = 8
-    st = s.Solve(mod.m)
-    if st == cp_model.INFEASIBLE:
+    s = mod.solver(seconds, workers=8)
+    st = cpsat_status(s, s.Solve(mod.m), f"{problem.cell}: the minimum width")
+    if st == "INFEASIBLE":
         raise PlacementError(f"{problem.cell}: no legal placement (check the symmetry pairs: "
                              f"{problem.symmetric_pairs})")
-    if st != cp_model.OPTIMAL:
-        raise PlacementError(f"{problem.cell}: CP-SAT did not prove a minimum width in {seconds} s")
+    if st != "OPTIMAL":
+        raise SolverUnknown(f"{problem.cell}: CP-SAT found a placement but did not prove a minimum width within "
+                            f"{seconds:g} deterministic seconds; raise the limit")
     return s.Value(mod.width) + 1
 
 
@@ -241,9 +240,9 @@ def _solutions(problem: Problem, slots: int, limit: int, seconds: float, edge,
     for _ in range(limit):
         t0 = time.perf_counter()
         s = mod.solver(seconds)
-        st = s.Solve(mod.m)
-        if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
-            return
+        st = cpsat_status(s, s.Solve(mod.m), f"{problem.cell}: a placement at {slots} slots")
+        if st == "INFEASIBLE":
+            return  # no further placement at this width: proved
         pl = mod.read(s)
         pl.seconds = time.perf_counter() - t0
         yield pl

@@ -17,6 +17,7 @@ from ortools.sat.python import cp_model
 from abrail.errors import RoutingError
 from abrail.layout.geometry import DiffTerminal, GateTerminal, Geometry
 from abrail.layout.shapes import Rect
+from abrail.placement.limits import cpsat_solver, cpsat_status
 from abrail.technology.rules import rule, snap
 from abrail.technology.tech import TECH
 
@@ -392,14 +393,11 @@ def route(g: Geometry, pins: list[str], seconds: float = 30.0, tracks: int | Non
     if mirror is not None:
         _mirror_constraints(m, var, b, mirror)
     m.Minimize(sum(o.cost * var[i] for i, o in enumerate(b.options)))
-    s = cp_model.CpSolver()
-    s.parameters.max_time_in_seconds = seconds
-    s.parameters.num_workers = 1
-    s.parameters.random_seed = 1
-    st = s.Solve(m)
-    if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+    s = cpsat_solver(seconds)  # deterministic seconds, one worker (limits.py)
+    st = cpsat_status(s, s.Solve(m), f"{cell}: track routing with {len(b.tracks)} middle tracks")
+    if st == "INFEASIBLE":
         raise RoutingError(f"{cell}: no routing with {len(b.tracks)} middle tracks for nets {', '.join(nets)} "
-                           f"({s.StatusName(st)})")
+                           f"(INFEASIBLE)")
     chosen = [o for i, o in enumerate(b.options) if s.Value(var[i]) and not o.access]
     shapes = [r for o in chosen for r in o.shapes]
     tracks = {o.net: o.track for o in chosen if o.key.startswith("trunk:")}

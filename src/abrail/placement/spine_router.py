@@ -40,6 +40,7 @@ from abrail.errors import RoutingError
 from abrail.layout.geometry import Geometry
 from abrail.layout.patch import patch
 from abrail.layout.shapes import Rect
+from abrail.placement.limits import cpsat_solver, cpsat_status
 from abrail.placement.grid_router import M1, M2, GridRoute, Setup, _pin_rect, _tidy, _with_net, self_check
 from abrail.technology.tech import TECH
 
@@ -266,6 +267,7 @@ class SpineModel:
         if su.mirror:
             self._symmetry()
         self.access: dict[str, list[tuple[tuple, cp_model.IntVar]]] = {}
+        self.landing: dict[str, list[tuple[tuple, cp_model.IntVar]]] = {}
         if reserve_access:
             self._access()
         m.Minimize(sum(cost) + ASYM_COST * sum(self.asym))
@@ -278,9 +280,7 @@ class SpineModel:
         m.ClearAssumptions()
         lits = [self.col_lits[c] for c in sorted(self.col_lits)]
         m.AddAssumptions(lits)
-        s = cp_model.CpSolver()
-        s.parameters.max_deterministic_time = seconds
-        s.parameters.num_workers = 1
+        s = cpsat_solver(seconds)
         st = s.Solve(m)
         if st != cp_model.INFEASIBLE:
             return None
@@ -339,6 +339,36 @@ class SpineModel:
                 raise RoutingError(f"{su.g.problem.cell}: pin {p} has no grid point for a block router's Via1")
             m.AddBoolOr([a for _, a in opts])
             self.access[p] = opts
+            self._landing(p)
+
+    def _landing(self, p: str) -> None:
+        """The pin's net also keeps one Metal2 grid point where a block router's Via2 lands from Metal3: no
+        other net's Metal2 beside it on its level (the neighbouring levels are a Metal2 pitch away).
+
+        Why, besides the Via1 site: this slice's Metal2 runs along every level, so a Via1 on a pin's Metal1
+        may leave the router no Metal2 way out. Measured in the block (OpenROAD 26Q2): with only a Via1
+        site, RAck (Metal1 alone, under LReq's Metal2) passed pin access but every route out of it shorted
+        a neighbour's Metal2 (20 violations left after 64 detailed-routing iterations); the pins with their
+        own Metal2 in the LEF PORT were reached from Metal3 through a Via2 and routed clean."""
+        su, m = self.su, self.m
+        opts = []
+        for (net, nd), o in self.own.items():
+            # not on a Metal2-only level hugging the row edge: a Via2 pad there reaches toward the next row,
+            # and the LEF writes that metal as OBS (views/lef.py)
+            if net != p or nd[0] != M2 or su.grid.levels[nd[2]].kind == "out":
+                continue
+            _, c, li = nd
+            a = m.NewBoolVar(f"landing|{p}|{nd}")
+            m.AddImplication(a, o)
+            for cc in (c - 1, c + 1):
+                for other in self.node_nets.get((M2, cc, li), []):
+                    if other != p:
+                        m.AddBoolOr([a.Not(), self.own[(other, (M2, cc, li))].Not()])
+            opts.append((nd, a))
+        if not opts:
+            raise RoutingError(f"{su.g.problem.cell}: pin {p} has no Metal2 grid point for a block router's Via2")
+        m.AddBoolOr([a for _, a in opts])
+        self.landing[p] = opts
 
     def routes(self, s: cp_model.CpSolver) -> dict[str, set]:
         """The chosen grid primitives per net."""
@@ -380,18 +410,13 @@ class SpineModel:
         return True
 
     def solve(self, seconds: float, workers: int = 1) -> GridRoute | None:
-        s = cp_model.CpSolver()
-        if workers == 1:
-            # a deterministic budget (the solver's own work units): the same source gives the same layout
-            s.parameters.max_deterministic_time = seconds
-        else:  # several workers do not give one answer anyway (route-hint): a wall-clock budget
-            s.parameters.max_time_in_seconds = seconds
-        s.parameters.num_workers = workers
-        s.parameters.random_seed = 1
+        # a deterministic budget (the solver's own work units), several workers interleaved: the same
+        # source gives the same layout on every machine (limits.py)
+        s = cpsat_solver(seconds, workers)
         s.parameters.log_search_progress = bool(os.environ.get("ABRAIL_ROUTE_LOG"))
-        st = s.Solve(self.m)
-        self.status = s.StatusName(st)
-        if st not in (cp_model.OPTIMAL, cp_model.FEASIBLE):
+        cell = self.su.g.problem.cell
+        self.status = cpsat_status(s, s.Solve(self.m), f"{cell}: spine routing at {self.su.g.placement.slots} slots")
+        if self.status == "INFEASIBLE":
             return None
         self.solution = self.hint_of(s)
         su, grid = self.su, self.su.grid

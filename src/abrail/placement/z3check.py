@@ -6,7 +6,8 @@
     in one site less, the model is UNSAT once the placements the router rejected (all of those at that
     width, as the saved file records) are excluded. So the width is optimal under the fixed track count.
 The model is written here again from the definition in problem.py, on purpose: it shares no code with the
-CP-SAT model it checks.
+CP-SAT model it checks. Every check is bounded by z3's resource limit (`rlimit`, a count of its own steps,
+the same on every machine), and an "unknown" is an error (limits.SolverUnknown), never a verdict.
 """
 
 from __future__ import annotations
@@ -16,7 +17,10 @@ from dataclasses import dataclass
 
 import z3
 
+from abrail.placement.limits import z3_check
 from abrail.placement.problem import Placement, Problem
+
+RLIMIT = 500_000_000  # z3 resource units per check; the ADLBL's minimum-width proof took 6.2e6 (measured 2026-12-17)
 
 
 def _model(problem: Problem, slots: int):
@@ -80,16 +84,16 @@ def _exact_width(s: z3.Solver, problem: Problem, slot: dict, slots: int) -> None
 
 
 def check(problem: Problem, pl: Placement, rejected: list[Placement] | None = None,
-          timeout_s: float = 300.0, prove_narrower: bool = True) -> Z3Check:
+          rlimit: int = RLIMIT, prove_narrower: bool = True) -> Z3Check:
     """(a), and (b) unless `prove_narrower` is False (then narrower_is_unsat is None: not asked)."""
     from abrail.layout.geometry import width_sites
 
     t0 = time.perf_counter()
     s, slot, flip = _model(problem, pl.slots)
-    s.set("timeout", int(timeout_s * 1000))
+    s.set("rlimit", rlimit)
     for name, (sl, fl) in pl.where.items():
         s.add(slot[name] == sl, flip[name] == fl)
-    sat = s.check() == z3.sat
+    sat = z3_check(s, f"{problem.cell}: z3 (a) on the saved placement") == z3.sat
     sites = width_sites(pl.slots)
     narrower_slots = [n for n in range(1, pl.slots) if width_sites(n) <= sites - 1] if prove_narrower else []
     narrower: bool | None = None if not narrower_slots else True
@@ -97,7 +101,7 @@ def check(problem: Problem, pl: Placement, rejected: list[Placement] | None = No
               f"no slot count fits in {sites - 1} sites" if not narrower_slots else "")
     for n in narrower_slots:
         s2, sl2, fl2 = _model(problem, n)
-        s2.set("timeout", int(timeout_s * 1000))
+        s2.set("rlimit", rlimit)
         _exact_width(s2, problem, sl2, n)
         excluded = 0
         for r in rejected or []:
@@ -105,50 +109,48 @@ def check(problem: Problem, pl: Placement, rejected: list[Placement] | None = No
                 continue
             excluded += 1
             s2.add(z3.Not(z3.And([z3.And(sl2[k] == v[0], fl2[k] == v[1]) for k, v in r.where.items()])))
-        res = s2.check()
+        res = z3_check(s2, f"{problem.cell}: z3 (b) at {n} slots")
         if res == z3.unsat:
             detail += f"{n} slots: UNSAT ({excluded} router-rejected placements excluded); "
             continue
-        narrower = False if res == z3.sat else None
-        detail += f"{n} slots: {'a placement the router never tried exists' if res == z3.sat else 'unknown (timeout)'}; "
+        narrower = False
+        detail += f"{n} slots: a placement the router never tried exists; "
         break
     return Z3Check(sat, narrower, time.perf_counter() - t0, detail.strip())
 
 
-def model_minimum_proved(problem: Problem, slots: int, timeout_s: float = 300.0) -> bool | None:
+def model_minimum_proved(problem: Problem, slots: int, rlimit: int = RLIMIT) -> bool:
     """True when the placement model alone (no router) has a placement at `slots` and none spanning
     exactly `slots - 1` or `slots - 2` (a placement two slots narrower, padded by one empty slot each side,
-    would be one at `slots`: so nothing narrower exists either); False when a narrower one exists; None on
-    a timeout."""
+    would be one at `slots`: so nothing narrower exists either); False when a narrower one exists. z3's
+    unknown (its rlimit spent) raises."""
     s, _, _ = _model(problem, slots)
-    s.set("timeout", int(timeout_s * 1000))
-    res = s.check()
-    if res != z3.sat:
-        return None if res == z3.unknown else False
+    s.set("rlimit", rlimit)
+    if z3_check(s, f"{problem.cell}: z3 placement model at {slots} slots") != z3.sat:
+        return False
     for n in (slots - 1, slots - 2):
         if n < 1:
             continue
         s2, sl2, _ = _model(problem, n)
-        s2.set("timeout", int(timeout_s * 1000))
+        s2.set("rlimit", rlimit)
         _exact_width(s2, problem, sl2, n)
-        res = s2.check()
-        if res != z3.unsat:
-            return None if res == z3.unknown else False
+        if z3_check(s2, f"{problem.cell}: z3 placement model at exactly {n} slots") != z3.unsat:
+            return False
     return True
 
 
 def check_first_routable(problem: Problem, pl: Placement, rejected: list[Placement],
-                         timeout_s: float = 300.0) -> Z3Check:
+                         rlimit: int = RLIMIT) -> Z3Check:
     """The claim for a cell drawn at the first width that routes, trying few placements per width (a
     routing attempt there is a proof of infeasibility for that placement, not a search of all of them):
     (a) the saved placement satisfies the model; (b) z3 proves the placement model's own minimum width
     (`model_minimum_proved`), and the router rejected a placement at every width from that minimum to
     one slot under the drawn width. narrower_is_unsat is True only when both hold."""
     t0 = time.perf_counter()
-    a = check(problem, pl, rejected, timeout_s, prove_narrower=False)
+    a = check(problem, pl, rejected, rlimit, prove_narrower=False)
     widths = sorted({r.slots for r in rejected})
     lo = widths[0] if widths else pl.slots
-    proved = model_minimum_proved(problem, lo, timeout_s)
+    proved = model_minimum_proved(problem, lo, rlimit)
     step = 2 if problem.centred() else 1  # a centred device needs an odd slot count
     missing = [n for n in range(lo, pl.slots, step) if n not in widths]
     ok = bool(proved) and not missing
@@ -159,10 +161,10 @@ def check_first_routable(problem: Problem, pl: Placement, rejected: list[Placeme
 
 
 def check_cell(cell: str, problem: Problem, pl: Placement, rejected: list[Placement],
-               timeout_s: float = 300.0) -> Z3Check:
+               rlimit: int = RLIMIT) -> Z3Check:
     """The width claim the spec makes for the cell: optimal (`check`) or first routable."""
     from abrail.technology import spec
 
     if spec.width_claim(cell):
-        return check_first_routable(problem, pl, rejected, timeout_s)
-    return check(problem, pl, rejected, timeout_s)
+        return check_first_routable(problem, pl, rejected, rlimit)
+    return check(problem, pl, rejected, rlimit)

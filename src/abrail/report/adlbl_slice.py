@@ -22,7 +22,7 @@ def render(views: dict, results: dict, command: str) -> str:
          f"{st['diffusion_breaks']} diffusion breaks; placed by {st['placer']} under the floorplan of "
          "slice_spec.toml, routed by the spine router (placement/spine_router.py) on Metal1 and Metal2, "
          f"{st['m2_stubs']} Via1, {st['wirelength_um']} um of wire; {st['placements_tried']} placement(s) "
-         f"tried, {st['place_route_s']} s to place and route.",
+         f"tried.",
          f"- Width claim: {own['width_claim']} (reports/placement.md, z3 details). Narrower widths, from "
          f"{st['narrower_widths_from']}: "
          + ("; ".join(f"{w['slots']} slots: {w['verdict'].split(': ', 1)[-1]}" for w in st["narrower_widths"])

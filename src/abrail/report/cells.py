@@ -43,13 +43,15 @@ def render(results: dict, command: str) -> str:
                          f"{r['kit_reference']}: {why}.")
     else:
         lines.append("Every cell is as narrow as its kit counterpart, with ptap1/ntap1 in the cell.")
-    lines += ["", "## Stage times (s)", "", "| stage | seconds |", "|---|---|"]
-    for k, v in results["timing_s"].items():
-        lines.append(f"| {k} | {v} |")
-    for r in results["cells"]:
-        lines.append(f"| {r['cell']}: " + ", ".join(f"{k} {v}" for k, v in r["seconds"].items()) + " | "
-                     f"{round(sum(r['seconds'].values()), 2)} |")
     return "\n".join(lines) + "\n"
+
+
+def stage_times(results: dict) -> str:
+    """The stage times of this run (wall seconds): printed by the main job, never written to a committed
+    report (they differ from run to run)."""
+    lines = ["cells stage seconds: " + ", ".join(f"{k} {v}" for k, v in results["timing_s"].items())]
+    lines += [f"  {r['cell']}: " + ", ".join(f"{k} {v}" for k, v in r["seconds"].items()) for r in results["cells"]]
+    return "\n".join(lines)
 
 
 def write(results: dict, path: Path, command: str) -> None:

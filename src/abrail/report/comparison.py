@@ -93,13 +93,15 @@ def render(v: dict, command: str) -> str:
           f"Instances of our cells in the final netlist: {b['in_netlist']} (expected {b['expected']}); in the "
           f"final GDS: {b['in_gds']}. OpenSTA read {', '.join(Path(k).name for k in b['sta_cells'])}; worst "
           f"slack {b['sta_wns_ns']} ns. Kit DRC (--no_density) on the merged final GDS: **{b['drc_errors']}** "
-          f"errors. Kit LVS against the block's CDL with our hand-written CDL: **{'match' if b['lvs_match'] else 'NO MATCH'}**.",
-          "", "## Stage times (s)", "", "| stage | seconds |", "|---|---|"]
-    for k, t in v["timing_s"].items():
-        L.append(f"| {k} | {t} |")
-    for k, t in b["seconds"].items():
-        L.append(f"| block: {k} | {t} |")
+          f"errors. LVS ({b.get('lvs_engine') or 'klayout'}) against the block's CDL with our hand-written CDL: "
+          f"**{'match' if b['lvs_match'] else 'NO MATCH'}**."]
     return "\n".join(L) + "\n"
+
+
+def stage_times(v: dict) -> str:
+    """This run's stage times (wall seconds): printed by the main job, never in a committed report."""
+    return ("views stage seconds: " + ", ".join(f"{k} {t}" for k, t in v["timing_s"].items())
+            + "; block: " + ", ".join(f"{k} {t}" for k, t in v["block"]["seconds"].items()))
 
 
 def write(v: dict, path: Path, command: str) -> None:

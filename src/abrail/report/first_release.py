@@ -51,14 +51,14 @@ def _placement(rows: dict) -> list[str]:
     L = ["## Placement: solver, z3 re-check, greedy, bound", "",
          "From build/placement.json (details: placement.md). z3 (a): the saved placement satisfies the model; "
          "(b): one site narrower is UNSAT under the same track count.", "",
-         "| slice | solver / greedy / bound sites | solver / bound | z3 (a) | z3 (b) | z3 s | greedy DRC / LVS |",
-         "|---|---|---|---|---|---|---|"]
+         "| slice | solver / greedy / bound sites | solver / bound | z3 (a) | z3 (b) | greedy DRC / LVS |",
+         "|---|---|---|---|---|---|"]
     for name, r in rows.items():
         s, g, z = r["solver"], r["greedy"], r["z3"]
         zb, dl = z3_narrower_text(z), greedy_signoff_text(g)
         L.append(f"| {name} | {s['sites']} / {g['sites']} / "
                  f"{r['bound_sites']} | {s['sites'] / r['bound_sites']:.2f} | "
-                 f"{'pass' if z['satisfies'] else 'FAIL'} | {zb} | {z['seconds']} | {dl} |")
+                 f"{'pass' if z['satisfies'] else 'FAIL'} | {zb} | {dl} |")
     return L + [""]
 
 
@@ -143,14 +143,15 @@ def _damage(rows: list[Outcome]) -> list[str]:
     return L + [""]
 
 
-def render(build: Path, command: str, stage_seconds: dict[str, float], damages: list[Outcome],
-           adlbl_json: Path, not_done: list[str]) -> str:
+def render(build: Path, command: str, damages: list[Outcome], adlbl_json: Path, not_met_text: str) -> str:
     results = _json(build / "results.json")
     L = ["# abrail: first release", "",
          f"Made by `{command}`; every number below comes from that run's files in the build folder, named in "
-         "each section.", ""]
-    if not_done:
-        L += ["Not in this release (open work, stated rather than left out):", ""] + [f"- {x}" for x in not_done] + [""]
+         "each section.", "",
+         "## What is not met", "",
+         "The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/"
+         "brief.toml, computed by abrail.report.not_met from the evidence of the last test run, "
+         "build/test/evidence.json):", "", "```", not_met_text, "```", ""]
     L += _slices(build, results)
     L += _placement(_json(build / "placement.json"))
     L += _kit(_json(build / "compare.json"))
@@ -159,11 +160,7 @@ def render(build: Path, command: str, stage_seconds: dict[str, float], damages: 
     L += _handshake(adlbl)
     L += _sense_amp(_json(build / "views.json"))
     L += _damage(damages)
-    L += ["## Main-job stage times", "", f"Wall seconds of each stage of `{command}` in this run.", "",
-          "| stage | seconds |", "|---|---|"]
-    L += [f"| {k} | {v:.0f} |" for k, v in stage_seconds.items()]
-    L += [f"| total | {sum(stage_seconds.values()):.0f} |", "",
-          "CI (`.ci/run`: install, then `make test`) prints its own stage table at the end of its log.", ""]
+    L += ["Stage times are printed by the main job and by CI, never written here (they differ from run to run).", ""]
     return "\n".join(L)
 
 

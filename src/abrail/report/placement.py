@@ -27,10 +27,10 @@ def render(rows: dict, command: str) -> str:
          "is illegal or was rejected by the router at a width where it tried them all; for a cell whose spec "
          "states a weaker width claim, (b) checks that claim instead: see the z3 details). The bound counts "
          "diffusion chains from Euler trails in each row's diffusion graph.", "",
-         "| slice | solver sites | greedy sites | bound sites | solver / bound | z3 (a) | z3 (b) | z3 s | "
+         "| slice | solver sites | greedy sites | bound sites | solver / bound | z3 (a) | z3 (b) | "
          "breaks solver / greedy | M1 tracks solver / greedy | M2 stubs solver / greedy | wirelength um solver / greedy | "
-         "place+route s solver / greedy | greedy DRC / LVS |",
-         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+         "greedy DRC / LVS |",
+         "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     def v(x) -> str:
         return "n/a" if x is None else str(x)
 
@@ -38,10 +38,10 @@ def render(rows: dict, command: str) -> str:
         s, g, z = r["solver"], r["greedy"], r["z3"]
         zb, dl = z3_narrower_text(z), greedy_signoff_text(g)
         L.append(f"| {name} | {s['sites']} | {g['sites']} | {r['bound_sites']} | {s['sites'] / r['bound_sites']:.2f} | "
-                 f"{'pass' if z['satisfies'] else 'FAIL'} | {zb} | {z['seconds']} | "
+                 f"{'pass' if z['satisfies'] else 'FAIL'} | {zb} | "
                  f"{s['diffusion_breaks']} / {g['diffusion_breaks']} | {v(s['tracks_used']['Metal1'])} / "
                  f"{v(g['tracks_used']['Metal1'])} | {v(s['m2_stubs'])} / {v(g['m2_stubs'])} | {v(s['wirelength_um'])} / "
-                 f"{v(g['wirelength_um'])} | {s['place_route_s']} / {g['place_route_s']} | {dl} |")
+                 f"{v(g['wirelength_um'])} | {dl} |")
     for name, r in rows.items():
         if r["greedy"].get("not_routed"):
             L += ["", f"{name}: the greedy placement (no floorplan) does not route: {r['greedy']['not_routed']}"]

@@ -89,7 +89,11 @@ def run_sweep(netlist: Path = hs.SCHEMATIC, corners=CORNERS, jobs: int = 2, work
     pts.sort(key=lambda p: (p.corner != "slow", -p.load_fF))
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {p: ex.submit(run_point, p, Path(netlist), bits, work, False, neighbours) for p in pts}
-        return {p: f.result() for p, f in futs.items()}
+        out = {}
+        for k, (p, f) in enumerate(futs.items(), 1):
+            out[p] = f.result()
+            print(f"abrail: ADLBL sweep point {k}/{len(futs)} ({p.label}) done", flush=True)
+        return out
 
 
 # --------------------------------------------------------------------------------------------- drive 1

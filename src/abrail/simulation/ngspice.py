@@ -42,6 +42,7 @@ def _spiceinit(work: Path) -> None:
 
 
 _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
+_NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
 def run(deck: str, work: Path, name: str = "deck", timeout_s: float = 600) -> dict[str, float]:
@@ -60,13 +61,9 @@ def run(deck: str, work: Path, name: str = "deck", timeout_s: float = 600) -> di
     out = log.read_text() if log.exists() else proc.stdout
     if proc.returncode != 0 or "Error" in out and "fatal" in out.lower():
         raise ToolError(f"ngspice failed on {path} (exit {proc.returncode}); see {log}")
-    res: dict[str, float] = {}
-    for m in _MEAS.finditer(out):
-        try:
-            res[m.group(1).lower()] = float(m.group(2))
-        except ValueError:
-            continue
-    return res
+    # a measurement ngspice could not make prints `failed` (or another word) where the number goes: it is
+    # left out of the dict, and the caller that needs it raises naming it
+    return {m.group(1).lower(): float(m.group(2)) for m in _MEAS.finditer(out) if _NUMBER.fullmatch(m.group(2))}
 
 
 def subckt_to_ngspice(text: str, cell: str, pins: list[str], rename: str | None = None,

@@ -415,7 +415,11 @@ def run_sweep(netlist: Path, work: Path, corners=STUDY_CORNERS, jobs: int = 2, c
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {p: ex.submit(run_bench, netlist, BenchConfig(p.corner, bits, *p.loads), work / p.label, netlist)
                 for p in pts}
-        return {p: f.result() for p, f in futs.items()}
+        out = {}
+        for k, (p, f) in enumerate(futs.items(), 1):
+            out[p] = f.result()
+            print(f"abrail: WDDL sweep point {k}/{len(futs)} ({p.label}) done", flush=True)
+        return out
 
 
 # --------------------------------------------------------------------------------------------- study

@@ -81,3 +81,57 @@ def tool_env() -> dict[str, str]:
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = KIT_NAME
     return env
+
+
+# ------------------------------------------------------------------------------------- the machine's tools
+
+TOOLS = {
+    "openroad": "OpenROAD (the routed block)", "sta": "OpenSTA (Liberty and block timing)",
+    "yosys": "Yosys (the block's synthesis)", "magic": "Magic (extraction, netgen LVS)",
+    "netgen": "netgen (LVS)", "ngspice": "ngspice (every bench)", "klayout": "KLayout (the kit's DRC/LVS)",
+    "iverilog": "Icarus Verilog (model checks)", "vvp": "Icarus Verilog's vvp (model checks)",
+}
+
+
+def machine_problems() -> list[str]:
+    """What this machine lacks of the tools and kit abrail runs (not served by a package registry): one
+    line each; empty when everything is there."""
+    import shutil
+    import subprocess
+
+    out: list[str] = []
+    try:
+        for f in (layer_properties, drc_rules_json, drc_runner, lvs_runner, magicrc, netgen_setup, stdcell_gds):
+            f()
+    except KitError as e:
+        out.append(str(e))
+    try:
+        exe = kit_python()
+        r = subprocess.run([exe, "-c", "import klayout.db, docopt"], capture_output=True, text=True)
+        if r.returncode != 0:
+            out.append(f"PYTHON_EXE={exe} cannot import klayout and docopt (the kit's run_drc.py / run_lvs.py)")
+    except KitError as e:
+        out.append(str(e))
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").exists():
+        out.append("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder (with its Makefile)")
+    for tool, what in TOOLS.items():
+        if shutil.which(tool) is None:
+            out.append(f"{tool} is not on PATH: {what}")
+    return out
+
+
+def main() -> int:
+    """`python -m abrail.technology.kit`: one line per missing tool or kit file; exit 1 if any."""
+    import sys
+
+    problems = machine_problems()
+    for p in problems:
+        print(f"abrail: {p}", file=sys.stderr)
+    if not problems:
+        print(f"machine: {KIT_NAME} kit, its runners, ORFS and {len(TOOLS)} tools found")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

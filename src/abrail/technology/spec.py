@@ -41,9 +41,30 @@ def routing() -> dict:
 def cell(name: str) -> CellSpec:
     cells = load()["cells"]
     if name not in cells:
-        raise AbrailError(f"cell {name} has no entry in {SPEC_PATH.name}: state its width there first")
+        raise AbrailError(f"unknown cell {name}: {SPEC_PATH.name} states {', '.join(cells)}")
     c = cells[name]
     return CellSpec(name, int(c["width_sites"]), c.get("kit_reference"), c.get("kit_reference_sites"))
+
+
+def pins(name: str) -> dict[str, str]:
+    """The cell's ports in order, each with its direction as the schematic's PININFO writes it (I, O, B)."""
+    cell(name)
+    own = load()["cells"][name].get("pins")
+    if not own:
+        raise AbrailError(f"slice_spec.toml: {name} states no pins (pins = {{ A = \"I\", ... }})")
+    bad = {p: d for p, d in own.items() if d not in ("I", "O", "B")}
+    if bad:
+        raise AbrailError(f"slice_spec.toml: {name} pins {bad}: a direction is I, O or B")
+    return dict(own)
+
+
+def verilog_inout(name: str) -> list[str]:
+    """Outputs the cell's Verilog model declares inout, which the spec states with the reason."""
+    own = load()["cells"].get(name, {})
+    ports = list(own.get("verilog_inout", []))
+    if ports and not own.get("verilog_inout_why"):
+        raise AbrailError(f"slice_spec.toml: {name} names verilog_inout without verilog_inout_why")
+    return ports
 
 
 ROUTE_DEFAULTS = {"router": "track", "route_seconds": 60.0, "tries_per_width": 20, "max_extra_slots": 4}
@@ -61,6 +82,9 @@ def row_plan(name: str) -> dict:
     for k in plan:
         if k in own:
             plan[k] = own[k]
+    t = plan["middle_tracks"]
+    if isinstance(t, bool) or not isinstance(t, int) or t < 1:
+        raise AbrailError(f"slice_spec.toml: {name} middle_tracks = {t!r}; the track count is a whole number >= 1")
     if plan["router"] not in ("track", "spine"):
         raise AbrailError(f"slice_spec.toml: {name} router must be 'track' or 'spine', not {plan['router']!r}")
     plan["floorplan"] = own.get("floorplan")
@@ -82,12 +106,21 @@ def static_cells() -> list[str]:
 
 
 def block_cells() -> list[str]:
-    """The cells the routed block uses (a cell states in_block = false, with the reason, to stay out)."""
+    """The cells the routed block uses (a cell states in_block = false, with the reason, to stay out). A
+    cell whose Metal2 enters the rail band (`rail_band_why`) cannot be in the block: the power grid's via
+    stacks on the rails would short it."""
     cells = load()["cells"]
     for n in cell_names():
         if cells[n].get("in_block", True) is False and not cells[n].get("not_in_block_why"):
             raise AbrailError(f"slice_spec.toml: {n} is kept out of the block without not_in_block_why")
+        if cells[n].get("in_block", True) and rail_band_why(n):
+            raise AbrailError(f"slice_spec.toml: {n} draws Metal2 in the rail band and cannot be in the block")
     return [n for n in cell_names() if cells[n].get("in_block", True)]
+
+
+def rail_band_why(name: str) -> str | None:
+    """Why the cell draws Metal2 within Mn.b of the rail band (speccheck), or None: it does not."""
+    return load()["cells"].get(name, {}).get("metal2_in_rail_band_why")
 
 
 def width_claim(name: str) -> str | None:

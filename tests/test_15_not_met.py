@@ -1,0 +1,89 @@
+"""Level 15: the one list of what is not met (src/abrail/report/brief.toml). Every row's status comes from
+the run's evidence; a met row comes back when its cause is removed; a release refuses while rows stand."""
+
+import pytest
+
+from abrail.report import not_met
+from abrail.technology import spec
+
+ROWS = not_met.rows()
+
+
+def _all_passed() -> not_met.Evidence:
+    """Evidence in which every test any row names ran and passed."""
+    names = list(not_met.BLOCK_TESTS)
+    for r in ROWS:
+        if r.get("probe") == "cell" and r["cell"] in spec.cell_names():
+            names += not_met.cell_checks(r["cell"])
+        if r.get("probe") == "tests":
+            names += not_met._expand(r["tests"])
+    for c in spec.static_cells():
+        names += [f"test_06_liberty.py::test_opensta_reads_the_library[{k}]" for k in ("typ", "slow", "fast")]
+        names += [f"test_06_liberty.py::test_arc_resimulation_within_tolerance[{c}-{k}]"
+                  for k in ("typ", "slow", "fast")]
+        names += [f"test_13_report.py::test_measured_slice_numbers_equal_the_spec[{c}]"]
+    return not_met.Evidence({f"tests/{n}": "passed" for n in names}, {})
+
+
+def test_rows_have_ids_and_words():
+    assert len(ROWS) > 30
+    for r in ROWS:
+        assert r["id"] and r["what"] and r["source"], r
+        assert r.get("probe") in (None, "cell", "tests", "block", "corner", "width", "figure"), r
+
+
+@pytest.mark.parametrize("row", ROWS, ids=[r["id"] for r in ROWS])
+def test_nothing_is_met_without_evidence(row):
+    s = not_met.evaluate(row, not_met.Evidence())
+    assert not s.met and s.why
+    if row.get("probe") is None:
+        assert s.why == "not built"
+
+
+def test_adlbl_in_the_block_is_met_and_comes_back_when_dropped(monkeypatch):
+    """The met row (the ADLBL in the routed block, every block test passed) stands again as soon as the
+    cell is dropped from the block, with the reason the spec gives."""
+    row = next(r for r in ROWS if r["id"] == "block.adlbl")
+    ev = _all_passed()
+    assert not_met.evaluate(row, ev).met
+    keep = spec.block_cells()
+    monkeypatch.setattr(spec, "block_cells", lambda: [c for c in keep if c != "abrail_adlbl_buf_1"])
+    s = not_met.evaluate(row, ev)
+    assert not s.met and s.why.startswith("not in the routed block")
+
+
+def test_a_failing_or_missing_test_makes_its_row_stand():
+    row = next(r for r in ROWS if r["id"] == "cell.inv_1")
+    ev = _all_passed()
+    assert not_met.evaluate(row, ev).met
+    node = "tests/test_04_signoff.py::test_kit_drc_clean[abrail_inv_1]"
+    ev.outcomes[node] = "failed"
+    assert not_met.evaluate(row, ev).why == "failing: test_04_signoff.py::test_kit_drc_clean[abrail_inv_1] ['failed']"
+    del ev.outcomes[node]
+    assert not_met.evaluate(row, ev).why.startswith("not measured")
+
+
+def test_a_cell_not_in_the_spec_is_not_built():
+    row = next(r for r in ROWS if r["id"] == "cell.sabl_buf_1")
+    assert "abrail_sabl_buf_1" not in spec.cell_names()
+    assert not_met.evaluate(row, _all_passed()).why == "not built"
+
+
+def test_figure_rows_at_their_limit():
+    """A figure at its limit is met, one step past it stands, on a maximum and on a minimum."""
+    row_max = {"id": "x", "what": "x", "source": "t", "probe": "figure", "figure": "f", "max": 0.002}
+    row_min = {"id": "y", "what": "y", "source": "t", "probe": "figure", "figure": "g", "min": 200.0}
+    assert not_met.evaluate(row_max, not_met.Evidence({}, {"f": 0.002})).met
+    assert not not_met.evaluate(row_max, not_met.Evidence({}, {"f": 0.0021})).met
+    assert not_met.evaluate(row_min, not_met.Evidence({}, {"g": 200.0})).met
+    assert not not_met.evaluate(row_min, not_met.Evidence({}, {"g": 199.9})).met
+    assert not_met.evaluate(row_max, not_met.Evidence()).why == "not measured (f)"
+
+
+def test_release_refuses_while_rows_stand(tmp_path, capsys):
+    ev = tmp_path / "evidence.json"
+    ev.write_text('{"outcomes": {}, "figures": {}}')
+    assert not_met.main(["--evidence", str(ev), "--release"]) == 1
+    out = capsys.readouterr().out
+    assert out.startswith(f"Not yet met: {len(ROWS)}\n")
+    assert not_met.main(["--evidence", str(ev)]) == 0

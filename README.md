@@ -6,11 +6,12 @@ Full-custom standard cells for the IHP SG13G2 open process, built to compare dua
 - cells drawn, signed off and in the routed block: `abrail_inv_1`, `abrail_buf_1` (static baseline, measured
   beside sg13g2_inv_1 / sg13g2_buf_1) and `abrail_wddl_buf_1` (WDDL buffer pair, mirror-symmetric slice);
 - the directional-latch buffer `abrail_adlbl_buf_1` drawn as a mirror-symmetric slice (52 sites, 49 devices)
-  under a floorplan stated in the spec, routed on Metal1 and Metal2 by the spine router, signed off (kit DRC
-  alone and in the abutment array, LVS with Magic and netgen, XOR, spec check), extracted, with the
-  capacitance of its sense-amplifier outputs and output rails reported, its handshake and energy bench run
-  on a chain of extracted cells, a Liberty cell from that bench and a LEF macro. It is not yet in the routed
-  block: OpenROAD places it but its detailed router finds no access point on RReq (slice_spec.toml);
+  under a floorplan stated in the spec, routed on Metal1 and Metal2 by the spine router with a Via2 landing
+  kept on every pin's own Metal2, signed off (kit DRC alone and in the abutment array, LVS with Magic and
+  netgen, XOR, spec check), extracted, its handshake and energy bench run on a chain of extracted cells, a
+  Liberty cell from that bench and a LEF macro. It is not in the routed block: its Metal2 levels beyond the
+  rows enter the band about the rails where a block's power grid lands its strap vias, which shorted them in
+  the block (slice_spec.toml states it; the not-met list carries it);
 - planted faults on every drawn cell (spacing, contact, swapped pins, spec edge, LEF pin, Liberty delay),
   and the ADLBL's own three (pass-transistor contact, ZT/ZF exchanged, NOR input cut) planted in its layout,
   each shown caught by its check;
@@ -21,13 +22,24 @@ Full-custom standard cells for the IHP SG13G2 open process, built to compare dua
 ## Set-up on a fresh machine
 
 ```
-make all     # installs the pinned Python packages into .venv, builds every cell, signs each off, writes reports/cells.md
+make all     # installs the pinned Python packages, builds and signs off every cell, runs the benches, writes reports/
 make test    # installs if needed, then runs the test suite (the same command CI runs)
 ```
 
-Needs what this machine kind provides: `PDK_ROOT` holding `ihp-sg13g2`, `PYTHON_EXE` (a Python with klayout
-and docopt, for the kit's `run_drc.py` / `run_lvs.py`) and Python 3.11 as `python3`. A missing kit is a clear
-error. Build output (GDS, DRC and LVS databases) goes to `build/`, which is never committed.
+Prerequisites, from this machine kind (not from a package registry): Python 3.11 as `python3` and Python 3.12
+(pyenv's, for klayout-pex's venv), `PDK_ROOT` holding `ihp-sg13g2`, `PYTHON_EXE` (a Python with klayout and
+docopt, for the kit's `run_drc.py` / `run_lvs.py`), `FLOW_HOME` (OpenROAD-flow-scripts) and on `PATH`
+openroad, sta, yosys, magic, netgen, ngspice, klayout, iverilog and vvp. `python -m abrail.technology.kit`
+checks them, one line for each that is missing; `make test` and `.ci/run` run that check first. The Python
+packages are a full pinned lock (`requirements.txt`, `requirements-kpex.txt`). On an 8-core machine `make
+install` takes about 1 minute, `make test` about 20 and `make all` about 25 (the ADLBL energy sweep is most of
+it). Build output (GDS, DRC and LVS databases) goes to `build/`, which is never committed.
+
+**What is not met.** `src/abrail/report/brief.toml` holds every row of the brief (cells x drives, corners,
+views, the block, Monte Carlo, the GF(2^4) inverter, the correlation analysis, the planted faults) and every
+goal figure of the open issues, each with its limit. Each row's status is computed from the last test run's
+evidence (`build/test/evidence.json`); the test run, `.ci/run` and `make all` print the rows still standing
+under `Not yet met: N`, and `make release` refuses while N > 0.
 
 ## The flow, by folder (`src/abrail/`)
 
@@ -35,13 +47,13 @@ error. Build output (GDS, DRC and LVS databases) goes to `build/`, which is neve
 |---|---|
 | `technology/` | `kit.py` (paths into `$PDK_ROOT`), `layers.py` (layer map read from the kit's `sg13g2.lyp`), `rules.py` (rule values read from the kit's DRC rule files, by the kit's rule names), `tech.py` (the `TECH` object every generator reads through), `slice_spec.toml` (the slice numbers, stated once) |
 | `netlists/` | `cells/*.cdl`: schematics written by hand, the LVS references; `circuit.py` reads them strictly |
-| `placement/` | `problem.py` (the grid model, floorplan included), `cpsat.py` (solver placer), `greedy.py` (greedy placer), `z3check.py` (independent re-check), `router.py` (CP-SAT track router: one Metal1 trunk per net), `grid_router.py` (the Metal1/Metal2 grid: levels, columns, primitives, spacing argument), `spine_router.py` (CP-SAT router on that grid with doglegs anywhere, for the ADLBL), `route_hints/` (the spine router's committed solutions, see below) |
+| `placement/` | `problem.py` (the grid model, floorplan included), `limits.py` (solver limits in counted units: CP-SAT deterministic time, z3 rlimit; "unknown" is an error), `cpsat.py` (solver placer), `greedy.py` (greedy placer), `z3check.py` (independent re-check), `router.py` (CP-SAT track router: one Metal1 trunk per net), `grid_router.py` (the Metal1/Metal2 grid: levels, columns, primitives, spacing argument), `spine_router.py` (CP-SAT router on that grid with doglegs anywhere, for the ADLBL), `route_hints/` (the spine router's committed solutions, see below) |
 | `layout/` | `geometry.py` (diffusion, contacts, gates, frame), `writer.py` (`create_cell_layout`: netlist to GDS), `patch.py` (same-net notches and minimum-area islands closed with the net's own metal) |
-| `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
+| `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it), `ports.py` (a cell's ports in spec, schematic, Verilog, Liberty and LEF, name by name and direction by direction), `block.py` (the routed block), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
 | `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order; `netcaps.py` (capacitance of schematic nets, internal ones found by their place in the circuit) |
 | `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage), `characterize.py` (NLDM), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep; `adlbl_chain_tb.v` runs the same chain on the Verilog model) |
-| `views/` | `lef.py` (LEF from the GDS, LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench), `verilog/` (models) |
-| `report/` | writes the reports: `first_release.py`, `cells.py`, `comparison.py`, `placement.py`, `energy_compare.py` |
+| `views/` | `lef.py` (LEF from the GDS: a pin's PORT is its net's Metal1, Via1 and Metal2; LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench), `verilog/` (models) |
+| `report/` | `brief.toml` and `not_met.py` (the one list of what is not met), and the reports: `first_release.py`, `cells.py`, `comparison.py`, `placement.py`, `energy_compare.py` |
 
 The ADLBL's routing model takes minutes to solve on one core, and its time varies. `python -m abrail.cli
 route-hint abrail_adlbl_buf_1` solves it anew with several workers and commits the solution with the record
