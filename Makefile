@@ -17,7 +17,8 @@ $(STAMP): requirements.txt requirements-kpex.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install --quiet --upgrade pip==23.2.1
 	$(PY) -m pip install --quiet -r requirements.txt
-	$(PY) -m pip install --quiet --no-deps --no-build-isolation -e .
+	# abrail itself from src/ by a .pth file (what an editable install does), so nothing is built or fetched
+	echo "$(CURDIR)/src" > "$$($(PY) -c 'import sysconfig; print(sysconfig.get_paths()["purelib"])')/abrail.pth"
 	$(PYTHON312) -m venv $(KPEX_VENV)
 	$(KPEX_VENV)/bin/python -m pip install --quiet -r requirements-kpex.txt
 	touch $(STAMP)

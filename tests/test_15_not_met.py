@@ -40,16 +40,19 @@ def test_nothing_is_met_without_evidence(row):
         assert s.why == "not built"
 
 
-def test_adlbl_in_the_block_is_met_and_comes_back_when_dropped(monkeypatch):
-    """The met row (the ADLBL in the routed block, every block test passed) stands again as soon as the
-    cell is dropped from the block, with the reason the spec gives."""
-    row = next(r for r in ROWS if r["id"] == "block.adlbl")
+def test_a_block_cell_is_met_and_comes_back_when_dropped(monkeypatch):
+    """A met row (the WDDL pair in the routed block, every block test passed) stands again as soon as the
+    cell is dropped from the block; the ADLBL's row stands with the reason the spec gives."""
+    row = {"id": "block.wddl", "what": "the WDDL pair in the block", "source": "test", "probe": "block",
+           "cell": "abrail_wddl_buf_1"}
     ev = _all_passed()
     assert not_met.evaluate(row, ev).met
     keep = spec.block_cells()
-    monkeypatch.setattr(spec, "block_cells", lambda: [c for c in keep if c != "abrail_adlbl_buf_1"])
+    monkeypatch.setattr(spec, "block_cells", lambda: [c for c in keep if c != "abrail_wddl_buf_1"])
     s = not_met.evaluate(row, ev)
-    assert not s.met and s.why.startswith("not in the routed block")
+    assert not s.met and s.why == "not in the routed block"
+    adlbl = not_met.evaluate(next(r for r in ROWS if r["id"] == "block.adlbl"), ev)
+    assert not adlbl.met and adlbl.why.startswith("not in the routed block: its Metal2 levels")
 
 
 def test_a_failing_or_missing_test_makes_its_row_stand():

@@ -1,4 +1,4 @@
-"""abrail command line: `abrail all` builds every cell, signs each off and writes reports/cells.md."""
+"""abrail command line (`python -m abrail.cli all`): builds every cell, signs each off and writes the reports."""
 
 from __future__ import annotations
 

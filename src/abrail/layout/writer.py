@@ -158,7 +158,7 @@ def _hint_record(plan: dict, cell: str) -> dict | None:
 
 def _route(plan: dict, geo: geometry.Geometry, pins: list[str], tracks: int, fresh: dict | None = None):
     """`fresh` ({"workers": n, "seconds": s}): solve the spine model anew, ignoring the committed hint (for
-    `abrail route-hint`, which then saves the solution)."""
+    `python -m abrail.cli route-hint`, which then saves the solution)."""
     if plan["router"] == "spine":
         from abrail.placement import spine_router
 
