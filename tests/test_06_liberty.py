@@ -105,7 +105,6 @@ def test_arcs_pins_and_leakage_follow_the_schematic(cell, corner):
     assert float(grp.attrs["cell_leakage_power"]) == pytest.approx(sum(values) / len(values), rel=1e-3)
 
 
-@pytest.mark.skipif("abrail_wddl_buf_1" not in STATIC, reason="the WDDL pair is not in the spec")
 def test_wddl_pair_has_two_positive_arcs_and_no_cross_arc():
     lib = liberty.parse_liberty(liberty.lib_path(CORNERS["typ"]).read_text())
     grp = lib.find("cell", "abrail_wddl_buf_1")[0]

@@ -91,7 +91,6 @@ def test_schematic_truth_table_equals_model(cell, tmp_path):
         assert got == {o: str(v) for o, v in table[code].items()}, (vec, got, table[code])
 
 
-@pytest.mark.skipif("abrail_wddl_buf_1" not in STATIC, reason="the WDDL pair is not in the spec")
 def test_wddl_pair_arcs():
     """The WDDL pair: AT -> ZT and AF -> ZF, both positive unate, the other rail held at 0; no cross arc."""
     arcs = functional.arcs(load_cell("abrail_wddl_buf_1"))

@@ -124,13 +124,13 @@ def extract(cell: str, gds: Path, schematic: Path, pins: list[str], engine: str,
             "ext2spice cthresh 0", "ext2spice subcircuit top on", "ext2spice format ngspice",
             f"ext2spice -o {cell}.magic.spice {cell}", "quit -noprompt", ""]))
         proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(script)],
-                              cwd=work, capture_output=True, text=True, env=env, timeout=300)
+                              cwd=work, capture_output=True, text=True, env=env, timeout=kit.HANG_GUARD_S)
         raw = work / f"{cell}.magic.spice"
     else:
         proc = subprocess.run([str(kpex_exe()), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds.resolve()),
                                "--cell", cell, "--schematic", str(schematic.resolve()), "--2.5D", "--mode", "CC",
                                "--out-dir", str(work / "kpex"), "-o", str(work / f"{cell}.kpex.spice")],
-                              cwd=work, capture_output=True, text=True, env=env, timeout=600)
+                              cwd=work, capture_output=True, text=True, env=env, timeout=kit.HANG_GUARD_S)
         raw = work / f"{cell}.kpex.spice"
     (work / "run.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or not raw.exists():

@@ -410,8 +410,8 @@ class SpineModel:
         return True
 
     def solve(self, seconds: float, workers: int = 1) -> GridRoute | None:
-        # a deterministic budget (the solver's own work units), several workers interleaved: the same
-        # source gives the same layout on every machine (limits.py)
+        # a deterministic budget (the solver's own work units, limits.py): with one worker (every build)
+        # the same source gives the same layout on every machine
         s = cpsat_solver(seconds, workers)
         s.parameters.log_search_progress = bool(os.environ.get("ABRAIL_ROUTE_LOG"))
         cell = self.su.g.problem.cell

@@ -183,7 +183,8 @@ def write_report(results: dict[Point, hs.BenchResult], kit_delay: dict[str, dict
                  floor: dict | None = None, png: Path | None = None, neighbours: Path | None = None) -> None:
     L: list[str] = ["# ADLBL buffer (abrail_adlbl_buf_1): handshake and energy balance", "",
                     f"Written by `abrail.simulation.adlbl_energy.write_report`; command: `{command}` "
-                    f"({runtime_s:.0f} s wall).", ""]
+                    "(its wall time is printed, not written here: it differs from run to run).", ""]
+    print(f"abrail: ADLBL energy study took {runtime_s:.0f} s wall", flush=True)
     any_r = next(iter(results.values()))
     L += [f"Netlist: `{Path(any_r.netlist).relative_to(ROOT) if Path(any_r.netlist).is_relative_to(ROOT) else any_r.netlist}`"
           f" as DUT; neighbours: {'the same netlist' if neighbours and Path(neighbours) == Path(any_r.netlist) else (neighbours or 'the hand-written schematic')}. Chain: behavioural source -> S -> DUT -> R -> "

@@ -456,7 +456,7 @@ def protocol_summary(results: dict[Point, BenchResult], corner: str) -> dict:
 def write_report(data: dict, out_md: Path, png: Path | None) -> None:
     L = ["# WDDL buffer pair (abrail_wddl_buf_1): protocol and energy balance", "",
          f"Written by `abrail.simulation.wddl_bench.run_study`; command: `{data['command']}` "
-         f"({data['runtime_s']:.0f} s wall, {data['jobs']} parallel ngspice runs).", "",
+         f"({data['jobs']} parallel ngspice runs).", "",
          "## Method", "",
          f"Extracted netlist ({data['engine']}) of the cell built from source, used as DUT and as both neighbours. "
          "Pipeline: behavioural driver (two PWL sources, spacer 00 in precharge, code word (AT, AF) = (d, not d) "

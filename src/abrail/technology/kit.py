@@ -9,6 +9,10 @@ from abrail.errors import KitError
 
 KIT_NAME = "ihp-sg13g2"
 
+HANG_GUARD_S = 1800
+"""A tool run (Magic, netgen, klayout-pex) still running after this long is taken as hung and stopped with an
+error. A guard against a hang, never a budget: no result depends on it (those tools take seconds here)."""
+
 
 def pdk_root() -> Path:
     """$PDK_ROOT, checked to hold ihp-sg13g2; a clear error otherwise."""

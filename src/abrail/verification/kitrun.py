@@ -113,7 +113,7 @@ def run_lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResu
     script.write_text("\n".join([f"gds read {gds.resolve()}", f"load {topcell}", "select top cell", "extract all",
                                   "ext2spice lvs", f"ext2spice -o layout.spice {topcell}", "quit -noprompt", ""]))
     proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), str(script)],
-                          cwd=run_dir, capture_output=True, text=True, env=env, timeout=600)
+                          cwd=run_dir, capture_output=True, text=True, env=env, timeout=kit.HANG_GUARD_S)
     (run_dir / "magic.log").write_text(proc.stdout + proc.stderr)
     layout = run_dir / "layout.spice"
     if not layout.exists():
@@ -123,7 +123,7 @@ def run_lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResu
     report = run_dir / "netgen.out"
     proc = subprocess.run(["netgen", "-batch", "lvs", f"{layout.name} {topcell}", f"{sch.name} {topcell}",
                            str(kit.netgen_setup()), report.name], cwd=run_dir, capture_output=True, text=True,
-                          env=env, timeout=600)
+                          env=env, timeout=kit.HANG_GUARD_S)
     (run_dir / "netgen.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
         raise ToolError(f"netgen wrote no report for {topcell}; see {run_dir}/netgen.log")

@@ -1,6 +1,6 @@
 # ADLBL buffer (abrail_adlbl_buf_1): handshake and energy balance
 
-Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy --netlist build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice --neighbours build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` (563 s wall).
+Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy --netlist build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice --neighbours build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` (402 s wall).
 
 Netlist: `build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` as DUT; neighbours: the same netlist. Chain: behavioural source -> S -> DUT -> R -> behavioural sink; separate supplies for DUT, S, R, environment. 35 random bits (seed 2008), the first 2 and the last 1 not counted; the counted part holds every transition 0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own handshake cycle for the same bit. NED = (Emax-Emin)/Emax and NSD = sigma/mean over all counted cycles of the point. repeat-change: mean energy of cycles that repeat the previous value minus that of cycles that change it (history, hazard 4). lag: second output rail minus the first falling (50 %); delay: DUT LReq rising to its first output rail falling.
 
@@ -8,55 +8,55 @@ Netlist: `build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` as DUT
 
 | heavy rail | load fF | complete | cycle ns | rail checks failed | function fails | E0 DUT | E1 DUT | diff DUT | NED DUT | NSD DUT | E0 DUT+nb | E1 DUT+nb | diff DUT+nb | NED DUT+nb | NSD DUT+nb | repeat-change DUT | repeat-change DUT+nb | lag ps (0/1) | delay ps (0/1) | min LReq-fall to RAck-rise ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| - | 2 | yes | 2.753 | 0/486 | 0 | 137.35 | 138.34 | +0.994 | 0.0076 | 0.0036 | 376.14 | 378.92 | +2.774 | 0.0078 | 0.0037 | -0.000 | -0.053 | 245/239 | 228/231 | 674 |
-| ZF | 4 | yes | 2.792 | 0/486 | 0 | 137.34 | 138.20 | +0.860 | 0.0066 | 0.0031 | 379.07 | 381.69 | +2.617 | 0.0073 | 0.0034 | +0.005 | -0.022 | 251/273 | 250/232 | 675 |
-| ZF | 8 | yes | 2.868 | 0/486 | 0 | 137.33 | 138.02 | +0.689 | 0.0055 | 0.0025 | 384.85 | 387.30 | +2.451 | 0.0069 | 0.0032 | -0.005 | -0.032 | 263/338 | 292/232 | 679 |
-| ZF | 14 | yes | 2.979 | 0/486 | 0 | 137.31 | 137.89 | +0.585 | 0.0046 | 0.0021 | 393.35 | 395.73 | +2.374 | 0.0064 | 0.0030 | -0.003 | -0.033 | 283/421 | 353/233 | 692 |
-| ZF | 20 | yes | 3.083 | 0/486 | 0 | 137.27 | 137.83 | +0.555 | 0.0043 | 0.0020 | 401.56 | 403.93 | +2.361 | 0.0064 | 0.0029 | -0.005 | -0.012 | 300/495 | 411/233 | 701 |
-| ZF | 26 | yes | 3.179 | 0/486 | 0 | 137.24 | 137.80 | +0.552 | 0.0051 | 0.0020 | 409.57 | 411.63 | +2.062 | 0.0073 | 0.0026 | +0.007 | +0.023 | 318/560 | 463/233 | 710 |
-| ZT | 4 | yes | 2.791 | 0/486 | 0 | 137.22 | 138.33 | +1.110 | 0.0084 | 0.0040 | 378.94 | 381.79 | +2.852 | 0.0080 | 0.0037 | -0.001 | -0.036 | 280/244 | 228/254 | 677 |
-| ZT | 8 | yes | 2.867 | 0/486 | 0 | 137.06 | 138.31 | +1.255 | 0.0094 | 0.0045 | 384.58 | 387.56 | +2.981 | 0.0081 | 0.0039 | -0.010 | -0.058 | 341/257 | 228/296 | 681 |
-| ZT | 14 | yes | 2.976 | 0/486 | 0 | 136.93 | 138.30 | +1.363 | 0.0102 | 0.0049 | 392.98 | 396.08 | +3.109 | 0.0083 | 0.0039 | -0.018 | -0.039 | 423/276 | 228/357 | 696 |
-| ZT | 20 | yes | 3.080 | 0/486 | 0 | 136.90 | 138.25 | +1.348 | 0.0101 | 0.0049 | 401.25 | 404.32 | +3.072 | 0.0080 | 0.0038 | -0.002 | -0.025 | 496/293 | 229/416 | 706 |
-| ZT | 26 | yes | 3.175 | 0/488 | 0 | 136.88 | 138.21 | +1.328 | 0.0104 | 0.0048 | 408.96 | 412.26 | +3.295 | 0.0094 | 0.0040 | -0.021 | -0.134 | 561/311 | 229/467 | 717 |
+| - | 2 | yes | 2.767 | 0/486 | 0 | 140.49 | 140.47 | -0.012 | 0.0008 | 0.0002 | 384.23 | 383.89 | -0.337 | 0.0016 | 0.0005 | -0.017 | -0.068 | 217/224 | 232/228 | 668 |
+| ZF | 4 | yes | 2.807 | 0/486 | 0 | 140.48 | 140.30 | -0.173 | 0.0018 | 0.0006 | 387.13 | 386.62 | -0.505 | 0.0018 | 0.0007 | -0.013 | -0.061 | 223/257 | 255/229 | 670 |
+| ZF | 8 | yes | 2.885 | 0/486 | 0 | 140.47 | 140.09 | -0.373 | 0.0033 | 0.0013 | 392.86 | 392.17 | -0.684 | 0.0024 | 0.0009 | -0.015 | -0.062 | 237/319 | 298/229 | 678 |
+| ZF | 14 | yes | 2.998 | 0/486 | 0 | 140.46 | 139.91 | -0.548 | 0.0045 | 0.0020 | 401.38 | 400.49 | -0.897 | 0.0029 | 0.0011 | -0.021 | -0.091 | 257/407 | 359/229 | 686 |
+| ZF | 20 | yes | 3.105 | 0/486 | 0 | 140.41 | 139.82 | -0.597 | 0.0049 | 0.0021 | 409.61 | 408.64 | -0.977 | 0.0029 | 0.0012 | -0.014 | -0.053 | 274/488 | 418/230 | 696 |
+| ZF | 26 | yes | 3.203 | 0/486 | 0 | 140.35 | 139.77 | -0.577 | 0.0048 | 0.0021 | 417.46 | 416.47 | -0.989 | 0.0030 | 0.0012 | -0.007 | -0.007 | 292/557 | 470/230 | 706 |
+| ZT | 4 | yes | 2.807 | 0/486 | 0 | 140.33 | 140.48 | +0.143 | 0.0016 | 0.0005 | 386.97 | 386.80 | -0.175 | 0.0011 | 0.0003 | -0.017 | -0.069 | 250/230 | 232/251 | 671 |
+| ZT | 8 | yes | 2.884 | 0/486 | 0 | 140.15 | 140.50 | +0.353 | 0.0030 | 0.0013 | 392.52 | 392.58 | +0.056 | 0.0007 | 0.0002 | -0.014 | -0.063 | 311/244 | 233/294 | 679 |
+| ZT | 14 | yes | 2.996 | 0/486 | 0 | 140.01 | 140.52 | +0.508 | 0.0042 | 0.0018 | 400.86 | 401.06 | +0.197 | 0.0011 | 0.0003 | -0.015 | -0.059 | 399/264 | 234/355 | 690 |
+| ZT | 20 | yes | 3.102 | 0/486 | 0 | 139.94 | 140.50 | +0.564 | 0.0047 | 0.0020 | 409.00 | 409.32 | +0.314 | 0.0014 | 0.0004 | -0.013 | -0.029 | 480/281 | 234/414 | 701 |
+| ZT | 26 | yes | 3.199 | 0/486 | 0 | 139.91 | 140.47 | +0.560 | 0.0045 | 0.0020 | 416.78 | 417.16 | +0.382 | 0.0016 | 0.0005 | -0.026 | -0.102 | 550/299 | 234/465 | 713 |
 
-Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5348 samples; lowest after precharge/hold 1.159 V (z_f, typ_ZF_26fF; limit 1.080 V), highest after evaluate -0.008 V (r_f, typ_bal_2fF; limit 0.120 V), lowest after evaluate (undershoot) -0.024 V, highest after precharge (overshoot) 1.226 V.
+Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5346 samples; lowest after precharge/hold 1.161 V (z_t, typ_ZT_26fF; limit 1.080 V), highest after evaluate -0.009 V (z_f, typ_ZF_26fF; limit 0.120 V), lowest after evaluate (undershoot) -0.019 V, highest after precharge (overshoot) 1.232 V.
 
 Drive: DUT delay (LReq rising to its first output rail falling, that rail at the load; R's input is on it too) against sg13g2_buf_1 (A falling to X falling, 50 ps input ramp, same capacitor):
 
 | load fF | 2 | 4 | 8 | 14 | 20 | 26 |
 |---|---|---|---|---|---|---|
-| ADLBL ps | 230 | 252 | 294 | 355 | 414 | 465 |
+| ADLBL ps | 230 | 253 | 296 | 357 | 416 | 467 |
 | sg13g2_buf_1 ps | 61 | 66 | 77 | 91 | 104 | 117 |
 
-The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 9.84 ps/fF, sg13g2_buf_1 2.35 ps/fF: the ADLBL's output drive is 0.24 of sg13g2_buf_1's.
+The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 9.93 ps/fF, sg13g2_buf_1 2.35 ps/fF: the ADLBL's output drive is 0.24 of sg13g2_buf_1's.
 
 ## slow (mos_ss, 1.08 V, 125 C)
 
 | heavy rail | load fF | complete | cycle ns | rail checks failed | function fails | E0 DUT | E1 DUT | diff DUT | NED DUT | NSD DUT | E0 DUT+nb | E1 DUT+nb | diff DUT+nb | NED DUT+nb | NSD DUT+nb | repeat-change DUT | repeat-change DUT+nb | lag ps (0/1) | delay ps (0/1) | min LReq-fall to RAck-rise ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| - | 2 | yes | 4.508 | 0/488 | 0 | 108.78 | 109.60 | +0.827 | 0.0080 | 0.0038 | 296.92 | 299.23 | +2.311 | 0.0088 | 0.0039 | -0.016 | -0.139 | 406/395 | 376/383 | 1035 |
-| ZF | 4 | yes | 4.573 | 0/488 | 0 | 108.76 | 109.46 | +0.710 | 0.0069 | 0.0032 | 299.35 | 301.53 | +2.179 | 0.0082 | 0.0036 | -0.011 | -0.097 | 417/453 | 413/384 | 1046 |
-| ZF | 8 | yes | 4.701 | 0/488 | 0 | 108.70 | 109.28 | +0.576 | 0.0057 | 0.0026 | 304.01 | 306.17 | +2.153 | 0.0080 | 0.0035 | +0.003 | -0.011 | 442/561 | 482/384 | 1065 |
-| ZF | 14 | yes | 4.887 | 0/488 | 0 | 108.65 | 109.11 | +0.461 | 0.0046 | 0.0021 | 310.97 | 313.07 | +2.101 | 0.0074 | 0.0034 | +0.004 | +0.002 | 478/703 | 582/385 | 1088 |
-| ZF | 20 | yes | 5.061 | 0/488 | 0 | 108.59 | 109.00 | +0.417 | 0.0043 | 0.0019 | 317.63 | 319.74 | +2.107 | 0.0075 | 0.0033 | -0.009 | -0.059 | 511/826 | 676/386 | 1107 |
-| ZF | 26 | yes | 5.220 | 0/488 | 0 | 108.52 | 108.96 | +0.436 | 0.0043 | 0.0020 | 323.86 | 326.13 | +2.268 | 0.0076 | 0.0035 | -0.014 | -0.092 | 546/931 | 758/386 | 1125 |
-| ZT | 4 | yes | 4.572 | 0/488 | 0 | 108.64 | 109.57 | +0.931 | 0.0089 | 0.0043 | 299.22 | 301.61 | +2.396 | 0.0088 | 0.0040 | -0.015 | -0.125 | 464/406 | 376/420 | 1047 |
-| ZT | 8 | yes | 4.699 | 0/488 | 0 | 108.48 | 109.52 | +1.038 | 0.0098 | 0.0048 | 303.92 | 306.26 | +2.346 | 0.0083 | 0.0038 | -0.003 | -0.046 | 569/430 | 377/489 | 1068 |
-| ZT | 14 | yes | 4.882 | 0/488 | 0 | 108.33 | 109.46 | +1.131 | 0.0107 | 0.0052 | 310.85 | 313.23 | +2.382 | 0.0084 | 0.0038 | +0.001 | -0.018 | 707/466 | 378/589 | 1089 |
-| ZT | 20 | yes | 5.055 | 0/488 | 0 | 108.24 | 109.40 | +1.155 | 0.0109 | 0.0053 | 317.57 | 319.93 | +2.359 | 0.0080 | 0.0037 | +0.007 | +0.024 | 828/499 | 378/684 | 1108 |
-| ZT | 26 | yes | 5.213 | 0/488 | 0 | 108.20 | 109.33 | +1.133 | 0.0108 | 0.0052 | 323.95 | 326.19 | +2.239 | 0.0077 | 0.0034 | +0.009 | +0.033 | 933/534 | 378/765 | 1126 |
+| - | 2 | yes | 4.531 | 0/488 | 0 | 111.42 | 111.42 | +0.001 | 0.0006 | 0.0002 | 303.64 | 303.45 | -0.190 | 0.0016 | 0.0005 | -0.019 | -0.109 | 354/366 | 386/379 | 1035 |
+| ZF | 4 | yes | 4.598 | 0/488 | 0 | 111.41 | 111.28 | -0.126 | 0.0018 | 0.0006 | 306.03 | 305.66 | -0.372 | 0.0023 | 0.0007 | -0.021 | -0.124 | 366/419 | 423/379 | 1045 |
+| ZF | 8 | yes | 4.731 | 0/488 | 0 | 111.38 | 111.10 | -0.280 | 0.0032 | 0.0013 | 310.69 | 310.24 | -0.448 | 0.0024 | 0.0008 | -0.019 | -0.108 | 392/520 | 493/380 | 1062 |
+| ZF | 14 | yes | 4.922 | 0/488 | 0 | 111.34 | 110.92 | -0.418 | 0.0044 | 0.0019 | 317.57 | 317.01 | -0.559 | 0.0026 | 0.0009 | -0.017 | -0.075 | 429/663 | 593/380 | 1085 |
+| ZF | 20 | yes | 5.103 | 0/488 | 0 | 111.28 | 110.81 | -0.474 | 0.0050 | 0.0021 | 324.24 | 323.70 | -0.545 | 0.0027 | 0.0009 | -0.019 | -0.087 | 463/799 | 689/381 | 1106 |
+| ZF | 26 | yes | 5.269 | 0/488 | 0 | 111.22 | 110.73 | -0.494 | 0.0050 | 0.0022 | 330.60 | 329.99 | -0.609 | 0.0026 | 0.0009 | -0.013 | -0.035 | 497/919 | 772/381 | 1126 |
+| ZT | 4 | yes | 4.597 | 0/488 | 0 | 111.30 | 111.41 | +0.104 | 0.0015 | 0.0005 | 305.96 | 305.76 | -0.197 | 0.0016 | 0.0004 | -0.015 | -0.070 | 407/378 | 387/416 | 1045 |
+| ZT | 8 | yes | 4.729 | 0/488 | 0 | 111.14 | 111.41 | +0.269 | 0.0029 | 0.0012 | 310.47 | 310.48 | +0.007 | 0.0011 | 0.0003 | -0.015 | -0.063 | 507/403 | 387/486 | 1063 |
+| ZT | 14 | yes | 4.918 | 0/488 | 0 | 110.99 | 111.40 | +0.405 | 0.0041 | 0.0018 | 317.25 | 317.38 | +0.133 | 0.0012 | 0.0003 | -0.008 | +0.005 | 649/441 | 388/585 | 1091 |
+| ZT | 20 | yes | 5.097 | 0/488 | 0 | 110.90 | 111.36 | +0.466 | 0.0046 | 0.0021 | 323.88 | 324.06 | +0.181 | 0.0013 | 0.0004 | -0.019 | -0.102 | 785/474 | 389/681 | 1115 |
+| ZT | 26 | yes | 5.261 | 0/488 | 0 | 110.85 | 111.33 | +0.477 | 0.0047 | 0.0021 | 330.23 | 330.39 | +0.157 | 0.0010 | 0.0003 | -0.010 | -0.020 | 905/509 | 389/764 | 1136 |
 
-Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5368 samples; lowest after precharge/hold 1.030 V (z_f, slow_ZF_26fF; limit 0.972 V), highest after evaluate -0.002 V (r_t, slow_ZF_26fF; limit 0.108 V), lowest after evaluate (undershoot) -0.021 V, highest after precharge (overshoot) 1.101 V.
+Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5368 samples; lowest after precharge/hold 1.039 V (z_t, slow_ZT_26fF; limit 0.972 V), highest after evaluate -0.007 V (r_t, slow_ZF_26fF; limit 0.108 V), lowest after evaluate (undershoot) -0.016 V, highest after precharge (overshoot) 1.108 V.
 
 Drive: DUT delay (LReq rising to its first output rail falling, that rail at the load; R's input is on it too) against sg13g2_buf_1 (A falling to X falling, 50 ps input ramp, same capacitor):
 
 | load fF | 2 | 4 | 8 | 14 | 20 | 26 |
 |---|---|---|---|---|---|---|
-| ADLBL ps | 380 | 416 | 486 | 585 | 680 | 761 |
+| ADLBL ps | 382 | 420 | 489 | 589 | 685 | 768 |
 | sg13g2_buf_1 ps | 87 | 97 | 113 | 136 | 159 | 181 |
 
-The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 16.00 ps/fF, sg13g2_buf_1 3.88 ps/fF: the ADLBL's output drive is 0.24 of sg13g2_buf_1's.
+The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 16.16 ps/fF, sg13g2_buf_1 3.88 ps/fF: the ADLBL's output drive is 0.24 of sg13g2_buf_1's.
 
 ## Planted faults (hazard 7, issue 7)
 

@@ -8,21 +8,9 @@ Width is the drawn prBoundary in 0.48 um sites; the kit column is the kit cell o
 | abrail_inv_1 | 3 | sg13g2_inv_1 (3) | 0 | match | pass | unique (closest sg13g2_inv_1 (MY), XOR 1.032 um2) | cpsat | 1 | 0 |
 | abrail_buf_1 | 5 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (R0), XOR 3.150 um2) | cpsat | 3 | 0 |
 | abrail_wddl_buf_1 | 8 | - | 0 | match | pass | unique (closest sg13g2_or2_2 (R0), XOR 8.657 um2) | cpsat | 6 | 4 |
-| abrail_adlbl_buf_1 | 52 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (MX), XOR 82.753 um2) | cpsat | 45 | 62 |
+| abrail_adlbl_buf_1 | 52 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (MX), XOR 83.368 um2) | cpsat | 45 | 58 |
 
 Abutment array (our cells with sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_fill_1; a normal row, a row mirrored about x sharing VDD, a normal row sharing VSS; our cells also flipped about y): kit DRC errors **0**.
 
 - abrail_buf_1 is 1 site(s) wider than sg13g2_buf_1: 4 sites place and route, but only with a Metal2 stub over pin A that leaves a block router no Via1 site (ORFS stopped with DRT-0073); with a Via1 site reserved on every pin, every 4-site placement fails to route in two middle tracks (z3 re-check: all four were tried).
 - abrail_adlbl_buf_1 is 48 site(s) wider than sg13g2_buf_1: no kit cell has its function: sg13g2_buf_1 is only its delay reference; it holds 49 devices (a latch, a pass transistor, two precharged outputs, a completion NOR and a C-element, each half mirrored), and its floorplan leaves routing slots for the 8 nets that cross the mirror line.
-
-## Stage times (s)
-
-| stage | seconds |
-|---|---|
-| abutment array DRC | 42.18 |
-| abutment array build | 0.06 |
-| cells (parallel, 4 workers) | 44.55 |
-| abrail_inv_1: drc 29.84, lvs 6.74, place_route_write 0.15, spec 0.0, xor 0.41 | 37.14 |
-| abrail_buf_1: drc 29.78, lvs 6.53, place_route_write 0.48, spec 0.0, xor 0.41 | 37.2 |
-| abrail_wddl_buf_1: drc 29.41, lvs 6.63, place_route_write 1.54, spec 0.0, xor 0.6 | 38.18 |
-| abrail_adlbl_buf_1: drc 30.39, lvs 0.59, place_route_write 12.24, spec 0.02, xor 1.22 | 44.46 |

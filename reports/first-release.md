@@ -2,10 +2,54 @@
 
 Made by `make all`; every number below comes from that run's files in the build folder, named in each section.
 
-Not in this release (open work, stated rather than left out):
+## What is not met
 
-- the ADLBL in the routed block: OpenROAD places it and global-routes the block, but its detailed router finds no access point on RReq (DRT-0073); the block Verilog chains it by its protocol and the block's LVS switches to netgen for it (issue 4)
-- drives 2 and 4, SABL, Monte Carlo, GF(2^4) inverter and correlation analysis
+The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/brief.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json):
+
+```
+Not yet met: 41
+- cell.inv_1: abrail_inv_1, static inverter beside sg13g2_inv_1, counted (brief): not measured: test_04_signoff.py::test_kit_drc_clean[abrail_inv_1] did not run
+- cell.buf_1: abrail_buf_1, static buffer beside sg13g2_buf_1, counted (brief): not measured: test_04_signoff.py::test_kit_drc_clean[abrail_buf_1] did not run
+- cell.wddl_buf_1: abrail_wddl_buf_1, WDDL pair at drive 1, counted (brief): not measured: test_04_signoff.py::test_kit_drc_clean[abrail_wddl_buf_1] did not run
+- cell.wddl_buf_2: abrail_wddl_buf_2, WDDL pair at drive 2, counted (brief, issue 21): not built
+- cell.wddl_buf_4: abrail_wddl_buf_4, WDDL pair at drive 4, counted (brief, issue 21): not built
+- cell.adlbl_buf_1: abrail_adlbl_buf_1, directional-latch buffer at drive 1, counted (in the routed block) (brief, issue 4): not measured: test_04_signoff.py::test_kit_drc_clean[abrail_adlbl_buf_1] did not run
+- cell.adlbl_buf_2: abrail_adlbl_buf_2, directional-latch buffer at drive 2, counted (brief, issue 22): not built
+- cell.adlbl_buf_4: abrail_adlbl_buf_4, directional-latch buffer at drive 4, counted (brief, issue 22): not built
+- cell.sabl_buf_1: abrail_sabl_buf_1, SABL buffer at drive 1, counted (brief, issue 20): not built
+- cell.sabl_buf_2: abrail_sabl_buf_2, SABL buffer at drive 2, counted (brief): not built
+- cell.sabl_buf_4: abrail_sabl_buf_4, SABL buffer at drive 4, counted (brief): not built
+- corner.typ: typ corner (mos_tt, 1.20 V, 25 C): Liberty and checks (brief): not measured: test_06_liberty.py::test_opensta_reads_the_library[typ] did not run
+- corner.slow: slow corner (mos_ss, 1.08 V, 125 C): Liberty and checks (brief): not measured: test_06_liberty.py::test_opensta_reads_the_library[slow] did not run
+- corner.fast: fast corner (mos_ff, 1.32 V, -40 C): Liberty and checks (issue 18): not built
+- views.lef: LEF regenerated equal to the committed one, agreeing with the GDS, every pin reachable (brief): not measured: test_08_lef.py::test_lef_regenerates_identical_to_committed did not run
+- views.liberty: Liberty regenerated equal to the committed files and read by OpenSTA (brief): not measured: test_06_liberty.py::test_liberty_regenerates_byte_identical did not run
+- block.adlbl: the ADLBL in the routed block (OpenROAD places and routes it; merged GDS DRC and LVS clean) (issue 4): not in the routed block: its Metal2 levels beyond the rows run within Mn.b of the rail band (0.145 um about each row edge), where ORFS lands its strap-to-rail via stacks before placement: in the block, the 8 instances were placed and routed DRC clean, but LVS (Magic + netgen) found the strap vias' Metal2 pads on its sT/AT wires (shorted to VDD/VSS); without those levels no floorplan tried routes (41-57 slots, the router names the crowded columns)
+- block.corners: the block timed at every corner the spec lists, with parasitics; SDC and limits from the spec (issue 17): not built
+- views.liberty_kit_conventions: Liberty in the kit's conventions (driver-shaped input, pin capacitance, leakage with gate current); the ADLBL's views complete (issue 18): not built
+- check.liberty_edges: every Liberty table type re-simulated, each gate failing just past its limit on each side and kind; check-liberty for users (issue 16): not built
+- fault.spacing_cut: a spacing cut below the rule is caught by the kit DRC, on every cell (brief): not measured: test_05_damage.py::test_metal1_space_cut_fails_drc[abrail_inv_1] did not run
+- fault.contact_removed: the only contact of a node removed is caught by LVS, on every cell (brief): not measured: test_05_damage.py::test_removed_only_contact_fails_lvs[abrail_inv_1] did not run
+- fault.inputs_swapped: two pins exchanged is caught by LVS, on every cell (brief): not measured: test_05_damage.py::test_swapped_pins_fail_lvs[abrail_inv_1] did not run
+- fault.lef_pin_moved: a LEF pin moved off its shape is caught, on every cell (brief): not measured: test_08_lef.py::test_moved_pin_rect_is_caught[abrail_inv_1] did not run
+- fault.liberty_halved: a Liberty delay halved is caught by the arc re-simulation, on every cell (brief): not measured: test_06_liberty.py::test_halved_delay_table_is_caught[abrail_inv_1] did not run
+- fault.adlbl_pass_contact: the ADLBL's pass-transistor contact removed: LVS mismatch and the handshake stops (brief): not measured: test_05_damage.py::test_adlbl_pass_contact_removed_fails_lvs_and_deadlocks did not run
+- fault.adlbl_outputs_exchanged: the ADLBL's ZT and ZF exchanged: LVS mismatch and the Verilog model disagrees (brief): not measured: test_05_damage.py::test_adlbl_outputs_exchanged_fail_lvs_and_the_model did not run
+- fault.adlbl_nor_cut: one completion-NOR input cut: the handshake hangs (brief): not measured: test_05_damage.py::test_adlbl_nor_input_cut_hangs_the_handshake did not run
+- study.mc_0.05: Monte Carlo on rail-capacitance ratios, variance 0.05, with device mismatch, per topology (brief, issue 23): not built
+- study.mc_0.08: Monte Carlo on rail-capacitance ratios, variance 0.08, with device mismatch, per topology (brief, issue 23): not built
+- study.mc_0.1: Monte Carlo on rail-capacitance ratios, variance 0.1, with device mismatch, per topology (brief, issue 23): not built
+- study.gf16_inverter: a 4-bit GF(2^4) inverter built from the winning slices (brief): not built
+- study.correlation: correlation analysis on the GF(2^4) inverter's own simulated current traces (brief): not built
+- study.one_bench: one dual-rail energy bench for every topology, with a small protocol adapter per topology (issue 19): not built
+- figure.buf_1_width: abrail_buf_1 at the kit's width (sg13g2_buf_1: 4 sites) (issue 24): not measured: test_13_report.py::test_measured_slice_numbers_equal_the_spec[abrail_buf_1] did not run
+- figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (issue 15): not measured (adlbl.ned_dut_max)
+- figure.adlbl_ned_fanout: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT+fanout) at every point (issue 15): not measured (adlbl.ned_dut_fanout_max)
+- figure.adlbl_de_equal_loads: extracted ADLBL: |dE| at 2/2 fF (fJ) (issue 15): not measured (adlbl.abs_de_2_2_fj)
+- figure.adlbl_margin: every timing margin of the ADLBL chain at slow (ps), no race of tens of ps (issue 14): not measured (adlbl.min_margin_slow_ps)
+- figure.bench_floor: the energy bench's floor: NED of the mirror-averaged extracted netlist (issue 14): not measured (adlbl.ned_floor)
+- figure.drive_ratio: drive x of every topology: delay slope over 2..26 fF within 0.8-1.25x that of sg13g2_buf_x (issue 21): not built
+```
 
 ## Slice numbers: spec and drawn
 
@@ -24,12 +68,12 @@ Abutment array with kit cells: kit DRC errors 0.
 
 From build/placement.json (details: placement.md). z3 (a): the saved placement satisfies the model; (b): one site narrower is UNSAT under the same track count.
 
-| slice | solver / greedy / bound sites | solver / bound | z3 (a) | z3 (b) | z3 s | greedy DRC / LVS |
-|---|---|---|---|---|---|---|
-| abrail_adlbl_buf_1 | 52 / 57 / 33 | 1.58 | pass | UNSAT | 22.862 | does not route |
-| abrail_buf_1 | 5 / 5 / 4 | 1.25 | pass | UNSAT | 0.053 | 0 / match |
-| abrail_inv_1 | 3 / 3 / 3 | 1.00 | pass | n/a | 0.033 | 0 / match |
-| abrail_wddl_buf_1 | 8 / 9 / 7 | 1.14 | pass | UNSAT | 0.273 | 0 / match |
+| slice | solver / greedy / bound sites | solver / bound | z3 (a) | z3 (b) | greedy DRC / LVS |
+|---|---|---|---|---|---|
+| abrail_adlbl_buf_1 | 52 / 57 / 33 | 1.58 | pass | UNSAT | does not route |
+| abrail_buf_1 | 5 / 5 / 4 | 1.25 | pass | UNSAT | 0 / match |
+| abrail_inv_1 | 3 / 3 / 3 | 1.00 | pass | n/a | 0 / match |
+| abrail_wddl_buf_1 | 8 / 9 / 7 | 1.14 | pass | UNSAT | 0 / match |
 
 ## INV and BUF against the kit
 
@@ -50,8 +94,8 @@ From build/wddl-energy.json (WDDL, abrail_wddl_buf_1.pex.spice) and build/adlbl_
 |---|---|---|---|---|---|---|
 | WDDL | typ | 19.52 | 54.83 | +35.306 | 0.6440 | 0.5008 |
 | WDDL | slow | 15.52 | 44.09 | +28.570 | 0.6480 | 0.5059 |
-| ADLBL | slow | 108.20 | 109.33 | +1.133 | 0.0108 | 0.0052 |
-| ADLBL | typ | 136.88 | 138.21 | +1.328 | 0.0104 | 0.0048 |
+| ADLBL | slow | 110.85 | 111.33 | +0.477 | 0.0047 | 0.0021 |
+| ADLBL | typ | 139.91 | 140.47 | +0.560 | 0.0045 | 0.0020 |
 
 ![NED against mismatch](energy-compare.png)
 
@@ -70,8 +114,8 @@ From build/views.json (details and the slice: adlbl-slice.md). Total capacitance
 
 | slice | engine | sT | sF | sT-sF aF (%) | ZT | ZF | ZT-ZF aF (%) |
 |---|---|---|---|---|---|---|---|
-| abrail_adlbl_buf_1 | kpex | 4.939 | 4.735 | +204.3 (4.14) | 2.470 | 2.581 | -111.6 (4.32) |
-| abrail_adlbl_buf_1 | magic | 7.731 | 7.342 | +388.5 (5.02) | 3.991 | 4.149 | -157.2 (3.79) |
+| abrail_adlbl_buf_1 | kpex | 4.751 | 4.773 | -22.4 (0.47) | 2.599 | 2.730 | -131.1 (4.80) |
+| abrail_adlbl_buf_1 | magic | 7.571 | 7.569 | +2.2 (0.03) | 4.288 | 4.470 | -182.0 (4.07) |
 
 ## Planted faults
 
@@ -94,40 +138,25 @@ Each damage is planted in a copy (`abrail.verification.damage.run_generic` and, 
 | two pins swapped | abrail_wddl_buf_1 | kit LVS | yes | pin labels AT and AF exchanged; LVS mismatch |
 | NWell edge off the spec | abrail_wddl_buf_1 | spec check | yes | NWell grown by 0.05 um in y; NWell edges: NWell drawn as ['(-0.24,1.7;-0.24,4.22;4.08,4.22;4.08,1.7)'], spec ['(-0.24,1.75;4.08,4.17)'] |
 | LEF pin moved off its layout shape | abrail_wddl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_wddl_buf_1.AT: LEF shape (1100,1795;1530,2005) is off the GDS Metal1 of net AT by 0.0903 um2 |
-| Metal1 space one grid step under M1.b | abrail_adlbl_buf_1 | kit DRC | yes | Metal1 grown by 0.005 um at (11.25,2.415;11.255,2.625): space 0.175 um; M1.b errors: 1 |
-| only contact of a node removed | abrail_adlbl_buf_1 | netgen LVS | yes | removed the only contact of the gate poly at (0.52,1.6;0.68,1.76); LVS mismatch |
+| Metal1 space one grid step under M1.b | abrail_adlbl_buf_1 | kit DRC | yes | Metal1 grown by 0.005 um at (10.64,1.995;10.645,2.205): space 0.175 um; M1.b errors: 1 |
+| only contact of a node removed | abrail_adlbl_buf_1 | netgen LVS | yes | removed the only contact of the gate poly at (0.52,1.18;0.68,1.34); LVS mismatch |
 | two pins swapped | abrail_adlbl_buf_1 | netgen LVS | yes | pin labels LReq and RAck exchanged; LVS mismatch |
 | NWell edge off the spec | abrail_adlbl_buf_1 | spec check | yes | NWell grown by 0.05 um in y; NWell edges: NWell drawn as ['(-0.24,1.7;-0.24,4.22;25.2,4.22;25.2,1.7)'], spec ['(-0.24,1.75;25.2,4.17)'] |
-| LEF pin moved off its layout shape | abrail_adlbl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_adlbl_buf_1.AT: LEF shape (1725,2415;1935,3155) is off the GDS Metal1 of net AT by 0.1554 um2 |
+| LEF pin moved off its layout shape | abrail_adlbl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_adlbl_buf_1.AT: LEF shape (1685,2945;1975,3155) is off the GDS Metal1 of net AT by 0.0609 um2 |
 | Liberty delay halved | abrail_inv_1 | arc re-simulation | yes | A->Y cell_rise: Liberty 0.1289 ns vs simulated 0.2579 ns (-50%) |
 | Liberty delay halved | abrail_buf_1 | arc re-simulation | yes | A->X cell_rise: Liberty 0.1339 ns vs simulated 0.2693 ns (-50%) |
 | Liberty delay halved | abrail_wddl_buf_1 | arc re-simulation | yes | AT->ZT cell_rise: Liberty 0.1414 ns vs simulated 0.2845 ns (-50%) |
-| Liberty delay halved | abrail_adlbl_buf_1 | arc re-simulation | yes | LReq->ZT cell_fall at 11 fF: Liberty 0.1633 ns vs simulated 0.3267 ns (-50%) |
-| pass transistor's only contact removed | abrail_adlbl_buf_1 | netgen LVS | yes | MN_pass_C: removed 1 contact(s) of the gate poly at (12.48, 0.73): ['(12.4,2.44;12.56,2.6)']; LVS mismatch |
+| Liberty delay halved | abrail_adlbl_buf_1 | arc re-simulation | yes | LReq->ZT cell_fall at 11 fF: Liberty 0.1623 ns vs simulated 0.3246 ns (-50%) |
+| pass transistor's only contact removed | abrail_adlbl_buf_1 | netgen LVS | yes | MN_pass_C: removed 1 contact(s) of the gate poly at (12.48, 0.73): ['(12.4,1.6;12.56,1.76)']; LVS mismatch |
 | pass transistor's only contact removed | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_19'] leak to VSS; deadlock: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
 | ZT and ZF outputs exchanged | abrail_adlbl_buf_1 | netgen LVS | yes | pin labels ZT and ZF exchanged; LVS mismatch |
 | ZT and ZF outputs exchanged | abrail_adlbl_buf_1 | extracted bench vs Verilog model | yes | 8 function failures, 16 disagreements with the model over 8 cycles |
-| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | netgen LVS | yes | MP_nor1_T: removed 1 contact(s) of the gate poly at (8.16, 3.05): ['(8.08,1.18;8.24,1.34)']; MP_nor2_F: removed 1 contact(s) of the gate poly at (16.26, 3.05): ['(16.18,1.6;16.34,1.76)']; MN_nor_T: removed 1 contact(s) of the gate poly at (7.62, 0.63): ['(7.54,1.18;7.7,1.34)']; LVS mismatch |
-| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_19', 'int_20', 'int_23'] leak to VDD; deadlock: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.520 ns |
+| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | netgen LVS | yes | MP_nor1_T: removed 1 contact(s) of the gate poly at (8.16, 3.05): ['(8.08,1.18;8.24,1.34)']; MP_nor2_F: removed 1 contact(s) of the gate poly at (16.26, 3.05): ['(16.18,2.02;16.34,2.18)']; MN_nor_T: removed 1 contact(s) of the gate poly at (7.62, 0.63): ['(7.54,1.18;7.7,1.34)']; LVS mismatch |
+| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_19', 'int_20', 'int_25'] leak to VDD; deadlock: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.518 ns |
 | cut NOR input ZF, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.049 ns |
 | cut NOR input ZF, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the NOR becomes an inverter of the other rail and the chain keeps running with correct data (hazard 7); LVS of the layout sees the cut (the layout rows above) |
 | pass transistor gate cut, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
 | pass transistor gate cut, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the pass transistor stays on, which still discharges the second rail; LVS of the layout sees the cut |
 | outputs ZT and ZF exchanged | abrail_adlbl_buf_1 schematic (adlbl_outputs_swapped.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | 8 cycles, function failures 8, model disagreements 16 |
 
-## Main-job stage times
-
-Wall seconds of each stage of `make all` in this run.
-
-| stage | seconds |
-|---|---|
-| cells: build, DRC, LVS, XOR, spec, abutment | 87 |
-| views: extraction, functional, Liberty, LEF, block | 492 |
-| placement study: z3, greedy, bound | 142 |
-| WDDL bench and energy sweep | 62 |
-| ADLBL handshake bench and energy sweep (extracted chain) | 564 |
-| planted faults | 39 |
-| ADLBL layout faults (LVS, extracted bench) | 71 |
-| total | 1456 |
-
-CI (`.ci/run`: install, then `make test`) prints its own stage table at the end of its log.
+Stage times are printed by the main job and by CI, never written here (they differ from run to run).
