@@ -7,6 +7,7 @@ study simulates the klayout-pex netlist and reports Magic's beside it.
 
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -31,11 +32,12 @@ class Extracted:
     caps_fF: dict[tuple[str, str], float] = field(default_factory=dict)  # unordered net pair -> total C
 
     def total_fF(self, net: str) -> float:
-        return round(sum(c for (a, b), c in self.caps_fF.items() if net in (a, b)), 4)
+        # math.fsum: exact, so the sum does not depend on the order the extractor wrote the capacitors in
+        return round(math.fsum(c for (a, b), c in self.caps_fF.items() if net in (a, b)), 4)
 
     def coupling_fF(self, net: str) -> float:
         """Capacitance from `net` to other signal nets (not to VDD/VSS)."""
-        return round(sum(c for (a, b), c in self.caps_fF.items()
+        return round(math.fsum(c for (a, b), c in self.caps_fF.items()
                          if net in (a, b) and (b if a == net else a) not in SUPPLIES), 4)
 
 
@@ -60,7 +62,7 @@ def _parse(text: str, cell: str) -> tuple[list[str], list[str], dict[tuple[str, 
     lines = join_continuations(text)
     ports: list[str] | None = None
     body: list[str] = []
-    caps: dict[tuple[str, str], float] = {}
+    parts: dict[tuple[str, str], list[float]] = {}
     for ln in lines:
         w = ln.split()
         if not w:
@@ -79,9 +81,11 @@ def _parse(text: str, cell: str) -> tuple[list[str], list[str], dict[tuple[str, 
             a, b = sorted(re.sub(r"\\?\$(\d+)", r"int_\1", t) for t in (w[1], w[2]))
             val = _value_fF(w[3])
             if a != b:
-                caps[(a, b)] = round(caps.get((a, b), 0.0) + val, 6)
+                parts.setdefault((a, b), []).append(val)
     if ports is None:
         raise ToolError(f"no .subckt {cell} in the extracted netlist")
+    # exact sums (math.fsum), independent of the order the extractor wrote the capacitors in
+    caps = {k: round(math.fsum(v), 6) for k, v in sorted(parts.items())}
     return ports, body, caps
 
 

@@ -13,6 +13,7 @@ every other net), in fF.
 
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -126,5 +127,5 @@ def net_caps_fF(schematic: Circuit, path: Path, nets: list[str]) -> dict[str, fl
     for net, en in names.items():
         if en in SUPPLIES and net not in SUPPLIES:
             raise NetlistError(f"{net} matched a supply")
-        out[net] = sum(c for a, b, c in ex.caps_fF if (a == en) != (b == en))
+        out[net] = math.fsum(c for a, b, c in ex.caps_fF if (a == en) != (b == en))  # exact: order-free
     return out

@@ -54,7 +54,8 @@ def write(wddl_json: Path, adlbl_json: Path, out_md: Path, command: str) -> None
     for ax, corner in zip(axes, ("typ", "slow")):
         for topo, style in (("WDDL", "-"), ("ADLBL", "--")):
             for supply, marker in (("DUT", "o"), ("DUT+neighbours", "s")):
-                pts = sorted((r["heavy_fF"], r["NED"]) for r in rows if r["topology"] == topo
+                # the table's numbers (4 decimals), so the picture is the same whenever the table is
+                pts = sorted((r["heavy_fF"], round(r["NED"], 4)) for r in rows if r["topology"] == topo
                              and r["corner"] == corner and r["supply"] == supply and r["load_heavy_rail"] in ("ZT", "-"))
                 if pts:
                     ax.plot([p[0] for p in pts], [p[1] for p in pts], style, marker=marker, ms=3,

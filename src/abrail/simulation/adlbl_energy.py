@@ -298,7 +298,8 @@ def plot(results: dict[Point, hs.BenchResult], png: Path) -> Path | None:
                 continue
             x = [p.load_fF for p in pts]
             for ax, key in zip(axes, ("dut", "dut+nb")):
-                ax.plot(x, [abs(results[p].energy_stats(key)["diff_fJ"]) for p in pts], style,
+                # the table's numbers (3 decimals), so the picture is the same whenever the table is
+                ax.plot(x, [round(abs(results[p].energy_stats(key)["diff_fJ"]), 3) for p in pts], style,
                         label=f"{corner} {heavy} heavy", ms=3)
     for ax, title in zip(axes, ("DUT supply", "DUT + neighbours")):
         ax.set_title(title)

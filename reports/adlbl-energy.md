@@ -1,6 +1,6 @@
 # ADLBL buffer (abrail_adlbl_buf_1): handshake and energy balance
 
-Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy --netlist build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice --neighbours build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` (402 s wall).
+Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy --netlist build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice --neighbours build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` (its wall time is printed, not written here: it differs from run to run).
 
 Netlist: `build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` as DUT; neighbours: the same netlist. Chain: behavioural source -> S -> DUT -> R -> behavioural sink; separate supplies for DUT, S, R, environment. 35 random bits (seed 2008), the first 2 and the last 1 not counted; the counted part holds every transition 0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own handshake cycle for the same bit. NED = (Emax-Emin)/Emax and NSD = sigma/mean over all counted cycles of the point. repeat-change: mean energy of cycles that repeat the previous value minus that of cycles that change it (history, hazard 4). lag: second output rail minus the first falling (50 %); delay: DUT LReq rising to its first output rail falling.
 

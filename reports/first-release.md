@@ -7,42 +7,27 @@ Made by `make all`; every number below comes from that run's files in the build 
 The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/brief.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json):
 
 ```
-Not yet met: 41
-- cell.inv_1: abrail_inv_1, static inverter beside sg13g2_inv_1, counted (brief): not measured: test_04_signoff.py::test_kit_drc_clean[abrail_inv_1] did not run
-- cell.buf_1: abrail_buf_1, static buffer beside sg13g2_buf_1, counted (brief): not measured: test_04_signoff.py::test_kit_drc_clean[abrail_buf_1] did not run
-- cell.wddl_buf_1: abrail_wddl_buf_1, WDDL pair at drive 1, counted (brief): not measured: test_04_signoff.py::test_kit_drc_clean[abrail_wddl_buf_1] did not run
+Not yet met: 26
 - cell.wddl_buf_2: abrail_wddl_buf_2, WDDL pair at drive 2, counted (brief, issue 21): not built
 - cell.wddl_buf_4: abrail_wddl_buf_4, WDDL pair at drive 4, counted (brief, issue 21): not built
-- cell.adlbl_buf_1: abrail_adlbl_buf_1, directional-latch buffer at drive 1, counted (in the routed block) (brief, issue 4): not measured: test_04_signoff.py::test_kit_drc_clean[abrail_adlbl_buf_1] did not run
+- cell.adlbl_buf_1: abrail_adlbl_buf_1, directional-latch buffer at drive 1, counted (in the routed block) (brief, issue 4): not in the routed block: its Metal2 levels beyond the rows run within Mn.b of the rail band (0.145 um about each row edge), where ORFS lands its strap-to-rail via stacks before placement: in the block, the 8 instances were placed and routed DRC clean, but LVS (Magic + netgen) found the strap vias' Metal2 pads on its sT/AT wires (shorted to VDD/VSS); without those levels no floorplan tried routes (41-57 slots, the router names the crowded columns)
 - cell.adlbl_buf_2: abrail_adlbl_buf_2, directional-latch buffer at drive 2, counted (brief, issue 22): not built
 - cell.adlbl_buf_4: abrail_adlbl_buf_4, directional-latch buffer at drive 4, counted (brief, issue 22): not built
 - cell.sabl_buf_1: abrail_sabl_buf_1, SABL buffer at drive 1, counted (brief, issue 20): not built
 - cell.sabl_buf_2: abrail_sabl_buf_2, SABL buffer at drive 2, counted (brief): not built
 - cell.sabl_buf_4: abrail_sabl_buf_4, SABL buffer at drive 4, counted (brief): not built
-- corner.typ: typ corner (mos_tt, 1.20 V, 25 C): Liberty and checks (brief): not measured: test_06_liberty.py::test_opensta_reads_the_library[typ] did not run
-- corner.slow: slow corner (mos_ss, 1.08 V, 125 C): Liberty and checks (brief): not measured: test_06_liberty.py::test_opensta_reads_the_library[slow] did not run
 - corner.fast: fast corner (mos_ff, 1.32 V, -40 C): Liberty and checks (issue 18): not built
-- views.lef: LEF regenerated equal to the committed one, agreeing with the GDS, every pin reachable (brief): not measured: test_08_lef.py::test_lef_regenerates_identical_to_committed did not run
-- views.liberty: Liberty regenerated equal to the committed files and read by OpenSTA (brief): not measured: test_06_liberty.py::test_liberty_regenerates_byte_identical did not run
 - block.adlbl: the ADLBL in the routed block (OpenROAD places and routes it; merged GDS DRC and LVS clean) (issue 4): not in the routed block: its Metal2 levels beyond the rows run within Mn.b of the rail band (0.145 um about each row edge), where ORFS lands its strap-to-rail via stacks before placement: in the block, the 8 instances were placed and routed DRC clean, but LVS (Magic + netgen) found the strap vias' Metal2 pads on its sT/AT wires (shorted to VDD/VSS); without those levels no floorplan tried routes (41-57 slots, the router names the crowded columns)
 - block.corners: the block timed at every corner the spec lists, with parasitics; SDC and limits from the spec (issue 17): not built
 - views.liberty_kit_conventions: Liberty in the kit's conventions (driver-shaped input, pin capacitance, leakage with gate current); the ADLBL's views complete (issue 18): not built
 - check.liberty_edges: every Liberty table type re-simulated, each gate failing just past its limit on each side and kind; check-liberty for users (issue 16): not built
-- fault.spacing_cut: a spacing cut below the rule is caught by the kit DRC, on every cell (brief): not measured: test_05_damage.py::test_metal1_space_cut_fails_drc[abrail_inv_1] did not run
-- fault.contact_removed: the only contact of a node removed is caught by LVS, on every cell (brief): not measured: test_05_damage.py::test_removed_only_contact_fails_lvs[abrail_inv_1] did not run
-- fault.inputs_swapped: two pins exchanged is caught by LVS, on every cell (brief): not measured: test_05_damage.py::test_swapped_pins_fail_lvs[abrail_inv_1] did not run
-- fault.lef_pin_moved: a LEF pin moved off its shape is caught, on every cell (brief): not measured: test_08_lef.py::test_moved_pin_rect_is_caught[abrail_inv_1] did not run
-- fault.liberty_halved: a Liberty delay halved is caught by the arc re-simulation, on every cell (brief): not measured: test_06_liberty.py::test_halved_delay_table_is_caught[abrail_inv_1] did not run
-- fault.adlbl_pass_contact: the ADLBL's pass-transistor contact removed: LVS mismatch and the handshake stops (brief): not measured: test_05_damage.py::test_adlbl_pass_contact_removed_fails_lvs_and_deadlocks did not run
-- fault.adlbl_outputs_exchanged: the ADLBL's ZT and ZF exchanged: LVS mismatch and the Verilog model disagrees (brief): not measured: test_05_damage.py::test_adlbl_outputs_exchanged_fail_lvs_and_the_model did not run
-- fault.adlbl_nor_cut: one completion-NOR input cut: the handshake hangs (brief): not measured: test_05_damage.py::test_adlbl_nor_input_cut_hangs_the_handshake did not run
 - study.mc_0.05: Monte Carlo on rail-capacitance ratios, variance 0.05, with device mismatch, per topology (brief, issue 23): not built
 - study.mc_0.08: Monte Carlo on rail-capacitance ratios, variance 0.08, with device mismatch, per topology (brief, issue 23): not built
 - study.mc_0.1: Monte Carlo on rail-capacitance ratios, variance 0.1, with device mismatch, per topology (brief, issue 23): not built
 - study.gf16_inverter: a 4-bit GF(2^4) inverter built from the winning slices (brief): not built
 - study.correlation: correlation analysis on the GF(2^4) inverter's own simulated current traces (brief): not built
 - study.one_bench: one dual-rail energy bench for every topology, with a small protocol adapter per topology (issue 19): not built
-- figure.buf_1_width: abrail_buf_1 at the kit's width (sg13g2_buf_1: 4 sites) (issue 24): not measured: test_13_report.py::test_measured_slice_numbers_equal_the_spec[abrail_buf_1] did not run
+- figure.buf_1_width: abrail_buf_1 at the kit's width (sg13g2_buf_1: 4 sites) (issue 24): 5 sites drawn, the goal is at most 4
 - figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (issue 15): not measured (adlbl.ned_dut_max)
 - figure.adlbl_ned_fanout: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT+fanout) at every point (issue 15): not measured (adlbl.ned_dut_fanout_max)
 - figure.adlbl_de_equal_loads: extracted ADLBL: |dE| at 2/2 fF (fJ) (issue 15): not measured (adlbl.abs_de_2_2_fj)

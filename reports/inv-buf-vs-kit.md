@@ -72,7 +72,7 @@ What costs the difference where it exceeds 5 %: abrail_inv_1 uses the kit's devi
 | abrail_wddl_buf_1 | ZT | 0.7492 | 0.4524 | 0.473 | 0.2727 |
 | abrail_wddl_buf_1 | ZF | 0.7492 | 0.4524 | 0.473 | 0.2727 |
 | abrail_adlbl_buf_1 | ZT | 4.2882 | 3.7116 | 2.5989 | 2.0743 |
-| abrail_adlbl_buf_1 | ZF | 4.4701 | 3.7421 | 2.73 | 2.1088 |
+| abrail_adlbl_buf_1 | ZF | 4.4702 | 3.7422 | 2.73 | 2.1088 |
 | abrail_adlbl_buf_1 | LAck | 10.0151 | 7.4157 | 6.8841 | 4.5317 |
 | abrail_adlbl_buf_1 | RReq | 9.6146 | 7.882 | 6.1133 | 4.597 |
 

@@ -1,6 +1,6 @@
 # WDDL buffer pair (abrail_wddl_buf_1): protocol and energy balance
 
-Written by `abrail.simulation.wddl_bench.run_study`; command: `make all` (31 s wall, 2 parallel ngspice runs).
+Written by `abrail.simulation.wddl_bench.run_study`; command: `make all` (2 parallel ngspice runs).
 
 ## Method
 
