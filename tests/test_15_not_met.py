@@ -90,3 +90,20 @@ def test_release_refuses_while_rows_stand(tmp_path, capsys):
     out = capsys.readouterr().out
     assert out.startswith(f"Not yet met: {len(ROWS)}\n")
     assert not_met.main(["--evidence", str(ev)]) == 0
+
+
+def test_main_job_figures_feed_their_rows(tmp_path):
+    """The ADLBL sweep's rows give the largest DUT NED and the largest |dE| at 2/2 fF; the not-met rows read
+    them from build/figures.json (a test's own figure would win)."""
+    from abrail import cli
+
+    rows = [{"supply": "DUT", "heavy_fF": 2.0, "NED": 0.0006, "dE_fJ": -0.012},
+            {"supply": "DUT", "heavy_fF": 26.0, "NED": 0.0049, "dE_fJ": 0.61},
+            {"supply": "DUT+neighbours", "heavy_fF": 26.0, "NED": 0.009, "dE_fJ": 2.0}]
+    out = tmp_path / "figures.json"
+    cli._write_figures({"rows": rows}, out)
+    ev = not_met.Evidence.read(tmp_path / "no-evidence.json", out)
+    assert ev.figures == {"adlbl.ned_dut_max": 0.0049, "adlbl.abs_de_2_2_fj": 0.012}
+    by_id = {r["id"]: r for r in ROWS}
+    assert not_met.evaluate(by_id["figure.adlbl_de_equal_loads"], ev).met
+    assert not_met.evaluate(by_id["figure.adlbl_ned_dut"], ev).why == "adlbl.ned_dut_max = 0.0049, the goal is at most 0.002"

@@ -53,6 +53,7 @@ def _main_job(args) -> int:
                      ["--out", str(reports), "--netlist", str(adlbl_pex), "--neighbours", str(adlbl_pex)])
     adlbl_slice.write(views, results, reports / "adlbl-slice.md", "make all")
     adlbl_json = adlbl_energy.BUILD / "adlbl-energy.json"
+    _write_figures(json.loads(adlbl_json.read_text()), args.build / "figures.json")
     energy_compare.write(args.build / "wddl-energy.json", adlbl_json, reports / "energy-compare.md", "make all")
     names = spec.cell_names()
     damages = stage("planted faults", damage.run_generic, names, args.build / "cells", args.build / "damage",
@@ -77,6 +78,16 @@ def _main_job(args) -> int:
               file=sys.stderr)
         return 1
     return 0
+
+
+def _write_figures(adlbl: dict, out: Path) -> None:
+    """The goal figures of the not-met list that the main job measures (brief.toml): from the ADLBL sweep
+    on its extracted netlist (every point, typ and slow, both orientations), the largest NED of the DUT
+    supply and the largest |dE| of the DUT at equal 2/2 fF loads."""
+    dut = [r for r in adlbl["rows"] if r["supply"] == "DUT"]
+    figures = {"adlbl.ned_dut_max": round(max(r["NED"] for r in dut), 6),
+               "adlbl.abs_de_2_2_fj": round(max(abs(r["dE_fJ"]) for r in dut if r["heavy_fF"] == 2.0), 6)}
+    out.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -3,7 +3,8 @@
 found built.
 
 Evidence is build/test/evidence.json, written at the end of every test session (tests/conftest.py): the
-outcome of every test that ran (node id -> passed / failed / skipped) and the figures tests recorded. A row
+outcome of every test that ran (node id -> passed / failed / skipped) and the figures tests recorded; and
+build/figures.json, the figures `make all` measured (the ADLBL energy sweep on its extracted netlist). A row
 stands (is not met) when its probe finds it not built, not measured, failing or outside its limit; it is met
 only when the evidence shows it. `python -m abrail.report.not_met` prints the rows still standing under a
 line `Not yet met: N`; with `--release` it exits 1 while N > 0 (the Makefile's release target).
@@ -24,6 +25,7 @@ from abrail.technology import spec
 BRIEF = Path(__file__).with_name("brief.toml")
 ROOT = Path(__file__).resolve().parents[3]
 EVIDENCE = ROOT / "build" / "test" / "evidence.json"
+MAIN_JOB_FIGURES = ROOT / "build" / "figures.json"  # figures `make all` measured (the energy sweeps)
 LIB_FILES = {"typ": "abrail_typ_1p20V_25C.lib", "slow": "abrail_slow_1p08V_125C.lib",
              "fast": "abrail_fast_1p32V_m40C.lib"}
 
@@ -34,11 +36,12 @@ class Evidence:
     figures: dict[str, float] = field(default_factory=dict)
 
     @classmethod
-    def read(cls, path: Path = EVIDENCE) -> "Evidence":
-        if not path.exists():
-            return cls()
-        data = json.loads(path.read_text())
-        return cls(dict(data.get("outcomes", {})), dict(data.get("figures", {})))
+    def read(cls, path: Path = EVIDENCE, main_job: Path = MAIN_JOB_FIGURES) -> "Evidence":
+        """The test run's evidence, with the figures the main job measured (a test's figure wins)."""
+        data = json.loads(path.read_text()) if path.exists() else {}
+        figures = json.loads(main_job.read_text()) if main_job.exists() else {}
+        figures.update(data.get("figures", {}))
+        return cls(dict(data.get("outcomes", {})), figures)
 
     def find(self, name: str) -> list[str]:
         """Outcomes of the tests called `name` (file::function[params], params in any order)."""
