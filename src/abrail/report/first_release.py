@@ -151,7 +151,8 @@ def render(build: Path, command: str, damages: list[Outcome], adlbl_json: Path, 
          "## What is not met", "",
          "The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/"
          "brief.toml, computed by abrail.report.not_met from the evidence of the last test run, "
-         "build/test/evidence.json):", "", "```", not_met_text, "```", ""]
+         "build/test/evidence.json, and the figures this run measured, build/figures.json):", "", "```",
+         not_met_text, "```", ""]
     L += _slices(build, results)
     L += _placement(_json(build / "placement.json"))
     L += _kit(_json(build / "compare.json"))

@@ -7,7 +7,7 @@ Made by `make all`; every number below comes from that run's files in the build 
 The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/brief.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json):
 
 ```
-Not yet met: 26
+Not yet met: 25
 - cell.wddl_buf_2: abrail_wddl_buf_2, WDDL pair at drive 2, counted (brief, issue 21): not built
 - cell.wddl_buf_4: abrail_wddl_buf_4, WDDL pair at drive 4, counted (brief, issue 21): not built
 - cell.adlbl_buf_1: abrail_adlbl_buf_1, directional-latch buffer at drive 1, counted (in the routed block) (brief, issue 4): not in the routed block: its Metal2 levels beyond the rows run within Mn.b of the rail band (0.145 um about each row edge), where ORFS lands its strap-to-rail via stacks before placement: in the block, the 8 instances were placed and routed DRC clean, but LVS (Magic + netgen) found the strap vias' Metal2 pads on its sT/AT wires (shorted to VDD/VSS); without those levels no floorplan tried routes (41-57 slots, the router names the crowded columns)
@@ -28,9 +28,8 @@ Not yet met: 26
 - study.correlation: correlation analysis on the GF(2^4) inverter's own simulated current traces (brief): not built
 - study.one_bench: one dual-rail energy bench for every topology, with a small protocol adapter per topology (issue 19): not built
 - figure.buf_1_width: abrail_buf_1 at the kit's width (sg13g2_buf_1: 4 sites) (issue 24): 5 sites drawn, the goal is at most 4
-- figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (issue 15): not measured (adlbl.ned_dut_max)
+- figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (issue 15): adlbl.ned_dut_max = 0.004991, the goal is at most 0.002
 - figure.adlbl_ned_fanout: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT+fanout) at every point (issue 15): not measured (adlbl.ned_dut_fanout_max)
-- figure.adlbl_de_equal_loads: extracted ADLBL: |dE| at 2/2 fF (fJ) (issue 15): not measured (adlbl.abs_de_2_2_fj)
 - figure.adlbl_margin: every timing margin of the ADLBL chain at slow (ps), no race of tens of ps (issue 14): not measured (adlbl.min_margin_slow_ps)
 - figure.bench_floor: the energy bench's floor: NED of the mirror-averaged extracted netlist (issue 14): not measured (adlbl.ned_floor)
 - figure.drive_ratio: drive x of every topology: delay slope over 2..26 fF within 0.8-1.25x that of sg13g2_buf_x (issue 21): not built
