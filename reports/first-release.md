@@ -4,7 +4,7 @@ Made by `make all`; every number below comes from that run's files in the build 
 
 ## What is not met
 
-The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/brief.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json):
+The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/brief.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json, and the figures this run measured, build/figures.json):
 
 ```
 Not yet met: 25
