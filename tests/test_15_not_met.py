@@ -86,10 +86,11 @@ def test_figure_rows_at_their_limit():
 def test_release_refuses_while_rows_stand(tmp_path, capsys):
     ev = tmp_path / "evidence.json"
     ev.write_text('{"outcomes": {}, "figures": {}}')
-    assert not_met.main(["--evidence", str(ev), "--release"]) == 1
+    none = ["--evidence", str(ev), "--figures", str(tmp_path / "no-figures.json")]
+    assert not_met.main(none + ["--release"]) == 1
     out = capsys.readouterr().out
     assert out.startswith(f"Not yet met: {len(ROWS)}\n")
-    assert not_met.main(["--evidence", str(ev)]) == 0
+    assert not_met.main(none) == 0
 
 
 def test_main_job_figures_feed_their_rows(tmp_path):

@@ -188,9 +188,10 @@ def text(statuses: list[Status]) -> str:
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="abrail.report.not_met", description=__doc__.splitlines()[0])
     ap.add_argument("--evidence", type=Path, default=EVIDENCE)
+    ap.add_argument("--figures", type=Path, default=MAIN_JOB_FIGURES)
     ap.add_argument("--release", action="store_true", help="exit 1 while any row stands")
     args = ap.parse_args(argv)
-    st = standing(Evidence.read(args.evidence))
+    st = standing(Evidence.read(args.evidence, args.figures))
     print(text(st))
     if args.release and st:
         print(f"abrail: no release while {len(st)} row(s) of the brief stand", file=sys.stderr)

@@ -19,12 +19,10 @@ from pathlib import Path
 
 from abrail.errors import AbrailError
 from abrail.netlists.circuit import CELL_DIR, SUPPLIES
+from abrail.simulation.functional import MODEL_DIR
 from abrail.technology import spec
-
-ROOT = Path(__file__).resolve().parents[3]
-MODEL_DIR = ROOT / "src" / "abrail" / "views" / "verilog"
-LIB_DIR = ROOT / "lib"
-LEF_PATH = ROOT / "lef" / "abrail.lef"
+from abrail.views.lef import LEF_PATH, read_lef
+from abrail.views.liberty import LIB_DIR, parse_liberty
 
 _VERILOG_DIR = {"input": "I", "output": "O", "inout": "B"}
 _LIBERTY_DIR = {"input": "I", "output": "O", "inout": "B"}
@@ -90,8 +88,6 @@ def verilog_ports(cell: str, path: Path | None = None) -> dict[str, str]:
 
 def liberty_ports(cell: str, path: Path) -> dict[str, str] | None:
     """Pin -> direction of `cell` in one Liberty file (None: the file has no such cell)."""
-    from abrail.views.liberty import parse_liberty
-
     lib = parse_liberty(path.read_text())
     cells = lib.find("cell", cell)
     if not cells:
@@ -100,8 +96,6 @@ def liberty_ports(cell: str, path: Path) -> dict[str, str] | None:
 
 
 def lef_ports(cell: str, path: Path = LEF_PATH) -> dict[str, str] | None:
-    from abrail.views.lef import read_lef
-
     macros = read_lef(path)
     if cell not in macros:
         return None
