@@ -1,11 +1,13 @@
 """Level 0: the technology module reads the kit's own files and fails clearly without them."""
 
 import importlib
+import re
 
 import pytest
 
 from abrail.errors import KitError
 from abrail.technology import kit, layers, rules
+from abrail.technology.rules import snap
 from abrail.technology.tech import TECH
 
 
@@ -121,3 +123,49 @@ def test_make_test_without_the_kit_is_one_check_at_the_start(tmp_path):
     assert f"abrail: PDK_ROOT={tmp_path} has no ihp-sg13g2 folder" in out
     assert len(out.strip().splitlines()) <= 6, out
     assert " passed" not in out and " failed" not in out
+
+
+def _two_via1_nets(tmp_path, pitch_um: float, dx_um: float = 0.0) -> bool:
+    """Two Via1 (each with its Metal1 and Metal2 pad, labelled A and B) one above the other at `pitch_um`:
+    whether Magic's extraction with the kit's magicrc (the netgen LVS flow) keeps them two nets."""
+    import subprocess
+
+    import klayout.db as db
+
+    ly = db.Layout()
+    ly.dbu = 0.001
+    top = ly.create_cell("vj")
+    v, pad1, pad2 = TECH.via_um, snap(TECH.via_um + 2 * TECH.via_endcap_um), TECH.m2_width_um
+    for name, x, y in (("A", 0.0, 0.0), ("B", dx_um, pitch_um)):
+        top.shapes(ly.layer(*TECH.L["Via1"])).insert(db.DBox(x - v / 2, y - v / 2, x + v / 2, y + v / 2))
+        top.shapes(ly.layer(*TECH.L["Metal1"])).insert(db.DBox(x - pad1 / 2, y - TECH.wire_um / 2, x + pad1 / 2,
+                                                               y + TECH.wire_um / 2))
+        top.shapes(ly.layer(*TECH.L["Metal2"])).insert(db.DBox(x - pad1 / 2, y - pad2 / 2, x + pad1 / 2, y + pad2 / 2))
+        top.shapes(ly.layer(*TECH.L["Metal1.text"])).insert(db.DText(name, db.DTrans(x, y)))
+    gds = tmp_path / f"vj_{pitch_um}_{dx_um}.gds"
+    ly.write(str(gds))
+    (tmp_path / "x.tcl").write_text(f"gds read {gds}\nload vj\nselect top cell\nextract all\nquit -noprompt\n")
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "x.tcl"], cwd=tmp_path,
+                   capture_output=True, text=True, env=kit.tool_env(), timeout=kit.HANG_GUARD_S)
+    ext = (tmp_path / "vj.ext").read_text()  # Magic's own record: a node per net, `equiv` for joined labels
+    nodes = re.findall(r'^node "(\w+)"', ext, re.M)
+    return sorted(nodes) == ["A", "B"] and not re.search(r'^equiv "A" "B"|^equiv "B" "A"', ext, re.M)
+
+
+def test_magic_reads_two_via1_at_v1b_one_above_the_other_as_one_contact(tmp_path):
+    """The kit's DRC allows two Via1 V1.b (0.22 um) apart, but Magic's GDS input (the kit's cifin style)
+    grows each cut by 0.11 um and reads the two as one contact that joins their nets: the netgen LVS then
+    finds a short. rules.magic_joins reads those steps from the kit's file and agrees with Magic itself: at
+    the Metal2 pitch (0.41 um, a 0.22 um gap) one above the other they are one net, one grid step further
+    apart (0.225 um) two, and beside each other by one column of the grid (0.27 um) two."""
+    from abrail.layout.shapes import Rect
+
+    def via(x, y):
+        return Rect.centred("Via1", x, y, TECH.via_um, TECH.via_um)
+
+    gap = rules.rule("V1.b")
+    pitch = round(TECH.via_um + gap, 3)
+    assert pitch == pytest.approx(0.41)
+    for p, dx, joined in ((pitch, 0.0, True), (pitch + rules.grid_um(), 0.0, False), (pitch, TECH.p_um, False)):
+        assert rules.magic_joins(via(0, 0), via(dx, p)) is joined, (p, dx)
+        assert _two_via1_nets(tmp_path, p, dx) is not joined, (p, dx)

@@ -78,25 +78,6 @@ def test_metal2_near_the_rail_band_fails_spec_check_at_its_edge(edge, built, bui
     assert any(e.startswith("rail band:") for e in with_m2(round(keep - 0.005, 3), "m2_rail_past"))
 
 
-def test_rail_band_statement_is_checked_both_ways(built, build_dir, monkeypatch):
-    """The ADLBL's Metal2 enters the rail band and its spec says why (it then stays out of the block); with
-    the statement dropped its spec check fails, a cell that states it without drawing there fails too, and
-    the spec refuses such a cell in the block."""
-    from abrail.errors import AbrailError
-    from abrail.technology import spec
-
-    adlbl, inv = "abrail_adlbl_buf_1", "abrail_inv_1"
-    assert spec.rail_band_why(adlbl) and adlbl not in spec.block_cells()
-    assert check_gds(build_dir / "cells" / f"{adlbl}.gds", adlbl) == []
-    real = spec.rail_band_why
-    monkeypatch.setattr(spec, "rail_band_why", lambda n: None)
-    assert any(e.startswith("rail band: Metal2 at") for e in check_gds(build_dir / "cells" / f"{adlbl}.gds", adlbl))
-    monkeypatch.setattr(spec, "rail_band_why", lambda n: "stated" if n == inv else real(n))
-    assert any("drop the statement" in e for e in check_gds(build_dir / "cells" / f"{inv}.gds", inv))
-    with pytest.raises(AbrailError, match=f"{inv} draws Metal2 in the rail band and cannot be in the block"):
-        spec.block_cells()
-
-
 def test_xor_finds_a_copied_kit_cell(tmp_path):
     kit_ly = db.Layout()
     kit_ly.read(str(kit.stdcell_gds()))

@@ -42,17 +42,25 @@ def test_nothing_is_met_without_evidence(row):
 
 def test_a_block_cell_is_met_and_comes_back_when_dropped(monkeypatch):
     """A met row (the WDDL pair in the routed block, every block test passed) stands again as soon as the
-    cell is dropped from the block; the ADLBL's row stands with the reason the spec gives."""
+    cell is dropped from the block; the ADLBL's row reads met with every block test passed, and stands with
+    the reason the spec gives once the spec keeps it out."""
     row = {"id": "block.wddl", "what": "the WDDL pair in the block", "source": "test", "probe": "block",
            "cell": "abrail_wddl_buf_1"}
     ev = _all_passed()
     assert not_met.evaluate(row, ev).met
-    keep = spec.block_cells()
+    real = spec.block_cells
+    keep = real()
     monkeypatch.setattr(spec, "block_cells", lambda: [c for c in keep if c != "abrail_wddl_buf_1"])
     s = not_met.evaluate(row, ev)
     assert not s.met and s.why == "not in the routed block"
-    adlbl = not_met.evaluate(next(r for r in ROWS if r["id"] == "block.adlbl"), ev)
-    assert not adlbl.met and adlbl.why.startswith("not in the routed block: its Metal2 levels")
+    adlbl_row = next(r for r in ROWS if r["id"] == "block.adlbl")
+    assert not_met.evaluate(adlbl_row, ev).met
+    monkeypatch.setattr(spec, "block_cells", real)
+    cells = spec.load()["cells"]
+    monkeypatch.setitem(cells, "abrail_adlbl_buf_1", {**cells["abrail_adlbl_buf_1"], "in_block": False,
+                                                       "not_in_block_why": "a stated reason"})
+    adlbl = not_met.evaluate(adlbl_row, ev)
+    assert not adlbl.met and adlbl.why == "not in the routed block: a stated reason"
 
 
 def test_a_failing_or_missing_test_makes_its_row_stand():

@@ -5,16 +5,19 @@ one Metal1 trunk per net between the device rows) runs out of room, as on the di
 
 The grid (all numbers through TECH):
 - columns: the placement's half-columns (pitch TECH.p_um): diffusion columns and gate columns alternate;
-- levels (y): the inner contact of each device row (Metal1 and Metal2), the middle tracks between the rows
-  (Metal1 and Metal2), and one Metal2-only level beyond each row, hugging the row edge;
+- levels (y): one Metal2-only level at each row edge's rail band limit (a block's power grid lands its via
+  stacks on the rails: Metal2 keeps Mn.b from TECH.rail_band_um), the contact level of each device row one
+  Metal2 pitch inside it (the contact strips are extended to it in Metal1), and the middle tracks between
+  the rows (Metal1 and Metal2), every level at least one Metal2 pitch from the next;
 - primitives: a horizontal or vertical wire between neighbouring grid points on one layer, a Via1 at a grid
   point, a gate contact of a gate column at a middle track (poly pad, stub to the device, Cont, Metal1 pad).
 
 Why the spacing is exact with so few constraints: levels are at least one wire pitch apart (Metal2 width +
 space), and every primitive stays within half a Via1 pad (x) and half a wire (y) of its grid points, so two
 different nets can only come too close at horizontally neighbouring grid points of one layer: one net per
-grid point and never two nets on neighbours. A Via1 may not sit beside another (V1.b), and one net on two
-neighbouring points must also draw the wire between them (no notch). Everything against the fixed shapes
+grid point and never two nets on neighbours. A Via1 may not sit beside another (V1.b), nor one level above
+another net's Via1 where Magic's GDS input would read the two as one contact (`Grid.via_joins`), and one
+net on two neighbouring points must also draw the wire between them (no notch). Everything against the fixed shapes
 (diffusion strips, gates, rails) is checked shape by shape when the primitives are made. A final check of
 the drawn shapes against the spacing rules (`self_check`) guards the argument.
 
@@ -34,7 +37,7 @@ from abrail.layout import geometry as geo_mod
 from abrail.layout.geometry import DiffTerminal, GateTerminal, Geometry
 from abrail.layout.shapes import Rect
 from abrail.placement.router import Route
-from abrail.technology.rules import rule, snap
+from abrail.technology.rules import magic_joins, rule, snap
 from abrail.technology.tech import TECH
 
 M1, M2 = "Metal1", "Metal2"
@@ -116,16 +119,18 @@ class Grid:
         pmax = pr.pmos_max_um or TECH.dev["pmos_max_width_um"]
         n_cont = TECH.contacts_y(TECH.n_bottom_um, TECH.n_bottom_um + nmax)
         p_cont = TECH.contacts_y(TECH.p_top_um - pmax, TECH.p_top_um)
-        yn, yp = max(n_cont), min(p_cont)
-        mids = TECH.tracks_y(middle_tracks, pr.nmos_max_um or None, pr.pmos_max_um or None)
-        # the outer Metal2 levels hug the row edges (half a Metal2 space inside, so an abutted or flipped row
-        # keeps Mn.b): far enough from the Via1 pads on the row's contacts that a wire there passes them all.
-        # They lie in the band about the row edge where a block's power grid lands its via stacks on the
-        # rails (TECH.rail_band_um): a cell that uses them says so in the spec and stays out of the block
-        # (speccheck's rail band check; without them the ADLBL does not route, see slice_spec.toml).
         H = TECH.row_height_um
-        y_lo = snap(rule("Mn.b") / 2 + self.w2 / 2 + 0.0025)
+        # Metal2 keeps Mn.b from the band about each row edge where a block's power grid lands its strap-to-
+        # rail via stacks (TECH.rail_band_um): the outer Metal2-only levels sit at that limit, and every
+        # other level at least one Metal2 pitch inside them. A row's contact level is the first level above
+        # its contacts' reach that is a pitch from the outer level (the contact strips are extended to it in
+        # Metal1), so a Via1 pad on a row contact keeps Mn.b from a Metal2 wire on the outer level and that
+        # wire passes every column.
+        y_lo = snap(TECH.rail_band_um + rule("Mn.b") + self.w2 / 2)
         y_hi = snap(H - y_lo)
+        yn = max(max(n_cont), snap(y_lo + self.pitch2))
+        yp = min(min(p_cont), snap(y_hi - self.pitch2))
+        mids = self._middle(yn, yp, middle_tracks)
         self.levels = [Level(y_lo, (M2,), "out"), Level(yn, (M1, M2), "n")]
         self.levels += [Level(y, (M1, M2), "mid") for y in mids]
         self.levels += [Level(yp, (M1, M2), "p"), Level(y_hi, (M2,), "out")]
@@ -135,6 +140,17 @@ class Grid:
                                       if r.layer in ("Metal1", "Activ", "GatPoly", "Cont") and r.net]
         self.prims: list[Prim] = []
         self._make()
+        self.via_joins = self._via_joins()
+
+    def _middle(self, yn: float, yp: float, n: int) -> list[float]:
+        """The middle tracks, spread evenly between the row levels (each a Metal2 pitch from the next)."""
+        if n < 1:
+            raise RoutingError(f"{self.g.problem.cell}: at least one middle track is needed (asked for {n})")
+        step = (yp - yn) / (n + 1)
+        if step + 1e-9 < self.pitch2:
+            raise RoutingError(f"{self.g.problem.cell}: {n} middle tracks do not fit between the row levels "
+                               f"{yn} and {yp} um at the Metal2 pitch {self.pitch2} um")
+        return [snap(yn + i * step) for i in range(1, n + 1)]
 
     # --- frame of the grid ---
     def _check_levels(self) -> None:
@@ -144,9 +160,9 @@ class Grid:
                 raise RoutingError(f"{self.g.problem.cell}: grid levels {a} and {b} are closer than a Metal2 "
                                    f"pitch ({self.pitch2} um)")
         H = TECH.row_height_um
-        half_space = rule("Mn.b") / 2
-        if ys[0] - self.w2 / 2 < half_space - 1e-9 or ys[-1] + self.w2 / 2 > H - half_space + 1e-9:
-            raise RoutingError(f"{self.g.problem.cell}: the outer Metal2 levels leave the row")
+        keep = TECH.rail_band_um + rule("Mn.b")
+        if ys[0] - self.w2 / 2 < keep - 1e-9 or ys[-1] + self.w2 / 2 > H - keep + 1e-9:
+            raise RoutingError(f"{self.g.problem.cell}: the outer Metal2 levels come within Mn.b of the rail band")
 
     def _columns(self) -> list[int]:
         pad = TECH.via_um / 2 + TECH.via_endcap_um
@@ -197,6 +213,26 @@ class Grid:
             for li, lv in enumerate(self.levels):
                 if lv.kind == "mid" and t.col in cols:
                     self.prims.append(Prim(("gc", t.col, li, t.rows), self.contact_shapes(t, li), ((M1, t.col, li),), 0, ti))
+
+    def _via_joins(self) -> list[tuple[tuple[int, int], tuple[int, int]]]:
+        """Pairs of Via1 grid points, not side by side on one level, that Magic's GDS input reads as one
+        contact area (rules.magic_joins): at the Metal2 pitch one level above the other, the two Via1 are
+        V1.b apart, legal to the kit's DRC but one net to Magic and netgen. Two nets may not hold both."""
+        out = []
+        for li, lv in enumerate(self.levels):
+            if not (M1 in lv.layers and M2 in lv.layers):
+                continue
+            for lj in range(li + 1, len(self.levels)):
+                if not (M1 in self.levels[lj].layers and M2 in self.levels[lj].layers):
+                    continue
+                a = self.via_shapes(self.cols[0] + 1, li)[0]
+                if self.levels[lj].y - lv.y > 2 * (TECH.via_um + rule("V1.b")):
+                    break
+                for dc in (-1, 0, 1):
+                    b = self.via_shapes(self.cols[0] + 1 + dc, lj)[0]
+                    if magic_joins(a, b):
+                        out += [((c, li), (c + dc, lj)) for c in self.cols if c + dc in self.cols]
+        return out
 
     def contact_shapes(self, t: GateTerminal, li: int) -> list[Rect]:
         x, y = self.x(t.col), self.levels[li].y
@@ -405,6 +441,13 @@ def self_check(shapes: list[Rect]) -> list[str]:
     by_layer: dict[str, list[Rect]] = {}
     for r in shapes:
         by_layer.setdefault(r.layer, []).append(r)
+    vias = sorted(by_layer.get("Via1", []), key=lambda r: r.x1)
+    for i, a in enumerate(vias):
+        for b in vias[i + 1:]:
+            if b.x1 > a.x2 + REACH_UM:
+                break
+            if a.net != b.net and magic_joins(a, b):
+                out.append(f"Via1: {a} and {b} are one contact to Magic (netgen LVS)")
     for layer, rs in by_layer.items():
         if layer not in SPACE:
             continue

@@ -251,6 +251,15 @@ class SpineModel:
             for x in vs:
                 for y in self.via_at.get((c + 1, li), ()):
                     add(m.AddBoolOr([x.Not(), y.Not()]), c)
+        # Via1 one level above another that Magic reads as one contact with it (grid.via_joins)
+        via_nets: dict[tuple[int, int], list[tuple[str, cp_model.IntVar]]] = {}
+        for (net, c, li), v in self.via.items():
+            via_nets.setdefault((c, li), []).append((net, v))
+        for a_, b_ in su.grid.via_joins:
+            for na, x in via_nets.get(a_, ()):
+                for nb, y in via_nets.get(b_, ()):
+                    if na != nb:
+                        add(m.AddBoolOr([x.Not(), y.Not()]), a_[0])
         # gate contacts of different gates clear of each other; one net's two contacts whose pads leave a
         # notch only with the Metal1 point between them the net's (the wire fills the notch)
         gc_of = {k: v for (net, k), v in self.gc.items()}
@@ -353,8 +362,8 @@ class SpineModel:
         su, m = self.su, self.m
         opts = []
         for (net, nd), o in self.own.items():
-            # not on a Metal2-only level hugging the row edge: a Via2 pad there reaches toward the next row,
-            # and the LEF writes that metal as OBS (views/lef.py)
+            # not on an outer Metal2-only level: it lies at the rail band's limit, and a Via2 pad there with
+            # its endcap across the wire (M2.c1) would reach toward the power grid's pads on the rail
             if net != p or nd[0] != M2 or su.grid.levels[nd[2]].kind == "out":
                 continue
             _, c, li = nd

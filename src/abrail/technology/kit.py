@@ -55,6 +55,11 @@ def magicrc() -> Path:
     return _must(kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2.magicrc")
 
 
+def magic_cifin() -> Path:
+    """Magic's GDS input style for the kit (how Magic turns GDS layers into its own)."""
+    return _must(kit_dir() / "libs.tech" / "magic" / "ihp-sg13g2-cifin.tech")
+
+
 def netgen_setup() -> Path:
     return _must(kit_dir() / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl")
 

@@ -51,3 +51,33 @@ def snap(value_um: float) -> float:
     """Round up to the manufacturing grid, so a derived distance never falls below a rule."""
     g = grid_um()
     return round(math.ceil(value_um / g - 1e-6) * g, 6)
+
+
+@lru_cache(maxsize=None)
+def magic_cut_ops(gds_layer: str = "VIA1") -> tuple[tuple[str, int], ...]:
+    """The grow/shrink steps (nm) by which Magic's GDS input (the kit's cifin style) turns a cut layer into
+    its contact layer, e.g. VIA1 -> m2c: grow 5, grow 105, shrink 105, shrink 95, grow 95. Two cuts closer
+    than twice the grow come out as one contact area, which joins their metals: two Via1 of different nets
+    at exactly V1.b one above the other are one net to Magic (and to netgen LVS) though the kit's DRC passes
+    them."""
+    text = kit.magic_cifin().read_text()
+    m = re.search(rf"^\s*layer\s+m\dc\s+{gds_layer}\s*$(.*?)^\s*$", text, re.M | re.S)
+    if not m:
+        raise KitError(f"{kit.magic_cifin()}: no contact layer read from {gds_layer}")
+    ops = tuple((op, int(n)) for op, n in re.findall(r"^\s*(grow|shrink)\s+(\d+)", m.group(1), re.M))
+    if not ops:
+        raise KitError(f"{kit.magic_cifin()}: the {gds_layer} contact has no grow/shrink steps")
+    return ops
+
+
+def magic_joins(a, b, gds_layer: str = "VIA1") -> bool:
+    """Whether Magic's GDS input reads two cut rectangles (um, with x1 y1 x2 y2) as one contact area."""
+    import klayout.db as db
+
+    nm = 1000
+    r = db.Region()
+    for s in (a, b):
+        r.insert(db.Box(round(s.x1 * nm), round(s.y1 * nm), round(s.x2 * nm), round(s.y2 * nm)))
+    for op, d in magic_cut_ops(gds_layer):
+        r = r.sized(d if op == "grow" else -d).merged()
+    return r.count() == 1

@@ -106,21 +106,12 @@ def static_cells() -> list[str]:
 
 
 def block_cells() -> list[str]:
-    """The cells the routed block uses (a cell states in_block = false, with the reason, to stay out). A
-    cell whose Metal2 enters the rail band (`rail_band_why`) cannot be in the block: the power grid's via
-    stacks on the rails would short it."""
+    """The cells the routed block uses (a cell states in_block = false, with the reason, to stay out)."""
     cells = load()["cells"]
     for n in cell_names():
         if cells[n].get("in_block", True) is False and not cells[n].get("not_in_block_why"):
             raise AbrailError(f"slice_spec.toml: {n} is kept out of the block without not_in_block_why")
-        if cells[n].get("in_block", True) and rail_band_why(n):
-            raise AbrailError(f"slice_spec.toml: {n} draws Metal2 in the rail band and cannot be in the block")
     return [n for n in cell_names() if cells[n].get("in_block", True)]
-
-
-def rail_band_why(name: str) -> str | None:
-    """Why the cell draws Metal2 within Mn.b of the rail band (speccheck), or None: it does not."""
-    return load()["cells"].get(name, {}).get("metal2_in_rail_band_why")
 
 
 def width_claim(name: str) -> str | None:

@@ -87,12 +87,9 @@ def check_gds(gds: Path, cell_name: str, pins: list[str] | None = None) -> list[
     Hd, Wd = round(H / dbu), round(W / dbu)
     near = _region(ly, cell, "Metal2") & db.Region([db.Box(-Wd, -keep + 1, 2 * Wd, keep - 1),
                                                    db.Box(-Wd, Hd - keep + 1, 2 * Wd, Hd + keep - 1)])
-    if not near.is_empty() and not spec.rail_band_why(cell_name):
+    if not near.is_empty():
         out.append(f"rail band: Metal2 at {near.bbox().to_dtype(dbu)} comes within Mn.b of the band "
                    f"{TECH.rail_band_um} um about a row edge where the power grid's via stacks land (a short)")
-    if near.is_empty() and spec.rail_band_why(cell_name):
-        out.append("rail band: the spec says the cell draws Metal2 in the rail band (metal2_in_rail_band_why), "
-                   "but it draws none there: drop the statement")
     for name, box in (("VSS", vss), ("VDD", vdd)):
         pin = _region(ly, cell, "Metal1.pin") & db.Region(box)
         if (db.Region(box) - pin).is_empty() is False:

@@ -9,16 +9,11 @@ What a macro holds (following the kit's sg13g2_stdcell.lef conventions, e.g. sg1
   USE POWER / GROUND for VDD / VSS (with SHAPE ABUTMENT, as the kit's rails), SIGNAL otherwise; the PORT
   is every Metal1, Via1 and Metal2 shape of the pin's net (the net traced through Metal1, Via1 and Metal2),
   as drawn;
-- OBS: the Metal1, Via1 and Metal2 of no pin net, and a pin net's Metal2 shapes that come within Mn.b of
-  the row's top or bottom edge (see below).
+- OBS: the Metal1, Via1 and Metal2 of no pin net.
 Why the pin's own Via1 and Metal2 are in its PORT and not in OBS: a router takes an OBS shape for another
 net's metal. A pin whose own Metal2 runs beside its Metal1 (the ADLBL's RReq) then has no Via1 site that
 keeps Mn.b from that "obstruction", and OpenROAD stops in pin access (DRT-0073); in the PORT the same metal
 is the pin's and can even be reached on Metal2 directly.
-Why Metal2 at the row edges is OBS all the same: OpenROAD chooses a pin's access points on the cell alone,
-without its neighbours. A Via2 it lands on a Metal2 wire hugging the row edge (centred on a Metal3 track, not
-on the wire) hangs its pad toward the edge, within Mn.b of the abutting row's Metal2: measured in the block,
-4 Mn.b violations that detailed routing could not remove. As OBS, that metal is not offered for access.
 Numbers are written from the GDS database units, shapes sorted, so the same GDS gives the same bytes.
 """
 
@@ -162,27 +157,16 @@ def read_cell(gds: Path, name: str) -> CellGeometry:
     nets = {"Metal1": net_metal1, "Via1": net_via1, "Metal2": net_metal2}
     port_shapes: dict[str, dict[str, list[Shape]]] = {p: {k: [] for k in ROUTING_LAYERS} for p in pin_shapes}
     obs: dict[str, list[Shape]] = {k: [] for k in ROUTING_LAYERS}
-    edges = edge_band(boundary, ly.dbu)
     for layer in ROUTING_LAYERS:
         for s in drawn(layer):
             r = _region_of(s)
             owners = [p for p, reg in nets[layer].items() if not (r & reg).is_empty()]
             if len(owners) > 1:
                 raise LefError(f"{name}: one {layer} shape {s} lies on the nets {owners}: pins are shorted")
-            at_edge = layer == "Metal2" and not (r & edges).is_empty()
-            (port_shapes[owners[0]][layer] if owners and not at_edge else obs[layer]).append(s)
+            (port_shapes[owners[0]][layer] if owners else obs[layer]).append(s)
     layer_regions = {k: db.Region(cell.begin_shapes_rec(idx[k])).merged() for k in ROUTING_LAYERS}
     return CellGeometry(name, ly.dbu, boundary, pin_shapes, net_metal1, net_metal2, net_via1, port_shapes,
                         {k: v for k, v in obs.items() if v}, layer_regions)
-
-
-def edge_band(boundary: db.Box, dbu: float) -> db.Region:
-    """The strips within Mn.b of the row's bottom and top edges (over the whole cell width and beyond):
-    a pin net's Metal2 there is written as OBS, not offered for access (module text)."""
-    d = round(rule("Mn.b") / dbu)
-    w = boundary.width()
-    return db.Region([db.Box(-d, boundary.bottom - d, w + d, boundary.bottom + d - 1),
-                      db.Box(-d, boundary.top - d + 1, w + d, boundary.top + d)])
 
 
 def port_regions(geo: CellGeometry, pin: str) -> dict[str, db.Region]:
@@ -433,19 +417,11 @@ def check_lef_against_gds(lef: Path, gds_by_cell: dict[str, Path]) -> list[str]:
             if not uncovered.is_empty():
                 problems.append(f"{name}.{pname}: the GDS Metal1.pin shape is not covered by the LEF port "
                                 f"({uncovered.bbox()})")
-            edges = edge_band(geo.boundary, geo.dbu)
             for layer, reg in nets.items():
                 left = reg - cover[layer]
-                if layer == "Metal2":  # a pin net's Metal2 shapes at the row edges are OBS (module text)
-                    own_obs = [o for lyr, o in m.obs if lyr == "Metal2" and not (o & reg).is_empty()]
-                    for o in own_obs:
-                        left -= o
                 if not left.is_empty():
                     problems.append(f"{name}.{pname}: GDS {layer} of net {pname} at {left.bbox()} is not in "
                                     f"its PORT")
-                if layer == "Metal2" and not (cover[layer] & edges).is_empty():
-                    problems.append(f"{name}.{pname}: PORT Metal2 within Mn.b of the row edge at "
-                                    f"{(cover[layer] & edges).bbox()} (a router's Via2 there reaches the next row)")
         for layer, reg in m.obs:
             if layer not in geo.layer_regions:
                 problems.append(f"{name}: OBS on {layer}, a layer the cell does not draw")
@@ -453,8 +429,6 @@ def check_lef_against_gds(lef: Path, gds_by_cell: dict[str, Path]) -> list[str]:
             if not (reg - geo.layer_regions[layer]).is_empty():
                 problems.append(f"{name}: OBS {layer} {reg.bbox()} is off the GDS {layer}")
             for pname in sorted(geo.net_metal1):
-                if layer == "Metal2" and not (reg & edge_band(geo.boundary, geo.dbu)).is_empty():
-                    continue  # a pin net's Metal2 shape touching the row edge band is OBS on purpose
                 if pname in m.pins and not (reg & _pin_nets(geo, pname)[layer]).is_empty():
                     problems.append(f"{name}: OBS {layer} {reg.bbox()} is metal of pin {pname}'s own net "
                                     f"(a router takes it for another net's: no access point, DRT-0073)")
@@ -556,7 +530,7 @@ def via2_landing_sites(geo: CellGeometry, pin: str) -> db.Region:
 
 def _other_nets(geo: CellGeometry, pin: str) -> dict[str, db.Region]:
     """What a router sees as obstruction when it reaches `pin`: the cell's Metal1, Metal2 and Via1 that are
-    not in the pin's PORT (other nets' metal, and the pin net's own Metal2 at the row edges, which is OBS)."""
+    not in the pin's PORT (other nets' metal)."""
     return {layer: geo.layer_regions[layer] - own for layer, own in port_regions(geo, pin).items()}
 
 
