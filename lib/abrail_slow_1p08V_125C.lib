@@ -497,7 +497,7 @@ library (abrail_slow_1p08V_125C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.49335 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.49884 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
     area : 94.3488;
     pin (AT) {
       direction : inout;
@@ -512,10 +512,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.3786, 0.41614, 0.48581, 0.58609, 0.68482, 0.77737");
+          values ("0.41396, 0.45228, 0.52324, 0.62649, 0.72796, 0.82244");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.70557, 0.82257, 1.0442, 1.3356, 1.6206, 1.9072");
+          values ("0.76205, 0.87573, 1.0833, 1.3712, 1.6561, 1.942");
         }
       }
     }
@@ -526,16 +526,16 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.38629, 0.42378, 0.49349, 0.59431, 0.69344, 0.78625");
+          values ("0.40672, 0.44497, 0.51638, 0.61902, 0.72055, 0.81526");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.68998, 0.80627, 1.0332, 1.326, 1.6095, 1.8947");
+          values ("0.76963, 0.88458, 1.0965, 1.3853, 1.6696, 1.9551");
         }
       }
     }
     pin (LReq) {
       direction : input;
-      capacitance : 0.01104;
+      capacitance : 0.011292;
     }
     pin (LAck) {
       direction : output;
@@ -544,10 +544,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (scalar) {
-          values ("1.6403");
+          values ("1.7173");
         }
         fall_transition (scalar) {
-          values ("0.23242");
+          values ("0.24943");
         }
       }
     }
@@ -558,16 +558,16 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("1.3337");
+          values ("1.3952");
         }
         rise_transition (scalar) {
-          values ("0.5004");
+          values ("0.50492");
         }
       }
     }
     pin (RAck) {
       direction : input;
-      capacitance : 0.0028371;
+      capacitance : 0.0029961;
     }
   }
 }

@@ -497,7 +497,7 @@ library (abrail_typ_1p20V_25C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.31892 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.32401 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
     area : 94.3488;
     pin (AT) {
       direction : inout;
@@ -512,10 +512,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.22824, 0.2514, 0.294, 0.35501, 0.41438, 0.46906");
+          values ("0.25011, 0.27325, 0.31635, 0.37851, 0.43971, 0.4961");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.45602, 0.51865, 0.63641, 0.81057, 0.98539, 1.1599");
+          values ("0.47718, 0.54106, 0.66047, 0.83405, 1.0075, 1.1809");
         }
       }
     }
@@ -526,16 +526,16 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.23206, 0.25526, 0.298, 0.35942, 0.41908, 0.474");
+          values ("0.24535, 0.26865, 0.31183, 0.37385, 0.43491, 0.49158");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.44839, 0.51391, 0.63299, 0.80622, 0.97977, 1.1532");
+          values ("0.48357, 0.54862, 0.66871, 0.84212, 1.0151, 1.1883");
         }
       }
     }
     pin (LReq) {
       direction : input;
-      capacitance : 0.011339;
+      capacitance : 0.011605;
     }
     pin (LAck) {
       direction : output;
@@ -544,10 +544,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (scalar) {
-          values ("0.99897");
+          values ("1.0417");
         }
         fall_transition (scalar) {
-          values ("0.14953");
+          values ("0.16108");
         }
       }
     }
@@ -558,16 +558,16 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.81347");
+          values ("0.84594");
         }
         rise_transition (scalar) {
-          values ("0.31854");
+          values ("0.32649");
         }
       }
     }
     pin (RAck) {
       direction : input;
-      capacitance : 0.0029407;
+      capacitance : 0.0030997;
     }
   }
 }
