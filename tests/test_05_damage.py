@@ -115,7 +115,7 @@ def test_gate_contacts_removed_floats_the_gate(built, build_dir):
         damage.gate_contacts_removed(gds, cell, build_dir / "damage" / "x.gds", -5.0, -5.0)
 
 
-# --- issue 7: the directional-latch buffer's faults, planted in its layout -----------------------------------
+# --- the directional-latch buffer's faults (abrail requirements, Acceptance), planted in its layout -----------
 
 ADLBL = "abrail_adlbl_buf_1"
 

@@ -223,12 +223,16 @@ def test_via1_exit_edge(build_dir):
 
 def test_via2_landing_edge(build_dir):
     """A Via2 cut (Vn.a 0.19) on the pin's own 0.2 um Metal2 (x 1.1..1.3) may sit flush with its left edge
-    (centre 1.195); its pad, Vn.c = 0.005 past the cut across the wire, then ends at 1.295, and the next
-    net's Metal2 must keep Mn.b = 0.21: a bar 0.205 from the wire is just inside, one grid step closer is
-    past; with no Via1 site on the pin, it is then unreachable."""
+    (centre 1.195); the narrowest Metal2 pad of the router's Via2 (the platform LEF's, 0.21 um across, not
+    the rule's 0.20) then ends at 1.30, and the next net's Metal2 must keep Mn.b = 0.21: a bar 0.21 from the
+    wire is just inside, one grid step closer is past (it would pass with the rule's minimum pad); with no
+    Via1 site on the pin, it is then unreachable."""
+    from abrail.technology.rules import router_via_pads
+
+    assert min(min(p) for p in router_via_pads("Via2", "Metal2")) == pytest.approx(0.21)
     (build_dir / "lef").mkdir(parents=True, exist_ok=True)
-    inside = _access_case(build_dir / "lef" / "l2_in.gds", beside_gap_um=0.205)
-    past = _access_case(build_dir / "lef" / "l2_past.gds", beside_gap_um=0.2)
+    inside = _access_case(build_dir / "lef" / "l2_in.gds", beside_gap_um=0.21)
+    past = _access_case(build_dir / "lef" / "l2_past.gds", beside_gap_um=0.205)
     assert lef.pin_access_sites(inside, "A").is_empty()
     assert not lef.via2_landing_sites(inside, "A").is_empty() and lef.unreachable_why(inside, "A") is None
     assert lef.via2_landing_sites(past, "A").is_empty()

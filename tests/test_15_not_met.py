@@ -1,5 +1,5 @@
-"""Level 15: the one list of what is not met (src/abrail/report/brief.toml). Every row's status comes from
-the run's evidence; a met row comes back when its cause is removed; a release refuses while rows stand."""
+"""Level 15: the one list of what is not met (abrail.report.not_met and its rows). Every row's status comes
+from the run's evidence; a met row comes back when its cause is removed; a release refuses while rows stand."""
 
 import pytest
 

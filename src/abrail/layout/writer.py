@@ -157,13 +157,14 @@ def _hint_record(plan: dict, cell: str) -> dict | None:
 
 
 def _route(plan: dict, geo: geometry.Geometry, pins: list[str], tracks: int, fresh: dict | None = None):
-    """`fresh` ({"workers": n, "seconds": s}): solve the spine model anew, ignoring the committed hint (for
-    `python -m abrail.cli route-hint`, which then saves the solution)."""
+    """`fresh` ({"workers": n, "seconds": s}): solve the spine model anew, the committed hint only its starting
+    point (for `python -m abrail.cli route-hint`, which then saves the solution)."""
     if plan["router"] == "spine":
         from abrail.placement import spine_router
 
         if fresh:
-            return spine_router.route(geo, pins, tracks, seconds=fresh["seconds"], workers=fresh["workers"])
+            return spine_router.route(geo, pins, tracks, seconds=fresh["seconds"], workers=fresh["workers"],
+                                      hint=hint_path(geo.problem.cell), fresh=True)
         return spine_router.route(geo, pins, tracks, seconds=plan["route_seconds"],
                                   hint=hint_path(geo.problem.cell))
     return route(geo, pins, tracks=tracks)

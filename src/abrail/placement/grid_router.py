@@ -17,9 +17,9 @@ space), and every primitive stays within half a Via1 pad (x) and half a wire (y)
 different nets can only come too close at horizontally neighbouring grid points of one layer: one net per
 grid point and never two nets on neighbours. A Via1 may not sit beside another (V1.b), nor one level above
 another net's Via1 where Magic's GDS input would read the two as one contact (`Grid.via_joins`), and one
-net on two neighbouring points must also draw the wire between them (no notch). Everything against the fixed shapes
-(diffusion strips, gates, rails) is checked shape by shape when the primitives are made. A final check of
-the drawn shapes against the spacing rules (`self_check`) guards the argument.
+net on two neighbouring points must also draw the wire between them (no notch). Everything against the
+fixed shapes (diffusion strips, gates, rails) is checked shape by shape when the primitives are made. A
+final check of the drawn shapes against the spacing rules (`self_check`) guards the argument.
 
 Mirror symmetry: a primitive is used by a net exactly when its mirror image is used by the mirror net. A
 true/false pair that must cross the centre line (the cross-coupled pair of a latch: sT/sF) cannot keep exact
@@ -37,7 +37,7 @@ from abrail.layout import geometry as geo_mod
 from abrail.layout.geometry import DiffTerminal, GateTerminal, Geometry
 from abrail.layout.shapes import Rect
 from abrail.placement.router import Route
-from abrail.technology.rules import magic_joins, rule, snap
+from abrail.technology.rules import magic_joins, router_via_pads, rule, snap
 from abrail.technology.tech import TECH
 
 M1, M2 = "Metal1", "Metal2"
@@ -233,6 +233,41 @@ class Grid:
                     if magic_joins(a, b):
                         out += [((c, li), (c + dc, lj)) for c in self.cols if c + dc in self.cols]
         return out
+
+    def landing_clearance(self, c: int, li: int) -> tuple[list[tuple], list[tuple]] | None:
+        """A block router's Via2 landing on the Metal2 grid point (c, li): the Metal2 grid points that must
+        hold no other net and the Via1 points (col, level) that must hold no other net's Via1, for the
+        router's Via2 pad (rules.router_via_pads) that needs the fewest; None when every pad comes within
+        Mn.b of the rail band (TECH.rail_band_um). Spacing with square corners, as the LEF's access check."""
+        H, space = TECH.row_height_um, rule("Mn.b")
+        keep = TECH.rail_band_um + space
+        x, y = self.x(c), self.levels[li].y
+        pad2 = snap(TECH.via_um + 2 * TECH.m2_endcap_um)
+
+        def near(a: Rect, b: Rect) -> bool:
+            dx = max(b.x1 - a.x2, a.x1 - b.x2, 0.0)
+            dy = max(b.y1 - a.y2, a.y1 - b.y2, 0.0)
+            return max(dx, dy) < space - 1e-9
+
+        best = None
+        for w, h in router_via_pads("Via2", M2):
+            pad = Rect.centred(M2, x, y, w, h)
+            if pad.y1 < keep - 1e-9 or pad.y2 > H - keep + 1e-9:
+                continue
+            nodes, vias = [], []
+            for lj, lv in enumerate(self.levels):
+                if M2 not in lv.layers:
+                    continue
+                for cc in range(c - 3, c + 4):
+                    if cc not in self.cols or (cc, lj) == (c, li):
+                        continue
+                    if near(pad, self.node_rect(M2, cc, lj)):
+                        nodes.append((M2, cc, lj))
+                    if M1 in lv.layers and near(pad, Rect.centred(M2, self.x(cc), lv.y, pad2, self.w2)):
+                        vias.append((cc, lj))
+            if best is None or len(nodes) + len(vias) < len(best[0]) + len(best[1]):
+                best = (nodes, vias)
+        return best
 
     def contact_shapes(self, t: GateTerminal, li: int) -> list[Rect]:
         x, y = self.x(t.col), self.levels[li].y

@@ -252,12 +252,12 @@ class SpineModel:
                 for y in self.via_at.get((c + 1, li), ()):
                     add(m.AddBoolOr([x.Not(), y.Not()]), c)
         # Via1 one level above another that Magic reads as one contact with it (grid.via_joins)
-        via_nets: dict[tuple[int, int], list[tuple[str, cp_model.IntVar]]] = {}
+        self.via_nets: dict[tuple[int, int], list[tuple[str, cp_model.IntVar]]] = {}
         for (net, c, li), v in self.via.items():
-            via_nets.setdefault((c, li), []).append((net, v))
+            self.via_nets.setdefault((c, li), []).append((net, v))
         for a_, b_ in su.grid.via_joins:
-            for na, x in via_nets.get(a_, ()):
-                for nb, y in via_nets.get(b_, ()):
+            for na, x in self.via_nets.get(a_, ()):
+                for nb, y in self.via_nets.get(b_, ()):
                     if na != nb:
                         add(m.AddBoolOr([x.Not(), y.Not()]), a_[0])
         # gate contacts of different gates clear of each other; one net's two contacts whose pads leave a
@@ -352,27 +352,37 @@ class SpineModel:
 
     def _landing(self, p: str) -> None:
         """The pin's net also keeps one Metal2 grid point where a block router's Via2 lands from Metal3: no
-        other net's Metal2 beside it on its level (the neighbouring levels are a Metal2 pitch away).
+        other net's Metal2 or Via1 within Mn.b of the router's Via2 pad there (Grid.landing_clearance: on a
+        level one Metal2 pitch from the next, the points beside it and those above and below it), and the
+        pad keeps Mn.b from the rail band.
 
         Why, besides the Via1 site: this slice's Metal2 runs along every level, so a Via1 on a pin's Metal1
         may leave the router no Metal2 way out. Measured in the block (OpenROAD 26Q2): with only a Via1
         site, RAck (Metal1 alone, under LReq's Metal2) passed pin access but every route out of it shorted
         a neighbour's Metal2 (20 violations left after 64 detailed-routing iterations); the pins with their
-        own Metal2 in the LEF PORT were reached from Metal3 through a Via2 and routed clean."""
+        own Metal2 in the LEF PORT were reached from Metal3 through a Via2 and routed clean. With the rule's
+        minimum pad (0.20 um across) instead of the router's own (0.21 x 0.29 um), a landing between two
+        other nets' Metal2 a pitch above and below left 16 Metal2 spacing violations in the block."""
         su, m = self.su, self.m
         opts = []
         for (net, nd), o in self.own.items():
-            # not on an outer Metal2-only level: it lies at the rail band's limit, and a Via2 pad there with
-            # its endcap across the wire (M2.c1) would reach toward the power grid's pads on the rail
-            if net != p or nd[0] != M2 or su.grid.levels[nd[2]].kind == "out":
+            if net != p or nd[0] != M2:
                 continue
             _, c, li = nd
+            clear = su.grid.landing_clearance(c, li)
+            if clear is None:
+                continue
             a = m.NewBoolVar(f"landing|{p}|{nd}")
             m.AddImplication(a, o)
-            for cc in (c - 1, c + 1):
-                for other in self.node_nets.get((M2, cc, li), []):
+            nodes, vias = clear
+            for node in nodes:
+                for other in self.node_nets.get(node, []):
                     if other != p:
-                        m.AddBoolOr([a.Not(), self.own[(other, (M2, cc, li))].Not()])
+                        m.AddBoolOr([a.Not(), self.own[(other, node)].Not()])
+            for cv in vias:
+                for other, v in self.via_nets.get(cv, []):
+                    if other != p:
+                        m.AddBoolOr([a.Not(), v.Not()])
             opts.append((nd, a))
         if not opts:
             raise RoutingError(f"{su.g.problem.cell}: pin {p} has no Metal2 grid point for a block router's Via2")
@@ -418,6 +428,13 @@ class SpineModel:
                 self.m.Add(v == int(name in chosen))
         return True
 
+    def start_from(self, hint: dict[str, list[str]]) -> None:
+        """The hint's decisions as the solver's starting point (choices the model lacks are left out)."""
+        for kind, vs in self.decisions().items():
+            chosen = set(hint.get(kind, []))
+            for name, v in vs.items():
+                self.m.AddHint(v, int(name in chosen))
+
     def solve(self, seconds: float, workers: int = 1) -> GridRoute | None:
         # a deterministic budget (the solver's own work units, limits.py): with one worker (every build)
         # the same source gives the same layout on every machine
@@ -458,7 +475,7 @@ class SpineModel:
 
 
 def route(g: Geometry, pins: list[str], middle_tracks: int, symmetric: bool = True, reserve_access: bool = True,
-          seconds: float = 60.0, hint: Path | None = None, workers: int = 1) -> GridRoute:
+          seconds: float = 60.0, hint: Path | None = None, workers: int = 1, fresh: bool = False) -> GridRoute:
     """Route one placed slice; RoutingError names what cannot be routed (with the crowded columns when the
     model is proved infeasible).
 
@@ -466,22 +483,31 @@ def route(g: Geometry, pins: list[str], middle_tracks: int, symmetric: bool = Tr
     is first solved with its decisions fixed to the hint: CP-SAT then checks every rule of the model and
     only propagates (a second or two), and the route is the hinted one, the same on every machine. A hint
     made for another netlist or placement does not fit, and the model is solved anew (single worker,
-    `seconds` of the solver's deterministic time)."""
+    `seconds` of the solver's deterministic time).
+
+    With `fresh` (`route-hint`), the model is always solved anew; a hint of the same placement is then only
+    the solver's starting point (a solution hint, not a constraint), so a model changed a little is solved
+    again from the last solution."""
     t0 = time.perf_counter()
     su = Setup(g, pins, middle_tracks, symmetric)
+    start = None
     if hint is not None and hint.exists():
         data = json.loads(hint.read_text())
         here = g.placement.to_json()
         here.pop("seconds", None)
         if data.get("placement") == here:
-            model = SpineModel(su, reserve_access)
-            if model.fix_to(data["decisions"]):
-                r = model.solve(seconds, workers)
-                if r is not None:
-                    r.seconds = time.perf_counter() - t0
-                    r.from_hint = str(hint)
-                    return r
+            start = data["decisions"]
+            if not fresh:
+                model = SpineModel(su, reserve_access)
+                if model.fix_to(start):
+                    r = model.solve(seconds, workers)
+                    if r is not None:
+                        r.seconds = time.perf_counter() - t0
+                        r.from_hint = str(hint)
+                        return r
     model = SpineModel(su, reserve_access)
+    if fresh and start:
+        model.start_from(start)
     r = model.solve(seconds, workers)
     if r is None:
         why = ""

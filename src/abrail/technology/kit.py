@@ -76,6 +76,19 @@ def stdcell_lef() -> Path:
     return _must(kit_dir() / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef")
 
 
+def flow_home() -> Path:
+    """OpenROAD-flow-scripts' flow folder ($FLOW_HOME)."""
+    home = os.environ.get("FLOW_HOME")
+    if not home or not (Path(home) / "Makefile").exists():
+        raise KitError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder (with its Makefile)")
+    return Path(home)
+
+
+def platform_tech_lef() -> Path:
+    """The flow's technology LEF for the kit: the vias its router draws are defined there."""
+    return _must(flow_home() / "platforms" / KIT_NAME / "lef" / "sg13g2_tech.lef")
+
+
 def kit_python() -> str:
     """The Python that runs the kit's run_drc.py / run_lvs.py (needs klayout, docopt, pyyaml)."""
     exe = os.environ.get("PYTHON_EXE")
@@ -121,9 +134,10 @@ def machine_problems() -> list[str]:
             out.append(f"PYTHON_EXE={exe} cannot import klayout and docopt (the kit's run_drc.py / run_lvs.py)")
     except KitError as e:
         out.append(str(e))
-    home = os.environ.get("FLOW_HOME")
-    if not home or not (Path(home) / "Makefile").exists():
-        out.append("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder (with its Makefile)")
+    try:
+        platform_tech_lef()
+    except KitError as e:
+        out.append(str(e))
     for tool, what in TOOLS.items():
         if shutil.which(tool) is None:
             out.append(f"{tool} is not on PATH: {what}")

@@ -81,3 +81,24 @@ def magic_joins(a, b, gds_layer: str = "VIA1") -> bool:
     for op, d in magic_cut_ops(gds_layer):
         r = r.sized(d if op == "grow" else -d).merged()
     return r.count() == 1
+
+
+@lru_cache(maxsize=None)
+def router_via_pads(cut: str, metal: str) -> tuple[tuple[float, float], ...]:
+    """The (width, height) in um of the `metal` pads of the single-cut vias on `cut` that the flow's router
+    may draw (the DEFAULT vias of the platform's technology LEF), distinct and sorted. They need not be the
+    rule minimum: the platform's Via2 pads on Metal2 are 0.21 um across (Vn.c = 0.005 would allow 0.20), so
+    a router's Via2 on a 0.20 um Metal2 wire reaches 0.005 um past it on each side."""
+    text = kit.platform_tech_lef().read_text()
+    pads = set()
+    for m in re.finditer(r"^\s*via\s+(\S+)\s+DEFAULT\b(.*?)^\s*END\s+\1\b", text, re.M | re.S | re.I):
+        layers: dict[str, list[tuple[float, ...]]] = {}
+        for lm in re.finditer(r"LAYER\s+(\S+)\s*;((?:\s*RECT[^;]*;)+)", m.group(2)):
+            rects = [tuple(float(v) for v in r.split()) for r in re.findall(r"RECT\s+([-0-9. ]+);", lm.group(2))]
+            layers.setdefault(lm.group(1), []).extend(rects)
+        if len(layers.get(cut, [])) == 1 and len(layers.get(metal, [])) == 1:
+            x1, y1, x2, y2 = layers[metal][0]
+            pads.add((round(x2 - x1, 4), round(y2 - y1, 4)))
+    if not pads:
+        raise KitError(f"{kit.platform_tech_lef()}: no single-cut {cut} via with a {metal} pad")
+    return tuple(sorted(pads))

@@ -222,13 +222,6 @@ def _run(cmd: list[str], log: Path, env: dict, cwd: Path | None = None, timeout:
     return text
 
 
-def flow_home() -> Path:
-    home = os.environ.get("FLOW_HOME")
-    if not home or not (Path(home) / "Makefile").exists():
-        raise ToolError("FLOW_HOME is not set to OpenROAD-flow-scripts' flow folder (with its Makefile)")
-    return Path(home)
-
-
 def run_orfs(work: Path, lef_path: Path, typ_lib: Path, gds: Path, cells: list[str]) -> Path:
     """ORFS from Verilog to 6_final.gds; everything it writes lands in `work` (FLOW_HOME is only read)."""
     env = kit.tool_env()
@@ -241,10 +234,10 @@ def run_orfs(work: Path, lef_path: Path, typ_lib: Path, gds: Path, cells: list[s
         "ABRAIL_LEF": str(lef_path), "ABRAIL_TYP_LIB": str(typ_lib), "ABRAIL_GDS": str(gds),
         "ABRAIL_CELLS": " ".join(cells),
     })
-    cmd = ["make", "-f", str(flow_home() / "Makefile"), f"DESIGN_CONFIG={BLOCK_SRC / 'config.mk'}",
+    cmd = ["make", "-f", str(kit.flow_home() / "Makefile"), f"DESIGN_CONFIG={BLOCK_SRC / 'config.mk'}",
            f"WORK_HOME={work / 'orfs'}", f"NUM_CORES={len(os.sched_getaffinity(0))}"]
     try:
-        _run(cmd, work / "orfs.log", env, cwd=flow_home(), timeout=ORFS_TIMEOUT_S)
+        _run(cmd, work / "orfs.log", env, cwd=kit.flow_home(), timeout=ORFS_TIMEOUT_S)
     finally:
         shutil.rmtree(tmp, ignore_errors=True)
     results = work / "orfs" / "results" / "ihp-sg13g2" / TOP / "base"
@@ -275,7 +268,7 @@ def count_in_gds(gds: Path, top: str, cells: list[str]) -> dict[str, int]:
 def run_sta(work: Path, libs: list[Path], results: Path, cells: list[str]) -> tuple[dict[str, list[str]], float]:
     """OpenSTA: report_lib_cell for every cell of every lib/*.lib, then the routed netlist timed with the
     kit's and our typical libraries (worst setup slack, ns)."""
-    kit_typ = flow_home() / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    kit_typ = kit.flow_home() / "platforms" / "ihp-sg13g2" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
     lines = [f"read_liberty {kit_typ}"]
     for lib in libs:
         lines.append(f"read_liberty {lib}")

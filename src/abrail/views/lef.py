@@ -29,7 +29,7 @@ import klayout.db as db
 
 from abrail.errors import AbrailError, ToolError
 from abrail.netlists.circuit import SUPPLIES, load_cell
-from abrail.technology import spec
+from abrail.technology import rules, spec
 from abrail.technology.rules import rule
 from abrail.technology.tech import TECH
 
@@ -512,8 +512,14 @@ def via1_exit_sites(geo: CellGeometry, pin: str) -> db.Region:
 
 def via2_landing_sites(geo: CellGeometry, pin: str) -> db.Region:
     """Where a router's Via2 may land from Metal3 on the pin's own Metal2 (cut centres; the cells draw no
-    Metal3): the cut (Vn.a) on the pin's Metal2, its Metal2 pad (Vn.c on one axis, Vn.c1 on the other) at
-    least Mn.b from the Metal2 of any other net."""
+    Metal3): the cut (Vn.a) on the pin's Metal2, the Metal2 pad of one of the Via2 the flow's router draws
+    (rules.router_via_pads: 0.21 um across, not the rule minimum) at least Mn.b from the Metal2 of any other
+    net.
+
+    Why the router's own pads: measured in the block (OpenROAD 26Q2), a landing that fitted a pad of the
+    rule minimum (0.20 um) between two other nets' Metal2 one Metal2 pitch above and below left 16 Metal2
+    spacing violations that detailed routing could not remove: the router's Via2 pad (0.21 x 0.29 um)
+    reached 0.045 um past the wire on each side."""
     u = lambda um: round(um / geo.dbu)  # noqa: E731
     cut = u(rule("Vn.a"))
     m2 = port_regions(geo, pin)["Metal2"]
@@ -521,10 +527,10 @@ def via2_landing_sites(geo: CellGeometry, pin: str) -> db.Region:
         return db.Region()
     on_pin = m2.sized(-(cut // 2 - 1), -(cut // 2 - 1), 2)
     other = _other_nets(geo, pin)["Metal2"]
-    enc = (u(rule("Vn.c")), u(rule("Vn.c1")))
     sites = db.Region()
-    for e in (enc, enc[::-1]):
-        sites += on_pin - _keepout(other, u(rule("Mn.b")), _pad(cut, e))
+    for w, h in rules.router_via_pads("Via2", "Metal2"):
+        pad = db.Box(-u(w) // 2, -u(h) // 2, u(w) - u(w) // 2, u(h) - u(h) // 2)
+        sites += on_pin - _keepout(other, u(rule("Mn.b")), pad)
     return sites.merged()
 
 

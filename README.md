@@ -4,14 +4,14 @@ Full-custom standard cells for the IHP SG13G2 open process, built to compare dua
 (directional-latch ADLBL, WDDL, SABL) as pitch-matched bit slices. What stands today:
 
 - cells drawn, signed off and in the routed block: `abrail_inv_1`, `abrail_buf_1` (static baseline, measured
-  beside sg13g2_inv_1 / sg13g2_buf_1) and `abrail_wddl_buf_1` (WDDL buffer pair, mirror-symmetric slice);
+  beside sg13g2_inv_1 / sg13g2_buf_1), `abrail_wddl_buf_1` (WDDL buffer pair, mirror-symmetric slice) and
+  `abrail_adlbl_buf_1`;
 - the directional-latch buffer `abrail_adlbl_buf_1` drawn as a mirror-symmetric slice (52 sites, 49 devices)
-  under a floorplan stated in the spec, routed on Metal1 and Metal2 by the spine router with a Via2 landing
-  kept on every pin's own Metal2, signed off (kit DRC alone and in the abutment array, LVS with Magic and
-  netgen, XOR, spec check), extracted, its handshake and energy bench run on a chain of extracted cells, a
-  Liberty cell from that bench and a LEF macro. It is not in the routed block: its Metal2 levels beyond the
-  rows enter the band about the rails where a block's power grid lands its strap vias, which shorted them in
-  the block (slice_spec.toml states it; the not-met list carries it);
+  under a floorplan stated in the spec, routed on Metal1 and Metal2 by the spine router on eight Metal2
+  levels kept clear of the band about the rails where a block's power grid lands its strap vias, with a
+  landing for the flow router's own Via2 kept on every pin's Metal2; signed off (kit DRC alone and in the
+  abutment array, LVS with Magic and netgen, XOR, spec check), extracted, its handshake and energy bench
+  run on a chain of extracted cells, a Liberty cell from that bench and a LEF macro;
 - planted faults on every drawn cell (spacing, contact, swapped pins, spec edge, LEF pin, Liberty delay),
   and the ADLBL's own three (pass-transistor contact, ZT/ZF exchanged, NOR input cut) planted in its layout,
   each shown caught by its check;
