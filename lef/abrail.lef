@@ -241,13 +241,9 @@ MACRO abrail_adlbl_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.765 2.4 0.975 3.02 ;
-        RECT 0.765 2.4 1.245 2.61 ;
+        RECT 0.725 2.81 1.015 3.02 ;
         RECT 0.765 2.81 0.975 3.18 ;
         RECT 0.765 2.92 0.975 3.18 ;
-        RECT 0.995 1.58 1.285 1.79 ;
-        RECT 1.035 1.58 1.245 2.2 ;
-        RECT 1.035 1.99 1.245 2.61 ;
         RECT 1.265 0.76 1.555 0.97 ;
         RECT 1.305 0.6 1.515 0.86 ;
         RECT 1.305 0.6 1.515 0.97 ;
@@ -255,17 +251,21 @@ MACRO abrail_adlbl_buf_1
         RECT 12.105 0.6 12.315 0.86 ;
         RECT 12.105 0.6 12.315 0.97 ;
       LAYER Via1 ;
-        RECT 1.045 1.59 1.235 1.78 ;
+        RECT 0.775 2.82 0.965 3.01 ;
         RECT 1.315 0.77 1.505 0.96 ;
         RECT 12.115 0.77 12.305 0.96 ;
       LAYER Metal2 ;
-        RECT 0.995 1.585 1.285 1.785 ;
-        RECT 1.04 1.585 1.51 1.785 ;
+        RECT 0.725 2.815 1.015 3.015 ;
+        RECT 0.77 1.995 0.97 2.605 ;
+        RECT 0.77 1.995 1.24 2.195 ;
+        RECT 0.77 2.405 0.97 3.015 ;
+        RECT 1.04 1.995 1.51 2.195 ;
         RECT 1.265 0.765 1.555 0.965 ;
         RECT 1.31 0.355 1.51 0.965 ;
         RECT 1.31 0.355 1.78 0.555 ;
         RECT 1.31 0.765 1.51 1.375 ;
         RECT 1.31 1.175 1.51 1.785 ;
+        RECT 1.31 1.585 1.51 2.195 ;
         RECT 1.58 0.355 2.05 0.555 ;
         RECT 1.85 0.355 2.32 0.555 ;
         RECT 2.12 0.355 2.59 0.555 ;
@@ -320,17 +320,13 @@ MACRO abrail_adlbl_buf_1
         RECT 23.405 0.76 23.695 0.97 ;
         RECT 23.445 0.6 23.655 0.86 ;
         RECT 23.445 0.6 23.655 0.97 ;
-        RECT 23.675 1.58 23.965 1.79 ;
-        RECT 23.715 1.58 23.925 2.2 ;
-        RECT 23.715 1.99 23.925 2.61 ;
-        RECT 23.715 2.4 24.195 2.61 ;
-        RECT 23.985 2.4 24.195 3.02 ;
+        RECT 23.945 2.81 24.235 3.02 ;
         RECT 23.985 2.81 24.195 3.18 ;
         RECT 23.985 2.92 24.195 3.18 ;
       LAYER Via1 ;
         RECT 12.655 0.77 12.845 0.96 ;
         RECT 23.455 0.77 23.645 0.96 ;
-        RECT 23.725 1.59 23.915 1.78 ;
+        RECT 23.995 2.82 24.185 3.01 ;
       LAYER Metal2 ;
         RECT 12.605 0.765 12.895 0.965 ;
         RECT 12.65 0.355 12.85 0.965 ;
@@ -378,8 +374,12 @@ MACRO abrail_adlbl_buf_1
         RECT 23.45 0.355 23.65 0.965 ;
         RECT 23.45 0.765 23.65 1.375 ;
         RECT 23.45 1.175 23.65 1.785 ;
-        RECT 23.45 1.585 23.92 1.785 ;
-        RECT 23.675 1.585 23.965 1.785 ;
+        RECT 23.45 1.585 23.65 2.195 ;
+        RECT 23.45 1.995 23.92 2.195 ;
+        RECT 23.72 1.995 24.19 2.195 ;
+        RECT 23.945 2.815 24.235 3.015 ;
+        RECT 23.99 1.995 24.19 2.605 ;
+        RECT 23.99 2.405 24.19 3.015 ;
     END
   END AF
   PIN ZT
@@ -389,19 +389,6 @@ MACRO abrail_adlbl_buf_1
       LAYER Metal1 ;
         RECT 8.485 1.99 8.915 2.2 ;
         RECT 8.555 1.99 8.845 2.2 ;
-        RECT 10.985 1.17 11.275 1.38 ;
-        RECT 11.025 1.17 11.505 1.38 ;
-        RECT 11.295 1.17 11.505 1.79 ;
-        RECT 11.295 1.58 11.775 1.79 ;
-        RECT 11.565 1.58 12.045 1.79 ;
-        RECT 11.835 1.58 12.315 1.79 ;
-        RECT 12.105 1.58 12.585 1.79 ;
-        RECT 12.375 1.58 12.855 1.79 ;
-        RECT 12.645 1.58 13.125 1.79 ;
-        RECT 12.915 1.58 13.395 1.79 ;
-        RECT 13.145 0.76 13.435 0.97 ;
-        RECT 13.185 0.76 13.395 1.38 ;
-        RECT 13.185 1.17 13.395 1.79 ;
         RECT 15.305 0.76 15.595 0.97 ;
         RECT 15.345 0.5 15.555 0.76 ;
         RECT 15.345 0.5 15.555 0.97 ;
@@ -414,8 +401,6 @@ MACRO abrail_adlbl_buf_1
         RECT 17.125 1.17 17.555 1.38 ;
       LAYER Via1 ;
         RECT 8.605 2 8.795 2.19 ;
-        RECT 11.035 1.18 11.225 1.37 ;
-        RECT 13.195 0.77 13.385 0.96 ;
         RECT 15.355 0.77 15.545 0.96 ;
         RECT 16.435 0.77 16.625 0.96 ;
       LAYER Metal2 ;
@@ -431,8 +416,15 @@ MACRO abrail_adlbl_buf_1
         RECT 10.22 1.175 10.69 1.375 ;
         RECT 10.49 1.175 10.96 1.375 ;
         RECT 10.76 1.175 11.23 1.375 ;
-        RECT 10.985 1.175 11.275 1.375 ;
-        RECT 13.145 0.765 13.435 0.965 ;
+        RECT 11.03 1.175 11.5 1.375 ;
+        RECT 11.3 1.175 11.77 1.375 ;
+        RECT 11.57 1.175 12.04 1.375 ;
+        RECT 11.84 1.175 12.31 1.375 ;
+        RECT 12.11 1.175 12.58 1.375 ;
+        RECT 12.38 1.175 12.85 1.375 ;
+        RECT 12.65 1.175 13.12 1.375 ;
+        RECT 12.92 1.175 13.39 1.375 ;
+        RECT 13.19 0.765 13.39 1.375 ;
         RECT 13.19 0.765 13.66 0.965 ;
         RECT 13.46 0.765 13.93 0.965 ;
         RECT 13.73 0.765 14.2 0.965 ;
@@ -464,17 +456,24 @@ MACRO abrail_adlbl_buf_1
         RECT 9.365 0.76 9.655 0.97 ;
         RECT 9.405 0.5 9.615 0.76 ;
         RECT 9.405 0.5 9.615 0.97 ;
-        RECT 11.795 1.17 12.085 1.38 ;
+        RECT 11.525 0.76 11.815 0.97 ;
+        RECT 11.565 0.76 11.775 1.38 ;
+        RECT 11.565 1.17 12.045 1.38 ;
         RECT 11.835 1.17 12.315 1.38 ;
         RECT 12.105 1.17 12.585 1.38 ;
-        RECT 12.335 1.17 12.625 1.38 ;
+        RECT 12.375 1.17 12.855 1.38 ;
+        RECT 12.645 1.17 13.125 1.38 ;
+        RECT 12.915 1.17 13.395 1.38 ;
+        RECT 13.185 1.17 13.665 1.38 ;
+        RECT 13.455 1.17 13.935 1.38 ;
+        RECT 13.685 1.17 13.975 1.38 ;
         RECT 16.045 1.99 16.475 2.2 ;
         RECT 16.115 1.99 16.405 2.2 ;
       LAYER Via1 ;
         RECT 8.335 0.77 8.525 0.96 ;
         RECT 9.415 0.77 9.605 0.96 ;
-        RECT 11.845 1.18 12.035 1.37 ;
-        RECT 12.385 1.18 12.575 1.37 ;
+        RECT 11.575 0.77 11.765 0.96 ;
+        RECT 13.735 1.18 13.925 1.37 ;
         RECT 16.165 2 16.355 2.19 ;
       LAYER Metal2 ;
         RECT 8.285 0.765 8.575 0.965 ;
@@ -491,15 +490,8 @@ MACRO abrail_adlbl_buf_1
         RECT 10.76 0.765 11.23 0.965 ;
         RECT 11.03 0.765 11.5 0.965 ;
         RECT 11.3 0.765 11.77 0.965 ;
-        RECT 11.57 0.765 11.77 1.375 ;
-        RECT 11.57 1.175 12.04 1.375 ;
-        RECT 11.795 1.175 12.085 1.375 ;
-        RECT 12.335 1.175 12.625 1.375 ;
-        RECT 12.38 1.175 12.85 1.375 ;
-        RECT 12.65 1.175 13.12 1.375 ;
-        RECT 12.92 1.175 13.39 1.375 ;
-        RECT 13.19 1.175 13.66 1.375 ;
-        RECT 13.46 1.175 13.93 1.375 ;
+        RECT 11.525 0.765 11.815 0.965 ;
+        RECT 13.685 1.175 13.975 1.375 ;
         RECT 13.73 1.175 14.2 1.375 ;
         RECT 14 1.175 14.47 1.375 ;
         RECT 14.27 1.175 14.74 1.375 ;
@@ -520,15 +512,15 @@ MACRO abrail_adlbl_buf_1
     PORT
       LAYER Metal1 ;
         RECT 3.625 1.58 4.055 1.79 ;
-        RECT 3.695 1.58 3.985 1.79 ;
-        RECT 4.235 1.58 4.525 1.79 ;
+        RECT 3.735 1.58 4.215 1.79 ;
+        RECT 4.005 1.58 4.485 1.79 ;
         RECT 4.275 1.58 4.755 1.79 ;
         RECT 4.545 1.58 5.025 1.79 ;
         RECT 4.815 1.58 5.295 1.79 ;
         RECT 5.085 1.58 5.565 1.79 ;
         RECT 5.245 1.58 5.675 1.79 ;
-        RECT 5.355 1.58 5.835 1.79 ;
-        RECT 5.625 1.58 6.105 1.79 ;
+        RECT 5.315 1.58 5.605 1.79 ;
+        RECT 5.855 1.58 6.145 1.79 ;
         RECT 5.895 1.58 6.375 1.79 ;
         RECT 6.165 1.58 6.645 1.79 ;
         RECT 6.435 1.58 6.915 1.79 ;
@@ -545,29 +537,27 @@ MACRO abrail_adlbl_buf_1
         RECT 9.405 1.58 9.885 1.79 ;
         RECT 9.675 1.58 10.155 1.79 ;
         RECT 9.945 1.58 10.425 1.79 ;
-        RECT 10.105 2.4 10.535 2.61 ;
-        RECT 10.215 1.58 10.425 2.2 ;
-        RECT 10.215 1.99 10.425 2.61 ;
-        RECT 10.215 1.99 10.695 2.2 ;
-        RECT 10.485 1.99 10.965 2.2 ;
-        RECT 10.755 1.99 11.235 2.2 ;
-        RECT 11.025 1.99 11.505 2.2 ;
-        RECT 11.295 1.99 11.775 2.2 ;
-        RECT 11.565 1.99 12.045 2.2 ;
+        RECT 10.105 1.58 10.535 1.79 ;
+        RECT 10.215 1.58 10.695 1.79 ;
+        RECT 10.485 1.58 10.965 1.79 ;
+        RECT 10.755 1.58 11.235 1.79 ;
+        RECT 11.025 1.58 11.505 1.79 ;
+        RECT 11.295 1.58 11.775 1.79 ;
+        RECT 11.565 1.58 12.045 1.79 ;
+        RECT 11.835 1.58 12.045 2.2 ;
         RECT 11.835 1.99 12.315 2.2 ;
         RECT 12.105 1.99 12.585 2.2 ;
         RECT 12.375 1.99 12.855 2.2 ;
         RECT 12.645 1.99 13.125 2.2 ;
-        RECT 12.915 1.99 13.395 2.2 ;
-        RECT 13.185 1.99 13.665 2.2 ;
-        RECT 13.455 1.99 13.935 2.2 ;
-        RECT 13.725 1.99 14.205 2.2 ;
-        RECT 13.995 1.99 14.475 2.2 ;
-        RECT 14.265 1.99 14.745 2.2 ;
-        RECT 14.425 2.4 14.855 2.61 ;
-        RECT 14.535 1.58 14.745 2.2 ;
+        RECT 12.915 1.58 13.125 2.2 ;
+        RECT 12.915 1.58 13.395 1.79 ;
+        RECT 13.185 1.58 13.665 1.79 ;
+        RECT 13.455 1.58 13.935 1.79 ;
+        RECT 13.725 1.58 14.205 1.79 ;
+        RECT 13.995 1.58 14.475 1.79 ;
+        RECT 14.265 1.58 14.745 1.79 ;
+        RECT 14.425 1.58 14.855 1.79 ;
         RECT 14.535 1.58 15.015 1.79 ;
-        RECT 14.535 1.99 14.745 2.61 ;
         RECT 14.805 1.58 15.285 1.79 ;
         RECT 15.075 1.58 15.555 1.79 ;
         RECT 15.345 1.58 15.825 1.79 ;
@@ -583,30 +573,30 @@ MACRO abrail_adlbl_buf_1
         RECT 18.045 1.58 18.525 1.79 ;
         RECT 18.315 1.58 18.795 1.79 ;
         RECT 18.585 1.58 19.065 1.79 ;
-        RECT 18.855 1.58 19.335 1.79 ;
-        RECT 19.125 1.58 19.605 1.79 ;
+        RECT 18.815 1.58 19.105 1.79 ;
         RECT 19.285 1.58 19.715 1.79 ;
+        RECT 19.355 1.58 19.645 1.79 ;
         RECT 19.395 1.58 19.875 1.79 ;
         RECT 19.665 1.58 20.145 1.79 ;
         RECT 19.935 1.58 20.415 1.79 ;
         RECT 20.205 1.58 20.685 1.79 ;
-        RECT 20.435 1.58 20.725 1.79 ;
+        RECT 20.475 1.58 20.955 1.79 ;
+        RECT 20.745 1.58 21.225 1.79 ;
         RECT 20.905 1.58 21.335 1.79 ;
-        RECT 20.975 1.58 21.265 1.79 ;
       LAYER Via1 ;
-        RECT 3.745 1.59 3.935 1.78 ;
-        RECT 4.285 1.59 4.475 1.78 ;
-        RECT 20.485 1.59 20.675 1.78 ;
-        RECT 21.025 1.59 21.215 1.78 ;
+        RECT 5.365 1.59 5.555 1.78 ;
+        RECT 5.905 1.59 6.095 1.78 ;
+        RECT 18.865 1.59 19.055 1.78 ;
+        RECT 19.405 1.59 19.595 1.78 ;
       LAYER Metal2 ;
-        RECT 3.695 1.585 3.985 1.785 ;
-        RECT 3.74 1.585 4.21 1.785 ;
-        RECT 4.01 1.585 4.48 1.785 ;
-        RECT 4.235 1.585 4.525 1.785 ;
-        RECT 20.435 1.585 20.725 1.785 ;
-        RECT 20.48 1.585 20.95 1.785 ;
-        RECT 20.75 1.585 21.22 1.785 ;
-        RECT 20.975 1.585 21.265 1.785 ;
+        RECT 5.315 1.585 5.605 1.785 ;
+        RECT 5.36 1.585 5.83 1.785 ;
+        RECT 5.63 1.585 6.1 1.785 ;
+        RECT 5.855 1.585 6.145 1.785 ;
+        RECT 18.815 1.585 19.105 1.785 ;
+        RECT 18.86 1.585 19.33 1.785 ;
+        RECT 19.13 1.585 19.6 1.785 ;
+        RECT 19.355 1.585 19.645 1.785 ;
     END
   END LReq
   PIN LAck
@@ -639,19 +629,8 @@ MACRO abrail_adlbl_buf_1
         RECT 5.085 3.02 5.295 3.28 ;
         RECT 6.325 1.99 6.755 2.2 ;
         RECT 6.395 1.99 6.685 2.2 ;
-        RECT 10.985 2.4 11.275 2.61 ;
-        RECT 11.025 2.4 11.505 2.61 ;
-        RECT 11.295 2.4 11.775 2.61 ;
-        RECT 11.565 2.4 12.045 2.61 ;
-        RECT 11.835 2.4 12.315 2.61 ;
-        RECT 12.105 2.4 12.585 2.61 ;
-        RECT 12.265 2.4 12.695 2.61 ;
-        RECT 12.375 2.4 12.855 2.61 ;
-        RECT 12.645 2.4 13.125 2.61 ;
-        RECT 12.915 2.4 13.395 2.61 ;
-        RECT 13.185 2.4 13.665 2.61 ;
-        RECT 13.455 2.4 13.935 2.61 ;
-        RECT 13.685 2.4 13.975 2.61 ;
+        RECT 12.265 1.58 12.695 1.79 ;
+        RECT 12.335 1.58 12.625 1.79 ;
         RECT 18.205 1.99 18.635 2.2 ;
         RECT 18.275 1.99 18.565 2.2 ;
         RECT 19.625 2.4 19.915 2.61 ;
@@ -682,8 +661,7 @@ MACRO abrail_adlbl_buf_1
         RECT 4.555 0.77 4.745 0.96 ;
         RECT 5.095 2.41 5.285 2.6 ;
         RECT 6.445 2 6.635 2.19 ;
-        RECT 11.035 2.41 11.225 2.6 ;
-        RECT 13.735 2.41 13.925 2.6 ;
+        RECT 12.385 1.59 12.575 1.78 ;
         RECT 18.325 2 18.515 2.19 ;
         RECT 19.675 2.41 19.865 2.6 ;
         RECT 20.215 0.77 20.405 0.96 ;
@@ -696,10 +674,10 @@ MACRO abrail_adlbl_buf_1
         RECT 4.28 1.175 4.75 1.375 ;
         RECT 4.505 0.765 4.795 0.965 ;
         RECT 4.55 0.765 4.75 1.375 ;
-        RECT 4.55 1.175 5.02 1.375 ;
-        RECT 4.82 1.175 5.02 1.785 ;
-        RECT 4.82 1.585 5.02 2.195 ;
-        RECT 4.82 1.995 5.02 2.605 ;
+        RECT 4.55 1.175 4.75 1.785 ;
+        RECT 4.55 1.585 4.75 2.195 ;
+        RECT 4.55 1.995 4.75 2.605 ;
+        RECT 4.55 2.405 5.02 2.605 ;
         RECT 4.82 2.405 5.29 2.605 ;
         RECT 5.045 2.405 5.335 2.605 ;
         RECT 5.09 2.405 5.56 2.605 ;
@@ -719,22 +697,35 @@ MACRO abrail_adlbl_buf_1
         RECT 8.33 2.405 8.8 2.605 ;
         RECT 8.6 2.405 9.07 2.605 ;
         RECT 8.87 2.405 9.34 2.605 ;
-        RECT 9.14 2.405 9.61 2.605 ;
-        RECT 9.41 2.405 9.88 2.605 ;
-        RECT 9.68 2.405 10.15 2.605 ;
-        RECT 9.95 2.405 10.42 2.605 ;
-        RECT 10.22 2.405 10.69 2.605 ;
-        RECT 10.49 2.405 10.96 2.605 ;
-        RECT 10.76 2.405 11.23 2.605 ;
-        RECT 10.985 2.405 11.275 2.605 ;
-        RECT 13.685 2.405 13.975 2.605 ;
-        RECT 13.73 2.405 14.2 2.605 ;
-        RECT 14 2.405 14.47 2.605 ;
-        RECT 14.27 2.405 14.74 2.605 ;
-        RECT 14.54 2.405 15.01 2.605 ;
-        RECT 14.81 2.405 15.28 2.605 ;
-        RECT 15.08 2.405 15.55 2.605 ;
-        RECT 15.35 2.405 15.82 2.605 ;
+        RECT 9.14 1.585 9.34 2.195 ;
+        RECT 9.14 1.585 9.61 1.785 ;
+        RECT 9.14 1.995 9.34 2.605 ;
+        RECT 9.41 1.585 9.88 1.785 ;
+        RECT 9.68 1.585 10.15 1.785 ;
+        RECT 9.95 1.585 10.42 1.785 ;
+        RECT 10.22 1.585 10.69 1.785 ;
+        RECT 10.49 1.585 10.96 1.785 ;
+        RECT 10.76 1.585 11.23 1.785 ;
+        RECT 11.03 1.585 11.5 1.785 ;
+        RECT 11.3 1.585 11.77 1.785 ;
+        RECT 11.57 1.585 12.04 1.785 ;
+        RECT 11.84 1.585 12.31 1.785 ;
+        RECT 12.11 1.585 12.58 1.785 ;
+        RECT 12.335 1.585 12.625 1.785 ;
+        RECT 12.38 1.585 12.85 1.785 ;
+        RECT 12.65 1.585 13.12 1.785 ;
+        RECT 12.92 1.585 13.39 1.785 ;
+        RECT 13.19 1.585 13.66 1.785 ;
+        RECT 13.46 1.585 13.93 1.785 ;
+        RECT 13.73 1.585 14.2 1.785 ;
+        RECT 14 1.585 14.47 1.785 ;
+        RECT 14.27 1.585 14.74 1.785 ;
+        RECT 14.54 1.585 15.01 1.785 ;
+        RECT 14.81 1.585 15.28 1.785 ;
+        RECT 15.08 1.585 15.55 1.785 ;
+        RECT 15.35 1.585 15.82 1.785 ;
+        RECT 15.62 1.585 15.82 2.195 ;
+        RECT 15.62 1.995 15.82 2.605 ;
         RECT 15.62 2.405 16.09 2.605 ;
         RECT 15.89 2.405 16.36 2.605 ;
         RECT 16.16 2.405 16.63 2.605 ;
@@ -754,13 +745,13 @@ MACRO abrail_adlbl_buf_1
         RECT 19.4 2.405 19.87 2.605 ;
         RECT 19.625 2.405 19.915 2.605 ;
         RECT 19.67 2.405 20.14 2.605 ;
-        RECT 19.94 1.175 20.14 1.785 ;
-        RECT 19.94 1.175 20.41 1.375 ;
-        RECT 19.94 1.585 20.14 2.195 ;
-        RECT 19.94 1.995 20.14 2.605 ;
+        RECT 19.94 2.405 20.41 2.605 ;
         RECT 20.165 0.765 20.455 0.965 ;
         RECT 20.21 0.765 20.41 1.375 ;
+        RECT 20.21 1.175 20.41 1.785 ;
         RECT 20.21 1.175 20.68 1.375 ;
+        RECT 20.21 1.585 20.41 2.195 ;
+        RECT 20.21 1.995 20.41 2.605 ;
         RECT 20.48 1.175 20.95 1.375 ;
         RECT 20.75 1.175 21.22 1.375 ;
         RECT 21.02 1.175 21.49 1.375 ;
@@ -780,7 +771,11 @@ MACRO abrail_adlbl_buf_1
         RECT 5.355 1.17 5.835 1.38 ;
         RECT 5.625 1.17 6.105 1.38 ;
         RECT 5.785 1.17 6.215 1.38 ;
-        RECT 5.855 1.17 6.145 1.38 ;
+        RECT 5.895 1.17 6.375 1.38 ;
+        RECT 6.165 1.17 6.645 1.38 ;
+        RECT 6.435 1.17 6.915 1.38 ;
+        RECT 6.705 1.17 7.185 1.38 ;
+        RECT 6.935 1.17 7.225 1.38 ;
         RECT 7.745 0.76 8.035 0.97 ;
         RECT 7.785 0.5 7.995 0.76 ;
         RECT 7.785 0.5 7.995 0.97 ;
@@ -794,11 +789,17 @@ MACRO abrail_adlbl_buf_1
         RECT 8.865 2.81 9.075 3.18 ;
         RECT 8.865 2.92 9.075 3.18 ;
         RECT 9.025 2.4 9.455 2.61 ;
-        RECT 9.095 1.99 9.385 2.2 ;
-        RECT 9.135 1.99 9.345 2.61 ;
+        RECT 9.135 2.4 9.615 2.61 ;
+        RECT 9.405 2.4 9.885 2.61 ;
+        RECT 9.675 2.4 10.155 2.61 ;
+        RECT 9.945 2.4 10.425 2.61 ;
+        RECT 10.175 2.4 10.465 2.61 ;
+        RECT 14.495 2.4 14.785 2.61 ;
+        RECT 14.535 2.4 15.015 2.61 ;
+        RECT 14.805 2.4 15.285 2.61 ;
+        RECT 15.075 2.4 15.555 2.61 ;
+        RECT 15.345 2.4 15.825 2.61 ;
         RECT 15.505 2.4 15.935 2.61 ;
-        RECT 15.575 1.99 15.865 2.2 ;
-        RECT 15.615 1.99 15.825 2.61 ;
         RECT 15.615 2.4 16.095 2.61 ;
         RECT 15.885 2.4 16.095 3.02 ;
         RECT 15.885 2.4 16.365 2.61 ;
@@ -811,8 +812,12 @@ MACRO abrail_adlbl_buf_1
         RECT 16.925 0.76 17.215 0.97 ;
         RECT 16.965 0.5 17.175 0.76 ;
         RECT 16.965 0.5 17.175 0.97 ;
+        RECT 17.735 1.17 18.025 1.38 ;
+        RECT 17.775 1.17 18.255 1.38 ;
+        RECT 18.045 1.17 18.525 1.38 ;
+        RECT 18.315 1.17 18.795 1.38 ;
+        RECT 18.585 1.17 19.065 1.38 ;
         RECT 18.745 1.17 19.175 1.38 ;
-        RECT 18.815 1.17 19.105 1.38 ;
         RECT 18.855 1.17 19.335 1.38 ;
         RECT 19.125 1.17 19.605 1.38 ;
         RECT 19.395 1.17 19.875 1.38 ;
@@ -821,20 +826,16 @@ MACRO abrail_adlbl_buf_1
         RECT 20.205 1.17 20.685 1.38 ;
         RECT 20.365 1.17 20.795 1.38 ;
       LAYER Via1 ;
-        RECT 5.905 1.18 6.095 1.37 ;
+        RECT 6.985 1.18 7.175 1.37 ;
         RECT 7.795 0.77 7.985 0.96 ;
         RECT 8.065 2 8.255 2.19 ;
-        RECT 9.145 2 9.335 2.19 ;
-        RECT 15.625 2 15.815 2.19 ;
+        RECT 10.225 2.41 10.415 2.6 ;
+        RECT 14.545 2.41 14.735 2.6 ;
         RECT 16.705 2 16.895 2.19 ;
         RECT 16.975 0.77 17.165 0.96 ;
-        RECT 18.865 1.18 19.055 1.37 ;
+        RECT 17.785 1.18 17.975 1.37 ;
       LAYER Metal2 ;
-        RECT 5.855 1.175 6.145 1.375 ;
-        RECT 5.9 1.175 6.37 1.375 ;
-        RECT 6.17 1.175 6.64 1.375 ;
-        RECT 6.44 1.175 6.91 1.375 ;
-        RECT 6.71 1.175 7.18 1.375 ;
+        RECT 6.935 1.175 7.225 1.375 ;
         RECT 6.98 1.175 7.45 1.375 ;
         RECT 7.25 1.175 7.72 1.375 ;
         RECT 7.52 1.175 7.99 1.375 ;
@@ -844,11 +845,8 @@ MACRO abrail_adlbl_buf_1
         RECT 7.79 1.585 7.99 2.195 ;
         RECT 7.79 1.995 8.26 2.195 ;
         RECT 8.015 1.995 8.305 2.195 ;
-        RECT 9.095 1.995 9.385 2.195 ;
-        RECT 9.14 1.995 9.61 2.195 ;
-        RECT 9.41 1.995 9.88 2.195 ;
-        RECT 9.68 1.995 10.15 2.195 ;
-        RECT 9.95 1.995 10.42 2.195 ;
+        RECT 10.175 2.405 10.465 2.605 ;
+        RECT 10.22 1.995 10.42 2.605 ;
         RECT 10.22 1.995 10.69 2.195 ;
         RECT 10.49 1.995 10.96 2.195 ;
         RECT 10.76 1.995 11.23 2.195 ;
@@ -865,11 +863,8 @@ MACRO abrail_adlbl_buf_1
         RECT 13.73 1.995 14.2 2.195 ;
         RECT 14 1.995 14.47 2.195 ;
         RECT 14.27 1.995 14.74 2.195 ;
-        RECT 14.54 1.995 15.01 2.195 ;
-        RECT 14.81 1.995 15.28 2.195 ;
-        RECT 15.08 1.995 15.55 2.195 ;
-        RECT 15.35 1.995 15.82 2.195 ;
-        RECT 15.575 1.995 15.865 2.195 ;
+        RECT 14.495 2.405 14.785 2.605 ;
+        RECT 14.54 1.995 14.74 2.605 ;
         RECT 16.655 1.995 16.945 2.195 ;
         RECT 16.7 1.995 17.17 2.195 ;
         RECT 16.925 0.765 17.215 0.965 ;
@@ -879,11 +874,7 @@ MACRO abrail_adlbl_buf_1
         RECT 16.97 1.585 17.17 2.195 ;
         RECT 17.24 1.175 17.71 1.375 ;
         RECT 17.51 1.175 17.98 1.375 ;
-        RECT 17.78 1.175 18.25 1.375 ;
-        RECT 18.05 1.175 18.52 1.375 ;
-        RECT 18.32 1.175 18.79 1.375 ;
-        RECT 18.59 1.175 19.06 1.375 ;
-        RECT 18.815 1.175 19.105 1.375 ;
+        RECT 17.735 1.175 18.025 1.375 ;
     END
   END RReq
   PIN RAck
@@ -891,28 +882,32 @@ MACRO abrail_adlbl_buf_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 10.645 1.58 11.075 1.79 ;
-        RECT 10.715 1.58 11.005 1.79 ;
-        RECT 13.885 1.58 14.315 1.79 ;
-        RECT 13.955 1.58 14.245 1.79 ;
+        RECT 10.645 2.4 11.075 2.61 ;
+        RECT 10.715 2.4 11.005 2.61 ;
+        RECT 13.885 2.4 14.315 2.61 ;
+        RECT 13.955 2.4 14.245 2.61 ;
       LAYER Via1 ;
-        RECT 10.765 1.59 10.955 1.78 ;
-        RECT 14.005 1.59 14.195 1.78 ;
+        RECT 10.765 2.41 10.955 2.6 ;
+        RECT 14.005 2.41 14.195 2.6 ;
       LAYER Metal2 ;
-        RECT 10.715 1.585 11.005 1.785 ;
-        RECT 10.76 1.585 11.23 1.785 ;
-        RECT 11.03 1.585 11.5 1.785 ;
-        RECT 11.3 1.585 11.77 1.785 ;
-        RECT 11.57 1.585 12.04 1.785 ;
-        RECT 11.84 1.585 12.31 1.785 ;
-        RECT 12.11 1.585 12.58 1.785 ;
-        RECT 12.38 1.585 12.85 1.785 ;
-        RECT 12.65 1.585 13.12 1.785 ;
-        RECT 12.92 1.585 13.39 1.785 ;
-        RECT 13.19 1.585 13.66 1.785 ;
-        RECT 13.46 1.585 13.93 1.785 ;
-        RECT 13.73 1.585 14.2 1.785 ;
-        RECT 13.955 1.585 14.245 1.785 ;
+        RECT 10.715 2.405 11.005 2.605 ;
+        RECT 10.76 2.405 11.23 2.605 ;
+        RECT 11.03 2.405 11.23 3.015 ;
+        RECT 11.03 2.815 11.23 3.425 ;
+        RECT 11.03 3.225 11.5 3.425 ;
+        RECT 11.3 3.225 11.77 3.425 ;
+        RECT 11.57 3.225 12.04 3.425 ;
+        RECT 11.84 3.225 12.31 3.425 ;
+        RECT 12.11 3.225 12.58 3.425 ;
+        RECT 12.38 3.225 12.85 3.425 ;
+        RECT 12.65 3.225 13.12 3.425 ;
+        RECT 12.92 3.225 13.39 3.425 ;
+        RECT 13.19 3.225 13.66 3.425 ;
+        RECT 13.46 3.225 13.93 3.425 ;
+        RECT 13.73 2.405 13.93 3.015 ;
+        RECT 13.73 2.405 14.2 2.605 ;
+        RECT 13.73 2.815 13.93 3.425 ;
+        RECT 13.955 2.405 14.245 2.605 ;
     END
   END RAck
   PIN VDD
@@ -972,8 +967,7 @@ MACRO abrail_adlbl_buf_1
       RECT 2.925 0.5 3.135 0.76 ;
       RECT 2.925 0.5 3.135 0.97 ;
       RECT 2.925 2.4 3.135 3.02 ;
-      RECT 3.155 1.99 3.445 2.2 ;
-      RECT 3.195 1.99 3.675 2.2 ;
+      RECT 3.425 1.99 3.715 2.2 ;
       RECT 3.465 1.99 3.945 2.2 ;
       RECT 3.465 2.4 3.675 3.02 ;
       RECT 3.465 2.4 3.945 2.61 ;
@@ -1023,52 +1017,64 @@ MACRO abrail_adlbl_buf_1
       RECT 9.135 1.17 9.615 1.38 ;
       RECT 9.405 1.17 9.885 1.38 ;
       RECT 9.565 1.99 9.995 2.2 ;
-      RECT 9.635 2.81 9.925 3.02 ;
+      RECT 9.635 1.99 9.925 2.2 ;
       RECT 9.675 1.17 10.155 1.38 ;
-      RECT 9.675 1.99 9.885 2.61 ;
-      RECT 9.675 2.4 9.885 3.02 ;
-      RECT 9.675 2.81 10.155 3.02 ;
+      RECT 9.675 1.99 10.155 2.2 ;
       RECT 9.945 0.54 10.155 0.6 ;
       RECT 9.945 0.6 10.155 0.86 ;
       RECT 9.945 0.6 10.155 0.97 ;
       RECT 9.945 1.17 10.425 1.38 ;
-      RECT 9.945 2.81 10.425 3.02 ;
+      RECT 9.945 1.99 10.425 2.2 ;
       RECT 10.215 1.17 10.695 1.38 ;
-      RECT 10.215 2.81 10.695 3.02 ;
+      RECT 10.215 1.99 10.695 2.2 ;
+      RECT 10.445 2.81 10.735 3.02 ;
       RECT 10.485 0.6 10.695 0.86 ;
       RECT 10.485 0.6 10.695 0.97 ;
       RECT 10.485 0.76 10.695 1.38 ;
+      RECT 10.485 1.99 10.965 2.2 ;
       RECT 10.485 2.81 10.965 3.02 ;
+      RECT 10.755 1.99 11.235 2.2 ;
       RECT 10.755 2.81 11.235 3.02 ;
+      RECT 11.025 1.99 11.505 2.2 ;
       RECT 11.025 2.81 11.505 3.02 ;
+      RECT 11.295 1.99 11.505 2.61 ;
+      RECT 11.295 2.4 11.775 2.61 ;
       RECT 11.295 2.81 11.775 3.02 ;
-      RECT 11.565 2.81 12.045 3.02 ;
-      RECT 11.835 2.81 12.315 3.02 ;
-      RECT 12.065 2.81 12.355 3.02 ;
-      RECT 12.605 2.81 12.895 3.02 ;
-      RECT 12.645 2.81 13.125 3.02 ;
-      RECT 12.915 2.81 13.395 3.02 ;
+      RECT 11.525 2.81 11.815 3.02 ;
+      RECT 11.565 2.4 12.045 2.61 ;
+      RECT 11.835 2.4 12.315 2.61 ;
+      RECT 12.105 2.4 12.315 3.02 ;
+      RECT 12.105 2.81 12.585 3.02 ;
+      RECT 12.335 2.81 12.625 3.02 ;
+      RECT 12.605 2.4 12.895 2.61 ;
+      RECT 12.645 2.4 13.125 2.61 ;
+      RECT 12.915 2.4 13.395 2.61 ;
+      RECT 13.145 2.81 13.435 3.02 ;
+      RECT 13.185 2.4 13.665 2.61 ;
       RECT 13.185 2.81 13.665 3.02 ;
+      RECT 13.455 1.99 13.665 2.61 ;
+      RECT 13.455 1.99 13.935 2.2 ;
       RECT 13.455 2.81 13.935 3.02 ;
+      RECT 13.725 1.99 14.205 2.2 ;
       RECT 13.725 2.81 14.205 3.02 ;
+      RECT 13.995 1.99 14.475 2.2 ;
       RECT 13.995 2.81 14.475 3.02 ;
+      RECT 14.225 2.81 14.515 3.02 ;
       RECT 14.265 0.6 14.475 0.86 ;
       RECT 14.265 0.6 14.475 0.97 ;
       RECT 14.265 0.76 14.475 1.38 ;
       RECT 14.265 1.17 14.745 1.38 ;
-      RECT 14.265 2.81 14.745 3.02 ;
+      RECT 14.265 1.99 14.745 2.2 ;
       RECT 14.535 1.17 15.015 1.38 ;
-      RECT 14.535 2.81 15.015 3.02 ;
+      RECT 14.535 1.99 15.015 2.2 ;
       RECT 14.805 0.54 15.015 0.6 ;
       RECT 14.805 0.6 15.015 0.86 ;
       RECT 14.805 0.6 15.015 0.97 ;
       RECT 14.805 1.17 15.285 1.38 ;
-      RECT 14.805 2.81 15.285 3.02 ;
+      RECT 14.805 1.99 15.285 2.2 ;
       RECT 14.965 1.99 15.395 2.2 ;
-      RECT 15.035 2.81 15.325 3.02 ;
+      RECT 15.035 1.99 15.325 2.2 ;
       RECT 15.075 1.17 15.555 1.38 ;
-      RECT 15.075 1.99 15.285 2.61 ;
-      RECT 15.075 2.4 15.285 3.02 ;
       RECT 15.345 1.17 15.825 1.38 ;
       RECT 15.615 1.17 16.095 1.38 ;
       RECT 15.885 0.5 16.095 0.76 ;
@@ -1113,11 +1119,10 @@ MACRO abrail_adlbl_buf_1
       RECT 20.745 2.4 21.225 2.61 ;
       RECT 21.015 1.99 21.495 2.2 ;
       RECT 21.015 2.4 21.495 2.61 ;
-      RECT 21.285 1.99 21.765 2.2 ;
+      RECT 21.245 1.99 21.535 2.2 ;
       RECT 21.285 2.4 21.495 3.02 ;
       RECT 21.285 2.81 21.495 3.28 ;
       RECT 21.285 3.02 21.495 3.28 ;
-      RECT 21.515 1.99 21.805 2.2 ;
       RECT 21.785 0.76 22.075 0.97 ;
       RECT 21.785 2.81 22.075 3.02 ;
       RECT 21.825 0.5 22.035 0.76 ;
@@ -1140,16 +1145,20 @@ MACRO abrail_adlbl_buf_1
       RECT 1.855 2.82 2.045 3.01 ;
       RECT 2.935 0.77 3.125 0.96 ;
       RECT 2.935 2.82 3.125 3.01 ;
-      RECT 3.205 2 3.395 2.19 ;
+      RECT 3.475 2 3.665 2.19 ;
       RECT 5.095 0.77 5.285 0.96 ;
       RECT 6.175 0.77 6.365 0.96 ;
-      RECT 9.685 2.82 9.875 3.01 ;
-      RECT 12.115 2.82 12.305 3.01 ;
-      RECT 12.655 2.82 12.845 3.01 ;
-      RECT 15.085 2.82 15.275 3.01 ;
+      RECT 9.685 2 9.875 2.19 ;
+      RECT 10.495 2.82 10.685 3.01 ;
+      RECT 11.575 2.82 11.765 3.01 ;
+      RECT 12.385 2.82 12.575 3.01 ;
+      RECT 12.655 2.41 12.845 2.6 ;
+      RECT 13.195 2.82 13.385 3.01 ;
+      RECT 14.275 2.82 14.465 3.01 ;
+      RECT 15.085 2 15.275 2.19 ;
       RECT 18.595 0.77 18.785 0.96 ;
       RECT 19.675 0.77 19.865 0.96 ;
-      RECT 21.565 2 21.755 2.19 ;
+      RECT 21.295 2 21.485 2.19 ;
       RECT 21.835 0.77 22.025 0.96 ;
       RECT 21.835 2.82 22.025 3.01 ;
       RECT 22.915 0.77 23.105 0.96 ;
@@ -1170,21 +1179,22 @@ MACRO abrail_adlbl_buf_1
       RECT 2.885 2.815 3.175 3.015 ;
       RECT 2.93 0.765 3.13 1.375 ;
       RECT 2.93 1.175 3.13 1.785 ;
-      RECT 2.93 1.585 3.13 2.195 ;
-      RECT 2.93 1.995 3.4 2.195 ;
+      RECT 2.93 1.585 3.4 1.785 ;
       RECT 2.93 2.405 3.4 2.605 ;
       RECT 2.93 2.815 3.4 3.015 ;
-      RECT 3.155 1.995 3.445 2.195 ;
+      RECT 3.2 1.585 3.67 1.785 ;
       RECT 3.2 2.405 3.67 2.605 ;
-      RECT 3.2 2.815 3.67 3.015 ;
+      RECT 3.2 2.815 3.4 3.425 ;
+      RECT 3.2 3.225 3.67 3.425 ;
+      RECT 3.425 1.995 3.715 2.195 ;
+      RECT 3.47 1.585 3.67 2.195 ;
       RECT 3.47 2.405 3.94 2.605 ;
-      RECT 3.47 2.815 3.67 3.425 ;
       RECT 3.47 3.225 3.94 3.425 ;
-      RECT 3.74 2.405 4.21 2.605 ;
+      RECT 3.74 2.405 3.94 3.015 ;
+      RECT 3.74 2.815 4.21 3.015 ;
       RECT 3.74 3.225 4.21 3.425 ;
-      RECT 4.01 2.405 4.48 2.605 ;
+      RECT 4.01 2.815 4.48 3.015 ;
       RECT 4.01 3.225 4.48 3.425 ;
-      RECT 4.28 2.405 4.48 3.015 ;
       RECT 4.28 2.815 4.75 3.015 ;
       RECT 4.28 3.225 4.75 3.425 ;
       RECT 4.55 2.815 5.02 3.015 ;
@@ -1231,36 +1241,34 @@ MACRO abrail_adlbl_buf_1
       RECT 9.14 3.225 9.61 3.425 ;
       RECT 9.41 2.815 9.88 3.015 ;
       RECT 9.41 3.225 9.88 3.425 ;
-      RECT 9.635 2.815 9.925 3.015 ;
+      RECT 9.635 1.995 9.925 2.195 ;
+      RECT 9.68 1.995 9.88 2.605 ;
+      RECT 9.68 2.405 9.88 3.015 ;
       RECT 9.68 3.225 10.15 3.425 ;
       RECT 9.95 3.225 10.42 3.425 ;
       RECT 10.22 3.225 10.69 3.425 ;
-      RECT 10.49 3.225 10.96 3.425 ;
-      RECT 10.76 3.225 11.23 3.425 ;
-      RECT 11.03 3.225 11.5 3.425 ;
-      RECT 11.3 3.225 11.77 3.425 ;
-      RECT 11.57 2.405 11.77 3.015 ;
-      RECT 11.57 2.405 12.04 2.605 ;
-      RECT 11.57 2.815 11.77 3.425 ;
+      RECT 10.445 2.815 10.735 3.015 ;
+      RECT 10.49 2.815 10.69 3.425 ;
+      RECT 11.525 2.815 11.815 3.015 ;
+      RECT 11.57 2.815 12.04 3.015 ;
+      RECT 11.84 2.405 12.04 3.015 ;
       RECT 11.84 2.405 12.31 2.605 ;
-      RECT 12.065 2.815 12.355 3.015 ;
       RECT 12.11 2.405 12.58 2.605 ;
-      RECT 12.11 2.815 12.31 3.425 ;
-      RECT 12.11 3.225 12.58 3.425 ;
+      RECT 12.335 2.815 12.625 3.015 ;
       RECT 12.38 2.405 12.85 2.605 ;
-      RECT 12.38 3.225 12.85 3.425 ;
-      RECT 12.605 2.815 12.895 3.015 ;
-      RECT 12.65 2.405 12.85 3.015 ;
-      RECT 12.65 3.225 13.12 3.425 ;
-      RECT 12.92 3.225 13.39 3.425 ;
-      RECT 13.19 3.225 13.66 3.425 ;
-      RECT 13.46 3.225 13.93 3.425 ;
-      RECT 13.73 3.225 14.2 3.425 ;
-      RECT 14 3.225 14.47 3.425 ;
+      RECT 12.38 2.815 12.85 3.015 ;
+      RECT 12.605 2.405 12.895 2.605 ;
+      RECT 12.65 2.815 13.12 3.015 ;
+      RECT 12.92 2.815 13.39 3.015 ;
+      RECT 13.145 2.815 13.435 3.015 ;
+      RECT 14.225 2.815 14.515 3.015 ;
+      RECT 14.27 2.815 14.47 3.425 ;
       RECT 14.27 3.225 14.74 3.425 ;
       RECT 14.54 3.225 15.01 3.425 ;
       RECT 14.81 3.225 15.28 3.425 ;
-      RECT 15.035 2.815 15.325 3.015 ;
+      RECT 15.035 1.995 15.325 2.195 ;
+      RECT 15.08 1.995 15.28 2.605 ;
+      RECT 15.08 2.405 15.28 3.015 ;
       RECT 15.08 2.815 15.55 3.015 ;
       RECT 15.08 3.225 15.55 3.425 ;
       RECT 15.35 2.815 15.82 3.015 ;
@@ -1307,25 +1315,26 @@ MACRO abrail_adlbl_buf_1
       RECT 19.94 3.225 20.41 3.425 ;
       RECT 20.21 2.815 20.68 3.015 ;
       RECT 20.21 3.225 20.68 3.425 ;
-      RECT 20.48 2.405 20.68 3.015 ;
-      RECT 20.48 2.405 20.95 2.605 ;
+      RECT 20.48 2.815 20.95 3.015 ;
       RECT 20.48 3.225 20.95 3.425 ;
-      RECT 20.75 2.405 21.22 2.605 ;
+      RECT 20.75 2.815 21.22 3.015 ;
       RECT 20.75 3.225 21.22 3.425 ;
+      RECT 21.02 2.405 21.22 3.015 ;
       RECT 21.02 2.405 21.49 2.605 ;
       RECT 21.02 3.225 21.49 3.425 ;
+      RECT 21.245 1.995 21.535 2.195 ;
+      RECT 21.29 1.585 21.49 2.195 ;
+      RECT 21.29 1.585 21.76 1.785 ;
       RECT 21.29 2.405 21.76 2.605 ;
-      RECT 21.29 2.815 21.49 3.425 ;
-      RECT 21.29 2.815 21.76 3.015 ;
-      RECT 21.515 1.995 21.805 2.195 ;
-      RECT 21.56 1.995 22.03 2.195 ;
+      RECT 21.29 3.225 21.76 3.425 ;
+      RECT 21.56 1.585 22.03 1.785 ;
       RECT 21.56 2.405 22.03 2.605 ;
+      RECT 21.56 2.815 21.76 3.425 ;
       RECT 21.56 2.815 22.03 3.015 ;
       RECT 21.785 0.765 22.075 0.965 ;
       RECT 21.785 2.815 22.075 3.015 ;
       RECT 21.83 0.765 22.03 1.375 ;
       RECT 21.83 1.175 22.03 1.785 ;
-      RECT 21.83 1.585 22.03 2.195 ;
       RECT 21.83 2.405 22.3 2.605 ;
       RECT 22.1 2.405 22.57 2.605 ;
       RECT 22.37 2.405 22.84 2.605 ;

@@ -497,7 +497,7 @@ library (abrail_slow_1p08V_125C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.49884 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.49248 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
     area : 94.3488;
     pin (AT) {
       direction : inout;
@@ -512,10 +512,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.41396, 0.45228, 0.52324, 0.62649, 0.72796, 0.82244");
+          values ("0.40863, 0.44652, 0.51668, 0.6187, 0.71948, 0.81363");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.76205, 0.87573, 1.0833, 1.3712, 1.6561, 1.942");
+          values ("0.7607, 0.87558, 1.0978, 1.3926, 1.6774, 1.9622");
         }
       }
     }
@@ -526,16 +526,16 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.40672, 0.44497, 0.51638, 0.61902, 0.72055, 0.81526");
+          values ("0.41121, 0.4487, 0.51868, 0.62011, 0.72061, 0.81455");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.76963, 0.88458, 1.0965, 1.3853, 1.6696, 1.9551");
+          values ("0.75956, 0.87401, 1.0971, 1.393, 1.678, 1.963");
         }
       }
     }
     pin (LReq) {
       direction : input;
-      capacitance : 0.011292;
+      capacitance : 0.010842;
     }
     pin (LAck) {
       direction : output;
@@ -544,10 +544,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (scalar) {
-          values ("1.7173");
+          values ("1.7156");
         }
         fall_transition (scalar) {
-          values ("0.24943");
+          values ("0.24665");
         }
       }
     }
@@ -558,16 +558,16 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("1.3952");
+          values ("1.3937");
         }
         rise_transition (scalar) {
-          values ("0.50492");
+          values ("0.50391");
         }
       }
     }
     pin (RAck) {
       direction : input;
-      capacitance : 0.0029961;
+      capacitance : 0.0031844;
     }
   }
 }

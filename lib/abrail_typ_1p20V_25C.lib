@@ -497,7 +497,7 @@ library (abrail_typ_1p20V_25C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.32401 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.31955 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
     area : 94.3488;
     pin (AT) {
       direction : inout;
@@ -512,10 +512,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.25011, 0.27325, 0.31635, 0.37851, 0.43971, 0.4961");
+          values ("0.24947, 0.27244, 0.31501, 0.37633, 0.4365, 0.49191");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.47718, 0.54106, 0.66047, 0.83405, 1.0075, 1.1809");
+          values ("0.49237, 0.55371, 0.67197, 0.84588, 1.0192, 1.1921");
         }
       }
     }
@@ -526,16 +526,16 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.24535, 0.26865, 0.31183, 0.37385, 0.43491, 0.49158");
+          values ("0.25161, 0.27434, 0.31668, 0.3778, 0.43798, 0.49271");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.48357, 0.54862, 0.66871, 0.84212, 1.0151, 1.1883");
+          values ("0.49096, 0.55242, 0.67078, 0.84503, 1.0188, 1.1919");
         }
       }
     }
     pin (LReq) {
       direction : input;
-      capacitance : 0.011605;
+      capacitance : 0.011154;
     }
     pin (LAck) {
       direction : output;
@@ -544,10 +544,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (scalar) {
-          values ("1.0417");
+          values ("1.0481");
         }
         fall_transition (scalar) {
-          values ("0.16108");
+          values ("0.15843");
         }
       }
     }
@@ -558,16 +558,16 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.84594");
+          values ("0.85366");
         }
         rise_transition (scalar) {
-          values ("0.32649");
+          values ("0.31955");
         }
       }
     }
     pin (RAck) {
       direction : input;
-      capacitance : 0.0030997;
+      capacitance : 0.0032879;
     }
   }
 }
