@@ -8,7 +8,7 @@ Width is the drawn prBoundary in 0.48 um sites; the kit column is the kit cell o
 | abrail_inv_1 | 3 | sg13g2_inv_1 (3) | 0 | match | pass | unique (closest sg13g2_inv_1 (MY), XOR 1.032 um2) | cpsat | 1 | 0 |
 | abrail_buf_1 | 5 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (R0), XOR 3.150 um2) | cpsat | 3 | 0 |
 | abrail_wddl_buf_1 | 8 | - | 0 | match | pass | unique (closest sg13g2_or2_2 (R0), XOR 8.657 um2) | cpsat | 6 | 4 |
-| abrail_adlbl_buf_1 | 52 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (MX), XOR 83.368 um2) | cpsat | 45 | 58 |
+| abrail_adlbl_buf_1 | 52 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (MX), XOR 83.302 um2) | cpsat | 45 | 59 |
 
 Abutment array (our cells with sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_fill_1; a normal row, a row mirrored about x sharing VDD, a normal row sharing VSS; our cells also flipped about y): kit DRC errors **0**.
 

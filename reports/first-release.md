@@ -7,17 +7,15 @@ Made by `make all`; every number below comes from that run's files in the build 
 The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/brief.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json, and the figures this run measured, build/figures.json):
 
 ```
-Not yet met: 25
+Not yet met: 23
 - cell.wddl_buf_2: abrail_wddl_buf_2, WDDL pair at drive 2, counted (brief, issue 21): not built
 - cell.wddl_buf_4: abrail_wddl_buf_4, WDDL pair at drive 4, counted (brief, issue 21): not built
-- cell.adlbl_buf_1: abrail_adlbl_buf_1, directional-latch buffer at drive 1, counted (in the routed block) (brief, issue 4): not in the routed block: its Metal2 levels beyond the rows run within Mn.b of the rail band (0.145 um about each row edge), where ORFS lands its strap-to-rail via stacks before placement: in the block, the 8 instances were placed and routed DRC clean, but LVS (Magic + netgen) found the strap vias' Metal2 pads on its sT/AT wires (shorted to VDD/VSS); without those levels no floorplan tried routes (41-57 slots, the router names the crowded columns)
 - cell.adlbl_buf_2: abrail_adlbl_buf_2, directional-latch buffer at drive 2, counted (brief, issue 22): not built
 - cell.adlbl_buf_4: abrail_adlbl_buf_4, directional-latch buffer at drive 4, counted (brief, issue 22): not built
 - cell.sabl_buf_1: abrail_sabl_buf_1, SABL buffer at drive 1, counted (brief, issue 20): not built
 - cell.sabl_buf_2: abrail_sabl_buf_2, SABL buffer at drive 2, counted (brief): not built
 - cell.sabl_buf_4: abrail_sabl_buf_4, SABL buffer at drive 4, counted (brief): not built
 - corner.fast: fast corner (mos_ff, 1.32 V, -40 C): Liberty and checks (issue 18): not built
-- block.adlbl: the ADLBL in the routed block (OpenROAD places and routes it; merged GDS DRC and LVS clean) (issue 4): not in the routed block: its Metal2 levels beyond the rows run within Mn.b of the rail band (0.145 um about each row edge), where ORFS lands its strap-to-rail via stacks before placement: in the block, the 8 instances were placed and routed DRC clean, but LVS (Magic + netgen) found the strap vias' Metal2 pads on its sT/AT wires (shorted to VDD/VSS); without those levels no floorplan tried routes (41-57 slots, the router names the crowded columns)
 - block.corners: the block timed at every corner the spec lists, with parasitics; SDC and limits from the spec (issue 17): not built
 - views.liberty_kit_conventions: Liberty in the kit's conventions (driver-shaped input, pin capacitance, leakage with gate current); the ADLBL's views complete (issue 18): not built
 - check.liberty_edges: every Liberty table type re-simulated, each gate failing just past its limit on each side and kind; check-liberty for users (issue 16): not built
@@ -28,7 +26,7 @@ Not yet met: 25
 - study.correlation: correlation analysis on the GF(2^4) inverter's own simulated current traces (brief): not built
 - study.one_bench: one dual-rail energy bench for every topology, with a small protocol adapter per topology (issue 19): not built
 - figure.buf_1_width: abrail_buf_1 at the kit's width (sg13g2_buf_1: 4 sites) (issue 24): 5 sites drawn, the goal is at most 4
-- figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (issue 15): adlbl.ned_dut_max = 0.004991, the goal is at most 0.002
+- figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (issue 15): adlbl.ned_dut_max = 0.003798, the goal is at most 0.002
 - figure.adlbl_ned_fanout: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT+fanout) at every point (issue 15): not measured (adlbl.ned_dut_fanout_max)
 - figure.adlbl_margin: every timing margin of the ADLBL chain at slow (ps), no race of tens of ps (issue 14): not measured (adlbl.min_margin_slow_ps)
 - figure.bench_floor: the energy bench's floor: NED of the mirror-averaged extracted netlist (issue 14): not measured (adlbl.ned_floor)
@@ -78,8 +76,8 @@ From build/wddl-energy.json (WDDL, abrail_wddl_buf_1.pex.spice) and build/adlbl_
 |---|---|---|---|---|---|---|
 | WDDL | typ | 19.52 | 54.83 | +35.306 | 0.6440 | 0.5008 |
 | WDDL | slow | 15.52 | 44.09 | +28.570 | 0.6480 | 0.5059 |
-| ADLBL | slow | 110.85 | 111.33 | +0.477 | 0.0047 | 0.0021 |
-| ADLBL | typ | 139.91 | 140.47 | +0.560 | 0.0045 | 0.0020 |
+| ADLBL | slow | 114.35 | 114.63 | +0.284 | 0.0031 | 0.0012 |
+| ADLBL | typ | 144.45 | 144.83 | +0.384 | 0.0034 | 0.0013 |
 
 ![NED against mismatch](energy-compare.png)
 
@@ -98,8 +96,8 @@ From build/views.json (details and the slice: adlbl-slice.md). Total capacitance
 
 | slice | engine | sT | sF | sT-sF aF (%) | ZT | ZF | ZT-ZF aF (%) |
 |---|---|---|---|---|---|---|---|
-| abrail_adlbl_buf_1 | kpex | 4.751 | 4.773 | -22.4 (0.47) | 2.599 | 2.730 | -131.1 (4.80) |
-| abrail_adlbl_buf_1 | magic | 7.571 | 7.569 | +2.2 (0.03) | 4.288 | 4.470 | -182.0 (4.07) |
+| abrail_adlbl_buf_1 | kpex | 5.762 | 5.801 | -39.7 (0.68) | 3.178 | 3.266 | -88.1 (2.70) |
+| abrail_adlbl_buf_1 | magic | 9.522 | 9.623 | -100.8 (1.05) | 5.441 | 5.529 | -88.1 (1.59) |
 
 ## Planted faults
 
@@ -122,21 +120,21 @@ Each damage is planted in a copy (`abrail.verification.damage.run_generic` and, 
 | two pins swapped | abrail_wddl_buf_1 | kit LVS | yes | pin labels AT and AF exchanged; LVS mismatch |
 | NWell edge off the spec | abrail_wddl_buf_1 | spec check | yes | NWell grown by 0.05 um in y; NWell edges: NWell drawn as ['(-0.24,1.7;-0.24,4.22;4.08,4.22;4.08,1.7)'], spec ['(-0.24,1.75;4.08,4.17)'] |
 | LEF pin moved off its layout shape | abrail_wddl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_wddl_buf_1.AT: LEF shape (1100,1795;1530,2005) is off the GDS Metal1 of net AT by 0.0903 um2 |
-| Metal1 space one grid step under M1.b | abrail_adlbl_buf_1 | kit DRC | yes | Metal1 grown by 0.005 um at (10.64,1.995;10.645,2.205): space 0.175 um; M1.b errors: 1 |
-| only contact of a node removed | abrail_adlbl_buf_1 | netgen LVS | yes | removed the only contact of the gate poly at (0.52,1.18;0.68,1.34); LVS mismatch |
+| Metal1 space one grid step under M1.b | abrail_adlbl_buf_1 | kit DRC | yes | Metal1 grown by 0.005 um at (10.64,2.4;10.645,2.61): space 0.175 um; M1.b errors: 1 |
+| only contact of a node removed | abrail_adlbl_buf_1 | netgen LVS | yes | removed the only contact of the gate poly at (0.52,1.195;0.68,1.355); LVS mismatch |
 | two pins swapped | abrail_adlbl_buf_1 | netgen LVS | yes | pin labels LReq and RAck exchanged; LVS mismatch |
 | NWell edge off the spec | abrail_adlbl_buf_1 | spec check | yes | NWell grown by 0.05 um in y; NWell edges: NWell drawn as ['(-0.24,1.7;-0.24,4.22;25.2,4.22;25.2,1.7)'], spec ['(-0.24,1.75;25.2,4.17)'] |
-| LEF pin moved off its layout shape | abrail_adlbl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_adlbl_buf_1.AT: LEF shape (1685,2945;1975,3155) is off the GDS Metal1 of net AT by 0.0609 um2 |
+| LEF pin moved off its layout shape | abrail_adlbl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_adlbl_buf_1.AT: LEF shape (1685,2810;1975,3020) is off the GDS Metal1 of net AT by 0.0609 um2 |
 | Liberty delay halved | abrail_inv_1 | arc re-simulation | yes | A->Y cell_rise: Liberty 0.1289 ns vs simulated 0.2579 ns (-50%) |
 | Liberty delay halved | abrail_buf_1 | arc re-simulation | yes | A->X cell_rise: Liberty 0.1339 ns vs simulated 0.2693 ns (-50%) |
 | Liberty delay halved | abrail_wddl_buf_1 | arc re-simulation | yes | AT->ZT cell_rise: Liberty 0.1414 ns vs simulated 0.2845 ns (-50%) |
-| Liberty delay halved | abrail_adlbl_buf_1 | arc re-simulation | yes | LReq->ZT cell_fall at 11 fF: Liberty 0.1623 ns vs simulated 0.3246 ns (-50%) |
-| pass transistor's only contact removed | abrail_adlbl_buf_1 | netgen LVS | yes | MN_pass_C: removed 1 contact(s) of the gate poly at (12.48, 0.73): ['(12.4,1.6;12.56,1.76)']; LVS mismatch |
-| pass transistor's only contact removed | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_19'] leak to VSS; deadlock: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
+| Liberty delay halved | abrail_adlbl_buf_1 | arc re-simulation | yes | LReq->ZT cell_fall at 11 fF: Liberty 0.1728 ns vs simulated 0.3456 ns (-50%) |
+| pass transistor's only contact removed | abrail_adlbl_buf_1 | netgen LVS | yes | MN_pass_C: removed 1 contact(s) of the gate poly at (12.48, 0.73): ['(12.4,1.605;12.56,1.765)']; LVS mismatch |
+| pass transistor's only contact removed | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_17'] leak to VSS; deadlock: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
 | ZT and ZF outputs exchanged | abrail_adlbl_buf_1 | netgen LVS | yes | pin labels ZT and ZF exchanged; LVS mismatch |
 | ZT and ZF outputs exchanged | abrail_adlbl_buf_1 | extracted bench vs Verilog model | yes | 8 function failures, 16 disagreements with the model over 8 cycles |
-| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | netgen LVS | yes | MP_nor1_T: removed 1 contact(s) of the gate poly at (8.16, 3.05): ['(8.08,1.18;8.24,1.34)']; MP_nor2_F: removed 1 contact(s) of the gate poly at (16.26, 3.05): ['(16.18,2.02;16.34,2.18)']; MN_nor_T: removed 1 contact(s) of the gate poly at (7.62, 0.63): ['(7.54,1.18;7.7,1.34)']; LVS mismatch |
-| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_19', 'int_20', 'int_25'] leak to VDD; deadlock: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.518 ns |
+| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | netgen LVS | yes | MP_nor1_T: removed 1 contact(s) of the gate poly at (8.16, 3.05): ['(8.08,1.195;8.24,1.355)']; MP_nor2_F: removed 1 contact(s) of the gate poly at (16.26, 3.05): ['(16.18,2.015;16.34,2.175)']; MN_nor_T: removed 1 contact(s) of the gate poly at (7.62, 0.63): ['(7.54,1.195;7.7,1.355)']; LVS mismatch |
+| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_17', 'int_20', 'int_25'] leak to VDD; deadlock: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.533 ns |
 | cut NOR input ZF, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.049 ns |
 | cut NOR input ZF, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the NOR becomes an inverter of the other rail and the chain keeps running with correct data (hazard 7); LVS of the layout sees the cut (the layout rows above) |
 | pass transistor gate cut, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
