@@ -169,3 +169,98 @@ def test_magic_reads_two_via1_at_v1b_one_above_the_other_as_one_contact(tmp_path
     for p, dx, joined in ((pitch, 0.0, True), (pitch + rules.grid_um(), 0.0, False), (pitch, TECH.p_um, False)):
         assert rules.magic_joins(via(0, 0), via(dx, p)) is joined, (p, dx)
         assert _two_via1_nets(tmp_path, p, dx) is not joined, (p, dx)
+
+
+# ------------------------------------------------------------------ a broken spec file, one line each
+
+def _spec_with(tmp_path, table: str, key: str, value: str):
+    """A copy of the spec with one value of one table replaced (the line's comment dropped): the file, in a
+    folder of its own under its own name, and the 1-based number of the line changed."""
+    from abrail.technology import spec
+
+    lines = spec.SPEC_PATH.read_text().splitlines()
+    head = lines.index(f"[{table}]")
+    n = next(i for i in range(head + 1, len(lines)) if lines[i].split("=", 1)[0].strip() == key)
+    assert not any(ln.startswith("[") for ln in lines[head + 1:n]), f"{key} is not in [{table}]"
+    lines[n] = f"{key} = {value}"
+    folder = tmp_path / f"{table}.{key}.{len(list(tmp_path.iterdir()))}"
+    folder.mkdir()
+    path = folder / spec.SPEC_PATH.name
+    path.write_text("\n".join(lines) + "\n")
+    return path, n + 1
+
+
+def test_a_spec_syntax_error_is_one_line_naming_file_and_line(tmp_path):
+    from abrail.errors import SpecError
+    from abrail.technology import spec
+
+    path, n = _spec_with(tmp_path, "cells.abrail_inv_1", "width_sites", "3 3")
+    with pytest.raises(SpecError) as e:
+        spec.load(path)
+    line = _one_line(str(e.value))
+    assert line.startswith("slice_spec.toml: not valid TOML: "), line
+    assert f"(at line {n}, column " in line, line
+
+
+# table, key, a wrong value, what the message shows of it, what it says is needed, the good value just inside
+WRONG = [
+    ("cells.abrail_inv_1", "width_sites", '"three"', "'three'", "a whole number is needed", "3"),
+    ("cells.abrail_inv_1", "width_sites", "3.0", "3.0", "a whole number is needed", "3"),
+    ("cells.abrail_inv_1", "width_sites", "0", "0", "a whole number >= 1 is needed", "1"),
+    ("cells.abrail_inv_1", "kit_reference_sites", "-3", "-3", "a whole number >= 1 is needed", "1"),
+    ("cells.abrail_adlbl_buf_1", "middle_tracks", "0", "0", "a whole number >= 1 is needed", "1"),
+    ("cells.abrail_adlbl_buf_1", "tries_per_width", "-1", "-1", "a whole number >= 1 is needed", "1"),
+    ("cells.abrail_adlbl_buf_1", "max_extra_slots", "-1", "-1", "a whole number >= 0 is needed", "0"),
+    ("cells.abrail_adlbl_buf_1", "route_seconds", "0", "0", "a number > 0 is needed", "0.001"),
+    ("cells.abrail_adlbl_buf_1", "route_seconds", '"300 s"', "'300 s'", "a number is needed", "300"),
+    ("cells.abrail_adlbl_buf_1", "nmos_max_width_um", '"0.50"', "'0.50'", "a number is needed", "0.5"),
+    ("cells.abrail_adlbl_buf_1", "pmos_max_width_um", "-0.5", "-0.5", "a number > 0 is needed", "0.005"),
+    ("cells.abrail_adlbl_buf_1.floorplan", "group_gap_slots", '"two"', "'two'", "a whole number is needed", "2"),
+    ("cells.abrail_adlbl_buf_1.floorplan", "corridor_slots", "-2", "-2", "a whole number >= 0 is needed", "0"),
+    ("routing", "middle_tracks", "0", "0", "a whole number >= 1 is needed", "1"),
+    ("copy_check", "max_xor_fraction", "0", "0", "a number > 0 is needed", "0.001"),
+    ("copy_check", "max_xor_fraction", "1", "1", "a fraction of the drawn area, under 1, is needed", "0.999"),
+    ("copy_check", "max_xor_fraction", '"10 %"', "'10 %'", "a number is needed", "0.1"),
+    ("copy_check", "why", '""', "''", "the reason for max_xor_fraction, in words, is needed", '"measured"'),
+]
+
+
+@pytest.mark.parametrize("table, key, wrong, shown, need, good", WRONG,
+                         ids=[f"{w[0]}.{w[1]}={w[2]}" for w in WRONG])
+def test_a_wrong_spec_value_is_one_line_and_the_value_just_inside_passes(table, key, wrong, shown, need, good,
+                                                                        tmp_path):
+    from abrail.errors import SpecError
+    from abrail.technology import spec
+
+    path, n = _spec_with(tmp_path, table, key, wrong)
+    with pytest.raises(SpecError) as e:
+        spec.load(path)
+    assert _one_line(str(e.value)) == f"slice_spec.toml:{n}: {table}.{key} = {shown}: {need}"
+    path, _ = _spec_with(tmp_path, table, key, good)
+    data = spec.load(path)
+    for part in table.split("."):
+        data = data[part]
+    assert data[key] == tomllib_value(good)
+
+
+def tomllib_value(text: str):
+    import tomllib
+
+    return tomllib.loads(f"v = {text}")["v"]
+
+
+@pytest.mark.parametrize("table, key, wrong", [("cells.abrail_inv_1", "width_sites", "3 3"),
+                                               ("cells.abrail_inv_1", "width_sites", '"three"')])
+@pytest.mark.parametrize("command", [["cell", "abrail_inv_1"], ["check-copy", "any.gds", "abrail_inv_1"]])
+def test_the_command_line_on_a_broken_spec_is_one_line_and_exit_2(table, key, wrong, command, tmp_path,
+                                                                   monkeypatch, capsys):
+    from abrail import cli
+    from abrail.technology import spec
+
+    path, n = _spec_with(tmp_path, table, key, wrong)
+    monkeypatch.setattr(spec, "SPEC_PATH", path)
+    assert cli.main(command) == 2
+    out = capsys.readouterr()
+    assert out.out == ""
+    line = _one_line(out.err)
+    assert line.startswith("abrail: slice_spec.toml") and (f"line {n}," in line or f"toml:{n}:" in line), line

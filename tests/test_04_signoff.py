@@ -28,9 +28,13 @@ def test_kit_lvs_matches_hand_written_schematic(cell, built, build_dir):
 
 @pytest.mark.parametrize("cell", CELLS)
 def test_no_kit_cell_is_equal(cell, built, build_dir):
+    """No kit cell, in any orientation and alignment, comes within the specification's copy-check fraction of
+    the cell: its best match, XOR fraction and margin are printed."""
     v = xor_against_kit(build_dir / "cells" / f"{cell}.gds", cell)
+    print(v.line())
     assert v.compared > 50
-    assert v.unique, v.equal_to
+    assert v.max_fraction == spec.copy_check()["max_xor_fraction"]
+    assert v.unique and v.margin > 0, v.line()
 
 
 def test_abutment_array_drc_clean(built, build_dir):

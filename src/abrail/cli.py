@@ -106,12 +106,22 @@ def main(argv: list[str] | None = None) -> int:
     h.add_argument("name")
     h.add_argument("--workers", type=int, default=8)
     h.add_argument("--seconds", type=float, default=600.0)
+    k = sub.add_parser("check-copy", help="is a cell in a GDS a copy of a kit cell? (XOR on Activ, GatPoly, "
+                                          "Metal1; exit 1 when it is)")
+    k.add_argument("gds", type=Path)
+    k.add_argument("cell")
     v = sub.add_parser("views", help="regenerate the committed LEF and Liberty (after a cell changes)")
     v.add_argument("--build", type=Path, default=Path("build/views"))
     args = ap.parse_args(argv)
     try:
         if args.cmd == "all":
             return _main_job(args)
+        if args.cmd == "check-copy":
+            from abrail.verification.xor import xor_against_kit
+
+            verdict = xor_against_kit(args.gds, args.cell)
+            print(verdict.line())
+            return 0 if verdict.unique else 1
         if args.cmd == "views":
             from abrail.views import lef, liberty
 

@@ -5,6 +5,10 @@ class AbrailError(Exception):
     """Base class: a clear, user-facing failure."""
 
 
+class SpecError(AbrailError):
+    """The slice spec (slice_spec.toml) cannot be read, or a value in it is of the wrong kind."""
+
+
 class KitError(AbrailError):
     """The process kit is missing or not the one expected."""
 

@@ -48,9 +48,12 @@ def sign_off_cell(name: str, build: Path) -> dict:
         "lvs_match": lvs.match,
         "lvs_detail": lvs.detail,
         "xor_equal_to": xor.equal_to,
-        "xor_closest": xor.closest,
+        "xor_closest": xor.match(),
         "xor_closest_um2": xor.closest_xor_um2,
         "xor_compared": xor.compared,
+        "xor_fraction": round(xor.fraction, 6),
+        "xor_margin": round(xor.margin, 6),
+        "xor_line": xor.line(),
         "spec_errors": spec_errors,
         "seconds": {"place_route_write": t_build, "drc": t_drc, "lvs": t_lvs, "xor": t_xor, "spec": t_spec},
     }
@@ -67,6 +70,7 @@ def run_all(build: Path = BUILD, workers: int | None = None) -> dict:
             rows.append(r)
             print(f"abrail: {r['cell']} signed off (DRC {r['drc_errors']}, LVS {'match' if r['lvs_match'] else 'NO MATCH'})",
                   flush=True)
+            print(f"abrail: {r['xor_line']}", flush=True)
     t_cells = round(time.perf_counter() - t0, 2)
     array_gds, t_arr_build = _timed(build_array, {n: build / "cells" / f"{n}.gds" for n in names},
                                     build / "abutment" / "abrail_abut_array.gds")

@@ -29,7 +29,7 @@ def render(views: dict, results: dict, command: str) -> str:
             or "none tried") + ".",
          f"- Sign-off: kit DRC {row['drc_errors']} errors; LVS ({spec.lvs_engine(CELL)}) "
          f"{'match' if row['lvs_match'] else 'NO MATCH'} ({row['lvs_detail']}); XOR against the kit: "
-         f"{'unique' if not row['xor_equal_to'] else 'EQUAL to ' + ', '.join(row['xor_equal_to'])}; spec check "
+         f"{'unique' if not row['xor_equal_to'] else 'COPY of ' + ', '.join(row['xor_equal_to'])}; spec check "
          f"{'pass' if not row['spec_errors'] else 'FAIL'}; abutment array DRC {results['abutment']['drc_errors']}.",
          f"- Why netgen: {own['lvs_why']}.", "",
          "## Extracted capacitance of the sense-amplifier outputs and output rails", "",

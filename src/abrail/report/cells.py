@@ -20,8 +20,9 @@ def render(results: dict, command: str) -> str:
         kit = f"{r['kit_reference']} ({r['kit_reference_sites']})" if r["kit_reference"] else "-"
         lvs = "match" if r["lvs_match"] else f"NO MATCH ({r['lvs_detail']})"
         spec = "pass" if not r["spec_errors"] else "FAIL: " + "; ".join(r["spec_errors"])
-        xor = ("unique (closest %s, XOR %.3f um2)" % (r["xor_closest"], r["xor_closest_um2"])
-               if not r["xor_equal_to"] else "EQUAL to " + ", ".join(r["xor_equal_to"]))
+        xor = ("unique (closest %s, XOR %.3f um2 = %.1f %% of drawn, margin %+.1f points)"
+               % (r["xor_closest"], r["xor_closest_um2"], 100 * r["xor_fraction"], 100 * r["xor_margin"])
+               if not r["xor_equal_to"] else "COPY of " + ", ".join(r["xor_equal_to"]))
         drc = str(r["drc_errors"]) + ("" if not r["drc_by_rule"] else " " + str(r["drc_by_rule"]))
         lines.append(f"| {r['cell']} | {s['sites']} | {kit} | {drc} | {lvs} | {spec} | {xor} | {s['placer']} | "
                      f"{s['slots']} | {s['m2_stubs']} |")

@@ -41,7 +41,7 @@ def _slices(build: Path, results: dict) -> list[str]:
                  f"{m['bit_pitch_m2_tracks']:g} | {m['row_height_um']} | {m['vss_rail_width_um']} | "
                  f"{m['nwell_bottom_um']} | {m['pmos_psd_um']} | {m['ptap_contacts']}/{m['ntap_contacts']} | "
                  f"{r['drc_errors']} | {'match' if r['lvs_match'] else 'NO MATCH'} | "
-                 f"{'unique' if not r['xor_equal_to'] else 'EQUAL to ' + ', '.join(r['xor_equal_to'])} | "
+                 f"{'unique' if not r['xor_equal_to'] else 'COPY of ' + ', '.join(r['xor_equal_to'])} | "
                  f"{'pass' if not r['spec_errors'] else 'FAIL'} |")
     L += ["", f"Abutment array with kit cells: kit DRC errors {results['abutment']['drc_errors']}.", ""]
     return L

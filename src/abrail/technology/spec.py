@@ -2,12 +2,13 @@
 
 from __future__ import annotations
 
+import re
 import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from abrail.errors import AbrailError
+from abrail.errors import AbrailError, SpecError
 
 SPEC_PATH = Path(__file__).with_name("slice_spec.toml")
 
@@ -20,10 +21,101 @@ class CellSpec:
     kit_reference_sites: int | None
 
 
+def load(path: Path | None = None) -> dict:
+    """The spec file (SPEC_PATH unless a path is given), read once and checked: a file that is not TOML, or a
+    value of the wrong kind, is a SpecError of one line naming the file, the line and the key."""
+    return _read(Path(path) if path is not None else SPEC_PATH)
+
+
+# What each number must be: (whole number?, least value, least value allowed?). A count of sites, tracks or
+# tries is a whole number; a slot count may be zero (none); a length or a time is a number above zero.
+_COUNT = (True, 1, True)
+_SLOTS = (True, 0, True)
+_POSITIVE = (False, 0, False)
+CELL_NUMBERS = {"width_sites": _COUNT, "kit_reference_sites": _COUNT, "bit_pitch_m2_tracks": _COUNT,
+                "middle_tracks": _COUNT, "nmos_max_width_um": _POSITIVE, "pmos_max_width_um": _POSITIVE,
+                "route_seconds": _POSITIVE, "tries_per_width": _COUNT, "max_extra_slots": _SLOTS}
+FLOORPLAN_NUMBERS = {"group_gap_slots": _SLOTS, "corridor_slots": _SLOTS}
+TABLES = ("frame", "devices", "routing", "cells", "copy_check")
+
+
 @lru_cache(maxsize=None)
-def load(path: Path = SPEC_PATH) -> dict:
-    with open(path, "rb") as f:
-        return tomllib.load(f)
+def _read(path: Path) -> dict:
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise SpecError(f"{path}: cannot read the spec ({e.strerror})") from None
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as e:
+        raise SpecError(f"{path.name}: not valid TOML: {e}") from None
+    _check(data, path.name, text)
+    return data
+
+
+def _line_of(text: str, dotted: str) -> int | None:
+    """The line that sets the dotted key (table header, then `key =`), for the error message."""
+    table = ""
+    for n, ln in enumerate(text.splitlines(), 1):
+        s = ln.split("#", 1)[0].strip()
+        header = re.fullmatch(r"\[\s*([A-Za-z0-9_.-]+)\s*\]", s)  # not a line of an array that spans lines
+        if header:
+            table = header.group(1)
+        elif "=" in s and f"{table}.{s.split('=', 1)[0].strip()}".lstrip(".") == dotted:
+            return n
+    return None
+
+
+def _check(data: dict, name: str, text: str) -> None:
+    def bad(dotted: str, value, need: str):
+        n = _line_of(text, dotted)
+        raise SpecError(f"{name}{f':{n}' if n else ''}: {dotted} = {value!r}: {need}")
+
+    def number(dotted: str, value, rule: tuple[bool, float, bool]) -> None:
+        whole, least, equal_ok = rule
+        kinds = (int,) if whole else (int, float)
+        what = "a whole number" if whole else "a number"
+        if isinstance(value, bool) or not isinstance(value, kinds):
+            bad(dotted, value, f"{what} is needed")
+        if value < least or (value == least and not equal_ok):
+            bad(dotted, value, f"{what} {'>=' if equal_ok else '>'} {least} is needed")
+
+    for t in TABLES:
+        if not isinstance(data.get(t), dict):
+            raise SpecError(f"{name}: no [{t}] table")
+    for t in ("frame", "devices", "routing"):
+        for k, v in data[t].items():
+            number(f"{t}.{k}", v, _COUNT if k == "middle_tracks" else _POSITIVE)
+    for cell, own in data["cells"].items():
+        if not isinstance(own, dict):
+            bad(f"cells.{cell}", own, "a table ([cells.NAME]) is needed")
+        if "width_sites" not in own:
+            raise SpecError(f"{name}: cells.{cell} states no width_sites")
+        for k, rule in CELL_NUMBERS.items():
+            if k in own:
+                number(f"cells.{cell}.{k}", own[k], rule)
+        fp = own.get("floorplan", {})
+        if not isinstance(fp, dict):
+            bad(f"cells.{cell}.floorplan", fp, "a table of device groups per row is needed")
+        for k, rule in FLOORPLAN_NUMBERS.items():
+            if k in fp:
+                number(f"cells.{cell}.floorplan.{k}", fp[k], rule)
+    cc = data["copy_check"]
+    for k in ("max_xor_fraction", "why"):
+        if k not in cc:
+            raise SpecError(f"{name}: [copy_check] states no {k}")
+    f = cc["max_xor_fraction"]
+    number("copy_check.max_xor_fraction", f, _POSITIVE)
+    if f >= 1:
+        bad("copy_check.max_xor_fraction", f, "a fraction of the drawn area, under 1, is needed")
+    if not isinstance(cc["why"], str) or not cc["why"].strip():
+        bad("copy_check.why", cc["why"], "the reason for max_xor_fraction, in words, is needed")
+
+
+def copy_check() -> dict:
+    """[copy_check]: max_xor_fraction (a cell whose XOR against a kit cell is under this fraction of its
+    drawn area is a copy) and why, the evidence for it (verification/xor.py)."""
+    return load()["copy_check"]
 
 
 def frame() -> dict:

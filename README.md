@@ -51,7 +51,7 @@ under `Not yet met: N`, and `make release` refuses while N > 0.
 | `netlists/` | `cells/*.cdl`: schematics written by hand, the LVS references; `circuit.py` reads them strictly |
 | `placement/` | `problem.py` (the grid model, floorplan included), `limits.py` (solver limits in counted units: CP-SAT deterministic time, z3 rlimit; "unknown" is an error), `cpsat.py` (solver placer), `greedy.py` (greedy placer), `z3check.py` (independent re-check), `router.py` (CP-SAT track router: one Metal1 trunk per net), `grid_router.py` (the Metal1/Metal2 grid: levels, columns, primitives, spacing argument), `spine_router.py` (CP-SAT router on that grid with doglegs anywhere, for the ADLBL), `route_hints/` (the spine router's committed solutions, see below) |
 | `layout/` | `geometry.py` (diffusion, contacts, gates, frame), `writer.py` (`create_cell_layout`: netlist to GDS), `patch.py` (same-net notches and minimum-area islands closed with the net's own metal) |
-| `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it), `ports.py` (a cell's ports in spec, schematic, Verilog, Liberty and LEF, name by name and direction by direction), `block.py` (the routed block), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
+| `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it), `ports.py` (a cell's ports in spec, schematic, Verilog, Liberty and LEF, name by name and direction by direction), `block.py` (the routed block), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell: a copy is within the spec's `[copy_check]` fraction of XOR area on Activ, GatPoly and Metal1, at any orientation, whole-site shift or bounding-box alignment), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
 | `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order; `netcaps.py` (capacitance of schematic nets, internal ones found by their place in the circuit) |
 | `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage), `characterize.py` (NLDM), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep; `adlbl_chain_tb.v` runs the same chain on the Verilog model) |
 | `views/` | `lef.py` (LEF from the GDS: a pin's PORT is its net's Metal1, Via1 and Metal2; LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench), `verilog/` (models) |
@@ -62,6 +62,9 @@ route-hint abrail_adlbl_buf_1` solves it anew with several workers and commits t
 of the narrower widths it rejected (`src/abrail/placement/route_hints/`); every build starts CP-SAT from that
 solution with the decisions fixed, so the solver re-checks every rule of the model in seconds and the layout is
 the same on every machine. A hint that no longer fits the placement is an error that names the command.
+
+`python -m abrail.cli check-copy GDS CELL` runs the copy check on any GDS: one line with the best-matching kit
+cell, orientation, XOR fraction and margin to the spec's limit; exit 1 when the cell is a copy, 2 on bad input.
 
 Committed views: `lef/abrail.lef`, `lib/abrail_{typ_1p20V_25C,slow_1p08V_125C}.lib`. After a cell changes,
 `make views` regenerates them; CI fails when the committed ones differ from what the source gives.
