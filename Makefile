@@ -36,7 +36,7 @@ views: install
 test: install
 	$(PY) -m pytest -q -ra
 
-# a release is cut only when every row of the brief is met (the not-met list of the last test run is empty)
+# a release is cut only when every row of the not-met list is met (the not-met list of the last test run is empty)
 release: test
 	$(PY) -m abrail.report.not_met --release
 

@@ -49,7 +49,7 @@ _FIGURES: dict[str, float] = {}
 
 @pytest.fixture(scope="session")
 def record_figure():
-    """record_figure(name, value): a figure this run measured, for the not-met list (brief.toml)."""
+    """record_figure(name, value): a figure this run measured, for the not-met list (not_met.toml)."""
     def rec(name: str, value: float) -> None:
         _FIGURES[name] = float(value)
     return rec
@@ -84,5 +84,5 @@ def pytest_terminal_summary(terminalreporter):
     not_met.EVIDENCE.parent.mkdir(parents=True, exist_ok=True)
     not_met.EVIDENCE.write_text(json.dumps({"outcomes": _OUTCOMES, "figures": _FIGURES}, indent=0,
                                            sort_keys=True) + "\n")
-    tr.write_sep("-", "the brief: rows not yet met (src/abrail/report/brief.toml)")
+    tr.write_sep("-", "rows not yet met (src/abrail/report/not_met.toml)")
     tr.write_line(not_met.text(not_met.standing(not_met.Evidence(_OUTCOMES, _FIGURES))))

@@ -81,7 +81,7 @@ def _main_job(args) -> int:
 
 
 def _write_figures(adlbl: dict, out: Path) -> None:
-    """The goal figures of the not-met list that the main job measures (brief.toml): from the ADLBL sweep
+    """The goal figures of the not-met list that the main job measures (report/not_met.toml): from the ADLBL sweep
     on its extracted netlist (every point, typ and slow, both orientations), the largest NED of the DUT
     supply and the largest |dE| of the DUT at equal 2/2 fF loads."""
     dut = [r for r in adlbl["rows"] if r["supply"] == "DUT"]

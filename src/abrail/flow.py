@@ -92,7 +92,7 @@ def ok(results: dict) -> bool:
         for r in results["cells"])
 
 
-# --- issue 3: extraction, function, views, comparison with the kit, routed block ------------------------
+# --- extraction, function, views, comparison with the kit, routed block ------------------------
 
 def _extract_all(build: Path) -> dict:
     """Both engines on our cells and on the kit's cells of the same function; capacitance of each output."""
@@ -130,7 +130,7 @@ OUTPUT_RAILS = ("ZT", "ZF")
 def _sense_amp_caps(build: Path) -> dict:
     """Per handshake slice and engine: the extracted capacitance (to ground and every other net) of the two
     sense-amplifier outputs and of the two output rails, and each pair's difference in aF and % of the
-    larger (issue 4). Internal nets are found by their place in the circuit (extraction/netcaps.py)."""
+    larger. Internal nets are found by their place in the circuit (extraction/netcaps.py)."""
     from abrail.extraction.engines import ENGINES
     from abrail.extraction.netcaps import net_caps_fF
     from abrail.netlists.circuit import load_cell
@@ -235,7 +235,7 @@ def views_ok(v: dict) -> bool:
             and b["drc_errors"] == 0 and b["lvs_match"] and b["in_netlist"] == b["expected"])
 
 
-# --- issue 6: the z3 re-run, the greedy placer beside the solver, and the diffusion-break bound ---------
+# --- the z3 re-run, the greedy placer beside the solver, and the diffusion-break bound ---------
 
 def _greedy_row(name: str, build: Path) -> dict:
     from abrail.layout.writer import build_cell as build_one

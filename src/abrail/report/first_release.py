@@ -149,8 +149,9 @@ def render(build: Path, command: str, damages: list[Outcome], adlbl_json: Path, 
          f"Made by `{command}`; every number below comes from that run's files in the build folder, named in "
          "each section.", "",
          "## What is not met", "",
-         "The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/"
-         "brief.toml, computed by abrail.report.not_met from the evidence of the last test run, "
+         "The rows of abrail requirements and the goal figures of the specification still standing "
+         "(src/abrail/report/not_met.toml, computed by abrail.report.not_met from the evidence of the last "
+         "test run, "
          "build/test/evidence.json, and the figures this run measured, build/figures.json):", "", "```",
          not_met_text, "```", ""]
     L += _slices(build, results)
@@ -173,8 +174,8 @@ def write(path: Path, **kw) -> Path:
 
 # the ADLBL faults the bench cannot see by design, and the check that sees them instead
 INVISIBLE_TO_BENCH = {"cut NOR input ZF, floats low (leak to VSS)":
-                      "the NOR becomes an inverter of the other rail and the chain keeps running with correct data "
-                      "(hazard 7); LVS of the layout sees the cut (the layout rows above)",
+                      "the NOR becomes an inverter of the other rail and the chain keeps running with correct data"
+                      "; LVS of the layout sees the cut (the layout rows above)",
                       "pass transistor gate cut, floats high (leak to VDD)":
                       "the pass transistor stays on, which still discharges the second rail; LVS of the layout "
                       "sees the cut"}

@@ -1,6 +1,6 @@
-"""The one list of what is not met: every row of the brief and every goal figure of the open issues
-(brief.toml beside this file), each row's status computed from what this run's tests and build measured or
-found built.
+"""The one list of what is not met: every row of abrail requirements and every goal figure of the
+specification (not_met.toml beside this file, each row naming its source), each row's status computed from
+what this run's tests and build measured or found built.
 
 Evidence is build/test/evidence.json, written at the end of every test session (tests/conftest.py): the
 outcome of every test that ran (node id -> passed / failed / skipped) and the figures tests recorded; and
@@ -22,7 +22,7 @@ from pathlib import Path
 from abrail.errors import AbrailError
 from abrail.technology import spec
 
-BRIEF = Path(__file__).with_name("brief.toml")
+ROWS = Path(__file__).with_name("not_met.toml")
 ROOT = Path(__file__).resolve().parents[3]
 EVIDENCE = ROOT / "build" / "test" / "evidence.json"
 MAIN_JOB_FIGURES = ROOT / "build" / "figures.json"  # figures `make all` measured (the energy sweeps)
@@ -160,11 +160,11 @@ def evaluate(row: dict, ev: Evidence) -> Status:
         else:
             why = ""
     else:
-        raise AbrailError(f"{BRIEF.name}: row {row['id']} names an unknown probe {probe!r}")
+        raise AbrailError(f"{ROWS.name}: row {row['id']} names an unknown probe {probe!r}")
     return Status(row, not why, why)
 
 
-def rows(path: Path = BRIEF) -> list[dict]:
+def rows(path: Path = ROWS) -> list[dict]:
     data = tomllib.loads(path.read_text())
     out = data.get("row", [])
     ids = [r.get("id") for r in out]
@@ -173,7 +173,7 @@ def rows(path: Path = BRIEF) -> list[dict]:
     return out
 
 
-def standing(ev: Evidence | None = None, path: Path = BRIEF) -> list[Status]:
+def standing(ev: Evidence | None = None, path: Path = ROWS) -> list[Status]:
     """The rows not yet met, in the file's order."""
     ev = Evidence.read() if ev is None else ev
     return [s for s in (evaluate(r, ev) for r in rows(path)) if not s.met]
@@ -194,7 +194,7 @@ def main(argv: list[str] | None = None) -> int:
     st = standing(Evidence.read(args.evidence, args.figures))
     print(text(st))
     if args.release and st:
-        print(f"abrail: no release while {len(st)} row(s) of the brief stand", file=sys.stderr)
+        print(f"abrail: no release while {len(st)} row(s) of the not-met list stand", file=sys.stderr)
         return 1
     return 0
 

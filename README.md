@@ -37,9 +37,9 @@ install` about 1 minute, `make test` about 21 and `make all` about 34 on 8 cores
 of them, sharing the machine); `.ci/run` from a fresh clone on 2 cores with an empty HOME, 30 minutes. Build output (GDS, DRC and LVS databases) goes to
 `build/`, which is never committed.
 
-**What is not met.** `src/abrail/report/brief.toml` holds every row of the brief (cells x drives, corners,
-views, the block, Monte Carlo, the GF(2^4) inverter, the correlation analysis, the planted faults) and every
-goal figure of the open issues, each with its limit. Each row's status is computed from the last test run's
+**What is not met.** `src/abrail/report/not_met.toml` holds every row of abrail requirements (cells x drives,
+corners, views, the block, Monte Carlo, the GF(2^4) inverter, the correlation analysis, the planted faults)
+and every goal figure of the specification, each with its limit and its source. Each row's status is computed from the last test run's
 evidence (`build/test/evidence.json`); the test run, `.ci/run` and `make all` print the rows still standing
 under `Not yet met: N`, and `make release` refuses while N > 0.
 
@@ -55,7 +55,7 @@ under `Not yet met: N`, and `make release` refuses while N > 0.
 | `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order; `netcaps.py` (capacitance of schematic nets, internal ones found by their place in the circuit) |
 | `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage), `characterize.py` (NLDM), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep; `adlbl_chain_tb.v` runs the same chain on the Verilog model) |
 | `views/` | `lef.py` (LEF from the GDS: a pin's PORT is its net's Metal1, Via1 and Metal2; LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench), `verilog/` (models) |
-| `report/` | `brief.toml` and `not_met.py` (the one list of what is not met), and the reports: `first_release.py`, `cells.py`, `comparison.py`, `placement.py`, `energy_compare.py` |
+| `report/` | `not_met.toml` and `not_met.py` (the one list of what is not met), and the reports: `first_release.py`, `cells.py`, `comparison.py`, `placement.py`, `energy_compare.py` |
 
 The ADLBL's routing model takes minutes to solve on one core, and its time varies. `python -m abrail.cli
 route-hint abrail_adlbl_buf_1` solves it anew with several workers and commits the solution with the record
