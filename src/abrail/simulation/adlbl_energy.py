@@ -5,7 +5,7 @@ One DUT output rail carries 2 fF, the other 2, 4, 8, 14, 20 or 26 fF, both ways 
 fixed-seed random data; the points run in parallel. Per point: mean energy per data value, difference,
 NED and NSD for the DUT's supply and for DUT + neighbours, the lag between the two output rails falling,
 the DUT's delay, the rail checks and the function check. Also: sg13g2_buf_1's delay into the same loads
-(what "drive 1" is measured against) and the planted-fault study of hazard 7.
+(what "drive 1" is measured against) and the planted faults of the requirements (Acceptance).
 
     python -m abrail.simulation.adlbl_energy [--netlist X] [--jobs 2] [--out reports] [--floor]
 
@@ -36,7 +36,7 @@ CORNERS = ("typ", "slow")
 COUNTED_CYCLES = 32
 SEED = 2008
 MATPLOTLIB_PIN = "matplotlib==3.9.2"  # the plot needs it (pinned in requirements.txt)
-# planted faults of hazard 7: the NOR's ZF input cut, the cut gate left floating with its capacitance and a
+# planted faults of the requirements (Acceptance): the NOR's ZF input cut, the cut gate left floating with its capacitance and a
 # leakage path to the stated level
 FAULTS = {"cut NOR input ZF, floats high (leak to VDD)": CASES / "adlbl_nor_cut_high.cdl",
           "cut NOR input ZF, floats low (leak to VSS)": CASES / "adlbl_nor_cut_low.cdl",
@@ -193,7 +193,7 @@ def write_report(results: dict[Point, hs.BenchResult], kit_delay: dict[str, dict
           f"0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own "
           f"handshake cycle for the same bit. NED = (Emax-Emin)/Emax and NSD = sigma/mean over all counted "
           f"cycles of the point. repeat-change: mean energy of cycles that repeat the previous value minus that of "
-          f"cycles that change it (history, hazard 4). lag: second output rail minus the first falling (50 %); "
+          f"cycles that change it (history). lag: second output rail minus the first falling (50 %); "
           f"delay: DUT LReq rising to its first output rail falling.", ""]
     for corner in CORNERS:
         pts = sorted((p for p in results if p.corner == corner), key=lambda p: (p.heavy != "-", p.heavy, p.load_fF))
@@ -225,7 +225,7 @@ def write_report(results: dict[Point, hs.BenchResult], kit_delay: dict[str, dict
         if worst:
             pre = [w for w in worst if w[2] in ("precharge", "hold")]
             ev = [w for w in worst if w[2] == "evaluate"]
-            L += [f"Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): "
+            L += [f"Rail checks (one-sided, so over- and undershoot pass): "
                   f"{sum(len(results[p].rail_checks) for p in pts)} samples; lowest after precharge/hold "
                   f"{min(pre)[0]:.3f} V ({min(pre)[1]}, {min(pre)[3]}; limit {hs.HIGH_FRACTION * c.vdd:.3f} V), "
                   f"highest after evaluate {max(ev)[0]:.3f} V ({max(ev)[1]}, {max(ev)[3]}; limit "
@@ -257,7 +257,7 @@ def write_report(results: dict[Point, hs.BenchResult], kit_delay: dict[str, dict
                      f"{n['diff_fJ']:+.3f} | {n['NED']:.4f} | {n['NSD']:.4f} |")
         L.append("")
     if faults:
-        L += ["## Planted faults (hazard 7, issue 7)", "",
+        L += ["## Planted faults", "",
               "Each a copy of the schematic with one fault (tests/cases/adlbl_*.cdl, each says what it changes): "
               "the completion NOR's ZF input cut (all three gates: MP_nor1_T, MP_nor2_F, MN_nor_T), the pass "
               "transistor's gate cut, each cut gate a floating node with 0.2 fF to VSS and a 1 GOhm leak to the "
