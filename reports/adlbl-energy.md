@@ -2,7 +2,7 @@
 
 Written by `abrail.simulation.adlbl_energy.write_report`; command: `python -m abrail.simulation.adlbl_energy --netlist build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice --neighbours build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` (its wall time is printed, not written here: it differs from run to run).
 
-Netlist: `build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` as DUT; neighbours: the same netlist. Chain: behavioural source -> S -> DUT -> R -> behavioural sink; separate supplies for DUT, S, R, environment. 35 random bits (seed 2008), the first 2 and the last 1 not counted; the counted part holds every transition 0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own handshake cycle for the same bit. NED = (Emax-Emin)/Emax and NSD = sigma/mean over all counted cycles of the point. repeat-change: mean energy of cycles that repeat the previous value minus that of cycles that change it (history, hazard 4). lag: second output rail minus the first falling (50 %); delay: DUT LReq rising to its first output rail falling.
+Netlist: `build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` as DUT; neighbours: the same netlist. Chain: behavioural source -> S -> DUT -> R -> behavioural sink; separate supplies for DUT, S, R, environment. 35 random bits (seed 2008), the first 2 and the last 1 not counted; the counted part holds every transition 0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own handshake cycle for the same bit. NED = (Emax-Emin)/Emax and NSD = sigma/mean over all counted cycles of the point. repeat-change: mean energy of cycles that repeat the previous value minus that of cycles that change it (history). lag: second output rail minus the first falling (50 %); delay: DUT LReq rising to its first output rail falling.
 
 ## typ (mos_tt, 1.2 V, 25 C)
 
@@ -20,7 +20,7 @@ Netlist: `build/pex/kpex/abrail_adlbl_buf_1/abrail_adlbl_buf_1.pex.spice` as DUT
 | ZT | 20 | yes | 3.220 | 0/488 | 0 | 144.53 | 144.91 | +0.374 | 0.0036 | 0.0013 | 424.31 | 425.13 | +0.827 | 0.0037 | 0.0012 | -0.007 | -0.068 | 510/303 | 252/437 | 714 |
 | ZT | 26 | yes | 3.316 | 0/488 | 0 | 144.45 | 144.83 | +0.384 | 0.0034 | 0.0013 | 432.46 | 432.64 | +0.180 | 0.0017 | 0.0004 | +0.007 | -0.014 | 580/321 | 252/489 | 725 |
 
-Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5358 samples; lowest after precharge/hold 1.161 V (z_f, typ_ZF_26fF; limit 1.080 V), highest after evaluate -0.013 V (z_t, typ_ZT_26fF; limit 0.120 V), lowest after evaluate (undershoot) -0.025 V, highest after precharge (overshoot) 1.243 V.
+Rail checks (one-sided, so over- and undershoot pass): 5358 samples; lowest after precharge/hold 1.161 V (z_f, typ_ZF_26fF; limit 1.080 V), highest after evaluate -0.013 V (z_t, typ_ZT_26fF; limit 0.120 V), lowest after evaluate (undershoot) -0.025 V, highest after precharge (overshoot) 1.243 V.
 
 Drive: DUT delay (LReq rising to its first output rail falling, that rail at the load; R's input is on it too) against sg13g2_buf_1 (A falling to X falling, 50 ps input ramp, same capacitor):
 
@@ -47,7 +47,7 @@ The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 10.00 ps/fF
 | ZT | 20 | yes | 5.292 | 0/488 | 0 | 114.42 | 114.72 | +0.299 | 0.0032 | 0.0013 | 335.69 | 335.70 | +0.006 | 0.0011 | 0.0003 | -0.004 | -0.108 | 837/515 | 414/714 | 1151 |
 | ZT | 26 | yes | 5.454 | 0/488 | 0 | 114.35 | 114.63 | +0.284 | 0.0031 | 0.0012 | 342.09 | 341.92 | -0.168 | 0.0013 | 0.0004 | -0.004 | -0.083 | 954/550 | 414/796 | 1173 |
 
-Rail checks (hazard 5, one-sided so over/undershoot pass, hazard 9): 5368 samples; lowest after precharge/hold 1.030 V (z_f, slow_ZF_26fF; limit 0.972 V), highest after evaluate -0.010 V (r_f, slow_ZT_26fF; limit 0.108 V), lowest after evaluate (undershoot) -0.021 V, highest after precharge (overshoot) 1.112 V.
+Rail checks (one-sided, so over- and undershoot pass): 5368 samples; lowest after precharge/hold 1.030 V (z_f, slow_ZF_26fF; limit 0.972 V), highest after evaluate -0.010 V (r_f, slow_ZT_26fF; limit 0.108 V), lowest after evaluate (undershoot) -0.021 V, highest after precharge (overshoot) 1.112 V.
 
 Drive: DUT delay (LReq rising to its first output rail falling, that rail at the load; R's input is on it too) against sg13g2_buf_1 (A falling to X falling, 50 ps input ramp, same capacitor):
 
@@ -58,7 +58,7 @@ Drive: DUT delay (LReq rising to its first output rail falling, that rail at the
 
 The curves do not cross inside 2..26 fF. Least-squares slopes: ADLBL 16.20 ps/fF, sg13g2_buf_1 3.88 ps/fF: the ADLBL's output drive is 0.24 of sg13g2_buf_1's.
 
-## Planted faults (hazard 7, issue 7)
+## Planted faults
 
 Each a copy of the schematic with one fault (tests/cases/adlbl_*.cdl, each says what it changes): the completion NOR's ZF input cut (all three gates: MP_nor1_T, MP_nor2_F, MN_nor_T), the pass transistor's gate cut, each cut gate a floating node with 0.2 fF to VSS and a 1 GOhm leak to the stated rail; the outputs ZT and ZF exchanged inside the cell. DUT only, neighbours intact, typ. 'model' compares the cycles with the Verilog model's chain on the same bits.
 

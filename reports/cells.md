@@ -5,10 +5,10 @@ Width is the drawn prBoundary in 0.48 um sites; the kit column is the kit cell o
 
 | cell | width (sites) | kit cell (sites) | DRC errors | LVS | spec check | XOR vs kit | placer | slots | M2 stubs |
 |---|---|---|---|---|---|---|---|---|---|
-| abrail_inv_1 | 3 | sg13g2_inv_1 (3) | 0 | match | pass | unique (closest sg13g2_inv_1 (MY), XOR 1.032 um2) | cpsat | 1 | 0 |
-| abrail_buf_1 | 5 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (R0), XOR 3.150 um2) | cpsat | 3 | 0 |
-| abrail_wddl_buf_1 | 8 | - | 0 | match | pass | unique (closest sg13g2_or2_2 (R0), XOR 8.657 um2) | cpsat | 6 | 4 |
-| abrail_adlbl_buf_1 | 52 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (MX), XOR 83.302 um2) | cpsat | 45 | 59 |
+| abrail_inv_1 | 3 | sg13g2_inv_1 (3) | 0 | match | pass | unique (closest sg13g2_inv_1 (MY), XOR 1.032 um2 = 19.3 % of drawn, margin +9.3 points) | cpsat | 1 | 0 |
+| abrail_buf_1 | 5 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (R0), XOR 3.150 um2 = 33.4 % of drawn, margin +23.4 points) | cpsat | 3 | 0 |
+| abrail_wddl_buf_1 | 8 | - | 0 | match | pass | unique (closest sg13g2_or2_2 (R0), XOR 8.657 um2 = 56.8 % of drawn, margin +46.8 points) | cpsat | 6 | 4 |
+| abrail_adlbl_buf_1 | 52 | sg13g2_buf_1 (4) | 0 | match | pass | unique (closest sg13g2_or2_1 (R0, shifted 4.32/0 um), XOR 81.733 um2 = 95.3 % of drawn, margin +85.3 points) | cpsat | 45 | 59 |
 
 Abutment array (our cells with sg13g2_inv_1, sg13g2_buf_1, sg13g2_nand2_1, sg13g2_fill_1; a normal row, a row mirrored about x sharing VDD, a normal row sharing VSS; our cells also flipped about y): kit DRC errors **0**.
 

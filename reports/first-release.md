@@ -4,33 +4,33 @@ Made by `make all`; every number below comes from that run's files in the build 
 
 ## What is not met
 
-The rows of the brief and the goal figures of the open issues still standing (src/abrail/report/brief.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json, and the figures this run measured, build/figures.json):
+The rows of abrail requirements and the goal figures of the specification still standing (src/abrail/report/not_met.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json, and the figures this run measured, build/figures.json):
 
 ```
 Not yet met: 23
-- cell.wddl_buf_2: abrail_wddl_buf_2, WDDL pair at drive 2, counted (brief, issue 21): not built
-- cell.wddl_buf_4: abrail_wddl_buf_4, WDDL pair at drive 4, counted (brief, issue 21): not built
-- cell.adlbl_buf_2: abrail_adlbl_buf_2, directional-latch buffer at drive 2, counted (brief, issue 22): not built
-- cell.adlbl_buf_4: abrail_adlbl_buf_4, directional-latch buffer at drive 4, counted (brief, issue 22): not built
-- cell.sabl_buf_1: abrail_sabl_buf_1, SABL buffer at drive 1, counted (brief, issue 20): not built
-- cell.sabl_buf_2: abrail_sabl_buf_2, SABL buffer at drive 2, counted (brief): not built
-- cell.sabl_buf_4: abrail_sabl_buf_4, SABL buffer at drive 4, counted (brief): not built
-- corner.fast: fast corner (mos_ff, 1.32 V, -40 C): Liberty and checks (issue 18): not built
-- block.corners: the block timed at every corner the spec lists, with parasitics; SDC and limits from the spec (issue 17): not built
-- views.liberty_kit_conventions: Liberty in the kit's conventions (driver-shaped input, pin capacitance, leakage with gate current); the ADLBL's views complete (issue 18): not built
-- check.liberty_edges: every Liberty table type re-simulated, each gate failing just past its limit on each side and kind; check-liberty for users (issue 16): not built
-- study.mc_0.05: Monte Carlo on rail-capacitance ratios, variance 0.05, with device mismatch, per topology (brief, issue 23): not built
-- study.mc_0.08: Monte Carlo on rail-capacitance ratios, variance 0.08, with device mismatch, per topology (brief, issue 23): not built
-- study.mc_0.1: Monte Carlo on rail-capacitance ratios, variance 0.1, with device mismatch, per topology (brief, issue 23): not built
-- study.gf16_inverter: a 4-bit GF(2^4) inverter built from the winning slices (brief): not built
-- study.correlation: correlation analysis on the GF(2^4) inverter's own simulated current traces (brief): not built
-- study.one_bench: one dual-rail energy bench for every topology, with a small protocol adapter per topology (issue 19): not built
-- figure.buf_1_width: abrail_buf_1 at the kit's width (sg13g2_buf_1: 4 sites) (issue 24): 5 sites drawn, the goal is at most 4
-- figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (issue 15): adlbl.ned_dut_max = 0.003798, the goal is at most 0.002
-- figure.adlbl_ned_fanout: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT+fanout) at every point (issue 15): not measured (adlbl.ned_dut_fanout_max)
-- figure.adlbl_margin: every timing margin of the ADLBL chain at slow (ps), no race of tens of ps (issue 14): not measured (adlbl.min_margin_slow_ps)
-- figure.bench_floor: the energy bench's floor: NED of the mirror-averaged extracted netlist (issue 14): not measured (adlbl.ned_floor)
-- figure.drive_ratio: drive x of every topology: delay slope over 2..26 fF within 0.8-1.25x that of sg13g2_buf_x (issue 21): not built
+- cell.wddl_buf_2: abrail_wddl_buf_2, WDDL pair at drive 2, counted (abrail requirements, Study; CI): not built
+- cell.wddl_buf_4: abrail_wddl_buf_4, WDDL pair at drive 4, counted (abrail requirements, Study; CI): not built
+- cell.adlbl_buf_2: abrail_adlbl_buf_2, directional-latch buffer at drive 2, counted (abrail requirements, Study; CI): not built
+- cell.adlbl_buf_4: abrail_adlbl_buf_4, directional-latch buffer at drive 4, counted (abrail requirements, Study; CI): not built
+- cell.sabl_buf_1: abrail_sabl_buf_1, SABL buffer at drive 1, counted (abrail requirements, Study; CI): not built
+- cell.sabl_buf_2: abrail_sabl_buf_2, SABL buffer at drive 2, counted (abrail requirements, Study; CI): not built
+- cell.sabl_buf_4: abrail_sabl_buf_4, SABL buffer at drive 4, counted (abrail requirements, Study; CI): not built
+- corner.fast: fast corner (mos_ff, 1.32 V, -40 C): Liberty and checks (specification: every corner the kit's Liberty ships): not built
+- block.corners: the block timed at every corner the spec lists, with parasitics; SDC and limits from the spec (specification: the block timed at every corner with its parasitics): not built
+- views.liberty_kit_conventions: Liberty in the kit's conventions (driver-shaped input, pin capacitance, leakage with gate current); the ADLBL's views complete (specification: Liberty in the kit's conventions): not built
+- check.liberty_edges: every Liberty table type re-simulated, each gate failing just past its limit on each side and kind; check-liberty for users (specification: every check shown failing just past its limit): not built
+- study.mc_0.05: Monte Carlo on rail-capacitance ratios, variance 0.05, with device mismatch, per topology (abrail requirements, Releases): not built
+- study.mc_0.08: Monte Carlo on rail-capacitance ratios, variance 0.08, with device mismatch, per topology (abrail requirements, Releases): not built
+- study.mc_0.1: Monte Carlo on rail-capacitance ratios, variance 0.1, with device mismatch, per topology (abrail requirements, Releases): not built
+- study.gf16_inverter: a 4-bit GF(2^4) inverter built from the winning slices (abrail requirements, Releases): not built
+- study.correlation: correlation analysis on the GF(2^4) inverter's own simulated current traces (abrail requirements, Releases): not built
+- study.one_bench: one dual-rail energy bench for every topology, with a small protocol adapter per topology (specification: one dual-rail bench, a protocol adapter per topology): not built
+- figure.buf_1_width: abrail_buf_1 at the kit's width (sg13g2_buf_1: 4 sites) (specification: abrail_buf_1 at the kit's width): 5 sites drawn, the goal is at most 4
+- figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (abrail requirements, Question; specification: the ADLBL's balance goals): adlbl.ned_dut_max = 0.003798, the goal is at most 0.002
+- figure.adlbl_ned_fanout: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT+fanout) at every point (abrail requirements, Question; specification: the ADLBL's balance goals): not measured (adlbl.ned_dut_fanout_max)
+- figure.adlbl_margin: every timing margin of the ADLBL chain at slow (ps), no race of tens of ps (specification: every timing margin of the chain at slow): not measured (adlbl.min_margin_slow_ps)
+- figure.bench_floor: the energy bench's floor: NED of the mirror-averaged extracted netlist (specification: the energy bench's floor): not measured (adlbl.ned_floor)
+- figure.drive_ratio: drive x of every topology: delay slope over 2..26 fF within 0.8-1.25x that of sg13g2_buf_x (abrail requirements, Study; specification: drive defined against sg13g2_buf_x): not built
 ```
 
 ## Slice numbers: spec and drawn
@@ -136,7 +136,7 @@ Each damage is planted in a copy (`abrail.verification.damage.run_generic` and, 
 | one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | netgen LVS | yes | MP_nor1_T: removed 1 contact(s) of the gate poly at (8.16, 3.05): ['(8.08,1.195;8.24,1.355)']; MP_nor2_F: removed 1 contact(s) of the gate poly at (16.26, 3.05): ['(16.18,2.015;16.34,2.175)']; MN_nor_T: removed 1 contact(s) of the gate poly at (7.62, 0.63): ['(7.54,1.195;7.7,1.355)']; LVS mismatch |
 | one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_17', 'int_20', 'int_25'] leak to VDD; deadlock: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.533 ns |
 | cut NOR input ZF, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.049 ns |
-| cut NOR input ZF, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the NOR becomes an inverter of the other rail and the chain keeps running with correct data (hazard 7); LVS of the layout sees the cut (the layout rows above) |
+| cut NOR input ZF, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the NOR becomes an inverter of the other rail and the chain keeps running with correct data; LVS of the layout sees the cut (the layout rows above) |
 | pass transistor gate cut, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
 | pass transistor gate cut, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the pass transistor stays on, which still discharges the second rail; LVS of the layout sees the cut |
 | outputs ZT and ZF exchanged | abrail_adlbl_buf_1 schematic (adlbl_outputs_swapped.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | 8 cycles, function failures 8, model disagreements 16 |
