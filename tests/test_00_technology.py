@@ -222,6 +222,10 @@ WRONG = [
     ("copy_check", "max_xor_fraction", "1", "1", "a fraction of the drawn area, under 1, is needed", "0.999"),
     ("copy_check", "max_xor_fraction", '"10 %"', "'10 %'", "a number is needed", "0.1"),
     ("copy_check", "why", '""', "''", "the reason for max_xor_fraction, in words, is needed", '"measured"'),
+    ("handshake_bench", "min_margin_ps", "0", "0", "a number > 0 is needed", "0.001"),
+    ("handshake_bench", "fast_sink_factor", "2.5", "2.5", "a whole number is needed", "2"),
+    ("handshake_bench", "fast_sink_factor", "0", "0", "a whole number >= 1 is needed", "1"),
+    ("handshake_bench", "floor_ned_max", '"0.0002"', "'0.0002'", "a number is needed", "0.0002"),
 ]
 
 

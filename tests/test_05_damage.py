@@ -321,8 +321,9 @@ def test_adlbl_outputs_exchanged_fail_lvs_and_the_model(adlbl_faults):
     assert all(o.caught for o in rows), rows
 
 
-def test_adlbl_nor_input_cut_hangs_the_handshake(adlbl_faults):
-    rows = [o for k, o in adlbl_faults.items() if k.startswith("one completion-NOR")]
+@pytest.mark.parametrize("level", ["high", "low"])
+def test_adlbl_completion_input_cut_hangs_the_handshake_at_either_float_level(adlbl_faults, level):
+    rows = [o for k, o in adlbl_faults.items() if k.startswith(f"one completion input (ZF) cut, floating {level}")]
     assert {o.check for o in rows} == {"netgen LVS", "extracted handshake bench (deadlock detector)"}
     assert all(o.caught for o in rows), rows
     bench = next(o for o in rows if "bench" in o.check)

@@ -2,8 +2,9 @@
 
 The bench runs the hand-written schematic in a chain (source -> S -> DUT -> R -> sink) at typ and slow: every
 cycle must complete, every rail must pass the precharge/evaluate checks and the outputs must follow the
-buffer's function. Planted faults show that the checks can fail: a cut completion-NOR input left floating
-high must be reported as a DEADLOCK within the timeout, and a swapped PDN must fail the function check.
+buffer's function, and every timing margin of every stage must hold. Planted faults show that the checks can
+fail: a cut completion input left floating (high or low) must be reported as a DEADLOCK within the timeout,
+and a swapped PDN must fail the function check.
 """
 
 from pathlib import Path
@@ -13,6 +14,7 @@ import pytest
 from abrail.errors import NetlistError
 from abrail.netlists.circuit import load_cell
 from abrail.simulation import handshake as hs
+from abrail.technology import spec
 from conftest import CASES, ROOT
 
 CELL = hs.CELL
@@ -21,7 +23,7 @@ COUNTED = 8  # per run: enough for every transition, short enough for CI
 
 
 def _mirror(net: str) -> str:
-    pairs = {"AT": "AF", "sT": "sF", "ZT": "ZF", "nT": "nF"}
+    pairs = {"AT": "AF", "sT": "sF", "ZT": "ZF"}
     pairs.update({v: k for k, v in pairs.items()})
     if net.endswith(("_T", "_F")):
         return net[:-1] + ("F" if net.endswith("_T") else "T")
@@ -66,7 +68,7 @@ def test_converter_makes_x_lines_and_checks_ports():
         hs.to_ngspice(text, "other_cell")
 
 
-@pytest.mark.parametrize("case", ["adlbl_nor_cut_high", "adlbl_nor_cut_low", "adlbl_inverting_pdn",
+@pytest.mark.parametrize("case", ["adlbl_completion_cut_high", "adlbl_completion_cut_low", "adlbl_inverting_pdn",
                                   "adlbl_pass_cut_low", "adlbl_pass_cut_high", "adlbl_outputs_swapped"])
 def test_fault_cases_are_the_schematic_but_for_the_fault(case):
     """The planted faults must track the schematic: same devices, only the stated nets changed."""
@@ -76,8 +78,8 @@ def test_fault_cases_are_the_schematic_but_for_the_fault(case):
     good_lines = [ln for ln in hs.SCHEMATIC.read_text().splitlines() if ln[:1] == "M"]
     assert len(bad_lines) == len(good.devices) == len(good_lines)
     changed = [(g, b) for g, b in zip(good_lines, bad_lines) if g != b]
-    if case.startswith("adlbl_nor_cut"):
-        assert {b.split()[0] for _, b in changed} == {"MP_nor1_T", "MP_nor2_F", "MN_nor_T"}
+    if case.startswith("adlbl_completion_cut"):
+        assert {b.split()[0] for _, b in changed} == {"MN_ds1_F", "MN_ds2_T", "MP_ds1_F", "MP_ds2_T"}
         assert all(b.split()[2] == "ZFcut" and g.split()[2] == "ZF" for g, b in changed)
         rail = "VDD" if case.endswith("high") else "VSS"
         assert f"Rleak ZFcut {rail} 1G" in text
@@ -111,8 +113,10 @@ def test_schematic_handshake_completes_and_buffers(corner):
     for c in r.counted:
         assert set(c.energy_fJ) >= {"dut", "s", "r", "nb", "dut+nb", "env"}
         assert c.energy_fJ["dut"] > 0 and c.energy_fJ["r"] > 0
-    # the PDN's relative-timing assumption (LReq low before RAck rises again) holds
-    assert r.min_margin_ps("lreq_fall") > 0
+    # every stage's timing margin is measured; at slow each is at least the specification's
+    assert {m["stage"] for m in r.margins} == set(hs.STAGES)
+    if corner == "slow":
+        assert not r.margin_failures(), r.margin_failures()[:3]
     # the Verilog model's chain on the same bits agrees cycle by cycle
     model = hs.run_model(r.config.bits, WORK / f"model_{corner}")
     assert not model.hung and len(model.dut) == len(r.config.bits)
@@ -127,10 +131,13 @@ def test_schematic_handshake_completes_and_buffers(corner):
         assert len([m for m in bad if "R output" in m]) == len(r.cycles), bad
 
 
-def test_cut_nor_input_floating_high_deadlocks_within_the_timeout():
-    r = _run(CASES / "adlbl_nor_cut_high.cdl", "typ", "nor_cut_high")
-    assert r.deadlock is not None, "the cut NOR input (floating high) did not hang the handshake"
-    assert r.deadlock.cycle == 0 and r.deadlock.event == "rreq_rise"
+@pytest.mark.parametrize("level, event", [("high", "rreq_rise"), ("low", "rreq_fall")])
+def test_cut_completion_input_deadlocks_within_the_timeout_at_either_float_level(level, event):
+    """The completion's ZF input cut: floating high, RReq never rises (its pull-up needs ZF low); floating
+    low, RReq never falls (its pull-down needs ZF high). Either way the handshake hangs in the first cycle."""
+    r = _run(CASES / f"adlbl_completion_cut_{level}.cdl", "typ", f"completion_cut_{level}")
+    assert r.deadlock is not None, f"the cut completion input (floating {level}) did not hang the handshake"
+    assert r.deadlock.cycle == 0 and r.deadlock.event == event
     assert r.deadlock.timeout_ns == r.config.timeout_ns
     # the detector fired inside the simulated time: cause + timeout <= end of the run
     assert r.deadlock.since_ns + r.deadlock.timeout_ns <= r.sim_time_ns
@@ -147,7 +154,7 @@ def test_inverting_pdn_fails_the_function_check():
 
 
 def test_cut_pass_gate_floating_low_deadlocks():
-    """Issue 7, fault 1 on the schematic: with the pass transistor's gate cut and floating low, the second
+    """The pass transistor's planted fault on the schematic: with the pass transistor's gate cut and floating low, the second
     input rail never discharges, so the sender's completion never comes: a deadlock at the DUT's LReq."""
     r = _run(CASES / "adlbl_pass_cut_low.cdl", "typ", "pass_cut_low")
     assert r.deadlock is not None and r.deadlock.cycle == 0 and r.deadlock.event == "lreq_rise"
@@ -164,7 +171,7 @@ def test_cut_pass_gate_floating_high_is_not_visible_in_the_bench():
 
 
 def test_outputs_exchanged_fail_function_and_model():
-    """Issue 7, fault 2 on the schematic: ZT and ZF exchanged inside the cell."""
+    """The outputs' planted fault on the schematic: ZT and ZF exchanged inside the cell."""
     r = _run(CASES / "adlbl_outputs_swapped.cdl", "typ", "outputs_swapped")
     assert r.deadlock is None and len(r.function_failures) == len(r.cycles) > 0
     bad = hs.model_mismatches(r, hs.run_model(r.config.bits, WORK / "model_swapped_out"))
@@ -227,12 +234,15 @@ def extracted_adlbl(built, build_dir):
 
 
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_extracted_chain_completes_32_random_cycles_and_agrees_with_the_model(corner, extracted_adlbl):
-    """Issue 4's bench on the drawn cell: sender, DUT and receiver are the extracted slice; 32 counted random
-    bits with every transition, one output rail 2 fF and the other 26 fF; every cycle completes with no
-    deadlock, every rail check passes, the outputs follow the buffer and agree with the Verilog model."""
+def test_extracted_chain_completes_32_random_cycles_and_agrees_with_the_model(corner, extracted_adlbl,
+                                                                            record_figure):
+    """The bench on the drawn cell: sender, DUT and receiver are the extracted slice; 32 counted random bits
+    with every transition, one output rail 2 fF and the other 26 fF, and a sink that acknowledges 5x faster
+    than the default; every cycle completes with no deadlock, every rail and hold check passes (no spurious
+    discharge in any stage), the outputs follow the buffer and agree with the Verilog model, and at slow
+    every stage's timing margin is at least the specification's."""
     bits = hs.random_bits(32)
-    cfg = hs.BenchConfig(corner, bits, 2.0, 26.0)
+    cfg = hs.BenchConfig(corner, bits, 2.0, 26.0, sink_delay_ps=hs.SINK_DELAY_PS / spec.handshake_bench()["fast_sink_factor"])
     r = hs.run_bench(extracted_adlbl, cfg, WORK / f"extracted_{corner}", neighbour_netlist=extracted_adlbl)
     assert r.deadlock is None, str(r.deadlock)
     assert r.complete and len(r.cycles) == len(bits)
@@ -240,6 +250,39 @@ def test_extracted_chain_completes_32_random_cycles_and_agrees_with_the_model(co
     assert not r.function_failures and not r.rail_failures, (r.function_failures[:3], r.rail_failures[:3])
     model = hs.run_model(bits, WORK / f"extracted_model_{corner}")
     assert hs.model_mismatches(r, model) == []
+    assert {m["stage"] for m in r.margins} == set(hs.STAGES)
+    if corner == "slow":
+        record_figure("adlbl.min_margin_slow_ps", round(r.smallest_margin()["margin_ps"], 1))
+        assert not r.margin_failures(), r.margin_failures()[:3]
+
+
+def test_mirror_averaged_extraction_is_the_bench_floor(extracted_adlbl, record_figure):
+    """The bench's own floor: the extracted cell with every capacitor averaged with its mirror image is
+    exactly mirror-symmetric, so what the energy bench still measures on it (equal 2/2 fF loads, the chain
+    of that netlist, 32 counted cycles) is numerical error and the circuit's history. NED of the DUT and of
+    DUT+fanout must be at most the specification's floor at typ and slow."""
+    from abrail.extraction.netcaps import extracted_mirror, mirror_averaged, read_extracted
+    from abrail.placement.problem import Problem
+    from abrail.layout.writer import mirror_pairs
+
+    sym = mirror_averaged(load_cell(CELL), extracted_adlbl, WORK / "floor" / "mirror_averaged.spice")
+    ex = read_extracted(sym, CELL)
+    good = load_cell(CELL)
+    mirror = extracted_mirror(good, ex, Problem.from_circuit(good, 1, mirror_pairs(good)).net_mirror())
+    caps = {}
+    for a, b, c in ex.caps_fF:
+        caps[frozenset((a, b))] = caps.get(frozenset((a, b)), 0.0) + c
+    assert all(abs(c - caps.get(frozenset(mirror.get(n, n) for n in k), 0.0)) <= 1e-9 * max(c, 1e-6)
+               for k, c in caps.items())
+    worst = 0.0
+    for corner in ("typ", "slow"):
+        r = hs.run_bench(sym, hs.BenchConfig(corner, hs.random_bits(32)), WORK / f"floor_{corner}",
+                         neighbour_netlist=sym)
+        assert r.complete and not r.function_failures and not r.rail_failures
+        for supply in ("dut", "dut+nb"):
+            worst = max(worst, r.energy_stats(supply)["NED"])
+    record_figure("adlbl.ned_floor", round(worst, 6))
+    assert worst <= spec.handshake_bench()["floor_ned_max"], worst
 
 
 def test_pin_capacitance_runs_from_a_relative_folder(monkeypatch):
@@ -250,3 +293,39 @@ def test_pin_capacitance_runs_from_a_relative_folder(monkeypatch):
     monkeypatch.chdir(WORK)
     caps = lh.pin_caps_pF(hs.SCHEMATIC, "typ", Path("relative_caps"))
     assert set(caps) == set(lh.CAP_PINS) and all(0 < c < 0.05 for c in caps.values())
+
+
+def _margins(values: dict[str, float]) -> hs.BenchResult:
+    r = hs.BenchResult(hs.BenchConfig("slow", (1, 0)), "x", [], None, [], 0.0)
+    r.margins = [{"stage": st, "kind": "precharge", "node": "n", "t_ns": 1.0, "margin_ps": v}
+                 for st, v in values.items()]
+    return r
+
+
+@pytest.mark.parametrize("stage", sorted(hs.STAGES))
+def test_margin_gate_fails_one_stage_just_past_the_limit_while_the_others_pass(stage):
+    """The margin gate at the specification's limit: every stage just inside passes; one stage just past it
+    (the others well inside) fails, and only that stage is named; exactly at the limit passes."""
+    limit = spec.handshake_bench()["min_margin_ps"]
+    inside = {st: limit + 0.1 for st in hs.STAGES}
+    assert _margins(inside).margin_failures() == []
+    assert _margins({**inside, stage: limit}).margin_failures() == []
+    bad = _margins({**{st: 10 * limit for st in hs.STAGES}, stage: limit - 0.1}).margin_failures()
+    assert [m["stage"] for m in bad] == [stage]
+    assert _margins({**inside, stage: float("nan")}).margin_failures() != []  # no measurement is no margin
+    assert _margins({**inside, stage: -limit}).smallest_margin()["stage"] == stage
+
+
+def test_fast_sink_chain_has_every_margin_and_no_spurious_discharge_on_the_schematic():
+    """The schematic chain at slow with 26 fF on one output rail and a receiver acknowledging 5x faster
+    than the default sink: every cycle completes, every stage's outputs hold high until its next request
+    (no spurious discharge), and every timing margin of every stage is at least the specification's."""
+    limit = spec.handshake_bench()
+    for zt, zf in ((2.0, 26.0), (26.0, 2.0)):
+        cfg = hs.BenchConfig("slow", hs.random_bits(COUNTED), zt, zf,
+                             sink_delay_ps=hs.SINK_DELAY_PS / limit["fast_sink_factor"])
+        r = hs.run_bench(hs.SCHEMATIC, cfg, WORK / f"fast_sink_{zt:g}_{zf:g}")
+        assert r.complete and not r.function_failures and not r.rail_failures, r.rail_failures[:3]
+        assert {c["stage"] for c in r.rail_checks if c["phase"] == "hold"} == set(hs.STAGES)
+        assert {m["stage"] for m in r.margins} == set(hs.STAGES)
+        assert not r.margin_failures(), r.margin_failures()[:3]

@@ -42,3 +42,49 @@ def test_other_pins_or_no_subcircuit_are_errors(tmp_path):
         netcaps.net_caps_fF(load_cell("abrail_buf_1"), tmp_path / "p.spice", ["n1"])
     with pytest.raises(NetlistError, match="no .SUBCKT"):
         netcaps.read_extracted(BUF, "abrail_inv_1")
+
+
+def _extracted_adlbl(tmp_path, caps: list[str]):
+    """The ADLBL schematic written as an extractor would (internal nets renamed int_N), with `caps`."""
+    c = load_cell("abrail_adlbl_buf_1")
+    internal = sorted({n for d in c.devices for n in (d.drain, d.gate, d.source)} - set(c.pins))
+    name = {n: f"int_{i}" for i, n in enumerate(internal)}
+    lines = [".SUBCKT abrail_adlbl_buf_1 " + " ".join(c.pins)]
+    for i, d in enumerate(c.devices):
+        n = lambda x: name.get(x, x)  # noqa: E731
+        lines.append(f"X{i} {n(d.drain)} {n(d.gate)} {n(d.source)} {d.bulk} {d.model} w={d.w_um}u l=0.13u")
+    lines += [cap.format(**name) for cap in caps] + [".ENDS"]
+    path = tmp_path / "x.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return c, path, name
+
+
+def test_mirror_averaged_makes_every_capacitor_equal_to_its_image(tmp_path):
+    """Each capacitor becomes the mean of itself and its mirror image (T <-> F); one without an image is
+    halved onto both; a self-mirror one (AT-AF) stays; the C-element's halves, which only their place tells
+    apart, are paired with each other."""
+    c, path, name = _extracted_adlbl(tmp_path, [
+        "C1 {sT} LAck 0.3f", "C2 {sF} LAck 0.1f", "C3 ZT VSS 1.0f", "C4 AT AF 0.2f", "C5 {c_T} LReq 0.4f",
+        "C6 {sT} LReq 0.08f"])
+    out = netcaps.mirror_averaged(c, path, tmp_path / "sym.spice")
+    got = {frozenset(k[:2]): k[2] for k in netcaps.read_extracted(out, c.name).caps_fF}
+    n = {v: k for k, v in name.items()}
+
+    def cap(a, b):
+        inv = {v: k for k, v in n.items()}
+        return got.get(frozenset((inv.get(a, a), inv.get(b, b))), 0.0)
+
+    assert cap("sT", "LAck") == pytest.approx(0.2) and cap("sF", "LAck") == pytest.approx(0.2)
+    assert cap("ZT", "VSS") == pytest.approx(0.5) and cap("ZF", "VSS") == pytest.approx(0.5)
+    assert cap("AT", "AF") == pytest.approx(0.2)
+    assert cap("c_T", "LReq") == pytest.approx(0.2) and cap("c_F", "LReq") == pytest.approx(0.2)
+    assert cap("sT", "LReq") == pytest.approx(0.04) and cap("sF", "LReq") == pytest.approx(0.04)
+    # the devices are kept as extracted
+    assert [ln for ln in out.read_text().splitlines() if ln.startswith("X")] == \
+        [ln for ln in path.read_text().splitlines() if ln.startswith("X")]
+
+
+def test_mirror_averaged_refuses_a_capacitor_on_an_unknown_net(tmp_path):
+    c, path, _ = _extracted_adlbl(tmp_path, ["C1 stray VSS 0.1f"])
+    with pytest.raises(NetlistError, match="stray"):
+        netcaps.mirror_averaged(c, path, tmp_path / "sym.spice")

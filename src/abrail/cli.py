@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -49,8 +50,9 @@ def _main_job(args) -> int:
     from abrail.extraction.engines import STUDY_ENGINE
 
     adlbl_pex = args.build / "pex" / STUDY_ENGINE / "abrail_adlbl_buf_1" / "abrail_adlbl_buf_1.pex.spice"
-    adlbl_rc = stage("ADLBL handshake bench and energy sweep (extracted chain)", adlbl_energy.main,
-                     ["--out", str(reports), "--netlist", str(adlbl_pex), "--neighbours", str(adlbl_pex)])
+    adlbl_rc = stage("ADLBL handshake bench and energy sweep (extracted chain, schematic neighbours, floor)",
+                     adlbl_energy.main, ["--out", str(reports), "--netlist", str(adlbl_pex),
+                                         "--jobs", str(args.workers or os.cpu_count() or 2)])
     adlbl_slice.write(views, results, reports / "adlbl-slice.md", "make all")
     adlbl_json = adlbl_energy.BUILD / "adlbl-energy.json"
     _write_figures(json.loads(adlbl_json.read_text()), args.build / "figures.json")
@@ -82,11 +84,18 @@ def _main_job(args) -> int:
 
 def _write_figures(adlbl: dict, out: Path) -> None:
     """The goal figures of the not-met list that the main job measures (report/not_met.toml): from the ADLBL sweep
-    on its extracted netlist (every point, typ and slow, both orientations), the largest NED of the DUT
-    supply and the largest |dE| of the DUT at equal 2/2 fF loads."""
-    dut = [r for r in adlbl["rows"] if r["supply"] == "DUT"]
+    on its extracted netlist in a chain of itself (every point, typ and slow, both orientations), the largest
+    NED of the DUT supply and of DUT+fanout and the largest |dE| of the DUT at equal 2/2 fF loads; from both
+    sweeps (extracted and schematic neighbours) the smallest timing margin at slow; the bench's floor (the
+    mirror-averaged netlist's largest NED, both supplies, both corners)."""
+    own = [r for r in adlbl["rows"] if r["neighbours"] == "extracted"]
+    dut = [r for r in own if r["supply"] == "DUT"]
+    slow = [p["min_margin_ps"] for p in adlbl["points"] if p["corner"] == "slow"]
     figures = {"adlbl.ned_dut_max": round(max(r["NED"] for r in dut), 6),
-               "adlbl.abs_de_2_2_fj": round(max(abs(r["dE_fJ"]) for r in dut if r["heavy_fF"] == 2.0), 6)}
+               "adlbl.ned_dut_fanout_max": round(max(r["NED"] for r in own if r["supply"] == "DUT+neighbours"), 6),
+               "adlbl.abs_de_2_2_fj": round(max(abs(r["dE_fJ"]) for r in dut if r["heavy_fF"] == 2.0), 6),
+               "adlbl.min_margin_slow_ps": round(min(float("-inf") if m is None else m for m in slow), 1),
+               "adlbl.ned_floor": round(max(v for c in adlbl["floor"].values() for v in c.values()), 6)}
     out.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
 
 

@@ -129,3 +129,79 @@ def net_caps_fF(schematic: Circuit, path: Path, nets: list[str]) -> dict[str, fl
             raise NetlistError(f"{net} matched a supply")
         out[net] = math.fsum(c for a, b, c in ex.caps_fF if (a == en) != (b == en))  # exact: order-free
     return out
+
+
+def extracted_mirror(schematic: Circuit, ex: Extracted, sch_mirror: dict[str, str]) -> dict[str, str]:
+    """The mirror image of every extracted net. Nets are matched to the schematic by colour (match_nets);
+    a colour held by two extracted nets is a T/F pair that only the halves' own position tells apart (the
+    C-element's halves meet only at pins): then the schematic's class must be that pair and its mirror, and
+    each extracted net's image is the other one. Any other ambiguity is an error naming the net."""
+    if sorted(schematic.pins) != sorted(ex.pins):
+        raise NetlistError(f"pins differ: schematic {schematic.pins}, extracted {ex.pins}")
+    sch = _colours(schematic.pins, schematic.devices)
+    ext = _colours(ex.pins, ex.devices)
+    sch_by: dict[int, list[str]] = {}
+    ext_by: dict[int, list[str]] = {}
+    for n, c in sch.items():
+        sch_by.setdefault(c, []).append(n)
+    for n, c in ext.items():
+        ext_by.setdefault(c, []).append(n)
+    out: dict[str, str] = {}
+    for e, c in ext.items():
+        names, peers = sorted(sch_by.get(c, [])), sorted(ext_by[c])
+        if len(names) != len(peers) or len(names) not in (1, 2):
+            raise NetlistError(f"{schematic.name}: extracted net {e} matches schematic nets {names}; the extracted "
+                               f"netlist is not the schematic's circuit")
+        if len(names) == 1:
+            image = ext_by.get(sch[sch_mirror[names[0]]], [])
+            if len(image) != 1:
+                raise NetlistError(f"{schematic.name}: the mirror image of {names[0]} is not one extracted net")
+            out[e] = image[0]
+        else:
+            if sch_mirror[names[0]] != names[1]:
+                raise NetlistError(f"{schematic.name}: extracted net {e} matches {names}, which are not mirror images")
+            out[e] = peers[1 - peers.index(e)]
+    return out
+
+
+def mirror_averaged(schematic: Circuit, path: Path, out: Path) -> Path:
+    """The extracted netlist at `path` with every capacitor replaced by the mean of itself and its mirror
+    image (T <-> F, the schematic's mirror pairs), written to `out`: a netlist whose parasitics are exactly
+    mirror-symmetric, so that what a bench still measures on it is the bench's own floor (its numerical
+    error and the circuit's history), not the layout's asymmetry. Devices are kept as extracted. Every
+    extracted net must be a schematic net (found by match_nets) and every capacitor's image must exist or
+    be zero (then both become half)."""
+    from abrail.layout.writer import mirror_pairs
+    from abrail.placement.problem import Problem
+
+    ex = read_extracted(path, schematic.name)
+    mirror = extracted_mirror(schematic, ex, Problem.from_circuit(schematic, 1, mirror_pairs(schematic)).net_mirror())
+    total: dict[frozenset, float] = {}
+    for a, b, c in ex.caps_fF:
+        for n in (a, b):
+            if n not in mirror and n != "0":
+                raise NetlistError(f"{path}: capacitor on net {n}, which is no schematic net")
+        key = frozenset((a, b))
+        total[key] = total.get(key, 0.0) + c
+    def image(k: frozenset) -> frozenset:
+        return frozenset(mirror.get(n, n) for n in k)
+
+    keys = set(total) | {image(k) for k in total}
+    lines_out: list[str] = []
+    inside = False
+    for ln in join_continuations(path.read_text()):
+        w = ln.split()
+        if w and w[0].upper() == ".SUBCKT" and len(w) > 1 and w[1] == schematic.name:
+            inside = True
+        if inside and w and w[0].upper() == ".ENDS":
+            for i, k in enumerate(sorted(keys, key=lambda k: sorted(k))):
+                a, b = sorted(k) if len(k) == 2 else (next(iter(k)),) * 2
+                mean = (total.get(k, 0.0) + total.get(image(k), 0.0)) / 2
+                lines_out.append(f"Csym{i} {a} {b} {mean:.9g}f")
+            inside = False
+        if inside and w and w[0][0].upper() == "C":
+            continue
+        lines_out.append(ln)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines_out) + "\n")
+    return out

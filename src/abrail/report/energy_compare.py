@@ -12,6 +12,15 @@ def _load(path: Path) -> tuple[str, list[dict]]:
     return data.get("netlist", ""), data["rows"]
 
 
+def netlist_kind(path: str) -> str:
+    """What a bench's DUT netlist is, from its name: the hand-written schematic (.cdl) or an extraction of
+    the drawn slice (SPICE from an extractor)."""
+    if not path:
+        raise ValueError("the row file names no netlist")
+    return ("the hand-written schematic, no wiring parasitics" if path.lower().endswith(".cdl")
+            else "extracted from its drawn slice")
+
+
 def write(wddl_json: Path, adlbl_json: Path, out_md: Path, command: str) -> None:
     import matplotlib
 
@@ -20,11 +29,12 @@ def write(wddl_json: Path, adlbl_json: Path, out_md: Path, command: str) -> None
 
     w_net, w_rows = _load(wddl_json)
     a_net, a_rows = _load(adlbl_json)
+    a_rows = [r for r in a_rows if r.get("neighbours", "extracted") == "extracted"]
     rows = w_rows + a_rows
     L = ["# Energy balance against output-rail mismatch: WDDL and ADLBL", "",
          f"Made by `{command}` from build/wddl-energy.json (WDDL, extracted netlist {Path(w_net).name}) and "
-         f"build/adlbl_energy/adlbl-energy.json (ADLBL, netlist {Path(a_net).name}: the hand-written schematic, "
-         "its slice is not drawn yet, so this ADLBL column has no wiring parasitics). One output rail carries "
+         f"build/adlbl_energy/adlbl-energy.json (ADLBL, netlist {Path(a_net).name}: {netlist_kind(a_net)}, "
+         "in a chain of the same netlist). One output rail carries "
          "2 fF, the other the heavy load; energies in fJ per cycle; NED = (Emax-Emin)/Emax, NSD = sigma/mean "
          "over all cycles. The spread is compared, never used as a pass mark. Details: wddl-energy.md, "
          "adlbl-energy.md.", ""]

@@ -87,13 +87,24 @@ def _energy(wddl: dict, adlbl: dict) -> list[str]:
     L = ["## Energy balance against output-rail mismatch", "",
          f"From build/wddl-energy.json (WDDL, {Path(wddl.get('netlist', '')).name}) and "
          f"build/adlbl_energy/adlbl-energy.json (ADLBL, {Path(adlbl.get('netlist', '')).name}). One output rail "
-         "2 fF, the other 26 fF (ZT heavy), DUT supply; plot of every point: energy-compare.png.", "",
-         "| topology | corner | E(0) fJ | E(1) fJ | dE fJ | NED | NSD |", "|---|---|---|---|---|---|---|"]
+         "2 fF, the other 26 fF, each way round; the DUT's supply and DUT+neighbours (what a shared supply "
+         "shows); the ADLBL between its own extracted neighbours and between hand-written ones. The ADLBL's "
+         "floor (its extracted netlist with every capacitor averaged with its mirror image, 2/2 fF) stands "
+         "beside each NED it bounds. The spread is reported and compared, never a pass mark; every point: "
+         "energy-compare.png, adlbl-energy.md, wddl-energy.md.", "",
+         "| topology | neighbours | corner | heavy rail | supply | E(0) fJ | E(1) fJ | dE fJ | NED (floor) | NSD |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    floor = adlbl.get("floor", {})
+    key = {"DUT": "dut", "DUT+neighbours": "dut+nb"}
     for data in (wddl, adlbl):
-        for r in data["rows"]:
-            if r["supply"] == "DUT" and r["load_heavy_rail"] == "ZT" and r["heavy_fF"] == 26.0:
-                L.append(f"| {r['topology']} | {r['corner']} | {r['E0_fJ']:.2f} | {r['E1_fJ']:.2f} | "
-                         f"{r['dE_fJ']:+.3f} | {r['NED']:.4f} | {r['NSD']:.4f} |")
+        for r in sorted(data["rows"], key=lambda r: (r.get("neighbours", ""), r["corner"], r["load_heavy_rail"],
+                                                      r["supply"])):
+            if r["heavy_fF"] != 26.0 or r["load_heavy_rail"] not in ("ZT", "ZF"):
+                continue
+            f = floor.get(r["corner"], {}).get(key[r["supply"]]) if r["topology"] == "ADLBL" else None
+            L.append(f"| {r['topology']} | {r.get('neighbours', 'extracted')} | {r['corner']} | "
+                     f"{r['load_heavy_rail']} | {r['supply']} | {r['E0_fJ']:.2f} | {r['E1_fJ']:.2f} | "
+                     f"{r['dE_fJ']:+.3f} | {r['NED']:.4f}{f' ({f:.5f})' if f is not None else ''} | {r['NSD']:.4f} |")
     L += ["", "![NED against mismatch](energy-compare.png)", ""]
     return L
 
@@ -104,16 +115,19 @@ def _handshake(adlbl: dict) -> list[str]:
         raise AbrailError("first-release report: the ADLBL row file has no handshake points (rerun adlbl_energy)")
     L = ["## ADLBL handshake", "",
          f"From build/adlbl_energy/adlbl-energy.json ({Path(adlbl['netlist']).name}): every sweep point of the "
-         "reactive chain (sender, DUT, receiver).", "",
-         "| corner | points | complete | deadlocks | cycles per point | function failures | rail-level failures | "
-         "cycles disagreeing with the Verilog model |",
-         "|---|---|---|---|---|---|---|---|"]
-    for corner in sorted({p["corner"] for p in pts}):
-        c = [p for p in pts if p["corner"] == corner]
-        L.append(f"| {corner} | {len(c)} | {sum(p['complete'] for p in c)} | {sum(p['deadlock'] is not None for p in c)} | "
+         "reactive chain (sender, DUT, receiver), with its neighbours extracted and hand-written. The smallest "
+         "timing margin is over every stage of the chain and every point.", "",
+         "| neighbours | corner | points | complete | deadlocks | cycles per point | function failures | "
+         "rail-level failures | cycles disagreeing with the Verilog model | smallest timing margin ps |",
+         "|---|---|---|---|---|---|---|---|---|---|"]
+    for nb, corner in sorted({(p.get("neighbours", "extracted"), p["corner"]) for p in pts}):
+        c = [p for p in pts if p["corner"] == corner and p.get("neighbours", "extracted") == nb]
+        m = [p["min_margin_ps"] for p in c if p.get("min_margin_ps") is not None]
+        L.append(f"| {nb} | {corner} | {len(c)} | {sum(p['complete'] for p in c)} | "
+                 f"{sum(p['deadlock'] is not None for p in c)} | "
                  f"{min(p['cycles'] for p in c)}..{max(p['cycles'] for p in c)} | "
                  f"{sum(p['function_failures'] for p in c)} | {sum(p['rail_failures'] for p in c)} | "
-                 f"{sum(p['model_mismatches'] for p in c)} |")
+                 f"{sum(p['model_mismatches'] for p in c)} | {f'{min(m):.0f}' if m else '-'} |")
     return L + [""]
 
 
@@ -173,10 +187,7 @@ def write(path: Path, **kw) -> Path:
 
 
 # the ADLBL faults the bench cannot see by design, and the check that sees them instead
-INVISIBLE_TO_BENCH = {"cut NOR input ZF, floats low (leak to VSS)":
-                      "the NOR becomes an inverter of the other rail and the chain keeps running with correct data"
-                      "; LVS of the layout sees the cut (the layout rows above)",
-                      "pass transistor gate cut, floats high (leak to VDD)":
+INVISIBLE_TO_BENCH = {"pass transistor gate cut, floats high (leak to VDD)":
                       "the pass transistor stays on, which still discharges the second rail; LVS of the layout "
                       "sees the cut"}
 

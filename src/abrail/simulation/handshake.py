@@ -39,6 +39,7 @@ from abrail.errors import NetlistError, ToolError
 from abrail.netlists.circuit import CELL_DIR
 from abrail.simulation import ngspice
 from abrail.simulation.bench import SLEW_HIGH, SLEW_LOW
+from abrail.technology import spec
 
 CELL = "abrail_adlbl_buf_1"
 PINS = ["AT", "AF", "ZT", "ZF", "LReq", "LAck", "RReq", "RAck", "VDD", "VSS"]
@@ -52,14 +53,15 @@ HIGH_FRACTION = 0.9      # a rail after precharge must be above this fraction of
 LOW_FRACTION = 0.1       # a rail after evaluate must be below this fraction of VDD
 ENV_GATE_DELAY_PS = 30   # delay of each behavioural gate of the source and the sink
 SINK_DELAY_PS = 100      # the sink's acknowledge after its condition (about one ADLBL evaluation)
-TSTEP_PS = 10            # ngspice's largest time step (it refines on its own error estimate)
 # Simulated time per bit; the source stops after the last bit, so unused time is idle and cheap.
 CYCLE_BUDGET_NS = {"typ": 4.0, "slow": 8.0}  # room for an extracted chain (parasitics slow it)
-# ngspice cuts trtol to 1 when XSPICE devices are present; 7 is its own default for analogue circuits and
-# runs about twice as fast here. BenchConfig(accurate=True) keeps trtol=1 and a 2 ps largest step; the
-# difference between the two is reported (reports/adlbl-energy.md, "numerical floor").
-FAST_OPTIONS = ".option xtrtol=7"
-ACCURATE_TSTEP_PS = 2
+# ngspice's settings for every run of this bench, tightened until the bench's floor is well under what it
+# measures: reltol 1e-5 (ten times the corner header's), the XSPICE truncation tolerance left at ngspice's
+# own 1 and a 2 ps largest step. Measured on the hand-written schematic chain (exactly mirror-symmetric) at
+# typ, 2/2 fF, 32 counted cycles: NED(DUT) 0.00005 with these, 0.0003 with reltol 1e-4, trtol 7 and 10 ps.
+# The floor on the extracted cell is measured in every sweep (adlbl_energy: the mirror-averaged netlist).
+BENCH_OPTIONS = ".option reltol=1e-5"
+TSTEP_PS = 2             # ngspice's largest time step (it refines further on its own error estimate)
 
 
 # --------------------------------------------------------------------------------------------- netlists
@@ -79,7 +81,7 @@ class BenchConfig:
     load_zt_fF: float = 2.0
     load_zf_fF: float = 2.0
     timeout_ns: float = 5.0
-    accurate: bool = False  # ngspice's XSPICE trtol (1) and a 2 ps largest step: the numerical-floor check
+    sink_delay_ps: float = SINK_DELAY_PS  # the sink's acknowledge delay (a faster receiver: smaller)
 
 
 def transitions(bits) -> set[tuple[int, int]]:
@@ -100,20 +102,39 @@ def random_bits(counted: int = 32, seed: int = 2008) -> tuple[int, ...]:
 
 
 def _state_file(bits: tuple[int, ...]) -> str:
-    """XSPICE d_state table: state k outputs (bit k, more=1); the clock (S's LAck falling) moves to state
-    k+1; the final state outputs more=0 and holds, so the source stops."""
-    rows = ["* state: outputs bit, more; input (unused); next state"]
+    """XSPICE d_state table: state k outputs (bit k, its inverse, more=1); the clock (S's LAck falling) moves
+    to state k+1; the final state outputs more=0 and holds, so the source stops."""
+    rows = ["* state: outputs bit, not bit, more; input (unused); next state"]
     n = len(bits)
     for k, b in enumerate(bits):
-        rows += [f"{k} {b}s 1s 0 -> {k + 1}", f"{k} {b}s 1s 1 -> {k + 1}"]
-    rows += [f"{n} 0s 0s 0 -> {n}", f"{n} 0s 0s 1 -> {n}"]
+        rows += [f"{k} {b}s {1 - b}s 1s 0 -> {k + 1}", f"{k} {b}s {1 - b}s 1s 1 -> {k + 1}"]
+    rows += [f"{n} 0s 0s 0s 0 -> {n}", f"{n} 0s 0s 0s 1 -> {n}"]
     return "\n".join(rows) + "\n"
 
 
 # waveforms written by ngspice, in this order
 PROBES = ["v(lack_s)", "v(a_t)", "v(a_f)", "v(lreq_d)", "v(lack_d)", "v(z_t)", "v(z_f)", "v(lreq_r)", "v(lack_r)",
           "v(r_t)", "v(r_f)", "v(lack_l)", "v(q_dut)", "v(q_s)", "v(q_r)",
-          "v(q_env)"]
+          "v(q_env)", "v(as_t)", "v(as_f)", "v(lreq_s)", "v(lreq_l)",
+          "v(xs.st)", "v(xs.sf)", "v(xd.st)", "v(xd.sf)", "v(xr.st)", "v(xr.sf)"]
+
+# The three stages of the chain and the nodes each one owns: its acknowledge and request, the input rails
+# and sense nodes it precharges, and its output rails (precharged by the next stage, held high until this
+# stage's next request)
+STAGES = {
+    "S": {"lack": "lack_s", "lreq": "lreq_s", "inputs": ("as_t", "as_f"), "sense": ("xs.st", "xs.sf"),
+          "outputs": ("a_t", "a_f"), "rack": "lack_d"},
+    "DUT": {"lack": "lack_d", "lreq": "lreq_d", "inputs": ("a_t", "a_f"), "sense": ("xd.st", "xd.sf"),
+            "outputs": ("z_t", "z_f"), "rack": "lack_r"},
+    "R": {"lack": "lack_r", "lreq": "lreq_r", "inputs": ("z_t", "z_f"), "sense": ("xr.st", "xr.sf"),
+          "outputs": ("r_t", "r_f"), "rack": "lack_l"},
+}
+# The timing assumption the circuit still makes (the schematic's header derives it), measured at every
+# stage: every input rail and sense node a stage precharges is above HIGH_FRACTION of VDD before the
+# stage's precharge ends (its LAck rising through 20 % VDD). The margin is that end minus the node's last
+# rise through the level (the whole precharge window for a node that stayed high); negative when the node
+# is still below it.
+MARGIN_KINDS = ("precharge",)
 
 
 def build_deck(dut_spice: Path, nb_spice: Path, cfg: BenchConfig, work: Path) -> str:
@@ -124,8 +145,8 @@ def build_deck(dut_spice: Path, nb_spice: Path, cfg: BenchConfig, work: Path) ->
     d = ENV_GATE_DELAY_PS
     w = WIRE_fF
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
-    options = "" if cfg.accurate else FAST_OPTIONS
-    tstep_ps = ACCURATE_TSTEP_PS if cfg.accurate else TSTEP_PS
+    options = BENCH_OPTIONS
+    tstep_ps = TSTEP_PS
     return f"""* ADLBL handshake bench: source -> S -> DUT -> R -> sink ({cfg.corner}, ZT {cfg.load_zt_fF} fF, ZF {cfg.load_zf_fF} fF)
 {ngspice.corner_header(corner)}
 {options}
@@ -150,7 +171,9 @@ cr_t r_t 0 {w}f
 cr_f r_f 0 {w}f
 * source: the bit (state machine clocked by S's LAck falling) selects which of S's input rails is discharged
 * (start up and bits left); the discharge path goes through an NMOS gated by S's LAck itself, as in a real
-* fanin's RAck device, so it holds until S's LAck falls. S's LReq = real CMOS NOR of S's inputs
+* fanin's RAck device, so it holds until S's LAck falls. The state machine gives the bit and its inverse
+* side by side, so both data values see the same gate delays. S's LReq = real CMOS NOR of S's inputs, its
+* pull-up two series stacks with the input order swapped, so neither data value sees a different structure
 vstart start 0 pwl(0 0 0.3n 0 0.32n {vdd})
 aadc_l [lack_s start] [dlack_s dstart] adc_env
 .model adc_env adc_bridge(in_low={0.5 * vdd} in_high={0.5 * vdd} rise_delay=1p fall_delay=1p)
@@ -159,9 +182,8 @@ ainv_l dlack_s dlack_s_n inv_env
 azero zero pd_env
 arst rst pd_env
 .model pd_env d_pulldown
-astate [zero] dlack_s_n rst [dbit dmore] st_env
+astate [zero] dlack_s_n rst [dbit dbit_n dmore] st_env
 .model st_env d_state(clk_delay={d}p reset_delay={d}p state_file="bits.state" reset_state=0)
-ainvb dbit dbit_n inv_env
 aand_t [dstart dmore dbit] den_t and_env
 aand_f [dstart dmore dbit_n] den_f and_env
 .model and_env d_and(rise_delay={d}p fall_delay={d}p)
@@ -172,12 +194,14 @@ xsrc_f as_f en_f src_tail 0 {nmos} w=0.5u l=0.13u
 xsrc_ack src_tail lack_s 0 0 {nmos} w=1u l=0.13u
 xnsp1 nsn as_t vdd_env vdd_env {pmos} w=0.5u l=0.13u
 xnsp2 lreq_s as_f nsn vdd_env {pmos} w=0.5u l=0.13u
+xnsp3 nsn2 as_f vdd_env vdd_env {pmos} w=0.5u l=0.13u
+xnsp4 lreq_s as_t nsn2 vdd_env {pmos} w=0.5u l=0.13u
 xnsn1 lreq_s as_t 0 0 {nmos} w=0.3u l=0.13u
 xnsn2 lreq_s as_f 0 0 {nmos} w=0.3u l=0.13u
 * sink: R's fanout, an ADLBL input stage: precharge devices on R's output rails while lack_l is low, a
 * pass transistor between them while it is high. lack_l falls once R's RReq is high and both rails are
 * below {LOW_FRACTION} VDD, and rises once RReq is low and both rails are above {HIGH_FRACTION} VDD, each
-* after {SINK_DELAY_PS} ps (a set/reset latch of two NOR gates, reset at the start)
+* after {cfg.sink_delay_ps:g} ps (a set/reset latch of two NOR gates, reset at the start)
 xkp_t r_t lack_l vdd_env vdd_env {pmos} w=0.5u l=0.13u
 xkp_f r_f lack_l vdd_env vdd_env {pmos} w=0.5u l=0.13u
 xkn_t r_t lack_l r_f 0 {nmos} w=0.3u l=0.13u
@@ -199,7 +223,7 @@ alqn [dset dq] dqn nor_env
 .model nor_env d_nor(rise_delay={d}p fall_delay={d}p)
 .model or_env d_or(rise_delay={d}p fall_delay={d}p)
 abuf_k dqn dlack_l buf_env
-.model buf_env d_buffer(rise_delay={SINK_DELAY_PS}p fall_delay={SINK_DELAY_PS}p)
+.model buf_env d_buffer(rise_delay={cfg.sink_delay_ps:g}p fall_delay={cfg.sink_delay_ps:g}p)
 adac_k [dlack_l] [lack_l] dac_env
 * end of run: once the source has no bits left and the whole chain is idle (every LAck high, every request
 * low) for about 1.5 ns (an RC filter of 0.5 ns, so a passing idle moment does not count), the run stops.
@@ -338,9 +362,8 @@ class Cycle:
         return abs(self.times_ns["af_fall"] - self.times_ns["at_fall"]) * 1e3
 
     def margin_ps(self, before: str, after: str = "rack_rise") -> float:
-        """Time from `before` to `after`. lreq_fall -> rack_rise must stay positive: the PDN is gated by
-        LReq and RAck only, so RAck rising while LReq is still high would discharge both outputs through
-        the precharged sense amplifier (a relative-timing assumption of this architecture)."""
+        """Time from `before` to `after` (lreq_fall -> rack_rise is no longer an assumption: the pull-down
+        holds the cell's own LAck, which rises only after LReq has fallen; it is reported as information)."""
         return (self.times_ns[after] - self.times_ns[before]) * 1e3
 
 
@@ -352,6 +375,25 @@ class BenchResult:
     deadlock: Deadlock | None
     rail_checks: list[dict]        # one per (rail, phase, edge): t_ns, v, limit_v, ok
     sim_time_ns: float
+    margins: list[dict] = field(default_factory=list)  # one per (stage, kind, node, edge): t_ns, margin_ps
+
+    def min_margins_ps(self) -> dict[str, float]:
+        """The smallest margin of each stage and kind ("DUT precharge", ...), over every cycle."""
+        out: dict[str, float] = {}
+        for m in self.margins:
+            key = f"{m['stage']} {m['kind']}"
+            out[key] = min(out.get(key, float("inf")), m["margin_ps"])
+        return out
+
+    def margin_failures(self, limit_ps: float | None = None) -> list[dict]:
+        """Margins under the specification's [handshake_bench] min_margin_ps (or `limit_ps`)."""
+        if limit_ps is None:
+            limit_ps = spec.handshake_bench()["min_margin_ps"]
+        return [m for m in self.margins if not m["margin_ps"] >= limit_ps]
+
+    def smallest_margin(self) -> dict:
+        """The margin entry with the smallest value (stage, kind, node, t_ns, margin_ps)."""
+        return min(self.margins, key=lambda m: m["margin_ps"])
 
     @property
     def complete(self) -> bool:
@@ -462,15 +504,44 @@ def analyse(w: Waves, cfg: BenchConfig, netlist: str) -> BenchResult:
         r_start = times["rack_rise"]
 
     checks = _rail_checks(w, vdd, cycles)
-    return BenchResult(cfg, netlist, cycles, deadlock, checks, t_end / ns)
+    margins = timing_margins(w, vdd, cycles)
+    return BenchResult(cfg, netlist, cycles, deadlock, checks, t_end / ns, margins)
+
+
+def timing_margins(w: Waves, vdd: float, cycles: list[Cycle]) -> list[dict]:
+    """The margin of every timing assumption (MARGIN_KINDS) for every stage of the chain, at each of its
+    edges within the DUT's checked cycles."""
+    if not cycles:
+        return []
+    ns = 1e-9
+    t0, t1 = cycles[0].times_ns["start"] * ns, cycles[-1].times_ns["lack_rise"] * ns
+    hi = HIGH_FRACTION * vdd
+    out = []
+    for stage, st in STAGES.items():
+        ends = w.crossings(f"v({st['lack']})", 0.2 * vdd, True)
+        starts = w.crossings(f"v({st['lack']})", 0.8 * vdd, False)
+        for te in ends[(ends > t0) & (ends <= t1 + 1e-12)]:
+            before = starts[starts < te]
+            ts = float(before[-1]) if before.size else 0.0
+            for node in (*st["inputs"], *st["sense"]):
+                ups = w.crossings(f"v({node})", hi, True)
+                if w.at(f"v({node})", te) > hi:
+                    last = ups[ups < te]
+                    margin = te - max(ts, float(last[-1]) if last.size else ts)
+                else:
+                    later = ups[ups > te]
+                    margin = te - (float(later[0]) if later.size else float(w.t[-1]))
+                out.append({"stage": stage, "kind": "precharge", "node": node, "t_ns": te / ns,
+                            "margin_ps": margin / ns * 1e3})
+    return out
 
 
 def _rail_checks(w: Waves, vdd: float, cycles: list[Cycle]) -> list[dict]:
-    """Hazard 5: every rail above HIGH_FRACTION*VDD when its receiver's precharge ends (receiver's LAck
-    rising through 20 % VDD, its precharge devices still on) and below LOW_FRACTION*VDD when its
-    receiver's precharge starts (LAck falling through 80 % VDD). One-sided, so over- and undershoot pass
-    (hazard 9); the values are kept. Also 'hold': the DUT's outputs stay above HIGH_FRACTION*VDD from the
-    end of their precharge until the DUT's next LReq (a clamp or PDN that fires early shows here)."""
+    """Every rail above HIGH_FRACTION*VDD when its receiver's precharge ends (receiver's LAck rising
+    through 20 % VDD, its precharge devices still on) and below LOW_FRACTION*VDD when its receiver's
+    precharge starts (LAck falling through 80 % VDD), so that no rail carries a history term into the next
+    cycle. One-sided, so over- and undershoot (gate-drain coupling when an acknowledge switches) pass; the
+    values are kept. Also 'hold', for every stage (below)."""
     if not cycles:
         return []
     t0 = cycles[0].times_ns["start"] * 1e-9
@@ -487,20 +558,51 @@ def _rail_checks(w: Waves, vdd: float, cycles: list[Cycle]) -> list[dict]:
                     ok = v > hi if phase == "precharge" else v < lo
                     out.append({"rail": rail, "phase": phase, "t_ns": t * 1e9, "v": v,
                                 "limit_v": hi if phase == "precharge" else lo, "ok": ok})
-    for prev, nxt in zip(cycles, cycles[1:]):
-        ta = (prev.times_ns["rack_rise"]) * 1e-9
-        tb = nxt.times_ns["lreq_rise"] * 1e-9
-        for rail in ("z_t", "z_f"):
-            v = w.extreme(f"v({rail})", ta, tb, lowest=True)
-            out.append({"rail": rail, "phase": "hold", "t_ns": ta * 1e9, "v": v, "limit_v": hi, "ok": v > hi})
+    # hold: every stage's output rails stay above HIGH_FRACTION*VDD from the end of their precharge (the
+    # receiving stage's LAck rising through 50 %) until the stage's pull-down may next fire (its LReq and
+    # LAck both above 50 % as well): a pull-down or clamp that fires early, a spurious discharge, shows here
+    half = 0.5 * vdd
+    for stage, st in STAGES.items():
+        ends = w.crossings(f"v({st['rack']})", half, True)
+        armed = np.nonzero((w.v[f"v({st['lreq']})"] > half) & (w.v[f"v({st['lack']})"] > half))[0]
+        for ta in ends[(ends > t0) & (ends <= t1 + 1e-12)]:
+            later = armed[w.t[armed] > ta]
+            if not later.size:
+                continue
+            tb = float(w.t[later[0]])
+            for rail in st["outputs"]:
+                v = w.extreme(f"v({rail})", ta, tb, lowest=True)
+                out.append({"rail": rail, "phase": "hold", "stage": stage, "t_ns": ta * 1e9, "v": v,
+                            "limit_v": hi, "ok": v > hi})
     return out
 
 
 # --------------------------------------------------------------------------------------------- running
 
+SENSE_NETS = ("sT", "sF")
+
+
+def name_sense_nodes(text: str, netlist: Path) -> str:
+    """An ngspice subcircuit text whose sense-amplifier nodes are named sT and sF, so the bench can probe
+    them in every stage. The hand-written schematic has them; an extracted netlist names only its pins, so
+    its sense nodes are found by their place in the circuit (extraction.netcaps.match_nets) and renamed."""
+    tokens = {t for ln in text.splitlines() for t in ln.split()}
+    if set(SENSE_NETS) <= tokens:
+        return text
+    from abrail.extraction.netcaps import match_nets, read_extracted
+    from abrail.netlists.circuit import load_cell
+
+    found = match_nets(load_cell(CELL), read_extracted(netlist, CELL), list(SENSE_NETS))
+    clash = set(SENSE_NETS) & tokens
+    if clash:
+        raise NetlistError(f"{netlist}: the net names {sorted(clash)} are taken by other nets")
+    back = {v: k for k, v in found.items()}
+    return "\n".join(" ".join(back.get(t, t) for t in ln.split()) for ln in text.splitlines()) + "\n"
+
+
 def prepare_netlists(dut_netlist: Path, work: Path, neighbour_netlist: Path | None = None) -> tuple[Path, Path]:
     """Write the DUT and the neighbours (default: the hand-written schematic) as ngspice subcircuits
-    dut_adlbl / nb_adlbl into `work`."""
+    dut_adlbl / nb_adlbl into `work`, their sense nodes named (name_sense_nodes)."""
     dut_netlist = Path(dut_netlist)
     nb = Path(neighbour_netlist or SCHEMATIC)
     for p in (dut_netlist, nb):
@@ -509,9 +611,9 @@ def prepare_netlists(dut_netlist: Path, work: Path, neighbour_netlist: Path | No
     work.mkdir(parents=True, exist_ok=True)
     dut_text = to_ngspice(dut_netlist.read_text(), CELL, "dut_adlbl", str(dut_netlist))
     dut = work / "dut.spice"
-    dut.write_text(dut_text)
+    dut.write_text(name_sense_nodes(dut_text, dut_netlist))
     nbp = work / "neighbours.spice"
-    nbp.write_text(to_ngspice(nb.read_text(), CELL, "nb_adlbl", str(nb)))
+    nbp.write_text(name_sense_nodes(to_ngspice(nb.read_text(), CELL, "nb_adlbl", str(nb)), nb))
     return dut, nbp
 
 

@@ -36,7 +36,8 @@ CELL_NUMBERS = {"width_sites": _COUNT, "kit_reference_sites": _COUNT, "bit_pitch
                 "middle_tracks": _COUNT, "nmos_max_width_um": _POSITIVE, "pmos_max_width_um": _POSITIVE,
                 "route_seconds": _POSITIVE, "tries_per_width": _COUNT, "max_extra_slots": _SLOTS}
 FLOORPLAN_NUMBERS = {"group_gap_slots": _SLOTS, "corridor_slots": _SLOTS}
-TABLES = ("frame", "devices", "routing", "cells", "copy_check")
+TABLES = ("frame", "devices", "routing", "cells", "copy_check", "handshake_bench")
+HANDSHAKE_BENCH_NUMBERS = {"min_margin_ps": _POSITIVE, "fast_sink_factor": _COUNT, "floor_ned_max": _POSITIVE}
 
 
 @lru_cache(maxsize=None)
@@ -100,6 +101,11 @@ def _check(data: dict, name: str, text: str) -> None:
         for k, rule in FLOORPLAN_NUMBERS.items():
             if k in fp:
                 number(f"cells.{cell}.floorplan.{k}", fp[k], rule)
+    hb = data["handshake_bench"]
+    for k, rule in HANDSHAKE_BENCH_NUMBERS.items():
+        if k not in hb:
+            raise SpecError(f"{name}: [handshake_bench] states no {k}")
+        number(f"handshake_bench.{k}", hb[k], rule)
     cc = data["copy_check"]
     for k in ("max_xor_fraction", "why"):
         if k not in cc:
@@ -116,6 +122,12 @@ def copy_check() -> dict:
     """[copy_check]: max_xor_fraction (a cell whose XOR against a kit cell is under this fraction of its
     drawn area is a copy) and why, the evidence for it (verification/xor.py)."""
     return load()["copy_check"]
+
+
+def handshake_bench() -> dict:
+    """[handshake_bench]: min_margin_ps (every timing margin of the chain at slow), fast_sink_factor (how much
+    faster than the default sink a receiver may acknowledge) and floor_ned_max (the bench's numerical floor)."""
+    return load()["handshake_bench"]
 
 
 def frame() -> dict:

@@ -1,4 +1,4 @@
-"""The directional-latch buffer's planted faults in its layout (issue 7): each is planted in a copy of the
+"""The directional-latch buffer's planted faults in its layout: each is planted in a copy of the
 built GDS, shown to fail LVS against the hand-written schematic, then extracted with the study engine and
 run in the handshake bench (in a chain of the good extracted cell) to show what the fault does:
 
@@ -7,10 +7,10 @@ run in the handshake bench (in a chain of the good extracted cell) to show what 
    directional discharge of the second rail stops and the handshake must deadlock;
 2. the ZT and ZF pin labels exchanged: the cell works but its outputs are named the other way round: every
    cycle is a function failure and disagrees with the Verilog model;
-3. one completion-NOR input cut: the contacts of the three gates that ZF drives in the NOR (MP_nor1_T,
-   MP_nor2_F, MN_nor_T) removed; the cut gates float with a 1 GOhm leak to VDD (they stay high), so RReq
-   never rises and the handshake must deadlock. A cut gate left to drift low would make the NOR an inverter
-   of ZT (hazard 7); the schematic-level test states that case (tests/test_10_adlbl_bench.py).
+3. one completion input cut: the contacts of the four gates that ZF drives in the completion (MN_ds1_F,
+   MN_ds2_T, MP_ds1_F, MP_ds2_T) removed; the cut gates float, and the handshake must deadlock at either
+   float level, so the fault is run twice: with a 1 GOhm leak to VDD (the gates stay high: RReq never
+   rises) and to VSS (they drift low: RReq never falls).
 
 A floating gate is found in the extracted netlist as a net that touches only MOS gates and no pin.
 """
@@ -132,14 +132,20 @@ def plant_outputs_exchanged(gds: Path, good: Path, work: Path) -> list[Outcome]:
                     f"over {len(r.cycles)} cycles")]
 
 
-def plant_nor_input_cut(gds: Path, build_cells: Path, good: Path, work: Path) -> list[Outcome]:
-    return _cut_gates(gds, build_cells, good, work, ("MP_nor1_T", "MP_nor2_F", "MN_nor_T"), "VDD", "nor_cut",
-                      "one completion-NOR input (ZF) cut")
+COMPLETION_ZF_GATES = ("MN_ds1_F", "MN_ds2_T", "MP_ds1_F", "MP_ds2_T")  # the gates ZF drives in the completion
+
+
+def plant_completion_input_cut(gds: Path, build_cells: Path, good: Path, work: Path) -> list[Outcome]:
+    out = []
+    for leak, level in (("VDD", "high"), ("VSS", "low")):
+        out += _cut_gates(gds, build_cells, good, work, COMPLETION_ZF_GATES, leak, f"completion_cut_{level}",
+                          f"one completion input (ZF) cut, floating {level}")
+    return out
 
 
 def run_all(gds: Path, build_cells: Path, good: Path, work: Path) -> list[Outcome]:
     """The three ADLBL layout faults: LVS and the extracted bench each, as Outcome rows."""
     work.mkdir(parents=True, exist_ok=True)
     return (plant_pass_contact(gds, build_cells, good, work) + plant_outputs_exchanged(gds, good, work)
-            + plant_nor_input_cut(gds, build_cells, good, work))
+            + plant_completion_input_cut(gds, build_cells, good, work))
 

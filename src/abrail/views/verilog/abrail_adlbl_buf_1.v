@@ -38,18 +38,27 @@ module abrail_adlbl_buf_1 (AT, AF, ZT, ZF, LReq, LAck, RReq, RAck);
   assign (strong0, highz1) #1 AT = keep_t;
   assign (strong0, highz1) #1 AF = keep_f;
 
-  // pull-down network (gated by LReq and RAck) and the clamp (gated by RReq, through RAck)
-  wire hold_zt = !(RAck === 1'b1 && ((LReq === 1'b1 && sF) || RReq === 1'b1));
-  wire hold_zf = !(RAck === 1'b1 && ((LReq === 1'b1 && sT) || RReq === 1'b1));
+  // pull-down network (gated by LReq, the cell's own LAck and RAck) and the clamp (gated by RReq, through RAck)
+  wire hold_zt = !(RAck === 1'b1 && ((LReq === 1'b1 && LAck === 1'b1 && sF) || RReq === 1'b1));
+  wire hold_zf = !(RAck === 1'b1 && ((LReq === 1'b1 && LAck === 1'b1 && sT) || RReq === 1'b1));
   assign (strong0, highz1) #1 ZT = hold_zt;
   assign (strong0, highz1) #1 ZF = hold_zf;
 
-  // completion NOR and the C-element; LAck is the C-element's inverted output
-  assign #1 RReq = (ZT === 1'b0) && (ZF === 1'b0);
+  // completion: RReq = NOT C(ZT, ZF): rises once both output rails are low, falls once both are high, and
+  // keeps its value in between
+  reg rreq;
+  initial rreq = 1'b0;
+  always @(ZT or ZF) begin
+    if (ZT === 1'b0 && ZF === 1'b0) rreq <= #1 1'b1;
+    else if (ZT === 1'b1 && ZF === 1'b1) rreq <= #1 1'b0;
+  end
+  assign RReq = rreq;
+  // handshake C-element c = C(RReq, LReq), set by RReq (which rises only while LReq is high), cleared once
+  // both are low; LAck is its inverted output
   reg c;
   initial c = 1'b0;
   always @(RReq or LReq) begin
-    if (RReq === 1'b1 && LReq === 1'b1) c <= #1 1'b1;
+    if (RReq === 1'b1) c <= #1 1'b1;
     else if (RReq === 1'b0 && LReq === 1'b0) c <= #1 1'b0;
   end
   assign LAck = !c;
