@@ -108,7 +108,7 @@ def test_schematic_handshake_completes_and_buffers(corner):
     assert not r.function_failures, [(c.index, c.bit, c.first_rail, c.receiver_first) for c in r.function_failures]
     assert r.rail_checks and not r.rail_failures, r.rail_failures[:5]
     phases = {x["phase"] for x in r.rail_checks}
-    assert phases == {"precharge", "evaluate", "hold"}
+    assert phases == {"precharge", "evaluate", "hold", "float"}
     # every counted cycle has its energy booked on every supply
     for c in r.counted:
         assert set(c.energy_fJ) >= {"dut", "s", "r", "nb", "dut+nb", "env"}

@@ -123,11 +123,11 @@ PROBES = ["v(lack_s)", "v(a_t)", "v(a_f)", "v(lreq_d)", "v(lack_d)", "v(z_t)", "
 # stage's next request)
 STAGES = {
     "S": {"lack": "lack_s", "lreq": "lreq_s", "inputs": ("as_t", "as_f"), "sense": ("xs.st", "xs.sf"),
-          "outputs": ("a_t", "a_f"), "rack": "lack_d"},
+          "outputs": ("a_t", "a_f"), "rack": "lack_d", "rreq": "lreq_d"},
     "DUT": {"lack": "lack_d", "lreq": "lreq_d", "inputs": ("a_t", "a_f"), "sense": ("xd.st", "xd.sf"),
-            "outputs": ("z_t", "z_f"), "rack": "lack_r"},
+            "outputs": ("z_t", "z_f"), "rack": "lack_r", "rreq": "lreq_r"},
     "R": {"lack": "lack_r", "lreq": "lreq_r", "inputs": ("z_t", "z_f"), "sense": ("xr.st", "xr.sf"),
-          "outputs": ("r_t", "r_f"), "rack": "lack_l"},
+          "outputs": ("r_t", "r_f"), "rack": "lack_l", "rreq": "lreq_l"},
 }
 # The timing assumption the circuit still makes (the schematic's header derives it), measured at every
 # stage: every input rail and sense node a stage precharges is above HIGH_FRACTION of VDD before the
@@ -574,6 +574,23 @@ def _rail_checks(w: Waves, vdd: float, cycles: list[Cycle]) -> list[dict]:
                 v = w.extreme(f"v({rail})", ta, tb, lowest=True)
                 out.append({"rail": rail, "phase": "hold", "stage": stage, "t_ns": ta * 1e9, "v": v,
                             "limit_v": hi, "ok": v > hi})
+    # float: while only one of a stage's output rails has fallen (the first through 50 %, the second not yet
+    # through 90 %), the stage's RReq is held by neither network of its completion and must stay below
+    # LOW_FRACTION*VDD on its own capacitance
+    for stage, st in STAGES.items():
+        reqs = w.crossings(f"v({st['lreq']})", half, True)
+        for tq in reqs[(reqs > t0) & (reqs <= t1)]:
+            fall50 = [_first_after(w.crossings(f"v({n})", half, False), tq) for n in st["outputs"]]
+            fall90 = [_first_after(w.crossings(f"v({n})", hi, False), tq) for n in st["outputs"]]
+            if None in fall50 or None in fall90:
+                continue  # a rail that never fell: the handshake and function checks report it
+            t_first = min(fall50)
+            t_second = fall90[1 - fall50.index(t_first)]
+            if t_second <= t_first:
+                continue
+            v = w.extreme(f"v({st['rreq']})", t_first, t_second, lowest=False)
+            out.append({"rail": st["rreq"], "phase": "float", "stage": stage, "t_ns": t_first * 1e9, "v": v,
+                        "limit_v": lo, "ok": v < lo})
     return out
 
 

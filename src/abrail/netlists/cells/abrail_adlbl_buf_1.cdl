@@ -58,7 +58,8 @@
 *    (RReq drives the C-element and both clamps), and MP_dh 0.50 beside each stack's second device, gated
 *    by LAck: RReq stays high while a rail is still low after LAck has fallen (10), so the output-rail
 *    precharge is complete before RReq lets the handshake move on. While LAck is high and only one rail
-*    has fallen (the rail lag of 4), RReq floats low on its own capacitance for that lag only.
+*    has fallen (the rail lag of 4), RReq floats low on its own capacitance for that lag only (the bench's
+*    'float' check holds it below 10 % VDD in every stage).
 *  Handshake C-element, LAck = NOT c: RReq rises only while LReq is high (4-5), so RReq alone sets c
 *    (MN_cs 0.50 per half: LAck falls fast and starts the precharge, it drives 6 precharge gates, the pass
 *    gate, two pull-down gates and the fanin's RAck device); hold low MN_ch1 (c) + MN_ch2 (LReq) 0.30; pull-up
