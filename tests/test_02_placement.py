@@ -188,8 +188,8 @@ def test_floorplan_holds_in_cpsat_and_z3():
 def test_floorplan_naming_a_device_of_the_wrong_row_is_refused():
     pr = _floorplanned_adlbl()
     bad = Problem(pr.cell, pr.devices, pr.symmetric_pairs, 4, 0.5, 0.5,
-                  {**pr.floorplan, "n": pr.floorplan["n"] + [["MP_nor1_T"]]})
-    with pytest.raises(PlacementError, match="floorplan row n lists MP_nor1_T"):
+                  {**pr.floorplan, "n": pr.floorplan["n"] + [["MP_ds1_T"]]})
+    with pytest.raises(PlacementError, match="floorplan row n lists MP_ds1_T"):
         bad.check()
 
 
@@ -282,3 +282,42 @@ def test_cpsat_without_an_answer_in_its_deterministic_time_is_an_error():
     pr = _floorplanned_adlbl()
     with pytest.raises(SolverUnknown, match="deterministic seconds"):
         cpsat.min_slots(pr, seconds=1e-6)
+
+
+def test_spine_solve_passes_over_an_undrawable_solution_and_stops_at_a_model_fault():
+    """The spine router takes the first solution the drawing step can draw: one it cannot (a patch that
+    cannot be drawn) is counted and passed over, the search goes on; a drawn route that breaks a rule the
+    model promised (a fault of the model) stops the search and is kept to be raised."""
+    from ortools.sat.python import cp_model
+
+    from abrail.placement.spine_router import _FirstDrawable, _ModelFault
+
+    class Fake:
+        def __init__(self, bad):
+            self.bad, self.seen = bad, []
+
+        def draw(self, s):
+            v = s.Value(x)
+            self.seen.append(v)
+            if v in self.bad:
+                raise self.bad[v]
+            return f"route {v}"
+
+    m = cp_model.CpModel()
+    x = m.NewIntVar(0, 3, "x")
+    for bad, want in (({}, 1), ({0: RoutingError("island"), 1: RoutingError("island"), 2: RoutingError("island"),
+                                 3: RoutingError("island")}, 4)):
+        s = cp_model.CpSolver()
+        s.parameters.enumerate_all_solutions = True
+        s.parameters.num_workers = 1
+        fake = Fake(bad)
+        cb = _FirstDrawable(fake)
+        s.Solve(m, cb)
+        assert cb.count == want and cb.fault is None
+        assert (cb.route is None) == bool(bad) and (cb.why == "island") == bool(bad)
+    s = cp_model.CpSolver()
+    s.parameters.enumerate_all_solutions = True
+    s.parameters.num_workers = 1
+    cb = _FirstDrawable(Fake({v: _ModelFault("spacing") for v in range(4)}))
+    s.Solve(m, cb)
+    assert isinstance(cb.fault, _ModelFault) and cb.route is None and cb.count == 1

@@ -42,7 +42,7 @@ def test_uncaught_damage_is_marked(tmp_path):
 
 def test_adlbl_fault_rows_expect_the_bench_to_see_all_but_the_stated_one():
     rows = first_release.adlbl_fault_rows({"faults": [
-        {"fault": "cut NOR input ZF, floats high (leak to VDD)", "netlist": "x.cdl", "deadlock": None,
+        {"fault": "cut completion input ZF, floats low (leak to VSS)", "netlist": "x.cdl", "deadlock": None,
          "cycles": 8, "function_failures": 0, "model_mismatches": []},
         {"fault": "pass transistor gate cut, floats high (leak to VDD)", "netlist": "y.cdl", "deadlock": None,
          "cycles": 8, "function_failures": 0, "model_mismatches": []}]})

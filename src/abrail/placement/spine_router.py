@@ -436,14 +436,31 @@ class SpineModel:
                 self.m.AddHint(v, int(name in chosen))
 
     def solve(self, seconds: float, workers: int = 1) -> GridRoute | None:
+        """The first solution the drawing step can draw (None when the model is infeasible). A solution whose
+        wires leave a Metal1 or Metal2 island under the minimum area that no patch can lengthen clear of the
+        other nets (the model does not count areas) is passed over and the search goes on; a search that
+        ends, or reaches its limit, with solutions but none drawable is an error saying so."""
         # a deterministic budget (the solver's own work units, limits.py): with one worker (every build)
         # the same source gives the same layout on every machine
         s = cpsat_solver(seconds, workers)
         s.parameters.log_search_progress = bool(os.environ.get("ABRAIL_ROUTE_LOG"))
         cell = self.su.g.problem.cell
-        self.status = cpsat_status(s, s.Solve(self.m), f"{cell}: spine routing at {self.su.g.placement.slots} slots")
+        where = f"{cell}: spine routing at {self.su.g.placement.slots} slots"
+        first = _FirstDrawable(self)
+        self.status = cpsat_status(s, s.Solve(self.m, first), where)
+        if first.fault is not None:
+            raise first.fault
         if self.status == "INFEASIBLE":
             return None
+        if first.route is None:
+            raise RoutingError(f"{where}: the solver found {first.count} solution(s) within its limit, none "
+                               f"drawable (last: {first.why}); raise the limit or change the placement")
+        first.route.status = self.status
+        return first.route
+
+    def draw(self, s) -> GridRoute:
+        """The drawn route of the solution that `s` (the solver or a solution callback) holds: the chosen
+        primitives, the pin access points, the patches; RoutingError when a patch cannot be drawn."""
         self.solution = self.hint_of(s)
         su, grid = self.su, self.su.grid
         routes = _tidy(su, self.routes(s))
@@ -465,13 +482,38 @@ class SpineModel:
         shapes += patch(shapes + grid.fixed, su.g.width_um, su.g.problem.cell, keep)
         bad = self_check(shapes + grid.fixed)
         if bad:
-            raise RoutingError(f"{su.g.problem.cell}: the routed shapes break a spacing rule (a fault in the "
-                               f"router's model: report it): {bad[:3]}")
+            raise _ModelFault(f"{su.g.problem.cell}: the routed shapes break a spacing rule (a fault in the "
+                              f"router's model: report it): {bad[:3]}")
         r = GridRoute(shapes, {}, sum(1 for _, k in chosen if k[0] == "via"), asymmetric=asymmetric, access=acc)
         r.pin_shapes = {p: _pin_rect(r.shapes + grid.fixed, p, acc[p]) for p in acc}
-        r.status = self.status
         r.chosen = chosen
         return r
+
+
+class _ModelFault(RoutingError):
+    """Drawn shapes that break a rule the model promised to keep: never passed over."""
+
+
+class _FirstDrawable(cp_model.CpSolverSolutionCallback):
+    """Stops the search at the first solution that draws; counts the others and keeps why the last one did
+    not. A fault of the model itself stops the search and is raised after it."""
+
+    def __init__(self, model: SpineModel):
+        super().__init__()
+        self.model, self.route, self.fault, self.count, self.why = model, None, None, 0, ""
+
+    def on_solution_callback(self) -> None:
+        if self.route is not None or self.fault is not None:
+            return
+        self.count += 1
+        try:
+            self.route = self.model.draw(self)
+        except _ModelFault as e:
+            self.fault = e
+        except RoutingError as e:
+            self.why = str(e)
+            return
+        self.StopSearch()
 
 
 def route(g: Geometry, pins: list[str], middle_tracks: int, symmetric: bool = True, reserve_access: bool = True,

@@ -6,14 +6,16 @@ Full-custom standard cells for the IHP SG13G2 open process, built to compare dua
 - cells drawn, signed off and in the routed block: `abrail_inv_1`, `abrail_buf_1` (static baseline, measured
   beside sg13g2_inv_1 / sg13g2_buf_1), `abrail_wddl_buf_1` (WDDL buffer pair, mirror-symmetric slice) and
   `abrail_adlbl_buf_1`;
-- the directional-latch buffer `abrail_adlbl_buf_1` drawn as a mirror-symmetric slice (52 sites, 49 devices)
+- the directional-latch buffer `abrail_adlbl_buf_1` drawn as a mirror-symmetric slice (59 sites, 47 devices; its pull-down
+  interlocked with its own acknowledge and its completion a C-element, so no timing race is left but the
+  precharge margin, which its bench measures in every stage)
   under a floorplan stated in the spec, routed on Metal1 and Metal2 by the spine router on eight Metal2
   levels kept clear of the band about the rails where a block's power grid lands its strap vias, with a
   landing for the flow router's own Via2 kept on every pin's Metal2; signed off (kit DRC alone and in the
   abutment array, LVS with Magic and netgen, XOR, spec check), extracted, its handshake and energy bench
   run on a chain of extracted cells, a Liberty cell from that bench and a LEF macro;
 - planted faults on every drawn cell (spacing, contact, swapped pins, spec edge, LEF pin, Liberty delay),
-  and the ADLBL's own three (pass-transistor contact, ZT/ZF exchanged, NOR input cut) planted in its layout,
+  and the ADLBL's own three (pass-transistor contact, ZT/ZF exchanged, completion input cut, floating high and low) planted in its layout,
   each shown caught by its check;
 - reports in `reports/`: `first-release.md` (the one-page state), `cells.md` (sign-off), `adlbl-slice.md`
   (the ADLBL slice and its sense-amplifier capacitances), `inv-buf-vs-kit.md`, `placement.md`,
@@ -57,7 +59,9 @@ under `Not yet met: N`, and `make release` refuses while N > 0.
 | `views/` | `lef.py` (LEF from the GDS: a pin's PORT is its net's Metal1, Via1 and Metal2; LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench), `verilog/` (models) |
 | `report/` | `not_met.toml` and `not_met.py` (the one list of what is not met), and the reports: `first_release.py`, `cells.py`, `comparison.py`, `placement.py`, `energy_compare.py` |
 
-The ADLBL's routing model takes minutes to solve on one core, and its time varies. `python -m abrail.cli
+The ADLBL's routing model takes minutes to solve on one core, and its time varies; a solution whose drawing
+would leave a metal island under the minimum area that no patch can lengthen is passed over and the search
+goes on. `python -m abrail.cli
 route-hint abrail_adlbl_buf_1` solves it anew with several workers and commits the solution with the record
 of the narrower widths it rejected (`src/abrail/placement/route_hints/`); every build starts CP-SAT from that
 solution with the decisions fixed, so the solver re-checks every rule of the model in seconds and the layout is
