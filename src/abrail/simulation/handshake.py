@@ -4,23 +4,27 @@ The cell under test (DUT) sits in a chain of real cells: a sender stage S drives
 reads it (real cells drive real cells). Behavioural ends sit outside the chain:
 
 * the source presents one bit per cycle to S by discharging one of S's precharged input rails while S's LAck
-  is high, and holds it until S's LAck falls; S's LReq is a real CMOS NOR of S's input rails. The bit
-  sequence advances on each falling edge of S's LAck (an XSPICE state machine), so the source waits for the
-  circuit, whatever its speed, and stops after the last bit;
+  is high, and holds it until S's LAck falls; S's LReq is a real CMOS NOR of S's input rails (two pull-up
+  stacks with the input order swapped, and the bit and its inverse from the state machine side by side, so
+  neither data value sees a different environment). The bit sequence advances on each falling edge of S's
+  LAck (an XSPICE state machine), so the source waits for the circuit, whatever its speed, and stops after
+  the last bit;
 * the sink acknowledges R as an ADLBL fanout would: precharge devices on R's output rails while its
   acknowledge is low, a pass transistor between them while it is high. It acknowledges once R's RReq is high
   and both rails are below 10 % VDD, and releases once RReq is low and both rails are above 90 % VDD, each
-  after SINK_DELAY_PS, so it never adds a history term of its own (hazard 5).
+  after BenchConfig.sink_delay_ps (SINK_DELAY_PS by default; a faster receiver with less), so it never adds
+  a history term of its own (a rail not fully restored would carry the last value into the next cycle).
 
 The DUT, S, R and the environment (source and sink) have separate supplies. Each supply current is
 integrated inside the simulator (a 1 fF charge meter), so energy uses the simulator's own integration. The
 energy of bit k is booked per cell over that cell's own k-th handshake cycle, cut at its own LAck rising
 edges (the DUT's and the environment's at the DUT's LAck, S's at S's LAck, R's at R's LAck = the DUT's RAck);
-"nb" is S + R and "dut+nb" the three cells together (hazard 8: R's precharge of the DUT's outputs is in R's
-supply). Every handshake event of the DUT is checked
-in causal order; an event that does not follow its cause within `timeout_ns` is a DEADLOCK. Rails are
-sampled at the end of each precharge and each evaluate (hazard 5 of shared/notes/adlbl-design-hazards.md),
-the DUT's outputs are watched for droop while they should hold high, and the rail that falls first at the
+"nb" is S + R and "dut+nb" the three cells together (R's precharge devices charge the DUT's outputs, so a
+load mismatch shows in R's supply: DUT+nb is what a shared supply shows). Every handshake event of the DUT is
+checked in causal order; an event that does not follow its cause within `timeout_ns` is a DEADLOCK. Rails
+are sampled at the end of each precharge and each evaluate, every stage's outputs are watched while they
+should hold high (a spurious discharge) and its RReq while it floats low, the margin of the circuit's one
+timing assumption is measured in every stage (STAGES, MARGIN_KINDS), and the rail that falls first at the
 DUT's and at R's output is compared with the bit sent (the buffer's function).
 
 The DUT netlist may be the hand-written CDL (M-lines, converted here to X-lines since the kit's MOS models
@@ -54,7 +58,8 @@ LOW_FRACTION = 0.1       # a rail after evaluate must be below this fraction of 
 ENV_GATE_DELAY_PS = 30   # delay of each behavioural gate of the source and the sink
 SINK_DELAY_PS = 100      # the sink's acknowledge after its condition (about one ADLBL evaluation)
 # Simulated time per bit; the source stops after the last bit, so unused time is idle and cheap.
-CYCLE_BUDGET_NS = {"typ": 4.0, "slow": 8.0}  # room for an extracted chain (parasitics slow it)
+CYCLE_BUDGET_NS = {"typ": 8.0, "slow": 16.0}  # room for an extracted chain (parasitics slow it; at typ
+# its cycle is over 4 ns)
 # ngspice's settings for every run of this bench, tightened until the bench's floor is well under what it
 # measures: reltol 1e-5 (ten times the corner header's), the XSPICE truncation tolerance left at ngspice's
 # own 1 and a 2 ps largest step. Measured on the hand-written schematic chain (exactly mirror-symmetric) at

@@ -6,7 +6,7 @@ Full-custom standard cells for the IHP SG13G2 open process, built to compare dua
 - cells drawn, signed off and in the routed block: `abrail_inv_1`, `abrail_buf_1` (static baseline, measured
   beside sg13g2_inv_1 / sg13g2_buf_1), `abrail_wddl_buf_1` (WDDL buffer pair, mirror-symmetric slice) and
   `abrail_adlbl_buf_1`;
-- the directional-latch buffer `abrail_adlbl_buf_1` drawn as a mirror-symmetric slice (59 sites, 47 devices; its pull-down
+- the directional-latch buffer `abrail_adlbl_buf_1` drawn as a mirror-symmetric slice (57 sites, 47 devices; its pull-down
   interlocked with its own acknowledge and its completion a C-element, so no timing race is left but the
   precharge margin, which its bench measures in every stage)
   under a floorplan stated in the spec, routed on Metal1 and Metal2 by the spine router on eight Metal2
