@@ -66,26 +66,43 @@ def test_netgen_lvs_fails_on_a_wrong_schematic(cell, built, build_dir, tmp_path)
 
 
 @pytest.mark.parametrize("cell", NETGEN_CELLS)
-def test_kit_klayout_lvs_agrees_but_pairs_the_c_element_halves_by_guess(cell, built, build_dir, tmp_path):
-    """The kit's KLayout compare as a second opinion beside netgen, and the evidence for the spec's lvs_why:
-    it matches the layout, but the internal nodes of the two C-elements' half stacks (cn_T/cn_F and
-    dp_T/dp_F) come out of ambiguous groups (MatchWithWarning: paired by guess), every other net and device
-    a plain match. If KLayout learns to pair them, this test fails and the cell can go back to the kit's
-    deck; if its guess goes wrong, the match fails here too."""
+def test_kit_klayout_lvs_pairs_the_completion_stacks_by_guess(cell, built, build_dir, tmp_path):
+    """Why the spec names netgen for the cell (its lvs_why): the kit's KLayout compare reports the layout as
+    not matching, the only mismatched devices being the completion's four series PMOS (its internal nodes
+    dp_T and dp_F were paired from an ambiguous group, the wrong way round); with those two nets named by
+    labels on a copy, the same deck matches, so the layout is right and the compare's guess is wrong. If
+    KLayout learns to pair them, this test fails and the cell can go back to the kit's deck."""
     import klayout.db as kdb
 
     gds = build_dir / "cells" / f"{cell}.gds"
     r = run_lvs(gds, CELL_DIR / f"{cell}.cdl", cell, tmp_path / "kl")
-    assert r.match, r.detail
+    assert not r.match
     lvs = kdb.LayoutVsSchematic()
     lvs.read(str(r.lvsdb))
     xref = lvs.xref()
     (cp,) = list(xref.each_circuit_pair())
-    warned = sorted(np.second().name for np in xref.each_net_pair(cp)
-                    if str(np.status()).split(".")[-1] != "Match")
-    assert warned == ["CN_F", "CN_T", "DP_F", "DP_T"], warned
-    assert all(str(np.status()).split(".")[-1] in ("Match", "MatchWithWarning") for np in xref.each_net_pair(cp))
-    assert all(str(dp.status()).split(".")[-1] == "Match" for dp in xref.each_device_pair(cp))
+    bad = sorted(dp.second().expanded_name() for dp in xref.each_device_pair(cp)
+                 if str(dp.status()).split(".")[-1] != "Match")
+    assert bad == ["P_DS1_F", "P_DS1_T", "P_DS2_F", "P_DS2_T"], bad
+    named = label_nets(gds, cell, built[cell], ("dp_T", "dp_F"), tmp_path / "named.gds")
+    assert run_lvs(named, CELL_DIR / f"{cell}.cdl", cell, tmp_path / "kl_named").match
+
+
+def label_nets(gds, cell, cl, nets, out):
+    """A copy of the layout with a Metal1 text label on one diffusion contact of each named net."""
+    import klayout.db as kdb
+
+    from abrail.technology.tech import TECH
+
+    ly = kdb.Layout()
+    ly.read(str(gds))
+    top = ly.cell(cell)
+    li = ly.layer(*TECH.L["Metal1.text"])
+    for net in nets:
+        t = next(t for t in cl.geometry.diff_terms if t.net == net)
+        top.shapes(li).insert(kdb.DText(net, kdb.DTrans(cl.geometry.x(t.col), t.contacts[0])))
+    ly.write(str(out))
+    return out
 
 
 @pytest.mark.parametrize("cell", NETGEN_CELLS)
