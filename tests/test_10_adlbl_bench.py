@@ -329,3 +329,38 @@ def test_fast_sink_chain_has_every_margin_and_no_spurious_discharge_on_the_schem
         assert {c["stage"] for c in r.rail_checks if c["phase"] == "hold"} == set(hs.STAGES)
         assert {m["stage"] for m in r.margins} == set(hs.STAGES)
         assert not r.margin_failures(), r.margin_failures()[:3]
+
+
+def _synthetic(dip_v: float, bump_v: float) -> list[dict]:
+    """Rail checks on made-up waveforms (typ, VDD 1.2 V): the DUT's outputs precharged until R's LAck rises
+    at 2 ns, a dip to `dip_v` at 3.5 ns before the DUT's next request (5 ns), ZT falling at 6 ns and ZF at
+    7 ns, and the DUT's RReq (R's LReq) bumping to `bump_v` at 6.5 ns while only ZT is low."""
+    import numpy as np
+
+    t = np.arange(0, 10e-9, 1e-12)
+
+    def step(at, lo, hi):
+        return np.where(t < at, lo, hi)
+
+    v = {f"v({n})": np.full_like(t, 1.2) for n in ("lack_s", "a_t", "a_f", "as_t", "as_f", "r_t", "r_f", "lack_d")}
+    v.update({f"v({n})": np.zeros_like(t) for n in ("lreq_s", "lack_l", "lreq_l")})
+    v["v(lack_r)"] = step(2e-9, 0.0, 1.2)
+    v["v(lreq_d)"] = step(5e-9, 0.0, 1.2)
+    v["v(z_t)"] = np.where(np.abs(t - 3.5e-9) < 5e-12, dip_v, step(6e-9, 1.2, 0.0))
+    v["v(z_f)"] = step(7e-9, 1.2, 0.0)
+    v["v(lreq_r)"] = np.where(np.abs(t - 6.5e-9) < 5e-12, bump_v, step(7.5e-9, 0.0, 1.2))
+    cyc = hs.Cycle(0, 1, {"start": 0.0, "lack_rise": 9.0}, "T", "T")
+    return hs._rail_checks(hs.Waves(t, v), 1.2, [cyc])
+
+
+@pytest.mark.parametrize("phase, inside, past", [("hold", (1.081, 0.0), (1.079, 0.0)),
+                                                 ("float", (1.2, 0.119), (1.2, 0.121))])
+def test_hold_and_float_checks_fail_just_past_their_limits(phase, inside, past):
+    """'hold': a stage's outputs above 90 % VDD until its pull-down may fire; 'float': its RReq below 10 %
+    VDD while only one output rail has fallen. Just inside each limit passes, just past fails, and only
+    that check of the DUT fails."""
+    good = [c for c in _synthetic(*inside) if c["phase"] == phase]
+    bad = [c for c in _synthetic(*past) if c["phase"] == phase]
+    assert good and all(c["ok"] for c in good) and all(c["stage"] == "DUT" for c in good)
+    assert [c["ok"] for c in bad].count(False) == 1
+    assert all(c["ok"] for c in _synthetic(*past) if c["phase"] != phase)
