@@ -497,8 +497,8 @@ library (abrail_slow_1p08V_125C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.49248 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
-    area : 94.3488;
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.53048 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
+    area : 103.4208;
     pin (AT) {
       direction : inout;
     }
@@ -512,10 +512,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.40863, 0.44652, 0.51668, 0.6187, 0.71948, 0.81363");
+          values ("0.61263, 0.65977, 0.74853, 0.87717, 1.0049, 1.1319");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.7607, 0.87558, 1.0978, 1.3926, 1.6774, 1.9622");
+          values ("1.2845, 1.4171, 1.6848, 2.0899, 2.4934, 2.8928");
         }
       }
     }
@@ -526,16 +526,16 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.41121, 0.4487, 0.51868, 0.62011, 0.72061, 0.81455");
+          values ("0.60876, 0.65548, 0.74412, 0.87161, 0.99797, 1.1237");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.75956, 0.87401, 1.0971, 1.393, 1.678, 1.963");
+          values ("1.3232, 1.4538, 1.7178, 2.1195, 2.5217, 2.9204");
         }
       }
     }
     pin (LReq) {
       direction : input;
-      capacitance : 0.010842;
+      capacitance : 0.0090516;
     }
     pin (LAck) {
       direction : output;
@@ -544,10 +544,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (scalar) {
-          values ("1.7156");
+          values ("2.3541");
         }
         fall_transition (scalar) {
-          values ("0.24665");
+          values ("0.20935");
         }
       }
     }
@@ -558,16 +558,16 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("1.3937");
+          values ("2.0524");
         }
         rise_transition (scalar) {
-          values ("0.50391");
+          values ("0.52636");
         }
       }
     }
     pin (RAck) {
       direction : input;
-      capacitance : 0.0031844;
+      capacitance : 0.0031185;
     }
   }
 }

@@ -497,8 +497,8 @@ library (abrail_typ_1p20V_25C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.31955 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
-    area : 94.3488;
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.34104 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
+    area : 103.4208;
     pin (AT) {
       direction : inout;
     }
@@ -512,10 +512,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.24947, 0.27244, 0.31501, 0.37633, 0.4365, 0.49191");
+          values ("0.36724, 0.39584, 0.44953, 0.5267, 0.60318, 0.67913");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.49237, 0.55371, 0.67197, 0.84588, 1.0192, 1.1921");
+          values ("0.78322, 0.86287, 1.0237, 1.2671, 1.5094, 1.7455");
         }
       }
     }
@@ -526,16 +526,16 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.25161, 0.27434, 0.31668, 0.3778, 0.43798, 0.49271");
+          values ("0.36435, 0.39253, 0.44611, 0.52257, 0.59815, 0.67323");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.49096, 0.55242, 0.67078, 0.84503, 1.0188, 1.1919");
+          values ("0.80538, 0.88375, 1.0426, 1.2843, 1.5258, 1.7616");
         }
       }
     }
     pin (LReq) {
       direction : input;
-      capacitance : 0.011154;
+      capacitance : 0.0092958;
     }
     pin (LAck) {
       direction : output;
@@ -544,10 +544,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (scalar) {
-          values ("1.0481");
+          values ("1.4059");
         }
         fall_transition (scalar) {
-          values ("0.15843");
+          values ("0.1336");
         }
       }
     }
@@ -558,16 +558,16 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("0.85366");
+          values ("1.225");
         }
         rise_transition (scalar) {
-          values ("0.31955");
+          values ("0.34054");
         }
       }
     }
     pin (RAck) {
       direction : input;
-      capacitance : 0.0032879;
+      capacitance : 0.0032984;
     }
   }
 }
