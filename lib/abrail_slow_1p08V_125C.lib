@@ -497,7 +497,7 @@ library (abrail_slow_1p08V_125C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.53048 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the relative-timing assumption that LReq falls before RAck rises again. */
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.53048 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the precharge margin, the one timing assumption (measured by the bench in every stage). */
     area : 103.4208;
     pin (AT) {
       direction : inout;

@@ -14,8 +14,8 @@ with both output rails at that load and bits of both values:
 
 Not modelled (stated in the cell's comment): the data rails AT/AF (precharged by the cell and discharged by
 the sender and the pass transistor, an inout protocol, not an arc), the precharge edges (outputs rising are
-the fanout's), RAck's arcs (RAck only releases the clamp and re-arms the PDN) and the relative-timing
-assumption that LReq falls before RAck rises again (reports/adlbl-energy.md measures its margin).
+the fanout's), RAck's arcs (RAck only releases the clamp and re-arms the pull-down) and the precharge margin, the
+circuit's one timing assumption (reports/adlbl-energy.md measures it in every stage).
 """
 
 from __future__ import annotations
@@ -153,7 +153,7 @@ def cell_lines(ch: HandshakeChar) -> list[str]:
          f"    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation."
          f"handshake; LReq edge from a real sender stage, {_n(ch.lreq_slew_ns)} ns 20-80 %. Not modelled: "
          "the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, "
-         "and the relative-timing assumption that LReq falls before RAck rises again. */",
+         "and the precharge margin, the one timing assumption (measured by the bench in every stage). */",
          f"    area : {ch.area_um2:.8g};"]
 
     def table(name: str, vals: list[float]) -> list[str]:
