@@ -607,14 +607,22 @@ SENSE_NETS = ("sT", "sF")
 def name_sense_nodes(text: str, netlist: Path) -> str:
     """An ngspice subcircuit text whose sense-amplifier nodes are named sT and sF, so the bench can probe
     them in every stage. The hand-written schematic has them; an extracted netlist names only its pins, so
-    its sense nodes are found by their place in the circuit (extraction.netcaps.match_nets) and renamed."""
+    its sense nodes are found by their place next to the input pins: sT is the one net other than a pin that
+    an NMOS joins to AT (the latch's MN_sa_T; the pass transistor joins AT to AF), sF likewise on AF. The rule
+    is local, so it holds in a netlist with a planted fault elsewhere."""
     tokens = {t for ln in text.splitlines() for t in ln.split()}
     if set(SENSE_NETS) <= tokens:
         return text
-    from abrail.extraction.netcaps import match_nets, read_extracted
-    from abrail.netlists.circuit import load_cell
+    from abrail.extraction.netcaps import read_extracted
 
-    found = match_nets(load_cell(CELL), read_extracted(netlist, CELL), list(SENSE_NETS))
+    ex = read_extracted(netlist, CELL)
+    found = {}
+    for pin, net in (("AT", "sT"), ("AF", "sF")):
+        other = {d.source if d.drain == pin else d.drain for d in ex.devices
+                 if d.kind == "n" and pin in (d.drain, d.source)} - set(ex.pins)
+        if len(other) != 1:
+            raise NetlistError(f"{netlist}: {net} is not one net beside {pin} (NMOS on {pin} reach {sorted(other)})")
+        found[net] = other.pop()
     clash = set(SENSE_NETS) & tokens
     if clash:
         raise NetlistError(f"{netlist}: the net names {sorted(clash)} are taken by other nets")
