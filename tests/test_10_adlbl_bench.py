@@ -364,3 +364,23 @@ def test_hold_and_float_checks_fail_just_past_their_limits(phase, inside, past):
     assert good and all(c["ok"] for c in good) and all(c["stage"] == "DUT" for c in good)
     assert [c["ok"] for c in bad].count(False) == 1
     assert all(c["ok"] for c in _synthetic(*past) if c["phase"] != phase)
+
+
+def test_sense_nodes_of_an_extracted_netlist_are_found_beside_the_input_pins(tmp_path):
+    """An extractor names only pins: the bench finds sT and sF as the one non-pin net an NMOS joins to AT
+    (AF); a netlist where two such nets sit beside AT is refused in one line naming them."""
+    c = load_cell(CELL)
+    internal = sorted({n for d in c.devices for n in (d.drain, d.gate, d.source)} - set(c.pins))
+    name = {n: f"int_{i}" for i, n in enumerate(internal)}
+    lines = [f".SUBCKT {CELL} " + " ".join(c.pins)]
+    for i, d in enumerate(c.devices):
+        n = lambda x: name.get(x, x)  # noqa: E731
+        lines.append(f"X{i} {n(d.drain)} {n(d.gate)} {n(d.source)} {d.bulk} {d.model} w={d.w_um}u l=0.13u")
+    path = tmp_path / "x.spice"
+    path.write_text("\n".join(lines + [".ENDS"]) + "\n")
+    text = hs.to_ngspice(path.read_text(), CELL, "dut_adlbl")
+    named = hs.name_sense_nodes(text, path)
+    assert named.split() == text.replace(name["sT"] + " ", "sT ").replace(name["sF"] + " ", "sF ").split()
+    path.write_text("\n".join(lines + ["Xextra stray LAck AT VSS sg13_lv_nmos w=0.3u l=0.13u", ".ENDS"]) + "\n")
+    with pytest.raises(NetlistError, match=r"sT is not one net beside AT .*stray"):
+        hs.name_sense_nodes(hs.to_ngspice(path.read_text(), CELL, "dut_adlbl"), path)
