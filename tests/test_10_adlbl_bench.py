@@ -233,17 +233,34 @@ def extracted_adlbl(built, build_dir):
                    build_dir / "bench_pex" / CELL).path
 
 
+def _side_by_side(run, keys=("typ", "slow")) -> dict:
+    """run(key) for each key, two at a time (each ngspice run is single-threaded; CI has two cores)."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = {k: ex.submit(run, k) for k in keys}
+        return {k: f.result() for k, f in futs.items()}
+
+
+@pytest.fixture(scope="module")
+def extracted_chains(extracted_adlbl):
+    bits = hs.random_bits(32)
+    sink = hs.SINK_DELAY_PS / spec.handshake_bench()["fast_sink_factor"]
+    return _side_by_side(lambda corner: hs.run_bench(
+        extracted_adlbl, hs.BenchConfig(corner, bits, 2.0, 26.0, sink_delay_ps=sink), WORK / f"extracted_{corner}",
+        neighbour_netlist=extracted_adlbl))
+
+
 @pytest.mark.parametrize("corner", ["typ", "slow"])
-def test_extracted_chain_completes_32_random_cycles_and_agrees_with_the_model(corner, extracted_adlbl,
+def test_extracted_chain_completes_32_random_cycles_and_agrees_with_the_model(corner, extracted_chains,
                                                                             record_figure):
     """The bench on the drawn cell: sender, DUT and receiver are the extracted slice; 32 counted random bits
-    with every transition, one output rail 2 fF and the other 26 fF, and a sink that acknowledges 5x faster
-    than the default; every cycle completes with no deadlock, every rail and hold check passes (no spurious
+    with every transition, one output rail 2 fF and the other 26 fF, and a sink that acknowledges faster than
+    the default by the specification's fast_sink_factor; every cycle completes with no deadlock, every rail and hold check passes (no spurious
     discharge in any stage), the outputs follow the buffer and agree with the Verilog model, and at slow
     every stage's timing margin is at least the specification's."""
-    bits = hs.random_bits(32)
-    cfg = hs.BenchConfig(corner, bits, 2.0, 26.0, sink_delay_ps=hs.SINK_DELAY_PS / spec.handshake_bench()["fast_sink_factor"])
-    r = hs.run_bench(extracted_adlbl, cfg, WORK / f"extracted_{corner}", neighbour_netlist=extracted_adlbl)
+    r = extracted_chains[corner]
+    bits = r.config.bits
     assert r.deadlock is None, str(r.deadlock)
     assert r.complete and len(r.cycles) == len(bits)
     assert hs.transitions([c.bit for c in r.counted]) >= hs.ALL_TRANSITIONS and len(r.counted) == 32
@@ -275,9 +292,9 @@ def test_mirror_averaged_extraction_is_the_bench_floor(extracted_adlbl, record_f
     assert all(abs(c - caps.get(frozenset(mirror.get(n, n) for n in k), 0.0)) <= 1e-9 * max(c, 1e-6)
                for k, c in caps.items())
     worst = 0.0
-    for corner in ("typ", "slow"):
-        r = hs.run_bench(sym, hs.BenchConfig(corner, hs.random_bits(32)), WORK / f"floor_{corner}",
-                         neighbour_netlist=sym)
+    runs = _side_by_side(lambda corner: hs.run_bench(sym, hs.BenchConfig(corner, hs.random_bits(32)),
+                                                     WORK / f"floor_{corner}", neighbour_netlist=sym))
+    for corner, r in runs.items():
         assert r.complete and not r.function_failures and not r.rail_failures
         for supply in ("dut", "dut+nb"):
             worst = max(worst, r.energy_stats(supply)["NED"])
@@ -317,14 +334,14 @@ def test_margin_gate_fails_one_stage_just_past_the_limit_while_the_others_pass(s
 
 
 def test_fast_sink_chain_has_every_margin_and_no_spurious_discharge_on_the_schematic():
-    """The schematic chain at slow with 26 fF on one output rail and a receiver acknowledging 5x faster
-    than the default sink: every cycle completes, every stage's outputs hold high until its next request
+    """The schematic chain at slow with 26 fF on one output rail and a receiver acknowledging faster than
+    the default sink by the specification's fast_sink_factor: every cycle completes, every stage's outputs hold high until its next request
     (no spurious discharge), and every timing margin of every stage is at least the specification's."""
     limit = spec.handshake_bench()
-    for zt, zf in ((2.0, 26.0), (26.0, 2.0)):
-        cfg = hs.BenchConfig("slow", hs.random_bits(COUNTED), zt, zf,
-                             sink_delay_ps=hs.SINK_DELAY_PS / limit["fast_sink_factor"])
-        r = hs.run_bench(hs.SCHEMATIC, cfg, WORK / f"fast_sink_{zt:g}_{zf:g}")
+    runs = _side_by_side(lambda loads: hs.run_bench(hs.SCHEMATIC, hs.BenchConfig(
+        "slow", hs.random_bits(COUNTED), *loads, sink_delay_ps=hs.SINK_DELAY_PS / limit["fast_sink_factor"]),
+        WORK / f"fast_sink_{loads[0]:g}_{loads[1]:g}"), ((2.0, 26.0), (26.0, 2.0)))
+    for r in runs.values():
         assert r.complete and not r.function_failures and not r.rail_failures, r.rail_failures[:3]
         assert {c["stage"] for c in r.rail_checks if c["phase"] == "hold"} == set(hs.STAGES)
         assert {m["stage"] for m in r.margins} == set(hs.STAGES)
