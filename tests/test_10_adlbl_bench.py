@@ -95,7 +95,7 @@ def test_fault_cases_are_the_schematic_but_for_the_fault(case):
 
 def _run(netlist: Path, corner: str, tag: str, **loads) -> hs.BenchResult:
     bits = hs.random_bits(COUNTED)
-    cfg = hs.BenchConfig(corner, bits, **loads)
+    cfg = hs.BenchConfig(corner, bits, **loads, settings="timing")
     return hs.run_bench(netlist, cfg, WORK / f"{tag}_{corner}")
 
 
@@ -247,7 +247,7 @@ def extracted_chains(extracted_adlbl):
     bits = hs.random_bits(32)
     sink = hs.SINK_DELAY_PS / spec.handshake_bench()["fast_sink_factor"]
     return _side_by_side(lambda corner: hs.run_bench(
-        extracted_adlbl, hs.BenchConfig(corner, bits, 2.0, 26.0, sink_delay_ps=sink), WORK / f"extracted_{corner}",
+        extracted_adlbl, hs.BenchConfig(corner, bits, 2.0, 26.0, sink_delay_ps=sink, settings="timing"), WORK / f"extracted_{corner}",
         neighbour_netlist=extracted_adlbl))
 
 
@@ -339,7 +339,7 @@ def test_fast_sink_chain_has_every_margin_and_no_spurious_discharge_on_the_schem
     (no spurious discharge), and every timing margin of every stage is at least the specification's."""
     limit = spec.handshake_bench()
     runs = _side_by_side(lambda loads: hs.run_bench(hs.SCHEMATIC, hs.BenchConfig(
-        "slow", hs.random_bits(COUNTED), *loads, sink_delay_ps=hs.SINK_DELAY_PS / limit["fast_sink_factor"]),
+        "slow", hs.random_bits(COUNTED), *loads, sink_delay_ps=hs.SINK_DELAY_PS / limit["fast_sink_factor"], settings="timing"),
         WORK / f"fast_sink_{loads[0]:g}_{loads[1]:g}"), ((2.0, 26.0), (26.0, 2.0)))
     for r in runs.values():
         assert r.complete and not r.function_failures and not r.rail_failures, r.rail_failures[:3]
@@ -401,3 +401,9 @@ def test_sense_nodes_of_an_extracted_netlist_are_found_beside_the_input_pins(tmp
     path.write_text("\n".join(lines + ["Xextra stray LAck AT VSS sg13_lv_nmos w=0.3u l=0.13u", ".ENDS"]) + "\n")
     with pytest.raises(NetlistError, match=r"sT is not one net beside AT .*stray"):
         hs.name_sense_nodes(hs.to_ngspice(path.read_text(), CELL, "dut_adlbl"), path)
+
+
+def test_unknown_bench_settings_are_refused_in_one_line(tmp_path):
+    with pytest.raises(ValueError, match=r"unknown bench settings 'fast'; use one of \['energy', 'timing'\]"):
+        hs.build_deck(tmp_path / "d.spice", tmp_path / "n.spice", hs.BenchConfig("typ", (1, 0), settings="fast"),
+                      tmp_path)

@@ -186,7 +186,7 @@ def slope_ps_per_fF(curve: dict[float, float]) -> float:
 
 def run_faults(corner: str = "typ", work: Path = BUILD / "faults", cycles: int = 6) -> dict[str, hs.BenchResult]:
     bits = hs.random_bits(cycles, SEED)[: hs.WARMUP_CYCLES + cycles]
-    cfg = hs.BenchConfig(corner, bits)
+    cfg = hs.BenchConfig(corner, bits, settings="timing")
     out = {}
     with ThreadPoolExecutor(max_workers=2) as ex:
         futs = {name: ex.submit(hs.run_bench, path, cfg, work / path.stem) for name, path in FAULTS.items()}
@@ -228,8 +228,8 @@ def write_report(sweeps: dict[str, dict[Point, hs.BenchResult]], kit_delay: dict
     any_r = next(iter(next(iter(sweeps.values())).values()))
     fl = floor_ned(floor) if floor else {}
     L += [f"DUT netlist: `{_rel(any_r.netlist)}`. Chain: behavioural source -> S -> DUT -> R -> behavioural sink; "
-          f"separate supplies for DUT, S, R, environment; ngspice `{hs.BENCH_OPTIONS}`, {hs.TSTEP_PS} ps largest "
-          f"step, one thread. {len(any_r.config.bits)} random bits "
+          f"separate supplies for DUT, S, R, environment; ngspice `{hs.SETTINGS['energy'][0]}`, "
+          f"{hs.SETTINGS['energy'][1]} ps largest step, one thread. {len(any_r.config.bits)} random bits "
           f"(seed {SEED}), the first {hs.WARMUP_CYCLES} and the last {hs.COOLDOWN_CYCLES} not counted; the counted part holds every transition "
           f"0->0, 0->1, 1->0, 1->1. Energies in fJ per cycle; 'DUT+nb' = DUT + S + R, each over its own "
           f"handshake cycle for the same bit (R precharges the DUT's outputs, so the load mismatch shows in R's "

@@ -60,13 +60,16 @@ SINK_DELAY_PS = 100      # the sink's acknowledge after its condition (about one
 # Simulated time per bit; the source stops after the last bit, so unused time is idle and cheap.
 CYCLE_BUDGET_NS = {"typ": 8.0, "slow": 16.0}  # room for an extracted chain (parasitics slow it; at typ
 # its cycle is over 4 ns)
-# ngspice's settings for every run of this bench, tightened until the bench's floor is well under what it
-# measures: reltol 1e-5 (ten times the corner header's), the XSPICE truncation tolerance left at ngspice's
-# own 1 and a 2 ps largest step. Measured on the hand-written schematic chain (exactly mirror-symmetric) at
-# typ, 2/2 fF, 32 counted cycles: NED(DUT) 0.00005 with these, 0.0003 with reltol 1e-4, trtol 7 and 10 ps.
-# The floor on the extracted cell is measured in every sweep (adlbl_energy: the mirror-averaged netlist).
-BENCH_OPTIONS = ".option reltol=1e-5"
-TSTEP_PS = 2             # ngspice's largest time step (it refines further on its own error estimate)
+# ngspice's settings (options, largest time step in ps). "energy", for every run whose energies are
+# reported, is tightened until the bench's floor is well under what it measures: reltol 1e-5 (ten times the
+# corner header's), the XSPICE truncation tolerance left at ngspice's own 1, a 2 ps largest step. Measured
+# on the extracted cell with every capacitor averaged with its mirror image, 2/2 fF, 32 counted cycles, typ:
+# NED(DUT) 0.00002 and NED(DUT+nb) 0.00006 with these; 0.00008 / 0.00018 with a 5 ps step, 0.00015 / 0.0003
+# with 10 ps; and 0.0003 on the schematic with reltol 1e-4, trtol 7, 10 ps. The floor is measured in every
+# sweep (adlbl_energy: the mirror-averaged netlist). "timing", for runs that check only the handshake, the
+# function, the rails and the margins (and the Liberty delays), keeps ngspice's analogue trtol of 7 and a
+# 10 ps step: about three times faster; its energies are never reported.
+SETTINGS = {"energy": (".option reltol=1e-5", 2), "timing": (".option xtrtol=7", 10)}
 
 
 # --------------------------------------------------------------------------------------------- netlists
@@ -87,6 +90,7 @@ class BenchConfig:
     load_zf_fF: float = 2.0
     timeout_ns: float = 5.0
     sink_delay_ps: float = SINK_DELAY_PS  # the sink's acknowledge delay (a faster receiver: smaller)
+    settings: str = "energy"  # a key of SETTINGS
 
 
 def transitions(bits) -> set[tuple[int, int]]:
@@ -150,8 +154,9 @@ def build_deck(dut_spice: Path, nb_spice: Path, cfg: BenchConfig, work: Path) ->
     d = ENV_GATE_DELAY_PS
     w = WIRE_fF
     nmos, pmos = "sg13_lv_nmos", "sg13_lv_pmos"
-    options = BENCH_OPTIONS
-    tstep_ps = TSTEP_PS
+    if cfg.settings not in SETTINGS:
+        raise ValueError(f"unknown bench settings {cfg.settings!r}; use one of {sorted(SETTINGS)}")
+    options, tstep_ps = SETTINGS[cfg.settings]
     return f"""* ADLBL handshake bench: source -> S -> DUT -> R -> sink ({cfg.corner}, ZT {cfg.load_zt_fF} fF, ZF {cfg.load_zf_fF} fF)
 {ngspice.corner_header(corner)}
 {options}

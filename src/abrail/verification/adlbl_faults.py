@@ -80,7 +80,7 @@ def with_leaks(netlist: Path, nets: list[str], to: str, out: Path) -> Path:
 
 
 def _bench(netlist: Path, good: Path, work: Path) -> hs.BenchResult:
-    return hs.run_bench(netlist, hs.BenchConfig("typ", BITS), work, neighbour_netlist=good)
+    return hs.run_bench(netlist, hs.BenchConfig("typ", BITS, settings="timing"), work, neighbour_netlist=good)
 
 
 def _lvs(bad: Path, work: Path) -> tuple[bool, str]:

@@ -87,7 +87,7 @@ def pin_caps_pF(netlist: Path, corner: str, work: Path) -> dict[str, float]:
 def characterize(netlist: Path, corner: str, area_um2: float, work: Path, jobs: int = 2,
                  neighbours: Path | None = None) -> HandshakeChar:
     """`neighbours`: the netlist of the chain's sender and receiver stages (default: the schematic)."""
-    cfgs = {load: hs.BenchConfig(corner, BITS, load, load) for load in LOADS_FF}
+    cfgs = {load: hs.BenchConfig(corner, BITS, load, load, settings="timing") for load in LOADS_FF}
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         futs = {load: ex.submit(hs.run_bench, netlist, cfg, work / f"{corner}_{load:g}fF", neighbours)
                 for load, cfg in cfgs.items()}
@@ -234,7 +234,7 @@ def check_arc(lib_text: str, netlist: Path, corner: str, work: Path, pin: str = 
     vals = [float(v) for v in re.findall(r"-?\d+\.?\d*(?:e-?\d+)?", " ".join(table.complex["values"]))]
     lib_ns = float(np.interp(load_fF, LOADS_FF, vals))
     bit, event = (1, "zt_fall") if pin == "ZT" else (0, "zf_fall")
-    r = hs.run_bench(netlist, hs.BenchConfig(corner, BITS, load_fF, load_fF), work, neighbours)
+    r = hs.run_bench(netlist, hs.BenchConfig(corner, BITS, load_fF, load_fF, settings="timing"), work, neighbours)
     if not r.complete or r.function_failures:
         raise ToolError(f"{netlist}: the check run at {corner}, {load_fF:g} fF did not complete correctly")
     cs = [c for c in r.cycles if c.index >= hs.WARMUP_CYCLES and c.bit == bit]
