@@ -102,17 +102,29 @@ def test_release_refuses_while_rows_stand(tmp_path, capsys):
 
 
 def test_main_job_figures_feed_their_rows(tmp_path):
-    """The ADLBL sweep's rows give the largest DUT NED and the largest |dE| at 2/2 fF; the not-met rows read
-    them from build/figures.json (a test's own figure would win)."""
+    """The ADLBL sweep's rows give the largest DUT and DUT+fanout NED and the largest |dE| at 2/2 fF of the
+    chain of its own extracted netlist (the rows with hand-written neighbours do not count there), the
+    smallest margin at slow over both sweeps, and the floor's largest NED; the not-met rows read them from
+    build/figures.json (a test's own figure would win)."""
     from abrail import cli
 
-    rows = [{"supply": "DUT", "heavy_fF": 2.0, "NED": 0.0006, "dE_fJ": -0.012},
-            {"supply": "DUT", "heavy_fF": 26.0, "NED": 0.0049, "dE_fJ": 0.61},
-            {"supply": "DUT+neighbours", "heavy_fF": 26.0, "NED": 0.009, "dE_fJ": 2.0}]
+    ext = [{"neighbours": "extracted", "supply": "DUT", "heavy_fF": 2.0, "NED": 0.0006, "dE_fJ": -0.012},
+           {"neighbours": "extracted", "supply": "DUT", "heavy_fF": 26.0, "NED": 0.0049, "dE_fJ": 0.61},
+           {"neighbours": "extracted", "supply": "DUT+neighbours", "heavy_fF": 26.0, "NED": 0.009, "dE_fJ": 2.0}]
+    sch = [{**r, "neighbours": "schematic", "NED": 0.5, "dE_fJ": 9.0} for r in ext]
+    points = [{"corner": "slow", "min_margin_ps": 540.0}, {"corner": "slow", "min_margin_ps": 199.9},
+              {"corner": "typ", "min_margin_ps": 10.0}]
     out = tmp_path / "figures.json"
-    cli._write_figures({"rows": rows}, out)
+    cli._write_figures({"rows": ext + sch, "points": points,
+                        "floor": {"typ": {"dut": 0.00002, "dut+nb": 0.00006}, "slow": {"dut": 0.00013, "dut+nb": 0.0}}},
+                       out)
     ev = not_met.Evidence.read(tmp_path / "no-evidence.json", out)
-    assert ev.figures == {"adlbl.ned_dut_max": 0.0049, "adlbl.abs_de_2_2_fj": 0.012}
+    assert ev.figures == {"adlbl.ned_dut_max": 0.0049, "adlbl.ned_dut_fanout_max": 0.009,
+                          "adlbl.abs_de_2_2_fj": 0.012, "adlbl.min_margin_slow_ps": 199.9,
+                          "adlbl.ned_floor": 0.00013}
     by_id = {r["id"]: r for r in ROWS}
     assert not_met.evaluate(by_id["figure.adlbl_de_equal_loads"], ev).met
     assert not_met.evaluate(by_id["figure.adlbl_ned_dut"], ev).why == "adlbl.ned_dut_max = 0.0049, the goal is at most 0.002"
+    assert not_met.evaluate(by_id["figure.adlbl_margin"], ev).why == \
+        "adlbl.min_margin_slow_ps = 199.9, the goal is at least 200"
+    assert not_met.evaluate(by_id["figure.bench_floor"], ev).met
