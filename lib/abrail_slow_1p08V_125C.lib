@@ -497,7 +497,7 @@ library (abrail_slow_1p08V_125C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.53048 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the precharge margin, the one timing assumption (measured by the bench in every stage). */
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.53055 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the precharge margin, the one timing assumption (measured by the bench in every stage). */
     area : 103.4208;
     pin (AT) {
       direction : inout;
@@ -512,10 +512,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.61263, 0.65977, 0.74853, 0.87717, 1.0049, 1.1319");
+          values ("0.61269, 0.65977, 0.74862, 0.87723, 1.0049, 1.132");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("1.2845, 1.4171, 1.6848, 2.0899, 2.4934, 2.8928");
+          values ("1.2846, 1.4172, 1.6848, 2.0899, 2.4934, 2.8929");
         }
       }
     }
@@ -526,10 +526,10 @@ library (abrail_slow_1p08V_125C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.60876, 0.65548, 0.74412, 0.87161, 0.99797, 1.1237");
+          values ("0.60883, 0.65547, 0.74423, 0.87168, 0.99802, 1.1237");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("1.3232, 1.4538, 1.7178, 2.1195, 2.5217, 2.9204");
+          values ("1.3233, 1.4539, 1.7179, 2.1195, 2.5217, 2.9204");
         }
       }
     }
@@ -547,7 +547,7 @@ library (abrail_slow_1p08V_125C) {
           values ("2.3541");
         }
         fall_transition (scalar) {
-          values ("0.20935");
+          values ("0.20983");
         }
       }
     }
@@ -561,7 +561,7 @@ library (abrail_slow_1p08V_125C) {
           values ("2.0524");
         }
         rise_transition (scalar) {
-          values ("0.52636");
+          values ("0.52643");
         }
       }
     }

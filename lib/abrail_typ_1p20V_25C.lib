@@ -497,7 +497,7 @@ library (abrail_typ_1p20V_25C) {
     }
   }
   cell (abrail_adlbl_buf_1) {
-    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.34104 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the precharge margin, the one timing assumption (measured by the bench in every stage). */
+    /* four-phase dual-rail handshake cell, measured in the reactive chain of abrail.simulation.handshake; LReq edge from a real sender stage, 0.341 ns 20-80 %. Not modelled: the data rails AT/AF (an inout precharge/discharge protocol), the precharge edges, RAck's arcs, and the precharge margin, the one timing assumption (measured by the bench in every stage). */
     area : 103.4208;
     pin (AT) {
       direction : inout;
@@ -512,10 +512,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.36724, 0.39584, 0.44953, 0.5267, 0.60318, 0.67913");
+          values ("0.36734, 0.39581, 0.44963, 0.52677, 0.60322, 0.67917");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.78322, 0.86287, 1.0237, 1.2671, 1.5094, 1.7455");
+          values ("0.78341, 0.86306, 1.0238, 1.2671, 1.5093, 1.7455");
         }
       }
     }
@@ -526,10 +526,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (abrail_handshake_load_6) {
-          values ("0.36435, 0.39253, 0.44611, 0.52257, 0.59815, 0.67323");
+          values ("0.36451, 0.39251, 0.44627, 0.52268, 0.59821, 0.67328");
         }
         fall_transition (abrail_handshake_load_6) {
-          values ("0.80538, 0.88375, 1.0426, 1.2843, 1.5258, 1.7616");
+          values ("0.80554, 0.88388, 1.0427, 1.2843, 1.5257, 1.7615");
         }
       }
     }
@@ -544,10 +544,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : negative_unate;
         timing_type : combinational;
         cell_fall (scalar) {
-          values ("1.4059");
+          values ("1.4057");
         }
         fall_transition (scalar) {
-          values ("0.1336");
+          values ("0.13429");
         }
       }
     }
@@ -558,10 +558,10 @@ library (abrail_typ_1p20V_25C) {
         timing_sense : positive_unate;
         timing_type : combinational;
         cell_rise (scalar) {
-          values ("1.225");
+          values ("1.2249");
         }
         rise_transition (scalar) {
-          values ("0.34054");
+          values ("0.34051");
         }
       }
     }
