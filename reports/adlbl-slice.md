@@ -4,10 +4,10 @@ Made by `make all` (build/results.json, build/views.json).
 
 ## Slice
 
-- 52 sites (24.96 um) x 3.78 um, 45 gate slots, 13 diffusion breaks; placed by cpsat under the floorplan of slice_spec.toml, routed by the spine router (placement/spine_router.py) on Metal1 and Metal2, 59 Via1, 409.32 um of wire; 1 placement(s) tried.
-- Width claim: the narrowest width whose placement routes, from the floorplanned placement minimum up; the placement model's minimum is proved by z3, each narrower width's placement by the router (reports/placement.md, z3 details). Narrower widths, from the route hint's record (abrail_adlbl_buf_1.route.json): 41 slots: no spine routing under 4 middle tracks at 41 slots (solver: INFEASIBLE); the spacing rules at columns [33, 35, 47, 48, 49, 50] together leave no room; 43 slots: no spine routing under 4 middle tracks at 43 slots (solver: INFEASIBLE); the spacing rules at columns [31, 32, 33, 34, 50, 51, 52, 53, 54] together leave no room.
-- Sign-off: kit DRC 0 errors; LVS (netgen) match (abrail_adlbl_buf_1: netgen: Netlists match with 17 symmetries.; Final result: Circuits match uniquely.); XOR against the kit: unique; spec check pass; abutment array DRC 0.
-- Why netgen: the kit's KLayout compare cannot tell the completion NOR's two pull-up stacks apart: with the input order swapped (the mirror image of one stack is the other) their internal nodes have the same neighbours, and KLayout pairs them by guess (nT with nF) and then reports the four PMOS as mismatched; Magic with netgen (the kit's setup) pairs them by the devices and matches uniquely.
+- 57 sites (27.36 um) x 3.78 um, 49 gate slots, 13 diffusion breaks; placed by cpsat under the floorplan of slice_spec.toml, routed by the spine router (placement/spine_router.py) on Metal1 and Metal2, 71 Via1, 510.26 um of wire; 1 placement(s) tried.
+- Width claim: the narrowest width whose placement routes, from the floorplanned placement minimum up; the placement model's minimum is proved by z3, each narrower width's placement by the router (reports/placement.md, z3 details). Narrower widths, from the route hint's record (abrail_adlbl_buf_1.route.json): none tried.
+- Sign-off: kit DRC 0 errors; LVS (netgen) match (abrail_adlbl_buf_1: netgen: Netlists match with 10 symmetries.; Final result: Circuits match uniquely.); XOR against the kit: unique; spec check pass; abutment array DRC 0.
+- Why netgen: the kit's KLayout compare cannot tell the completion's two series PMOS stacks apart: with the input order swapped (the mirror image of one stack is the other) their internal nodes dp_T and dp_F have the same neighbours, and KLayout pairs them by guess (on this layout the wrong way) and then reports the four PMOS as mismatched; with the two nets labelled the same deck matches. Magic with netgen (the kit's setup) pairs them by the devices and matches uniquely.
 
 ## Extracted capacitance of the sense-amplifier outputs and output rails
 
@@ -15,8 +15,8 @@ Total capacitance of each net (to ground and to every other net), fF; the differ
 
 | engine | sT | sF | sT-sF aF | sT-sF % | ZT | ZF | ZT-ZF aF | ZT-ZF % |
 |---|---|---|---|---|---|---|---|---|
-| kpex | 5.762 | 5.801 | -39.7 | 0.68 | 3.178 | 3.266 | -88.1 | 2.70 |
-| magic | 9.522 | 9.623 | -100.8 | 1.05 | 5.441 | 5.529 | -88.1 | 1.59 |
+| kpex | 6.670 | 6.947 | -277.5 | 3.99 | 4.687 | 4.597 | +90.2 | 1.92 |
+| magic | 10.724 | 11.316 | -591.5 | 5.23 | 7.584 | 7.466 | +117.7 | 1.55 |
 
 The cross-coupled pair sT/sF and the output pair ZT/ZF must cross the mirror line, so their routes cannot be exact mirror images; the router minimises the primitives they use without their image. Every other net is routed mirror-symmetric.
 

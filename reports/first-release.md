@@ -7,7 +7,7 @@ Made by `make all`; every number below comes from that run's files in the build 
 The rows of abrail requirements and the goal figures of the specification still standing (src/abrail/report/not_met.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json, and the figures this run measured, build/figures.json):
 
 ```
-Not yet met: 23
+Not yet met: 22
 - cell.wddl_buf_2: abrail_wddl_buf_2, WDDL pair at drive 2, counted (abrail requirements, Study; CI): not built
 - cell.wddl_buf_4: abrail_wddl_buf_4, WDDL pair at drive 4, counted (abrail requirements, Study; CI): not built
 - cell.adlbl_buf_2: abrail_adlbl_buf_2, directional-latch buffer at drive 2, counted (abrail requirements, Study; CI): not built
@@ -26,10 +26,9 @@ Not yet met: 23
 - study.correlation: correlation analysis on the GF(2^4) inverter's own simulated current traces (abrail requirements, Releases): not built
 - study.one_bench: one dual-rail energy bench for every topology, with a small protocol adapter per topology (specification: one dual-rail bench, a protocol adapter per topology): not built
 - figure.buf_1_width: abrail_buf_1 at the kit's width (sg13g2_buf_1: 4 sites) (specification: abrail_buf_1 at the kit's width): 5 sites drawn, the goal is at most 4
-- figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (abrail requirements, Question; specification: the ADLBL's balance goals): adlbl.ned_dut_max = 0.003798, the goal is at most 0.002
-- figure.adlbl_ned_fanout: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT+fanout) at every point (abrail requirements, Question; specification: the ADLBL's balance goals): not measured (adlbl.ned_dut_fanout_max)
-- figure.adlbl_margin: every timing margin of the ADLBL chain at slow (ps), no race of tens of ps (specification: every timing margin of the chain at slow): not measured (adlbl.min_margin_slow_ps)
-- figure.bench_floor: the energy bench's floor: NED of the mirror-averaged extracted netlist (specification: the energy bench's floor): not measured (adlbl.ned_floor)
+- figure.adlbl_ned_dut: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT) at every point (abrail requirements, Question; specification: the ADLBL's balance goals): adlbl.ned_dut_max = 0.010809, the goal is at most 0.002
+- figure.adlbl_ned_fanout: extracted ADLBL, 2..26 fF both ways, typ and slow: NED(DUT+fanout) at every point (abrail requirements, Question; specification: the ADLBL's balance goals): adlbl.ned_dut_fanout_max = 0.009835, the goal is at most 0.003
+- figure.adlbl_de_equal_loads: extracted ADLBL: |dE| at 2/2 fF (fJ) (abrail requirements, Question; specification: the ADLBL's balance goals): adlbl.abs_de_2_2_fj = 1.54294, the goal is at most 0.15
 - figure.drive_ratio: drive x of every topology: delay slope over 2..26 fF within 0.8-1.25x that of sg13g2_buf_x (abrail requirements, Study; specification: drive defined against sg13g2_buf_x): not built
 ```
 
@@ -42,7 +41,7 @@ Frame (slice_spec.toml): row 3.78 um, site 0.48 um, Metal2 track 0.48 um, Metal1
 | abrail_inv_1 | 3 / 3 | - / 3 | 3.78 | 0.44 | 1.75 | (1.8, 3.6) | 3/3 | 0 | match | unique | pass |
 | abrail_buf_1 | 5 / 5 | - / 5 | 3.78 | 0.44 | 1.75 | (1.8, 3.6) | 5/5 | 0 | match | unique | pass |
 | abrail_wddl_buf_1 | 8 / 8 | 8 / 8 | 3.78 | 0.44 | 1.75 | (1.8, 3.6) | 8/8 | 0 | match | unique | pass |
-| abrail_adlbl_buf_1 | 52 / 52 | - / 52 | 3.78 | 0.44 | 1.75 | (1.8, 3.6) | 52/52 | 0 | match | unique | pass |
+| abrail_adlbl_buf_1 | 57 / 57 | - / 57 | 3.78 | 0.44 | 1.75 | (1.8, 3.6) | 57/57 | 0 | match | unique | pass |
 
 Abutment array with kit cells: kit DRC errors 0.
 
@@ -52,7 +51,7 @@ From build/placement.json (details: placement.md). z3 (a): the saved placement s
 
 | slice | solver / greedy / bound sites | solver / bound | z3 (a) | z3 (b) | greedy DRC / LVS |
 |---|---|---|---|---|---|
-| abrail_adlbl_buf_1 | 52 / 57 / 33 | 1.58 | pass | UNSAT | does not route |
+| abrail_adlbl_buf_1 | 57 / 54 / 32 | 1.78 | pass | UNSAT | does not route |
 | abrail_buf_1 | 5 / 5 / 4 | 1.25 | pass | UNSAT | 0 / match |
 | abrail_inv_1 | 3 / 3 / 3 | 1.00 | pass | n/a | 0 / match |
 | abrail_wddl_buf_1 | 8 / 9 / 7 | 1.14 | pass | UNSAT | 0 / match |
@@ -70,25 +69,47 @@ From build/compare.json (both sides extracted the same way; details: inv-buf-vs-
 
 ## Energy balance against output-rail mismatch
 
-From build/wddl-energy.json (WDDL, abrail_wddl_buf_1.pex.spice) and build/adlbl_energy/adlbl-energy.json (ADLBL, abrail_adlbl_buf_1.pex.spice). One output rail 2 fF, the other 26 fF (ZT heavy), DUT supply; plot of every point: energy-compare.png.
+From build/wddl-energy.json (WDDL, abrail_wddl_buf_1.pex.spice) and build/adlbl_energy/adlbl-energy.json (ADLBL, abrail_adlbl_buf_1.pex.spice). One output rail 2 fF, the other 26 fF, each way round; the DUT's supply and DUT+neighbours (what a shared supply shows); the ADLBL between its own extracted neighbours and between hand-written ones. The ADLBL's floor (its extracted netlist with every capacitor averaged with its mirror image, 2/2 fF) stands beside each NED it bounds. The spread is reported and compared, never a pass mark; every point: energy-compare.png, adlbl-energy.md, wddl-energy.md.
 
-| topology | corner | E(0) fJ | E(1) fJ | dE fJ | NED | NSD |
-|---|---|---|---|---|---|---|
-| WDDL | typ | 19.52 | 54.83 | +35.306 | 0.6440 | 0.5008 |
-| WDDL | slow | 15.52 | 44.09 | +28.570 | 0.6480 | 0.5059 |
-| ADLBL | slow | 114.35 | 114.63 | +0.284 | 0.0031 | 0.0012 |
-| ADLBL | typ | 144.45 | 144.83 | +0.384 | 0.0034 | 0.0013 |
+| topology | neighbours | corner | heavy rail | supply | E(0) fJ | E(1) fJ | dE fJ | NED (floor) | NSD |
+|---|---|---|---|---|---|---|---|---|---|
+| WDDL | extracted | slow | ZF | DUT | 44.09 | 15.52 | -28.570 | 0.6480 | 0.4487 |
+| WDDL | extracted | slow | ZF | DUT+neighbours | 71.92 | 43.72 | -28.198 | 0.3921 | 0.2348 |
+| WDDL | extracted | slow | ZT | DUT | 15.52 | 44.09 | +28.570 | 0.6480 | 0.5059 |
+| WDDL | extracted | slow | ZT | DUT+neighbours | 43.72 | 71.92 | +28.198 | 0.3921 | 0.2496 |
+| WDDL | extracted | typ | ZF | DUT | 54.83 | 19.52 | -35.305 | 0.6439 | 0.4447 |
+| WDDL | extracted | typ | ZF | DUT+neighbours | 89.52 | 54.65 | -34.876 | 0.3896 | 0.2330 |
+| WDDL | extracted | typ | ZT | DUT | 19.52 | 54.83 | +35.306 | 0.6440 | 0.5008 |
+| WDDL | extracted | typ | ZT | DUT+neighbours | 54.65 | 89.52 | +34.875 | 0.3896 | 0.2475 |
+| ADLBL | extracted | slow | ZF | DUT | 128.84 | 127.47 | -1.369 | 0.0108 (0.00013) | 0.0053 |
+| ADLBL | extracted | slow | ZF | DUT+neighbours | 391.93 | 388.22 | -3.703 | 0.0096 (0.00006) | 0.0047 |
+| ADLBL | extracted | slow | ZT | DUT | 128.69 | 127.60 | -1.092 | 0.0087 (0.00013) | 0.0043 |
+| ADLBL | extracted | slow | ZT | DUT+neighbours | 391.65 | 388.56 | -3.089 | 0.0080 (0.00006) | 0.0040 |
+| ADLBL | extracted | typ | ZF | DUT | 162.65 | 161.07 | -1.587 | 0.0100 (0.00002) | 0.0049 |
+| ADLBL | extracted | typ | ZF | DUT+neighbours | 491.32 | 486.52 | -4.796 | 0.0098 (0.00006) | 0.0049 |
+| ADLBL | extracted | typ | ZT | DUT | 162.57 | 161.12 | -1.453 | 0.0091 (0.00002) | 0.0045 |
+| ADLBL | extracted | typ | ZT | DUT+neighbours | 490.91 | 487.02 | -3.884 | 0.0080 (0.00006) | 0.0040 |
+| ADLBL | schematic | slow | ZF | DUT | 110.09 | 108.66 | -1.435 | 0.0131 (0.00013) | 0.0065 |
+| ADLBL | schematic | slow | ZF | DUT+neighbours | 286.87 | 285.25 | -1.620 | 0.0057 (0.00006) | 0.0028 |
+| ADLBL | schematic | slow | ZT | DUT | 109.86 | 108.82 | -1.043 | 0.0095 (0.00013) | 0.0048 |
+| ADLBL | schematic | slow | ZT | DUT+neighbours | 286.48 | 285.61 | -0.874 | 0.0031 (0.00006) | 0.0015 |
+| ADLBL | schematic | typ | ZF | DUT | 138.07 | 136.45 | -1.625 | 0.0119 (0.00002) | 0.0059 |
+| ADLBL | schematic | typ | ZF | DUT+neighbours | 360.39 | 358.48 | -1.909 | 0.0054 (0.00006) | 0.0027 |
+| ADLBL | schematic | typ | ZT | DUT | 137.92 | 136.52 | -1.399 | 0.0102 (0.00002) | 0.0051 |
+| ADLBL | schematic | typ | ZT | DUT+neighbours | 360.00 | 358.84 | -1.162 | 0.0033 (0.00006) | 0.0016 |
 
 ![NED against mismatch](energy-compare.png)
 
 ## ADLBL handshake
 
-From build/adlbl_energy/adlbl-energy.json (abrail_adlbl_buf_1.pex.spice): every sweep point of the reactive chain (sender, DUT, receiver).
+From build/adlbl_energy/adlbl-energy.json (abrail_adlbl_buf_1.pex.spice): every sweep point of the reactive chain (sender, DUT, receiver), with its neighbours extracted and hand-written. The smallest timing margin is over every stage of the chain and every point.
 
-| corner | points | complete | deadlocks | cycles per point | function failures | rail-level failures | cycles disagreeing with the Verilog model |
-|---|---|---|---|---|---|---|---|
-| slow | 11 | 11 | 0 | 35..35 | 0 | 0 | 0 |
-| typ | 11 | 11 | 0 | 35..35 | 0 | 0 | 0 |
+| neighbours | corner | points | complete | deadlocks | cycles per point | function failures | rail-level failures | cycles disagreeing with the Verilog model | smallest timing margin ps |
+|---|---|---|---|---|---|---|---|---|---|
+| extracted | slow | 11 | 11 | 0 | 35..35 | 0 | 0 | 0 | 561 |
+| extracted | typ | 11 | 11 | 0 | 35..35 | 0 | 0 | 0 | 338 |
+| schematic | slow | 11 | 11 | 0 | 35..35 | 0 | 0 | 0 | 365 |
+| schematic | typ | 11 | 11 | 0 | 35..35 | 0 | 0 | 0 | 217 |
 
 ## ADLBL slice: sense-amplifier outputs and output rails, extracted
 
@@ -96,8 +117,8 @@ From build/views.json (details and the slice: adlbl-slice.md). Total capacitance
 
 | slice | engine | sT | sF | sT-sF aF (%) | ZT | ZF | ZT-ZF aF (%) |
 |---|---|---|---|---|---|---|---|
-| abrail_adlbl_buf_1 | kpex | 5.762 | 5.801 | -39.7 (0.68) | 3.178 | 3.266 | -88.1 (2.70) |
-| abrail_adlbl_buf_1 | magic | 9.522 | 9.623 | -100.8 (1.05) | 5.441 | 5.529 | -88.1 (1.59) |
+| abrail_adlbl_buf_1 | kpex | 6.670 | 6.947 | -277.5 (3.99) | 4.687 | 4.597 | +90.2 (1.92) |
+| abrail_adlbl_buf_1 | magic | 10.724 | 11.316 | -591.5 (5.23) | 7.584 | 7.466 | +117.7 (1.55) |
 
 ## Planted faults
 
@@ -120,23 +141,25 @@ Each damage is planted in a copy (`abrail.verification.damage.run_generic` and, 
 | two pins swapped | abrail_wddl_buf_1 | kit LVS | yes | pin labels AT and AF exchanged; LVS mismatch |
 | NWell edge off the spec | abrail_wddl_buf_1 | spec check | yes | NWell grown by 0.05 um in y; NWell edges: NWell drawn as ['(-0.24,1.7;-0.24,4.22;4.08,4.22;4.08,1.7)'], spec ['(-0.24,1.75;4.08,4.17)'] |
 | LEF pin moved off its layout shape | abrail_wddl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_wddl_buf_1.AT: LEF shape (1100,1795;1530,2005) is off the GDS Metal1 of net AT by 0.0903 um2 |
-| Metal1 space one grid step under M1.b | abrail_adlbl_buf_1 | kit DRC | yes | Metal1 grown by 0.005 um at (10.64,2.4;10.645,2.61): space 0.175 um; M1.b errors: 1 |
-| only contact of a node removed | abrail_adlbl_buf_1 | netgen LVS | yes | removed the only contact of the gate poly at (0.52,1.195;0.68,1.355); LVS mismatch |
+| Metal1 space one grid step under M1.b | abrail_adlbl_buf_1 | kit DRC | yes | Metal1 grown by 0.005 um at (24.33,1.17;24.335,1.38): space 0.175 um; M1.b errors: 1 |
+| only contact of a node removed | abrail_adlbl_buf_1 | netgen LVS | yes | removed the only contact of the gate poly at (0.64,2.425;0.8,2.585); LVS mismatch |
 | two pins swapped | abrail_adlbl_buf_1 | netgen LVS | yes | pin labels LReq and RAck exchanged; LVS mismatch |
-| NWell edge off the spec | abrail_adlbl_buf_1 | spec check | yes | NWell grown by 0.05 um in y; NWell edges: NWell drawn as ['(-0.24,1.7;-0.24,4.22;25.2,4.22;25.2,1.7)'], spec ['(-0.24,1.75;25.2,4.17)'] |
-| LEF pin moved off its layout shape | abrail_adlbl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_adlbl_buf_1.AT: LEF shape (1685,2810;1975,3020) is off the GDS Metal1 of net AT by 0.0609 um2 |
+| NWell edge off the spec | abrail_adlbl_buf_1 | spec check | yes | NWell grown by 0.05 um in y; NWell edges: NWell drawn as ['(-0.24,1.7;-0.24,4.22;27.6,4.22;27.6,1.7)'], spec ['(-0.24,1.75;27.6,4.17)'] |
+| LEF pin moved off its layout shape | abrail_adlbl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_adlbl_buf_1.AT: LEF shape (1265,760;1555,970) is off the GDS Metal1 of net AT by 0.0609 um2 |
 | Liberty delay halved | abrail_inv_1 | arc re-simulation | yes | A->Y cell_rise: Liberty 0.1289 ns vs simulated 0.2579 ns (-50%) |
 | Liberty delay halved | abrail_buf_1 | arc re-simulation | yes | A->X cell_rise: Liberty 0.1339 ns vs simulated 0.2693 ns (-50%) |
 | Liberty delay halved | abrail_wddl_buf_1 | arc re-simulation | yes | AT->ZT cell_rise: Liberty 0.1414 ns vs simulated 0.2845 ns (-50%) |
-| Liberty delay halved | abrail_adlbl_buf_1 | arc re-simulation | yes | LReq->ZT cell_fall at 11 fF: Liberty 0.1728 ns vs simulated 0.3456 ns (-50%) |
-| pass transistor's only contact removed | abrail_adlbl_buf_1 | netgen LVS | yes | MN_pass_C: removed 1 contact(s) of the gate poly at (12.48, 0.73): ['(12.4,1.605;12.56,1.765)']; LVS mismatch |
-| pass transistor's only contact removed | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_17'] leak to VSS; deadlock: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
+| Liberty delay halved | abrail_adlbl_buf_1 | arc re-simulation | yes | LReq->ZT cell_fall at 11 fF: Liberty 0.2441 ns vs simulated 0.4884 ns (-50%) |
+| pass transistor's only contact removed | abrail_adlbl_buf_1 | netgen LVS | yes | MN_pass_C: removed 1 contact(s) of the gate poly at (13.68, 0.73): ['(13.6,2.425;13.76,2.585)']; LVS mismatch |
+| pass transistor's only contact removed | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_19'] leak to VSS; deadlock: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
 | ZT and ZF outputs exchanged | abrail_adlbl_buf_1 | netgen LVS | yes | pin labels ZT and ZF exchanged; LVS mismatch |
 | ZT and ZF outputs exchanged | abrail_adlbl_buf_1 | extracted bench vs Verilog model | yes | 8 function failures, 16 disagreements with the model over 8 cycles |
-| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | netgen LVS | yes | MP_nor1_T: removed 1 contact(s) of the gate poly at (8.16, 3.05): ['(8.08,1.195;8.24,1.355)']; MP_nor2_F: removed 1 contact(s) of the gate poly at (16.26, 3.05): ['(16.18,2.015;16.34,2.175)']; MN_nor_T: removed 1 contact(s) of the gate poly at (7.62, 0.63): ['(7.54,1.195;7.7,1.355)']; LVS mismatch |
-| one completion-NOR input (ZF) cut | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_17', 'int_20', 'int_25'] leak to VDD; deadlock: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.533 ns |
-| cut NOR input ZF, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.049 ns |
-| cut NOR input ZF, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_nor_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the NOR becomes an inverter of the other rail and the chain keeps running with correct data; LVS of the layout sees the cut (the layout rows above) |
+| one completion input (ZF) cut, floating high | abrail_adlbl_buf_1 | netgen LVS | yes | MN_ds1_F: removed 1 contact(s) of the gate poly at (20.16, 0.63): ['(20.08,2.015;20.24,2.175)']; MN_ds2_T: removed 1 contact(s) of the gate poly at (6.66, 0.63): ['(6.58,1.605;6.74,1.765)']; MP_ds1_F: removed 1 contact(s) of the gate poly at (19.08, 3.05): ['(19,1.605;19.16,1.765)']; MP_ds2_T: removed 1 contact(s) of the gate poly at (8.82, 3.05): ['(8.74,1.195;8.9,1.355)']; LVS mismatch |
+| one completion input (ZF) cut, floating high | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_17', 'int_19', 'int_23', 'int_25'] leak to VDD; deadlock: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 1.742 ns |
+| one completion input (ZF) cut, floating low | abrail_adlbl_buf_1 | netgen LVS | yes | MN_ds1_F: removed 1 contact(s) of the gate poly at (20.16, 0.63): ['(20.08,2.015;20.24,2.175)']; MN_ds2_T: removed 1 contact(s) of the gate poly at (6.66, 0.63): ['(6.58,1.605;6.74,1.765)']; MP_ds1_F: removed 1 contact(s) of the gate poly at (19.08, 3.05): ['(19,1.605;19.16,1.765)']; MP_ds2_T: removed 1 contact(s) of the gate poly at (8.82, 3.05): ['(8.74,1.195;8.9,1.355)']; LVS mismatch |
+| one completion input (ZF) cut, floating low | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_17', 'int_19', 'int_23', 'int_25'] leak to VSS; deadlock: DEADLOCK in cycle 0: rreq_fall did not happen within 5.0 ns after 3.745 ns |
+| cut completion input ZF, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_completion_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: rreq_rise did not happen within 5.0 ns after 0.996 ns |
+| cut completion input ZF, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_completion_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: rreq_fall did not happen within 5.0 ns after 1.923 ns |
 | pass transistor gate cut, floats low (leak to VSS) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_low.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | deadlock detected: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
 | pass transistor gate cut, floats high (leak to VDD) | abrail_adlbl_buf_1 schematic (adlbl_pass_cut_high.cdl) | handshake bench: deadlock detector, function, Verilog model | no (not visible to this check, as expected) | 8 cycles, function failures 0, model disagreements 0; the pass transistor stays on, which still discharges the second rail; LVS of the layout sees the cut |
 | outputs ZT and ZF exchanged | abrail_adlbl_buf_1 schematic (adlbl_outputs_swapped.cdl) | handshake bench: deadlock detector, function, Verilog model | yes | 8 cycles, function failures 8, model disagreements 16 |

@@ -71,20 +71,20 @@ What costs the difference where it exceeds 5 %: abrail_inv_1 uses the kit's devi
 | sg13g2_buf_1 | X | 0.5317 | 0.2455 | 0.3632 | 0.1503 |
 | abrail_wddl_buf_1 | ZT | 0.7492 | 0.4524 | 0.473 | 0.2727 |
 | abrail_wddl_buf_1 | ZF | 0.7492 | 0.4524 | 0.473 | 0.2727 |
-| abrail_adlbl_buf_1 | ZT | 5.4412 | 4.8931 | 3.1782 | 2.6805 |
-| abrail_adlbl_buf_1 | ZF | 5.5293 | 4.8451 | 3.2663 | 2.6762 |
-| abrail_adlbl_buf_1 | LAck | 12.3803 | 10.0706 | 7.8938 | 5.7869 |
-| abrail_adlbl_buf_1 | RReq | 9.3 | 7.4245 | 6.056 | 4.421 |
+| abrail_adlbl_buf_1 | ZT | 7.5837 | 6.5544 | 4.6872 | 3.7574 |
+| abrail_adlbl_buf_1 | ZF | 7.466 | 6.4401 | 4.597 | 3.6793 |
+| abrail_adlbl_buf_1 | LAck | 15.8835 | 13.0997 | 9.9702 | 7.4751 |
+| abrail_adlbl_buf_1 | RReq | 10.5817 | 9.0449 | 6.7677 | 5.3789 |
 
 The study simulates the klayout-pex 2.5D netlists: Magic 8.3.629 double-counts same-layer sidewall coupling (toolchain note, trap 9), which shows above as Magic's larger totals on every output, ours and the kit's alike.
 
 ## Views and checks
 
 - Liberty regenerated from source equals lib/*.lib byte for byte: **True**.
-- Every timing arc of every cell re-simulated between grid points against its table's bilinear interpolation (limit 10 %): abrail_inv_1 A->Y/typ 2.0 % (ok), abrail_inv_1 A->Y/slow 1.03 % (ok), abrail_buf_1 A->X/typ 0.74 % (ok), abrail_buf_1 A->X/slow 0.6 % (ok), abrail_wddl_buf_1 AT->ZT/typ 0.74 % (ok), abrail_wddl_buf_1 AT->ZT/slow 0.54 % (ok), abrail_wddl_buf_1 AF->ZF/typ 0.74 % (ok), abrail_wddl_buf_1 AF->ZF/slow 0.54 % (ok), abrail_adlbl_buf_1 LReq->ZT (handshake, 11 fF)/typ 0.01 % (ok), abrail_adlbl_buf_1 LReq->ZT (handshake, 11 fF)/slow 0.06 % (ok).
+- Every timing arc of every cell re-simulated between grid points against its table's bilinear interpolation (limit 10 %): abrail_inv_1 A->Y/typ 2.0 % (ok), abrail_inv_1 A->Y/slow 1.03 % (ok), abrail_buf_1 A->X/typ 0.74 % (ok), abrail_buf_1 A->X/slow 0.6 % (ok), abrail_wddl_buf_1 AT->ZT/typ 0.74 % (ok), abrail_wddl_buf_1 AT->ZT/slow 0.54 % (ok), abrail_wddl_buf_1 AF->ZF/typ 0.74 % (ok), abrail_wddl_buf_1 AF->ZF/slow 0.54 % (ok), abrail_adlbl_buf_1 LReq->ZT (handshake, 11 fF)/typ 0.04 % (ok), abrail_adlbl_buf_1 LReq->ZT (handshake, 11 fF)/slow 0.03 % (ok).
 - LEF regenerated equals lef/abrail.lef: **True**; LEF vs GDS problems: 0; pins without a Via1 site: 0.
 - Extracted netlist vs Verilog model (Icarus), same vectors: abrail_inv_1/typ agree (5 vectors), abrail_inv_1/slow agree (5 vectors), abrail_buf_1/typ agree (5 vectors), abrail_buf_1/slow agree (5 vectors), abrail_wddl_buf_1/typ agree (17 vectors), abrail_wddl_buf_1/slow agree (17 vectors).
 
 ## Routed block (OpenROAD-flow-scripts, ihp-sg13g2)
 
-Instances of our cells in the final netlist: {'abrail_inv_1': 8, 'abrail_buf_1': 8, 'abrail_wddl_buf_1': 8, 'abrail_adlbl_buf_1': 8} (expected {'abrail_inv_1': 8, 'abrail_buf_1': 8, 'abrail_wddl_buf_1': 8, 'abrail_adlbl_buf_1': 8}); in the final GDS: {'abrail_inv_1': 8, 'abrail_buf_1': 8, 'abrail_wddl_buf_1': 8, 'abrail_adlbl_buf_1': 8}. OpenSTA read abrail_typ_1p20V_25C.lib, abrail_slow_1p08V_125C.lib; worst slack 3.9639 ns. Kit DRC (--no_density) on the merged final GDS: **0** errors. LVS (netgen) against the block's CDL with our hand-written CDL: **match**.
+Instances of our cells in the final netlist: {'abrail_inv_1': 8, 'abrail_buf_1': 8, 'abrail_wddl_buf_1': 8, 'abrail_adlbl_buf_1': 8} (expected {'abrail_inv_1': 8, 'abrail_buf_1': 8, 'abrail_wddl_buf_1': 8, 'abrail_adlbl_buf_1': 8}); in the final GDS: {'abrail_inv_1': 8, 'abrail_buf_1': 8, 'abrail_wddl_buf_1': 8, 'abrail_adlbl_buf_1': 8}. OpenSTA read abrail_typ_1p20V_25C.lib, abrail_slow_1p08V_125C.lib; worst slack 1.3286 ns. Kit DRC (--no_density) on the merged final GDS: **0** errors. LVS (netgen) against the block's CDL with our hand-written CDL: **match**.
