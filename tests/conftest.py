@@ -86,3 +86,20 @@ def pytest_terminal_summary(terminalreporter):
                                            sort_keys=True) + "\n")
     tr.write_sep("-", "rows not yet met (src/abrail/report/not_met.toml)")
     tr.write_line(not_met.text(not_met.standing(not_met.Evidence(_OUTCOMES, _FIGURES))))
+
+
+def extracted_names(circuit) -> dict[str, str]:
+    """Every internal net of `circuit` named as an extractor names it (int_N); pins keep their names."""
+    internal = sorted({n for d in circuit.devices for n in (d.drain, d.gate, d.source)} - set(circuit.pins))
+    return {n: f"int_{i}" for i, n in enumerate(internal)}
+
+
+def write_as_extracted(circuit, path: Path, rename: dict[str, str], extra=()) -> Path:
+    """`circuit` written as an extracted netlist: X-lines, nets renamed by `rename`, `extra` lines (capacitors,
+    stray devices) before .ENDS."""
+    lines = [f".SUBCKT {circuit.name} " + " ".join(circuit.pins)]
+    for i, d in enumerate(circuit.devices):
+        n = lambda x: rename.get(x, x)  # noqa: E731
+        lines.append(f"X{i} {n(d.drain)} {n(d.gate)} {n(d.source)} {d.bulk} {d.model} w={d.w_um}u l=0.13u")
+    path.write_text("\n".join(lines + list(extra) + [".ENDS"]) + "\n")
+    return path

@@ -15,7 +15,7 @@ from abrail.errors import NetlistError
 from abrail.netlists.circuit import load_cell
 from abrail.simulation import handshake as hs
 from abrail.technology import spec
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, extracted_names, write_as_extracted
 
 CELL = hs.CELL
 WORK = ROOT / "build" / "adlbl_bench_test"  # not under build/test, which other sessions wipe
@@ -387,18 +387,12 @@ def test_sense_nodes_of_an_extracted_netlist_are_found_beside_the_input_pins(tmp
     """An extractor names only pins: the bench finds sT and sF as the one non-pin net an NMOS joins to AT
     (AF); a netlist where two such nets sit beside AT is refused in one line naming them."""
     c = load_cell(CELL)
-    internal = sorted({n for d in c.devices for n in (d.drain, d.gate, d.source)} - set(c.pins))
-    name = {n: f"int_{i}" for i, n in enumerate(internal)}
-    lines = [f".SUBCKT {CELL} " + " ".join(c.pins)]
-    for i, d in enumerate(c.devices):
-        n = lambda x: name.get(x, x)  # noqa: E731
-        lines.append(f"X{i} {n(d.drain)} {n(d.gate)} {n(d.source)} {d.bulk} {d.model} w={d.w_um}u l=0.13u")
-    path = tmp_path / "x.spice"
-    path.write_text("\n".join(lines + [".ENDS"]) + "\n")
+    name = extracted_names(c)
+    path = write_as_extracted(c, tmp_path / "x.spice", name)
     text = hs.to_ngspice(path.read_text(), CELL, "dut_adlbl")
     named = hs.name_sense_nodes(text, path)
     assert named.split() == text.replace(name["sT"] + " ", "sT ").replace(name["sF"] + " ", "sF ").split()
-    path.write_text("\n".join(lines + ["Xextra stray LAck AT VSS sg13_lv_nmos w=0.3u l=0.13u", ".ENDS"]) + "\n")
+    write_as_extracted(c, path, name, ["Xextra stray LAck AT VSS sg13_lv_nmos w=0.3u l=0.13u"])
     with pytest.raises(NetlistError, match=r"sT is not one net beside AT .*stray"):
         hs.name_sense_nodes(hs.to_ngspice(path.read_text(), CELL, "dut_adlbl"), path)
 

@@ -6,7 +6,7 @@ import pytest
 from abrail.errors import NetlistError
 from abrail.extraction import netcaps
 from abrail.netlists.circuit import load_cell
-from conftest import CASES
+from conftest import CASES, extracted_names, write_as_extracted
 
 BUF = CASES / "netcaps_buf.spice"
 
@@ -19,13 +19,7 @@ def test_internal_net_found_and_its_capacitance_summed():
 def test_mirror_twins_are_told_apart_by_their_pins(tmp_path):
     """WDDL's nT and nF have the same devices; only the pins they reach (AT, ZT / AF, ZF) separate them."""
     c = load_cell("abrail_wddl_buf_1")
-    lines = [".SUBCKT abrail_wddl_buf_1 " + " ".join(c.pins)]
-    internal = {"nT": "$7", "nF": "$9"}
-    for i, d in enumerate(c.devices):
-        n = lambda x: internal.get(x, x)  # noqa: E731
-        lines.append(f"X{i} {n(d.drain)} {n(d.gate)} {n(d.source)} {d.bulk} {d.model} w={d.w_um}u l=0.13u")
-    lines += ["C1 $7 VSS 1f", "C2 $9 VSS 2f", ".ENDS"]
-    (tmp_path / "w.spice").write_text("\n".join(lines) + "\n")
+    write_as_extracted(c, tmp_path / "w.spice", {"nT": "$7", "nF": "$9"}, ["C1 $7 VSS 1f", "C2 $9 VSS 2f"])
     assert netcaps.net_caps_fF(c, tmp_path / "w.spice", ["nT", "nF"]) == pytest.approx({"nT": 1.0, "nF": 2.0})
 
 
@@ -47,15 +41,8 @@ def test_other_pins_or_no_subcircuit_are_errors(tmp_path):
 def _extracted_adlbl(tmp_path, caps: list[str]):
     """The ADLBL schematic written as an extractor would (internal nets renamed int_N), with `caps`."""
     c = load_cell("abrail_adlbl_buf_1")
-    internal = sorted({n for d in c.devices for n in (d.drain, d.gate, d.source)} - set(c.pins))
-    name = {n: f"int_{i}" for i, n in enumerate(internal)}
-    lines = [".SUBCKT abrail_adlbl_buf_1 " + " ".join(c.pins)]
-    for i, d in enumerate(c.devices):
-        n = lambda x: name.get(x, x)  # noqa: E731
-        lines.append(f"X{i} {n(d.drain)} {n(d.gate)} {n(d.source)} {d.bulk} {d.model} w={d.w_um}u l=0.13u")
-    lines += [cap.format(**name) for cap in caps] + [".ENDS"]
-    path = tmp_path / "x.spice"
-    path.write_text("\n".join(lines) + "\n")
+    name = extracted_names(c)
+    path = write_as_extracted(c, tmp_path / "x.spice", name, [cap.format(**name) for cap in caps])
     return c, path, name
 
 

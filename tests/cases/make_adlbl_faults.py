@@ -5,16 +5,14 @@ checks that each case differs from the schematic only by its stated change."""
 
 from __future__ import annotations
 
-import re
 from pathlib import Path
+
+from abrail.verification.adlbl_faults import COMPLETION_ZF_GATES  # every completion gate that ZF drives
 
 HERE = Path(__file__).resolve().parent
 SCHEMATIC = HERE.parents[1] / "src" / "abrail" / "netlists" / "cells" / "abrail_adlbl_buf_1.cdl"
 
-# the completion's ZF input: every completion gate that ZF drives
-COMPLETION_ZF_GATES = ("MN_ds1_F", "MN_ds2_T", "MP_ds1_F", "MP_ds2_T")
 LEAK = {"high": "VDD", "low": "VSS"}
-LEVEL = {"high": "high", "low": "low"}
 
 
 def _body() -> list[str]:
@@ -46,13 +44,13 @@ def cases() -> dict[str, str]:
             "* Planted fault, written for the ADLBL bench test: abrail_adlbl_buf_1 with the completion's ZF input\n"
             f"* cut. The four gates that ZF drives in the completion ({', '.join(COMPLETION_ZF_GATES)}) go to a new\n"
             f"* net ZFcut, which floats: 0.2 fF to VSS and a 1 GOhm leak to {LEAK[level]}, so the simulator's operating\n"
-            f"* point (and the slow leak) leaves the cut gates {LEVEL[level]}.\n",
+            f"* point (and the slow leak) leaves the cut gates {level}.\n",
             _float(_gate_to(body, COMPLETION_ZF_GATES, "ZFcut"), "ZFcut", level))
         out[f"adlbl_pass_cut_{level}"] = (
             "* Planted fault, written for the ADLBL bench test: abrail_adlbl_buf_1 with the pass transistor's gate\n"
             "* contact gone. MN_pass_C's gate goes to a new net LAckcut, which floats: 0.2 fF to VSS and a 1 GOhm\n"
             f"* leak to {LEAK[level]}, so the simulator's operating point (and the slow leak) leaves the cut gate "
-            f"{LEVEL[level]}.\n",
+            f"{level}.\n",
             _float(_gate_to(body, ("MN_pass_C",), "LAckcut"), "LAckcut", level))
     swapped = []
     for ln in body:

@@ -98,15 +98,24 @@ def _colours(pins: list[str], devices: list, rounds: int = 50) -> dict[str, int]
     return col
 
 
-def match_nets(schematic: Circuit, ex: Extracted, nets: list[str]) -> dict[str, str]:
-    """schematic net -> extracted net name, for each of `nets`."""
+def _by_colour(col: dict[str, int]) -> dict[int, list[str]]:
+    out: dict[int, list[str]] = {}
+    for n, c in col.items():
+        out.setdefault(c, []).append(n)
+    return out
+
+
+def _coloured(schematic: Circuit, ex: Extracted) -> tuple[dict[str, int], dict[str, int]]:
+    """The colours of the schematic's nets and of the extracted nets (their pins must be the same)."""
     if sorted(schematic.pins) != sorted(ex.pins):
         raise NetlistError(f"pins differ: schematic {schematic.pins}, extracted {ex.pins}")
-    sch = _colours(schematic.pins, schematic.devices)
-    ext = _colours(ex.pins, ex.devices)
-    by_colour: dict[int, list[str]] = {}
-    for n, c in ext.items():
-        by_colour.setdefault(c, []).append(n)
+    return _colours(schematic.pins, schematic.devices), _colours(ex.pins, ex.devices)
+
+
+def match_nets(schematic: Circuit, ex: Extracted, nets: list[str]) -> dict[str, str]:
+    """schematic net -> extracted net name, for each of `nets`."""
+    sch, ext = _coloured(schematic, ex)
+    by_colour = _by_colour(ext)
     out = {}
     for net in nets:
         if net not in sch:
@@ -136,16 +145,8 @@ def extracted_mirror(schematic: Circuit, ex: Extracted, sch_mirror: dict[str, st
     a colour held by two extracted nets is a T/F pair that only the halves' own position tells apart (the
     C-element's halves meet only at pins): then the schematic's class must be that pair and its mirror, and
     each extracted net's image is the other one. Any other ambiguity is an error naming the net."""
-    if sorted(schematic.pins) != sorted(ex.pins):
-        raise NetlistError(f"pins differ: schematic {schematic.pins}, extracted {ex.pins}")
-    sch = _colours(schematic.pins, schematic.devices)
-    ext = _colours(ex.pins, ex.devices)
-    sch_by: dict[int, list[str]] = {}
-    ext_by: dict[int, list[str]] = {}
-    for n, c in sch.items():
-        sch_by.setdefault(c, []).append(n)
-    for n, c in ext.items():
-        ext_by.setdefault(c, []).append(n)
+    sch, ext = _coloured(schematic, ex)
+    sch_by, ext_by = _by_colour(sch), _by_colour(ext)
     out: dict[str, str] = {}
     for e, c in ext.items():
         names, peers = sorted(sch_by.get(c, [])), sorted(ext_by[c])
@@ -183,6 +184,7 @@ def mirror_averaged(schematic: Circuit, path: Path, out: Path) -> Path:
                 raise NetlistError(f"{path}: capacitor on net {n}, which is no schematic net")
         key = frozenset((a, b))
         total[key] = total.get(key, 0.0) + c
+
     def image(k: frozenset) -> frozenset:
         return frozenset(mirror.get(n, n) for n in k)
 
