@@ -12,6 +12,8 @@ from abrail.technology import spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).with_name("cases")
+# cases for the checks written outside the project (../shared/cases beside the checkout, as CI has it)
+SHARED_CASES = ROOT.parent / "shared" / "cases"
 BUILD = ROOT / "build" / "test"
 CELLS = spec.cell_names()
 STATIC = spec.static_cells()  # cells with a combinational function (NLDM Liberty, Verilog check)
@@ -40,6 +42,14 @@ def build_dir() -> Path:
 def built(build_dir) -> dict:
     """name -> CellLayout, with <name>.gds in build_dir/cells."""
     return {name: build_cell(name, build_dir / "cells") for name in CELLS}
+
+
+def shared_case(name: str) -> Path:
+    """The folder of one shared case (../shared/cases/<name>); a missing folder fails the test that needs it."""
+    path = SHARED_CASES / name
+    if not (path / "README.md").is_file():
+        pytest.fail(f"abrail: shared case {name} not found at {path} (../shared must sit beside the checkout)")
+    return path
 
 
 _FILE_SECONDS: dict[str, float] = {}
