@@ -109,3 +109,31 @@ def test_other_views_disagreeing_are_one_line_each(cell, tmp_path):
     bad_lef = tmp_path / "abrail.lef"
     bad_lef.write_text(text[:pin_at] + text[pin_at:].replace("DIRECTION INPUT", "DIRECTION OUTPUT", 1))
     assert ports.check_ports(cell, lef=bad_lef) == [f"{cell}: port {inp} is O in the LEF abrail.lef, the spec says I"]
+
+
+@pytest.mark.parametrize("cell", spec.cell_names())
+def test_ports_in_another_order_are_one_line(cell, tmp_path):
+    """The schematic's .SUBCKT line and the Verilog model's header are positional: the first two signal
+    ports exchanged in either is one line naming the view and both orders; the Liberty and LEF, which
+    name their pins, are not judged by order."""
+    import re
+
+    from abrail.verification.ports import MODEL_DIR
+
+    order = list(spec.pins(cell))
+    a, b = order[0], order[1]
+    swapped = [b, a] + order[2:]
+    sub = lambda t: re.search(rf"^\.SUBCKT {cell} .*$", t, re.M).group(0)  # noqa: E731
+    bad = _edited(tmp_path, cell, lambda t: t.replace(sub(t), f".SUBCKT {cell} " + " ".join(swapped)))
+    assert ports.check_ports(cell, schematic=bad) == [
+        f"{cell}: ports of the schematic {cell}.cdl .SUBCKT line in the order {' '.join(swapped)}, "
+        f"the spec's order is {' '.join(order)}"]
+    signal = [p for p in order if p not in ("VDD", "VSS")]
+    text = (MODEL_DIR / f"{cell}.v").read_text()
+    head = re.search(rf"module {cell} \(([^)]*)\);", text)
+    assert [p.strip() for p in head.group(1).split(",")] == signal
+    model = tmp_path / f"{cell}.v"
+    model.write_text(text.replace(head.group(0), f"module {cell} ({', '.join([b, a] + signal[2:])});"))
+    assert ports.check_ports(cell, model=model) == [
+        f"{cell}: ports of the Verilog model {cell}.v in the order {' '.join([b, a] + signal[2:])}, "
+        f"the spec's order is {' '.join(signal)}"]

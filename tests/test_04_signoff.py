@@ -9,9 +9,9 @@ import pytest
 from abrail.netlists.circuit import CELL_DIR
 from abrail.verification.abutment import build_array
 from abrail.technology import spec
-from abrail.verification.kitrun import run_cell_lvs, run_drc, run_lvs, run_lvs_netgen
+from abrail.verification.kitrun import netgen_mos_tolerance, run_cell_lvs, run_drc, run_lvs, run_lvs_netgen
 from abrail.verification.xor import xor_against_kit
-from conftest import CELLS
+from conftest import CELLS, shared_case
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -35,6 +35,89 @@ def test_no_kit_cell_is_equal(cell, built, build_dir):
     assert v.compared > 50
     assert v.max_fraction == spec.copy_check()["max_xor_fraction"]
     assert v.unique and v.margin > 0, v.line()
+
+
+# --- the LVS step's own edges: the port order, and W and L just past and just inside the engine's tolerance ---
+
+def _subckt_line(text: str, cell: str) -> str:
+    return re.search(rf"^\.SUBCKT {cell} .*$", text, re.M).group(0)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_fails_on_any_two_ports_exchanged(cell, built, build_dir, tmp_path):
+    """Both engines pair pins by name, so a schematic whose .SUBCKT line has two ports exchanged matches the
+    layout in either; the LVS step compares the line with the cell's one order (the spec's pins) and fails
+    on every pair exchanged, naming both orders."""
+    text = (CELL_DIR / f"{cell}.cdl").read_text()
+    line = _subckt_line(text, cell)
+    order = line.split()[2:]
+    assert order == list(spec.pins(cell))
+    gds = build_dir / "cells" / f"{cell}.gds"
+    missed = []
+    for i in range(len(order)):
+        for j in range(i + 1, len(order)):
+            swapped = list(order)
+            swapped[i], swapped[j] = swapped[j], swapped[i]
+            bad = tmp_path / f"{order[i]}_{order[j]}.cdl"
+            bad.write_text(text.replace(line, f".SUBCKT {cell} " + " ".join(swapped)))
+            r = run_cell_lvs(gds, bad, cell, tmp_path / f"lvs_{order[i]}_{order[j]}")
+            if r.match or " ".join(swapped) not in r.detail or " ".join(order) not in r.detail:
+                missed.append(f"{order[i]}<->{order[j]}: {r.detail}")
+    assert not missed, missed
+
+
+def _device_edit(text: str, prop: str, factor: float = 1.0, step_um: float = 0.0) -> tuple[str, str, float, float]:
+    """`text` with the first device's W or L (prop "w" / "l") scaled by `factor` and moved by `step_um`;
+    the device line's name, the old and the new value (um)."""
+    line = next(ln for ln in text.splitlines() if ln[:1] == "M")
+    old = float(re.search(rf"\b{prop}=([0-9.]+)u", line).group(1))
+    new = round(old * factor + step_um, 7)
+    return text.replace(line, re.sub(rf"\b{prop}=[0-9.]+u", f"{prop}={new:.7g}u", line)), line.split()[0], old, new
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_fails_just_past_the_engines_tolerance(cell, built, build_dir, tmp_path):
+    """One device's W or L changed in a copy of the schematic, on each side. The kit's KLayout deck sets no
+    MOS tolerance (its compare is exact): one grid step (5 nm) up or down fails. The kit's netgen setup
+    states a relative tolerance per property (read from the file): 1.2 times it past the drawn value fails,
+    0.8 times it inside matches."""
+    text = (CELL_DIR / f"{cell}.cdl").read_text()
+    gds = build_dir / "cells" / f"{cell}.gds"
+    model = next(ln for ln in text.splitlines() if ln[:1] == "M").split()[5]
+    wrong = []
+    for prop in ("w", "l"):
+        if spec.lvs_engine(cell) == "netgen":
+            tol = netgen_mos_tolerance(model)[prop]
+            cases = [(1 + 1.2 * tol, 0.0, False), (1 - 1.2 * tol, 0.0, False),
+                     (1 + 0.8 * tol, 0.0, True), (1 - 0.8 * tol, 0.0, True)]
+        else:
+            cases = [(1.0, 0.005, False), (1.0, -0.005, False)]
+        for k, (factor, step, expect) in enumerate(cases):
+            bad_text, dev, old, new = _device_edit(text, prop, factor, step)
+            bad = tmp_path / f"{prop}{k}.cdl"
+            bad.write_text(bad_text)
+            r = run_cell_lvs(gds, bad, cell, tmp_path / f"lvs_{prop}{k}")
+            if r.match != expect:
+                wrong.append(f"{dev} {prop} {old:g} -> {new:g} um: match={r.match}, expected {expect}: {r.detail}")
+    assert not wrong, wrong
+
+
+def test_lvs_cases_of_ports_and_tolerance_give_their_stated_verdicts(built, build_dir):
+    """Every schematic of the shared case c-lvs-ports-and-tolerance (its README's table: file, cell, change,
+    expected) through the project's LVS entry against the cell built from source; one line per verdict
+    that differs from the table's."""
+    case = shared_case("c-lvs-ports-and-tolerance")
+    rows = [[c.strip().strip("`") for c in ln.strip().strip("|").split("|")]
+            for ln in (case / "README.md").read_text().splitlines() if re.match(r"^\|\s*\S+\.cdl\s*\|", ln)]
+    assert len(rows) >= 8, f"{case}/README.md: its table lists {len(rows)} schematics"
+    wrong = []
+    for file, cell, _change, expected in rows:
+        assert expected in ("match", "mismatch"), f"{file}: expected verdict {expected!r}"
+        assert cell in CELLS, f"{file}: {cell} is not a cell of the spec"
+        r = run_cell_lvs(build_dir / "cells" / f"{cell}.gds", case / file, cell, build_dir / "lvs_case" / file)
+        if r.match != (expected == "match"):
+            wrong.append(f"{file} ({cell}): {'match' if r.match else 'mismatch'}, the case states {expected}: {r.detail}")
+    assert not wrong, wrong
 
 
 def test_abutment_array_drc_clean(built, build_dir):

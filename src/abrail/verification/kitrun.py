@@ -135,6 +135,18 @@ def run_lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResu
     return LvsResult(ok, f"{topcell}: netgen: " + ("; ".join(lines[-3:]) or "no verdict"), report)
 
 
+def netgen_mos_tolerance(model: str) -> dict[str, float]:
+    """The relative tolerances the kit's netgen setup gives a MOS model's properties ({"w": 0.01, "l": 0.01}),
+    read from the setup file: the block of `set devices {}` whose `lappend devices` names the model."""
+    text = kit.netgen_setup().read_text()
+    for block in text.split("set devices {}")[1:]:
+        if model in re.findall(r"lappend devices (\S+)", block):
+            m = re.search(r'property "-circuit1 \$dev" tolerance((?:\s*\{\w+ [0-9.]+\})+)', block)
+            if m:
+                return {k: float(v) for k, v in re.findall(r"\{(\w+) ([0-9.]+)\}", m.group(1))}
+    raise ToolError(f"{kit.netgen_setup()}: no tolerance stated for {model}")
+
+
 def _cdl_as_subcircuits(text: str) -> str:
     """CDL device lines M<name> ... <model> ... as X<name> ... for netgen (trap 4 of the toolchain notes)."""
     out = []
@@ -145,10 +157,28 @@ def _cdl_as_subcircuits(text: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def schematic_port_order(cdl: Path, topcell: str) -> list[str]:
+    """The ports of `.SUBCKT <topcell>` in the schematic, in their order (continuation lines joined)."""
+    from abrail.verification.ports import schematic_ports
+
+    return list(schematic_ports(topcell, cdl)[0])
+
+
 def run_cell_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, cell: str | None = None) -> LvsResult:
-    """The LVS the spec names for the cell (the kit's KLayout deck unless it states netgen and why)."""
+    """The LVS the spec names for the cell (the kit's KLayout deck unless it states netgen and why), after
+    the one comparison neither engine makes: both pair the layout's pins with the schematic's by name, so
+    the order of the `.SUBCKT` line is never compared. A cell's port list is ordered (an instance line, a
+    SPICE bench or a netlister connects by position), so a schematic whose ports stand in another order
+    than the cell's one order (the spec's `pins`) is another cell: a mismatch, named, without running an
+    engine."""
     from abrail.technology import spec
 
-    if spec.lvs_engine(cell or topcell) == "netgen":
+    name = cell or topcell
+    want = list(spec.pins(name))
+    got = schematic_port_order(cdl, topcell)
+    if got != want:
+        return LvsResult(False, f"{topcell}: the schematic's .SUBCKT line lists the ports {' '.join(got)}; "
+                                f"the cell's order is {' '.join(want)} (slice_spec.toml pins)")
+    if spec.lvs_engine(name) == "netgen":
         return run_lvs_netgen(gds, cdl, topcell, run_dir)
     return run_lvs(gds, cdl, topcell, run_dir)

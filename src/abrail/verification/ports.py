@@ -9,6 +9,9 @@ Directions are written as the schematic's PININFO writes them: I (input), O (out
 (VDD, VSS) are in the spec, the schematic and the LEF; the Verilog model and the Liberty cell leave them out.
 An output that the Verilog model must declare inout (a precharged rail whose wired value the model reads)
 is named in the spec with the reason (`verilog_inout`, `verilog_inout_why`).
+The order of the ports counts where a view is positional: the schematic's `.SUBCKT` line and the Verilog
+model's module header (an instance line, a SPICE bench or a netlister connects by position) list them in the
+spec's order, supplies last where the view has them.
 Each disagreement is one line naming the cell, the port and the place.
 """
 
@@ -81,9 +84,8 @@ def verilog_ports(cell: str, path: Path | None = None) -> dict[str, str]:
         for n in decl.replace("wire", " ").replace("reg", " ").split(","):
             if n.strip():
                 out[n.strip()] = _VERILOG_DIR[d]
-    for n in names:
-        out.setdefault(n, "?")
-    return out
+    # header order first (a positional instance connects by it), then any port declared only in the body
+    return {**{n: out.get(n, "?") for n in names}, **out}
 
 
 def liberty_ports(cell: str, path: Path) -> dict[str, str] | None:
@@ -117,6 +119,14 @@ def _compare(cell: str, where: str, want: dict[str, str], got: dict[str, str | N
     return out
 
 
+def _order(cell: str, where: str, want: list[str], got: list[str]) -> list[str]:
+    """One line when `got` holds the same ports as `want` in another order (a positional view: an instance
+    line or a netlister connects by position, so another order is another cell)."""
+    if sorted(got) == sorted(want) and got != want:
+        return [f"{cell}: ports of {where} in the order {' '.join(got)}, the spec's order is {' '.join(want)}"]
+    return []
+
+
 def check_ports(cell: str, schematic: Path | None = None, model: Path | None = None,
                 libs: list[Path] | None = None, lef: Path | None = LEF_PATH) -> list[str]:
     """Every disagreement between the spec's ports of `cell` and the schematic, Verilog model, Liberty
@@ -126,10 +136,13 @@ def check_ports(cell: str, schematic: Path | None = None, model: Path | None = N
     sub, info = schematic_ports(cell, schematic)
     where = f"the schematic {(schematic or CELL_DIR / f'{cell}.cdl').name}"
     problems = _compare(cell, f"{where} .SUBCKT line", want, dict(sub))
+    problems += _order(cell, f"{where} .SUBCKT line", list(want), list(sub))
     problems += _compare(cell, f"{where} *.PININFO", want, info)
     in_model = {p: ("B" if p in spec.verilog_inout(cell) else d) for p, d in signal.items()}
-    problems += _compare(cell, f"the Verilog model {(model or MODEL_DIR / f'{cell}.v').name}", in_model,
-                         verilog_ports(cell, model))
+    got_model = verilog_ports(cell, model)
+    model_where = f"the Verilog model {(model or MODEL_DIR / f'{cell}.v').name}"
+    problems += _compare(cell, model_where, in_model, got_model)
+    problems += _order(cell, model_where, list(in_model), list(got_model))
     for lib in (sorted(LIB_DIR.glob("*.lib")) if libs is None else libs):
         got = liberty_ports(cell, lib)
         problems += ([f"{cell}: no cell in the Liberty file {lib.name}"] if got is None
