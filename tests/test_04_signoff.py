@@ -9,7 +9,8 @@ import pytest
 from abrail.netlists.circuit import CELL_DIR
 from abrail.verification.abutment import build_array
 from abrail.technology import spec
-from abrail.verification.kitrun import netgen_mos_tolerance, run_cell_lvs, run_drc, run_lvs, run_lvs_netgen
+from abrail.verification.kitrun import (netgen_mos_tolerance, repeat_problem, repeated_lvs, run_cell_lvs, run_drc,
+                                        run_lvs_netgen)
 from abrail.verification.xor import xor_against_kit
 from conftest import CELLS, shared_case
 
@@ -148,44 +149,36 @@ def test_netgen_lvs_fails_on_a_wrong_schematic(cell, built, build_dir, tmp_path)
     assert not r.match, r.detail
 
 
-@pytest.mark.parametrize("cell", NETGEN_CELLS)
-def test_kit_klayout_lvs_pairs_the_completion_stacks_by_guess(cell, built, build_dir, tmp_path):
-    """Why the spec names netgen for the cell (its lvs_why): the kit's KLayout compare reports the layout as
-    not matching, the only mismatched devices being the completion's four series PMOS (its internal nodes
-    dp_T and dp_F were paired from an ambiguous group, the wrong way round); with those two nets named by
-    labels on a copy, the same deck matches, so the layout is right and the compare's guess is wrong. If
-    KLayout learns to pair them, this test fails and the cell can go back to the kit's deck."""
-    import klayout.db as kdb
-
-    gds = build_dir / "cells" / f"{cell}.gds"
-    r = run_lvs(gds, CELL_DIR / f"{cell}.cdl", cell, tmp_path / "kl")
-    assert not r.match
-    lvs = kdb.LayoutVsSchematic()
-    lvs.read(str(r.lvsdb))
-    xref = lvs.xref()
-    (cp,) = list(xref.each_circuit_pair())
-    bad = sorted(dp.second().expanded_name() for dp in xref.each_device_pair(cp)
-                 if str(dp.status()).split(".")[-1] != "Match")
-    assert bad == ["P_DS1_F", "P_DS1_T", "P_DS2_F", "P_DS2_T"], bad
-    named = label_nets(gds, cell, built[cell], ("dp_T", "dp_F"), tmp_path / "named.gds")
-    assert run_lvs(named, CELL_DIR / f"{cell}.cdl", cell, tmp_path / "kl_named").match
+REPEATS = 12  # runs started together, as the shared case c-lvs-repeatable states
 
 
-def label_nets(gds, cell, cl, nets, out):
-    """A copy of the layout with a Metal1 text label on one diffusion contact of each named net."""
-    import klayout.db as kdb
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_verdict_is_the_same_in_runs_started_together(cell, built, build_dir, tmp_path):
+    """A gate's verdict depends on its inputs only: the cell's LVS, with the engine its spec names, on the
+    same GDS and schematic, twelve runs started together (each in its own folder), gives twelve matches. The
+    kit's KLayout compare on the ADLBL fails this (its verdict changes from run to run: the spec's lvs_why),
+    which is why that cell's gate is netgen."""
+    runs = repeated_lvs(build_dir / "cells" / f"{cell}.gds", CELL_DIR / f"{cell}.cdl", cell, tmp_path, REPEATS)
+    assert len(runs) == REPEATS
+    assert not repeat_problem(cell, runs), f"{spec.lvs_engine(cell)}: {repeat_problem(cell, runs)}"
 
-    from abrail.technology.tech import TECH
 
-    ly = kdb.Layout()
-    ly.read(str(gds))
-    top = ly.cell(cell)
-    li = ly.layer(*TECH.L["Metal1.text"])
-    for net in nets:
-        t = next(t for t in cl.geometry.diff_terms if t.net == net)
-        top.shapes(li).insert(kdb.DText(net, kdb.DTrans(cl.geometry.x(t.col), t.contacts[0])))
-    ly.write(str(out))
-    return out
+def test_repeat_check_fails_when_one_run_differs(tmp_path):
+    """The repeat check on made-up runs: eleven matches and one mismatch fail, as do twelve mismatches and no
+    run at all; twelve matches pass."""
+    from abrail.verification.kitrun import LvsResult
+
+    def fake(verdicts):
+        it = iter(verdicts)
+        return lambda gds, cdl, cell, run_dir: LvsResult(next(it), "made-up")
+
+    one_off = [True] * 11 + [False]
+    runs = repeated_lvs(tmp_path / "x.gds", tmp_path / "x.cdl", "c", tmp_path, REPEATS, lvs=fake(one_off))
+    assert sorted(r.match for r in runs) == sorted(one_off)
+    assert repeat_problem("c", runs).startswith("c: 11 of 12 LVS runs on the same inputs match")
+    assert repeat_problem("c", [LvsResult(False, "x")] * REPEATS)
+    assert repeat_problem("c", [])
+    assert repeat_problem("c", [LvsResult(True, "x")] * REPEATS) == ""
 
 
 @pytest.mark.parametrize("cell", NETGEN_CELLS)

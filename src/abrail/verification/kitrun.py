@@ -182,3 +182,23 @@ def run_cell_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path, cell: str | 
     if spec.lvs_engine(name) == "netgen":
         return run_lvs_netgen(gds, cdl, topcell, run_dir)
     return run_lvs(gds, cdl, topcell, run_dir)
+
+
+def repeated_lvs(gds: Path, cdl: Path, cell: str, run_dir: Path, times: int, lvs=None) -> list[LvsResult]:
+    """`times` runs of the cell's LVS (`lvs`, default run_cell_lvs) on the same inputs, started together,
+    each in its own folder run_dir/run<i>."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    lvs = lvs or run_cell_lvs
+    with ThreadPoolExecutor(max_workers=times) as ex:
+        return list(ex.map(lambda i: lvs(gds, cdl, cell, run_dir / f"run{i}"), range(times)))
+
+
+def repeat_problem(cell: str, runs: list[LvsResult]) -> str:
+    """"" when every run matched; else one line with the count and each distinct detail (a verdict that
+    differs between runs on the same inputs cannot gate)."""
+    n = sum(r.match for r in runs)
+    if runs and n == len(runs):
+        return ""
+    return f"{cell}: {n} of {len(runs)} LVS runs on the same inputs match; " + "; ".join(sorted({r.detail for r in runs}))
+

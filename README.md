@@ -12,7 +12,7 @@ Full-custom standard cells for the IHP SG13G2 open process, built to compare dua
   under a floorplan stated in the spec, routed on Metal1 and Metal2 by the spine router on eight Metal2
   levels kept clear of the band about the rails where a block's power grid lands its strap vias, with a
   landing for the flow router's own Via2 kept on every pin's Metal2; signed off (kit DRC alone and in the
-  abutment array, LVS with Magic and netgen, XOR, spec check), extracted, its handshake and energy bench
+  abutment array, LVS with Magic and netgen, whose verdict repeats where the kit's KLayout compare's does not on this cell, XOR, spec check), extracted, its handshake and energy bench
   run on a chain of extracted cells, a Liberty cell from that bench and a LEF macro;
 - planted faults on every drawn cell (spacing, contact, swapped pins, spec edge, LEF pin, Liberty delay),
   and the ADLBL's own three (pass-transistor contact, ZT/ZF exchanged, completion input cut, floating high and low) planted in its layout,

@@ -7,7 +7,7 @@ Made by `make all` (build/results.json, build/views.json).
 - 57 sites (27.36 um) x 3.78 um, 49 gate slots, 13 diffusion breaks; placed by cpsat under the floorplan of slice_spec.toml, routed by the spine router (placement/spine_router.py) on Metal1 and Metal2, 71 Via1, 510.26 um of wire; 1 placement(s) tried.
 - Width claim: the narrowest width whose placement routes, from the floorplanned placement minimum up; the placement model's minimum is proved by z3, each narrower width's placement by the router (reports/placement.md, z3 details). Narrower widths, from the route hint's record (abrail_adlbl_buf_1.route.json): none tried.
 - Sign-off: kit DRC 0 errors; LVS (netgen) match (abrail_adlbl_buf_1: netgen: Netlists match with 10 symmetries.; Final result: Circuits match uniquely.); XOR against the kit: unique; spec check pass; abutment array DRC 0.
-- Why netgen: the kit's KLayout compare cannot tell the completion's two series PMOS stacks apart: with the input order swapped (the mirror image of one stack is the other) their internal nodes dp_T and dp_F have the same neighbours, and KLayout pairs them by guess (on this layout the wrong way) and then reports the four PMOS as mismatched; with the two nets labelled the same deck matches. Magic with netgen (the kit's setup) pairs them by the devices and matches uniquely.
+- Why netgen: the kit's KLayout compare gives no repeatable verdict on this cell: on the GDS built from source and the committed schematic (kit run_lvs.py, deep mode, 2026-12-18) it matched in 4 of 12 runs started together on two cores and in 1 of 6 runs one after another; the runs that do not match pair the completion's internal nodes dp_T and dp_F, which have the same neighbours (the two series PMOS stacks are mirror images with the input order swapped), with other layout nets and report the four PMOS of those stacks as mismatched. A verdict that changes between runs cannot gate. Magic with netgen (the kit's setup) gave a unique match in 12 of 12 runs started together, and CI repeats it so on every landing.
 
 ## Extracted capacitance of the sense-amplifier outputs and output rails
 
