@@ -92,6 +92,7 @@ def cell_checks(cell: str) -> list[str]:
     names = [f"test_04_signoff.py::test_kit_drc_clean[{cell}]",
              "test_04_signoff.py::test_abutment_array_drc_clean",
              f"test_04_signoff.py::test_kit_lvs_matches_hand_written_schematic[{cell}]",
+             f"test_04_signoff.py::test_lvs_verdict_is_the_same_in_runs_started_together[{cell}]",
              f"test_04_signoff.py::test_lvs_fails_on_any_two_ports_exchanged[{cell}]",
              f"test_04_signoff.py::test_lvs_fails_just_past_the_engines_tolerance[{cell}]",
              "test_04_signoff.py::test_lvs_cases_of_ports_and_tolerance_give_their_stated_verdicts",
