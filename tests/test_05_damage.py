@@ -1,16 +1,23 @@
 """Level 5: every check is shown able to fail on a damaged copy."""
 
+import importlib.util
+import re
+import subprocess
+import sys
+
 import klayout.db as db
+import numpy as np
 import pytest
 
+from abrail.errors import KitError
 from abrail.netlists.circuit import CELL_DIR
 from abrail.technology import kit, spec
 from abrail.technology.tech import TECH
 from abrail.verification import damage
 from abrail.verification.kitrun import run_cell_lvs, run_drc, run_lvs
 from abrail.verification.speccheck import check_gds
-from abrail.verification.xor import xor_against_kit
-from conftest import CELLS
+from abrail.verification.xor import ORIENTATIONS, xor_against_kit
+from conftest import CASES, CELLS, shared_case
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -149,7 +156,7 @@ def _shift_one_site(ly, c):
 
 def _shift_and_specks(ly, c):
     """Shifted one site, with a 5 nm Metal1 speck in the site it left and one just past its right edge: the
-    drawn layers' bounding box lines up with the kit cell's at neither side, the whole-site shift still does."""
+    drawn layers' bounding box lines up with the kit cell's at neither side."""
     _shift_one_site(ly, c)
     right = db.Region(c.shapes(_layer(ly, "prBoundary"))).bbox().right
     c.shapes(_layer(ly, "Metal1")).insert(db.Box(100, 1800, 105, 1805))
@@ -263,6 +270,340 @@ def test_check_copy_command_exit_codes(tmp_path, capsys):
     text.write_text("not a layout\n")
     rc, out, err = _cli(capsys, text, AS_OURS)
     assert rc == 2 and out == [] and len(err) == 1 and err[0].startswith(f"abrail: {text}: not a layout"), err
+
+
+# --- the copy check wherever a copy sits: shared cases, the project's own cases, and the search's minimum --------
+
+_LINE = re.compile(r"^(?P<cell>\S+): (?:a copy of|not a copy: closest) (?P<kit>\S+) \((?P<orient>R0|MX|MY|R180)"
+                   r"(?:, shifted (?P<dx>-?[\d.]+)/(?P<dy>-?[\d.]+) um)?\)[:,] XOR (?P<xor>[\d.]+) um2 = ")
+
+
+def _parse(line: str) -> dict:
+    m = _LINE.match(line)
+    assert m, f"not a copy-check line: {line}"
+    d = m.groupdict()
+    return {"cell": d["cell"], "kit": d["kit"], "orientation": d["orient"], "xor_um2": float(d["xor"]),
+            "shift_um": (float(d["dx"] or 0), float(d["dy"] or 0))}
+
+
+def _shared_rows(folder) -> list[list[str]]:
+    """The rows of a shared case folder's README table: file, top cell, what it is, expected."""
+    rows = []
+    for ln in (folder / "README.md").read_text().splitlines():
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if ln.lstrip().startswith("|") and len(cols) == 4 and cols[0].endswith(".gds"):
+            rows.append(cols)
+    return rows
+
+
+def test_copy_check_calls_every_shared_moved_copy_a_copy():
+    """Every case of the shared folder of moved and mirrored kit cells, read from its README's table (a new row
+    runs too; a GDS without a row fails), through the project's own entry `python -m abrail.cli check-copy`:
+    exit 1 and one line calling it a copy of the kit cell its row names."""
+    folder = shared_case("c-copy-shifted")
+    rows = _shared_rows(folder)
+    assert rows, f"{folder / 'README.md'}: no case rows in its table"
+    assert sorted(r[0] for r in rows) == sorted(p.name for p in folder.glob("*.gds"))
+    wrong = []
+    for file, cell, what, expected in rows:
+        named = re.findall(r"\bsg13g2_\w+", what)
+        assert expected.startswith("copy (exit 1)") and named, (file, what, expected)
+        try:
+            run = subprocess.run([sys.executable, "-m", "abrail.cli", "check-copy", str(folder / file), cell],
+                                 capture_output=True, text=True, timeout=300)
+        except subprocess.TimeoutExpired:
+            wrong.append(f"{file}: no verdict within 300 s")
+            continue
+        out = run.stdout.splitlines()
+        print(file, run.returncode, *out, *run.stderr.splitlines())
+        if not (run.returncode == 1 and len(out) == 1 and run.stderr == ""
+                and out[0].startswith(f"{cell}: a copy of {named[0]} (")):
+            wrong.append(f"{file}: exit {run.returncode}: {run.stdout.strip()} {run.stderr.strip()}")
+    assert not wrong, "\n".join(wrong)
+
+
+def _own_cases():
+    path = CASES / "make_copy_cases.py"
+    loaded = importlib.util.spec_from_file_location("make_copy_cases", path)
+    module = importlib.util.module_from_spec(loaded)
+    sys.modules[loaded.name] = module  # its dataclass looks its module up
+    loaded.loader.exec_module(module)
+    return module
+
+
+def test_copy_check_on_the_projects_own_moved_copies(tmp_path, capsys):
+    """The project's own cases (tests/cases/make_copy_cases.py, written from the kit's GDS here): a kit cell
+    mirrored or turned, moved an odd number of grid steps in x and in y or a row up, with specks at the far
+    corners, off the grid as a whole, beside drawing of its own just inside and just past the specification's
+    fraction, or beside another kit cell. Each is named with its kit cell, orientation and place and the XOR of
+    the added drawing alone; a copy exits 1, one past the limit 0; a shape off the grid or not Manhattan is
+    refused with one line (exit 2)."""
+    limit = spec.copy_check()["max_xor_fraction"]
+    cases = _own_cases().write(tmp_path, limit)
+    assert {c.verdict for c in cases} == {"copy", "not a copy", "refused"}
+    assert {c.orientation for c in cases if c.verdict == "copy"} == set(ORIENTATIONS)
+    seen = []
+    for c in cases:
+        rc, out, err = _cli(capsys, tmp_path / c.file, c.cell)
+        seen.append(f"{c.file} exit {rc}: {' '.join(out + err)}")
+        if c.verdict == "refused":
+            assert rc == 2 and out == [] and len(err) == 1, (c.file, out, err)
+            assert err[0].startswith(f"abrail: {tmp_path / c.file}: {c.cell} has a Metal1 ") and (
+                "not Manhattan" in err[0] or "off the 5 nm grid" in err[0]), err
+            continue
+        assert rc == {"copy": 1, "not a copy": 0}[c.verdict] and err == [] and len(out) == 1, (c.file, out, err)
+        got = _parse(out[0])
+        assert (got["cell"], got["kit"], got["orientation"]) == (c.cell, c.kit_cell, c.orientation), out[0]
+        assert got["shift_um"] == pytest.approx((c.shift_dbu[0] * 1e-3, c.shift_dbu[1] * 1e-3), abs=1e-9), out[0]
+        assert got["xor_um2"] == pytest.approx(c.xor_dbu2 * 1e-6, abs=1e-9), out[0]
+    print("\n".join(seen))
+    past = next(c for c in cases if c.file == "inv_mx_bar_past.gds")
+    inside = next(c for c in cases if c.file == "inv_mx_bar_inside.gds")
+    assert past.xor_dbu2 - inside.xor_dbu2 == 5 * 200  # one grid step of the 0.2 um bar apart
+
+
+# kit cell, orientation, move of the copy from the boundary's corner (sites + grid steps, grid steps),
+# boundary (whole sites past the copy's right edge, rows tall)
+MOVES = [("sg13g2_a21oi_1", "R0", ((1, 1), -7), (1, 1)), ("sg13g2_a21oi_1", "MX", ((3, 1), 379), (2, 2)),
+         ("sg13g2_mux2_1", "MY", ((20, 9), 757), (20, 3)), ("sg13g2_dfrbp_1", "R180", ((1, 3), 3), (25, 1)),
+         ("sg13g2_sdfrbp_2", "R0", ((17, 1), -1), (2, 1)), ("sg13g2_tielo", "MY", ((1, 23), 7), (1, 1))]
+
+
+@pytest.mark.parametrize("kit_cell,orientation,move,boundary", MOVES)
+def test_copy_check_finds_an_exact_copy_wherever_it_is_moved(kit_cell, orientation, move, boundary, tmp_path):
+    """A kit cell as the kit draws it (the smallest to the widest, sg13g2_sdfrbp_2), in one orientation, moved by
+    odd grid steps (down, up more than a row, 20 sites into a boundary 51 sites wide), with a 5 nm Metal1 speck
+    in the boundary's lower-left and upper-right corners, clear of the copy, so that the drawn bounding box
+    matches the kit cell's nowhere: found at its orientation and place, the XOR the two specks alone."""
+    m = _own_cases()
+    kit_ly = m.read_kit()
+    width = kit_ly.cell(kit_cell).bbox_per_layer(kit_ly.layer(*TECH.L["prBoundary"])).width()
+    move = (move[0][0] * m.SITE + move[0][1] * m.GRID, move[1] * m.GRID)
+    box = db.Box(0, 0, (-(-(move[0] + width) // m.SITE) + boundary[0]) * m.SITE, boundary[1] * m.ROW)
+    specks = [("Metal1", db.Box(0, 0, 5, 5)), ("Metal1", db.Box(box.right - 5, box.top - 5, box.right, box.top))]
+    c = m.write_case(tmp_path, kit_ly, m.Case("moved.gds", "my_moved", "", kit_cell, orientation, move, 50,
+                                                    "copy"), box, specks)
+    v = xor_against_kit(tmp_path / c.file, c.cell)
+    print(v.line())
+    assert (v.closest, v.orientation) == (kit_cell, orientation) and not v.unique, v.line()
+    assert v.shift_um == pytest.approx((move[0] * 1e-3, move[1] * 1e-3), abs=1e-9), v.line()
+    assert v.closest_xor_um2 == pytest.approx(50e-6, abs=1e-12), v.line()
+
+
+def _fake_kit(tmp_path, name: str, cells: list[tuple[str, object]]):
+    """A kit GDS of its own: each (name, edit) a copy of sg13g2_buf_1, edited, written in this order."""
+    kit_ly = db.Layout()
+    kit_ly.read(str(kit.stdcell_gds()))
+    ly = db.Layout()
+    ly.dbu = kit_ly.dbu
+    for cell_name, edit in cells:
+        c = ly.create_cell(cell_name)
+        c.copy_tree(kit_ly.cell(KIT_CELL))
+        c.flatten(True)
+        if edit:
+            edit(ly, c)
+    out = tmp_path / f"{name}.gds"
+    ly.write(str(out))
+    return out
+
+
+def _gatpoly_moved(ly, c):
+    """Every GatPoly shape 10 grid steps right: the same areas on every layer, so the same area bound."""
+    c.shapes(_layer(ly, "GatPoly")).transform(db.Trans(50, 0))
+
+
+def _moved_with_specks(ly, c):
+    """Moved 7 grid steps right and 3 up in a boundary one site wider, a speck at the boundary's far corners."""
+    pr = c.shapes(_layer(ly, "prBoundary"))
+    box = db.Region(pr).bbox()
+    for li in ly.layer_indexes():
+        if li != _layer(ly, "prBoundary"):
+            c.shapes(li).transform(db.Trans(35, 15))
+    pr.clear()
+    wide = db.Box(box.left, box.bottom, box.right + round(TECH.site_um / ly.dbu), box.top)
+    pr.insert(wide)
+    c.shapes(_layer(ly, "Metal1")).insert(db.Box(wide.left, wide.bottom, wide.left + 5, wide.bottom + 5))
+    c.shapes(_layer(ly, "Metal1")).insert(db.Box(wide.right - 5, wide.top - 5, wide.right, wide.top))
+
+
+@pytest.mark.parametrize("exact_first", [True, False])
+def test_copy_check_takes_the_least_xor_of_two_kit_cells_in_either_order(exact_first, tmp_path):
+    """Min is not max, over kit cells: a kit of two cells with equal areas on every layer (the same bound), one
+    sg13g2_buf_1 as drawn and one with its GatPoly moved; our cell is the first, moved with two specks. Named the
+    exact one with the specks' XOR, whichever name sorts first and whichever is written first."""
+    exact, other = ("sg13g2_p", "sg13g2_q") if exact_first else ("sg13g2_q", "sg13g2_p")
+    cells = [(exact, None), (other, _gatpoly_moved)]
+    fake = _fake_kit(tmp_path, "kit", cells if exact_first else cells[::-1])
+    v = xor_against_kit(_plant(tmp_path, _moved_with_specks), AS_OURS, kit_gds=fake)
+    print(v.line())
+    assert (v.closest, v.orientation, v.shift_um) == (exact, "R0", (0.035, 0.015)), v.line()
+    assert v.closest_xor_um2 == pytest.approx(50e-6, abs=1e-12) and v.compared == 2
+
+
+def _two_copies(exact_left: bool):
+    """sg13g2_buf_1 twice, three sites apart, one as drawn and one without its first GatPoly shape: the XOR
+    against the kit cell is the other copy's area at the exact one, that plus twice the shape at the other."""
+    def edit(ly, c):
+        box = db.Region(c.shapes(_layer(ly, "prBoundary"))).bbox()
+        step = box.width() + 3 * round(TECH.site_um / ly.dbu)
+        flat = {li: db.Region(c.shapes(li)) for li in ly.layer_indexes() if li != _layer(ly, "prBoundary")}
+        gat = _layer(ly, "GatPoly")
+        cut = flat[gat] - db.Region(next(iter(c.shapes(gat).each())).polygon)
+        for li, r in flat.items():
+            c.shapes(li).insert(r.moved(step, 0))
+        c.shapes(gat).clear()
+        c.shapes(gat).insert(flat[gat] if exact_left else cut)
+        c.shapes(gat).insert((cut if exact_left else flat[gat]).moved(step, 0))
+        pr = c.shapes(_layer(ly, "prBoundary"))
+        pr.clear()
+        pr.insert(db.Box(box.left, box.bottom, box.right + step, box.top))
+    return edit
+
+
+@pytest.mark.parametrize("exact_left", [True, False])
+def test_copy_check_takes_the_least_xor_of_two_places_in_either_order(exact_left, tmp_path):
+    """Min is not max, over translations: two copies of sg13g2_buf_1 in one cell, one missing a GatPoly shape;
+    the exact one is named (at the left, or three sites past the other), its XOR the other copy's area."""
+    gds = _plant(tmp_path, _two_copies(exact_left))
+    v = xor_against_kit(gds, AS_OURS)
+    print(v.line())
+    ly = db.Layout()
+    ly.read(str(kit.stdcell_gds()))
+    step = ly.cell(KIT_CELL).bbox_per_layer(_layer(ly, "prBoundary")).width() * ly.dbu + 3 * TECH.site_um
+    assert (v.closest, v.orientation) == (KIT_CELL, "R0"), v.line()
+    assert v.shift_um == ((0.0, 0.0) if exact_left else (pytest.approx(step), 0.0)), v.line()
+    buf = sum(db.Region(ly.cell(KIT_CELL).begin_shapes_rec(ly.layer(*TECH.L[n]))).merged().area()
+              for n in ("Activ", "GatPoly", "Metal1")) * 1e-6
+    assert v.closest_xor_um2 < buf and v.drawn_um2 - v.closest_xor_um2 == pytest.approx(buf, abs=1e-9), v.line()
+
+
+def test_copy_check_ties_go_to_the_first_kit_cell_and_the_nearest_place(tmp_path):
+    """Ties: a kit of two identical cells names the first by name whichever is written first; our cell holding
+    the kit cell twice names the copy at our boundary's corner, not the one three sites on."""
+    for order in ([("sg13g2_p", None), ("sg13g2_q", None)], [("sg13g2_q", None), ("sg13g2_p", None)]):
+        v = xor_against_kit(_plant(tmp_path, _moved_with_specks), AS_OURS, kit_gds=_fake_kit(tmp_path, "tie", order))
+        assert (v.closest, v.orientation, v.shift_um) == ("sg13g2_p", "R0", (0.035, 0.015)), v.line()
+
+    def twice(ly, c):
+        box = db.Region(c.shapes(_layer(ly, "prBoundary"))).bbox()
+        step = box.width() + 3 * round(TECH.site_um / ly.dbu)
+        for li in ly.layer_indexes():
+            if li != _layer(ly, "prBoundary"):
+                c.shapes(li).insert(db.Region(c.shapes(li)).moved(step, 0))
+        pr = c.shapes(_layer(ly, "prBoundary"))
+        pr.clear()
+        pr.insert(db.Box(box.left, box.bottom, box.right + step, box.top))
+    v = xor_against_kit(_plant(tmp_path, twice, name="twice"), AS_OURS)
+    print(v.line())
+    assert (v.closest, v.orientation, v.shift_um) == (KIT_CELL, "R0", (0.0, 0.0)), v.line()
+    assert v.closest_xor_um2 == pytest.approx(v.drawn_um2 / 2, abs=1e-9)
+
+
+def test_copy_check_refuses_what_it_cannot_compare(tmp_path, capsys):
+    """One line, exit 2, for a cell spanning more grid squares than the check compares (two specks 1.5 mm
+    apart); a kit whose cell has a shape that is not Manhattan is a kit error, not a verdict."""
+    def far(ly, c):
+        c.shapes(_layer(ly, "Metal1")).insert(db.Box(1_500_000, 0, 1_500_005, 5))
+    gds = _plant(tmp_path, far, name="far")
+    rc, out, err = _cli(capsys, gds, AS_OURS)
+    assert rc == 2 and out == [] and len(err) == 1, (out, err)
+    assert err[0].startswith(f"abrail: {gds}: {AS_OURS} spans 1500.01 x 4.22 um on Activ, GatPoly, Metal1: more than "
+                             "the copy check compares"), err
+
+    def diagonal(ly, c):
+        c.shapes(_layer(ly, "Metal1")).insert(db.Polygon([db.Point(0, 1800), db.Point(200, 1800),
+                                                          db.Point(0, 2000)]))
+    with pytest.raises(KitError, match="sg13g2_q has a Metal1 shape that is not Manhattan"):
+        xor_against_kit(_plant(tmp_path), AS_OURS,
+                        kit_gds=_fake_kit(tmp_path, "bent", [("sg13g2_p", None), ("sg13g2_q", diagonal)]))
+
+
+def _bitmaps(regions, box):
+    """Each layer on the 5 nm grid over box, filled rectangle by rectangle (convex pieces)."""
+    out = []
+    for r in regions:
+        a = np.zeros((box.height() // 5, box.width() // 5))
+        for p in r.each():
+            for q in p.decompose_convex():
+                b = q.bbox()
+                assert q.area() == b.area()
+                a[(b.bottom - box.bottom) // 5:(b.top - box.bottom) // 5,
+                  (b.left - box.left) // 5:(b.right - box.left) // 5] = 1
+        assert a.sum() * 25 == r.area()
+        out.append(a)
+    return out
+
+
+def _fast_length(n: int) -> int:
+    """The least length >= n with no prime factor above 5 (quick for numpy's FFT)."""
+    while True:
+        m = n
+        for p in (2, 3, 5):
+            while m % p == 0:
+                m //= p
+        if m == 1:
+            return n
+        n += 1
+
+
+def _least_xor_by_correlation(gds, cell) -> tuple[float, str]:
+    """An independent figure: the least XOR (um2) against every kit cell and orientation over every grid
+    translation, by FFT correlation of bitmaps (numpy). Kit cells whose area difference alone exceeds the least
+    found so far are left out (XOR >= |A| - |B| on each layer)."""
+    layers = ("Activ", "GatPoly", "Metal1")
+    ly = db.Layout()
+    ly.read(str(gds))
+    ours = [db.Region(ly.cell(cell).begin_shapes_rec(ly.layer(*TECH.L[n]))).merged() for n in layers]
+    kl = db.Layout()
+    kl.read(str(kit.stdcell_gds()))
+    kits = []
+    for c in kl.each_cell():
+        if c.name.startswith("sg13g2_"):
+            theirs = [db.Region(c.begin_shapes_rec(kl.layer(*TECH.L[n]))).merged() for n in layers]
+            kits.append((sum(abs(a.area() - b.area()) for a, b in zip(ours, theirs)), c.name, theirs))
+    box_a = db.Box()
+    for r in ours:
+        box_a += r.bbox()
+    bits_a = _bitmaps(ours, box_a)
+    spectra_a: dict[tuple[int, int], list] = {}
+    best, name = float("inf"), ""
+    for bound, kname, theirs in sorted(kits, key=lambda k: k[:2]):
+        if bound * 1e-6 > best:
+            break
+        for t in (db.Trans(0, False, 0, 0), db.Trans(0, True, 0, 0), db.Trans(2, True, 0, 0), db.Trans(2, False, 0, 0)):
+            moved = [r.transformed(t) for r in theirs]
+            box_b = db.Box()
+            for r in moved:
+                box_b += r.bbox()
+            bits_b = _bitmaps(moved, box_b)
+            shape = (_fast_length(bits_a[0].shape[0] + bits_b[0].shape[0]),
+                     _fast_length(bits_a[0].shape[1] + bits_b[0].shape[1]))
+            if shape not in spectra_a:
+                spectra_a[shape] = [np.fft.rfft2(a, shape) for a in bits_a]
+            corr = np.fft.irfft2(sum(fa * np.conj(np.fft.rfft2(b, shape)) for fa, b in zip(spectra_a[shape], bits_b)),
+                                 shape)
+            overlap = int(np.rint(corr.max()))
+            xor = (sum(a.sum() for a in bits_a) + sum(b.sum() for b in bits_b) - 2 * overlap) * 25e-6
+            if xor < best - 1e-9:
+                best, name = xor, kname
+    return best, name
+
+
+@pytest.mark.parametrize("cell", ["abrail_inv_1", "abrail_buf_1", "my_inv_bar_past"])
+def test_copy_check_minimum_agrees_with_a_correlation_of_bitmaps(cell, request, tmp_path):
+    """The search's least XOR for our two smallest cells, and for a kit cell beside a bar of our own just past
+    the limit, equals an FFT correlation of the layers' bitmaps over every translation (numpy, filled from its
+    own cut of the shapes): the least is not missed, nor min taken for max."""
+    if cell.startswith("my_"):
+        case = next(c for c in _own_cases().write(tmp_path, spec.copy_check()["max_xor_fraction"]) if c.cell == cell)
+        gds = tmp_path / case.file
+    else:
+        request.getfixturevalue("built")
+        gds = request.getfixturevalue("build_dir") / "cells" / f"{cell}.gds"
+    v = xor_against_kit(gds, cell)
+    ref, ref_name = _least_xor_by_correlation(gds, cell)
+    print(v.line(), f"correlation: {ref:.6f} um2 ({ref_name})")
+    assert v.closest_xor_um2 == pytest.approx(ref, abs=1e-9) and v.closest == ref_name
 
 
 def test_lvs_mismatch_on_wrong_schematic(built, build_dir, tmp_path):

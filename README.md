@@ -53,7 +53,7 @@ under `Not yet met: N`, and `make release` refuses while N > 0.
 | `netlists/` | `cells/*.cdl`: schematics written by hand, the LVS references; `circuit.py` reads them strictly |
 | `placement/` | `problem.py` (the grid model, floorplan included), `limits.py` (solver limits in counted units: CP-SAT deterministic time, z3 rlimit; "unknown" is an error), `cpsat.py` (solver placer), `greedy.py` (greedy placer), `z3check.py` (independent re-check), `router.py` (CP-SAT track router: one Metal1 trunk per net), `grid_router.py` (the Metal1/Metal2 grid: levels, columns, primitives, spacing argument), `spine_router.py` (CP-SAT router on that grid with doglegs anywhere, for the ADLBL), `route_hints/` (the spine router's committed solutions, see below) |
 | `layout/` | `geometry.py` (diffusion, contacts, gates, frame), `writer.py` (`create_cell_layout`: netlist to GDS), `patch.py` (same-net notches and minimum-area islands closed with the net's own metal) |
-| `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it; both engines pair pins by name, so a cell's LVS first compares its schematic's `.SUBCKT` port order with the spec's and fails on any other order; tests also show each engine failing one device's W or L just past its tolerance: the KLayout deck's compare is exact, the netgen setup's 1 % is read from the kit's file), `ports.py` (a cell's ports in spec, schematic, Verilog, Liberty and LEF, name by name and direction by direction, and in the spec's order in the positional views: the `.SUBCKT` line and the Verilog header), `block.py` (the routed block), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell: a copy is within the spec's `[copy_check]` fraction of XOR area on Activ, GatPoly and Metal1, at any orientation, whole-site shift or bounding-box alignment), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
+| `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it; both engines pair pins by name, so a cell's LVS first compares its schematic's `.SUBCKT` port order with the spec's and fails on any other order; tests also show each engine failing one device's W or L just past its tolerance: the KLayout deck's compare is exact, the netgen setup's 1 % is read from the kit's file), `ports.py` (a cell's ports in spec, schematic, Verilog, Liberty and LEF, name by name and direction by direction, and in the spec's order in the positional views: the `.SUBCKT` line and the Verilog header), `block.py` (the routed block), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell: a copy is within the spec's `[copy_check]` fraction of XOR area on Activ, GatPoly and Metal1, at any orientation and any translation: the least XOR over every translation on the manufacturing grid, found by branch and bound, KLayout's XOR at that place reported), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
 | `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order; `netcaps.py` (capacitance of schematic nets, internal ones found by their place in the circuit) |
 | `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage), `characterize.py` (NLDM), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep; `adlbl_chain_tb.v` runs the same chain on the Verilog model) |
 | `views/` | `lef.py` (LEF from the GDS: a pin's PORT is its net's Metal1, Via1 and Metal2; LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench), `verilog/` (models) |
@@ -68,7 +68,15 @@ solution with the decisions fixed, so the solver re-checks every rule of the mod
 the same on every machine. A hint that no longer fits the placement is an error that names the command.
 
 `python -m abrail.cli check-copy GDS CELL` runs the copy check on any GDS: one line with the best-matching kit
-cell, orientation, XOR fraction and margin to the spec's limit; exit 1 when the cell is a copy, 2 on bad input.
+cell, orientation, where it lies (its shift from our boundary's lower-left corner), XOR fraction and margin to the
+spec's limit; exit 1 when the cell is a copy, 2 on bad input. The best match is the least XOR over every kit
+cell, the four orientations and every translation, so a copy is found wherever it sits, specks or other drawing
+beside it included (a copy with much drawing of its own beside it is not one: the fraction is of our drawn area).
+It compares Manhattan shapes on one 5 nm grid: a shape on Activ, GatPoly or Metal1 that is not Manhattan,
+corners on two different grids (a cell moved off the grid as a whole is compared on its own), or a cell over
+2^24 grid squares a layer (419 um2) exits 2 with one line. The ADLBL takes 6.2 to 6.6 s on two cores (two runs of
+`check-copy` on `build/cells/abrail_adlbl_buf_1.gds` as `python -m abrail.cli cell abrail_adlbl_buf_1 --build
+build` writes it).
 
 Committed views: `lef/abrail.lef`, `lib/abrail_{typ_1p20V_25C,slow_1p08V_125C}.lib`. After a cell changes,
 `make views` regenerates them; CI fails when the committed ones differ from what the source gives.

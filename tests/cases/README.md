@@ -1,2 +1,6 @@
 Test inputs written by this project (hand-made netlists, some broken on purpose). Nothing here is taken from
 elsewhere; files taken from elsewhere would go in `tests/fixtures/`.
+
+`make_copy_cases.py` writes the copy check's own cases at test time, from the kit's standard-cell GDS, into the
+test's temporary folder (kit cells mirrored, turned, moved, with specks or drawing of their own beside them; no
+GDS is kept here): tests/test_05_damage.py runs each through the `check-copy` command (`abrail.cli.main`).
