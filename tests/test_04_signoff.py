@@ -121,6 +121,52 @@ def test_lvs_cases_of_ports_and_tolerance_give_their_stated_verdicts(built, buil
     assert not wrong, wrong
 
 
+_LYRDB_ITEM = """ <items>
+  <item>
+   <tags/>
+   <category>'M1.b'</category>
+   <cell>c</cell>
+   <visited>false</visited>
+   <multiplicity>1</multiplicity>
+   <values>
+    <value>edge-pair: (0,0;0,1)|(1,1;1,0)</value>
+   </values>
+  </item>
+ </items>
+"""
+
+
+def _lyrdb(categories: str = "<categories><category><name>M1.b</name></category></categories>",
+           items: str = _LYRDB_ITEM) -> str:
+    return f"<?xml version='1.0' encoding='utf-8'?>\n<report-database>\n{categories}\n{items}</report-database>\n"
+
+
+def test_drc_report_is_read_strictly(tmp_path):
+    """The DRC count of a report: one M1.b item is one error, an empty <items> section is zero; a report
+    without its <items> or <categories> section, cut off mid-file, with an item of no category or of a
+    category the report does not declare, or no report at all, is an error naming what is wrong, never zero."""
+    from abrail.errors import ToolError
+    from abrail.verification.kitrun import count_reports
+
+    def write(name, text):
+        (tmp_path / name).write_text(text)
+        return tmp_path / name
+
+    assert count_reports([write("one.lyrdb", _lyrdb())]) == {"M1.b": 1}
+    assert count_reports([write("one.lyrdb", _lyrdb()), write("two.lyrdb", _lyrdb())]) == {"M1.b": 2}
+    assert count_reports([write("none.lyrdb", _lyrdb(items="<items>\n</items>\n"))]) == {}
+    bad = {"no <items> section": _lyrdb(items=""),
+           "no <categories> section": _lyrdb(categories=""),
+           "not a readable": _lyrdb()[:200],
+           "an item without a category": _lyrdb(items=_LYRDB_ITEM.replace("'M1.b'", "")),
+           "does not declare": _lyrdb(items=_LYRDB_ITEM.replace("M1.b", "M9.z"))}
+    for why, text in bad.items():
+        with pytest.raises(ToolError, match=why):
+            count_reports([write("one.lyrdb", _lyrdb()), write("bad.lyrdb", text)])
+    with pytest.raises(ToolError, match="no DRC report"):
+        count_reports([])
+
+
 def test_abutment_array_drc_clean(built, build_dir):
     gds = build_array({c: build_dir / "cells" / f"{c}.gds" for c in CELLS}, build_dir / "abut" / "array.gds")
     r = run_drc(gds, "abrail_abut_array", build_dir / "drc" / "array")

@@ -681,3 +681,47 @@ def test_floating_gates_are_found_only_when_cut(tmp_path):
     cut = tmp_path / "cut.spice"
     cut.write_text(good.read_text().replace("X1 Y A", "X1 Y int_7"))
     assert floating_gates(cut) == ["int_7"]
+
+
+def test_garbled_inputs_of_the_shared_case_never_read_as_a_pass(built, build_dir):
+    """Every file of the shared case c-garbled-inputs through the gate its README names: the DRC report
+    without its items is an error (never 0 errors), NaN figures leave their rows standing, the LEF without
+    its obstructions gives a problem for each cell with metal of no pin net. One line per file that reads as
+    a pass."""
+    import json
+    import re
+
+    from abrail.errors import ToolError
+    from abrail.report import not_met
+    from abrail.verification.kitrun import count_reports
+    from abrail.views import lef
+    from conftest import shared_case
+
+    case = shared_case("c-garbled-inputs")
+    rows = [[c.strip().strip("`") for c in ln.strip().strip("|").split("|")]
+            for ln in (case / "README.md").read_text().splitlines() if re.match(r"^\|\s*\w+\.\w+\s*\|", ln)]
+    assert len(rows) >= 3, f"{case}/README.md lists {len(rows)} files"
+    gds = {c: build_dir / "cells" / f"{c}.gds" for c in CELLS}
+    passed = []
+    for file, gate, *_ in rows:
+        path = case / file
+        if "DRC" in gate:
+            try:
+                passed.append(f"{file}: read as {count_reports([path])}")
+            except ToolError:
+                pass
+        elif "not-met" in gate:
+            figures = json.loads(path.read_text())
+            rows_of = [r for r in not_met.rows() if r.get("probe") == "figure" and r["figure"] in figures]
+            assert len(rows_of) == len(figures), f"{file}: figures {sorted(figures)} feed no row"
+            passed += [f"{file}: {r['id']} met" for r in rows_of
+                       if not_met.evaluate(r, not_met.Evidence({}, figures)).met]
+        elif "LEF" in gate:
+            problems = lef.check_lef_against_gds(path, gds)
+            with_obs = [c for c in CELLS if "  OBS\n" in lef.LEF_PATH.read_text().split(f"MACRO {c}\n")[1]
+                        .split(f"END {c}\n")[0]]
+            passed += [f"{file}: {c} has no problem" for c in with_obs
+                       if not any(p.startswith(f"{c}: ") and "no OBS" in p for p in problems)]
+        else:
+            passed.append(f"{file}: no gate of the project is known for {gate!r}")
+    assert not passed, passed

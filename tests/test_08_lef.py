@@ -237,3 +237,35 @@ def test_via2_landing_edge(build_dir):
     assert not lef.via2_landing_sites(inside, "A").is_empty() and lef.unreachable_why(inside, "A") is None
     assert lef.via2_landing_sites(past, "A").is_empty()
     assert "no Via1 site on the pin" in lef.unreachable_why(past, "A")
+
+
+OBS_CELLS = [c for c in CELLS if "  OBS\n" in lef.LEF_PATH.read_text().split(f"MACRO {c}\n")[1].split("END " + c)[0]]
+
+
+@pytest.mark.parametrize("cell", OBS_CELLS)
+def test_obs_shape_removed_is_caught_on_its_cell_alone(cell, gds_by_cell, build_dir):
+    """The check looks both ways: each OBS shape on drawn metal, and all drawn metal of no pin net in an OBS.
+    The last OBS RECT of one cell removed: one problem, for that cell and that layer, naming the metal left
+    out; every other cell still agrees."""
+    text = lef.LEF_PATH.read_text()
+    start = text.index(f"MACRO {cell}\n")
+    obs = text.index("  OBS\n", start)
+    end = text.index("  END\n", obs)
+    rects = list(re.finditer(r"^ +RECT [-0-9. ]+ ;\n", text[obs:end], re.M))
+    last = rects[-1]
+    layer = re.findall(r"LAYER (\S+) ;", text[obs:obs + last.start()])[-1]
+    bad = build_dir / "lef" / f"{cell}_obs_cut.lef"
+    bad.write_text(text[:obs + last.start()] + text[obs + last.end():])
+    problems = lef.check_lef_against_gds(bad, gds_by_cell)
+    assert len(problems) == 1 and problems[0].startswith(f"{cell}: GDS {layer} of no pin net lies in no OBS"), problems
+
+
+def test_lef_without_obs_leaves_a_problem_per_cell_with_non_pin_metal(gds_by_cell, tmp_path):
+    """Every OBS section removed: one problem per cell and layer where the cell draws metal of no pin net;
+    a cell whose metal is all pin metal has none."""
+    text = re.sub(r"  OBS\n.*?  END\n", "", lef.LEF_PATH.read_text(), flags=re.S)
+    bare = tmp_path / "no_obs.lef"
+    bare.write_text(text)
+    problems = lef.check_lef_against_gds(bare, gds_by_cell)
+    assert sorted({p.split(":")[0] for p in problems}) == sorted(OBS_CELLS), problems
+    assert all("lies in no OBS" in p for p in problems), problems

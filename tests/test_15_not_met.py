@@ -128,3 +128,13 @@ def test_main_job_figures_feed_their_rows(tmp_path):
     assert not_met.evaluate(by_id["figure.adlbl_margin"], ev).why == \
         "adlbl.min_margin_slow_ps = 199.9, the goal is at least 200"
     assert not_met.evaluate(by_id["figure.bench_floor"], ev).met
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), float("-inf"), "0.001", None, True])
+def test_a_figure_that_is_not_a_finite_number_is_not_measured(value):
+    """NaN compares false with any limit, so it would read as met on a maximum and on a minimum; an
+    infinity, a string or a bool is no measurement either: the row stands as not measured."""
+    for row in ({"id": "x", "what": "x", "source": "t", "probe": "figure", "figure": "f", "max": 0.002},
+                {"id": "y", "what": "y", "source": "t", "probe": "figure", "figure": "f", "min": 200.0}):
+        s = not_met.evaluate(row, not_met.Evidence({}, {"f": value}))
+        assert not s.met and s.why.startswith("not measured (f"), s.why

@@ -14,6 +14,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -62,6 +63,11 @@ class Status:
     row: dict
     met: bool
     why: str  # what stands in the way ("" when met)
+
+
+def _finite(v) -> bool:
+    """A figure is a measurement only when it is a finite number (bool is not a figure)."""
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
 
 
 def _tests(ev: Evidence, names: list[str]) -> str:
@@ -157,6 +163,8 @@ def evaluate(row: dict, ev: Evidence) -> Status:
         v = ev.figures.get(row["figure"])
         if v is None:
             why = f"not measured ({row['figure']})"
+        elif not _finite(v):  # NaN compares false with any limit: it would read as met
+            why = f"not measured ({row['figure']} = {v!r} is not a finite number)"
         elif "max" in row and v > row["max"]:
             why = f"{row['figure']} = {v:g}, the goal is at most {row['max']:g}"
         elif "min" in row and v < row["min"]:

@@ -25,14 +25,43 @@ class DrcResult:
 
 
 def _count_lyrdb(path: Path) -> dict[str, int]:
-    root = ET.parse(path).getroot()
-    counts: dict[str, int] = {}
+    """Items per rule of one KLayout report database. A report that cannot say how many errors it holds is
+    an error, never zero: unreadable XML, no <categories> or no <items> section, an item without a category
+    or naming a category the report does not declare."""
+    try:
+        root = ET.parse(path).getroot()
+    except ET.ParseError as e:
+        raise ToolError(f"{path}: not a readable KLayout report database ({e})") from None
+    if root.tag != "report-database":
+        raise ToolError(f"{path}: not a KLayout report database (root element <{root.tag}>)")
+    cats = root.find("categories")
+    if cats is None:
+        raise ToolError(f"{path}: the DRC report has no <categories> section: its rules are unknown")
+    declared = {(c.findtext("name") or "").strip() for c in cats.iter("category")}
     items = root.find("items")
     if items is None:
-        return counts
+        raise ToolError(f"{path}: the DRC report has no <items> section: it says nothing about errors")
+    counts: dict[str, int] = {}
     for item in items.findall("item"):
-        cat = (item.findtext("category") or "?").strip().strip("'")
+        raw = (item.findtext("category") or "").strip()
+        parts = [a or b for a, b in re.findall(r"'([^']*)'|([^.']+)", raw)]
+        if not parts:
+            raise ToolError(f"{path}: an item without a category")
+        if parts[-1] not in declared:
+            raise ToolError(f"{path}: an item names the category {raw}, which the report does not declare")
+        cat = ".".join(parts)
         counts[cat] = counts.get(cat, 0) + 1
+    return counts
+
+
+def count_reports(dbs: list[Path]) -> dict[str, int]:
+    """Items per rule summed over a DRC run's report databases (no report at all is an error, never zero)."""
+    if not dbs:
+        raise ToolError("no DRC report database to count")
+    counts: dict[str, int] = {}
+    for f in dbs:
+        for k, v in _count_lyrdb(f).items():
+            counts[k] = counts.get(k, 0) + v
     return counts
 
 
@@ -48,10 +77,7 @@ def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
         raise ToolError(f"run_drc.py wrote no .lyrdb for {topcell} (exit {proc.returncode}); see {run_dir}/run.log")
-    counts: dict[str, int] = {}
-    for f in dbs:
-        for k, v in _count_lyrdb(f).items():
-            counts[k] = counts.get(k, 0) + v
+    counts = count_reports(dbs)
     total = sum(counts.values())
     if proc.returncode != 0 and total == 0:
         raise ToolError(f"run_drc.py failed on {topcell} (exit {proc.returncode}) with no violations listed; "

@@ -377,7 +377,9 @@ def check_lef_against_gds(lef: Path, gds_by_cell: dict[str, Path]) -> list[str]:
     - every pin shape lies on the GDS Metal1, Via1 or Metal2 of the net carrying that pin's label;
     - the pin's Metal1.pin shape, and all of its net's Metal1, Via1 and Metal2, are covered by the PORT;
     - every OBS shape lies on the GDS shapes of its layer and on no pin's net (a router takes OBS for
-      another net's metal: a pin's own metal there can leave its pin with no access point, DRT-0073)."""
+      another net's metal: a pin's own metal there can leave its pin with no access point, DRT-0073);
+    - and every GDS Metal1, Via1 and Metal2 shape of no pin net lies in an OBS of its layer (else the router
+      sees free room over the cell's own metal)."""
     macros = read_lef(lef)
     problems: list[str] = []
     for name, gds in gds_by_cell.items():
@@ -432,6 +434,21 @@ def check_lef_against_gds(lef: Path, gds_by_cell: dict[str, Path]) -> list[str]:
                 if pname in m.pins and not (reg & _pin_nets(geo, pname)[layer]).is_empty():
                     problems.append(f"{name}: OBS {layer} {reg.bbox()} is metal of pin {pname}'s own net "
                                     f"(a router takes it for another net's: no access point, DRT-0073)")
+        # the other way round: all drawn metal of no pin net must lie in an OBS of its layer, or a router
+        # sees free room where the cell has metal and routes over it
+        for layer in ROUTING_LAYERS:
+            pins = db.Region()
+            for pname in geo.net_metal1:
+                pins += _pin_nets(geo, pname)[layer]
+            obs = db.Region()
+            for lay, reg in m.obs:
+                if lay == layer:
+                    obs += reg
+            left = (geo.layer_regions.get(layer, db.Region()) - pins) - obs
+            if not left.is_empty():
+                problems.append(f"{name}: GDS {layer} of no pin net lies in no OBS: {left.merged().count()} "
+                                f"shape(s), {left.area() * geo.dbu ** 2:.4f} um2, within {left.bbox()} (a router "
+                                f"would route over the cell's own metal)")
     return problems
 
 

@@ -42,7 +42,7 @@ sweeps and its floor are 31 of them); `.ci/run` from a fresh clone on 2 cores wi
 **What is not met.** `src/abrail/report/not_met.toml` holds every row of abrail requirements (cells x drives,
 corners, views, the block, Monte Carlo, the GF(2^4) inverter, the correlation analysis, the planted faults)
 and every goal figure of the specification, each with its limit and its source. Each row's status is computed from the last test run's
-evidence (`build/test/evidence.json`); the test run, `.ci/run` and `make all` print the rows still standing
+evidence (`build/test/evidence.json`; a figure that is not a finite number is not measured); the test run, `.ci/run` and `make all` print the rows still standing
 under `Not yet met: N`, and `make release` refuses while N > 0.
 
 ## The flow, by folder (`src/abrail/`)
@@ -56,7 +56,7 @@ under `Not yet met: N`, and `make release` refuses while N > 0.
 | `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it; both engines pair pins by name, so a cell's LVS first compares its schematic's `.SUBCKT` port order with the spec's and fails on any other order; tests also show each engine failing one device's W or L just past its tolerance: the KLayout deck's compare is exact, the netgen setup's 1 % is read from the kit's file), `ports.py` (a cell's ports in spec, schematic, Verilog, Liberty and LEF, name by name and direction by direction, and in the spec's order in the positional views: the `.SUBCKT` line and the Verilog header), `block.py` (the routed block), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell: a copy is within the spec's `[copy_check]` fraction of XOR area on Activ, GatPoly and Metal1, at any orientation and any translation: the least XOR over every translation on the manufacturing grid, found by branch and bound, KLayout's XOR at that place reported), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
 | `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order; `netcaps.py` (capacitance of schematic nets, internal ones found by their place in the circuit) |
 | `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage), `characterize.py` (NLDM), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep; `adlbl_chain_tb.v` runs the same chain on the Verilog model) |
-| `views/` | `lef.py` (LEF from the GDS: a pin's PORT is its net's Metal1, Via1 and Metal2; LEF-vs-GDS and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench), `verilog/` (models) |
+| `views/` | `lef.py` (LEF from the GDS: a pin's PORT is its net's Metal1, Via1 and Metal2; LEF-vs-GDS check both ways, every LEF shape on its GDS metal and all GDS metal in its pin's PORT or an OBS, and pin-access checks), `liberty.py` (Liberty writer, regeneration and arc checks), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench), `verilog/` (models) |
 | `report/` | `not_met.toml` and `not_met.py` (the one list of what is not met), and the reports: `first_release.py`, `cells.py`, `comparison.py`, `placement.py`, `energy_compare.py` |
 
 The ADLBL's routing model takes minutes to solve on one core, and its time varies; a solution whose drawing
