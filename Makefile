@@ -11,7 +11,13 @@ STAMP := $(VENV)/.installed
 
 .PHONY: all install cells views test release clean
 
-all: install cells
+# the main job: the test suite first (its evidence, build/test/evidence.json, is what the not-met list on
+# reports/first-release.md is computed from), then every cell built, signed off, characterised, benched and
+# reported; fails when either fails
+all: install
+	$(PY) -m pytest -q -ra; tests=$$?; \
+	$(PY) -m abrail.cli all --build $(BUILD) --report reports/cells.md --made-by "make all"; job=$$?; \
+	test $$tests = 0 && test $$job = 0
 
 $(STAMP): requirements.txt requirements-kpex.txt pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -25,9 +31,10 @@ $(STAMP): requirements.txt requirements-kpex.txt pyproject.toml
 
 install: $(STAMP)
 
-# build every cell, sign each off, DRC the abutment array, write reports/cells.md
+# the main job alone (no test suite first: the release page's not-met list then reads the last test run's
+# evidence in build/test, if any, and says so when there is none)
 cells: install
-	$(PY) -m abrail.cli all --build $(BUILD) --report reports/cells.md
+	$(PY) -m abrail.cli all --build $(BUILD) --report reports/cells.md --made-by "make cells"
 
 # regenerate the committed views (lef/, lib/) after a cell changes; CI checks they are current
 views: install

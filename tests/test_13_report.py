@@ -49,3 +49,19 @@ def test_adlbl_fault_rows_expect_the_bench_to_see_all_but_the_stated_one():
     assert [(r.caught, r.expect_caught, r.as_expected) for r in rows] == [(False, True, False), (False, False, True)]
     text = "\n".join(first_release._damage(rows))
     assert "**NO**" in text and "not visible to this check, as expected" in text
+
+
+def test_make_all_runs_the_test_suite_before_the_main_job_and_names_itself():
+    """The release page's not-met list is computed from the test suite's evidence: `make all`, the command
+    the page names, runs the suite first and then the main job, which writes that name on every report;
+    `make cells` (the main job alone) names itself."""
+    import re
+
+    from conftest import ROOT
+
+    text = (ROOT / "Makefile").read_text()
+    recipe = re.search(r"^all:.*\n((?:\t.*\n)+)", text, re.M).group(1)
+    assert recipe.index("pytest") < recipe.index("abrail.cli all")
+    assert '--made-by "make all"' in recipe
+    cells = re.search(r"^cells:.*\n((?:\t.*\n)+)", text, re.M).group(1)
+    assert '--made-by "make cells"' in cells and "pytest" not in cells

@@ -75,3 +75,36 @@ def test_mirror_averaged_refuses_a_capacitor_on_an_unknown_net(tmp_path):
     c, path, _ = _extracted_adlbl(tmp_path, ["C1 stray VSS 0.1f"])
     with pytest.raises(NetlistError, match="stray"):
         netcaps.mirror_averaged(c, path, tmp_path / "sym.spice")
+
+
+# --- the drawn handshake slices: both sense-amplifier outputs, both engines ---------------------------------
+
+from abrail.technology import spec  # noqa: E402
+from conftest import CELLS  # noqa: E402
+
+HANDSHAKE = [c for c in CELLS if spec.is_handshake(c)]
+
+
+@pytest.mark.parametrize("cell", HANDSHAKE)
+def test_sense_amp_outputs_capacitance_per_slice(cell, built, build_dir, record_figure):
+    """The extracted capacitance of the two sense-amplifier outputs, per slice and per engine (what the
+    report tabulates, flow._sense_amp_caps, on the cell built from source): each a finite, positive number
+    of a few fF, recorded as a figure of this run; the pair's difference is the first minus the second. The
+    two engines differ in method (Magic double-counts same-layer sidewall coupling), so each is reported,
+    none is taken for the other."""
+    import math
+
+    from abrail import flow
+    from abrail.extraction.engines import ENGINES, extract
+    from abrail.netlists.circuit import CELL_DIR
+
+    gds = build_dir / "cells" / f"{cell}.gds"
+    for eng in ENGINES:
+        extract(cell, gds, CELL_DIR / f"{cell}.cdl", list(spec.pins(cell)), eng, build_dir / "pex" / eng / cell)
+    caps = flow._sense_amp_caps(build_dir, [cell])[cell]
+    assert sorted(caps) == sorted(ENGINES)
+    for eng, row in caps.items():
+        for net in flow.SENSE_NETS:
+            assert math.isfinite(row[net]) and 1.0 < row[net] < 50.0, (eng, net, row)
+            record_figure(f"{cell}.{eng}.{net}_fF", row[net])
+        assert row["sT-sF_aF"] == pytest.approx(1000 * (row["sT"] - row["sF"]), abs=0.11)  # each rounded to 0.1 aF

@@ -29,7 +29,7 @@ def test_rows_have_ids_and_words():
     assert len(ROWS) > 30
     for r in ROWS:
         assert r["id"] and r["what"] and r["source"], r
-        assert r.get("probe") in (None, "cell", "tests", "block", "corner", "width", "figure"), r
+        assert r.get("probe") in (None, "cell", "tests", "block", "corner", "width", "figure", "deviation"), r
 
 
 @pytest.mark.parametrize("row", ROWS, ids=[r["id"] for r in ROWS])
@@ -138,3 +138,76 @@ def test_a_figure_that_is_not_a_finite_number_is_not_measured(value):
                 {"id": "y", "what": "y", "source": "t", "probe": "figure", "figure": "f", "min": 200.0}):
         s = not_met.evaluate(row, not_met.Evidence({}, {"f": value}))
         assert not s.met and s.why.startswith("not measured (f"), s.why
+
+
+def _table_rows(topo="WDDL", **extra):
+    return [{"topology": topo, "corner": c, "load_heavy_rail": h, "heavy_fF": f, "supply": s, "NED": 0.01, **extra}
+            for c in ("typ", "slow") for h, f in (("-", 2.0), ("ZT", 14.0), ("ZT", 26.0), ("ZF", 14.0), ("ZF", 26.0))
+            for s in ("DUT", "DUT+neighbours")]
+
+
+def test_energy_table_spans_need_both_rails_to_26_fF_at_both_corners():
+    """A full table spans 4 (typ and slow, each rail heavy in turn); one rail's 26 fF point missing at one
+    corner, a NaN there, or no balanced point at a corner each lose what they should; the ADLBL's rows with
+    hand-written neighbours are not its table."""
+    from abrail import cli
+
+    full = _table_rows()
+    assert cli.energy_table_figures({"WDDL": full}) == {"energy_table.WDDL.spans": 4}
+    no_zf = [r for r in full if not (r["corner"] == "slow" and r["load_heavy_rail"] == "ZF" and r["heavy_fF"] == 26.0)]
+    assert cli.energy_table_figures({"WDDL": no_zf}) == {"energy_table.WDDL.spans": 3}
+    nan = [dict(r, NED=float("nan")) if (r["corner"], r["load_heavy_rail"], r["heavy_fF"]) == ("typ", "ZT", 26.0)
+           else r for r in full]
+    assert cli.energy_table_figures({"WDDL": nan}) == {"energy_table.WDDL.spans": 3}
+    no_balanced = [r for r in full if not (r["corner"] == "typ" and r["load_heavy_rail"] == "-")]
+    assert cli.energy_table_figures({"WDDL": no_balanced}) == {"energy_table.WDDL.spans": 2}
+    sch = _table_rows("ADLBL", neighbours="schematic")
+    assert cli.energy_table_figures({"ADLBL": sch}) == {"energy_table.ADLBL.spans": 0}
+    assert cli.energy_table_figures({"ADLBL": sch + _table_rows("ADLBL", neighbours="extracted")}) == \
+        {"energy_table.ADLBL.spans": 4}
+
+
+def test_placement_figures_count_each_slice_without_its_z3_rerun_or_greedy_placement():
+    """One slice whose z3 rerun fails and another without a greedy placement count one each; a slice
+    missing from the study counts in both."""
+    from abrail import cli
+
+    good = {"z3": {"ok": True}, "greedy": {"sites": 5}}
+    rows = {"a": good, "b": {"z3": {"ok": False}, "greedy": {"sites": 9}}, "c": {"z3": {"ok": True}, "greedy": {}}}
+    assert cli.placement_figures(rows, ["a", "b", "c"]) == {"placement.z3_unconfirmed_cells": 1,
+                                                            "placement.greedy_uncompared_cells": 1}
+    assert cli.placement_figures({"a": good}, ["a"]) == {"placement.z3_unconfirmed_cells": 0,
+                                                         "placement.greedy_uncompared_cells": 0}
+    assert cli.placement_figures({"a": good}, ["a", "d"]) == {"placement.z3_unconfirmed_cells": 1,
+                                                              "placement.greedy_uncompared_cells": 1}
+
+
+def test_reports_not_written_by_this_run_are_counted(tmp_path):
+    import os
+    import time
+
+    from abrail import cli
+
+    since = time.time()
+    for n in cli.RUN_REPORTS[1:]:
+        (tmp_path / n).write_text("x")
+    assert cli.reports_not_written(tmp_path, since - 1) == [cli.RUN_REPORTS[0]]
+    old = tmp_path / cli.RUN_REPORTS[1]
+    os.utime(old, (since - 100, since - 100))
+    assert cli.reports_not_written(tmp_path, since - 1) == list(cli.RUN_REPORTS[:2])
+
+
+def test_every_requirement_of_the_release_and_acceptance_paragraphs_has_its_row():
+    """The rows the requirements' Releases (First) and Acceptance paragraphs name, and the completion
+    detector's deviation with its reason, stand in the list; a deviation stands whatever the evidence."""
+    ids = {r["id"] for r in ROWS}
+    assert {"release.z3_rerun", "release.greedy", "release.report", "acceptance.handshake_adlbl",
+            "acceptance.handshake_wddl", "acceptance.handshake_sabl", "acceptance.sense_amp_caps",
+            "acceptance.energy_table_wddl", "acceptance.energy_table_adlbl", "acceptance.energy_table_sabl",
+            "deviation.completion_nor", "fault.adlbl_pass_contact", "fault.adlbl_outputs_exchanged",
+            "fault.adlbl_completion_cut"} <= ids
+    dev = next(r for r in ROWS if r["id"] == "deviation.completion_nor")
+    s = not_met.evaluate(dev, _all_passed())
+    assert not s.met and s.why.startswith("deviation: ") and "NOR" in s.why
+    assert "test_11_wddl_bench.py::test_protocol_completes_with_valid_code_words_and_spacers[typ]" in \
+        not_met.cell_checks("abrail_wddl_buf_1")

@@ -4,6 +4,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -33,19 +34,22 @@ def _main_job(args) -> int:
         return out
 
     reports = args.report.parent
+    started = time.time()
     results = stage("cells: build, DRC, LVS, XOR, spec, abutment", flow.run_all, args.build, args.workers)
-    cells.write(results, args.report, "make all")
+    cells.write(results, args.report, args.made_by)
     print(args.report.read_text())
     print(cells.stage_times(results))
     views = stage("views: extraction, functional, Liberty, LEF, block", flow.run_views, args.build)
     comp = reports / "inv-buf-vs-kit.md"
-    comparison.write(views, comp, "make all")
+    comparison.write(views, comp, args.made_by)
     print(comp.read_text())
     print(comparison.stage_times(views))
     rows = stage("placement study: z3, greedy, bound", flow.placement_study, args.build)
-    placement.write(rows, reports / "placement.md", "make all")
+    placement.write(rows, reports / "placement.md", args.made_by)
     z3_ok = all(r["z3"]["ok"] for r in rows.values())
-    stage("WDDL bench and energy sweep", wddl_bench.run_study, args.build, reports, command="make all")
+    names = spec.cell_names()
+    extra = placement_figures(rows, names)
+    stage("WDDL bench and energy sweep", wddl_bench.run_study, args.build, reports, command=args.made_by)
     # the ADLBL in a chain of its own extracted netlist (the views stage extracted it)
     from abrail.extraction.engines import STUDY_ENGINE
 
@@ -53,11 +57,13 @@ def _main_job(args) -> int:
     adlbl_rc = stage("ADLBL handshake bench and energy sweep (extracted chain, schematic neighbours, floor)",
                      adlbl_energy.main, ["--out", str(reports), "--netlist", str(adlbl_pex),
                                          "--jobs", str(args.workers or os.cpu_count() or 2)])
-    adlbl_slice.write(views, results, reports / "adlbl-slice.md", "make all")
+    adlbl_slice.write(views, results, reports / "adlbl-slice.md", args.made_by)
     adlbl_json = adlbl_energy.BUILD / "adlbl-energy.json"
-    _write_figures(json.loads(adlbl_json.read_text()), args.build / "figures.json")
-    energy_compare.write(args.build / "wddl-energy.json", adlbl_json, reports / "energy-compare.md", "make all")
-    names = spec.cell_names()
+    energy_compare.write(args.build / "wddl-energy.json", adlbl_json, reports / "energy-compare.md", args.made_by)
+    extra.update(energy_table_figures({"WDDL": json.loads((args.build / "wddl-energy.json").read_text())["rows"],
+                                       "ADLBL": json.loads(adlbl_json.read_text())["rows"]}))
+    extra["release.reports_not_written"] = len(reports_not_written(reports, started))
+    _write_figures(json.loads(adlbl_json.read_text()), args.build / "figures.json", extra)
     damages = stage("planted faults", damage.run_generic, names, args.build / "cells", args.build / "damage",
                     args.build / "lib")
     from abrail.verification import adlbl_faults
@@ -69,8 +75,12 @@ def _main_job(args) -> int:
     uncaught = [d for d in damages if not d.as_expected]
     from abrail.report import not_met
 
-    open_rows = not_met.text(not_met.standing())
-    first_release.write(reports / "first-release.md", build=args.build, command="make all", damages=damages,
+    evidence = not_met.Evidence.read(not_met.EVIDENCE, args.build / "figures.json")
+    open_rows = not_met.text(not_met.standing(evidence))
+    if not not_met.EVIDENCE.exists():
+        open_rows = (f"(no test run's evidence: {not_met.EVIDENCE.relative_to(not_met.ROOT)} is missing, so every "
+                     "row that needs a test reads 'did not run'; `make all` runs the test suite first)\n" + open_rows)
+    first_release.write(reports / "first-release.md", build=args.build, command=args.made_by, damages=damages,
                         adlbl_json=adlbl_json, not_met_text=open_rows)
     print((reports / "first-release.md").read_text())
     print("main-job stage seconds: " + ", ".join(f"{k} {v:.0f}" for k, v in stages.items()))
@@ -82,7 +92,46 @@ def _main_job(args) -> int:
     return 0
 
 
-def _write_figures(adlbl: dict, out: Path) -> None:
+# what the main job writes from its runs (the first-release page, written last, names them)
+RUN_REPORTS = ("cells.md", "inv-buf-vs-kit.md", "placement.md", "wddl-energy.md", "adlbl-energy.md",
+               "adlbl-slice.md", "energy-compare.md")
+
+
+def reports_not_written(reports: Path, since: float) -> list[str]:
+    """The run's reports that this run did not write (missing, or last written before `since`)."""
+    return [n for n in RUN_REPORTS if not (reports / n).exists() or (reports / n).stat().st_mtime < since]
+
+
+def placement_figures(rows: dict, cells: list[str]) -> dict[str, int]:
+    """From the placement study (flow.placement_study): drawn slices whose saved placement the z3 rerun does
+    not confirm, and slices with no greedy placement beside the solver's (a slice missing from the study
+    counts in both)."""
+    return {"placement.z3_unconfirmed_cells": sum(not rows.get(c, {}).get("z3", {}).get("ok") for c in cells),
+            "placement.greedy_uncompared_cells": sum(not rows.get(c, {}).get("greedy", {}).get("sites")
+                                                     for c in cells)}
+
+
+def energy_table_figures(rows_by_topology: dict[str, list[dict]], corners=("typ", "slow"),
+                         heavy_fF: tuple[float, float] = (2.0, 26.0)) -> dict[str, int]:
+    """energy_table.<topology>.spans: the (corner, heavy rail) pairs, both rails at typ and slow, for which the
+    energy table holds the DUT's NED from the balanced point (both rails at the light load) to the heavy
+    end of the requirements' sweep (one rail 2 fF, the other 2 to 26 fF). The ADLBL's table is its chain of
+    its own extracted netlist (the neighbours='extracted' rows)."""
+    out = {}
+    for topo, rows in rows_by_topology.items():
+        rows = [r for r in rows if r.get("neighbours", "extracted") == "extracted" and r["supply"] == "DUT"
+                and isinstance(r.get("NED"), (int, float)) and math.isfinite(r["NED"])]
+        spans = 0
+        for c in corners:
+            balanced = any(r["corner"] == c and r["heavy_fF"] == heavy_fF[0] for r in rows)
+            for rail in ("ZT", "ZF"):
+                heavy = {r["heavy_fF"] for r in rows if r["corner"] == c and r["load_heavy_rail"] == rail}
+                spans += balanced and heavy_fF[1] in heavy
+        out[f"energy_table.{topo}.spans"] = spans
+    return out
+
+
+def _write_figures(adlbl: dict, out: Path, extra: dict | None = None) -> None:
     """The goal figures of the not-met list that the main job measures (report/not_met.toml): from the ADLBL sweep
     on its extracted netlist in a chain of itself (every point, typ and slow, both orientations), the largest
     NED of the DUT supply and of DUT+fanout and the largest |dE| of the DUT at equal 2/2 fF loads; from both
@@ -96,6 +145,7 @@ def _write_figures(adlbl: dict, out: Path) -> None:
                "adlbl.abs_de_2_2_fj": round(max(abs(r["dE_fJ"]) for r in dut if r["heavy_fF"] == 2.0), 6),
                "adlbl.min_margin_slow_ps": round(min(float("-inf") if m is None else m for m in slow), 1),
                "adlbl.ned_floor": round(max(v for c in adlbl["floor"].values() for v in c.values()), 6)}
+    figures.update(extra or {})
     out.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
 
 
@@ -106,6 +156,8 @@ def main(argv: list[str] | None = None) -> int:
     a.add_argument("--build", type=Path, default=Path("build"))
     a.add_argument("--report", type=Path, default=Path("reports/cells.md"))
     a.add_argument("--workers", type=int, default=None)
+    a.add_argument("--made-by", default="python -m abrail.cli all",
+                   help="the command the reports name as the one that made them (the Makefile passes its target)")
     c = sub.add_parser("cell", help="build one cell's GDS")
     c.add_argument("name")
     c.add_argument("--build", type=Path, default=Path("build"))

@@ -127,16 +127,17 @@ SENSE_NETS = ("sT", "sF")  # the directional latch's sense-amplifier outputs
 OUTPUT_RAILS = ("ZT", "ZF")
 
 
-def _sense_amp_caps(build: Path) -> dict:
+def _sense_amp_caps(build: Path, cells: list[str] | None = None) -> dict:
     """Per handshake slice and engine: the extracted capacitance (to ground and every other net) of the two
     sense-amplifier outputs and of the two output rails, and each pair's difference in aF and % of the
-    larger. Internal nets are found by their place in the circuit (extraction/netcaps.py)."""
+    larger, from the extractions in build/pex/<engine>/<cell>. Internal nets are found by their place in the
+    circuit (extraction/netcaps.py)."""
     from abrail.extraction.engines import ENGINES
     from abrail.extraction.netcaps import net_caps_fF
     from abrail.netlists.circuit import load_cell
 
     out = {}
-    for name in spec.cell_names():
+    for name in (spec.cell_names() if cells is None else cells):
         if not spec.is_handshake(name):
             continue
         c = load_cell(name)

@@ -164,9 +164,9 @@ def render(build: Path, command: str, damages: list[Outcome], adlbl_json: Path, 
          "each section.", "",
          "## What is not met", "",
          "The rows of abrail requirements and the goal figures of the specification still standing "
-         "(src/abrail/report/not_met.toml, computed by abrail.report.not_met from the evidence of the last "
-         "test run, "
-         "build/test/evidence.json, and the figures this run measured, build/figures.json):", "", "```",
+         "(src/abrail/report/not_met.toml, computed by abrail.report.not_met from the evidence of the test "
+         "suite that `make all` runs before the main job, build/test/evidence.json, and the figures the main "
+         "job measured, build/figures.json):", "", "```",
          not_met_text, "```", ""]
     L += _slices(build, results)
     L += _placement(_json(build / "placement.json"))

@@ -93,6 +93,11 @@ def _expand(names: list[str]) -> list[str]:
     return out
 
 
+# a dual-rail cell without a handshake: its protocol bench on the extracted cell, per corner
+PROTOCOL_TESTS = {"abrail_wddl_buf_1": [
+    "test_11_wddl_bench.py::test_protocol_completes_with_valid_code_words_and_spacers[{corner}]"]}
+
+
 def cell_checks(cell: str) -> list[str]:
     """The tests a counted cell passes (by name): what 'counted' means."""
     names = [f"test_04_signoff.py::test_kit_drc_clean[{cell}]",
@@ -112,6 +117,7 @@ def cell_checks(cell: str) -> list[str]:
              f"test_05_damage.py::test_swapped_pins_fail_lvs[{cell}]",
              f"test_08_lef.py::test_moved_pin_rect_is_caught[{cell}]"]
     for corner in ("typ", "slow"):
+        names += [t.format(corner=corner) for t in PROTOCOL_TESTS.get(cell, [])]
         if spec.is_handshake(cell):
             names += [f"test_06_liberty.py::test_handshake_arc_resimulation_within_tolerance[{cell}-{corner}]",
                       f"test_10_adlbl_bench.py::test_extracted_chain_completes_32_random_cycles_and_agrees_with_the_model[{corner}]"]
@@ -171,6 +177,10 @@ def evaluate(row: dict, ev: Evidence) -> Status:
             why = f"{row['figure']} = {v:g}, the goal is at least {row['min']:g}"
         else:
             why = ""
+    elif probe == "deviation":
+        if not row.get("deviation"):
+            raise AbrailError(f"{ROWS.name}: row {row['id']} is a deviation without its reason (deviation = ...)")
+        why = f"deviation: {row['deviation']}"
     else:
         raise AbrailError(f"{ROWS.name}: row {row['id']} names an unknown probe {probe!r}")
     return Status(row, not why, why)

@@ -24,7 +24,7 @@ Full-custom standard cells for the IHP SG13G2 open process, built to compare dua
 ## Set-up on a fresh machine
 
 ```
-make all     # installs the pinned Python packages, builds and signs off every cell, runs the benches, writes reports/
+make all     # installs the pinned Python packages, runs the test suite, then builds and signs off every cell, runs the benches, writes reports/
 make test    # installs if needed, then runs the test suite (the same command CI runs)
 ```
 
@@ -42,7 +42,7 @@ sweeps and its floor are 31 of them); `.ci/run` from a fresh clone on 2 cores wi
 **What is not met.** `src/abrail/report/not_met.toml` holds every row of abrail requirements (cells x drives,
 corners, views, the block, Monte Carlo, the GF(2^4) inverter, the correlation analysis, the planted faults)
 and every goal figure of the specification, each with its limit and its source. Each row's status is computed from the last test run's
-evidence (`build/test/evidence.json`; a figure that is not a finite number is not measured); the test run, `.ci/run` and `make all` print the rows still standing
+evidence (`build/test/evidence.json`, which `make all` makes first, and the main job's figures in `build/figures.json`; a figure that is not a finite number is not measured); the test run, `.ci/run` and `make all` print the rows still standing
 under `Not yet met: N`, and `make release` refuses while N > 0.
 
 ## The flow, by folder (`src/abrail/`)
