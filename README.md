@@ -8,7 +8,9 @@ Full-custom standard cells for the IHP SG13G2 open process, built to compare dua
   `abrail_adlbl_buf_1`;
 - the directional-latch buffer `abrail_adlbl_buf_1` drawn as a mirror-symmetric slice (57 sites, 47 devices; its pull-down
   interlocked with its own acknowledge and its completion a C-element, so no timing race is left but the
-  precharge margin, which its bench measures in every stage)
+  precharge margin, which its bench measures in every stage; the requirements name a NOR completion detector:
+  the C-element is a deviation the not-met list carries with its reason, since a NOR with one input cut and
+  floating low runs on, where the requirements ask that the handshake hang)
   under a floorplan stated in the spec, routed on Metal1 and Metal2 by the spine router on eight Metal2
   levels kept clear of the band about the rails where a block's power grid lands its strap vias, with a
   landing for the flow router's own Via2 kept on every pin's Metal2; signed off (kit DRC alone and in the
