@@ -12,6 +12,16 @@ supply and input charge can be integrated on its own. The input ramp is linear; 
 slew the caller asks for (Liberty's slew thresholds are 20/80 %, as in the kit's library), so the full ramp
 lasts slew / 0.6. Delays are measured at 50 % of VDD, transitions 20-80 %, as the kit's Liberty states.
 
+Every result is settled by the bench itself, in two passes. A coarse pass (one deck per row, a 10 ps largest
+step, the corner's reltol) finds each copy's output edges; then each load gets a deck of its own whose
+largest time step is the fastest edge that deck shows (the input's 20-80 % time or either output
+transition, whichever is shorter) divided by STEPS_PER_EDGE, at reltol RELTOL, and whose hold after each
+input edge lasts until the output has settled (SETTLE_EDGES output transitions after its 50 % crossing).
+A step tied to the input slew alone does not settle a buffer: its output edge at a light load stays about
+as fast at every input slew (with a 10 ps step its 1 fF transitions read up to 17 % high at the fastest
+slew and still 0.7 % at the slowest). characterize.convergence re-runs the grid at half the step and a
+tenth of the reltol and reports how far each entry moves.
+
 Loads are either a plain capacitor to ground or `fanout` real gates: copies of the same extracted cell whose
 inputs hang on the output (their own supplies, not counted in the cell's energy).
 
@@ -22,6 +32,7 @@ klayout-pex from their GDS, for the report.
 from __future__ import annotations
 
 import json
+import math
 import os
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -43,9 +54,18 @@ from abrail.technology.tech import TECH
 SLEW_LOW = 0.2  # Liberty slew_lower_threshold_pct (kit library header)
 SLEW_HIGH = 0.8  # slew_upper_threshold_pct
 DELAY_AT = 0.5  # input/output_threshold_pct
-SETTLE_NS = 12.0  # hold after a ramp: the slowest output (0.3 pF, slow corner) settles well within this
+SETTLE_NS = 12.0  # coarse pass: hold after a ramp; the slowest output (0.3 pF, slow corner) settles within this
 LEAD_NS = 0.2  # quiet time before the first edge
-TMAX_NS = 0.01  # largest time step: keeps the 20/50/80 % crossings finely resolved
+TMAX_NS = 0.01  # coarse pass: largest time step (it only finds the edges; its figures are never used)
+STEPS_PER_EDGE = 50  # settled pass: largest time step = the deck's fastest 20-80 % edge / this
+RELTOL = 1e-5  # settled pass: ngspice reltol (the corner header's is 1e-4)
+SETTLE_EDGES = 10  # settled pass: hold until this many output transitions after the output's 50 % crossing
+HOLD_MARGIN_NS = 0.1  # settled pass: and this much more
+# ngspice 45 now and then stops a run with "timestep too small" (a step of ~1e-24 s beside a corner of the
+# input's PWL or at the stop time; seen on three settled decks, each of which stops so every time it runs).
+# Such a run is repeated with its largest step this much shorter, in turn; the settled figures do not depend
+# on the step (that is what characterize.convergence measures).
+STALL_STEP_FACTORS = (1.0, 0.97, 0.94)
 
 
 @dataclass(frozen=True)
@@ -152,19 +172,24 @@ def _arc_nets(dut: Dut, a: str, y: str, vdd: str, vss: str, idle: str) -> dict[s
     return nets
 
 
-def timeline(slew_ns: float) -> tuple[float, float, float]:
-    """(input rise start, input fall start, stop), ns."""
-    hold = _ramp_ns(slew_ns) + SETTLE_NS
+def timeline(slew_ns: float, hold_ns: float | None = None) -> tuple[float, float, float]:
+    """(input rise start, input fall start, stop), ns; each input edge is held `hold_ns` (default: the
+    ramp and SETTLE_NS)."""
+    hold = _ramp_ns(slew_ns) + SETTLE_NS if hold_ns is None else hold_ns
     t1 = LEAD_NS
     t2 = t1 + hold
     return t1, t2, t2 + hold
 
 
-def transient_deck(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load]) -> str:
-    """A deck with one cell copy per load; `.meas` names end in the copy's index."""
+def transient_deck(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load], hold_ns: float | None = None,
+                   tmax_ns: float = TMAX_NS, reltol: float | None = None) -> str:
+    """A deck with one cell copy per load; `.meas` names end in the copy's index. `hold_ns`: time from
+    each input edge's start to the next (default: timeline's); `tmax_ns`: the largest time step;
+    `reltol`: ngspice's reltol when not the corner header's. The run goes on half a largest step after
+    the last window (nothing is read there)."""
     vdd = corner.vdd
     ramp = _ramp_ns(slew_ns)
-    t1, t2, stop = timeline(slew_ns)
+    t1, t2, stop = timeline(slew_ns, hold_ns)
     half, lo, hi = DELAY_AT * vdd, SLEW_LOW * vdd, SLEW_HIGH * vdd
     # windows for the two output edges: from just before the input edge to just before the next one
     w_in_rise = (t1 - LEAD_NS / 2, t2 - LEAD_NS / 2)
@@ -179,8 +204,10 @@ def transient_deck(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load]) 
     lines = [f"* bench: {dut.name} at {corner.name}, input slew {slew_ns:g} ns, loads "
              + ", ".join(ld.label() for ld in loads),
              f".include {dut.netlist.resolve()}",
-             ngspice.corner_header(corner),
-             f"vddl vddl 0 {vdd}"]
+             ngspice.corner_header(corner)]
+    if reltol is not None:
+        lines.append(f".option reltol={reltol:g}")
+    lines.append(f"vddl vddl 0 {vdd}")
     for k, ld in enumerate(loads):
         a, y = f"a{k}", f"y{k}"
         lines += [
@@ -210,8 +237,24 @@ def transient_deck(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load]) 
             f".meas tran qinr{k} integ i(vin{k}) from={w_in_rise[0]:.6g}n to={w_in_rise[1]:.6g}n",
             f".meas tran qinf{k} integ i(vin{k}) from={w_in_fall[0]:.6g}n to={w_in_fall[1]:.6g}n",
         ]
-    lines += [f".tran 1p {stop:.6g}n 0 {TMAX_NS:g}n", ".end", ""]
+    lines += [f".tran {min(tmax_ns, 0.001):.6g}n {stop + tmax_ns / 2:.6g}n 0 {tmax_ns:.6g}n", ".end", ""]
     return "\n".join(lines)
+
+
+_STALL = "Timestep too small"
+
+
+def run_deck(make_deck, tmax_ns: float, work: Path, name: str) -> dict[str, float]:
+    """ngspice.run on make_deck(tmax_ns); a run that stops with "timestep too small" is run again with
+    make_deck(tmax_ns x the next of STALL_STEP_FACTORS). Any other failure is raised as it is."""
+    for k, f in enumerate(STALL_STEP_FACTORS):
+        try:
+            return ngspice.run(make_deck(float(f"{tmax_ns * f:.6g}")), work, name)
+        except ToolError:
+            log = Path(work).resolve() / f"{name}.log"
+            if k == len(STALL_STEP_FACTORS) - 1 or not log.exists() or _STALL not in log.read_text():
+                raise
+    raise AssertionError("unreachable")
 
 
 def _need(res: dict[str, float], key: str, where: str) -> float:
@@ -220,12 +263,7 @@ def _need(res: dict[str, float], key: str, where: str) -> float:
     return res[key]
 
 
-def measure_edges(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load], work: Path,
-                  name: str = "bench") -> list[EdgeResult]:
-    """Run one transient deck; one EdgeResult per load, in order."""
-    res = ngspice.run(transient_deck(dut, corner, slew_ns, loads), work, name)
-    where = f"{dut.name} {corner.name} slew {slew_ns:g} ns ({work / name}.sp)"
-    vdd = corner.vdd
+def _edges(res: dict[str, float], loads: list[Load], vdd: float, where: str) -> list[EdgeResult]:
     out = []
     for k, ld in enumerate(loads):
         g = lambda key: _need(res, f"{key}{k}", where)  # noqa: E731 - short local reader
@@ -239,6 +277,49 @@ def measure_edges(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load], w
             e_vss_out_rise_fJ=g("qssr") * vdd * 1e15, e_vss_out_fall_fJ=g("qssf") * vdd * 1e15,
             q_in_rise_fC=-g("qinr") * 1e15, q_in_fall_fC=g("qinf") * 1e15,
         ))
+    return out
+
+
+def _round_down(x: float, digits: int = 2) -> float:
+    """`x` cut to `digits` significant digits (a step or a hold read from a measurement: a last-digit change
+    of the measurement does not change the deck)."""
+    e = 10.0 ** (math.floor(math.log10(x)) - digits + 1)
+    return math.floor(x / e) * e
+
+
+def settled_deck_settings(slew_ns: float, coarse: EdgeResult, steps_per_edge: int = STEPS_PER_EDGE
+                          ) -> tuple[float, float]:
+    """(hold ns, largest time step ns) of the settled deck of one load, from that load's coarse edges: the
+    step is the fastest edge the deck shows (input slew, output rise or fall transition) / steps_per_edge,
+    never above TMAX_NS; the hold lasts the ramp and until SETTLE_EDGES output transitions after the
+    output's later 50 % crossing, plus HOLD_MARGIN_NS, rounded up to 0.1 ns."""
+    ramp = _ramp_ns(slew_ns)
+    fastest = min(slew_ns, coarse.trans_out_rise_ns, coarse.trans_out_fall_ns)
+    if not fastest > 0:
+        raise ToolError(f"the coarse pass measured an edge of {fastest} ns: no time step follows from it")
+    tmax = min(TMAX_NS, _round_down(fastest / steps_per_edge))
+    out_done = (ramp / 2 + max(0.0, coarse.delay_out_rise_ns, coarse.delay_out_fall_ns)
+                + SETTLE_EDGES * max(coarse.trans_out_rise_ns, coarse.trans_out_fall_ns))
+    hold = math.ceil((max(ramp, out_done) + HOLD_MARGIN_NS) * 10) / 10
+    return hold, tmax
+
+
+def measure_edges(dut: Dut, corner: Corner, slew_ns: float, loads: list[Load], work: Path,
+                  name: str = "bench", steps_per_edge: int = STEPS_PER_EDGE, reltol: float = RELTOL
+                  ) -> list[EdgeResult]:
+    """One EdgeResult per load, in order, settled: a coarse deck of every load finds the edges, then each
+    load is simulated in a deck of its own with the step and hold its edges need (settled_deck_settings).
+    `steps_per_edge` and `reltol` are for the convergence measurement (finer: twice the steps, a tenth of
+    the reltol)."""
+    vdd = corner.vdd
+    res = run_deck(lambda t: transient_deck(dut, corner, slew_ns, loads, tmax_ns=t), TMAX_NS, work, f"{name}_coarse")
+    coarse = _edges(res, loads, vdd, f"{dut.name} {corner.name} slew {slew_ns:g} ns ({work / name}_coarse.sp)")
+    out = []
+    for k, (ld, c) in enumerate(zip(loads, coarse)):
+        hold, tmax = settled_deck_settings(slew_ns, c, steps_per_edge)
+        one = run_deck(lambda t: transient_deck(dut, corner, slew_ns, [ld], hold_ns=hold, tmax_ns=t, reltol=reltol),
+                       tmax, work, f"{name}_{k}")
+        out += _edges(one, [ld], vdd, f"{dut.name} {corner.name} slew {slew_ns:g} ns ({work / name}_{k}.sp)")
     return out
 
 
