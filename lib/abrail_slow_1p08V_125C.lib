@@ -62,11 +62,11 @@ library (abrail_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0030538;
-      rise_capacitance : 0.003052;
-      rise_capacitance_range (0.0030325, 0.0030635);
-      fall_capacitance : 0.0030555;
-      fall_capacitance_range (0.0030433, 0.0030633);
+      capacitance : 0.0030579;
+      rise_capacitance : 0.0030577;
+      rise_capacitance_range (0.0030571, 0.0030583);
+      fall_capacitance : 0.0030581;
+      fall_capacitance_range (0.0030559, 0.0030587);
     }
     pin (X) {
       direction : "output";
@@ -81,52 +81,52 @@ library (abrail_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.075932, 0.1773, 0.24484, 0.35624, 0.54263, 0.85318, 1.3707", \
-            "0.11252, 0.21364, 0.28132, 0.39284, 0.5793, 0.8899, 1.4075", \
-            "0.1451, 0.24656, 0.3143, 0.42591, 0.61244, 0.92309, 1.4407", \
-            "0.19467, 0.29902, 0.36658, 0.4781, 0.66463, 0.97529, 1.4929", \
-            "0.26397, 0.37453, 0.44209, 0.55371, 0.73986, 1.0503, 1.5678", \
-            "0.35629, 0.4816, 0.54873, 0.65976, 0.84597, 1.1563, 1.6733", \
-            "0.47755, 0.63191, 0.70028, 0.81078, 0.99634, 1.3062, 1.8232" \
+            "0.076908, 0.17865, 0.24621, 0.35763, 0.54402, 0.85457, 1.3721", \
+            "0.11206, 0.2136, 0.28132, 0.39288, 0.57936, 0.88997, 1.4075", \
+            "0.14502, 0.24662, 0.31441, 0.42604, 0.61259, 0.92325, 1.4409", \
+            "0.19474, 0.2988, 0.36641, 0.47801, 0.66455, 0.97522, 1.4928", \
+            "0.2641, 0.3743, 0.44195, 0.55363, 0.73983, 1.0503, 1.5678", \
+            "0.35638, 0.48142, 0.54859, 0.65969, 0.84597, 1.1563, 1.6733", \
+            "0.47757, 0.63183, 0.70017, 0.81072, 0.99634, 1.3062, 1.8232" \
           );
         }
         rise_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027388, 0.16093, 0.25725, 0.41655, 0.68331, 1.128, 1.8692", \
-            "0.027297, 0.16094, 0.25724, 0.41655, 0.68331, 1.128, 1.8692", \
-            "0.029028, 0.16105, 0.25721, 0.41653, 0.6833, 1.128, 1.8692", \
-            "0.03752, 0.16214, 0.25766, 0.41656, 0.68332, 1.128, 1.8692", \
-            "0.050362, 0.16591, 0.2599, 0.41797, 0.68397, 1.128, 1.8692", \
-            "0.071062, 0.17517, 0.26484, 0.42103, 0.6863, 1.1296, 1.8698", \
-            "0.10178, 0.19968, 0.2798, 0.4288, 0.6909, 1.1332, 1.8722" \
+            "0.025135, 0.16087, 0.25714, 0.41646, 0.68327, 1.128, 1.8692", \
+            "0.02533, 0.16088, 0.25715, 0.41647, 0.68327, 1.128, 1.8692", \
+            "0.027774, 0.1609, 0.25716, 0.41647, 0.68327, 1.128, 1.8692", \
+            "0.035199, 0.16198, 0.25757, 0.4165, 0.68328, 1.128, 1.8692", \
+            "0.048789, 0.16554, 0.25983, 0.41796, 0.68397, 1.128, 1.8692", \
+            "0.070085, 0.17463, 0.26462, 0.42098, 0.6863, 1.1296, 1.8698", \
+            "0.10128, 0.19916, 0.27947, 0.42869, 0.6909, 1.1332, 1.8722" \
           );
         }
         cell_fall (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.081487, 0.17131, 0.22887, 0.32365, 0.4821, 0.74602, 1.1858", \
-            "0.11724, 0.20707, 0.26473, 0.3596, 0.5181, 0.78206, 1.2219", \
-            "0.1491, 0.23972, 0.29748, 0.39241, 0.55096, 0.81496, 1.2548", \
-            "0.19639, 0.29126, 0.3489, 0.44375, 0.60226, 0.86625, 1.3061", \
-            "0.25985, 0.36127, 0.41939, 0.51476, 0.67313, 0.9368, 1.3764", \
-            "0.33867, 0.454, 0.5123, 0.60713, 0.76571, 1.03, 1.4691", \
-            "0.43127, 0.57218, 0.63303, 0.72807, 0.88608, 1.1496, 1.5891" \
+            "0.082686, 0.17285, 0.23043, 0.32523, 0.48368, 0.74761, 1.1874", \
+            "0.11693, 0.20713, 0.26483, 0.35971, 0.51823, 0.78219, 1.222", \
+            "0.14914, 0.23978, 0.29756, 0.39252, 0.55109, 0.81509, 1.2549", \
+            "0.19648, 0.29106, 0.34876, 0.44366, 0.60219, 0.86618, 1.306", \
+            "0.25993, 0.36108, 0.41926, 0.51468, 0.67313, 0.9368, 1.3764", \
+            "0.33874, 0.45386, 0.51219, 0.60706, 0.76571, 1.03, 1.4691", \
+            "0.4313, 0.57214, 0.63294, 0.72801, 0.88608, 1.1496, 1.5891" \
           );
         }
         fall_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.026606, 0.13169, 0.20805, 0.33496, 0.54754, 0.90195, 1.4927", \
-            "0.026522, 0.1317, 0.20807, 0.33496, 0.54753, 0.90195, 1.4927", \
-            "0.028998, 0.13186, 0.20806, 0.33496, 0.54754, 0.90195, 1.4927", \
-            "0.036158, 0.13425, 0.20913, 0.3351, 0.54753, 0.90195, 1.4927", \
-            "0.048172, 0.13984, 0.2132, 0.33783, 0.54901, 0.90222, 1.4927", \
-            "0.068347, 0.15117, 0.22009, 0.34224, 0.55286, 0.90521, 1.4943", \
-            "0.098696, 0.17684, 0.23783, 0.35276, 0.55857, 0.90985, 1.4983" \
+            "0.024643, 0.13159, 0.20799, 0.33485, 0.54748, 0.90191, 1.4927", \
+            "0.024847, 0.13161, 0.208, 0.33486, 0.54748, 0.90191, 1.4927", \
+            "0.027115, 0.13172, 0.20803, 0.33487, 0.54748, 0.90191, 1.4927", \
+            "0.034239, 0.13393, 0.20902, 0.33503, 0.54751, 0.90192, 1.4927", \
+            "0.047081, 0.13935, 0.21309, 0.33779, 0.54901, 0.90222, 1.4927", \
+            "0.067662, 0.15061, 0.2198, 0.34218, 0.55286, 0.90521, 1.4943", \
+            "0.098378, 0.1764, 0.23756, 0.35267, 0.55857, 0.90985, 1.4983" \
           );
         }
       }
@@ -136,26 +136,26 @@ library (abrail_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0051171, 0.0054691, 0.0054901, 0.0055011, 0.0055064, 0.005509, 0.0055106", \
-            "0.0048935, 0.005236, 0.0052819, 0.0053117, 0.0053289, 0.0053389, 0.0053435", \
-            "0.0048025, 0.0051612, 0.0052208, 0.0052652, 0.0052949, 0.0053128, 0.0053236", \
-            "0.0048936, 0.0051561, 0.0052234, 0.0052802, 0.005323, 0.0053522, 0.0053707", \
-            "0.0051178, 0.0053149, 0.0053799, 0.0054441, 0.0054991, 0.0055404, 0.0055694", \
-            "0.0057676, 0.0058476, 0.0059053, 0.0059683, 0.0060288, 0.0060807, 0.0061205", \
-            "0.0072948, 0.0071886, 0.0072257, 0.0072764, 0.0073343, 0.0073905, 0.0074385" \
+            "0.0051744, 0.0055475, 0.0055687, 0.005579, 0.0055846, 0.0055881, 0.0055925", \
+            "0.0049138, 0.0052599, 0.0053074, 0.0053386, 0.0053578, 0.0053698, 0.0053786", \
+            "0.004846, 0.005169, 0.0052285, 0.0052737, 0.0053046, 0.0053251, 0.0053393", \
+            "0.0048754, 0.0051508, 0.0052186, 0.0052765, 0.005321, 0.0053525, 0.005375", \
+            "0.0051078, 0.0053067, 0.0053747, 0.0054401, 0.0054938, 0.005538, 0.0055706", \
+            "0.005758, 0.005841, 0.0058996, 0.0059638, 0.0060264, 0.0060806, 0.006124", \
+            "0.0072865, 0.0071819, 0.0072198, 0.0072717, 0.0073312, 0.0073896, 0.0074417" \
           );
         }
         fall_power (abrail_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0050311, 0.0053977, 0.0054198, 0.0054328, 0.0054404, 0.0054446, 0.0054469", \
-            "0.004842, 0.0052262, 0.0052689, 0.0052963, 0.0053134, 0.005323, 0.005329", \
-            "0.0047343, 0.0051247, 0.0051826, 0.0052235, 0.0052505, 0.005267, 0.005277", \
-            "0.0048099, 0.0051285, 0.0051997, 0.0052555, 0.0052955, 0.0053216, 0.0053381", \
-            "0.0050259, 0.0052693, 0.005341, 0.00541, 0.0054636, 0.0055022, 0.0055273", \
-            "0.0056549, 0.0057596, 0.0058298, 0.0059019, 0.0059652, 0.0060157, 0.0060516", \
-            "0.0071503, 0.0070401, 0.0070894, 0.007152, 0.0072179, 0.0072764, 0.0073228" \
+            "0.0050733, 0.0054571, 0.0054796, 0.005493, 0.0055012, 0.0055077, 0.0055142", \
+            "0.0048339, 0.0052162, 0.0052598, 0.0052882, 0.0053067, 0.0053189, 0.0053294", \
+            "0.0047686, 0.0051392, 0.0051972, 0.0052391, 0.0052677, 0.0052872, 0.0053014", \
+            "0.0047948, 0.0051217, 0.0051937, 0.0052507, 0.0052922, 0.0053213, 0.0053421", \
+            "0.005016, 0.0052586, 0.0053359, 0.0054051, 0.0054612, 0.0055021, 0.0055316", \
+            "0.0056453, 0.0057522, 0.0058235, 0.0058969, 0.0059627, 0.0060158, 0.0060558", \
+            "0.0071415, 0.0070325, 0.0070827, 0.0071467, 0.0072145, 0.007276, 0.0073269" \
           );
         }
       }
@@ -175,11 +175,11 @@ library (abrail_slow_1p08V_125C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0039045;
-      rise_capacitance : 0.0039042;
-      rise_capacitance_range (0.0038346, 0.0039227);
-      fall_capacitance : 0.0039048;
-      fall_capacitance_range (0.0038629, 0.0039114);
+      capacitance : 0.0039069;
+      rise_capacitance : 0.0039066;
+      rise_capacitance_range (0.0039061, 0.0039069);
+      fall_capacitance : 0.0039073;
+      fall_capacitance_range (0.0039043, 0.0039098);
     }
     pin (Y) {
       direction : "output";
@@ -194,52 +194,52 @@ library (abrail_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.027927, 0.12641, 0.19382, 0.30516, 0.49151, 0.80205, 1.3196", \
-            "0.057127, 0.16152, 0.22917, 0.34073, 0.52723, 0.83788, 1.3555", \
-            "0.074673, 0.19681, 0.26449, 0.37612, 0.56273, 0.87345, 1.3911", \
-            "0.0978, 0.26767, 0.33558, 0.44719, 0.63384, 0.94463, 1.4623", \
-            "0.12597, 0.38056, 0.47316, 0.5901, 0.77664, 1.0874, 1.6051", \
-            "0.15801, 0.53428, 0.67574, 0.84888, 1.0627, 1.3733, 1.8908", \
-            "0.19041, 0.73182, 0.94631, 1.2116, 1.5386, 1.9379, 2.4634" \
+            "0.028428, 0.12713, 0.19455, 0.30592, 0.49228, 0.80283, 1.3204", \
+            "0.057595, 0.16192, 0.22961, 0.3412, 0.52773, 0.83838, 1.356", \
+            "0.075065, 0.19698, 0.26468, 0.37635, 0.56297, 0.8737, 1.3914", \
+            "0.098023, 0.26774, 0.33565, 0.44725, 0.63391, 0.94471, 1.4624", \
+            "0.12609, 0.3806, 0.4732, 0.59012, 0.77664, 1.0874, 1.6051", \
+            "0.15807, 0.5343, 0.67575, 0.84888, 1.0627, 1.3733, 1.8908", \
+            "0.19042, 0.73182, 0.94631, 1.2116, 1.5386, 1.9379, 2.4634" \
           );
         }
         rise_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.019968, 0.15746, 0.2537, 0.41305, 0.67984, 1.1245, 1.8657", \
-            "0.036, 0.1575, 0.25374, 0.41303, 0.67985, 1.1245, 1.8657", \
-            "0.051801, 0.15991, 0.25373, 0.41302, 0.67985, 1.1245, 1.8657", \
-            "0.077614, 0.18377, 0.26321, 0.41332, 0.67983, 1.1245, 1.8657", \
-            "0.11828, 0.26176, 0.3219, 0.44412, 0.68454, 1.1245, 1.8657", \
-            "0.18222, 0.40192, 0.47998, 0.58047, 0.76871, 1.149, 1.8657", \
-            "0.28713, 0.62128, 0.74155, 0.88738, 1.0712, 1.3593, 1.9553" \
+            "0.018913, 0.15726, 0.25362, 0.41297, 0.6798, 1.1245, 1.8657", \
+            "0.034037, 0.15727, 0.25362, 0.41297, 0.6798, 1.1245, 1.8657", \
+            "0.050335, 0.1595, 0.25362, 0.41298, 0.6798, 1.1245, 1.8657", \
+            "0.076742, 0.1834, 0.26304, 0.41322, 0.67981, 1.1245, 1.8657", \
+            "0.11773, 0.26143, 0.32174, 0.44404, 0.68454, 1.1245, 1.8657", \
+            "0.18195, 0.40178, 0.47991, 0.58047, 0.76876, 1.149, 1.8657", \
+            "0.28702, 0.62128, 0.74155, 0.88738, 1.0712, 1.3593, 1.9553" \
           );
         }
         cell_fall (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.025219, 0.10879, 0.16604, 0.26064, 0.41898, 0.68283, 1.1226", \
-            "0.055179, 0.14573, 0.20323, 0.298, 0.45646, 0.7204, 1.1602", \
-            "0.073533, 0.18203, 0.23952, 0.33436, 0.49288, 0.75687, 1.1967", \
-            "0.09914, 0.25394, 0.31266, 0.40736, 0.56587, 0.82988, 1.2697", \
-            "0.13277, 0.36616, 0.45055, 0.55454, 0.71259, 0.97636, 1.4161", \
-            "0.17586, 0.52427, 0.65355, 0.81144, 1.006, 1.2703, 1.7093", \
-            "0.23022, 0.73815, 0.93548, 1.1783, 1.4769, 1.8406, 2.2986" \
+            "0.026464, 0.11034, 0.16762, 0.26224, 0.42059, 0.68445, 1.1242", \
+            "0.055712, 0.14618, 0.20369, 0.29849, 0.45697, 0.72091, 1.1607", \
+            "0.073994, 0.18224, 0.23974, 0.3346, 0.49314, 0.75714, 1.197", \
+            "0.099363, 0.25408, 0.31274, 0.40744, 0.56595, 0.82997, 1.2698", \
+            "0.13289, 0.36624, 0.45059, 0.55456, 0.71259, 0.97636, 1.4161", \
+            "0.17592, 0.52429, 0.65356, 0.81144, 1.006, 1.2703, 1.7093", \
+            "0.23024, 0.73815, 0.93548, 1.1783, 1.4769, 1.8406, 2.2986" \
           );
         }
         fall_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.016183, 0.12534, 0.20211, 0.32907, 0.54172, 0.89614, 1.4869", \
-            "0.031484, 0.1254, 0.20213, 0.32906, 0.54172, 0.89614, 1.4869", \
-            "0.045983, 0.12884, 0.2021, 0.32908, 0.54171, 0.89615, 1.4869", \
-            "0.070704, 0.1548, 0.21443, 0.33038, 0.54169, 0.89615, 1.4869", \
-            "0.11096, 0.23173, 0.27682, 0.36647, 0.55035, 0.89615, 1.4869", \
-            "0.17507, 0.36456, 0.42907, 0.50972, 0.644, 0.93119, 1.4874", \
-            "0.28023, 0.57719, 0.67853, 0.79972, 0.94983, 1.1586, 1.6011" \
+            "0.014884, 0.12516, 0.20196, 0.32897, 0.54165, 0.8961, 1.4869", \
+            "0.029217, 0.12517, 0.20196, 0.32897, 0.54165, 0.89611, 1.4869", \
+            "0.044563, 0.12854, 0.20198, 0.32898, 0.54165, 0.89611, 1.4869", \
+            "0.069995, 0.15439, 0.21418, 0.33026, 0.54168, 0.89612, 1.4869", \
+            "0.11051, 0.23145, 0.27663, 0.36635, 0.55035, 0.89615, 1.4869", \
+            "0.17481, 0.36446, 0.42902, 0.50972, 0.644, 0.93119, 1.4874", \
+            "0.28006, 0.57719, 0.67853, 0.79972, 0.94983, 1.1586, 1.6011" \
           );
         }
       }
@@ -249,26 +249,26 @@ library (abrail_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0015336, 0.0018654, 0.0018858, 0.0018988, 0.0019068, 0.001912, 0.0019146", \
-            "0.0014496, 0.0017157, 0.0017793, 0.0018273, 0.0018609, 0.0018829, 0.0018964", \
-            "0.0014849, 0.0016545, 0.001727, 0.0017907, 0.00184, 0.0018748, 0.0018977", \
-            "0.0016206, 0.0016178, 0.0016721, 0.0017361, 0.0017972, 0.0018463, 0.001882", \
-            "0.0020114, 0.0017178, 0.001704, 0.0017229, 0.0017642, 0.0018123, 0.0018557", \
-            "0.0029461, 0.0021583, 0.0020233, 0.0019219, 0.0018656, 0.0018512, 0.0018641", \
-            "0.0050369, 0.0034287, 0.0030638, 0.0027268, 0.0024391, 0.002223, 0.002085" \
+            "0.0016142, 0.0019031, 0.0019233, 0.0019364, 0.0019446, 0.0019501, 0.0019543", \
+            "0.0014502, 0.0017508, 0.0018146, 0.0018631, 0.0018972, 0.00192, 0.0019351", \
+            "0.0014783, 0.0016732, 0.0017447, 0.0018088, 0.0018591, 0.0018942, 0.0019187", \
+            "0.0016196, 0.0016263, 0.0016798, 0.0017415, 0.0018033, 0.0018532, 0.0018896", \
+            "0.0020099, 0.0017165, 0.001706, 0.0017243, 0.0017633, 0.0018123, 0.0018567", \
+            "0.0029445, 0.002157, 0.0020221, 0.0019211, 0.0018676, 0.0018512, 0.0018652", \
+            "0.0050354, 0.0034277, 0.003063, 0.0027263, 0.002439, 0.0022231, 0.0020861" \
           );
         }
         fall_power (abrail_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.001365, 0.0017141, 0.0017324, 0.0017439, 0.0017513, 0.0017552, 0.0017576", \
-            "0.0013345, 0.0016166, 0.0016786, 0.0017231, 0.0017531, 0.0017726, 0.0017846", \
-            "0.0013263, 0.0015544, 0.0016316, 0.0016941, 0.0017402, 0.001771, 0.0017908", \
-            "0.0014641, 0.0015046, 0.001574, 0.0016442, 0.0017046, 0.0017501, 0.0017815", \
-            "0.0018719, 0.001602, 0.0015965, 0.0016298, 0.001678, 0.0017258, 0.0017647", \
-            "0.0028378, 0.0020633, 0.00193, 0.0018341, 0.0017868, 0.0017781, 0.0017881", \
-            "0.0049681, 0.0034227, 0.0030459, 0.0026966, 0.0024013, 0.0021824, 0.0020412" \
+            "0.001513, 0.0017984, 0.0018165, 0.0018283, 0.0018367, 0.0018431, 0.0018489", \
+            "0.0012957, 0.0016547, 0.0017174, 0.001763, 0.0017949, 0.0018166, 0.0018326", \
+            "0.0013151, 0.001573, 0.0016494, 0.001713, 0.0017606, 0.0017941, 0.0018178", \
+            "0.0014591, 0.0015128, 0.0015803, 0.0016482, 0.0017104, 0.0017581, 0.001793", \
+            "0.0018666, 0.0015946, 0.0015972, 0.0016293, 0.0016758, 0.0017258, 0.0017681", \
+            "0.0028325, 0.0020592, 0.001926, 0.0018312, 0.0017847, 0.0017781, 0.0017916", \
+            "0.004963, 0.0034194, 0.0030433, 0.0026948, 0.0024004, 0.0021834, 0.0020453" \
           );
         }
       }
@@ -296,20 +296,20 @@ library (abrail_slow_1p08V_125C) {
     pin (AT) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0024057;
-      rise_capacitance : 0.0024046;
-      rise_capacitance_range (0.0023948, 0.0024085);
-      fall_capacitance : 0.0024068;
-      fall_capacitance_range (0.0023998, 0.0024091);
+      capacitance : 0.0024082;
+      rise_capacitance : 0.0024081;
+      rise_capacitance_range (0.0024076, 0.0024085);
+      fall_capacitance : 0.0024084;
+      fall_capacitance_range (0.0024067, 0.0024089);
     }
     pin (AF) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0024057;
-      rise_capacitance : 0.0024046;
-      rise_capacitance_range (0.0023948, 0.0024085);
-      fall_capacitance : 0.0024068;
-      fall_capacitance_range (0.0023998, 0.0024091);
+      capacitance : 0.0024082;
+      rise_capacitance : 0.0024081;
+      rise_capacitance_range (0.0024076, 0.0024085);
+      fall_capacitance : 0.0024084;
+      fall_capacitance_range (0.0024067, 0.0024089);
     }
     pin (ZT) {
       direction : "output";
@@ -324,52 +324,52 @@ library (abrail_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.088632, 0.19191, 0.25957, 0.37107, 0.55752, 0.86811, 1.3857", \
-            "0.12562, 0.2287, 0.29649, 0.40812, 0.59463, 0.90526, 1.4228", \
-            "0.16039, 0.26337, 0.33124, 0.44296, 0.62955, 0.94024, 1.4579", \
-            "0.21737, 0.32272, 0.39038, 0.50204, 0.68864, 0.99937, 1.517", \
-            "0.29817, 0.41038, 0.47791, 0.58925, 0.7754, 1.0859, 1.6034", \
-            "0.40777, 0.53591, 0.60292, 0.71365, 0.89953, 1.2095, 1.7263", \
-            "0.5538, 0.7122, 0.7809, 0.89069, 1.0754, 1.3846, 1.9009" \
+            "0.089751, 0.19329, 0.261, 0.37252, 0.55897, 0.86957, 1.3871", \
+            "0.12529, 0.22857, 0.29642, 0.40806, 0.5946, 0.90524, 1.4228", \
+            "0.1605, 0.26357, 0.33149, 0.44323, 0.62985, 0.94055, 1.4582", \
+            "0.21741, 0.3225, 0.39024, 0.50196, 0.68858, 0.9993, 1.517", \
+            "0.29826, 0.41019, 0.47777, 0.58918, 0.7754, 1.0859, 1.6034", \
+            "0.40783, 0.53574, 0.60281, 0.71359, 0.89953, 1.2095, 1.7263", \
+            "0.5538, 0.71215, 0.78081, 0.89064, 1.0754, 1.3846, 1.9009" \
           );
         }
         rise_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03162, 0.16398, 0.2601, 0.41934, 0.68611, 1.1308, 1.8719", \
-            "0.031439, 0.16397, 0.26009, 0.41932, 0.6861, 1.1308, 1.8719", \
-            "0.032653, 0.164, 0.26008, 0.41932, 0.6861, 1.1308, 1.8719", \
-            "0.0414, 0.16497, 0.26028, 0.41932, 0.6861, 1.1308, 1.8719", \
-            "0.056358, 0.16982, 0.26289, 0.42061, 0.68656, 1.1308, 1.8719", \
-            "0.080654, 0.18179, 0.26971, 0.42459, 0.68912, 1.1323, 1.8724", \
-            "0.11727, 0.2118, 0.28871, 0.4347, 0.69492, 1.1365, 1.8751" \
+            "0.029492, 0.16384, 0.25999, 0.41927, 0.68605, 1.1307, 1.8719", \
+            "0.029611, 0.16385, 0.26, 0.41927, 0.68605, 1.1307, 1.8719", \
+            "0.030972, 0.16388, 0.26001, 0.41927, 0.68606, 1.1307, 1.8719", \
+            "0.039415, 0.16475, 0.2602, 0.41929, 0.68606, 1.1308, 1.8719", \
+            "0.055026, 0.16941, 0.26277, 0.42058, 0.68656, 1.1308, 1.8719", \
+            "0.079963, 0.18136, 0.26956, 0.42456, 0.68912, 1.1323, 1.8724", \
+            "0.11687, 0.21143, 0.2885, 0.4346, 0.69492, 1.1365, 1.8751" \
           );
         }
         cell_fall (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.094935, 0.18763, 0.24544, 0.34037, 0.49892, 0.76291, 1.2027", \
-            "0.13086, 0.22355, 0.28147, 0.37647, 0.53507, 0.79909, 1.2389", \
-            "0.16495, 0.25791, 0.31591, 0.411, 0.56966, 0.83372, 1.2736", \
-            "0.21978, 0.31592, 0.3738, 0.46883, 0.62749, 0.89156, 1.3314", \
-            "0.29463, 0.39803, 0.45632, 0.5516, 0.70973, 0.97345, 1.4131", \
-            "0.38995, 0.50788, 0.56653, 0.66126, 0.81955, 1.0834, 1.5222", \
-            "0.50411, 0.64824, 0.70975, 0.80455, 0.96183, 1.2246, 1.6635" \
+            "0.09616, 0.18912, 0.24697, 0.34192, 0.50048, 0.76447, 1.2043", \
+            "0.1308, 0.2237, 0.28165, 0.37668, 0.53528, 0.7993, 1.2391", \
+            "0.16501, 0.25801, 0.31604, 0.41116, 0.56983, 0.8339, 1.2738", \
+            "0.21974, 0.31573, 0.37368, 0.46877, 0.62743, 0.89151, 1.3314", \
+            "0.29469, 0.39785, 0.45619, 0.55153, 0.70973, 0.97345, 1.4131", \
+            "0.38998, 0.50776, 0.56642, 0.6612, 0.81955, 1.0834, 1.5222", \
+            "0.5041, 0.64822, 0.70968, 0.80451, 0.96183, 1.2246, 1.6635" \
           );
         }
         fall_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.030423, 0.13579, 0.21186, 0.33859, 0.55113, 0.90551, 1.4962", \
-            "0.030484, 0.13583, 0.21185, 0.3386, 0.55113, 0.90552, 1.4962", \
-            "0.031858, 0.13593, 0.21188, 0.3386, 0.55113, 0.90552, 1.4962", \
-            "0.039961, 0.13775, 0.21253, 0.33867, 0.55114, 0.90551, 1.4962", \
-            "0.054441, 0.14485, 0.21732, 0.34122, 0.55222, 0.90557, 1.4962", \
-            "0.0786, 0.15919, 0.22659, 0.34728, 0.55659, 0.90853, 1.4975", \
-            "0.115, 0.19, 0.24852, 0.36057, 0.56411, 0.9142, 1.5019" \
+            "0.02948, 0.13573, 0.21182, 0.33851, 0.55107, 0.90547, 1.4962", \
+            "0.029601, 0.13575, 0.21182, 0.33851, 0.55107, 0.90547, 1.4962", \
+            "0.030638, 0.13583, 0.21185, 0.33852, 0.55107, 0.90548, 1.4962", \
+            "0.038613, 0.13755, 0.21245, 0.33862, 0.5511, 0.90549, 1.4962", \
+            "0.053486, 0.14441, 0.21714, 0.34115, 0.55222, 0.90557, 1.4962", \
+            "0.077957, 0.15863, 0.22633, 0.3472, 0.55659, 0.90853, 1.4975", \
+            "0.11468, 0.18961, 0.24827, 0.36048, 0.56411, 0.9142, 1.5019" \
           );
         }
       }
@@ -379,26 +379,26 @@ library (abrail_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0051839, 0.0055803, 0.0056102, 0.005627, 0.0056364, 0.0056409, 0.0056438", \
-            "0.0050354, 0.0054166, 0.0054701, 0.005505, 0.0055256, 0.0055364, 0.0055425", \
-            "0.0049279, 0.0052748, 0.005342, 0.0053924, 0.0054258, 0.0054461, 0.0054579", \
-            "0.004975, 0.0052502, 0.0053263, 0.0053912, 0.0054409, 0.0054738, 0.0054945", \
-            "0.0051064, 0.0053156, 0.005389, 0.0054621, 0.0055252, 0.0055728, 0.0056054", \
-            "0.0055766, 0.0056476, 0.005711, 0.0057815, 0.0058506, 0.0059101, 0.0059556", \
-            "0.0067197, 0.0065573, 0.0065954, 0.0066502, 0.0067146, 0.0067784, 0.0068338" \
+            "0.0052081, 0.005626, 0.0056575, 0.0056752, 0.0056863, 0.0056943, 0.0057039", \
+            "0.0050191, 0.0054004, 0.0054554, 0.0054921, 0.0055152, 0.0055305, 0.0055442", \
+            "0.0049436, 0.0052968, 0.0053647, 0.0054171, 0.0054535, 0.0054783, 0.0054976", \
+            "0.0049398, 0.0052398, 0.0053169, 0.0053838, 0.0054361, 0.0054739, 0.0055021", \
+            "0.0050912, 0.0053034, 0.0053798, 0.0054549, 0.005518, 0.0055706, 0.0056108", \
+            "0.0055623, 0.0056364, 0.005701, 0.0057735, 0.0058455, 0.0059099, 0.0059629", \
+            "0.0067063, 0.0065459, 0.0065851, 0.0066418, 0.0067092, 0.0067773, 0.0068401" \
           );
         }
         fall_power (abrail_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0050347, 0.0054494, 0.0054804, 0.0054992, 0.0055104, 0.005517, 0.0055205", \
-            "0.0048994, 0.0053154, 0.0053645, 0.0053961, 0.0054153, 0.0054268, 0.0054332", \
-            "0.0047977, 0.0052003, 0.005266, 0.0053127, 0.0053434, 0.0053623, 0.0053733", \
-            "0.0048344, 0.0051599, 0.0052399, 0.0053033, 0.0053486, 0.0053787, 0.0053973", \
-            "0.004961, 0.0052155, 0.0052954, 0.0053735, 0.0054348, 0.0054788, 0.0055079", \
-            "0.0054262, 0.0055133, 0.0055898, 0.0056705, 0.0057426, 0.0058001, 0.0058413", \
-            "0.0065573, 0.0063755, 0.0064253, 0.0064925, 0.0065656, 0.0066324, 0.0066848" \
+            "0.0050523, 0.0054858, 0.0055178, 0.0055379, 0.0055518, 0.0055628, 0.0055748", \
+            "0.0048769, 0.005296, 0.0053462, 0.0053795, 0.0054014, 0.0054177, 0.0054327", \
+            "0.0048023, 0.005206, 0.0052724, 0.0053208, 0.0053543, 0.0053781, 0.0053977", \
+            "0.0047971, 0.0051498, 0.0052313, 0.0052965, 0.0053453, 0.00538, 0.0054072", \
+            "0.0049448, 0.0051989, 0.0052856, 0.0053649, 0.0054301, 0.0054788, 0.0055159", \
+            "0.0054107, 0.0055006, 0.0055786, 0.0056611, 0.0057372, 0.0058001, 0.0058496", \
+            "0.0065432, 0.0063624, 0.0064135, 0.0064829, 0.0065593, 0.0066307, 0.0066922" \
           );
         }
       }
@@ -416,52 +416,52 @@ library (abrail_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.088632, 0.19191, 0.25957, 0.37107, 0.55752, 0.86811, 1.3857", \
-            "0.12562, 0.2287, 0.29649, 0.40812, 0.59463, 0.90526, 1.4228", \
-            "0.16039, 0.26337, 0.33124, 0.44296, 0.62955, 0.94024, 1.4579", \
-            "0.21737, 0.32272, 0.39038, 0.50204, 0.68864, 0.99937, 1.517", \
-            "0.29817, 0.41038, 0.47791, 0.58925, 0.7754, 1.0859, 1.6034", \
-            "0.40777, 0.53591, 0.60292, 0.71365, 0.89953, 1.2095, 1.7263", \
-            "0.5538, 0.7122, 0.7809, 0.89069, 1.0754, 1.3846, 1.9009" \
+            "0.089751, 0.19329, 0.261, 0.37252, 0.55897, 0.86957, 1.3871", \
+            "0.12529, 0.22857, 0.29642, 0.40806, 0.5946, 0.90524, 1.4228", \
+            "0.1605, 0.26357, 0.33149, 0.44323, 0.62985, 0.94055, 1.4582", \
+            "0.21741, 0.3225, 0.39024, 0.50196, 0.68858, 0.9993, 1.517", \
+            "0.29826, 0.41019, 0.47777, 0.58918, 0.7754, 1.0859, 1.6034", \
+            "0.40783, 0.53574, 0.60281, 0.71359, 0.89953, 1.2095, 1.7263", \
+            "0.5538, 0.71215, 0.78081, 0.89064, 1.0754, 1.3846, 1.9009" \
           );
         }
         rise_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.03162, 0.16398, 0.2601, 0.41934, 0.68611, 1.1308, 1.8719", \
-            "0.031439, 0.16397, 0.26009, 0.41932, 0.6861, 1.1308, 1.8719", \
-            "0.032653, 0.164, 0.26008, 0.41932, 0.6861, 1.1308, 1.8719", \
-            "0.0414, 0.16497, 0.26028, 0.41932, 0.6861, 1.1308, 1.8719", \
-            "0.056358, 0.16982, 0.26289, 0.42061, 0.68656, 1.1308, 1.8719", \
-            "0.080654, 0.18179, 0.26971, 0.42459, 0.68912, 1.1323, 1.8724", \
-            "0.11727, 0.2118, 0.28871, 0.4347, 0.69492, 1.1365, 1.8751" \
+            "0.029492, 0.16384, 0.25999, 0.41927, 0.68605, 1.1307, 1.8719", \
+            "0.029611, 0.16385, 0.26, 0.41927, 0.68605, 1.1307, 1.8719", \
+            "0.030972, 0.16388, 0.26001, 0.41927, 0.68606, 1.1307, 1.8719", \
+            "0.039415, 0.16475, 0.2602, 0.41929, 0.68606, 1.1308, 1.8719", \
+            "0.055026, 0.16941, 0.26277, 0.42058, 0.68656, 1.1308, 1.8719", \
+            "0.079963, 0.18136, 0.26956, 0.42456, 0.68912, 1.1323, 1.8724", \
+            "0.11687, 0.21143, 0.2885, 0.4346, 0.69492, 1.1365, 1.8751" \
           );
         }
         cell_fall (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.094935, 0.18763, 0.24544, 0.34037, 0.49892, 0.76291, 1.2027", \
-            "0.13086, 0.22355, 0.28147, 0.37647, 0.53507, 0.79909, 1.2389", \
-            "0.16495, 0.25791, 0.31591, 0.411, 0.56966, 0.83372, 1.2736", \
-            "0.21978, 0.31592, 0.3738, 0.46883, 0.62749, 0.89156, 1.3314", \
-            "0.29463, 0.39803, 0.45632, 0.5516, 0.70973, 0.97345, 1.4131", \
-            "0.38995, 0.50788, 0.56653, 0.66126, 0.81955, 1.0834, 1.5222", \
-            "0.50411, 0.64824, 0.70975, 0.80455, 0.96183, 1.2246, 1.6635" \
+            "0.09616, 0.18912, 0.24697, 0.34192, 0.50048, 0.76447, 1.2043", \
+            "0.1308, 0.2237, 0.28165, 0.37668, 0.53528, 0.7993, 1.2391", \
+            "0.16501, 0.25801, 0.31604, 0.41116, 0.56983, 0.8339, 1.2738", \
+            "0.21974, 0.31573, 0.37368, 0.46877, 0.62743, 0.89151, 1.3314", \
+            "0.29469, 0.39785, 0.45619, 0.55153, 0.70973, 0.97345, 1.4131", \
+            "0.38998, 0.50776, 0.56642, 0.6612, 0.81955, 1.0834, 1.5222", \
+            "0.5041, 0.64822, 0.70968, 0.80451, 0.96183, 1.2246, 1.6635" \
           );
         }
         fall_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.030423, 0.13579, 0.21186, 0.33859, 0.55113, 0.90551, 1.4962", \
-            "0.030484, 0.13583, 0.21185, 0.3386, 0.55113, 0.90552, 1.4962", \
-            "0.031858, 0.13593, 0.21188, 0.3386, 0.55113, 0.90552, 1.4962", \
-            "0.039961, 0.13775, 0.21253, 0.33867, 0.55114, 0.90551, 1.4962", \
-            "0.054441, 0.14485, 0.21732, 0.34122, 0.55222, 0.90557, 1.4962", \
-            "0.0786, 0.15919, 0.22659, 0.34728, 0.55659, 0.90853, 1.4975", \
-            "0.115, 0.19, 0.24852, 0.36057, 0.56411, 0.9142, 1.5019" \
+            "0.02948, 0.13573, 0.21182, 0.33851, 0.55107, 0.90547, 1.4962", \
+            "0.029601, 0.13575, 0.21182, 0.33851, 0.55107, 0.90547, 1.4962", \
+            "0.030638, 0.13583, 0.21185, 0.33852, 0.55107, 0.90548, 1.4962", \
+            "0.038613, 0.13755, 0.21245, 0.33862, 0.5511, 0.90549, 1.4962", \
+            "0.053486, 0.14441, 0.21714, 0.34115, 0.55222, 0.90557, 1.4962", \
+            "0.077957, 0.15863, 0.22633, 0.3472, 0.55659, 0.90853, 1.4975", \
+            "0.11468, 0.18961, 0.24827, 0.36048, 0.56411, 0.9142, 1.5019" \
           );
         }
       }
@@ -471,26 +471,26 @@ library (abrail_slow_1p08V_125C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0051839, 0.0055803, 0.0056102, 0.005627, 0.0056364, 0.0056409, 0.0056438", \
-            "0.0050354, 0.0054166, 0.0054701, 0.005505, 0.0055256, 0.0055364, 0.0055425", \
-            "0.0049279, 0.0052748, 0.005342, 0.0053924, 0.0054258, 0.0054461, 0.0054579", \
-            "0.004975, 0.0052502, 0.0053263, 0.0053912, 0.0054409, 0.0054738, 0.0054945", \
-            "0.0051064, 0.0053156, 0.005389, 0.0054621, 0.0055252, 0.0055728, 0.0056054", \
-            "0.0055766, 0.0056476, 0.005711, 0.0057815, 0.0058506, 0.0059101, 0.0059556", \
-            "0.0067197, 0.0065573, 0.0065954, 0.0066502, 0.0067146, 0.0067784, 0.0068338" \
+            "0.0052081, 0.005626, 0.0056575, 0.0056752, 0.0056863, 0.0056943, 0.0057039", \
+            "0.0050191, 0.0054004, 0.0054554, 0.0054921, 0.0055152, 0.0055305, 0.0055442", \
+            "0.0049436, 0.0052968, 0.0053647, 0.0054171, 0.0054535, 0.0054783, 0.0054976", \
+            "0.0049398, 0.0052398, 0.0053169, 0.0053838, 0.0054361, 0.0054739, 0.0055021", \
+            "0.0050912, 0.0053034, 0.0053798, 0.0054549, 0.005518, 0.0055706, 0.0056108", \
+            "0.0055623, 0.0056364, 0.005701, 0.0057735, 0.0058455, 0.0059099, 0.0059629", \
+            "0.0067063, 0.0065459, 0.0065851, 0.0066418, 0.0067092, 0.0067773, 0.0068401" \
           );
         }
         fall_power (abrail_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0050347, 0.0054494, 0.0054804, 0.0054992, 0.0055104, 0.005517, 0.0055205", \
-            "0.0048994, 0.0053154, 0.0053645, 0.0053961, 0.0054153, 0.0054268, 0.0054332", \
-            "0.0047977, 0.0052003, 0.005266, 0.0053127, 0.0053434, 0.0053623, 0.0053733", \
-            "0.0048344, 0.0051599, 0.0052399, 0.0053033, 0.0053486, 0.0053787, 0.0053973", \
-            "0.004961, 0.0052155, 0.0052954, 0.0053735, 0.0054348, 0.0054788, 0.0055079", \
-            "0.0054262, 0.0055133, 0.0055898, 0.0056705, 0.0057426, 0.0058001, 0.0058413", \
-            "0.0065573, 0.0063755, 0.0064253, 0.0064925, 0.0065656, 0.0066324, 0.0066848" \
+            "0.0050523, 0.0054858, 0.0055178, 0.0055379, 0.0055518, 0.0055628, 0.0055748", \
+            "0.0048769, 0.005296, 0.0053462, 0.0053795, 0.0054014, 0.0054177, 0.0054327", \
+            "0.0048023, 0.005206, 0.0052724, 0.0053208, 0.0053543, 0.0053781, 0.0053977", \
+            "0.0047971, 0.0051498, 0.0052313, 0.0052965, 0.0053453, 0.00538, 0.0054072", \
+            "0.0049448, 0.0051989, 0.0052856, 0.0053649, 0.0054301, 0.0054788, 0.0055159", \
+            "0.0054107, 0.0055006, 0.0055786, 0.0056611, 0.0057372, 0.0058001, 0.0058496", \
+            "0.0065432, 0.0063624, 0.0064135, 0.0064829, 0.0065593, 0.0066307, 0.0066922" \
           );
         }
       }

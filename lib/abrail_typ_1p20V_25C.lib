@@ -62,11 +62,11 @@ library (abrail_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.003198;
-      rise_capacitance : 0.0031962;
-      rise_capacitance_range (0.0031731, 0.0032021);
-      fall_capacitance : 0.0031999;
-      fall_capacitance_range (0.0031842, 0.0032067);
+      capacitance : 0.0032018;
+      rise_capacitance : 0.0032016;
+      rise_capacitance_range (0.0032012, 0.0032022);
+      fall_capacitance : 0.003202;
+      fall_capacitance_range (0.0031998, 0.0032028);
     }
     pin (X) {
       direction : "output";
@@ -81,52 +81,52 @@ library (abrail_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.049257, 0.11415, 0.15724, 0.22836, 0.34731, 0.5455, 0.87576", \
-            "0.082725, 0.14763, 0.19081, 0.26203, 0.38105, 0.57929, 0.90959", \
-            "0.10685, 0.1735, 0.21663, 0.28781, 0.40685, 0.6051, 0.93541", \
-            "0.14108, 0.21036, 0.25359, 0.32475, 0.44366, 0.64184, 0.97213", \
-            "0.1871, 0.26279, 0.30567, 0.37669, 0.4957, 0.69374, 1.0238", \
-            "0.24818, 0.33678, 0.3798, 0.45044, 0.56905, 0.76702, 1.0972", \
-            "0.32921, 0.44013, 0.48627, 0.55766, 0.6767, 0.87479, 1.2046" \
+            "0.050054, 0.11517, 0.15831, 0.22944, 0.34839, 0.54657, 0.87684", \
+            "0.083011, 0.14797, 0.19125, 0.2625, 0.38155, 0.5798, 0.91011", \
+            "0.10709, 0.17318, 0.2164, 0.28766, 0.40673, 0.605, 0.93532", \
+            "0.14126, 0.21002, 0.25332, 0.32455, 0.4435, 0.64172, 0.97201", \
+            "0.1873, 0.26244, 0.30541, 0.37651, 0.4956, 0.69358, 1.0237", \
+            "0.24826, 0.33655, 0.37957, 0.45028, 0.56897, 0.76701, 1.0972", \
+            "0.32922, 0.4401, 0.48613, 0.55753, 0.67663, 0.87479, 1.2046" \
           );
         }
         rise_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017391, 0.10399, 0.16623, 0.26923, 0.4418, 0.72949, 1.209", \
-            "0.019042, 0.10405, 0.16622, 0.26923, 0.4418, 0.72949, 1.209", \
-            "0.023936, 0.10456, 0.16627, 0.2692, 0.44177, 0.72948, 1.209", \
-            "0.030405, 0.10631, 0.16728, 0.26978, 0.44199, 0.72948, 1.209", \
-            "0.039923, 0.11017, 0.16932, 0.27113, 0.44301, 0.73013, 1.2091", \
-            "0.054205, 0.12023, 0.17509, 0.27397, 0.44485, 0.73162, 1.2102", \
-            "0.076644, 0.14423, 0.19215, 0.28444, 0.45122, 0.73577, 1.2129" \
+            "0.015944, 0.10373, 0.16602, 0.2691, 0.44172, 0.72944, 1.209", \
+            "0.017312, 0.10375, 0.16603, 0.2691, 0.44172, 0.72944, 1.209", \
+            "0.020959, 0.10419, 0.16614, 0.26911, 0.44173, 0.72945, 1.209", \
+            "0.027592, 0.1058, 0.16715, 0.26972, 0.44194, 0.72946, 1.209", \
+            "0.037986, 0.10933, 0.16906, 0.27109, 0.44299, 0.73013, 1.2091", \
+            "0.053231, 0.1193, 0.17458, 0.27381, 0.44484, 0.73162, 1.2102", \
+            "0.076117, 0.14354, 0.19169, 0.28419, 0.45116, 0.73577, 1.2129" \
           );
         }
         cell_fall (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.053782, 0.10856, 0.14299, 0.19968, 0.29442, 0.45221, 0.71512", \
-            "0.086523, 0.14177, 0.1763, 0.23304, 0.32785, 0.48567, 0.7486", \
-            "0.10999, 0.16757, 0.20209, 0.25882, 0.35362, 0.51144, 0.77438", \
-            "0.14165, 0.20274, 0.23763, 0.29471, 0.38929, 0.547, 0.80987", \
-            "0.18211, 0.24968, 0.28468, 0.34153, 0.43654, 0.59454, 0.8571", \
-            "0.23111, 0.31086, 0.34697, 0.40385, 0.49847, 0.6562, 0.91926", \
-            "0.28726, 0.38709, 0.42734, 0.48638, 0.58203, 0.74029, 1.0031" \
+            "0.054927, 0.10983, 0.14433, 0.20104, 0.29579, 0.45359, 0.7165", \
+            "0.086862, 0.14197, 0.17657, 0.23337, 0.32819, 0.48602, 0.74896", \
+            "0.11009, 0.16729, 0.20187, 0.25866, 0.35347, 0.51131, 0.77426", \
+            "0.1418, 0.20239, 0.23736, 0.29451, 0.38919, 0.54691, 0.80978", \
+            "0.1822, 0.24942, 0.28443, 0.34136, 0.43645, 0.59454, 0.8571", \
+            "0.23114, 0.31075, 0.34678, 0.4037, 0.49838, 0.6562, 0.91926", \
+            "0.28725, 0.3871, 0.42725, 0.48627, 0.58196, 0.74029, 1.0031" \
           );
         }
         fall_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.017966, 0.07999, 0.12578, 0.20219, 0.3303, 0.54395, 0.90006", \
-            "0.01801, 0.080094, 0.12579, 0.20212, 0.33032, 0.54393, 0.90007", \
-            "0.022441, 0.08124, 0.12618, 0.20221, 0.33032, 0.54394, 0.90008", \
-            "0.028895, 0.084571, 0.12861, 0.20364, 0.33091, 0.54396, 0.90007", \
-            "0.037623, 0.089997, 0.13199, 0.20601, 0.33295, 0.54554, 0.90071", \
-            "0.052297, 0.10178, 0.14008, 0.21061, 0.33552, 0.54789, 0.90278", \
-            "0.074727, 0.12644, 0.16002, 0.22491, 0.3449, 0.55374, 0.90664" \
+            "0.015385, 0.07966, 0.12561, 0.20203, 0.3302, 0.54388, 0.90003", \
+            "0.016541, 0.079736, 0.12563, 0.20204, 0.33021, 0.54388, 0.90003", \
+            "0.020168, 0.080802, 0.12604, 0.2021, 0.33022, 0.54389, 0.90004", \
+            "0.026482, 0.083735, 0.12829, 0.20349, 0.33088, 0.54391, 0.90005", \
+            "0.036542, 0.088942, 0.13148, 0.20583, 0.3329, 0.54554, 0.90071", \
+            "0.051563, 0.10083, 0.13943, 0.21031, 0.33545, 0.54789, 0.90278", \
+            "0.074275, 0.12581, 0.15956, 0.22458, 0.34482, 0.55374, 0.90664" \
           );
         }
       }
@@ -136,26 +136,26 @@ library (abrail_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0062185, 0.0067765, 0.0068154, 0.0068376, 0.0068498, 0.006857, 0.0068606", \
-            "0.0059306, 0.0064308, 0.0065089, 0.0065655, 0.0066026, 0.0066253, 0.0066385", \
-            "0.0062023, 0.0064684, 0.0065581, 0.0066307, 0.006684, 0.0067196, 0.0067413", \
-            "0.0064056, 0.006665, 0.0067489, 0.0068328, 0.0069012, 0.0069514, 0.0069857", \
-            "0.0071652, 0.0072779, 0.0073569, 0.007438, 0.0075152, 0.0075791, 0.0076269", \
-            "0.0089942, 0.0088708, 0.0089227, 0.0089917, 0.009068, 0.0091393, 0.0091993", \
-            "0.013059, 0.012515, 0.01252, 0.012554, 0.012611, 0.012677, 0.012742" \
+            "0.0064015, 0.0068997, 0.0069336, 0.0069506, 0.0069585, 0.0069622, 0.0069644", \
+            "0.0060845, 0.0065173, 0.0065951, 0.0066519, 0.0066892, 0.006712, 0.0067254", \
+            "0.006116, 0.0064868, 0.0065755, 0.0066486, 0.0067023, 0.0067376, 0.0067602", \
+            "0.0063837, 0.0066533, 0.0067436, 0.0068275, 0.0068878, 0.0069459, 0.0069804", \
+            "0.0071518, 0.0072698, 0.0073492, 0.0074335, 0.0075099, 0.0075631, 0.0076112", \
+            "0.0089833, 0.0088636, 0.0089173, 0.0089878, 0.0090657, 0.0091369, 0.0091973", \
+            "0.013053, 0.012509, 0.012515, 0.012551, 0.012609, 0.012677, 0.012742" \
           );
         }
         fall_power (abrail_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0061464, 0.0066772, 0.0067161, 0.0067401, 0.0067547, 0.0067638, 0.006769", \
-            "0.0058689, 0.0063843, 0.0064571, 0.0065078, 0.0065408, 0.0065618, 0.0065747", \
-            "0.006142, 0.0064622, 0.0065522, 0.0066198, 0.0066671, 0.0066977, 0.006717", \
-            "0.0063179, 0.006672, 0.0067478, 0.0068372, 0.0069011, 0.0069452, 0.0069739", \
-            "0.0070995, 0.0072772, 0.0073723, 0.0074664, 0.0075399, 0.0075992, 0.0076399", \
-            "0.0089584, 0.0088635, 0.0089366, 0.009022, 0.0091066, 0.0091782, 0.0092316", \
-            "0.013054, 0.012489, 0.012516, 0.012573, 0.012647, 0.012721, 0.012786" \
+            "0.0062558, 0.0067701, 0.0068042, 0.0068242, 0.0068357, 0.0068428, 0.0068474", \
+            "0.0059823, 0.0064742, 0.0065472, 0.0065982, 0.0066314, 0.0066527, 0.0066658", \
+            "0.0060263, 0.0064682, 0.006558, 0.0066266, 0.0066738, 0.0067051, 0.0067252", \
+            "0.0063074, 0.0066489, 0.0067483, 0.0068329, 0.0068981, 0.0069425, 0.0069722", \
+            "0.0070945, 0.0072697, 0.0073658, 0.0074589, 0.0075381, 0.0075989, 0.0076399", \
+            "0.0089526, 0.0088566, 0.0089314, 0.0090184, 0.0091043, 0.0091773, 0.0092324", \
+            "0.013048, 0.012484, 0.012511, 0.01257, 0.012645, 0.012721, 0.012786" \
           );
         }
       }
@@ -175,11 +175,11 @@ library (abrail_typ_1p20V_25C) {
     pin (A) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0040944;
-      rise_capacitance : 0.0040948;
-      rise_capacitance_range (0.0040081, 0.0041107);
-      fall_capacitance : 0.004094;
-      fall_capacitance_range (0.0039901, 0.0041212);
+      capacitance : 0.0040989;
+      rise_capacitance : 0.0040985;
+      rise_capacitance_range (0.0040979, 0.004099);
+      fall_capacitance : 0.0040993;
+      fall_capacitance_range (0.0040989, 0.0041019);
     }
     pin (Y) {
       direction : "output";
@@ -194,52 +194,52 @@ library (abrail_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020254, 0.083405, 0.12645, 0.19751, 0.31645, 0.51462, 0.84488", \
-            "0.041231, 0.11672, 0.15993, 0.23116, 0.35023, 0.54851, 0.87884", \
-            "0.05236, 0.15053, 0.1937, 0.26493, 0.38404, 0.58236, 0.91274", \
-            "0.066275, 0.20766, 0.26092, 0.3328, 0.45187, 0.65019, 0.98059", \
-            "0.082755, 0.28568, 0.36455, 0.46255, 0.5881, 0.78636, 1.1167", \
-            "0.10008, 0.38592, 0.50235, 0.64852, 0.83156, 1.0588, 1.3891", \
-            "0.11441, 0.50919, 0.67638, 0.89123, 1.1646, 1.5049, 1.9257" \
+            "0.020557, 0.083797, 0.12688, 0.19799, 0.31695, 0.51514, 0.84541", \
+            "0.041843, 0.11704, 0.16028, 0.23156, 0.35066, 0.54896, 0.87931", \
+            "0.052716, 0.15063, 0.19383, 0.2651, 0.38424, 0.58259, 0.91298", \
+            "0.066517, 0.20776, 0.26096, 0.33285, 0.45193, 0.65026, 0.98067", \
+            "0.082844, 0.28575, 0.3646, 0.46257, 0.58812, 0.78636, 1.1167", \
+            "0.10012, 0.38595, 0.50235, 0.64853, 0.83156, 1.0588, 1.3891", \
+            "0.1144, 0.50921, 0.67638, 0.89123, 1.1646, 1.5049, 1.9257" \
           );
         }
         rise_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.013261, 0.10183, 0.16404, 0.2671, 0.43973, 0.72741, 1.207", \
-            "0.031342, 0.1028, 0.16409, 0.26712, 0.43973, 0.72742, 1.207", \
-            "0.043812, 0.11337, 0.16733, 0.26714, 0.43973, 0.72743, 1.207", \
-            "0.063285, 0.15042, 0.19301, 0.27812, 0.44022, 0.72743, 1.207", \
-            "0.094613, 0.22262, 0.27096, 0.33857, 0.47275, 0.73272, 1.207", \
-            "0.1458, 0.33376, 0.40531, 0.49427, 0.61007, 0.81896, 1.2326", \
-            "0.23332, 0.50199, 0.60971, 0.74359, 0.9101, 1.12, 1.4449" \
+            "0.012079, 0.10157, 0.16391, 0.26702, 0.43965, 0.72739, 1.2069", \
+            "0.0294, 0.10236, 0.16392, 0.26702, 0.43966, 0.72739, 1.2069", \
+            "0.042257, 0.11283, 0.16707, 0.26703, 0.43966, 0.72739, 1.2069", \
+            "0.062304, 0.14986, 0.19265, 0.2779, 0.44014, 0.7274, 1.2069", \
+            "0.093934, 0.22229, 0.27063, 0.33839, 0.47269, 0.73272, 1.207", \
+            "0.14539, 0.33358, 0.40521, 0.49422, 0.61007, 0.81899, 1.2326", \
+            "0.23311, 0.50197, 0.60971, 0.74359, 0.9101, 1.12, 1.4449" \
           );
         }
         cell_fall (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.018327, 0.068535, 0.10274, 0.15933, 0.25398, 0.41172, 0.6746", \
-            "0.040133, 0.10409, 0.13847, 0.19514, 0.28991, 0.44771, 0.71064", \
-            "0.052697, 0.13935, 0.17396, 0.23061, 0.32539, 0.48322, 0.74617", \
-            "0.069581, 0.19594, 0.24262, 0.30192, 0.39657, 0.55435, 0.81728", \
-            "0.091604, 0.27629, 0.34618, 0.43236, 0.53977, 0.6972, 0.9599", \
-            "0.11977, 0.3852, 0.48995, 0.62007, 0.78155, 0.98047, 1.2458", \
-            "0.15546, 0.52898, 0.68253, 0.87705, 1.1215, 1.4227, 1.7923" \
+            "0.019004, 0.069409, 0.10369, 0.16028, 0.25496, 0.41271, 0.6756", \
+            "0.040976, 0.10446, 0.13887, 0.19559, 0.29037, 0.44819, 0.71113", \
+            "0.053202, 0.13954, 0.17413, 0.23081, 0.32561, 0.48346, 0.74642", \
+            "0.069824, 0.19612, 0.24273, 0.30199, 0.39664, 0.55443, 0.81736", \
+            "0.091709, 0.2764, 0.34627, 0.43241, 0.53979, 0.6972, 0.9599", \
+            "0.11983, 0.38524, 0.48998, 0.62008, 0.78155, 0.98047, 1.2458", \
+            "0.15545, 0.52899, 0.68253, 0.87705, 1.1215, 1.4227, 1.7923" \
           );
         }
         fall_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0098806, 0.075787, 0.12194, 0.19841, 0.32652, 0.54021, 0.89633", \
-            "0.026679, 0.077504, 0.12186, 0.19839, 0.32655, 0.5402, 0.89634", \
-            "0.038126, 0.089297, 0.12701, 0.19857, 0.32655, 0.5402, 0.89634", \
-            "0.057754, 0.12663, 0.15519, 0.21343, 0.32884, 0.54018, 0.89634", \
-            "0.088627, 0.19325, 0.23071, 0.27875, 0.36834, 0.5513, 0.89633", \
-            "0.14014, 0.29876, 0.35569, 0.4252, 0.51312, 0.64997, 0.93683", \
-            "0.22804, 0.46356, 0.55184, 0.65911, 0.79009, 0.95208, 1.1713" \
+            "0.0090111, 0.075336, 0.12164, 0.19821, 0.32643, 0.54013, 0.8963", \
+            "0.024793, 0.076896, 0.12165, 0.19822, 0.32644, 0.54013, 0.8963", \
+            "0.037016, 0.088708, 0.12659, 0.19842, 0.32644, 0.54014, 0.8963", \
+            "0.056637, 0.12605, 0.15475, 0.21318, 0.32869, 0.54015, 0.89632", \
+            "0.088112, 0.19289, 0.23039, 0.27849, 0.36829, 0.5513, 0.89633", \
+            "0.13971, 0.29863, 0.35559, 0.42515, 0.51312, 0.64997, 0.93683", \
+            "0.22782, 0.46353, 0.55184, 0.65911, 0.79009, 0.95208, 1.1713" \
           );
         }
       }
@@ -249,26 +249,26 @@ library (abrail_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0017004, 0.0022703, 0.0023144, 0.002343, 0.002361, 0.0023725, 0.0023794", \
-            "0.0018688, 0.0020139, 0.0021089, 0.0021903, 0.0022529, 0.002296, 0.0023249", \
-            "0.0020209, 0.0019892, 0.0020638, 0.0021466, 0.0022234, 0.0022833, 0.0023266", \
-            "0.0025095, 0.002129, 0.0021122, 0.0021416, 0.0021965, 0.0022572, 0.0023094", \
-            "0.0036659, 0.0026881, 0.0025176, 0.0023886, 0.0023236, 0.0023111, 0.0023285", \
-            "0.0062126, 0.0042725, 0.0038149, 0.0033915, 0.0030305, 0.0027651, 0.0025992", \
-            "0.011596, 0.0082294, 0.0072671, 0.00629, 0.0053429, 0.0044965, 0.0038079" \
+            "0.0018783, 0.0023258, 0.002368, 0.0023958, 0.002414, 0.0024249, 0.002432", \
+            "0.001832, 0.0020796, 0.002173, 0.0022551, 0.0023182, 0.0023632, 0.0023923", \
+            "0.0020168, 0.0020255, 0.0020975, 0.002179, 0.0022564, 0.0023177, 0.0023611", \
+            "0.0025074, 0.0021352, 0.002127, 0.0021561, 0.0022074, 0.0022687, 0.0023216", \
+            "0.0036638, 0.0026848, 0.0025155, 0.0023927, 0.0023274, 0.0023111, 0.0023285", \
+            "0.0062114, 0.0042714, 0.003814, 0.0033908, 0.0030304, 0.00277, 0.0025992", \
+            "0.011595, 0.008229, 0.0072669, 0.0062898, 0.0053429, 0.0044965, 0.003808" \
           );
         }
         fall_power (abrail_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0015507, 0.0020495, 0.0020876, 0.0021112, 0.0021257, 0.002135, 0.0021401", \
-            "0.0015992, 0.0018513, 0.0019504, 0.002027, 0.002082, 0.0021186, 0.002142", \
-            "0.0017491, 0.0018041, 0.0019058, 0.0019957, 0.0020688, 0.0021221, 0.0021583", \
-            "0.0022092, 0.0019215, 0.0019192, 0.0019802, 0.0020479, 0.0021085, 0.0021546", \
-            "0.0033483, 0.0024068, 0.0022753, 0.0021757, 0.0021485, 0.0021574, 0.0021805", \
-            "0.0058792, 0.0039164, 0.0034773, 0.0030893, 0.0027765, 0.0025602, 0.0024293", \
-            "0.01125, 0.0077876, 0.0068127, 0.0058464, 0.0049385, 0.0041561, 0.0035386" \
+            "0.0017178, 0.002174, 0.0022094, 0.0022321, 0.0022467, 0.0022555, 0.0022613", \
+            "0.0015812, 0.0019367, 0.0020334, 0.0021108, 0.0021667, 0.0022041, 0.0022289", \
+            "0.0017424, 0.0018579, 0.0019501, 0.0020378, 0.0021118, 0.0021665, 0.0022029", \
+            "0.0022105, 0.0019184, 0.0019438, 0.0019996, 0.0020617, 0.0021231, 0.0021701", \
+            "0.003347, 0.0024041, 0.0022677, 0.0021833, 0.0021534, 0.0021573, 0.0021805", \
+            "0.0058776, 0.003915, 0.0034761, 0.0030882, 0.0027763, 0.0025595, 0.00243", \
+            "0.011249, 0.0077868, 0.0068122, 0.005846, 0.0049378, 0.004156, 0.0035387" \
           );
         }
       }
@@ -296,20 +296,20 @@ library (abrail_typ_1p20V_25C) {
     pin (AT) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0025155;
-      rise_capacitance : 0.0025145;
-      rise_capacitance_range (0.0024986, 0.0025222);
-      fall_capacitance : 0.0025166;
-      fall_capacitance_range (0.002506, 0.0025221);
+      capacitance : 0.0025186;
+      rise_capacitance : 0.0025184;
+      rise_capacitance_range (0.0025179, 0.0025187);
+      fall_capacitance : 0.0025188;
+      fall_capacitance_range (0.0025186, 0.0025193);
     }
     pin (AF) {
       direction : "input";
       max_transition : 2.5074;
-      capacitance : 0.0025155;
-      rise_capacitance : 0.0025145;
-      rise_capacitance_range (0.0024986, 0.0025222);
-      fall_capacitance : 0.0025166;
-      fall_capacitance_range (0.002506, 0.0025221);
+      capacitance : 0.0025186;
+      rise_capacitance : 0.0025184;
+      rise_capacitance_range (0.0025179, 0.0025187);
+      fall_capacitance : 0.0025188;
+      fall_capacitance_range (0.0025186, 0.0025193);
     }
     pin (ZT) {
       direction : "output";
@@ -324,52 +324,52 @@ library (abrail_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05655, 0.12262, 0.16584, 0.23701, 0.35599, 0.55419, 0.88448", \
-            "0.091431, 0.15725, 0.20054, 0.27182, 0.39088, 0.58913, 0.91945", \
-            "0.11895, 0.18612, 0.22932, 0.3006, 0.41969, 0.61798, 0.94832", \
-            "0.15815, 0.22854, 0.27169, 0.34277, 0.4617, 0.6599, 0.99021", \
-            "0.21177, 0.289, 0.33181, 0.4027, 0.52156, 0.71943, 1.0495", \
-            "0.28304, 0.37392, 0.41699, 0.48725, 0.60551, 0.80318, 1.133", \
-            "0.37804, 0.49135, 0.5381, 0.60886, 0.72681, 0.92407, 1.2534" \
+            "0.057597, 0.12384, 0.16708, 0.23826, 0.35726, 0.55547, 0.88575", \
+            "0.091682, 0.15762, 0.20098, 0.2723, 0.3914, 0.58967, 0.91999", \
+            "0.11906, 0.18584, 0.22916, 0.30049, 0.41961, 0.61792, 0.94826", \
+            "0.15834, 0.22818, 0.27145, 0.34259, 0.46157, 0.65979, 0.9901", \
+            "0.21181, 0.28868, 0.33158, 0.40254, 0.52147, 0.71935, 1.0494", \
+            "0.28302, 0.37375, 0.41677, 0.4871, 0.60542, 0.80318, 1.133", \
+            "0.37804, 0.49134, 0.53798, 0.60873, 0.72675, 0.92407, 1.2534" \
           );
         }
         rise_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020512, 0.10569, 0.1678, 0.27084, 0.44345, 0.73112, 1.2107", \
-            "0.020823, 0.10572, 0.16788, 0.27089, 0.44346, 0.73113, 1.2107", \
-            "0.026611, 0.10618, 0.16798, 0.2709, 0.44346, 0.73114, 1.2107", \
-            "0.033301, 0.10838, 0.16902, 0.27135, 0.44355, 0.73113, 1.2107", \
-            "0.044759, 0.11358, 0.17198, 0.27307, 0.44467, 0.73169, 1.2107", \
-            "0.062058, 0.12615, 0.17941, 0.27681, 0.44698, 0.73341, 1.2119", \
-            "0.088914, 0.15445, 0.19993, 0.28912, 0.45372, 0.73767, 1.2147" \
+            "0.018579, 0.10551, 0.16772, 0.27077, 0.44338, 0.73109, 1.2106", \
+            "0.019332, 0.10553, 0.16773, 0.27077, 0.44338, 0.73109, 1.2106", \
+            "0.023505, 0.10587, 0.16777, 0.27079, 0.44339, 0.7311, 1.2106", \
+            "0.031178, 0.10792, 0.16884, 0.27127, 0.4435, 0.7311, 1.2106", \
+            "0.043354, 0.11282, 0.1716, 0.27299, 0.44463, 0.7317, 1.2107", \
+            "0.061319, 0.12537, 0.17888, 0.27665, 0.44694, 0.73339, 1.2119", \
+            "0.088387, 0.15386, 0.19939, 0.28884, 0.45366, 0.73767, 1.2147" \
           );
         }
         cell_fall (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.062403, 0.11902, 0.15365, 0.21043, 0.30525, 0.46308, 0.72602", \
-            "0.096413, 0.1532, 0.1879, 0.24476, 0.33964, 0.4975, 0.76046", \
-            "0.12337, 0.18187, 0.2166, 0.27347, 0.36834, 0.52623, 0.7892", \
-            "0.16092, 0.22326, 0.2583, 0.31522, 0.40986, 0.56762, 0.83051", \
-            "0.20962, 0.27888, 0.31414, 0.37099, 0.46589, 0.62359, 0.8861", \
-            "0.26983, 0.35151, 0.38799, 0.44482, 0.53915, 0.69659, 0.95933", \
-            "0.34121, 0.44265, 0.4835, 0.54239, 0.63705, 0.79428, 1.0564" \
+            "0.063514, 0.12034, 0.15504, 0.21186, 0.30669, 0.46453, 0.72748", \
+            "0.096469, 0.15329, 0.18809, 0.245, 0.33989, 0.49777, 0.76074", \
+            "0.12344, 0.18166, 0.21646, 0.27338, 0.36828, 0.52618, 0.78916", \
+            "0.16097, 0.22294, 0.25805, 0.31504, 0.40977, 0.56753, 0.83043", \
+            "0.20967, 0.27865, 0.31391, 0.37084, 0.4658, 0.62359, 0.8861", \
+            "0.26984, 0.35143, 0.38782, 0.44468, 0.53907, 0.69659, 0.95933", \
+            "0.34122, 0.44267, 0.48344, 0.54229, 0.63699, 0.79428, 1.0564" \
           );
         }
         fall_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020761, 0.082667, 0.12821, 0.20444, 0.33256, 0.54616, 0.90228", \
-            "0.02073, 0.08268, 0.1282, 0.20441, 0.33257, 0.54615, 0.90229", \
-            "0.02517, 0.083633, 0.12862, 0.20454, 0.33253, 0.54618, 0.90228", \
-            "0.032171, 0.087457, 0.13097, 0.20572, 0.33295, 0.54618, 0.90229", \
-            "0.043283, 0.094375, 0.1357, 0.20892, 0.33513, 0.54757, 0.90274", \
-            "0.060857, 0.10854, 0.14562, 0.21482, 0.33861, 0.55042, 0.90495", \
-            "0.087458, 0.13687, 0.1687, 0.23097, 0.34855, 0.55622, 0.90903" \
+            "0.018471, 0.082352, 0.12807, 0.20434, 0.33245, 0.54611, 0.90225", \
+            "0.018945, 0.082413, 0.12809, 0.20435, 0.33246, 0.54611, 0.90225", \
+            "0.022855, 0.083143, 0.12831, 0.20439, 0.33247, 0.54611, 0.90225", \
+            "0.03021, 0.086759, 0.13067, 0.2056, 0.3329, 0.54614, 0.90226", \
+            "0.042178, 0.093477, 0.13519, 0.20873, 0.33511, 0.54757, 0.90274", \
+            "0.060079, 0.10776, 0.14508, 0.21453, 0.33859, 0.55042, 0.90495", \
+            "0.087093, 0.13634, 0.16828, 0.23061, 0.34846, 0.55622, 0.90903" \
           );
         }
       }
@@ -379,26 +379,26 @@ library (abrail_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0063576, 0.006925, 0.0069744, 0.0070041, 0.0070212, 0.0070312, 0.0070371", \
-            "0.0061055, 0.0066017, 0.0066895, 0.006754, 0.0067964, 0.0068221, 0.0068372", \
-            "0.0063034, 0.0066049, 0.0067044, 0.0067866, 0.0068474, 0.0068874, 0.0069125", \
-            "0.0064188, 0.006681, 0.0067804, 0.0068752, 0.0069538, 0.0070113, 0.0070498", \
-            "0.0069772, 0.0070751, 0.0071619, 0.0072521, 0.0073403, 0.0074143, 0.0074685", \
-            "0.0083752, 0.0081781, 0.0082313, 0.0083059, 0.008391, 0.0084719, 0.0085404", \
-            "0.011517, 0.010792, 0.010788, 0.010821, 0.010881, 0.010954, 0.011027" \
+            "0.0064719, 0.007025, 0.0070715, 0.007097, 0.0071107, 0.0071179, 0.0071219", \
+            "0.0062114, 0.0066805, 0.0067689, 0.0068344, 0.0068779, 0.0069037, 0.00692", \
+            "0.0062098, 0.0066087, 0.0067092, 0.0067919, 0.0068535, 0.0068944, 0.0069206", \
+            "0.0063918, 0.0066745, 0.0067755, 0.0068709, 0.0069463, 0.007005, 0.0070447", \
+            "0.0069633, 0.007066, 0.007153, 0.0072474, 0.0073383, 0.0074051, 0.0074575", \
+            "0.0083649, 0.0081702, 0.0082252, 0.0083013, 0.0083879, 0.0084687, 0.0085383", \
+            "0.011511, 0.010785, 0.010783, 0.010817, 0.010878, 0.010953, 0.011027" \
           );
         }
         fall_power (abrail_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0062644, 0.006768, 0.0068126, 0.0068405, 0.0068576, 0.0068678, 0.0068742", \
-            "0.0059944, 0.0065277, 0.0066114, 0.00667, 0.0067084, 0.0067328, 0.0067468", \
-            "0.0060788, 0.0064756, 0.0065755, 0.006652, 0.0067058, 0.0067404, 0.0067623", \
-            "0.0062547, 0.0065704, 0.0066865, 0.0067847, 0.0068579, 0.0069083, 0.0069408", \
-            "0.0068209, 0.0069709, 0.0070761, 0.0071783, 0.0072641, 0.0073326, 0.0073792", \
-            "0.0082591, 0.0080626, 0.0081379, 0.0082304, 0.0083251, 0.0084057, 0.008467", \
-            "0.011423, 0.010652, 0.01067, 0.010726, 0.010804, 0.010887, 0.010959" \
+            "0.0062528, 0.0068277, 0.0068733, 0.0069009, 0.0069174, 0.0069279, 0.0069342", \
+            "0.0060193, 0.0065519, 0.006635, 0.0066934, 0.0067316, 0.0067557, 0.0067711", \
+            "0.0060255, 0.006498, 0.0065993, 0.0066768, 0.0067314, 0.0067674, 0.0067903", \
+            "0.0062184, 0.0065722, 0.0066835, 0.0067798, 0.006854, 0.0069054, 0.0069391", \
+            "0.0068116, 0.0069626, 0.0070676, 0.0071719, 0.0072622, 0.0073315, 0.0073793", \
+            "0.0082464, 0.0080549, 0.008132, 0.0082261, 0.0083219, 0.0084046, 0.0084671", \
+            "0.011418, 0.010645, 0.010664, 0.010722, 0.010802, 0.010886, 0.010959" \
           );
         }
       }
@@ -416,52 +416,52 @@ library (abrail_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.05655, 0.12262, 0.16584, 0.23701, 0.35599, 0.55419, 0.88448", \
-            "0.091431, 0.15725, 0.20054, 0.27182, 0.39088, 0.58913, 0.91945", \
-            "0.11895, 0.18612, 0.22932, 0.3006, 0.41969, 0.61798, 0.94832", \
-            "0.15815, 0.22854, 0.27169, 0.34277, 0.4617, 0.6599, 0.99021", \
-            "0.21177, 0.289, 0.33181, 0.4027, 0.52156, 0.71943, 1.0495", \
-            "0.28304, 0.37392, 0.41699, 0.48725, 0.60551, 0.80318, 1.133", \
-            "0.37804, 0.49135, 0.5381, 0.60886, 0.72681, 0.92407, 1.2534" \
+            "0.057597, 0.12384, 0.16708, 0.23826, 0.35726, 0.55547, 0.88575", \
+            "0.091682, 0.15762, 0.20098, 0.2723, 0.3914, 0.58967, 0.91999", \
+            "0.11906, 0.18584, 0.22916, 0.30049, 0.41961, 0.61792, 0.94826", \
+            "0.15834, 0.22818, 0.27145, 0.34259, 0.46157, 0.65979, 0.9901", \
+            "0.21181, 0.28868, 0.33158, 0.40254, 0.52147, 0.71935, 1.0494", \
+            "0.28302, 0.37375, 0.41677, 0.4871, 0.60542, 0.80318, 1.133", \
+            "0.37804, 0.49134, 0.53798, 0.60873, 0.72675, 0.92407, 1.2534" \
           );
         }
         rise_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020512, 0.10569, 0.1678, 0.27084, 0.44345, 0.73112, 1.2107", \
-            "0.020823, 0.10572, 0.16788, 0.27089, 0.44346, 0.73113, 1.2107", \
-            "0.026611, 0.10618, 0.16798, 0.2709, 0.44346, 0.73114, 1.2107", \
-            "0.033301, 0.10838, 0.16902, 0.27135, 0.44355, 0.73113, 1.2107", \
-            "0.044759, 0.11358, 0.17198, 0.27307, 0.44467, 0.73169, 1.2107", \
-            "0.062058, 0.12615, 0.17941, 0.27681, 0.44698, 0.73341, 1.2119", \
-            "0.088914, 0.15445, 0.19993, 0.28912, 0.45372, 0.73767, 1.2147" \
+            "0.018579, 0.10551, 0.16772, 0.27077, 0.44338, 0.73109, 1.2106", \
+            "0.019332, 0.10553, 0.16773, 0.27077, 0.44338, 0.73109, 1.2106", \
+            "0.023505, 0.10587, 0.16777, 0.27079, 0.44339, 0.7311, 1.2106", \
+            "0.031178, 0.10792, 0.16884, 0.27127, 0.4435, 0.7311, 1.2106", \
+            "0.043354, 0.11282, 0.1716, 0.27299, 0.44463, 0.7317, 1.2107", \
+            "0.061319, 0.12537, 0.17888, 0.27665, 0.44694, 0.73339, 1.2119", \
+            "0.088387, 0.15386, 0.19939, 0.28884, 0.45366, 0.73767, 1.2147" \
           );
         }
         cell_fall (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.062403, 0.11902, 0.15365, 0.21043, 0.30525, 0.46308, 0.72602", \
-            "0.096413, 0.1532, 0.1879, 0.24476, 0.33964, 0.4975, 0.76046", \
-            "0.12337, 0.18187, 0.2166, 0.27347, 0.36834, 0.52623, 0.7892", \
-            "0.16092, 0.22326, 0.2583, 0.31522, 0.40986, 0.56762, 0.83051", \
-            "0.20962, 0.27888, 0.31414, 0.37099, 0.46589, 0.62359, 0.8861", \
-            "0.26983, 0.35151, 0.38799, 0.44482, 0.53915, 0.69659, 0.95933", \
-            "0.34121, 0.44265, 0.4835, 0.54239, 0.63705, 0.79428, 1.0564" \
+            "0.063514, 0.12034, 0.15504, 0.21186, 0.30669, 0.46453, 0.72748", \
+            "0.096469, 0.15329, 0.18809, 0.245, 0.33989, 0.49777, 0.76074", \
+            "0.12344, 0.18166, 0.21646, 0.27338, 0.36828, 0.52618, 0.78916", \
+            "0.16097, 0.22294, 0.25805, 0.31504, 0.40977, 0.56753, 0.83043", \
+            "0.20967, 0.27865, 0.31391, 0.37084, 0.4658, 0.62359, 0.8861", \
+            "0.26984, 0.35143, 0.38782, 0.44468, 0.53907, 0.69659, 0.95933", \
+            "0.34122, 0.44267, 0.48344, 0.54229, 0.63699, 0.79428, 1.0564" \
           );
         }
         fall_transition (abrail_delay_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.020761, 0.082667, 0.12821, 0.20444, 0.33256, 0.54616, 0.90228", \
-            "0.02073, 0.08268, 0.1282, 0.20441, 0.33257, 0.54615, 0.90229", \
-            "0.02517, 0.083633, 0.12862, 0.20454, 0.33253, 0.54618, 0.90228", \
-            "0.032171, 0.087457, 0.13097, 0.20572, 0.33295, 0.54618, 0.90229", \
-            "0.043283, 0.094375, 0.1357, 0.20892, 0.33513, 0.54757, 0.90274", \
-            "0.060857, 0.10854, 0.14562, 0.21482, 0.33861, 0.55042, 0.90495", \
-            "0.087458, 0.13687, 0.1687, 0.23097, 0.34855, 0.55622, 0.90903" \
+            "0.018471, 0.082352, 0.12807, 0.20434, 0.33245, 0.54611, 0.90225", \
+            "0.018945, 0.082413, 0.12809, 0.20435, 0.33246, 0.54611, 0.90225", \
+            "0.022855, 0.083143, 0.12831, 0.20439, 0.33247, 0.54611, 0.90225", \
+            "0.03021, 0.086759, 0.13067, 0.2056, 0.3329, 0.54614, 0.90226", \
+            "0.042178, 0.093477, 0.13519, 0.20873, 0.33511, 0.54757, 0.90274", \
+            "0.060079, 0.10776, 0.14508, 0.21453, 0.33859, 0.55042, 0.90495", \
+            "0.087093, 0.13634, 0.16828, 0.23061, 0.34846, 0.55622, 0.90903" \
           );
         }
       }
@@ -471,26 +471,26 @@ library (abrail_typ_1p20V_25C) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0063576, 0.006925, 0.0069744, 0.0070041, 0.0070212, 0.0070312, 0.0070371", \
-            "0.0061055, 0.0066017, 0.0066895, 0.006754, 0.0067964, 0.0068221, 0.0068372", \
-            "0.0063034, 0.0066049, 0.0067044, 0.0067866, 0.0068474, 0.0068874, 0.0069125", \
-            "0.0064188, 0.006681, 0.0067804, 0.0068752, 0.0069538, 0.0070113, 0.0070498", \
-            "0.0069772, 0.0070751, 0.0071619, 0.0072521, 0.0073403, 0.0074143, 0.0074685", \
-            "0.0083752, 0.0081781, 0.0082313, 0.0083059, 0.008391, 0.0084719, 0.0085404", \
-            "0.011517, 0.010792, 0.010788, 0.010821, 0.010881, 0.010954, 0.011027" \
+            "0.0064719, 0.007025, 0.0070715, 0.007097, 0.0071107, 0.0071179, 0.0071219", \
+            "0.0062114, 0.0066805, 0.0067689, 0.0068344, 0.0068779, 0.0069037, 0.00692", \
+            "0.0062098, 0.0066087, 0.0067092, 0.0067919, 0.0068535, 0.0068944, 0.0069206", \
+            "0.0063918, 0.0066745, 0.0067755, 0.0068709, 0.0069463, 0.007005, 0.0070447", \
+            "0.0069633, 0.007066, 0.007153, 0.0072474, 0.0073383, 0.0074051, 0.0074575", \
+            "0.0083649, 0.0081702, 0.0082252, 0.0083013, 0.0083879, 0.0084687, 0.0085383", \
+            "0.011511, 0.010785, 0.010783, 0.010817, 0.010878, 0.010953, 0.011027" \
           );
         }
         fall_power (abrail_power_7x7) {
           index_1 ("0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074");
           index_2 ("0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3");
           values ( \
-            "0.0062644, 0.006768, 0.0068126, 0.0068405, 0.0068576, 0.0068678, 0.0068742", \
-            "0.0059944, 0.0065277, 0.0066114, 0.00667, 0.0067084, 0.0067328, 0.0067468", \
-            "0.0060788, 0.0064756, 0.0065755, 0.006652, 0.0067058, 0.0067404, 0.0067623", \
-            "0.0062547, 0.0065704, 0.0066865, 0.0067847, 0.0068579, 0.0069083, 0.0069408", \
-            "0.0068209, 0.0069709, 0.0070761, 0.0071783, 0.0072641, 0.0073326, 0.0073792", \
-            "0.0082591, 0.0080626, 0.0081379, 0.0082304, 0.0083251, 0.0084057, 0.008467", \
-            "0.011423, 0.010652, 0.01067, 0.010726, 0.010804, 0.010887, 0.010959" \
+            "0.0062528, 0.0068277, 0.0068733, 0.0069009, 0.0069174, 0.0069279, 0.0069342", \
+            "0.0060193, 0.0065519, 0.006635, 0.0066934, 0.0067316, 0.0067557, 0.0067711", \
+            "0.0060255, 0.006498, 0.0065993, 0.0066768, 0.0067314, 0.0067674, 0.0067903", \
+            "0.0062184, 0.0065722, 0.0066835, 0.0067798, 0.006854, 0.0069054, 0.0069391", \
+            "0.0068116, 0.0069626, 0.0070676, 0.0071719, 0.0072622, 0.0073315, 0.0073793", \
+            "0.0082464, 0.0080549, 0.008132, 0.0082261, 0.0083219, 0.0084046, 0.0084671", \
+            "0.011418, 0.010645, 0.010664, 0.010722, 0.010802, 0.010886, 0.010959" \
           );
         }
       }
