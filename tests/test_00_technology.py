@@ -226,6 +226,10 @@ WRONG = [
     ("handshake_bench", "fast_sink_factor", "2.5", "2.5", "a whole number is needed", "2"),
     ("handshake_bench", "fast_sink_factor", "0", "0", "a whole number >= 1 is needed", "1"),
     ("handshake_bench", "floor_ned_max", '"0.0002"', "'0.0002'", "a number is needed", "0.0002"),
+    ("liberty_check", "delay_rel", "0", "0", "a number > 0 is needed", "0.001"),
+    ("liberty_check", "power_rel", "1", "1", "a fraction, under 1, is needed", "0.999"),
+    ("liberty_check", "delay_abs_ns", '"0.05 ps"', "'0.05 ps'", "a number is needed", "0.00005"),
+    ("liberty_check", "why_static", '""', "''", "the reason for the limits, in words, is needed", '"measured"'),
 ]
 
 

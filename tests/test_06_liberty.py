@@ -1,7 +1,9 @@
 """Level 6: Liberty views. Every cell is built, extracted (klayout-pex) and characterized at every corner
 once per session into build/test-lib; the libraries must regenerate byte-identical to lib/*.lib, hold every
 timing arc the schematic has (and no other) with its sense, read in OpenSTA, hold delays that grow with
-load, and agree with a fresh simulation of every arc between grid points."""
+load, and agree entry by entry with an independent simulation (abrail.simulation.independent: its own decks,
+settings and measurements), run once per session at the first, a middle and the last grid point and between
+grid points; damaged copies of the committed libraries must fail it, naming the entry."""
 
 from __future__ import annotations
 
@@ -21,7 +23,8 @@ from abrail.technology import kit, spec
 from abrail.technology.tech import TECH
 from abrail.verification import damage
 from abrail.views import liberty
-from conftest import CELLS, ROOT, STATIC
+from abrail.views import liberty_handshake as lh
+from conftest import CELLS, ROOT, STATIC, shared_case
 
 BUILD_LIB = ROOT / "build" / "test-lib"
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
@@ -198,16 +201,16 @@ def test_opensta_rejects_a_broken_library(tmp_path):
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("cell", STATIC)
-def test_arc_resimulation_within_tolerance(cell, corner, regenerated):
-    """Every arc of the cell, re-simulated between grid points, within ARC_TOLERANCE of its own tables."""
-    duts = extracted_cell(cell, BUILD_LIB).arcs
-    assert {(d.input_pin, d.output_pin) for d in duts} == set(_schematic_arcs(cell))
-    for dut in duts:
-        chk = liberty.check_arc(liberty.lib_path(CORNERS[corner]), dut, CORNERS[corner],
-                                BUILD_LIB / "arc" / cell / f"{dut.input_pin}_{dut.output_pin}" / corner)
-        assert (chk.input_pin, chk.output_pin) == (dut.input_pin, dut.output_pin)
-        assert set(chk.rows) == set(DELAY_TABLES)
-        assert chk.ok, (dut.label, chk.rows)
+def test_arc_resimulation_within_tolerance(cell, corner, independent_sims):
+    """Every arc of the cell, simulated by the independent bench between grid points, within ARC_TOLERANCE
+    of its own tables interpolated bilinearly (the requirement's arc re-simulation)."""
+    res = _check(_committed(corner), corner, cell, independent_sims)
+    between = [e for e in res.entries if "between grid points" in e.point]
+    assert {(e.pin, e.table) for e in between} == {(f"{o} (from {i})", t) for i, o in _schematic_arcs(cell)
+                                                   for t in DELAY_TABLES}
+    assert liberty.ARC_TOLERANCE == spec.liberty_check()["between_rel"] == 0.10
+    bad = [e.line() for e in between if not e.ok]
+    assert not bad, "\n".join(bad)
 
 
 @pytest.mark.parametrize("cell", STATIC)
@@ -258,15 +261,16 @@ def test_handshake_cell_arcs_read_in_opensta(cell, corner, tmp_path):
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 @pytest.mark.parametrize("cell", HANDSHAKE)
-def test_handshake_arc_resimulation_within_tolerance(cell, corner, regenerated):
-    """LReq -> ZT re-run in the extracted chain at a load between the table's points, within 10 % of the
-    committed table interpolated there."""
-    from abrail.views import liberty_handshake as lh
-
-    netlist = BUILD_LIB / "pex" / cell / f"{cell}.pex.spice"
-    chk = lh.check_arc(liberty.lib_path(CORNERS[corner]).read_text(), netlist, corner,
-                       BUILD_LIB / "hs-arc" / cell / corner, neighbours=netlist)
-    assert chk.ok, chk
+def test_handshake_arc_resimulation_within_tolerance(cell, corner, independent_sims):
+    """LReq -> ZT and ZF simulated by the independent ring at a load between the table's points, within 10 %
+    of the committed tables interpolated there."""
+    res = _check(_committed(corner), corner, cell, independent_sims)
+    between = [e for e in res.entries if "between table loads" in e.point]
+    assert {(e.pin, e.table) for e in between} == {(f"{o} (from LReq)", t) for o in ("ZT", "ZF")
+                                                   for t in ("cell_fall", "fall_transition")}
+    assert lh.CHECK_TOLERANCE == 0.10
+    bad = [e.line() for e in between if not e.ok]
+    assert not bad, "\n".join(bad)
 
 
 @pytest.mark.parametrize("cell", HANDSHAKE)
@@ -274,3 +278,410 @@ def test_handshake_halved_delay_is_caught(cell, regenerated):
     out = damage.plant_liberty_handshake(cell, Path("unused.gds"), BUILD_LIB / "hs-damage", BUILD_LIB)
     assert out.caught, out.how
     assert "-5" in out.how  # about -50 %
+
+
+# --- the independent check of every entry ---------------------------------------------------------------------
+
+INDEPENDENT = BUILD_LIB / "independent"
+STATIC_TYPES = set(liberty.TABLES) | {"capacitance", "rise_capacitance", "fall_capacitance",
+                                      "rise_capacitance_range min", "rise_capacitance_range max",
+                                      "fall_capacitance_range min", "fall_capacitance_range max",
+                                      "leakage_power", "cell_leakage_power"}
+
+
+@pytest.fixture(scope="session")
+def independent_sims(regenerated) -> dict:
+    """The independent simulation of every cell (extracted from the cells built from source in this session)
+    at every corner, at the points of the committed tables: corner -> cell -> CellSims or HandshakeSims."""
+    from abrail.simulation.bench import pool_size
+
+    netlists = {c: BUILD_LIB / "pex" / c / f"{c}.pex.spice" for c in CELLS}
+    out = {}
+    for k in CORNERS:
+        text = _committed(k)
+        out[k] = liberty.simulate_library(text, k, {c: netlists[c] for c in STATIC}, INDEPENDENT)
+        out[k] |= {c: lh.simulate(text, k, netlists[c], INDEPENDENT / c, c, pool_size()) for c in HANDSHAKE}
+    return out
+
+
+def _committed(corner: str) -> str:
+    return liberty.lib_path(CORNERS[corner]).read_text()
+
+
+def _check(text: str, corner: str, cell: str, sims: dict) -> liberty.CheckResult:
+    """One cell of a library text against the session's independent simulation."""
+    if cell in HANDSHAKE:
+        return lh.compare(text, corner, sims[corner][cell])
+    return liberty.compare_static_cell(liberty.parse_liberty(text), corner, cell, sims[corner][cell])
+
+
+def _check_all(text: str, corner: str, sims: dict) -> list[str]:
+    return [f for c in CELLS for f in _check(text, corner, c, sims).findings]
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", CELLS)
+def test_independent_check_passes_on_the_committed_library(cell, corner, independent_sims):
+    """Every entry type of the cell (static: the four timing tables, both internal-energy tables, every input
+    pin's capacitance, rise/fall capacitance and ranges, every state's leakage and the cell's; handshake: its
+    four arcs' delays and transitions, their senses, the LReq slew it states, the LReq and RAck capacitances)
+    within the spec's tolerance of the independent simulation, at the first, a middle and the last grid
+    point and between grid points."""
+    res = _check(_committed(corner), corner, cell, independent_sims)
+    assert not res.findings, "\n".join(res.findings)
+    types = {e.table for e in res.entries}
+    if cell in HANDSHAKE:
+        assert {"capacitance", "cell_fall", "fall_transition", "cell_rise", "rise_transition"} <= types
+        assert {e.pin for e in res.entries} >= {"LReq", "RAck", "ZT (from LReq)", "ZF (from LReq)",
+                                                  "RReq (from LReq)", "LAck (from LReq)"}
+    else:
+        assert types == STATIC_TYPES
+        first = f"({SLEWS_NS[0]:g} ns, {LOADS_PF[0]:g} pF)"
+        assert {e.table for e in res.entries if e.point == first} == set(liberty.TABLES)
+        assert {e.point for e in res.entries if e.table == "cell_rise"} == {
+            f"({SLEWS_NS[i]:g} ns, {LOADS_PF[j]:g} pF)" for i, j in ((0, 0), (3, 3), (6, 6))} | {
+            f"({liberty.DEFAULT_ARC_POINT[0]:g} ns, {liberty.DEFAULT_ARC_POINT[1]:g} pF) between grid points"}
+
+
+# damaged copies: each function changes one thing of one cell in a library text
+
+def _cell_span(text: str, cell: str) -> tuple[int, int]:
+    start = text.index(f"  cell ({cell}) {{")
+    end = text.index("\n  }\n", start) + len("\n  }\n")
+    return start, end
+
+
+def _in_cell(text: str, cell: str, fn) -> str:
+    a, b = _cell_span(text, cell)
+    new = fn(text[a:b])
+    assert new != text[a:b], f"the damage changed nothing in {cell}"
+    return text[:a] + new + text[b:]
+
+
+def _scale_attr(block: str, attr: str, factor: float) -> str:
+    return re.sub(rf"(\b{attr} : )([-0-9.eE+]+);", lambda m: f"{m.group(1)}{float(m.group(2)) * factor:.8g};",
+                  block, count=1)
+
+
+def _first_input_pin(cell: str) -> str:
+    return functional.io_pins(load_cell(cell))[0][0] if cell not in HANDSHAKE else "LReq"
+
+
+def _pin_span(block: str, pin: str) -> tuple[int, int]:
+    a = block.index(f"    pin ({pin}) {{")
+    return a, block.index("\n    }\n", a) + len("\n    }\n")
+
+
+def _damage_cap_doubled(block: str, cell: str) -> str:
+    a, b = _pin_span(block, _first_input_pin(cell))
+    pin = block[a:b]
+    for attr in ("capacitance", "rise_capacitance", "fall_capacitance"):
+        pin = _scale_attr(pin, attr, 2)
+    pin = re.sub(r"(_capacitance_range \()([-0-9.eE+]+), ([-0-9.eE+]+)\)",
+                 lambda m: f"{m.group(1)}{2 * float(m.group(2)):.8g}, {2 * float(m.group(3)):.8g})", pin)
+    return block[:a] + pin + block[b:]
+
+
+def _damage_range_exchanged(block: str, cell: str) -> str:
+    a, b = _pin_span(block, _first_input_pin(cell))
+    pin = re.sub(r"(rise_capacitance_range \()([-0-9.eE+]+), ([-0-9.eE+]+)\)",
+                 lambda m: f"{m.group(1)}{m.group(3)}, {m.group(2)})", block[a:b], count=1)
+    return block[:a] + pin + block[b:]
+
+
+def _damage_transitions_exchanged(block: str, cell: str) -> str:
+    a = block.index("      timing () {")
+    b = block.index("\n      }\n", a)
+    t = block[a:b].replace("rise_transition (", "@@ (").replace("fall_transition (", "rise_transition (")
+    return block[:a] + t.replace("@@ (", "fall_transition (") + block[b:]
+
+
+def _damage_sense_flipped(block: str, cell: str) -> str:
+    return re.sub(r"timing_sense : (\w+);", lambda m: "timing_sense : " + (
+        "positive_unate;" if m.group(1) == "negative_unate" else "negative_unate;"), block, count=1)
+
+
+def _damage_power_doubled(block: str, cell: str) -> str:
+    a = block.index("rise_power (")
+    b = block.index("          );", a)
+    vals = re.sub(r"[-0-9.]+(?:e[-+]?\d+)?", lambda m: f"{2 * float(m.group(0)):.8g}",
+                  block[block.index("values (", a):b])
+    return block[:block.index("values (", a)] + vals + block[b:]
+
+
+def _damage_leakage_doubled(block: str, cell: str) -> str:
+    a = block.index("    leakage_power () {")
+    return block[:a] + _scale_attr(block[a:], "value", 2)
+
+
+STATIC_DAMAGE = {  # damage -> what the finding must name
+    "pin capacitance doubled": (_damage_cap_doubled, "capacitance"),
+    "capacitance range min and max exchanged": (_damage_range_exchanged, "rise_capacitance_range"),
+    "rise_transition exchanged with fall_transition": (_damage_transitions_exchanged, "_transition"),
+    "timing_sense flipped": (_damage_sense_flipped, "timing_sense"),
+    "internal power table doubled": (_damage_power_doubled, "rise_power"),
+    "leakage value doubled": (_damage_leakage_doubled, "leakage_power"),
+}
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", STATIC)
+@pytest.mark.parametrize("kind", list(STATIC_DAMAGE))
+def test_independent_check_names_a_damaged_static_entry(kind, cell, corner, independent_sims):
+    """A copy of the committed library with one entry of one cell damaged fails, every finding one line that
+    names the corner, the cell and the damaged entry; every other cell of the copy still passes."""
+    damage_fn, names = STATIC_DAMAGE[kind]
+    text = _in_cell(_committed(corner), cell, lambda b: damage_fn(b, cell))
+    findings = _check_all(text, corner, independent_sims)
+    assert findings, f"{kind} in {cell} ({corner}) was not caught"
+    for f in findings:
+        assert "\n" not in f and f.startswith(f"{corner} {cell} ") and names in f, f
+    if kind == "pin capacitance doubled":
+        pin = _first_input_pin(cell)
+        assert any(f.startswith(f"{corner} {cell} {pin} capacitance ") and "Liberty" in f and "independent" in f
+                   for f in findings), findings
+    if kind == "capacitance range min and max exchanged":
+        assert any("min above max" in f for f in findings), findings
+
+
+def _in_pin(block: str, pin: str, fn) -> str:
+    a, b = _pin_span(block, pin)
+    return block[:a] + fn(block[a:b]) + block[b:]
+
+
+def _scale_values(pin_block: str, table: str, factor: float) -> str:
+    return re.sub(rf'({table} \([^)]*\) {{\s*values \(")([^"]+)"',
+                  lambda m: m.group(1) + ", ".join(f"{factor * float(x):.8g}" for x in m.group(2).split(",")) + '"',
+                  pin_block, count=1)
+
+
+HS_DAMAGE = {  # damage -> what the finding must name
+    "LReq capacitance doubled": (lambda b: _in_pin(b, "LReq", lambda p: _scale_attr(p, "capacitance", 2)),
+                                 "LReq capacitance"),
+    "RAck capacitance doubled": (lambda b: _in_pin(b, "RAck", lambda p: _scale_attr(p, "capacitance", 2)),
+                                 "RAck capacitance"),
+    "ZT timing_sense flipped": (lambda b: _in_pin(b, "ZT", lambda p: p.replace("negative_unate", "positive_unate")),
+                                "ZT (from LReq) timing_sense"),
+    "ZT cell_fall written as cell_rise": (lambda b: _in_pin(b, "ZT", lambda p: p.replace("cell_fall (", "cell_rise (")),
+                                         "ZT (from LReq): tables"),
+    "ZF cell_fall doubled": (lambda b: _in_pin(b, "ZF", lambda p: _scale_values(p, "cell_fall", 2)),
+                             "ZF (from LReq) cell_fall"),
+    "LAck fall_transition doubled": (lambda b: _in_pin(b, "LAck", lambda p: _scale_values(p, "fall_transition", 2)),
+                                     "LAck (from LReq) fall_transition"),
+}
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", HANDSHAKE)
+@pytest.mark.parametrize("kind", list(HS_DAMAGE))
+def test_independent_check_names_a_damaged_handshake_entry(kind, cell, corner, independent_sims):
+    """The handshake cell's entries, damaged one at a time in a copy of the committed library: caught, each
+    finding one line naming the corner, the cell and the entry."""
+    damage_fn, names = HS_DAMAGE[kind]
+    text = _in_cell(_committed(corner), cell, damage_fn)
+    findings = _check_all(text, corner, independent_sims)
+    assert findings, f"{kind} in {cell} ({corner}) was not caught"
+    for f in findings:
+        assert "\n" not in f and f.startswith(f"{corner} {cell} ") and names in f, f
+
+
+# every gate has an edge: one entry of the first grid point moved to just past its tolerance fails alone, on
+# either side; moved to just inside it, it passes
+
+def _set_first_value(block: str, arc_output: str, table: str, value: float) -> str:
+    """values[0][0] of `table` in the first timing/internal_power group of output pin `arc_output`."""
+    a, b = _pin_span(block, arc_output)
+    pin = block[a:b]
+    i = pin.index(f"{table} (")
+    j = pin.index('"', pin.index("values (", i)) + 1
+    k = pin.index(",", j)
+    return block[:a] + pin[:j] + f"{value:.9g}" + pin[k:] + block[b:]
+
+
+def _first_point_entry(corner: str, cell: str, table: str, sims) -> liberty.Entry:
+    first = f"({SLEWS_NS[0]:g} ns, {LOADS_PF[0]:g} pF)"
+    res = _check(_committed(corner), corner, cell, sims)
+    arc_in, arc_out = sorted(_schematic_arcs(cell))[0]
+    (e,) = [e for e in res.entries if e.table == table and e.point == first and e.pin == f"{arc_out} (from {arc_in})"]
+    return e
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("table", list(liberty.TABLES))
+@pytest.mark.parametrize("cell", STATIC)
+def test_first_grid_point_tolerance_has_an_edge(cell, table, corner, independent_sims):
+    e = _first_point_entry(corner, cell, table, independent_sims)
+    arc_out = e.pin.split(" ")[0]
+    for side in (+1, -1):
+        for factor, caught in ((1.02, True), (0.98, False)):
+            value = e.sim + side * factor * e.allowed
+            text = _in_cell(_committed(corner), cell, lambda b: _set_first_value(b, arc_out, table, value))
+            findings = _check_all(text, corner, independent_sims)
+            if caught:
+                assert len(findings) == 1, (side, factor, findings)
+                assert findings[0].startswith(f"{corner} {cell} {e.pin} {table} at {e.point}:"), findings
+            else:
+                assert findings == [], (side, factor, findings)
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("cell", STATIC)
+def test_capacitance_and_leakage_tolerance_have_an_edge(cell, corner, independent_sims):
+    res = _check(_committed(corner), corner, cell, independent_sims)
+    pin = _first_input_pin(cell)
+    (cap,) = [e for e in res.entries if e.pin == pin and e.table == "capacitance"]
+    leak = [e for e in res.entries if e.table == "leakage_power"][0]
+    for side in (+1, -1):
+        for factor, caught in ((1.02, True), (0.98, False)):
+            def set_cap(b):
+                return _in_pin(b, pin, lambda p: re.sub(r"(\n      capacitance : )[^;]+;",
+                                                        lambda m: f"{m.group(1)}{cap.sim + side * factor * cap.allowed:.9g};", p))
+
+            def set_leak(b):
+                i = b.index("    leakage_power () {")
+                return b[:i] + re.sub(r"(value : )[^;]+;", lambda m: f"{m.group(1)}{leak.sim + side * factor * leak.allowed:.9g};",
+                                      b[i:], count=1)
+
+            for fn, what in ((set_cap, f"{pin} capacitance "), (set_leak, "- leakage_power ")):
+                findings = _check_all(_in_cell(_committed(corner), cell, fn), corner, independent_sims)
+                if caught:
+                    assert len(findings) == 1 and f"{corner} {cell} {what}" in findings[0], (side, factor, findings)
+                else:
+                    assert findings == [], (side, factor, findings)
+
+
+# the shared case: the first grid point of every static cell, simulated settled outside the project
+
+def _case_rows() -> list[dict]:
+    text = (shared_case("c-liberty-fast-corner") / "README.md").read_text()
+    return _parse_case_table(text)
+
+
+def _parse_case_table(text: str) -> list[dict]:
+    """The case's table (corner | cell | arc | table | expected ns | ...); a row that does not read is an
+    error naming it."""
+    rows = []
+    head = None
+    for ln in text.splitlines():
+        if not ln.startswith("|"):
+            continue
+        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
+        if head is None:
+            head = cols
+            continue
+        if set(ln.replace("|", "").strip()) <= {"-", " "}:
+            continue
+        row = dict(zip(head, cols))
+        try:
+            i, o = row["arc"].split("->")
+            rows.append({"corner": row["corner"], "cell": row["cell"], "input": i, "output": o, "table": row["table"],
+                         "expected_ns": float(row["expected ns"])})
+        except (KeyError, ValueError):
+            raise AssertionError(f"shared case: unreadable row {ln!r}") from None
+    if not rows:
+        raise AssertionError("shared case: no table rows")
+    return rows
+
+
+def test_committed_first_grid_point_equals_the_shared_case():
+    """Each entry of the case's table (input slew 0.0186 ns, load 0.001 pF) against the committed Liberty,
+    within the spec's tolerance for its table; one line per entry that is off."""
+    tol = spec.liberty_check()
+    rows = _case_rows()
+    assert len(rows) == 24 and {r["corner"] for r in rows} == set(CORNERS)
+    bad = []
+    for r in rows:
+        lib = liberty.parse_liberty(_committed(r["corner"]))
+        t = liberty.cell_tables(lib, r["cell"], r["input"], r["output"])[r["table"]]
+        assert (t.index_1[0], t.index_2[0]) == (0.0186, 0.001)
+        kind = "delay" if r["table"].startswith("cell_") else "transition"
+        allowed = tol[f"{kind}_rel"] * r["expected_ns"] + tol[f"{kind}_abs_ns"]
+        v = t.values[0][0]
+        if abs(v - r["expected_ns"]) > allowed:
+            bad.append(f"{r['corner']} {r['cell']} {r['input']}->{r['output']} {r['table']} at (0.0186 ns, 0.001 pF): "
+                       f"committed {v:g} ns, the case {r['expected_ns']:g} ns ({100 * (v / r['expected_ns'] - 1):+.2f} %; "
+                       f"allowed {allowed * 1e3:.3g} ps)")
+    assert not bad, "\n".join(bad)
+
+
+def test_a_garbled_case_table_is_an_error():
+    good = "| corner | cell | arc | table | expected ns |\n|---|---|---|---|---|\n| typ | c | A->Y | cell_rise | 0.02 |\n"
+    assert _parse_case_table(good)[0]["expected_ns"] == 0.02
+    for bad in (good.replace("0.02", "0.0x2"), good.replace("A->Y", "AY"), "no table here\n"):
+        with pytest.raises(AssertionError, match="shared case"):
+            _parse_case_table(bad)
+
+
+# a missing or garbled library or table is an error, never a pass
+
+def test_a_missing_or_garbled_library_is_an_error(independent_sims):
+    from abrail.errors import AbrailError
+
+    text = _committed("typ")
+    sims = independent_sims["typ"]
+    static = {c: sims[c] for c in STATIC}
+    with pytest.raises(AbrailError):
+        liberty.compare_library("", "typ", static)
+    a, b = _cell_span(text, STATIC[0])
+    garbled = text[:a] + re.sub(r'(values \( \\\n\s*")([0-9.]+)', r"\g<1>0.0x\2", text[a:b], count=1) + text[b:]
+    assert garbled != text
+    with pytest.raises(AbrailError, match="not numbers"):  # one number of one table garbled
+        liberty.compare_library(garbled, "typ", static)
+    with pytest.raises(AbrailError, match=STATIC[0]):  # a cell left out
+        liberty.compare_library(text[:a] + text[b:], "typ", static)
+    with pytest.raises(AbrailError, match="named"):  # the slow library checked as typ
+        liberty.compare_library(_committed("slow"), "typ", static)
+    # a table left out is a finding, not a pass
+    a, b = _cell_span(text, STATIC[0])
+    block = text[a:b]
+    i = block.index("        fall_power (")
+    j = block.index("        }\n", i) + len("        }\n")
+    findings = liberty.compare_library(text[:a] + block[:i] + block[j:] + text[b:], "typ", static).findings
+    assert findings and all(f"{STATIC[0]}" in f and "fall_power" in f for f in findings), findings
+    for cell in HANDSHAKE:
+        with pytest.raises(AbrailError, match="LReq slew"):
+            lh.compare(text.replace("LReq edge from a real sender stage", "LReq edge"), "typ", sims[cell])
+        with pytest.raises(AbrailError, match="not numbers"):
+            a, b = _cell_span(text, cell)
+            lh.compare(text[:a] + _in_pin(text[a:b], "ZT", lambda p: re.sub(r'values \("([0-9.]+)', r'values ("x\1', p,
+                                                                               count=1)) + text[b:], "typ", sims[cell])
+
+
+def test_a_missing_netlist_is_an_error(tmp_path):
+    from abrail.errors import AbrailError, ToolError
+
+    with pytest.raises(AbrailError, match="no extracted netlist"):
+        liberty.simulate_library(_committed("typ"), "typ", {}, tmp_path)
+    with pytest.raises((AbrailError, ToolError, OSError)):
+        liberty.simulate_library(_committed("typ"), "typ", {c: tmp_path / "none.spice" for c in STATIC}, tmp_path)
+
+
+# min is not max: the capacitance ranges as characterized and as written
+
+def test_capacitance_ranges_are_min_then_max_in_either_order():
+    from abrail.simulation.characterize import CellChar, pin_cap
+
+    for rise, fall in (([0.003, 0.001, 0.002], [0.006, 0.004, 0.005]), ([0.001, 0.003, 0.002], [0.004, 0.006, 0.005])):
+        c = pin_cap(rise, fall)
+        assert c.rise_range_pF == (0.001, 0.003) and c.fall_range_pF == (0.004, 0.006)
+        ch = CellChar("x", "typ", 1.0, ["A"], ["Y"], {"Y": "!A"}, {0: {"Y": 1}, 1: {"Y": 0}}, [], {"A": c}, {0: 1.0, 1: 2.0})
+        lines = "\n".join(liberty._cell(ch))
+        assert "rise_capacitance_range (0.001, 0.003);" in lines and "fall_capacitance_range (0.004, 0.006);" in lines
+
+
+def test_settled_deck_follows_the_fastest_edge():
+    """The characterizer's settled step is the deck's fastest edge / STEPS_PER_EDGE (the input's slew, or
+    an output edge when that is faster, as a buffer's is at a light load and any slew), and its hold
+    outlasts the output's settling."""
+    from abrail.simulation import bench
+
+    def edge(tr, tf, d=0.05):
+        return bench.EdgeResult(bench.Load(1.0), d, d, tr, tf, 0, 0, 0, 0, 0, 0)
+
+    hold, tmax = bench.settled_deck_settings(2.5074, edge(0.02, 0.015, 1.0))  # slow input, fast output
+    assert tmax == pytest.approx(0.015 / bench.STEPS_PER_EDGE, rel=0.1) and tmax <= 0.015 / bench.STEPS_PER_EDGE
+    assert hold >= 2.5074 / 0.6 / 2 + 1.0 + bench.SETTLE_EDGES * 0.02
+    hold, tmax = bench.settled_deck_settings(0.0186, edge(0.5, 0.4))  # fast input, slow output
+    assert tmax <= 0.0186 / bench.STEPS_PER_EDGE and hold >= 0.05 + bench.SETTLE_EDGES * 0.5
+    hold, tmax = bench.settled_deck_settings(2.5074, edge(3.0, 2.0))  # slow everything: the coarse step's cap
+    assert tmax == bench.TMAX_NS

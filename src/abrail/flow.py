@@ -167,34 +167,36 @@ def _functional(build: Path) -> dict:
 
 
 def _liberty(build: Path) -> dict:
-    from abrail.simulation.bench import extracted_cell
+    """Regenerate the libraries and compare them with lib/*.lib; check every entry of the committed ones
+    against the independent simulation (views/liberty.py): per corner the entries compared, the findings
+    and the worst relative difference of each entry type; `arcs` is the requirement's arc re-simulation
+    between grid points (limit 10 %), from the same runs."""
     from abrail.simulation.ngspice import CORNERS
-    from abrail.views import liberty
+    from abrail.views import liberty, liberty_handshake
 
     regenerated = liberty.regenerate(build / "lib")
     diff = liberty.compare_with_committed(regenerated)
-    arcs = {}
-    for name in spec.static_cells():
-        for dut in extracted_cell(name, build / "lib").arcs:
-            for k, corner in CORNERS.items():
-                a = liberty.check_arc(liberty.lib_path(corner), dut, corner,
-                                      build / "arc" / name / f"{dut.input_pin}_{dut.output_pin}" / k)
-                arcs[f"{name} {dut.label}/{k}"] = {
-                    "ok": a.ok, "slew_ns": a.slew_ns, "load_pF": a.load_pF,
-                    "worst_pct": round(100 * max(abs(e) for _, _, e in a.rows.values()), 2)}
-    from abrail.views import liberty_handshake
-
-    for name in spec.cell_names():
-        if not spec.is_handshake(name):
-            continue
-        netlist = build / "lib" / "pex" / name / f"{name}.pex.spice"
-        for k, corner in CORNERS.items():
-            a = liberty_handshake.check_arc(liberty.lib_path(corner).read_text(), netlist, k,
-                                            build / "arc" / name / "LReq_ZT" / k, neighbours=netlist)
-            arcs[f"{name} LReq->ZT (handshake, {a.load_fF:g} fF)/{k}"] = {
-                "ok": a.ok, "slew_ns": None, "load_pF": a.load_fF / 1000,
-                "worst_pct": round(100 * abs(a.error), 2)}
-    return {"regenerated_equal": not diff, "diff": diff, "arcs": arcs}
+    netlists = {n: build / "lib" / "pex" / n / f"{n}.pex.spice" for n in spec.cell_names()}
+    arcs, independent = {}, {}
+    for k, corner in CORNERS.items():
+        text = liberty.lib_path(corner).read_text()
+        res = liberty.check_library(text, k, {n: netlists[n] for n in spec.static_cells()}, build / "independent")
+        for n in spec.cell_names():
+            if spec.is_handshake(n):
+                r = liberty_handshake.independent_check(text, k, netlists[n], build / "independent" / n, n)
+                res.entries += r.entries
+                res.findings += r.findings
+        worst: dict[str, float] = {}
+        for e in res.entries:
+            kind = "between grid points" if "between" in e.point else e.table
+            worst[kind] = max(worst.get(kind, 0.0), round(100 * abs(e.error), 2))
+            if "between" in e.point:
+                name = f"{e.cell} {e.pin.replace(' (from ', '<-').rstrip(')')}/{k}"
+                a = arcs.setdefault(name, {"ok": True, "worst_pct": 0.0, "point": e.point})
+                a["ok"] = a["ok"] and e.ok
+                a["worst_pct"] = max(a["worst_pct"], round(100 * abs(e.error), 2))
+        independent[k] = {"entries": len(res.entries), "findings": res.findings, "worst_pct": worst}
+    return {"regenerated_equal": not diff, "diff": diff, "arcs": arcs, "independent": independent}
 
 
 def _lef(build: Path) -> dict:
@@ -231,6 +233,7 @@ def run_views(build: Path = BUILD) -> dict:
 def views_ok(v: dict) -> bool:
     b = v["block"]
     return (v["liberty"]["regenerated_equal"] and all(a["ok"] for a in v["liberty"]["arcs"].values())
+            and not any(c["findings"] for c in v["liberty"]["independent"].values())
             and v["lef"]["regenerated_equal"] and not v["lef"]["lef_vs_gds"] and not v["lef"]["pin_access"]
             and all(r["ok"] for c in v["functional"].values() for r in c.values())
             and b["drc_errors"] == 0 and b["lvs_match"] and b["in_netlist"] == b["expected"])

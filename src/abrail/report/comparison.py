@@ -11,6 +11,19 @@ def _pct(a: float, b: float) -> str:
     return f"{100 * (a - b) / b:+.1f} %" if b else "-"
 
 
+def _grouped(worst_pct: dict[str, float]) -> dict[str, float]:
+    """The independent check's worst difference per entry type, gathered by kind."""
+    kinds = {"delays": ("cell_",), "transitions": ("_transition", "input transition"), "internal energy": ("_power",),
+             "pin capacitances": ("capacitance",), "leakage": ("leakage",)}
+    out = {}
+    for kind, keys in kinds.items():
+        vals = [w for t, w in worst_pct.items() if t != "between grid points" and any(k in t for k in keys)
+                and not (kind == "delays" and "leakage" in t)]
+        if vals:
+            out[kind] = max(vals)
+    return out
+
+
 def render(v: dict, command: str) -> str:
     c = v["compare"]
     m = c["method"]
@@ -80,9 +93,17 @@ def render(v: dict, command: str) -> str:
     lib = v["liberty"]
     L += ["## Views and checks", "",
           f"- Liberty regenerated from source equals lib/*.lib byte for byte: **{lib['regenerated_equal']}**.",
-          "- Every timing arc of every cell re-simulated between grid points against its table's bilinear interpolation "
-          "(limit 10 %): " + ", ".join(f"{k} {a['worst_pct']} % ({'ok' if a['ok'] else 'FAIL'})"
-                                       for k, a in lib["arcs"].items()) + ".",
+          "- Every entry type of every cell (delays, transitions, internal energy, input pin capacitances with "
+          "their rise/fall values and ranges, leakage per state and the cell's; the handshake cell's four arcs, "
+          "their senses and its LReq and RAck capacitances) compared with an independent simulation that shares "
+          "no deck, setting or measurement with the characterizer, at the first, a middle and the last grid "
+          "point, each within the spec's tolerance for its type ([liberty_check]): " + "; ".join(
+              f"{k} {c['entries']} entries, {len(c['findings'])} out of tolerance, largest differences: "
+              + ", ".join(f"{g} {w} %" for g, w in _grouped(c["worst_pct"]).items())
+              for k, c in lib["independent"].items()) + ".",
+          "- Every timing arc of every cell simulated by that independent bench between grid points against its "
+          "table's interpolation (bilinear; linear in load for the handshake cell; limit 10 %): "
+          + ", ".join(f"{k} {a['worst_pct']} % ({'ok' if a['ok'] else 'FAIL'})" for k, a in lib["arcs"].items()) + ".",
           f"- LEF regenerated equals lef/abrail.lef: **{v['lef']['regenerated_equal']}**; LEF vs GDS problems: "
           f"{len(v['lef']['lef_vs_gds'])}; pins without a Via1 site: {len(v['lef']['pin_access'])}.",
           "- Extracted netlist vs Verilog model (Icarus), same vectors: " + ", ".join(

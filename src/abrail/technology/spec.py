@@ -36,8 +36,13 @@ CELL_NUMBERS = {"width_sites": _COUNT, "kit_reference_sites": _COUNT, "bit_pitch
                 "middle_tracks": _COUNT, "nmos_max_width_um": _POSITIVE, "pmos_max_width_um": _POSITIVE,
                 "route_seconds": _POSITIVE, "tries_per_width": _COUNT, "max_extra_slots": _SLOTS}
 FLOORPLAN_NUMBERS = {"group_gap_slots": _SLOTS, "corridor_slots": _SLOTS}
-TABLES = ("frame", "devices", "routing", "cells", "copy_check", "handshake_bench")
+TABLES = ("frame", "devices", "routing", "cells", "copy_check", "handshake_bench", "liberty_check")
 HANDSHAKE_BENCH_NUMBERS = {"min_margin_ps": _POSITIVE, "fast_sink_factor": _COUNT, "floor_ned_max": _POSITIVE}
+LIBERTY_CHECK_NUMBERS = {k: _POSITIVE for k in (
+    "delay_rel", "delay_abs_ns", "transition_rel", "transition_abs_ns", "power_rel", "power_abs_load_fraction",
+    "capacitance_rel", "leakage_rel", "between_rel", "handshake_delay_rel", "handshake_transition_rel",
+    "handshake_capacitance_rel")}
+LIBERTY_CHECK_WHY = ("why_static", "why_between", "why_handshake")
 
 
 @lru_cache(maxsize=None)
@@ -106,6 +111,17 @@ def _check(data: dict, name: str, text: str) -> None:
         if k not in hb:
             raise SpecError(f"{name}: [handshake_bench] states no {k}")
         number(f"handshake_bench.{k}", hb[k], rule)
+    lc = data["liberty_check"]
+    for k, rule in LIBERTY_CHECK_NUMBERS.items():
+        if k not in lc:
+            raise SpecError(f"{name}: [liberty_check] states no {k}")
+        number(f"liberty_check.{k}", lc[k], rule)
+        if k.endswith("_rel") or k.endswith("_fraction"):
+            if lc[k] >= 1:
+                bad(f"liberty_check.{k}", lc[k], "a fraction, under 1, is needed")
+    for k in LIBERTY_CHECK_WHY:
+        if not isinstance(lc.get(k), str) or not lc[k].strip():
+            bad(f"liberty_check.{k}", lc.get(k), "the reason for the limits, in words, is needed")
     cc = data["copy_check"]
     for k in ("max_xor_fraction", "why"):
         if k not in cc:
@@ -128,6 +144,12 @@ def handshake_bench() -> dict:
     """[handshake_bench]: min_margin_ps (every timing margin of the chain at slow), fast_sink_factor (how much
     faster than the default sink a receiver may acknowledge) and floor_ned_max (the bench's numerical floor)."""
     return load()["handshake_bench"]
+
+
+def liberty_check() -> dict:
+    """[liberty_check]: the tolerance of each Liberty entry type against the independent simulation
+    (views/liberty.py), with the reasons."""
+    return load()["liberty_check"]
 
 
 def frame() -> dict:

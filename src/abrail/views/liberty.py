@@ -4,8 +4,14 @@
   deterministic: fixed order, fixed number format (5 significant digits), no dates, no paths.
 - `regenerate` characterizes every cell again into build/ and writes the libraries there;
   `compare_with_committed` says how they differ from lib/*.lib (empty list: byte-identical).
-- `check_arc` re-simulates one arc (input -> output) at an (input slew, load) point between grid points and
-  compares with that arc's Liberty tables interpolated bilinearly; more than ARC_TOLERANCE off fails.
+- the independent check (`simulate_library` / `compare_library`, `check_static_cell`): every entry type of
+  every static cell (the four timing tables, both internal-energy tables, each input pin's capacitance,
+  rise/fall capacitance and their ranges, each state's leakage and the cell's) against
+  abrail.simulation.independent, a bench that shares no deck, setting or measurement with the
+  characterizer, at the first, a middle and the last grid point of the table's own index, each within the
+  spec's [liberty_check] tolerance, and between grid points (bilinear interpolation, ARC_TOLERANCE: the
+  requirement's arc re-simulation, also `check_arc` for one arc). Each failure is one line naming the
+  corner, cell, pin, table, point and both values.
 
 A cell may have several inputs and outputs: one `pin` group per input (its capacitance), one per output
 (its function, then one `timing` and one `internal_power` group per related input), one `leakage_power`
@@ -22,13 +28,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from abrail.errors import AbrailError
-from abrail.simulation.bench import DELAY_AT, SLEW_HIGH, SLEW_LOW, Dut, Load, measure_edges
+from abrail.simulation.bench import DELAY_AT, SLEW_HIGH, SLEW_LOW, Dut
 from abrail.simulation.characterize import LOADS_PF, SLEWS_NS, TABLES, CellChar, characterize_library
 from abrail.simulation.ngspice import CORNERS, Corner
+from abrail.technology import spec
 
 LIB_DIR = Path(__file__).resolve().parents[3] / "lib"
 LIBRARY = "abrail"
-ARC_TOLERANCE = 0.10
+ARC_TOLERANCE = spec.liberty_check()["between_rel"]  # the requirement's arc re-simulation
 DELAY_TEMPLATE = "abrail_delay_7x7"
 POWER_TEMPLATE = "abrail_power_7x7"
 
@@ -177,7 +184,6 @@ def lib_path(corner: Corner, folder: Path = LIB_DIR) -> Path:
 def regenerate(build_dir: Path, max_workers: int | None = None) -> dict[str, Path]:
     """Characterize every cell at every corner from source (build, extract, simulate) into build_dir and
     write the libraries to build_dir/lib; corner -> path."""
-    from abrail.technology import spec
     from abrail.views import liberty_handshake
 
     chars = characterize_library(build_dir, max_workers=max_workers)
@@ -343,9 +349,17 @@ def arc_tables(lib: Group, cell: str) -> dict[tuple[str, str], dict[str, Table]]
                 if t.kind in TABLES:
                     if t.kind in tables:
                         raise AbrailError(f"cell {cell}: arc {related} -> {pin.args[0]} has two {t.kind} tables")
-                    vals = [_floats(r) for r in t.complex["values"]]
-                    tables[t.kind] = Table(_floats(t.complex["index_1"][0]), _floats(t.complex["index_2"][0]),
-                                           vals)
+                    try:
+                        vals = [_floats(r) for r in t.complex["values"]]
+                        tables[t.kind] = Table(_floats(t.complex["index_1"][0]), _floats(t.complex["index_2"][0]),
+                                               vals)
+                    except (KeyError, IndexError, ValueError):
+                        raise AbrailError(f"cell {cell}: arc {related} -> {pin.args[0]} {t.kind}: its index_1, "
+                                          "index_2 or values are missing or not numbers") from None
+                    if len(vals) != len(tables[t.kind].index_1) or any(len(r) != len(tables[t.kind].index_2)
+                                                                       for r in vals):
+                        raise AbrailError(f"cell {cell}: arc {related} -> {pin.args[0]} {t.kind}: its values are not "
+                                          "index_1 x index_2")
     return out
 
 
@@ -362,9 +376,342 @@ def cell_tables(lib: Group, cell: str, related_pin: str | None = None, output: s
     return arcs[keys[0]]
 
 
-# --- arc re-simulation ------------------------------------------------------------------------------
+# --- the independent check ----------------------------------------------------------------------------
+#
+# Every entry type of every static cell against abrail.simulation.independent (a bench that shares no deck,
+# setting or measurement with the characterizer), at the first, a middle and the last grid point of the
+# Liberty's own index, and between grid points (DEFAULT_ARC_POINT, bilinear interpolation, ARC_TOLERANCE:
+# the requirement's arc re-simulation). Tolerances: the spec's [liberty_check]. A finding is one line naming
+# the corner, cell, pin, table, point and both values.
 
 DEFAULT_ARC_POINT = (0.2394, 0.0519)  # ns, pF: between grid points 3 and 4 of each index
+ENERGY_TABLES = ("rise_power", "fall_power")
+
+
+@dataclass
+class Entry:
+    """One Liberty entry against the independent simulation."""
+    corner: str
+    cell: str
+    pin: str  # the output pin (with its related input) or the input pin
+    table: str
+    point: str
+    lib: float
+    sim: float
+    unit: str
+    allowed: float  # |lib - sim| allowed
+    limit: str  # the tolerance, in words
+
+    @property
+    def ok(self) -> bool:
+        return abs(self.lib - self.sim) <= self.allowed
+
+    @property
+    def error(self) -> float:
+        return (self.lib - self.sim) / abs(self.sim) if self.sim else float("inf")
+
+    def line(self) -> str:
+        return (f"{self.corner} {self.cell} {self.pin} {self.table} at {self.point}: Liberty {self.lib:.5g} {self.unit}, "
+                f"independent simulation {self.sim:.5g} {self.unit} ({100 * self.error:+.2f} %; allowed {self.limit})")
+
+
+@dataclass
+class CheckResult:
+    corner: str
+    entries: list[Entry]
+    findings: list[str]  # every failed entry's line and every structural fault, one line each
+
+    @property
+    def ok(self) -> bool:
+        return not self.findings
+
+    def add(self, e: Entry) -> None:
+        self.entries.append(e)
+        if not e.ok:
+            self.findings.append(e.line())
+
+
+def condition_of(lib: Group, corner: str):
+    """The ngspice condition the library claims (its process corner's section, its nominal voltage and
+    temperature), checked against the corner it is named for."""
+    from abrail.simulation.independent import Condition
+
+    if corner not in CORNERS:
+        raise AbrailError(f"unknown corner {corner!r} (corners: {', '.join(CORNERS)})")
+    c = CORNERS[corner]
+    if lib.args != [library_name(c)]:
+        raise AbrailError(f"the library is named {lib.args}, a {corner} library is {library_name(c)}")
+    try:
+        vdd, temp = float(lib.attrs["nom_voltage"]), float(lib.attrs["nom_temperature"])
+    except (KeyError, ValueError):
+        raise AbrailError(f"{library_name(c)}: no readable nom_voltage / nom_temperature") from None
+    if abs(vdd - c.vdd) > 1e-9 or abs(temp - c.temp_c) > 1e-9:
+        raise AbrailError(f"{library_name(c)}: nom_voltage {vdd} V, nom_temperature {temp} C; the {corner} corner is "
+                          f"{c.vdd} V, {c.temp_c} C")
+    return Condition(c.lib_section, vdd, temp)
+
+
+def _lib_cell(lib: Group, cell: str) -> Group:
+    found = lib.find("cell", cell)
+    if len(found) != 1:
+        raise AbrailError(f"the Liberty has {len(found)} cell groups {cell}, one is needed")
+    return found[0]
+
+
+def _number(g: Group, attr: str, where: str) -> float:
+    if attr not in g.attrs:
+        raise AbrailError(f"{where}: no {attr}")
+    try:
+        return float(g.attrs[attr])
+    except ValueError:
+        raise AbrailError(f"{where}: {attr} {g.attrs[attr]!r} is not a number") from None
+
+
+def _pct(x: float) -> str:
+    return f"{100 * x:g} %"
+
+
+def grid_points(t: Table) -> list[tuple[int, int]]:
+    """The grid points the check simulates: the first, a middle and the last of the table's own index."""
+    return [(0, 0), (len(t.index_1) // 2, len(t.index_2) // 2), (len(t.index_1) - 1, len(t.index_2) - 1)]
+
+
+def _when_levels(when: str, inputs: list[str], where: str) -> dict[str, int]:
+    lits = {}
+    for w in when.split("&"):
+        name = w.strip().lstrip("!")
+        if not name:
+            raise AbrailError(f"{where}: unreadable when {when!r}")
+        lits[name] = 0 if w.strip().startswith("!") else 1
+    if not set(inputs) <= set(lits):
+        raise AbrailError(f"{where}: when {when!r} does not give every input ({', '.join(inputs)})")
+    return {p: lits[p] for p in inputs}
+
+
+@dataclass
+class CellSims:
+    """The independent simulation of one static cell at one corner: edges by (input, output, slew ns, load pF,
+    input rising) and the leakage (pW) by input levels (in the schematic's input order)."""
+    cell: str
+    corner: str
+    edges: dict
+    leakage: dict
+
+
+def simulate_static_cell(lib: Group, corner: str, cell: str, netlist: Path, work: Path, pool=None) -> CellSims:
+    """Run the independent bench for one static cell: every schematic arc at the grid points of its
+    cell_rise table's index (grid_points) and at DEFAULT_ARC_POINT, both input edges; the leakage of every
+    input state. `pool`: a ThreadPoolExecutor for the runs."""
+    from concurrent.futures import ThreadPoolExecutor
+    from itertools import product
+
+    from abrail.netlists.circuit import load_cell
+    from abrail.simulation import functional, independent
+
+    cond = condition_of(lib, corner)
+    circuit = load_cell(cell)
+    pins = list(circuit.pins)
+    ins, _ = functional.io_pins(circuit)
+    lib_arcs = arc_tables(lib, cell)
+    own = ThreadPoolExecutor(max_workers=2) if pool is None else None
+    ex = pool or own
+    try:
+        jobs, leak = {}, {}
+        for a in functional.arcs(circuit):
+            ref = lib_arcs.get((a.input, a.output), {}).get("cell_rise")
+            if ref is None:
+                raise AbrailError(f"{corner} {cell}: no cell_rise table for {a.input} -> {a.output}: no grid to simulate")
+            for slew, load in [(ref.index_1[i], ref.index_2[j]) for i, j in grid_points(ref)] + [DEFAULT_ARC_POINT]:
+                for rising in (True, False):
+                    w = work / cell / corner / f"{a.input}_{a.output}" / f"{slew:g}_{load:g}_{'r' if rising else 'f'}"
+                    jobs[(a.input, a.output, slew, load, rising)] = ex.submit(
+                        independent.static_edge, netlist, cell, pins, a.input, a.output, dict(a.side), cond, slew,
+                        load, rising, w)
+        for k, levels in enumerate(product((0, 1), repeat=len(ins))):
+            leak[levels] = ex.submit(independent.leakage_pW, netlist, cell, pins, dict(zip(ins, levels)), cond,
+                                     work / cell / corner / f"leak{k}")
+        return CellSims(cell, corner, {k: f.result() for k, f in jobs.items()}, {k: f.result() for k, f in leak.items()})
+    finally:
+        if own:
+            own.shutdown()
+
+
+def check_static_cell(lib: Group, corner: str, cell: str, netlist: Path, work: Path, pool=None) -> CheckResult:
+    """simulate_static_cell, then compare_static_cell."""
+    return compare_static_cell(lib, corner, cell, simulate_static_cell(lib, corner, cell, netlist, work, pool))
+
+
+def compare_static_cell(lib: Group, corner: str, cell: str, sims: CellSims) -> CheckResult:
+    """Every entry of one static cell in `lib` against its independent simulation `sims`: each arc's timing
+    sense, its delay and transition tables at the grid points and between them, its internal-energy tables
+    at the grid points, each input pin's capacitances and ranges, the leakage of every state and the cell's
+    leakage. A point the simulation does not hold (an index that moved) is a finding."""
+    from abrail.netlists.circuit import load_cell
+    from abrail.simulation import functional
+
+    if (sims.cell, sims.corner) != (cell, corner):
+        raise AbrailError(f"simulations of {sims.cell} at {sims.corner} given to check {cell} at {corner}")
+    tol = spec.liberty_check()
+    cond = condition_of(lib, corner)
+    grp = _lib_cell(lib, cell)
+    circuit = load_cell(cell)
+    ins, _ = functional.io_pins(circuit)
+    arcs = functional.arcs(circuit)
+    res = CheckResult(corner, [], [])
+    lib_arcs = arc_tables(lib, cell)
+    senses = {(t.attrs.get("related_pin"), pin.args[0]): t.attrs.get("timing_sense")
+              for pin in grp.find("pin") for t in pin.find("timing")}
+    for key in sorted(set(lib_arcs) - {(a.input, a.output) for a in arcs}):
+        res.findings.append(f"{corner} {cell} {key[1]}: an arc from {key[0]} that the schematic does not have")
+    for a in arcs:
+        tables = lib_arcs.get((a.input, a.output), {})
+        missing = [n for n in TABLES if n not in tables]
+        if missing:
+            res.findings.append(f"{corner} {cell} {a.output} (from {a.input}): no {', '.join(missing)} table")
+            continue
+        ref = tables["cell_rise"]
+        for n in TABLES:
+            if tables[n].index_1 != ref.index_1 or tables[n].index_2 != ref.index_2:
+                res.findings.append(f"{corner} {cell} {a.output} {n} (from {a.input}): its index differs from cell_rise's")
+        for s_, l_ in [(ref.index_1[i], ref.index_2[j]) for i, j in grid_points(ref)] + [DEFAULT_ARC_POINT]:
+            if any((a.input, a.output, s_, l_, r) not in sims.edges for r in (True, False)):
+                res.findings.append(f"{corner} {cell} {a.output} (from {a.input}) at ({s_:g} ns, {l_:g} pF): not "
+                                    "simulated (the table's index is not the one simulated)")
+    if res.findings:
+        return res
+    leak, sims = sims.leakage, sims.edges
+    caps: dict[str, tuple[list[float], list[float]]] = {p: ([], []) for p in ins}
+    for a in arcs:
+        if (a.input, a.output) not in lib_arcs or any(n not in lib_arcs[(a.input, a.output)] for n in TABLES):
+            continue
+        tables = lib_arcs[(a.input, a.output)]
+        pin = f"{a.output} (from {a.input})"
+        ref = tables["cell_rise"]
+        grid = [(ref.index_1[i], ref.index_2[j], (i, j)) for i, j in grid_points(ref)]
+        # the sense: the output follows the input (positive) or opposes it, on both input edges
+        dirs = {sims[(a.input, a.output, s, l, r)].output_rising == r for s, l, _ in grid for r in (True, False)}
+        sim_sense = ("positive_unate" if dirs == {True} else "negative_unate" if dirs == {False} else "non_unate")
+        lib_sense = senses.get((a.input, a.output))
+        if lib_sense != sim_sense:
+            res.findings.append(f"{corner} {cell} {pin} timing_sense: Liberty {lib_sense}, independent simulation "
+                                f"{sim_sense}")
+        for s, l, ij in grid + [(*DEFAULT_ARC_POINT, None)]:
+            i, j = ij if ij else (None, None)
+            by_out = {sims[(a.input, a.output, s, l, r)].output_rising: sims[(a.input, a.output, s, l, r)]
+                      for r in (True, False)}
+            if set(by_out) != {True, False}:
+                res.findings.append(f"{corner} {cell} {pin} at ({s:g} ns, {l:g} pF): the output does not rise on one "
+                                    "input edge and fall on the other")
+                continue
+            point = f"({s:g} ns, {l:g} pF)"
+            for name, attr, rel_k, abs_k in (("cell_rise", "delay_ns", "delay_rel", "delay_abs_ns"),
+                                             ("cell_fall", "delay_ns", "delay_rel", "delay_abs_ns"),
+                                             ("rise_transition", "transition_ns", "transition_rel", "transition_abs_ns"),
+                                             ("fall_transition", "transition_ns", "transition_rel", "transition_abs_ns")):
+                e = by_out["rise" in name]
+                sim = getattr(e, attr)
+                if i is None:  # between grid points: the requirement's arc check, interpolated bilinearly
+                    lib_v = tables[name].lookup(s, l)
+                    res.add(Entry(corner, cell, pin, name, point + " between grid points", lib_v, sim, "ns",
+                                  tol["between_rel"] * abs(sim), _pct(tol["between_rel"])))
+                else:
+                    res.add(Entry(corner, cell, pin, name, point, tables[name].values[i][j], sim, "ns",
+                                  tol[rel_k] * abs(sim) + tol[abs_k], f"{_pct(tol[rel_k])} + {tol[abs_k] * 1e3:g} ps"))
+            if i is None:
+                continue
+            load_share_pJ = l * cond.vdd * cond.vdd / 2
+            for name in ENERGY_TABLES:
+                sim = by_out[name == "rise_power"].energy_pJ
+                res.add(Entry(corner, cell, pin, name, point, tables[name].values[i][j], sim, "pJ",
+                              tol["power_rel"] * abs(sim) + tol["power_abs_load_fraction"] * load_share_pJ,
+                              f"{_pct(tol['power_rel'])} + {_pct(tol['power_abs_load_fraction'])} of C VDD^2 / 2"))
+            for r in (True, False):
+                caps[a.input][0 if r else 1].append(sims[(a.input, a.output, s, l, r)].input_charge_fC / cond.vdd * 1e-3)
+    for p in ins:
+        rise, fall = caps[p]
+        if not rise:
+            res.findings.append(f"{corner} {cell} {p}: no arc starts at this input, so its capacitance was not simulated")
+            continue
+        pg = grp.find("pin", p)
+        if len(pg) != 1:
+            res.findings.append(f"{corner} {cell} {p}: {len(pg)} pin groups, one is needed")
+            continue
+        pg = pg[0]
+        where = f"{corner} {cell} {p}"
+        limit, rel = _pct(tol["capacitance_rel"]), tol["capacitance_rel"]
+        mean = lambda v: sum(v) / len(v)  # noqa: E731
+        for attr, sim in (("capacitance", mean(rise + fall)), ("rise_capacitance", mean(rise)),
+                          ("fall_capacitance", mean(fall))):
+            res.add(Entry(corner, cell, p, attr, "the grid points", _number(pg, attr, where), sim, "pF",
+                          rel * sim, limit))
+        for attr, vals in (("rise_capacitance_range", rise), ("fall_capacitance_range", fall)):
+            rng = pg.complex.get(attr)
+            try:
+                lo, hi = (float(x) for x in rng)
+            except (TypeError, ValueError):
+                res.findings.append(f"{where} {attr}: {rng!r} is not a (min, max) pair")
+                continue
+            if lo > hi:
+                res.findings.append(f"{where} {attr} ({lo:.5g}, {hi:.5g}): min above max")
+            res.add(Entry(corner, cell, p, f"{attr} min", "the grid points", lo, min(vals), "pF", rel * min(vals), limit))
+            res.add(Entry(corner, cell, p, f"{attr} max", "the grid points", hi, max(vals), "pF", rel * max(vals), limit))
+    states = set()
+    for k, g in enumerate(grp.find("leakage_power")):
+        where = f"{corner} {cell} leakage_power {k + 1}"
+        try:
+            levels = _when_levels(g.attrs.get("when", ""), ins, where)
+        except AbrailError as e:
+            res.findings.append(str(e))
+            continue
+        code = tuple(levels[p] for p in ins)
+        if code in states:
+            res.findings.append(f"{corner} {cell} leakage_power: state {g.attrs.get('when')} given twice")
+        states.add(code)
+        res.add(Entry(corner, cell, "-", "leakage_power", f"when {g.attrs.get('when')}", _number(g, "value", where),
+                      leak[code], "pW", tol["leakage_rel"] * abs(leak[code]), _pct(tol["leakage_rel"])))
+    if len(states) != 2 ** len(ins):
+        res.findings.append(f"{corner} {cell} leakage_power: {len(states)} states, the cell has {2 ** len(ins)}")
+    sim = sum(leak.values()) / len(leak)
+    res.add(Entry(corner, cell, "-", "cell_leakage_power", "mean of the states",
+                  _number(grp, "cell_leakage_power", f"{corner} {cell}"), sim, "pW", tol["leakage_rel"] * abs(sim),
+                  _pct(tol["leakage_rel"])))
+    return res
+
+
+def simulate_library(lib_text: str, corner: str, netlists: dict[str, Path], work: Path,
+                     max_workers: int | None = None) -> dict[str, CellSims]:
+    """The independent simulation of every static cell of the spec (netlists: cell -> its extracted
+    netlist) at the points of `lib_text`'s tables: cell -> CellSims."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from abrail.simulation.bench import pool_size
+
+    lib = parse_liberty(lib_text)
+    missing = [c for c in spec.static_cells() if c not in netlists]
+    if missing:
+        raise AbrailError(f"no extracted netlist given for {', '.join(missing)}")
+    with ThreadPoolExecutor(max_workers=max_workers or pool_size()) as pool:
+        return {c: simulate_static_cell(lib, corner, c, netlists[c], work, pool) for c in spec.static_cells()}
+
+
+def compare_library(lib_text: str, corner: str, sims: dict[str, CellSims]) -> CheckResult:
+    """Every static cell of the spec in `lib_text` against its independent simulation; a library that does
+    not parse or lacks a cell is an error (AbrailError), every entry out of tolerance a finding."""
+    lib = parse_liberty(lib_text)
+    out = CheckResult(corner, [], [])
+    for cell in spec.static_cells():
+        if cell not in sims:
+            raise AbrailError(f"no independent simulation of {cell} at {corner}")
+        r = compare_static_cell(lib, corner, cell, sims[cell])
+        out.entries += r.entries
+        out.findings += r.findings
+    return out
+
+
+def check_library(lib_text: str, corner: str, netlists: dict[str, Path], work: Path,
+                  max_workers: int | None = None) -> CheckResult:
+    """simulate_library, then compare_library."""
+    return compare_library(lib_text, corner, simulate_library(lib_text, corner, netlists, work, max_workers))
 
 
 @dataclass
@@ -384,17 +731,26 @@ class ArcCheck:
 
 def check_arc(lib_file: Path, dut: Dut, corner: Corner, work: Path,
               point: tuple[float, float] = DEFAULT_ARC_POINT) -> ArcCheck:
-    """Simulate `dut`'s arc at (input slew ns, load pF) and compare delay and transition with the Liberty
-    tables of the same arc (related pin = dut's input, pin = dut's output) in `lib_file`, interpolated
-    bilinearly. The point must lie strictly between grid points, else the check would only compare the
-    grid with itself."""
+    """The requirement's arc re-simulation: `dut`'s arc simulated by the independent bench at (input slew
+    ns, load pF) between grid points, against the Liberty tables of the same arc in `lib_file` interpolated
+    bilinearly (ARC_TOLERANCE). The point must lie strictly between grid points, else the check would only
+    compare the grid with itself."""
+    from abrail.simulation import independent
+
     slew_ns, load_pF = point
     if slew_ns in SLEWS_NS or load_pF in LOADS_PF:
         raise AbrailError(f"arc check point {point} lies on the grid: choose one between grid points")
-    tables = cell_tables(parse_liberty(lib_file.read_text()), dut.name, dut.input_pin, dut.output_pin)
-    e = measure_edges(dut, corner, slew_ns, [Load(cap_fF=load_pF * 1000)], work, "arc")[0]
-    sim = {"cell_rise": e.delay_out_rise_ns, "cell_fall": e.delay_out_fall_ns,
-           "rise_transition": e.trans_out_rise_ns, "fall_transition": e.trans_out_fall_ns}
+    lib = parse_liberty(lib_file.read_text())
+    cond = condition_of(lib, corner.name)
+    tables = cell_tables(lib, dut.name, dut.input_pin, dut.output_pin)
+    sims = [independent.static_edge(dut.netlist, dut.name, dut.pins, dut.input_pin, dut.output_pin, dict(dut.side),
+                                    cond, slew_ns, load_pF, r, work / ("rise" if r else "fall"), dut.vdd_pin,
+                                    dut.vss_pin) for r in (True, False)]
+    by_out = {e.output_rising: e for e in sims}
+    if set(by_out) != {True, False}:
+        raise AbrailError(f"{dut.name} {dut.label}: the output does not rise on one input edge and fall on the other")
+    sim = {"cell_rise": by_out[True].delay_ns, "cell_fall": by_out[False].delay_ns,
+           "rise_transition": by_out[True].transition_ns, "fall_transition": by_out[False].transition_ns}
     rows = {}
     for name, s in sim.items():
         if name not in tables:

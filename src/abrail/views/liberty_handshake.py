@@ -16,6 +16,10 @@ Not modelled (stated in the cell's comment): the data rails AT/AF (precharged by
 the sender and the pass transistor, an inout protocol, not an arc), the precharge edges (outputs rising are
 the fanout's), RAck's arcs (RAck only releases the clamp and re-arms the pull-down) and the precharge margin, the
 circuit's one timing assumption (reports/adlbl-energy.md measures it in every stage).
+
+Every entry written here is checked against an independent simulation (`simulate` / `compare`, below: a ring
+of copies of the extracted cell written by abrail.simulation.independent, its pin capacitances from decks of
+their own), within the spec's [liberty_check] tolerances.
 """
 
 from __future__ import annotations
@@ -30,6 +34,7 @@ import numpy as np
 from abrail.errors import ToolError
 from abrail.simulation import handshake as hs
 from abrail.simulation import ngspice
+from abrail.technology import spec
 
 LOADS_FF = (2.0, 4.0, 8.0, 14.0, 20.0, 26.0)
 BITS = (0, 1, 1, 0, 1, 0, 0, 1)  # both values, every transition; the first WARMUP cycles are not used
@@ -196,8 +201,151 @@ def insert_into(lib_text: str, chars: list[HandshakeChar]) -> str:
     return head + "\n".join(template_lines()) + "\n" + sep + body[:-1].rstrip("\n") + "\n" + "\n".join(cells) + "\n}\n"
 
 
+# --- the independent check ----------------------------------------------------------------------------------
+#
+# Every entry of the handshake cell against abrail.simulation.independent (its own environment and decks, no
+# setting or measurement shared with the chain bench above): the LReq -> ZT / ZF tables at the first, a middle
+# and the last load of the table's index and between two loads (CHECK_LOAD_FF, linear interpolation, the
+# requirement's arc re-simulation, CHECK_TOLERANCE), the LReq -> RReq / LAck scalars at the first load, every
+# arc's timing sense and edge, and the LReq and RAck pin capacitances. Tolerances: the spec's [liberty_check].
+
+_LREQ_SLEW = re.compile(r"LReq edge from a real sender stage, ([0-9.eE+-]+) ns 20-80 %")
+
+
+def _load_index_fF(lib, template: str = TEMPLATE) -> list[float]:
+    from abrail.errors import AbrailError
+
+    tpl = lib.find("lu_table_template", template)
+    if len(tpl) != 1 or "index_1" not in tpl[0].complex:
+        raise AbrailError(f"the library has no lu_table_template {template} with an index_1")
+    return [float(x) * 1000 for x in tpl[0].complex["index_1"][0].replace(",", " ").split()]
+
+
 CHECK_LOAD_FF = 11.0  # between two table loads (8 and 14 fF): the check interpolates, it does not look up
-CHECK_TOLERANCE = 0.10
+CHECK_TOLERANCE = spec.liberty_check()["between_rel"]  # the requirement's arc re-simulation
+
+
+@dataclass
+class HandshakeSims:
+    """The independent simulation of the handshake cell at one corner: pin capacitances (pF) and ring runs by
+    (bit, load fF)."""
+    cell: str
+    corner: str
+    caps: dict
+    runs: dict
+
+
+def simulate(lib_text: str, corner: str, netlist: Path, work: Path, cell: str = hs.CELL,
+             max_workers: int = 2) -> HandshakeSims:
+    """The independent runs the check needs: LReq and RAck capacitances, and a ring run for each bit at the
+    first, a middle and the last load of the library's handshake table index and at CHECK_LOAD_FF."""
+    from abrail.simulation import independent
+    from abrail.views import liberty
+
+    lib = liberty.parse_liberty(lib_text)
+    cond = liberty.condition_of(lib, corner)
+    loads = _load_index_fF(lib)
+    points = sorted({loads[0], loads[len(loads) // 2], loads[-1], CHECK_LOAD_FF})
+    work = Path(work).resolve()
+    with ThreadPoolExecutor(max_workers=max_workers) as ex:
+        caps = {pin: ex.submit(independent.handshake_pin_cap_pF, netlist, cell, pin, other, cond, corner,
+                               work / corner / f"cap_{pin}")
+                for pin, other in (("LReq", "RAck"), ("RAck", "LReq"))}
+        runs = {(bit, load): ex.submit(independent.handshake_eval, netlist, cell, cond, corner, bit, load,
+                                       work / corner / f"bit{bit}_{load:g}fF")
+                for load in points for bit in (0, 1)}
+        return HandshakeSims(cell, corner, {k: f.result() for k, f in caps.items()},
+                             {k: f.result() for k, f in runs.items()})
+
+
+def independent_check(lib_text: str, corner: str, netlist: Path, work: Path, cell: str = hs.CELL,
+                      max_workers: int = 2):
+    """simulate, then compare."""
+    return compare(lib_text, corner, simulate(lib_text, corner, netlist, work, cell, max_workers))
+
+
+def compare(lib_text: str, corner: str, sims: HandshakeSims):
+    """The handshake cell's entries in `lib_text` against its independent simulation `sims`; a
+    liberty.CheckResult whose findings are one line each. A library that does not parse, or lacks the
+    cell, its table template or the LReq slew its comment states, is an error (AbrailError)."""
+    from abrail.errors import AbrailError
+    from abrail.views import liberty
+
+    cell = sims.cell
+    if sims.corner != corner:
+        raise AbrailError(f"simulations at {sims.corner} given to check the {corner} library")
+    tol = spec.liberty_check()
+    lib = liberty.parse_liberty(lib_text)
+    liberty.condition_of(lib, corner)
+    grp = liberty._lib_cell(lib, cell)
+    m = re.search(rf"cell \({cell}\) {{\s*/\*[^*]*?" + _LREQ_SLEW.pattern, lib_text)
+    if not m:
+        raise AbrailError(f"{corner} {cell}: the cell's comment states no LReq slew ('LReq edge from a real sender "
+                          "stage, X ns 20-80 %')")
+    lreq_slew = float(m.group(1))
+    loads = _load_index_fF(lib)
+    points = sorted({loads[0], loads[len(loads) // 2], loads[-1], CHECK_LOAD_FF})
+    if any((b, x) not in sims.runs for b in (0, 1) for x in points):
+        raise AbrailError(f"{corner} {cell}: the table's loads {loads} are not the ones simulated")
+    runs, caps = sims.runs, sims.caps
+    res = liberty.CheckResult(corner, [], [])
+    for pin in CAP_PINS:
+        pg = grp.find("pin", pin)
+        if len(pg) != 1:
+            res.findings.append(f"{corner} {cell} {pin}: {len(pg)} pin groups, one is needed")
+            continue
+        res.add(liberty.Entry(corner, cell, pin, "capacitance", "idle, the other input low",
+                              liberty._number(pg[0], "capacitance", f"{corner} {cell} {pin}"), caps[pin], "pF",
+                              tol["handshake_capacitance_rel"] * caps[pin], liberty._pct(tol["handshake_capacitance_rel"])))
+    # the LReq edge the tables are measured with, as the cell's comment states it
+    sim = sum(x.outputs["LReq"][2] for x in runs.values()) / len(runs)
+    res.add(liberty.Entry(corner, cell, "LReq", "input transition (stated in the cell's comment)", "every run",
+                          lreq_slew, sim, "ns", tol["handshake_transition_rel"] * sim,
+                          liberty._pct(tol["handshake_transition_rel"])))
+    # (output, the bit whose cycle measures it, loads)
+    for out, bit, at in (("ZT", 1, points), ("ZF", 0, points), ("RReq", None, [loads[0]]), ("LAck", None, [loads[0]])):
+        timing = [t for p in grp.find("pin", out) for t in p.find("timing") if t.attrs.get("related_pin") == "LReq"]
+        if len(timing) != 1:
+            res.findings.append(f"{corner} {cell} {out}: {len(timing)} timing groups related to LReq, one is needed")
+            continue
+        t = timing[0]
+        bits = (bit,) if bit is not None else (0, 1)
+        dirs = {runs[(b, load)].outputs[out][0] for b in bits for load in at}
+        if len(dirs) != 1:
+            res.findings.append(f"{corner} {cell} {out}: the output moves both ways on LReq rising")
+            continue
+        rising = dirs.pop()
+        edge = "rise" if rising else "fall"
+        sense = "positive_unate" if rising else "negative_unate"
+        if t.attrs.get("timing_sense") != sense:
+            res.findings.append(f"{corner} {cell} {out} (from LReq) timing_sense: Liberty {t.attrs.get('timing_sense')}, "
+                                f"independent simulation {sense} (the output {'rises' if rising else 'falls'} on LReq "
+                                "rising)")
+        names = {g.kind for g in t.groups}
+        want = {f"cell_{edge}", f"{edge}_transition"}
+        if names != want:
+            res.findings.append(f"{corner} {cell} {out} (from LReq): tables {', '.join(sorted(names))}; the output "
+                                f"{'rises' if rising else 'falls'} on LReq rising: {', '.join(sorted(want))}")
+            continue
+        for name, k, rel in ((f"cell_{edge}", 1, "handshake_delay_rel"), (f"{edge}_transition", 2, "handshake_transition_rel")):
+            try:
+                vals = [float(v) for v in " ".join(t.find(name)[0].complex.get("values", [])).replace(",", " ").split()]
+            except ValueError:
+                raise AbrailError(f"{corner} {cell} {out} {name}: values that are not numbers") from None
+            if len(vals) not in (1, len(loads)) or (len(vals) == 1 and bit is not None):
+                res.findings.append(f"{corner} {cell} {out} {name}: {len(vals)} values, the index has {len(loads)}")
+                continue
+            for load in at:
+                sim = sum(runs[(b, load)].outputs[out][k] for b in bits) / len(bits)
+                if load == CHECK_LOAD_FF and len(vals) > 1:
+                    lib_v = float(np.interp(load, loads, vals))
+                    res.add(liberty.Entry(corner, cell, f"{out} (from LReq)", name, f"{load:g} fF between table loads",
+                                          lib_v, sim, "ns", CHECK_TOLERANCE * abs(sim), liberty._pct(CHECK_TOLERANCE)))
+                    continue
+                lib_v = vals[loads.index(load)] if len(vals) > 1 else vals[0]
+                res.add(liberty.Entry(corner, cell, f"{out} (from LReq)", name, f"{load:g} fF", lib_v, sim, "ns",
+                                      tol[rel] * abs(sim), liberty._pct(tol[rel])))
+    return res
 
 
 @dataclass
@@ -218,25 +366,25 @@ class ArcCheck:
 
 def check_arc(lib_text: str, netlist: Path, corner: str, work: Path, pin: str = "ZT",
               load_fF: float = CHECK_LOAD_FF, neighbours: Path | None = None) -> ArcCheck:
-    """Re-simulate the LReq -> `pin` falling delay at a load between the table's points, in the same chain,
-    and compare it with the cell_fall table of `lib_text` interpolated linearly at that load."""
+    """The requirement's arc re-simulation: the LReq -> `pin` falling delay at a load between the table's
+    points, simulated by the independent ring (abrail.simulation.independent.handshake_eval: the cell
+    between copies of its own extracted netlist; `neighbours` is not used, the ring's copies are the
+    cell's), against the cell_fall table of `lib_text` interpolated linearly at that load."""
+    from abrail.simulation import independent
     from abrail.views import liberty
 
     lib = liberty.parse_liberty(lib_text)
+    cond = liberty.condition_of(lib, corner)
     grp = lib.find("cell", hs.CELL)
     if not grp:
         raise ToolError(f"the library has no cell {hs.CELL}")
     timing = [t for p in grp[0].find("pin", pin) for t in p.find("timing")
               if t.attrs.get("related_pin", "").strip('"') == "LReq"]
-    if not timing:
-        raise ToolError(f"{hs.CELL}: no LReq -> {pin} arc in the library")
+    if not timing or not timing[0].find("cell_fall"):
+        raise ToolError(f"{hs.CELL}: no LReq -> {pin} cell_fall table in the library")
     table = timing[0].find("cell_fall")[0]
     vals = [float(v) for v in re.findall(r"-?\d+\.?\d*(?:e-?\d+)?", " ".join(table.complex["values"]))]
-    lib_ns = float(np.interp(load_fF, LOADS_FF, vals))
-    bit, event = (1, "zt_fall") if pin == "ZT" else (0, "zf_fall")
-    r = hs.run_bench(netlist, hs.BenchConfig(corner, BITS, load_fF, load_fF, settings="timing"), work, neighbours)
-    if not r.complete or r.function_failures:
-        raise ToolError(f"{netlist}: the check run at {corner}, {load_fF:g} fF did not complete correctly")
-    cs = [c for c in r.cycles if c.index >= hs.WARMUP_CYCLES and c.bit == bit]
-    sim_ns = _mean([c.times_ns[event] - c.times_ns["lreq_rise"] for c in cs], f"{pin} at {load_fF}")
-    return ArcCheck(pin, load_fF, lib_ns, sim_ns)
+    lib_ns = float(np.interp(load_fF, _load_index_fF(lib), vals))
+    bit = 1 if pin == "ZT" else 0
+    r = independent.handshake_eval(netlist, hs.CELL, cond, corner, bit, load_fF, Path(work).resolve())
+    return ArcCheck(pin, load_fF, lib_ns, r.outputs[pin][1])
