@@ -7,6 +7,7 @@ fail: a cut completion input left floating (high or low) must be reported as a D
 and a swapped PDN must fail the function check.
 """
 
+import math
 from pathlib import Path
 
 import pytest
@@ -291,15 +292,19 @@ def test_mirror_averaged_extraction_is_the_bench_floor(extracted_adlbl, record_f
         caps[frozenset((a, b))] = caps.get(frozenset((a, b)), 0.0) + c
     assert all(abs(c - caps.get(frozenset(mirror.get(n, n) for n in k), 0.0)) <= 1e-9 * max(c, 1e-6)
                for k, c in caps.items())
-    worst = 0.0
     runs = _side_by_side(lambda corner: hs.run_bench(sym, hs.BenchConfig(corner, hs.random_bits(32)),
                                                      WORK / f"floor_{corner}", neighbour_netlist=sym))
+    neds = {}
     for corner, r in runs.items():
         assert r.complete and not r.function_failures and not r.rail_failures
         for supply in ("dut", "dut+nb"):
-            worst = max(worst, r.energy_stats(supply)["NED"])
+            neds[corner, supply] = r.energy_stats(supply)["NED"]
+    # a NED is (Emax-Emin)/Emax of positive energies: one that is negative or not a number is a broken
+    # reduction, never a floor of zero
+    assert all(math.isfinite(v) and v >= 0 for v in neds.values()), neds
+    worst = max(neds.values())
     record_figure("adlbl.ned_floor", round(worst, 6))
-    assert worst <= spec.handshake_bench()["floor_ned_max"], worst
+    assert worst <= spec.handshake_bench()["floor_ned_max"], neds
 
 
 def test_pin_capacitance_runs_from_a_relative_folder(monkeypatch):

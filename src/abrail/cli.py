@@ -132,21 +132,47 @@ def energy_table_figures(rows_by_topology: dict[str, list[dict]], corners=("typ"
 
 
 def _write_figures(adlbl: dict, out: Path, extra: dict | None = None) -> None:
-    """The goal figures of the not-met list that the main job measures (report/not_met.toml): from the ADLBL sweep
-    on its extracted netlist in a chain of itself (every point, typ and slow, both orientations), the largest
-    NED of the DUT supply and of DUT+fanout and the largest |dE| of the DUT at equal 2/2 fF loads; from both
-    sweeps (extracted and schematic neighbours) the smallest timing margin at slow; the bench's floor (the
-    mirror-averaged netlist's largest NED, both supplies, both corners)."""
+    """build/figures.json: main_job_figures of the ADLBL sweep's row file, and the main job's other figures
+    (`extra`: placement, energy tables, reports written)."""
+    out.write_text(json.dumps({**main_job_figures(adlbl), **(extra or {})}, indent=1, sort_keys=True) + "\n")
+
+
+def main_job_figures(adlbl: dict) -> dict[str, float]:
+    """The goal figures of the not-met list that the main job measures (report/not_met.toml), from the ADLBL
+    sweep's row file (adlbl_energy.write_rows): from the sweep on its extracted netlist in a chain of itself
+    (every point, typ and slow, both orientations), the largest NED of the DUT supply and of DUT+fanout and
+    the largest |dE| of the DUT at equal 2/2 fF loads; from both sweeps (extracted and schematic neighbours)
+    the smallest timing margin at slow (a point without one counts as -inf, a NaN margin gives NaN); the
+    bench's floor (the mirror-averaged netlist's largest NED, both supplies, both corners). A NED that is not
+    a finite number >= 0 (its definition, (Emax-Emin)/Emax of positive energies), a |dE| that is not finite,
+    or a figure with nothing to take it from is refused in one line."""
+    import math
+
+    from abrail.simulation.balance import smallest
+
+    def checked(vals: list, what: str, ned: bool) -> list[float]:
+        if not vals:
+            raise AbrailError(f"the ADLBL row file has no value for {what}")
+        for v in vals:
+            if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v) or (ned and v < 0):
+                raise AbrailError(f"the ADLBL row file gives {what} a value {v!r}: "
+                                  + ("a NED is a finite number >= 0" if ned else "not a finite number"))
+        return vals
+
     own = [r for r in adlbl["rows"] if r["neighbours"] == "extracted"]
     dut = [r for r in own if r["supply"] == "DUT"]
+    fanout = [r for r in own if r["supply"] == "DUT+neighbours"]
     slow = [p["min_margin_ps"] for p in adlbl["points"] if p["corner"] == "slow"]
-    figures = {"adlbl.ned_dut_max": round(max(r["NED"] for r in dut), 6),
-               "adlbl.ned_dut_fanout_max": round(max(r["NED"] for r in own if r["supply"] == "DUT+neighbours"), 6),
-               "adlbl.abs_de_2_2_fj": round(max(abs(r["dE_fJ"]) for r in dut if r["heavy_fF"] == 2.0), 6),
-               "adlbl.min_margin_slow_ps": round(min(float("-inf") if m is None else m for m in slow), 1),
-               "adlbl.ned_floor": round(max(v for c in adlbl["floor"].values() for v in c.values()), 6)}
-    figures.update(extra or {})
-    out.write_text(json.dumps(figures, indent=1, sort_keys=True) + "\n")
+    if not slow:
+        raise AbrailError("the ADLBL row file has no point at slow (adlbl.min_margin_slow_ps)")
+    return {"adlbl.ned_dut_max": round(max(checked([r["NED"] for r in dut], "adlbl.ned_dut_max", True)), 6),
+            "adlbl.ned_dut_fanout_max": round(max(checked([r["NED"] for r in fanout], "adlbl.ned_dut_fanout_max",
+                                                          True)), 6),
+            "adlbl.abs_de_2_2_fj": round(max(abs(v) for v in checked(
+                [r["dE_fJ"] for r in dut if r["heavy_fF"] == 2.0], "adlbl.abs_de_2_2_fj", False)), 6),
+            "adlbl.min_margin_slow_ps": round(smallest(float("-inf") if m is None else m for m in slow), 1),
+            "adlbl.ned_floor": round(max(checked([v for c in adlbl["floor"].values() for v in c.values()],
+                                                 "adlbl.ned_floor", True)), 6)}
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -24,6 +24,15 @@ def _grouped(worst_pct: dict[str, float]) -> dict[str, float]:
     return out
 
 
+def load_extremes(loads) -> tuple[str, str]:
+    """The smallest and the largest capacitive load among a bench's load names ("2fF", "26fF"; others, such as
+    "fo4", are not capacitors), by value."""
+    caps = sorted((k for k in loads if k.endswith("fF")), key=lambda k: float(k[:-2]))
+    if not caps:
+        raise ValueError(f"no capacitive load among {sorted(loads)}")
+    return caps[0], caps[-1]
+
+
 def render(v: dict, command: str) -> str:
     c = v["compare"]
     m = c["method"]
@@ -57,16 +66,16 @@ def render(v: dict, command: str) -> str:
                 L.append(f"| {cell} | {r['energy_per_cycle_fJ']} | {r['input_cap_fF']} | {r['leakage_mean_pW']} |")
         L.append("")
     # the 5 % bar, said plainly
-    L += ["## Ours against the kit (typ)", "",
-          "| ours vs kit | area | tpLH 2 fF | tpHL 2 fF | tpLH 26 fF | tpHL 26 fF | energy | input cap |",
-          "|---|---|---|---|---|---|---|---|"]
     cd = c["corners"]["typ"]["cells"]
+    lo, hi = (f"{float(k[:-2]):g} fF" for k in load_extremes(cd[next(iter(c["pairs"]))]["loads"]))
+    L += ["## Ours against the kit (typ)", "",
+          f"| ours vs kit | area | tpLH {lo} | tpHL {lo} | tpLH {hi} | tpHL {hi} | energy | input cap |",
+          "|---|---|---|---|---|---|---|---|"]
     for ours, kitc in c["pairs"].items():
         a, b = cd[ours], cd[kitc]
         la = {k: v for k, v in a["loads"].items()}
         lb = {k: v for k, v in b["loads"].items()}
-        caps = sorted((k for k in la if k.endswith("fF")), key=lambda k: float(k[:-2]))
-        small, big = caps[0], caps[-1]
+        small, big = load_extremes(la)
         L.append(f"| {ours} vs {kitc} | {_pct(a['area_um2'], b['area_um2'])} | "
                  f"{_pct(la[small]['tpLH_ps'], lb[small]['tpLH_ps'])} | {_pct(la[small]['tpHL_ps'], lb[small]['tpHL_ps'])} | "
                  f"{_pct(la[big]['tpLH_ps'], lb[big]['tpLH_ps'])} | {_pct(la[big]['tpHL_ps'], lb[big]['tpHL_ps'])} | "

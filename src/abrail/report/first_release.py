@@ -10,6 +10,7 @@ from pathlib import Path
 
 from abrail.errors import AbrailError
 from abrail.report.placement import greedy_signoff_text, z3_narrower_text
+from abrail.simulation.balance import smallest
 from abrail.technology import spec
 from abrail.verification.damage import Outcome
 from abrail.verification.speccheck import measure_gds
@@ -127,7 +128,7 @@ def _handshake(adlbl: dict) -> list[str]:
                  f"{sum(p['deadlock'] is not None for p in c)} | "
                  f"{min(p['cycles'] for p in c)}..{max(p['cycles'] for p in c)} | "
                  f"{sum(p['function_failures'] for p in c)} | {sum(p['rail_failures'] for p in c)} | "
-                 f"{sum(p['model_mismatches'] for p in c)} | {f'{min(m):.0f}' if m else '-'} |")
+                 f"{sum(p['model_mismatches'] for p in c)} | {f'{smallest(m):.0f}' if m else '-'} |")
     return L + [""]
 
 

@@ -20,6 +20,7 @@ writes <out>/adlbl-energy.md and, when matplotlib is installed, <out>/adlbl-ener
 from __future__ import annotations
 
 import argparse
+import math
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -217,6 +218,33 @@ def _min_margin(r: hs.BenchResult) -> str:
     return f"{m['margin_ps']:.0f} ({m['stage']} {m['node']})"
 
 
+def corner_min_margins(results: list[hs.BenchResult]) -> dict[str, float]:
+    """The smallest margin of each stage and kind over every point given (the report's "smallest over the
+    corner's points")."""
+    return hs.stage_min_margins([m for r in results for m in r.margins])
+
+
+def rail_extremes(results: dict[str, hs.BenchResult]) -> dict[str, tuple]:
+    """The rail samples the report names, over the points given (label -> result), each as (v, rail, phase,
+    label): lowest_high, the lowest after precharge or hold (the side its limit judges); highest_low, the
+    highest after evaluate (likewise); lowest_low, the lowest after evaluate (undershoot); highest_high, the
+    highest after precharge or hold (overshoot). A sample that is not a number is every extreme of its side
+    (the rail check fails it). Empty when there is no sample at all."""
+    rows = [(v["v"], v["rail"], v["phase"], label) for label, r in results.items() for v in r.rail_checks]
+    if not rows:
+        return {}
+    pre = [w for w in rows if w[2] in ("precharge", "hold")]
+    ev = [w for w in rows if w[2] == "evaluate"]
+    if not pre or not ev:
+        raise ToolError(f"rail checks of {sorted(results)} hold no {'precharge' if not pre else 'evaluate'} sample")
+
+    def pick(side, fn):
+        return next((w for w in side if math.isnan(w[0])), None) or fn(side)
+
+    return {"lowest_high": pick(pre, min), "highest_low": pick(ev, max), "lowest_low": pick(ev, min),
+            "highest_high": pick(pre, max)}
+
+
 def write_report(sweeps: dict[str, dict[Point, hs.BenchResult]], kit_delay: dict[str, dict[float, float]],
                  faults: dict[str, hs.BenchResult], out_md: Path, command: str, runtime_s: float,
                  floor: dict[str, hs.BenchResult] | None = None, png: Path | None = None) -> None:
@@ -288,21 +316,17 @@ def write_report(sweeps: dict[str, dict[Point, hs.BenchResult]], kit_delay: dict
                          f"{r.mean_of('delay_ps', 0):.0f}/{r.mean_of('delay_ps', 1):.0f} | {_min_margin(r)} | "
                          f"{r.min_margin_ps('lreq_fall'):.0f} |")
             L.append("")
-            worst = [(v["v"], v["rail"], v["phase"], p.label) for p in pts for v in results[p].rail_checks]
-            if worst:
-                pre = [w for w in worst if w[2] in ("precharge", "hold")]
-                ev = [w for w in worst if w[2] == "evaluate"]
+            x = rail_extremes({p.label: results[p] for p in pts})
+            if x:
                 L += [f"Rail checks (one-sided, so over- and undershoot pass; 'hold' on every stage's outputs "
                       f"until its next request, so a spurious discharge shows): "
                       f"{sum(len(results[p].rail_checks) for p in pts)} samples; lowest after precharge/hold "
-                      f"{min(pre)[0]:.3f} V ({min(pre)[1]}, {min(pre)[3]}; limit {hs.HIGH_FRACTION * c.vdd:.3f} V), "
-                      f"highest after evaluate {max(ev)[0]:.3f} V ({max(ev)[1]}, {max(ev)[3]}; limit "
-                      f"{hs.LOW_FRACTION * c.vdd:.3f} V), lowest after evaluate (undershoot) {min(ev)[0]:.3f} V, "
-                      f"highest after precharge (overshoot) {max(pre)[0]:.3f} V.", ""]
-            margins = {}
-            for p in pts:
-                for k, v in results[p].min_margins_ps().items():
-                    margins[k] = min(margins.get(k, float("inf")), v)
+                      f"{x['lowest_high'][0]:.3f} V ({x['lowest_high'][1]}, {x['lowest_high'][3]}; limit "
+                      f"{hs.HIGH_FRACTION * c.vdd:.3f} V), highest after evaluate {x['highest_low'][0]:.3f} V "
+                      f"({x['highest_low'][1]}, {x['highest_low'][3]}; limit {hs.LOW_FRACTION * c.vdd:.3f} V), "
+                      f"lowest after evaluate (undershoot) {x['lowest_low'][0]:.3f} V, highest after precharge "
+                      f"(overshoot) {x['highest_high'][0]:.3f} V.", ""]
+            margins = corner_min_margins([results[p] for p in pts])
             if margins:
                 L += ["Timing margins, smallest over the corner's points: " + ", ".join(
                       f"{k} {v:.0f} ps" for k, v in sorted(margins.items())) + ".", ""]

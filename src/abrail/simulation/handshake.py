@@ -33,6 +33,7 @@ are subcircuits) or an extracted SPICE netlist with the same subcircuit name and
 
 from __future__ import annotations
 
+import math
 import random
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -41,7 +42,7 @@ import numpy as np
 
 from abrail.errors import NetlistError, ToolError
 from abrail.netlists.circuit import CELL_DIR
-from abrail.simulation import ngspice
+from abrail.simulation import balance, ngspice
 from abrail.simulation.bench import SLEW_HIGH, SLEW_LOW
 from abrail.technology import spec
 
@@ -389,11 +390,7 @@ class BenchResult:
 
     def min_margins_ps(self) -> dict[str, float]:
         """The smallest margin of each stage and kind ("DUT precharge", ...), over every cycle."""
-        out: dict[str, float] = {}
-        for m in self.margins:
-            key = f"{m['stage']} {m['kind']}"
-            out[key] = min(out.get(key, float("inf")), m["margin_ps"])
-        return out
+        return stage_min_margins(self.margins)
 
     def margin_failures(self, limit_ps: float | None = None) -> list[dict]:
         """Margins under the specification's [handshake_bench] min_margin_ps (or `limit_ps`)."""
@@ -403,7 +400,7 @@ class BenchResult:
 
     def smallest_margin(self) -> dict:
         """The margin entry with the smallest value (stage, kind, node, t_ns, margin_ps)."""
-        return min(self.margins, key=lambda m: m["margin_ps"])
+        return smallest_margin_entry(self.margins)
 
     @property
     def complete(self) -> bool:
@@ -429,12 +426,10 @@ class BenchResult:
 
     def energy_stats(self, supply: str) -> dict[str, float]:
         """Mean energy per data value, their difference, NED = (Emax-Emin)/Emax and NSD = sigma/mean over
-        all counted cycles."""
-        e = np.array([c.energy_fJ[supply] for c in self.counted])
-        bits = np.array([c.bit for c in self.counted])
-        e0, e1 = float(e[bits == 0].mean()), float(e[bits == 1].mean())
-        return {"E0_fJ": e0, "E1_fJ": e1, "diff_fJ": e1 - e0, "NED": float((e.max() - e.min()) / e.max()),
-                "NSD": float(e.std() / e.mean()), "mean_fJ": float(e.mean())}
+        all counted cycles (balance.energy_statistics: E0_fJ, E1_fJ, diff_fJ, NED, NSD, mean_fJ, Emax_fJ,
+        Emin_fJ; a cycle without a finite positive energy is refused)."""
+        return balance.energy_statistics([c.energy_fJ[supply] for c in self.counted],
+                                         [c.bit for c in self.counted])
 
     def transition_means(self, supply: str) -> dict[tuple[int, int], float]:
         """Mean energy of the counted cycles by (previous bit, bit): history shows as repeat vs change."""
@@ -453,7 +448,29 @@ class BenchResult:
         return float(np.mean(vals))
 
     def min_margin_ps(self, before: str, after: str = "rack_rise") -> float:
-        return min(c.margin_ps(before, after) for c in self.cycles)
+        """The smallest Cycle.margin_ps(before, after) over every cycle (NaN when one is NaN)."""
+        return balance.smallest(c.margin_ps(before, after) for c in self.cycles)
+
+
+def stage_min_margins(margins: list[dict]) -> dict[str, float]:
+    """The smallest margin_ps of each stage and kind ("DUT precharge", ...) over the margin entries (one per
+    stage, kind, node and edge, as timing_margins gives them); NaN for a stage and kind with a NaN entry
+    (no measurement is no margin)."""
+    out: dict[str, float] = {}
+    for m in margins:
+        key = f"{m['stage']} {m['kind']}"
+        v = float(m["margin_ps"])
+        out[key] = v if math.isnan(v) else min(out.get(key, float("inf")), v)
+    return out
+
+
+def smallest_margin_entry(margins: list[dict]) -> dict:
+    """The margin entry with the smallest margin_ps (the first of equal ones); an entry with a NaN margin
+    comes first, as the margin gate counts it (BenchResult.margin_failures)."""
+    if not margins:
+        raise ValueError("no timing margin was measured")
+    nan = [m for m in margins if math.isnan(m["margin_ps"])]
+    return nan[0] if nan else min(margins, key=lambda m: m["margin_ps"])
 
 
 def _first_after(times: np.ndarray, t: float) -> float | None:

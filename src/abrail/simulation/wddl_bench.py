@@ -48,7 +48,7 @@ import numpy as np
 
 from abrail.errors import NetlistError, ToolError
 from abrail.netlists.circuit import CELL_DIR, load_cell
-from abrail.simulation import functional, ngspice
+from abrail.simulation import balance, functional, ngspice
 
 CELL = "abrail_wddl_buf_1"
 PINS = ["AT", "AF", "ZT", "ZF", "VDD", "VSS"]
@@ -269,12 +269,11 @@ class BenchResult:
 
     def energy_stats(self, supply: str) -> dict[str, float]:
         """Mean energy per data value, their difference, NED = (Emax-Emin)/Emax and NSD = sigma/mean over
-        all cycles (population sigma)."""
-        e = self.energy(supply)
-        bits = np.array([c.bit for c in self.cycles])
-        e0, e1 = float(e[bits == 0].mean()), float(e[bits == 1].mean())
-        return {"E0_fJ": e0, "E1_fJ": e1, "dE_fJ": e1 - e0, "NED": float((e.max() - e.min()) / e.max()),
-                "NSD": float(e.std() / e.mean()), "mean_fJ": float(e.mean())}
+        all cycles (population sigma; balance.energy_statistics, which refuses a cycle without a finite
+        positive energy)."""
+        st = balance.energy_statistics(self.energy(supply), [c.bit for c in self.cycles])
+        st["dE_fJ"] = st.pop("diff_fJ")
+        return st
 
     def summary(self) -> str:
         bad = self.protocol_failures
@@ -447,9 +446,10 @@ def protocol_summary(results: dict[Point, BenchResult], corner: str) -> dict:
     lo = [c.v for c in checks if c.node == "dut_out" and c.want == "low"]
     return {"points": len(pts), "cycles": sum(len(results[p].cycles) for p in pts), "samples": len(checks),
             "protocol_failures": fails, "function_failures": func,
-            "dut_out_lowest_high_V": min(ev_hi), "dut_out_highest_low_V": max(lo),
+            "dut_out_lowest_high_V": balance.smallest(ev_hi), "dut_out_highest_low_V": balance.largest(lo),
             "high_limit_V": HIGH_FRACTION * vdd, "low_limit_V": LOW_FRACTION * vdd,
-            "worst_settle_ps": {ph: max(results[p].settle_ps[ph] for p in pts) for ph in ("evaluate", "precharge")},
+            "worst_settle_ps": {ph: balance.largest(results[p].settle_ps[ph] for p in pts)
+                                for ph in ("evaluate", "precharge")},
             "phase_ns": PHASE_NS[corner], "cycle_ns": 2 * PHASE_NS[corner]}
 
 
