@@ -4,3 +4,7 @@ elsewhere; files taken from elsewhere would go in `tests/fixtures/`.
 `make_copy_cases.py` writes the copy check's own cases at test time, from the kit's standard-cell GDS, into the
 test's temporary folder (kit cells mirrored, turned, moved, with specks or drawing of their own beside them; no
 GDS is kept here): tests/test_05_damage.py runs each through the `check-copy` command (`abrail.cli.main`).
+
+`planted/*.patch`: deliberate test bugs, one exchanged min/max, sign or first/second rail each, as unified
+diffs; tests/test_16_extremes.py applies each to a copy of the module in a temporary folder, never to the
+project.
