@@ -236,7 +236,8 @@ def views_ok(v: dict) -> bool:
             and not any(c["findings"] for c in v["liberty"]["independent"].values())
             and v["lef"]["regenerated_equal"] and not v["lef"]["lef_vs_gds"] and not v["lef"]["pin_access"]
             and all(r["ok"] for c in v["functional"].values() for r in c.values())
-            and b["drc_errors"] == 0 and b["lvs_match"] and b["in_netlist"] == b["expected"])
+            and b["drc_errors"] == 0 and b["lvs_match"] and b["in_netlist"] == b["expected"]
+            and b["undriven_pins"] == [])
 
 
 # --- the z3 re-run, the greedy placer beside the solver, and the diffusion-break bound ---------

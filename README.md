@@ -95,8 +95,10 @@ setting or measurement with the characterizer, at the first, a middle and the la
 points (the 10 % arc re-simulation of *abrail requirements*, CI), each within the tolerance the spec states
 for its type (`[liberty_check]`, with the reasons); a failure is one line naming the corner, cell, pin, table,
 point and both values.
-The routed block lives in `block/` (config, constraints, Verilog generated from the spec's cell list);
-`python -m abrail.verification.block` runs it alone.
+The routed block lives in `block/` (config, constraints, Verilog generated from the spec's cell list; a
+chain's first inout pin is pulled low by a kit tri-state driver kept dont_touch, as a fanin stage would);
+`python -m abrail.verification.block` runs it alone, and it fails when an input or inout pin of our cells has
+no driver (no cell output, no top-level input) in the flow's final netlist.
 
 Tests are numbered by level in `tests/` (technology, netlists, placement, layout, sign-off, damage);
 inputs the project wrote itself are in `tests/cases/` (`tests/cases/planted/`: min/max and sign exchanges that
