@@ -825,3 +825,59 @@ def test_an_unchanged_copy_passes_every_check(target, tmp_path, monkeypatch):
     assert sys.modules[_module_name(target)].__file__ == str(tmp_path / target)
     for check in ALL_CHECKS:
         check()
+
+
+# --- the reports' largest differences: sense-amplifier pairs, the Liberty check by table and by kind ----------
+
+def test_pair_difference_takes_the_larger_net_as_the_percentage_base_in_either_order():
+    """sT 6.670 / sF 6.947 fF: -277 aF, 3.99 % of the larger; named the other way round +277 aF and the same
+    3.99 % (a smaller base would give 4.15 %)."""
+    from abrail import flow
+
+    assert flow.pair_difference(6.670, 6.947) == (-277.0, 3.99)
+    assert flow.pair_difference(6.947, 6.670) == (277.0, 3.99)
+    assert flow.pair_difference(4.0, 4.0) == (0.0, 0.0)
+
+
+def _entry(table, point, lib, sim, cell="c", pin="Y (from A)"):
+    from abrail.views.liberty import Entry
+
+    return Entry("typ", cell, pin, table, point, lib, sim, "ns", 0.01 * abs(sim), "1 %")
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_worst_liberty_difference_per_table_and_per_arc_is_the_largest(order):
+    """Unequal differences of one table (1 %, 4 %, 2 %) give 4 % in either order; the between-grid points of
+    one arc give their largest and are ok only when each is; a NaN difference is the largest."""
+    from abrail import flow
+
+    entries = [_entry("cell_rise", "first", 1.01, 1.0), _entry("cell_rise", "middle", 1.04, 1.0),
+               _entry("cell_rise", "last", 0.98, 1.0), _entry("cell_fall", "first", 1.001, 1.0),
+               _entry("cell_rise", "between 1", 1.03, 1.0), _entry("cell_rise", "between 2", 1.005, 1.0)]
+    if order == "reversed":
+        entries = entries[::-1]
+    worst, arcs = flow.worst_differences(entries, "typ")
+    assert worst == {"cell_rise": 4.0, "cell_fall": 0.1, "between grid points": 3.0}
+    (arc,) = arcs.values()
+    assert arc["worst_pct"] == 3.0 and arc["ok"] is False
+    nan = entries + [_entry("cell_fall", "last", float("nan"), 1.0)]
+    assert math.isnan(flow.worst_differences(nan if order == "as given" else nan[::-1], "typ")[0]["cell_fall"])
+
+
+@pytest.mark.parametrize("order", ["as given", "reversed"])
+def test_report_groups_the_largest_difference_of_each_kind(order):
+    from abrail.report.comparison import _grouped
+
+    worst = {"cell_rise": 0.4, "cell_fall": 0.02, "rise_transition": 0.01, "fall_transition": 0.3,
+             "rise_power": 0.1, "fall_power": 0.42, "capacitance": 0.07, "leakage_power": 0.001,
+             "between grid points": 2.07}
+    items = list(worst.items()) if order == "as given" else list(worst.items())[::-1]
+    assert _grouped(dict(items)) == {"delays": 0.4, "transitions": 0.3, "internal energy": 0.42,
+                                     "pin capacitances": 0.07, "leakage": 0.001}
+
+
+def test_liberty_grid_indices_ascend_so_their_first_and_last_are_least_and_greatest():
+    """The writer takes min/max capacitance and max transition as the first and last grid values."""
+    from abrail.simulation.characterize import LOADS_PF, SLEWS_NS
+
+    assert list(LOADS_PF) == sorted(set(LOADS_PF)) and list(SLEWS_NS) == sorted(set(SLEWS_NS))

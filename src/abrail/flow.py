@@ -5,6 +5,7 @@ parallel; every stage is timed."""
 from __future__ import annotations
 
 import json
+import math
 import os
 import time
 from concurrent.futures import ProcessPoolExecutor
@@ -127,6 +128,13 @@ SENSE_NETS = ("sT", "sF")  # the directional latch's sense-amplifier outputs
 OUTPUT_RAILS = ("ZT", "ZF")
 
 
+def pair_difference(a_fF: float, b_fF: float) -> tuple[float, float]:
+    """A pair's capacitance difference: first minus second in aF (0.1 aF), and its size in % of the LARGER of
+    the two (0.01 %), so the percentage is the same whichever net is named first."""
+    d = a_fF - b_fF
+    return round(1000 * d, 1), round(100 * abs(d) / max(a_fF, b_fF), 2)
+
+
 def _sense_amp_caps(build: Path, cells: list[str] | None = None) -> dict:
     """Per handshake slice and engine: the extracted capacitance (to ground and every other net) of the two
     sense-amplifier outputs and of the two output rails, and each pair's difference in aF and % of the
@@ -146,9 +154,7 @@ def _sense_amp_caps(build: Path, cells: list[str] | None = None) -> dict:
             caps = net_caps_fF(c, build / "pex" / eng / name / f"{name}.pex.spice", [*SENSE_NETS, *OUTPUT_RAILS])
             row = {n: round(v, 4) for n, v in caps.items()}
             for a, b in (SENSE_NETS, OUTPUT_RAILS):
-                d = caps[a] - caps[b]
-                row[f"{a}-{b}_aF"] = round(1000 * d, 1)
-                row[f"{a}-{b}_pct"] = round(100 * abs(d) / max(caps[a], caps[b]), 2)
+                row[f"{a}-{b}_aF"], row[f"{a}-{b}_pct"] = pair_difference(caps[a], caps[b])
             per[eng] = row
         out[name] = per
     return out
@@ -164,6 +170,28 @@ def _functional(build: Path) -> dict:
         res = functional_check_corners(name, netlist, build / "functional" / name)
         out[name] = {k: {"ok": r.ok, "vectors": len(r.vectors), "summary": r.summary()} for k, r in res.items()}
     return out
+
+
+def worst_differences(entries, corner: str) -> tuple[dict[str, float], dict[str, dict]]:
+    """From the independent check's entries at one corner: the LARGEST |relative difference| (%) of each
+    table (the between-grid points gathered as one kind), and per arc its between-grid entries (ok when all
+    are, the largest difference and the point). A difference that is not a number is the largest."""
+    worst: dict[str, float] = {}
+    arcs: dict[str, dict] = {}
+
+    def larger(a: float, b: float) -> float:
+        return b if math.isnan(b) or b > a else a
+
+    for e in entries:
+        pct = round(100 * abs(e.error), 2)
+        kind = "between grid points" if "between" in e.point else e.table
+        worst[kind] = larger(worst.get(kind, 0.0), pct)
+        if "between" in e.point:
+            name = f"{e.cell} {e.pin.replace(' (from ', '<-').rstrip(')')}/{corner}"
+            a = arcs.setdefault(name, {"ok": True, "worst_pct": 0.0, "point": e.point})
+            a["ok"] = a["ok"] and e.ok
+            a["worst_pct"] = larger(a["worst_pct"], pct)
+    return worst, arcs
 
 
 def _liberty(build: Path) -> dict:
@@ -186,15 +214,8 @@ def _liberty(build: Path) -> dict:
                 r = liberty_handshake.independent_check(text, k, netlists[n], build / "independent" / n, n)
                 res.entries += r.entries
                 res.findings += r.findings
-        worst: dict[str, float] = {}
-        for e in res.entries:
-            kind = "between grid points" if "between" in e.point else e.table
-            worst[kind] = max(worst.get(kind, 0.0), round(100 * abs(e.error), 2))
-            if "between" in e.point:
-                name = f"{e.cell} {e.pin.replace(' (from ', '<-').rstrip(')')}/{k}"
-                a = arcs.setdefault(name, {"ok": True, "worst_pct": 0.0, "point": e.point})
-                a["ok"] = a["ok"] and e.ok
-                a["worst_pct"] = max(a["worst_pct"], round(100 * abs(e.error), 2))
+        worst, between = worst_differences(res.entries, k)
+        arcs.update(between)
         independent[k] = {"entries": len(res.entries), "findings": res.findings, "worst_pct": worst}
     return {"regenerated_equal": not diff, "diff": diff, "arcs": arcs, "independent": independent}
 
