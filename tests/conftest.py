@@ -52,6 +52,27 @@ def shared_case(name: str) -> Path:
     return path
 
 
+def case_table(name: str) -> list[dict[str, str]]:
+    """The rows of the table in a shared case's README, each a dict keyed by the header's column names (cells
+    stripped of spaces and backticks); a README without such a table, or a row with another number of
+    columns than the header, fails the test that needs it."""
+    path = shared_case(name) / "README.md"
+    head, rows = None, []
+    for ln in path.read_text().splitlines():
+        if not ln.lstrip().startswith("|"):
+            continue
+        cols = [c.strip().strip("`").strip() for c in ln.strip().strip("|").split("|")]
+        if head is None:
+            head = cols
+        elif not set("".join(cols)) <= {"-", ":"}:
+            if len(cols) != len(head):
+                pytest.fail(f"abrail: {path}: a table row with {len(cols)} columns, the header has {len(head)}: {ln}")
+            rows.append(dict(zip(head, cols)))
+    if not rows:
+        pytest.fail(f"abrail: {path} holds no table rows")
+    return rows
+
+
 _FILE_SECONDS: dict[str, float] = {}
 _OUTCOMES: dict[str, str] = {}
 _FIGURES: dict[str, float] = {}

@@ -12,7 +12,7 @@ from abrail.technology import spec
 from abrail.verification.kitrun import (netgen_mos_tolerance, repeat_problem, repeated_lvs, run_cell_lvs, run_drc,
                                         run_lvs_netgen)
 from abrail.verification.xor import xor_against_kit
-from conftest import CELLS, shared_case
+from conftest import CELLS, case_table, shared_case
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -108,11 +108,10 @@ def test_lvs_cases_of_ports_and_tolerance_give_their_stated_verdicts(built, buil
     expected) through the project's LVS entry against the cell built from source; one line per verdict
     that differs from the table's."""
     case = shared_case("c-lvs-ports-and-tolerance")
-    rows = [[c.strip().strip("`") for c in ln.strip().strip("|").split("|")]
-            for ln in (case / "README.md").read_text().splitlines() if re.match(r"^\|\s*\S+\.cdl\s*\|", ln)]
-    assert len(rows) >= 8, f"{case}/README.md: its table lists {len(rows)} schematics"
+    rows = case_table("c-lvs-ports-and-tolerance")
+    assert sorted(r["file"] for r in rows) == sorted(p.name for p in case.glob("*.cdl")), "a schematic without a row"
     wrong = []
-    for file, cell, _change, expected in rows:
+    for file, cell, expected in ((r["file"], r["cell"], r["expected"]) for r in rows):
         assert expected in ("match", "mismatch"), f"{file}: expected verdict {expected!r}"
         assert cell in CELLS, f"{file}: {cell} is not a cell of the spec"
         r = run_cell_lvs(build_dir / "cells" / f"{cell}.gds", case / file, cell, build_dir / "lvs_case" / file)

@@ -17,7 +17,7 @@ from abrail.verification import damage
 from abrail.verification.kitrun import run_cell_lvs, run_drc, run_lvs
 from abrail.verification.speccheck import check_gds
 from abrail.verification.xor import ORIENTATIONS, xor_against_kit
-from conftest import CASES, CELLS, shared_case
+from conftest import CASES, CELLS, case_table, shared_case
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -286,23 +286,12 @@ def _parse(line: str) -> dict:
             "shift_um": (float(d["dx"] or 0), float(d["dy"] or 0))}
 
 
-def _shared_rows(folder) -> list[list[str]]:
-    """The rows of a shared case folder's README table: file, top cell, what it is, expected."""
-    rows = []
-    for ln in (folder / "README.md").read_text().splitlines():
-        cols = [c.strip() for c in ln.strip().strip("|").split("|")]
-        if ln.lstrip().startswith("|") and len(cols) == 4 and cols[0].endswith(".gds"):
-            rows.append(cols)
-    return rows
-
-
 def test_copy_check_calls_every_shared_moved_copy_a_copy():
     """Every case of the shared folder of moved and mirrored kit cells, read from its README's table (a new row
     runs too; a GDS without a row fails), through the project's own entry `python -m abrail.cli check-copy`:
     exit 1 and one line calling it a copy of the kit cell its row names."""
     folder = shared_case("c-copy-shifted")
-    rows = _shared_rows(folder)
-    assert rows, f"{folder / 'README.md'}: no case rows in its table"
+    rows = [[r["file"], r["top cell"], r["what it is"], r["expected"]] for r in case_table("c-copy-shifted")]
     assert sorted(r[0] for r in rows) == sorted(p.name for p in folder.glob("*.gds"))
     wrong = []
     for file, cell, what, expected in rows:
@@ -698,12 +687,11 @@ def test_garbled_inputs_of_the_shared_case_never_read_as_a_pass(built, build_dir
     from conftest import shared_case
 
     case = shared_case("c-garbled-inputs")
-    rows = [[c.strip().strip("`") for c in ln.strip().strip("|").split("|")]
-            for ln in (case / "README.md").read_text().splitlines() if re.match(r"^\|\s*\w+\.\w+\s*\|", ln)]
-    assert len(rows) >= 3, f"{case}/README.md lists {len(rows)} files"
+    rows = case_table("c-garbled-inputs")
+    assert sorted(r["file"] for r in rows) == sorted(p.name for p in case.iterdir() if p.name != "README.md")
     gds = {c: build_dir / "cells" / f"{c}.gds" for c in CELLS}
     passed = []
-    for file, gate, *_ in rows:
+    for file, gate in ((r["file"], r["gate it feeds"]) for r in rows):
         path = case / file
         if "DRC" in gate:
             try:
