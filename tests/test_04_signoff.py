@@ -194,7 +194,16 @@ def test_netgen_lvs_fails_on_a_wrong_schematic(cell, built, build_dir, tmp_path)
     assert not r.match, r.detail
 
 
-REPEATS = 12  # runs started together, as the shared case c-lvs-repeatable states
+REPEATS = 12  # runs started together
+
+
+def test_repeats_are_those_the_shared_case_states():
+    """The shared case c-lvs-repeatable (no files: the cell built from source and its schematic) states how
+    many runs start together; the repeat test below runs that many."""
+    words = {"ten": 10, "eleven": 11, "twelve": 12, "sixteen": 16, "twenty": 20}
+    text = (shared_case("c-lvs-repeatable") / "README.md").read_text()
+    m = re.search(r"\b(\w+) times at once", text)
+    assert m and words.get(m.group(1).lower()) == REPEATS, m and m.group(0)
 
 
 @pytest.mark.parametrize("cell", CELLS)
