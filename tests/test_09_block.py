@@ -340,6 +340,6 @@ def test_block_verdict_fails_on_an_undriven_pin(monkeypatch, tmp_path, undriven,
     res.undriven_pins = undriven
     monkeypatch.setattr(block, "run_block", lambda *a, **k: res)
     assert block.main(["--build", str(tmp_path)]) == code
-    v = {"liberty": {"regenerated_equal": True, "arcs": {}}, "functional": {},
+    v = {"liberty": {"regenerated_equal": True, "arcs": {}, "independent": {}}, "functional": {},
          "lef": {"regenerated_equal": True, "lef_vs_gds": [], "pin_access": []}, "block": asdict(res)}
     assert views_ok(v) is (code == 0)
