@@ -4,10 +4,10 @@ Made by `make all`; every number below comes from that run's files in the build 
 
 ## What is not met
 
-The rows of abrail requirements and the goal figures of the specification still standing (src/abrail/report/not_met.toml, computed by abrail.report.not_met from the evidence of the last test run, build/test/evidence.json, and the figures this run measured, build/figures.json):
+The rows of abrail requirements and the goal figures of the specification still standing (src/abrail/report/not_met.toml, computed by abrail.report.not_met from the evidence of the test suite that `make all` runs before the main job, build/test/evidence.json, and the figures the main job measured, build/figures.json):
 
 ```
-Not yet met: 22
+Not yet met: 25
 - cell.wddl_buf_2: abrail_wddl_buf_2, WDDL pair at drive 2, counted (abrail requirements, Study; CI): not built
 - cell.wddl_buf_4: abrail_wddl_buf_4, WDDL pair at drive 4, counted (abrail requirements, Study; CI): not built
 - cell.adlbl_buf_2: abrail_adlbl_buf_2, directional-latch buffer at drive 2, counted (abrail requirements, Study; CI): not built
@@ -18,7 +18,10 @@ Not yet met: 22
 - corner.fast: fast corner (mos_ff, 1.32 V, -40 C): Liberty and checks (specification: every corner the kit's Liberty ships): not built
 - block.corners: the block timed at every corner the spec lists, with parasitics; SDC and limits from the spec (specification: the block timed at every corner with its parasitics): not built
 - views.liberty_kit_conventions: Liberty in the kit's conventions (driver-shaped input, pin capacitance, leakage with gate current); the ADLBL's views complete (specification: Liberty in the kit's conventions): not built
-- check.liberty_edges: every Liberty table type re-simulated, each gate failing just past its limit on each side and kind; check-liberty for users (specification: every check shown failing just past its limit): not built
+- check.liberty_command: check-liberty for users: the independent Liberty check as a command on any library (specification: every check shown failing just past its limit): not built
+- acceptance.handshake_sabl: the SABL buffer completes its protocol without deadlock at typ and slow (abrail requirements, Acceptance): not built
+- acceptance.energy_table_sabl: the SABL buffer's energy spread tabulated against mismatch (abrail requirements, Acceptance): not built
+- deviation.completion_nor: the ADLBL's completion detector a NOR, as the requirements name it (abrail requirements, Study; Acceptance): deviation: the drawn ADLBL's completion is RReq = NOT C(ZT, ZF) with an LAck-gated hold-high (10 devices per slice). Why: the Acceptance paragraph asks that one completion input cut hangs the handshake; a static NOR whose cut input drifts low becomes an inverter of the other rail and the chain runs on with correct data, so a NOR cannot hang at every float level, while the C-element form hangs at both (the planted fault, floating high and low). Cost: while LAck is high and only one output rail has fallen, RReq floats low on its own capacitance for the rail lag (the bench's float check holds it under 10 % VDD in every stage)
 - study.mc_0.05: Monte Carlo on rail-capacitance ratios, variance 0.05, with device mismatch, per topology (abrail requirements, Releases): not built
 - study.mc_0.08: Monte Carlo on rail-capacitance ratios, variance 0.08, with device mismatch, per topology (abrail requirements, Releases): not built
 - study.mc_0.1: Monte Carlo on rail-capacitance ratios, variance 0.1, with device mismatch, per topology (abrail requirements, Releases): not built
@@ -62,10 +65,10 @@ From build/compare.json (both sides extracted the same way; details: inv-buf-vs-
 
 | corner | ours / kit | area um2 | tpHL ps | tpLH ps | energy fJ | input cap fF | leakage pW |
 |---|---|---|---|---|---|---|---|
-| slow | abrail_buf_1 / sg13g2_buf_1 | 9.072 / 7.2576 | 151.2 / 153.2 | 150.1 / 151.9 | 12.18 / 12.54 | 3.04 / 3.14 | 525.5 / 525.5 |
-| slow | abrail_inv_1 / sg13g2_inv_1 | 5.4432 / 5.4432 | 99.54 / 99.32 | 109.1 / 108.9 | 5.061 / 5.056 | 3.883 / 3.881 | 301.9 / 301.9 |
-| typ | abrail_buf_1 / sg13g2_buf_1 | 9.072 / 7.2576 | 109.1 / 110.5 | 108.4 / 109.5 | 14.77 / 15.16 | 3.202 / 3.303 | 95.95 / 95.95 |
-| typ | abrail_inv_1 / sg13g2_inv_1 | 5.4432 / 5.4432 | 77.99 / 77.87 | 85.14 / 85 | 6.424 / 6.422 | 4.121 / 4.119 | 47.38 / 47.38 |
+| slow | abrail_buf_1 / sg13g2_buf_1 | 9.072 / 7.2576 | 151 / 153 | 149.7 / 151.5 | 12.18 / 12.53 | 3.058 / 3.16 | 525.5 / 525.5 |
+| slow | abrail_inv_1 / sg13g2_inv_1 | 5.4432 / 5.4432 | 99.73 / 99.51 | 109.2 / 109 | 5.139 / 5.134 | 3.907 / 3.905 | 301.9 / 301.9 |
+| typ | abrail_buf_1 / sg13g2_buf_1 | 9.072 / 7.2576 | 109.1 / 110.5 | 108.4 / 109.5 | 15.05 / 15.45 | 3.202 / 3.304 | 95.95 / 95.95 |
+| typ | abrail_inv_1 / sg13g2_inv_1 | 5.4432 / 5.4432 | 78.21 / 78.09 | 85.3 / 85.15 | 6.318 / 6.316 | 4.099 / 4.097 | 47.38 / 47.38 |
 
 ## Energy balance against output-rail mismatch
 
@@ -146,10 +149,10 @@ Each damage is planted in a copy (`abrail.verification.damage.run_generic` and, 
 | two pins swapped | abrail_adlbl_buf_1 | netgen LVS | yes | pin labels LReq and RAck exchanged; LVS mismatch |
 | NWell edge off the spec | abrail_adlbl_buf_1 | spec check | yes | NWell grown by 0.05 um in y; NWell edges: NWell drawn as ['(-0.24,1.7;-0.24,4.22;27.6,4.22;27.6,1.7)'], spec ['(-0.24,1.75;27.6,4.17)'] |
 | LEF pin moved off its layout shape | abrail_adlbl_buf_1 | LEF-vs-GDS | yes | pin AT moved by 2 sites; abrail_adlbl_buf_1.AT: LEF shape (1265,760;1555,970) is off the GDS Metal1 of net AT by 0.0609 um2 |
-| Liberty delay halved | abrail_inv_1 | arc re-simulation | yes | A->Y cell_rise: Liberty 0.1289 ns vs simulated 0.2579 ns (-50%) |
-| Liberty delay halved | abrail_buf_1 | arc re-simulation | yes | A->X cell_rise: Liberty 0.1339 ns vs simulated 0.2693 ns (-50%) |
-| Liberty delay halved | abrail_wddl_buf_1 | arc re-simulation | yes | AT->ZT cell_rise: Liberty 0.1414 ns vs simulated 0.2845 ns (-50%) |
-| Liberty delay halved | abrail_adlbl_buf_1 | arc re-simulation | yes | LReq->ZT cell_fall at 11 fF: Liberty 0.2441 ns vs simulated 0.4884 ns (-50%) |
+| Liberty delay halved | abrail_inv_1 | arc re-simulation | yes | A->Y cell_rise: Liberty 0.1289 ns vs simulated 0.258 ns (-50%) |
+| Liberty delay halved | abrail_buf_1 | arc re-simulation | yes | A->X cell_rise: Liberty 0.1338 ns vs simulated 0.2691 ns (-50%) |
+| Liberty delay halved | abrail_wddl_buf_1 | arc re-simulation | yes | AT->ZT cell_rise: Liberty 0.1413 ns vs simulated 0.2842 ns (-50%) |
+| Liberty delay halved | abrail_adlbl_buf_1 | arc re-simulation | yes | LReq->ZT cell_fall at 11 fF: Liberty 0.2441 ns vs simulated 0.4886 ns (-50%) |
 | pass transistor's only contact removed | abrail_adlbl_buf_1 | netgen LVS | yes | MN_pass_C: removed 1 contact(s) of the gate poly at (13.68, 0.73): ['(13.6,2.425;13.76,2.585)']; LVS mismatch |
 | pass transistor's only contact removed | abrail_adlbl_buf_1 | extracted handshake bench (deadlock detector) | yes | floating gate(s) ['int_19'] leak to VSS; deadlock: DEADLOCK in cycle 0: lreq_rise did not happen within 5.0 ns after 0.000 ns |
 | ZT and ZF outputs exchanged | abrail_adlbl_buf_1 | netgen LVS | yes | pin labels ZT and ZF exchanged; LVS mismatch |
