@@ -93,18 +93,7 @@ AS_OURS = "abrail_buf_1"  # a planted copy carries one of our own cell names
 
 def _plant(tmp_path, edit=None, kit_cell: str = KIT_CELL, name: str = "copy"):
     """A copy of a kit cell under our cell name, edited in place (dbu), written to the test's folder."""
-    kit_ly = db.Layout()
-    kit_ly.read(str(kit.stdcell_gds()))
-    ly = db.Layout()
-    ly.dbu = kit_ly.dbu
-    c = ly.create_cell(AS_OURS)
-    c.copy_tree(kit_ly.cell(kit_cell))
-    c.flatten(True)
-    if edit:
-        edit(ly, c)
-    out = tmp_path / f"{name}.gds"
-    ly.write(str(out))
-    return out
+    return _fake_kit(tmp_path, name, [(AS_OURS, edit)], kit_cell)
 
 
 def _layer(ly, name):
@@ -379,15 +368,16 @@ def test_copy_check_finds_an_exact_copy_wherever_it_is_moved(kit_cell, orientati
     assert v.closest_xor_um2 == pytest.approx(50e-6, abs=1e-12), v.line()
 
 
-def _fake_kit(tmp_path, name: str, cells: list[tuple[str, object]]):
-    """A kit GDS of its own: each (name, edit) a copy of sg13g2_buf_1, edited, written in this order."""
+def _fake_kit(tmp_path, name: str, cells: list[tuple[str, object]], kit_cell: str = KIT_CELL):
+    """A GDS of its own: each (name, edit) a flat copy of one kit cell (sg13g2_buf_1 unless named), edited in
+    place (dbu), written in this order to the test's folder."""
     kit_ly = db.Layout()
     kit_ly.read(str(kit.stdcell_gds()))
     ly = db.Layout()
     ly.dbu = kit_ly.dbu
     for cell_name, edit in cells:
         c = ly.create_cell(cell_name)
-        c.copy_tree(kit_ly.cell(KIT_CELL))
+        c.copy_tree(kit_ly.cell(kit_cell))
         c.flatten(True)
         if edit:
             edit(ly, c)

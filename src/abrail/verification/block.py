@@ -415,6 +415,23 @@ def read_netlist(path: Path, top: str = TOP) -> Netlist:
                 bad("a port list that is not names separated by commas")
         take(")")
     take(";")
+
+    def declared() -> list[str]:
+        """One declaration's names, after its keyword (`[msb:lsb] a, b, ... ;`), every bit of each; a bus's
+        name is remembered."""
+        r = rng()
+        out = []
+        while True:
+            name = ident()
+            if r is not None:
+                buses.add(name)
+            out += bits(name, r)
+            if peek() != ",":
+                break
+            take(",")
+        take(";")
+        return out
+
     while True:
         if pos >= len(toks):
             bad("the module has no endmodule")
@@ -425,28 +442,11 @@ def read_netlist(path: Path, top: str = TOP) -> Netlist:
             d = {"input": "I", "output": "O", "inout": "B"}[take()]
             if peek() in ("wire", "reg"):
                 take()
-            r = rng()
-            while True:
-                name = ident()
-                if r is not None:
-                    buses.add(name)
-                for b in bits(name, r):
-                    nl.ports[b] = d
-                if peek() != ",":
-                    break
-                take(",")
-            take(";")
+            for b in declared():
+                nl.ports[b] = d
         elif word in ("wire", "tri"):
             take()
-            r = rng()
-            while True:
-                name = ident()
-                if r is not None:
-                    buses.add(name)
-                if peek() != ",":
-                    break
-                take(",")
-            take(";")
+            declared()
         elif word == "assign":
             take()
             while True:
