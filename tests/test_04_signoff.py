@@ -19,6 +19,12 @@ from conftest import CELLS, case_table, shared_case
 def test_kit_drc_clean(cell, built, build_dir):
     r = run_drc(build_dir / "cells" / f"{cell}.gds", cell, build_dir / "drc" / cell)
     assert r.errors == 0, r.by_rule
+    # both decks ran, each on one thread (run_drc says why): read from the decks' own logs
+    decks = {p.name: p.read_text() for p in (build_dir / "drc" / cell).glob(f"*_{cell}_*.log")}
+    assert sorted(n.rsplit(f"_{cell}_", 1)[1] for n in decks) == ["main.log", "sg13g2_maximal.log"], sorted(decks)
+    for name, text in decks.items():
+        said = re.findall(r"will use (\d+) thread", text)
+        assert said == ["1"], (name, said)
 
 
 @pytest.mark.parametrize("cell", CELLS)

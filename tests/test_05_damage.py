@@ -703,3 +703,54 @@ def test_garbled_inputs_of_the_shared_case_never_read_as_a_pass(built, build_dir
         else:
             passed.append(f"{file}: no gate of the project is known for {gate!r}")
     assert not passed, passed
+
+
+_STUB = """#!/usr/bin/env bash
+# stands in for the kit's Python in one test: leaves the report {report} in the run folder, says {said}
+# and ends as {ending}
+for a in "$@"; do case "$a" in --run_dir=*) d="${{a#--run_dir=}}";; esac; done
+cp {report} "$d/"
+echo "{said}" >&2
+{ending}
+"""
+
+
+def _stub_runner(path, report, said, ending):
+    path.write_text(_STUB.format(report=report, said=said, ending=ending))
+    path.chmod(0o755)
+    return path
+
+
+def test_kit_runner_that_does_not_finish_is_an_error_naming_its_cause(built, build_dir, tmp_path, monkeypatch):
+    """A kit runner that ends with an error, or is killed, is never a clean DRC or a matching LVS, even when
+    it left a report that reads clean or matched; the error names the runner's exit or signal and its own
+    error line. A garbled GDS gives an error too."""
+    from abrail.errors import ToolError
+
+    cell = "abrail_inv_1"
+    gds = build_dir / "cells" / f"{cell}.gds"
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(gds.read_bytes()[: len(gds.read_bytes()) // 2])
+    with pytest.raises(ToolError, match=r"run_drc\.py .*exit 1"):
+        run_drc(garbled, cell, tmp_path / "drc_garbled")
+
+    clean = run_drc(gds, cell, tmp_path / "drc_clean")
+    assert clean.clean and clean.report is not None
+    matched = run_lvs(gds, CELL_DIR / f"{cell}.cdl", cell, tmp_path / "lvs_match")
+    assert matched.match and matched.lvsdb is not None
+
+    endings = {"exit 1": "exit 1", "killed by signal 11": "kill -SEGV $$"}
+    for status, ending in endings.items():
+        said = f"RuntimeError: planted runner failure ({status})"
+        stub = _stub_runner(tmp_path / f"drc_stub_{status[-2:].strip()}.sh", clean.report, said, ending)
+        monkeypatch.setattr(kit, "kit_python", lambda stub=stub: str(stub))
+        with pytest.raises(ToolError, match=re.escape(status) + r".*" + re.escape(said)):
+            run_drc(gds, cell, tmp_path / "drc_stub")
+        stub = _stub_runner(tmp_path / f"lvs_stub_{status[-2:].strip()}.sh", matched.lvsdb, said, ending)
+        monkeypatch.setattr(kit, "kit_python", lambda stub=stub: str(stub))
+        with pytest.raises(ToolError, match=re.escape(status) + r".*" + re.escape(said)):
+            run_lvs(gds, CELL_DIR / f"{cell}.cdl", cell, tmp_path / "lvs_stub")
+    # the same stub ending well gives the report's own verdict: the errors above came from the endings
+    stub = _stub_runner(tmp_path / "drc_stub_ok.sh", clean.report, "finished", "exit 0")
+    monkeypatch.setattr(kit, "kit_python", lambda: str(stub))
+    assert run_drc(gds, cell, tmp_path / "drc_stub").clean

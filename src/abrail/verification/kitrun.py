@@ -65,24 +65,55 @@ def count_reports(dbs: list[Path]) -> dict[str, int]:
     return counts
 
 
+DRC_THREADS = 1  # threads of every KLayout DRC deck (run_drc's docstring says why)
+
+
 def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
-    """The kit's run_drc.py --no_density on one top cell. Errors are counted from the .lyrdb files."""
+    """The kit's run_drc.py --no_density on one top cell. Errors are counted from the .lyrdb files.
+
+    Every deck runs on one thread: run_drc.py hands --density_thr to each deck as its thread count (the main
+    deck's tiling, sg13g2_maximal's), by default the machine's core count. KLayout's threaded DRC has been
+    reported to crash at random on the kit's decks (the KLayout issue "iHP DRC causes segfaults randomly");
+    one thread gives a run whose verdict and whose finishing do not hang on how threads were scheduled. A
+    run that does not finish is an error whose text carries the runner's own error lines."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
     cmd = [kit.kit_python(), str(kit.drc_runner()), f"--path={gds}", f"--topcell={topcell}",
-           f"--run_dir={run_dir}", "--no_density"]
+           f"--run_dir={run_dir}", "--no_density", f"--density_thr={DRC_THREADS}"]
     proc = subprocess.run(cmd, capture_output=True, text=True, env=kit.tool_env())
     (run_dir / "run.log").write_text(proc.stdout + proc.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
-        raise ToolError(f"run_drc.py wrote no .lyrdb for {topcell} (exit {proc.returncode}); see {run_dir}/run.log")
+        raise ToolError(f"run_drc.py wrote no .lyrdb for {topcell} ({failure_reason(proc)}); "
+                        f"see {run_dir}/run.log")
     counts = count_reports(dbs)
     total = sum(counts.values())
     if proc.returncode != 0 and total == 0:
-        raise ToolError(f"run_drc.py failed on {topcell} (exit {proc.returncode}) with no violations listed; "
+        raise ToolError(f"run_drc.py failed on {topcell} with no violations listed ({failure_reason(proc)}); "
                         f"see {run_dir}/run.log")
     return DrcResult(total, counts, dbs[0])
+
+
+_ERROR_LINE = re.compile(r"^ERROR\b|\|\s*ERROR\s*\|")  # KLayout's own error lines, the kit runners' logged ones
+_CRASH_LINE = re.compile(r"^[\w.]*(Error|Exception)\b|[Ss]egmentation fault|[Aa]borted|Killed|died with")
+
+
+def _short(line: str, most: int = 300) -> str:
+    return line if len(line) <= most else f"{line[:most - 100]} ... {line[-90:]}"
+
+
+def failure_reason(proc: subprocess.CompletedProcess) -> str:
+    """One line on why a kit runner failed, for the error a gate raises: its exit status (a signal named),
+    the last two error lines of the tools and the last exception or crash line (else its last two lines),
+    so that a failure on another machine tells its cause in the CI log itself."""
+    rc = proc.returncode
+    status = f"exit {rc}" if rc >= 0 else f"killed by signal {-rc}"
+    lines = [ln.strip() for ln in (proc.stdout + proc.stderr).splitlines() if ln.strip()]
+    errors = [ln for ln in lines if _ERROR_LINE.search(ln)][-2:]
+    crash = [ln for ln in lines if _CRASH_LINE.search(ln) and ln not in errors][-1:]
+    said = errors + crash or lines[-2:]
+    return f"{status}: " + " | ".join(_short(ln) for ln in said) if said else f"{status}, no output"
 
 
 @dataclass
@@ -94,7 +125,8 @@ class LvsResult:
 
 def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
     """The kit's run_lvs.py (deep mode). run_lvs.py exits 0 on a mismatch, so the verdict is read from the
-    .lvsdb cross-reference: every circuit pair must be a Match."""
+    .lvsdb cross-reference: every circuit pair must be a Match. A non-zero exit (KLayout failed, or the
+    runner itself) is an error, whatever the .lvsdb it left says."""
     if run_dir.exists():
         shutil.rmtree(run_dir)
     run_dir.mkdir(parents=True)
@@ -105,7 +137,9 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
     (run_dir / "run.log").write_text(log)
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
-        raise ToolError(f"run_lvs.py wrote no .lvsdb for {topcell} (exit {proc.returncode}); see {run_dir}/run.log")
+        raise ToolError(f"run_lvs.py wrote no .lvsdb for {topcell} ({failure_reason(proc)}); see {run_dir}/run.log")
+    if proc.returncode != 0:  # run_lvs.py exits 0 on a mismatch: anything else is a run that did not finish
+        raise ToolError(f"run_lvs.py failed on {topcell} ({failure_reason(proc)}); see {run_dir}/run.log")
     import klayout.db as db
 
     lvs = db.LayoutVsSchematic()
@@ -143,7 +177,7 @@ def run_lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResu
     (run_dir / "magic.log").write_text(proc.stdout + proc.stderr)
     layout = run_dir / "layout.spice"
     if not layout.exists():
-        raise ToolError(f"Magic wrote no LVS netlist for {topcell}; see {run_dir}/magic.log")
+        raise ToolError(f"Magic wrote no LVS netlist for {topcell} ({failure_reason(proc)}); see {run_dir}/magic.log")
     sch = run_dir / "schematic.spice"
     sch.write_text(_cdl_as_subcircuits(cdl.read_text()))
     report = run_dir / "netgen.out"
@@ -152,7 +186,7 @@ def run_lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResu
                           env=env, timeout=kit.HANG_GUARD_S)
     (run_dir / "netgen.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
-        raise ToolError(f"netgen wrote no report for {topcell}; see {run_dir}/netgen.log")
+        raise ToolError(f"netgen wrote no report for {topcell} ({failure_reason(proc)}); see {run_dir}/netgen.log")
     text = report.read_text()
     unique = "Circuits match uniquely." in text
     prop = "Property errors were found" in text

@@ -53,7 +53,7 @@ under `Not yet met: N`, and `make release` refuses while N > 0.
 | `netlists/` | `cells/*.cdl`: schematics written by hand, the LVS references; `circuit.py` reads them strictly |
 | `placement/` | `problem.py` (the grid model, floorplan included), `limits.py` (solver limits in counted units: CP-SAT deterministic time, z3 rlimit; "unknown" is an error), `cpsat.py` (solver placer), `greedy.py` (greedy placer), `z3check.py` (independent re-check), `router.py` (CP-SAT track router: one Metal1 trunk per net), `grid_router.py` (the Metal1/Metal2 grid: levels, columns, primitives, spacing argument), `spine_router.py` (CP-SAT router on that grid with doglegs anywhere, for the ADLBL), `route_hints/` (the spine router's committed solutions, see below) |
 | `layout/` | `geometry.py` (diffusion, contacts, gates, frame), `writer.py` (`create_cell_layout`: netlist to GDS), `patch.py` (same-net notches and minimum-area islands closed with the net's own metal) |
-| `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it; both engines pair pins by name, so a cell's LVS first compares its schematic's `.SUBCKT` port order with the spec's and fails on any other order; tests also show each engine failing one device's W or L just past its tolerance: the KLayout deck's compare is exact, the netgen setup's 1 % is read from the kit's file), `ports.py` (a cell's ports in spec, schematic, Verilog, Liberty and LEF, name by name and direction by direction, and in the spec's order in the positional views: the `.SUBCKT` line and the Verilog header), `block.py` (the routed block), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell: a copy is within the spec's `[copy_check]` fraction of XOR area on Activ, GatPoly and Metal1, at any orientation and any translation: the least XOR over every translation on the manufacturing grid, found by branch and bound, KLayout's XOR at that place reported), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
+| `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it; every kit DRC deck runs on one thread, as KLayout's threaded DRC has been reported to crash at random on this kit's decks, and a runner that does not finish, or is killed, is an error carrying its own error lines, never a clean DRC or a match; both engines pair pins by name, so a cell's LVS first compares its schematic's `.SUBCKT` port order with the spec's and fails on any other order; tests also show each engine failing one device's W or L just past its tolerance: the KLayout deck's compare is exact, the netgen setup's 1 % is read from the kit's file), `ports.py` (a cell's ports in spec, schematic, Verilog, Liberty and LEF, name by name and direction by direction, and in the spec's order in the positional views: the `.SUBCKT` line and the Verilog header), `block.py` (the routed block), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell: a copy is within the spec's `[copy_check]` fraction of XOR area on Activ, GatPoly and Metal1, at any orientation and any translation: the least XOR over every translation on the manufacturing grid, found by branch and bound, KLayout's XOR at that place reported), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
 | `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order; `netcaps.py` (capacitance of schematic nets, internal ones found by their place in the circuit) |
 | `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage; every figure settled: a largest step tied to the fastest edge of each deck), `characterize.py` (NLDM; `python -m abrail.simulation.characterize` measures how settled it is), `independent.py` (an independent bench for the Liberty check: its own decks, settings and measurements), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `balance.py` (the energy statistics both benches report: E0, E1, NED, NSD; a cycle without a finite positive energy is refused), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep; `adlbl_chain_tb.v` runs the same chain on the Verilog model) |
 | `views/` | `lef.py` (LEF from the GDS: a pin's PORT is its net's Metal1, Via1 and Metal2; LEF-vs-GDS check both ways, every LEF shape on its GDS metal and all GDS metal in its pin's PORT or an OBS, and pin-access checks), `liberty.py` (Liberty writer, regeneration, the independent check of every entry), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench, and their independent check), `verilog/` (models) |
