@@ -730,7 +730,8 @@ def test_kit_runner_that_does_not_finish_is_an_error_naming_its_cause(built, bui
     cell = "abrail_inv_1"
     gds = build_dir / "cells" / f"{cell}.gds"
     garbled = tmp_path / "garbled.gds"
-    garbled.write_bytes(gds.read_bytes()[: len(gds.read_bytes()) // 2])
+    whole = gds.read_bytes()
+    garbled.write_bytes(whole[: len(whole) // 2])
     with pytest.raises(ToolError, match=r"run_drc\.py .*exit 1"):
         run_drc(garbled, cell, tmp_path / "drc_garbled")
 
@@ -740,16 +741,15 @@ def test_kit_runner_that_does_not_finish_is_an_error_naming_its_cause(built, bui
     assert matched.match and matched.lvsdb is not None
 
     endings = {"exit 1": "exit 1", "killed by signal 11": "kill -SEGV $$"}
-    for status, ending in endings.items():
+    runs = {"drc": (clean.report, lambda: run_drc(gds, cell, tmp_path / "drc_stub")),
+            "lvs": (matched.lvsdb, lambda: run_lvs(gds, CELL_DIR / f"{cell}.cdl", cell, tmp_path / "lvs_stub"))}
+    for n, (status, ending) in enumerate(endings.items()):
         said = f"RuntimeError: planted runner failure ({status})"
-        stub = _stub_runner(tmp_path / f"drc_stub_{status[-2:].strip()}.sh", clean.report, said, ending)
-        monkeypatch.setattr(kit, "kit_python", lambda stub=stub: str(stub))
-        with pytest.raises(ToolError, match=re.escape(status) + r".*" + re.escape(said)):
-            run_drc(gds, cell, tmp_path / "drc_stub")
-        stub = _stub_runner(tmp_path / f"lvs_stub_{status[-2:].strip()}.sh", matched.lvsdb, said, ending)
-        monkeypatch.setattr(kit, "kit_python", lambda stub=stub: str(stub))
-        with pytest.raises(ToolError, match=re.escape(status) + r".*" + re.escape(said)):
-            run_lvs(gds, CELL_DIR / f"{cell}.cdl", cell, tmp_path / "lvs_stub")
+        for which, (report, run) in runs.items():
+            stub = _stub_runner(tmp_path / f"{which}_stub_{n}.sh", report, said, ending)
+            monkeypatch.setattr(kit, "kit_python", lambda stub=stub: str(stub))
+            with pytest.raises(ToolError, match=re.escape(status) + r".*" + re.escape(said)):
+                run()
     # the same stub ending well gives the report's own verdict: the errors above came from the endings
     stub = _stub_runner(tmp_path / "drc_stub_ok.sh", clean.report, "finished", "exit 0")
     monkeypatch.setattr(kit, "kit_python", lambda: str(stub))

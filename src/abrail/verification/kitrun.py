@@ -85,13 +85,11 @@ def run_drc(gds: Path, topcell: str, run_dir: Path) -> DrcResult:
     (run_dir / "run.log").write_text(proc.stdout + proc.stderr)
     dbs = sorted(run_dir.glob("*.lyrdb"))
     if not dbs:
-        raise ToolError(f"run_drc.py wrote no .lyrdb for {topcell} ({failure_reason(proc)}); "
-                        f"see {run_dir}/run.log")
+        raise _runner_error(f"run_drc.py wrote no .lyrdb for {topcell}", proc, run_dir / "run.log")
     counts = count_reports(dbs)
     total = sum(counts.values())
     if proc.returncode != 0 and total == 0:
-        raise ToolError(f"run_drc.py failed on {topcell} with no violations listed ({failure_reason(proc)}); "
-                        f"see {run_dir}/run.log")
+        raise _runner_error(f"run_drc.py failed on {topcell} with no violations listed", proc, run_dir / "run.log")
     return DrcResult(total, counts, dbs[0])
 
 
@@ -116,6 +114,10 @@ def failure_reason(proc: subprocess.CompletedProcess) -> str:
     return f"{status}: " + " | ".join(_short(ln) for ln in said) if said else f"{status}, no output"
 
 
+def _runner_error(what: str, proc: subprocess.CompletedProcess, log: Path) -> ToolError:
+    return ToolError(f"{what} ({failure_reason(proc)}); see {log}")
+
+
 @dataclass
 class LvsResult:
     match: bool
@@ -137,9 +139,9 @@ def run_lvs(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResult:
     (run_dir / "run.log").write_text(log)
     dbs = sorted(run_dir.glob("*.lvsdb"))
     if not dbs:
-        raise ToolError(f"run_lvs.py wrote no .lvsdb for {topcell} ({failure_reason(proc)}); see {run_dir}/run.log")
+        raise _runner_error(f"run_lvs.py wrote no .lvsdb for {topcell}", proc, run_dir / "run.log")
     if proc.returncode != 0:  # run_lvs.py exits 0 on a mismatch: anything else is a run that did not finish
-        raise ToolError(f"run_lvs.py failed on {topcell} ({failure_reason(proc)}); see {run_dir}/run.log")
+        raise _runner_error(f"run_lvs.py failed on {topcell}", proc, run_dir / "run.log")
     import klayout.db as db
 
     lvs = db.LayoutVsSchematic()
@@ -177,7 +179,7 @@ def run_lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResu
     (run_dir / "magic.log").write_text(proc.stdout + proc.stderr)
     layout = run_dir / "layout.spice"
     if not layout.exists():
-        raise ToolError(f"Magic wrote no LVS netlist for {topcell} ({failure_reason(proc)}); see {run_dir}/magic.log")
+        raise _runner_error(f"Magic wrote no LVS netlist for {topcell}", proc, run_dir / "magic.log")
     sch = run_dir / "schematic.spice"
     sch.write_text(_cdl_as_subcircuits(cdl.read_text()))
     report = run_dir / "netgen.out"
@@ -186,7 +188,7 @@ def run_lvs_netgen(gds: Path, cdl: Path, topcell: str, run_dir: Path) -> LvsResu
                           env=env, timeout=kit.HANG_GUARD_S)
     (run_dir / "netgen.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
-        raise ToolError(f"netgen wrote no report for {topcell} ({failure_reason(proc)}); see {run_dir}/netgen.log")
+        raise _runner_error(f"netgen wrote no report for {topcell}", proc, run_dir / "netgen.log")
     text = report.read_text()
     unique = "Circuits match uniquely." in text
     prop = "Property errors were found" in text
