@@ -52,25 +52,62 @@ def shared_case(name: str) -> Path:
     return path
 
 
-def case_table(name: str) -> list[dict[str, str]]:
-    """The rows of the table in a shared case's README, each a dict keyed by the header's column names (cells
-    stripped of spaces and backticks); a README without such a table, or a row with another number of
-    columns than the header, fails the test that needs it."""
+def case_tables(name: str) -> list[list[dict[str, str]]]:
+    """Every table in a shared case's README (a run of lines starting with "|"), each a list of rows, each row a
+    dict keyed by the header's column names (cells stripped of spaces and backticks); a README without a
+    table, a table without rows, or a row with another number of columns than its header, fails the test
+    that needs it."""
     path = shared_case(name) / "README.md"
-    head, rows = None, []
+    tables: list[list[dict[str, str]]] = []
+    head = None
     for ln in path.read_text().splitlines():
         if not ln.lstrip().startswith("|"):
+            if head is not None and not tables[-1]:
+                pytest.fail(f"abrail: {path}: a table with no rows under its header {head}")
+            head = None
             continue
         cols = [c.strip().strip("`").strip() for c in ln.strip().strip("|").split("|")]
         if head is None:
             head = cols
+            tables.append([])
         elif not set("".join(cols)) <= {"-", ":"}:
             if len(cols) != len(head):
                 pytest.fail(f"abrail: {path}: a table row with {len(cols)} columns, the header has {len(head)}: {ln}")
-            rows.append(dict(zip(head, cols)))
-    if not rows:
+            tables[-1].append(dict(zip(head, cols)))
+    if head is not None and not tables[-1]:
+        pytest.fail(f"abrail: {path}: a table with no rows under its header {head}")
+    if not tables:
         pytest.fail(f"abrail: {path} holds no table rows")
-    return rows
+    return tables
+
+
+def case_table(name: str) -> list[dict[str, str]]:
+    """The rows of the one table in a shared case's README (case_tables); a README with more than one table
+    fails the test that needs it."""
+    tables = case_tables(name)
+    if len(tables) != 1:
+        pytest.fail(f"abrail: {shared_case(name) / 'README.md'} holds {len(tables)} tables, one was expected")
+    return tables[0]
+
+
+def apply_patch(text: str, patch: str) -> str:
+    """`text` with the hunks of a unified diff applied; each hunk's old lines must occur exactly once."""
+    import re
+
+    for hunk in re.split(r"^@@[^\n]*@@[^\n]*\n", patch, flags=re.M)[1:]:
+        old, new = [], []
+        for ln in hunk.splitlines():
+            if ln.startswith("\\"):
+                continue
+            tag, body = (ln[:1], ln[1:]) if ln else (" ", "")
+            if tag in " -":
+                old.append(body)
+            if tag in " +":
+                new.append(body)
+        o, n = "\n".join(old) + "\n", "\n".join(new) + "\n"
+        assert text.count(o) == 1, f"a hunk's old lines occur {text.count(o)} times:\n{o}"
+        text = text.replace(o, n)
+    return text
 
 
 _FILE_SECONDS: dict[str, float] = {}

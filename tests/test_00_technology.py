@@ -230,6 +230,14 @@ WRONG = [
     ("liberty_check", "power_rel", "1", "1", "a fraction, under 1, is needed", "0.999"),
     ("liberty_check", "delay_abs_ns", '"0.05 ps"', "'0.05 ps'", "a number is needed", "0.00005"),
     ("liberty_check", "why_static", '""', "''", "the reason for the limits, in words, is needed", '"measured"'),
+    ("corners.slow", "section", '"ss"', "'ss'", "a MOS section of cornerMOSlv.lib (mos_tt, mos_ss, ...) is needed",
+     '"mos_ss"'),
+    ("corners.slow", "section", '"mos_ss.lib"', "'mos_ss.lib'",
+     "a MOS section of cornerMOSlv.lib (mos_tt, mos_ss, ...) is needed", '"mos_ss"'),
+    ("corners.slow", "vdd_v", "0", "0", "a number > 0 is needed", "0.001"),
+    ("corners.slow", "vdd_v", '"1.08 V"', "'1.08 V'", "a number is needed", "1.08"),
+    ("corners.typ", "temp_c", '"25 C"', "'25 C'", "a number is needed", "25.0"),
+    ("corners.typ", "temp_c", "-273.15", "-273.15", "a temperature in C, above -273.15, is needed", "-273.14"),
 ]
 
 

@@ -24,11 +24,13 @@ from abrail.technology.tech import TECH
 from abrail.verification import damage
 from abrail.views import liberty
 from abrail.views import liberty_handshake as lh
-from conftest import CELLS, ROOT, STATIC, shared_case
+from conftest import CELLS, ROOT, STATIC, case_tables, shared_case
 
 BUILD_LIB = ROOT / "build" / "test-lib"
 DELAY_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 KIT_LIB = {"typ": "sg13g2_stdcell_typ_1p20V_25C.lib", "slow": "sg13g2_stdcell_slow_1p08V_125C.lib"}
+# the corners the independent check simulates: the kit's (kit.kit_corner), not the specification's table
+KIT_CORNERS = list(kit.KIT_CORNERS)
 
 
 @pytest.fixture(scope="session")
@@ -199,7 +201,7 @@ def test_opensta_rejects_a_broken_library(tmp_path):
     assert r.returncode != 0 or "Error" in r.stdout + r.stderr
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", KIT_CORNERS)
 @pytest.mark.parametrize("cell", STATIC)
 def test_arc_resimulation_within_tolerance(cell, corner, independent_sims):
     """Every arc of the cell, simulated by the independent bench between grid points, within ARC_TOLERANCE
@@ -259,7 +261,7 @@ def test_handshake_cell_arcs_read_in_opensta(cell, corner, tmp_path):
                                                                    ("LReq", "RReq"), ("LReq", "LAck")}, out
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", KIT_CORNERS)
 @pytest.mark.parametrize("cell", HANDSHAKE)
 def test_handshake_arc_resimulation_within_tolerance(cell, corner, independent_sims):
     """LReq -> ZT and ZF simulated by the independent ring at a load between the table's points, within 10 %
@@ -290,14 +292,25 @@ STATIC_TYPES = set(liberty.TABLES) | {"capacitance", "rise_capacitance", "fall_c
 
 
 @pytest.fixture(scope="session")
-def independent_sims(regenerated) -> dict:
-    """The independent simulation of every cell (extracted from the cells built from source in this session)
-    at every corner, at the points of the committed tables: corner -> cell -> CellSims or HandshakeSims."""
+def independent_netlists(regenerated) -> dict[str, Path]:
+    """The independent check's own klayout-pex extraction of every cell built from source in this session
+    (never the characterizer's netlists): cell -> netlist."""
+    from abrail.simulation import independent
     from abrail.simulation.bench import pool_size
 
-    netlists = {c: BUILD_LIB / "pex" / c / f"{c}.pex.spice" for c in CELLS}
+    return independent.extract_cells(CELLS, BUILD_LIB / "cells", INDEPENDENT / "pex", pool_size())
+
+
+@pytest.fixture(scope="session")
+def independent_sims(independent_netlists) -> dict:
+    """The independent simulation of every cell (its own extraction of the cells built from source in this
+    session) at every kit corner, at the points of the committed tables: corner -> cell -> CellSims or
+    HandshakeSims."""
+    from abrail.simulation.bench import pool_size
+
+    netlists = independent_netlists
     out = {}
-    for k in CORNERS:
+    for k in KIT_CORNERS:
         text = _committed(k)
         out[k] = liberty.simulate_library(text, k, {c: netlists[c] for c in STATIC}, INDEPENDENT)
         out[k] |= {c: lh.simulate(text, k, netlists[c], INDEPENDENT / c, c, pool_size()) for c in HANDSHAKE}
@@ -305,7 +318,7 @@ def independent_sims(regenerated) -> dict:
 
 
 def _committed(corner: str) -> str:
-    return liberty.lib_path(CORNERS[corner]).read_text()
+    return liberty.kit_lib_path(corner).read_text()
 
 
 def _check(text: str, corner: str, cell: str, sims: dict) -> liberty.CheckResult:
@@ -319,7 +332,7 @@ def _check_all(text: str, corner: str, sims: dict) -> list[str]:
     return [f for c in CELLS for f in _check(text, corner, c, sims).findings]
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", KIT_CORNERS)
 @pytest.mark.parametrize("cell", CELLS)
 def test_independent_check_passes_on_the_committed_library(cell, corner, independent_sims):
     """Every entry type of the cell (static: the four timing tables, both internal-energy tables, every input
@@ -424,7 +437,7 @@ STATIC_DAMAGE = {  # damage -> what the finding must name
 }
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", KIT_CORNERS)
 @pytest.mark.parametrize("cell", STATIC)
 @pytest.mark.parametrize("kind", list(STATIC_DAMAGE))
 def test_independent_check_names_a_damaged_static_entry(kind, cell, corner, independent_sims):
@@ -471,7 +484,7 @@ HS_DAMAGE = {  # damage -> what the finding must name
 }
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", KIT_CORNERS)
 @pytest.mark.parametrize("cell", HANDSHAKE)
 @pytest.mark.parametrize("kind", list(HS_DAMAGE))
 def test_independent_check_names_a_damaged_handshake_entry(kind, cell, corner, independent_sims):
@@ -506,7 +519,7 @@ def _first_point_entry(corner: str, cell: str, table: str, sims) -> liberty.Entr
     return e
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", KIT_CORNERS)
 @pytest.mark.parametrize("table", list(liberty.TABLES))
 @pytest.mark.parametrize("cell", STATIC)
 def test_first_grid_point_tolerance_has_an_edge(cell, table, corner, independent_sims):
@@ -524,7 +537,7 @@ def test_first_grid_point_tolerance_has_an_edge(cell, table, corner, independent
                 assert findings == [], (side, factor, findings)
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
+@pytest.mark.parametrize("corner", KIT_CORNERS)
 @pytest.mark.parametrize("cell", STATIC)
 def test_capacitance_and_leakage_tolerance_have_an_edge(cell, corner, independent_sims):
     res = _check(_committed(corner), corner, cell, independent_sims)
@@ -610,6 +623,252 @@ def test_a_garbled_case_table_is_an_error():
     for bad in (good.replace("0.02", "0.0x2"), good.replace("A->Y", "AY"), "no table here\n"):
         with pytest.raises(AssertionError, match="shared case"):
             _parse_case_table(bad)
+
+
+# --- the corners and the parasitic netlist the independent check simulates -------------------------------------
+# Its corner is the kit's (kit.kit_corner, read back from the kit's files), never the specification's table the
+# characterizer used; its netlist is its own klayout-pex extraction (independent_netlists), never the
+# characterizer's. Each is compared with the shared case c-corners (the corners as the kit defines them, with
+# known answers for abrail_buf_1), and each kind of error is shown failing the check.
+
+_DECK = re.compile(r"(\w+): (mos_\w+), (\d+(?:\.\d+)?) V, (-?\d+(?:\.\d+)?) C")
+
+
+def _corner_case():
+    """c-corners: its corners (name -> (library, section, VDD V, temperature C)) and its known answers (deck
+    -> (Condition, X rising delay ns, X falling delay ns)); a row that does not read fails the test."""
+    from abrail.simulation.independent import Condition
+
+    corners_t, answers_t = case_tables("c-corners")
+    try:
+        corners = {r["corner"]: (r["library"], r["section"], float(r["VDD V"]), float(r["temperature C"]))
+                   for r in corners_t}
+        answers = {}
+        for r in answers_t:
+            m = _DECK.fullmatch(r["deck"])
+            answers[m.group(1)] = (Condition(m.group(2), float(m.group(3)), float(m.group(4))),
+                                   float(r["X rising delay ns"]), float(r["X falling delay ns"]))
+    except (KeyError, ValueError, AttributeError) as e:
+        pytest.fail(f"abrail: shared case c-corners: a row that does not read ({type(e).__name__}: {e})")
+    return corners, answers
+
+
+def test_every_corner_simulated_is_the_kit_corner_of_the_shared_case():
+    """The specification's corners (the characterizer's and every bench's: ngspice.CORNERS, and the header
+    each deck gets from them, which ngspice.run checks), abrail's statement of the kit's corners read back
+    from the kit's files (kit.kit_corner: what the independent check simulates), the library names, and the
+    nominal conditions of the committed libraries are each the c-corners row of the same corner; one line per
+    difference."""
+    from abrail.errors import AbrailError
+    from abrail.simulation import ngspice
+
+    corners, _ = _corner_case()
+    bad = []
+    if set(CORNERS) != set(corners) or set(kit.KIT_CORNERS) != set(corners):
+        bad.append(f"corners: the specification's {sorted(CORNERS)}, the kit statement's {sorted(kit.KIT_CORNERS)}, "
+                   f"the case's {sorted(corners)}")
+    for k, (library, section, vdd, temp) in corners.items():
+        want = (section, vdd, temp)
+        if k in CORNERS:
+            c = CORNERS[k]
+            if (c.lib_section, c.vdd, c.temp_c) != want:
+                bad.append(f"{k}: the specification's corner is {(c.lib_section, c.vdd, c.temp_c)}, the case's {want}")
+            if liberty.library_name(c) != library:
+                bad.append(f"{k}: the characterizer names its library {liberty.library_name(c)}, the case {library}")
+            try:
+                dc = ngspice.deck_corner(ngspice.corner_header(c), f"a {k} deck")
+                if (dc.name, dc.section, dc.vdd, dc.temp_c) != (k, *want):
+                    bad.append(f"{k}: a {k} deck's header is the kit's {dc.line()}, the case's {want}")
+            except AbrailError as e:
+                bad.append(f"{k}: {e}")
+        if k in kit.KIT_CORNERS:
+            try:
+                kc = kit.kit_corner(k)
+                cond = liberty.condition_of(liberty.parse_liberty(liberty.kit_lib_path(k).read_text()), k)
+            except (AbrailError, OSError) as e:
+                bad.append(f"{k}: {e}")
+                continue
+            if (kc.section, kc.vdd, kc.temp_c) != want:
+                bad.append(f"{k}: the kit's corner as abrail states it is {kc.line()}, the case's {want}")
+            if liberty.kit_lib_path(k).stem != library:
+                bad.append(f"{k}: the independent check reads {liberty.kit_lib_path(k).name}, the case's library is {library}")
+            if (cond.section, cond.vdd, cond.temp_c) != want:
+                bad.append(f"{k}: the independent check simulates the committed library on {cond}, the case's {want}")
+    assert not bad, "\n".join(bad)
+
+
+def test_the_independent_bench_gives_the_shared_case_answers_on_every_deck(independent_netlists):
+    """abrail_buf_1 (the check's own extraction of the cell built from source) in the independent bench on
+    each deck of c-corners (typ, slow, and slow's supply and temperature on the typical section), input ramp
+    0.3294 ns 20-80 %, 64.8 fF on X: each X delay within the specification's delay tolerance of the case's
+    answer; and the condition the check simulates each committed library on is that corner's deck."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from abrail.simulation import independent
+    from abrail.simulation.bench import pool_size
+
+    _, answers = _corner_case()
+    assert set(answers) == set(kit.KIT_CORNERS) | {"wrong"}, sorted(answers)
+    for k in kit.KIT_CORNERS:
+        cond = liberty.condition_of(liberty.parse_liberty(_committed(k)), k)
+        assert cond == answers[k][0], (k, cond, answers[k][0])
+    tol = spec.liberty_check()
+    cell = "abrail_buf_1"
+    pins = list(load_cell(cell).pins)
+    with ThreadPoolExecutor(max_workers=pool_size()) as ex:
+        runs = {(deck, r): ex.submit(independent.static_edge, independent_netlists[cell], cell, pins, "A", "X", {},
+                                     cond, 0.3294, 0.0648, r, INDEPENDENT / "c-corners" / f"{deck}_{'rise' if r else 'fall'}")
+                for deck, (cond, _, _) in answers.items() for r in (True, False)}
+        got = {k: f.result() for k, f in runs.items()}
+    bad = []
+    for (deck, r), e in got.items():
+        want = answers[deck][1 if r else 2]
+        allowed = tol["delay_rel"] * want + tol["delay_abs_ns"]
+        if e.output_rising != r or abs(e.delay_ns - want) > allowed:
+            bad.append(f"{deck} X {'rising' if r else 'falling'}: the independent bench {e.delay_ns:.5g} ns "
+                       f"(output {'rising' if e.output_rising else 'falling'}), the case {want:.5g} ns (allowed "
+                       f"{allowed * 1e3:.3g} ps)")
+    assert not bad, "\n".join(bad)
+
+
+def _resimulated(sims, netlist: Path, cond) -> "liberty.CellSims":
+    """`sims` (one static cell at one corner) with every edge simulated again by the independent bench on
+    `netlist` and `cond`; the leakage kept."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from abrail.simulation import independent
+    from abrail.simulation.bench import pool_size
+
+    circuit = load_cell(sims.cell)
+    pins = list(circuit.pins)
+    side = {(a.input, a.output): dict(a.side) for a in functional.arcs(circuit)}
+    work = INDEPENDENT / "moved" / netlist.stem / f"{cond.section}_{cond.vdd:g}V_{cond.temp_c:g}C" / sims.cell
+    with ThreadPoolExecutor(max_workers=pool_size()) as ex:
+        futs = {key: ex.submit(independent.static_edge, netlist, sims.cell, pins, key[0], key[1], side[key[:2]], cond,
+                               key[2], key[3], key[4],
+                               work / f"{key[0]}_{key[1]}" / f"{key[2]:g}_{key[3]:g}_{'r' if key[4] else 'f'}")
+                for key in sims.edges}
+        return liberty.CellSims(sims.cell, sims.corner, {k: f.result() for k, f in futs.items()}, sims.leakage)
+
+
+def _grid_entries(lib_text: str, cell: str, tables) -> list[str]:
+    """The line prefixes of `tables` at the grid points the check simulates, for every arc of `cell`."""
+    lib = liberty.parse_liberty(lib_text)
+    out = []
+    for (i, o), arc in liberty.arc_tables(lib, cell).items():
+        ref = arc["cell_rise"]
+        for a, b in liberty.grid_points(ref):
+            out += [f"{o} (from {i}) {t} at ({ref.index_1[a]:g} ns, {ref.index_2[b]:g} pF):" for t in tables]
+    return out
+
+
+@pytest.mark.parametrize("corner", KIT_CORNERS)
+@pytest.mark.parametrize("cell", STATIC)
+def test_a_corner_on_another_rows_section_fails_every_delay_and_transition(cell, corner, independent_sims,
+                                                                          independent_netlists):
+    """A library and a simulation on different rows of c-corners disagree beyond the tolerance: the committed
+    library of `corner` against the independent bench run on the other corner's process section at this
+    corner's supply and temperature (for slow, the case's third deck): every delay and transition entry at
+    every grid point checked, of every arc, is a finding."""
+    from abrail.simulation.independent import Condition
+
+    kc = kit.kit_corner(corner)
+    other = next(kit.kit_corner(k).section for k in KIT_CORNERS if k != corner)
+    sims = independent_sims[corner][cell]
+    moved = _resimulated(sims, independent_netlists[cell], Condition(other, kc.vdd, kc.temp_c))
+    text = _committed(corner)
+    findings = liberty.compare_static_cell(liberty.parse_liberty(text), corner, cell, moved).findings
+    want = [f"{corner} {cell} {p}" for p in _grid_entries(text, cell, DELAY_TABLES)]
+    missing = [w for w in want if not any(f.startswith(w) for f in findings)]
+    assert want and not missing, "not found:\n" + "\n".join(missing)
+
+
+@pytest.mark.parametrize("cell", STATIC)
+def test_every_parasitic_capacitor_halved_fails_the_first_grid_point_and_the_pin_capacitances(cell, independent_sims,
+                                                                                              independent_netlists):
+    """What a characterizer fed a netlist with every parasitic capacitor at half the extractor's value looks
+    like to the check: the committed typ library against the independent bench on a copy of the check's own
+    netlist with every capacitor halved (a copy made here, not the product's): at the first grid point, where
+    the cell's own capacitances weigh most, every delay, transition and internal-energy entry of every arc
+    is a finding, and so is every input pin's capacitance."""
+    own = independent_netlists[cell]
+    lines = []
+    for ln in own.read_text().splitlines():
+        w = ln.split()
+        if w and w[0][0] in "Cc" and len(w) == 4:
+            w[3] = f"{float(w[3]) / 2!r}"
+        lines.append(" ".join(w) if w and w[0][0] in "Cc" else ln)
+    halved = INDEPENDENT / "halved" / f"{cell}.halved.spice"
+    halved.parent.mkdir(parents=True, exist_ok=True)
+    halved.write_text("\n".join(lines) + "\n")
+    assert halved.read_text() != own.read_text()
+    sims = independent_sims["typ"][cell]
+    moved = _resimulated(sims, halved, liberty.condition_of(liberty.parse_liberty(_committed("typ")), "typ"))
+    text = _committed("typ")
+    findings = liberty.compare_static_cell(liberty.parse_liberty(text), "typ", cell, moved).findings
+    first = [p for p in _grid_entries(text, cell, liberty.TABLES) if f"at ({SLEWS_NS[0]:g} ns, {LOADS_PF[0]:g} pF):" in p]
+    ins, _ = functional.io_pins(load_cell(cell))
+    want = [f"typ {cell} {p}" for p in first] + [f"typ {cell} {p} capacitance " for p in ins]
+    missing = [w for w in want if not any(f.startswith(w) for f in findings)]
+    assert first and not missing, "not found:\n" + "\n".join(missing)
+
+
+def _hs_resimulated(sims, netlist: Path, cond, tag: str) -> "lh.HandshakeSims":
+    """`sims` (the handshake cell at one corner) with its pin capacitances and every ring run simulated again
+    by the independent bench on `netlist` and `cond`."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from abrail.simulation import independent
+    from abrail.simulation.bench import pool_size
+
+    work = INDEPENDENT / "moved-hs" / tag / sims.cell
+    with ThreadPoolExecutor(max_workers=pool_size()) as ex:
+        caps = {pin: ex.submit(independent.handshake_pin_cap_pF, netlist, sims.cell, pin, other, cond, sims.corner,
+                               work / f"cap_{pin}") for pin, other in (("LReq", "RAck"), ("RAck", "LReq"))}
+        runs = {(bit, load): ex.submit(independent.handshake_eval, netlist, sims.cell, cond, sims.corner, bit, load,
+                                       work / f"bit{bit}_{load:g}fF") for bit, load in sims.runs}
+        return lh.HandshakeSims(sims.cell, sims.corner, {k: f.result() for k, f in caps.items()},
+                                {k: f.result() for k, f in runs.items()})
+
+
+@pytest.mark.parametrize("corner", KIT_CORNERS)
+@pytest.mark.parametrize("cell", HANDSHAKE)
+def test_a_handshake_corner_on_another_rows_section_fails_every_table_entry(cell, corner, independent_sims,
+                                                                           independent_netlists):
+    """The handshake cell's committed library of `corner` against the independent ring on the other corner's
+    process section at this corner's supply and temperature: every delay and transition entry at the
+    table's loads is a finding."""
+    from abrail.simulation.independent import Condition
+
+    kc = kit.kit_corner(corner)
+    other = next(kit.kit_corner(k).section for k in KIT_CORNERS if k != corner)
+    moved = _hs_resimulated(independent_sims[corner][cell], independent_netlists[cell],
+                            Condition(other, kc.vdd, kc.temp_c), f"{corner}-on-{other}")
+    res = lh.compare(_committed(corner), corner, moved)
+    table = [e for e in res.entries if e.table in DELAY_TABLES and "between" not in e.point]
+    assert len(table) >= 12 and all(e.line() in res.findings for e in table), \
+        "\n".join(e.line() for e in table if e.line() not in res.findings)
+
+
+@pytest.mark.parametrize("cell", HANDSHAKE)
+def test_every_parasitic_capacitor_halved_fails_every_handshake_entry(cell, independent_sims, independent_netlists):
+    """The handshake cell's committed typ library against the independent ring on a copy of the check's own
+    netlist with every capacitor halved (a copy made here): every entry (delays, transitions, the LReq slew,
+    the pin capacitances) is a finding."""
+    own = independent_netlists[cell]
+    lines = []
+    for ln in own.read_text().splitlines():
+        w = ln.split()
+        lines.append(" ".join(w[:3] + [f"{float(w[3]) / 2!r}"]) if w and w[0][0] in "Cc" and len(w) == 4 else ln)
+    halved = INDEPENDENT / "halved" / f"{cell}.halved.spice"
+    halved.parent.mkdir(parents=True, exist_ok=True)
+    halved.write_text("\n".join(lines) + "\n")
+    assert halved.read_text() != own.read_text()
+    cond = liberty.condition_of(liberty.parse_liberty(_committed("typ")), "typ")
+    moved = _hs_resimulated(independent_sims["typ"][cell], halved, cond, "halved")
+    res = lh.compare(_committed("typ"), "typ", moved)
+    assert len(res.entries) >= 20 and all(e.line() in res.findings for e in res.entries), \
+        "\n".join(e.line() for e in res.entries if e.line() not in res.findings)
 
 
 # a missing or garbled library or table is an error, never a pass

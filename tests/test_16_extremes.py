@@ -30,7 +30,7 @@ import abrail.simulation.balance
 import abrail.simulation.handshake
 import abrail.simulation.wddl_bench
 from abrail.errors import AbrailError
-from conftest import ROOT, shared_case
+from conftest import ROOT, apply_patch, shared_case
 
 PLANTED = Path(__file__).with_name("cases") / "planted"
 NAN, INF = float("nan"), float("inf")
@@ -714,24 +714,6 @@ def test_shared_min_max_case_through_the_project_reductions():
 
 
 # --------------------------------------------------------------------------------------------- planted bugs
-
-def apply_patch(text: str, patch: str) -> str:
-    """`text` with the hunks of a unified diff applied; each hunk's old lines must occur exactly once."""
-    for hunk in re.split(r"^@@[^\n]*@@[^\n]*\n", patch, flags=re.M)[1:]:
-        old, new = [], []
-        for ln in hunk.splitlines():
-            if ln.startswith("\\"):
-                continue
-            tag, body = (ln[:1], ln[1:]) if ln else (" ", "")
-            if tag in " -":
-                old.append(body)
-            if tag in " +":
-                new.append(body)
-        o, n = "\n".join(old) + "\n", "\n".join(new) + "\n"
-        assert text.count(o) == 1, f"a hunk's old lines occur {text.count(o)} times:\n{o}"
-        text = text.replace(o, n)
-    return text
-
 
 def _target(patch: str) -> str:
     return re.search(r"^\+\+\+ b/(\S+)", patch, flags=re.M).group(1)

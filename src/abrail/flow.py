@@ -199,15 +199,20 @@ def _liberty(build: Path) -> dict:
     against the independent simulation (views/liberty.py): per corner the entries compared, the findings
     and the worst relative difference of each entry type; `arcs` is the requirement's arc re-simulation
     between grid points (limit 10 %), from the same runs."""
-    from abrail.simulation.ngspice import CORNERS
+    from abrail.simulation import independent as indep
+    from abrail.simulation.bench import pool_size
+    from abrail.technology import kit
     from abrail.views import liberty, liberty_handshake
 
     regenerated = liberty.regenerate(build / "lib")
     diff = liberty.compare_with_committed(regenerated)
-    netlists = {n: build / "lib" / "pex" / n / f"{n}.pex.spice" for n in spec.cell_names()}
+    # the independent check's own extraction of the cells the characterizer built (never the characterizer's
+    # netlists)
+    netlists = indep.extract_cells(spec.cell_names(), build / "lib" / "cells", build / "independent" / "pex",
+                                   pool_size())
     arcs, independent = {}, {}
-    for k, corner in CORNERS.items():
-        text = liberty.lib_path(corner).read_text()
+    for k in kit.KIT_CORNERS:  # the kit's corners, read back from its files (not the specification's table)
+        text = liberty.kit_lib_path(k).read_text()
         res = liberty.check_library(text, k, {n: netlists[n] for n in spec.static_cells()}, build / "independent")
         for n in spec.cell_names():
             if spec.is_handshake(n):

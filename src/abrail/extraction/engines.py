@@ -1,5 +1,6 @@
 """Parasitic extraction of one cell with Magic (the kit's magicrc) or klayout-pex 2.5D, wrapped as a
-subcircuit whose ports follow the hand-written schematic's pin order.
+subcircuit whose ports follow the hand-written schematic's pin order; the wrapped netlist is read back against
+the extractor's own file (abrail.simulation.independent.trace_findings) before any bench gets it.
 
 Magic 8.3.629 double-counts same-layer sidewall coupling (shared/notes/sg13g2-toolchain.md, trap 9), so the
 study simulates the klayout-pex netlist and reports Magic's beside it.
@@ -142,4 +143,12 @@ def extract(cell: str, gds: Path, schematic: Path, pins: list[str], engine: str,
     ports, body, caps = _parse(raw.read_text(), cell)
     out = work / f"{cell}.pex.spice"
     _wrap(cell, engine, ports, body, pins, out)
+    # the netlist every bench simulates, read back by a reader of its own (not _parse) against the extractor's
+    # file: every device and capacitor with the extractor's numbers, or an error
+    from abrail.simulation.independent import trace_findings
+
+    off = trace_findings(out, raw, cell)
+    if off:
+        raise ToolError(f"{cell} ({engine}): {out} is not the extractor's output {raw}: {len(off)} difference(s), "
+                        f"first: {off[0]}")
     return Extracted(cell, engine, out, pins, caps)

@@ -110,6 +110,153 @@ def _header(c: Condition, title: str, options: str = OPTIONS) -> list[str]:
     return [f"* {title}", f".lib cornerMOSlv.lib {c.section}", f".temp {c.temp_c:g}", options]
 
 
+# --- the parasitic netlist: its own extraction ----------------------------------------------------
+
+KPEX_ARGS = ("--2.5D", "--mode", "CC")  # klayout-pex 2.5D, coupling capacitances (the study's extraction)
+_KPEX_NET = re.compile(r"\\?\$(\d+)")  # klayout-pex's unlabelled nets (\$4) and device names (X$1)
+
+
+@dataclass(frozen=True)
+class RawElement:
+    """One element of a parasitic netlist as the extractor wrote it: name, nets, model (devices) and its
+    numbers (a device's parameters, a capacitor's value in F)."""
+    name: str
+    nets: tuple
+    model: str
+    values: tuple
+
+
+def _si(v: str, where: str) -> float:
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[afpnumk])?", v.strip().lower())
+    if not m:
+        raise ToolError(f"{where}: {v!r} is not a number")
+    scale = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(m.group(1)) * scale[m.group(2)]
+
+
+def read_parasitic(text: str, cell: str, where: str, net_names=lambda n: n) -> tuple[list[str], list[RawElement]]:
+    """The ports and elements of `.subckt cell` in a SPICE text (continuation lines joined). `net_names` maps
+    each net and element name to a common form. A device is X (its parameters name=value), a capacitor C
+    (two nets and a value); any other element, or a subcircuit that is missing or unended, is an error."""
+    lines: list[str] = []
+    for ln in text.splitlines():
+        if ln.startswith("+") and lines:
+            lines[-1] += " " + ln[1:].strip()
+        else:
+            lines.append(ln.strip())
+    ports, elements, ended = None, [], False
+    for ln in lines:
+        w = ln.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if ports is None:
+            if w[0].lower() == ".subckt" and len(w) > 1 and w[1] == cell:
+                ports = [net_names(t) for t in w[2:]]
+            continue
+        if w[0].lower().startswith(".ends"):
+            ended = True
+            break
+        name = net_names(w[0])
+        if w[0][0] in "Xx":
+            nets = tuple(net_names(t) for t in w[1:] if "=" not in t)
+            params = tuple(sorted((k.lower(), _si(v, where)) for k, v in (t.split("=", 1) for t in w[1:] if "=" in t)))
+            if len(nets) < 2:
+                raise ToolError(f"{where}: device line {ln!r} has no model")
+            elements.append(RawElement(name, nets[:-1], nets[-1], params))
+        elif w[0][0] in "Cc" and len(w) == 4:
+            elements.append(RawElement(name, tuple(sorted(net_names(t) for t in w[1:3])), "C", (("c", _si(w[3], where)),)))
+        else:
+            raise ToolError(f"{where}: line {ln!r} is neither a device (X) nor a capacitor (C)")
+    if ports is None or not ended:
+        raise ToolError(f"{where}: no complete .subckt {cell} ... .ends")
+    return ports, elements
+
+
+def _kpex_name(t: str) -> str:
+    return _KPEX_NET.sub(r"kpex_\1", t)
+
+
+def extract(cell: str, gds: Path, schematic: Path, pins: list[str], work: Path) -> Path:
+    """The independent check's own parasitic netlist of `cell`: klayout-pex (KPEX_ARGS) run here on `gds`
+    with a command line of its own, its output read here (read_parasitic) and written back with every device
+    and capacitor value as the extractor wrote it, names made plain (\\$4 -> kpex_4, X$1 -> Xkpex_1) and the
+    ports in `pins` order (the extractor's ports must be the same set). Returns the netlist's path."""
+    from abrail.extraction.engines import kpex_exe
+
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    raw = work / f"{cell}.kpex.spice"
+    raw.unlink(missing_ok=True)
+    proc = subprocess.run([str(kpex_exe()), "extract", "--pdk", kit.KIT_NAME, "--gds", str(Path(gds).resolve()),
+                           "--cell", cell, "--schematic", str(Path(schematic).resolve()), *KPEX_ARGS,
+                           "--out-dir", str(work / "kpex"), "-o", str(raw)],
+                          cwd=work, capture_output=True, text=True, env=kit.tool_env(), timeout=kit.HANG_GUARD_S)
+    (work / "kpex.log").write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0 or not raw.exists():
+        raise ToolError(f"independent klayout-pex extraction of {cell} failed (exit {proc.returncode}); see "
+                        f"{work / 'kpex.log'}")
+    return write_netlist(raw, cell, pins, work / f"{cell}.independent.spice")
+
+
+def extract_cells(cells: list[str], gds_dir: Path, work: Path, max_workers: int = 2) -> dict[str, Path]:
+    """extract for each of `cells` from gds_dir/<cell>.gds (its schematic's pins, its hand-written
+    schematic), into work/<cell>, in parallel: cell -> its own parasitic netlist."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    from abrail.netlists.circuit import CELL_DIR, load_cell
+
+    with ThreadPoolExecutor(max_workers=max_workers) as ex:
+        futs = {c: ex.submit(extract, c, Path(gds_dir) / f"{c}.gds", CELL_DIR / f"{c}.cdl", list(load_cell(c).pins),
+                             Path(work) / c) for c in cells}
+        return {c: f.result() for c, f in futs.items()}
+
+
+def write_netlist(raw: Path, cell: str, pins: list[str], out: Path) -> Path:
+    """klayout-pex's netlist `raw` of `cell` as a subcircuit with ports `pins` (see extract)."""
+    ports, elements = read_parasitic(Path(raw).read_text(), cell, str(raw), _kpex_name)
+    if sorted(ports) != sorted(pins):
+        raise ToolError(f"{raw}: .subckt {cell} ports {ports}, the schematic's pins are {pins}")
+    lines = [f"* {cell}: klayout-pex's {raw} as the independent check reads it", f".subckt {cell} {' '.join(pins)}"]
+    for e in elements:
+        letter = "C" if e.model == "C" else "X"
+        name = e.name if e.name[0].upper() == letter else letter + e.name
+        if e.model == "C":
+            lines.append(f"{name} {' '.join(e.nets)} {e.values[0][1]!r}")  # repr: the same float read back
+        else:
+            lines.append(f"{name} {' '.join(e.nets)} {e.model} " + " ".join(f"{k}={v!r}" for k, v in e.values))
+    lines += [f".ends {cell}", ""]
+    Path(out).write_text("\n".join(lines))
+    return Path(out)
+
+
+def trace_findings(netlist: Path, raw: Path, cell: str) -> list[str]:
+    """The parasitic netlist the benches simulate (`netlist`, abrail.extraction.engines's wrapping) against
+    the extractor's own output `raw` it was made from: the same ports, and every device (nets, model, each
+    parameter) and capacitor (nets, value) of one in the other with the same numbers, once klayout-pex's
+    and the wrapper's names are both brought to one form. One line per difference; empty when they agree."""
+    def common(t: str) -> str:  # the wrapper's int_4 and Xint_1 for klayout-pex's \\$4 and X$1
+        return re.sub(r"^([Xx]?)int_(\d+)$", r"\1kpex_\2", t)
+
+    want_ports, want = read_parasitic(Path(raw).read_text(), cell, str(raw), _kpex_name)
+    got_ports, got = read_parasitic(Path(netlist).read_text(), cell, str(netlist), common)
+    out = []
+    if sorted(got_ports) != sorted(want_ports):
+        out.append(f"{cell}: ports {got_ports} in {netlist}, {want_ports} in the extractor's output {raw}")
+    a, b = {e.name: e for e in got}, {e.name: e for e in want}
+    if len(a) != len(got) or len(b) != len(want):
+        out.append(f"{cell}: an element name is used twice")
+    for n in sorted(set(a) | set(b)):
+        if n not in a:
+            out.append(f"{cell}: {n} {b[n].nets} of the extractor's output is not in {netlist}")
+        elif n not in b:
+            out.append(f"{cell}: {n} {a[n].nets} in {netlist} is not in the extractor's output")
+        elif a[n] != b[n]:
+            def said(e: RawElement) -> str:
+                return f"{' '.join(e.nets)} {e.model} " + " ".join(f"{k}={v:.6g}" for k, v in e.values)
+            out.append(f"{cell}: {n} is {said(a[n])} in {netlist}, {said(b[n])} in the extractor's output")
+    return out
+
+
 # --- static cells ---------------------------------------------------------------------------------
 
 @dataclass(frozen=True)

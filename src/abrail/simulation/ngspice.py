@@ -11,7 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from abrail.errors import ToolError
-from abrail.technology import kit
+from abrail.technology import kit, spec
 
 
 @dataclass(frozen=True)
@@ -22,10 +22,8 @@ class Corner:
     temp_c: float
 
 
-CORNERS = {
-    "typ": Corner("typ", "mos_tt", 1.20, 25.0),
-    "slow": Corner("slow", "mos_ss", 1.08, 125.0),
-}
+# the specification's corners ([corners] of the spec file); ngspice.run checks every deck against the kit's
+CORNERS = {k: Corner(k, c["section"], float(c["vdd_v"]), float(c["temp_c"])) for k, c in spec.corners().items()}
 
 
 def corner_header(c: Corner) -> str:
@@ -45,10 +43,37 @@ _MEAS = re.compile(r"^\s*([A-Za-z_][\w]*)\s*=\s*([-+0-9.eE]+)", re.M)
 _NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
+def deck_corner(deck: str, where: str = "the deck") -> kit.KitCorner:
+    """The kit corner a deck simulates: its one `.lib cornerMOSlv.lib <section>`, one `.temp` and one
+    `.param vdd_v=` (corner_header's lines) must together be a corner of the kit (kit.kit_corner, read back
+    from the kit's files), else a ToolError: a deck that mixes one corner's section with another's supply
+    or temperature is never run."""
+    def one(pattern: str, what: str) -> str:
+        found = re.findall(pattern, deck, re.M | re.I)
+        if len(found) != 1:
+            raise ToolError(f"{where}: {len(found)} {what} lines, one is needed (corner_header's)")
+        return found[0]
+
+    section = one(r"^\s*\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)\s*$", ".lib cornerMOSlv.lib")
+    try:
+        temp = float(one(r"^\s*\.temp\s+(\S+)\s*$", ".temp"))
+        vdd = float(one(r"^\s*\.param\s+vdd_v\s*=\s*(\S+)\s*$", ".param vdd_v"))
+    except ValueError:
+        raise ToolError(f"{where}: its .temp or vdd_v is not a number") from None
+    corners = [kit.kit_corner(k) for k in kit.KIT_CORNERS]
+    for c in corners:
+        if c.section == section and abs(c.vdd - vdd) < 1e-9 and abs(c.temp_c - temp) < 1e-9:
+            return c
+    raise ToolError(f"{where}: {section} at {vdd:g} V, {temp:g} C is no corner of the kit "
+                    f"({'; '.join(c.line() for c in corners)})")
+
+
 def run(deck: str, work: Path, name: str = "deck", timeout_s: float = 600) -> dict[str, float]:
     """Run `deck` (a complete netlist with .end) in `work`; returns every `.meas` result by lower-case name.
-    A failed measurement is absent from the dict (callers decide whether that is an error)."""
+    A failed measurement is absent from the dict (callers decide whether that is an error). The deck must
+    simulate one of the kit's corners (deck_corner)."""
     work = work.resolve()
+    deck_corner(deck, str(work / f"{name}.sp"))
     work.mkdir(parents=True, exist_ok=True)
     _spiceinit(work)
     path = work / f"{name}.sp"

@@ -3,6 +3,9 @@
 from __future__ import annotations
 
 import os
+import re
+from dataclasses import dataclass
+from functools import lru_cache
 from pathlib import Path
 
 from abrail.errors import KitError
@@ -103,6 +106,88 @@ def tool_env() -> dict[str, str]:
     env["PDK_ROOT"] = str(pdk_root())
     env["PDK"] = KIT_NAME
     return env
+
+
+# ------------------------------------------------------------------------------------- the kit's corners
+
+@dataclass(frozen=True)
+class KitCorner:
+    """A corner as the kit defines it: the MOS section of libs.tech/ngspice/models/cornerMOSlv.lib (the
+    file's own "Corner naming scheme" line names it by `scheme`), and the nominal voltage and temperature of
+    the kit's standard-cell library of the same corner (`kit_library`)."""
+    name: str
+    section: str
+    scheme: str
+    kit_library: str
+    vdd: float
+    temp_c: float
+
+    def line(self) -> str:
+        return f"{self.name}: {self.section}, {self.vdd:g} V, {self.temp_c:g} C"
+
+
+# The corners abrail simulates, stated here apart from the specification's (which the characterizer and the
+# benches use), and read back from the kit's own files by kit_corner() each time they are used; the
+# independent Liberty check simulates these, and ngspice.run refuses a deck that is not one of them.
+KIT_CORNERS = {
+    "typ": KitCorner("typ", "mos_tt", "typical mean", "sg13g2_stdcell_typ_1p20V_25C", 1.20, 25.0),
+    "slow": KitCorner("slow", "mos_ss", "worst case", "sg13g2_stdcell_slow_1p08V_125C", 1.08, 125.0),
+}
+
+
+def corner_models() -> Path:
+    return _must(kit_dir() / "libs.tech/ngspice/models/cornerMOSlv.lib")
+
+
+def kit_corner(name: str) -> KitCorner:
+    """The corner `name` of KIT_CORNERS, checked against the kit's files: cornerMOSlv.lib has the section
+    once, and its naming-scheme line gives the section's suffix to the corner's scheme phrase ("worst
+    case=ss"); the kit's standard-cell library of the corner is named so and states the same nom_voltage,
+    nom_temperature and operating-condition voltage and temperature. Any difference is a KitError."""
+    if name not in KIT_CORNERS:
+        raise KitError(f"no kit corner {name!r} (abrail simulates {', '.join(KIT_CORNERS)})")
+    return _kit_corner_checked(str(kit_dir()), name)
+
+
+@lru_cache(maxsize=None)
+def _kit_corner_checked(root: str, name: str) -> KitCorner:
+    c = KIT_CORNERS[name]
+    models = corner_models()
+    text = models.read_text(errors="replace")
+    scheme = re.search(r"^\*\s*Corner naming scheme:(.*)$", text, re.M)
+    if not scheme:
+        raise KitError(f"{models}: no 'Corner naming scheme' line: cannot tell which section is the {name} corner")
+    pairs = {k.strip().lower(): v.strip().lower() for k, v in
+             (p.split("=", 1) for p in scheme.group(1).split(",") if "=" in p)}
+    if c.section != f"mos_{pairs.get(c.scheme, '?')}":
+        raise KitError(f"{models}: its naming scheme gives {c.scheme!r} the section mos_{pairs.get(c.scheme, '?')}, "
+                       f"abrail's {name} corner is {c.section}")
+    found = len(re.findall(rf"^\.lib\s+{re.escape(c.section)}\s*$", text, re.M | re.I))
+    if found != 1:
+        raise KitError(f"{models}: {found} sections .LIB {c.section}, one is needed for the {name} corner")
+    lib = _must(kit_dir() / "libs.ref/sg13g2_stdcell/lib" / f"{c.kit_library}.lib")
+    head = lib.read_text(errors="replace")
+    head = head[:head.find("cell (")] if "cell (" in head else head
+    got = {}
+    for key, pat in (("library", r"^\s*library\s*\(\s*([\w.]+)\s*\)"),
+                     ("nom_voltage", r"^\s*nom_voltage\s*:\s*([-+0-9.eE]+)\s*;"),
+                     ("nom_temperature", r"^\s*nom_temperature\s*:\s*([-+0-9.eE]+)\s*;"),
+                     ("voltage", r"^\s*operating_conditions\s*\([^)]*\)\s*\{[^}]*?\bvoltage\s*:\s*([-+0-9.eE]+)\s*;"),
+                     ("temperature", r"^\s*operating_conditions\s*\([^)]*\)\s*\{[^}]*?\btemperature\s*:\s*([-+0-9.eE]+)\s*;")):
+        m = re.search(pat, head, re.M)
+        if not m:
+            raise KitError(f"{lib}: no readable {key}: cannot check the {name} corner against it")
+        got[key] = m.group(1)
+    try:
+        nums = {k: float(v) for k, v in got.items() if k != "library"}
+    except ValueError:
+        raise KitError(f"{lib}: {got} are not numbers") from None
+    want = {"nom_voltage": c.vdd, "voltage": c.vdd, "nom_temperature": c.temp_c, "temperature": c.temp_c}
+    off = [f"{k} {nums[k]:g} (abrail: {v:g})" for k, v in want.items() if abs(nums[k] - v) > 1e-9]
+    if got["library"] != c.kit_library or off:
+        raise KitError(f"{lib}: library {got['library']}, {', '.join(off) or 'values as stated'}: not abrail's {name} "
+                       f"corner ({c.line()})")
+    return c
 
 
 # ------------------------------------------------------------------------------------- the machine's tools

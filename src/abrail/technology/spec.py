@@ -36,7 +36,7 @@ CELL_NUMBERS = {"width_sites": _COUNT, "kit_reference_sites": _COUNT, "bit_pitch
                 "middle_tracks": _COUNT, "nmos_max_width_um": _POSITIVE, "pmos_max_width_um": _POSITIVE,
                 "route_seconds": _POSITIVE, "tries_per_width": _COUNT, "max_extra_slots": _SLOTS}
 FLOORPLAN_NUMBERS = {"group_gap_slots": _SLOTS, "corridor_slots": _SLOTS}
-TABLES = ("frame", "devices", "routing", "cells", "copy_check", "handshake_bench", "liberty_check")
+TABLES = ("frame", "devices", "routing", "cells", "copy_check", "handshake_bench", "liberty_check", "corners")
 HANDSHAKE_BENCH_NUMBERS = {"min_margin_ps": _POSITIVE, "fast_sink_factor": _COUNT, "floor_ned_max": _POSITIVE}
 LIBERTY_CHECK_NUMBERS = {k: _POSITIVE for k in (
     "delay_rel", "delay_abs_ns", "transition_rel", "transition_abs_ns", "power_rel", "power_abs_load_fraction",
@@ -122,6 +122,26 @@ def _check(data: dict, name: str, text: str) -> None:
     for k in LIBERTY_CHECK_WHY:
         if not isinstance(lc.get(k), str) or not lc[k].strip():
             bad(f"liberty_check.{k}", lc.get(k), "the reason for the limits, in words, is needed")
+    corners = data["corners"]
+    if not corners:
+        raise SpecError(f"{name}: [corners] states no corner")
+    for k, c in corners.items():
+        if not isinstance(c, dict):
+            bad(f"corners.{k}", c, "a table ([corners.NAME]: section, vdd_v, temp_c) is needed")
+        for key in ("section", "vdd_v", "temp_c"):
+            if key not in c:
+                raise SpecError(f"{name}: corners.{k} states no {key}")
+        extra = sorted(set(c) - {"section", "vdd_v", "temp_c"})
+        if extra:
+            bad(f"corners.{k}.{extra[0]}", c[extra[0]], "not a key of a corner (section, vdd_v, temp_c)")
+        if not isinstance(c["section"], str) or not re.fullmatch(r"mos_[a-z]+", c["section"]):
+            bad(f"corners.{k}.section", c["section"], "a MOS section of cornerMOSlv.lib (mos_tt, mos_ss, ...) is needed")
+        number(f"corners.{k}.vdd_v", c["vdd_v"], _POSITIVE)
+        t = c["temp_c"]
+        if isinstance(t, bool) or not isinstance(t, (int, float)):
+            bad(f"corners.{k}.temp_c", t, "a number is needed")
+        if not -273.15 < t < 1000:
+            bad(f"corners.{k}.temp_c", t, "a temperature in C, above -273.15, is needed")
     cc = data["copy_check"]
     for k in ("max_xor_fraction", "why"):
         if k not in cc:
@@ -150,6 +170,11 @@ def liberty_check() -> dict:
     """[liberty_check]: the tolerance of each Liberty entry type against the independent simulation
     (views/liberty.py), with the reasons."""
     return load()["liberty_check"]
+
+
+def corners() -> dict:
+    """[corners]: name -> {section, vdd_v, temp_c}, the corners the characterizer and the benches simulate."""
+    return load()["corners"]
 
 
 def frame() -> dict:

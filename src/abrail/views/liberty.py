@@ -27,11 +27,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from abrail.errors import AbrailError
+from abrail.errors import AbrailError, KitError
 from abrail.simulation.bench import DELAY_AT, SLEW_HIGH, SLEW_LOW, Dut
 from abrail.simulation.characterize import LOADS_PF, SLEWS_NS, TABLES, CellChar, characterize_library
 from abrail.simulation.ngspice import CORNERS, Corner
-from abrail.technology import spec
+from abrail.technology import kit, spec
 
 LIB_DIR = Path(__file__).resolve().parents[3] / "lib"
 LIBRARY = "abrail"
@@ -42,7 +42,11 @@ POWER_TEMPLATE = "abrail_power_7x7"
 
 def library_name(corner: Corner) -> str:
     """abrail_typ_1p20V_25C: the kit's naming (sg13g2_stdcell_typ_1p20V_25C)."""
-    return f"{LIBRARY}_{corner.name}_{corner.vdd:.2f}V_{corner.temp_c:.0f}C".replace(".", "p")
+    return _library_name(corner.name, corner.vdd, corner.temp_c)
+
+
+def _library_name(name: str, vdd: float, temp_c: float) -> str:
+    return f"{LIBRARY}_{name}_{vdd:.2f}V_{temp_c:.0f}C".replace(".", "p")
 
 
 def _n(v: float, digits: int = 5) -> str:
@@ -179,6 +183,13 @@ def liberty_text(corner: Corner, chars: list[CellChar]) -> str:
 
 def lib_path(corner: Corner, folder: Path = LIB_DIR) -> Path:
     return folder / f"{library_name(corner)}.lib"
+
+
+def kit_lib_path(corner: str, folder: Path = LIB_DIR) -> Path:
+    """The library of the kit's corner `corner` (kit.kit_corner), named as the kit's corner is: the file the
+    independent check reads, whatever the specification's corner table says."""
+    kc = kit.kit_corner(corner)
+    return folder / f"{_library_name(kc.name, kc.vdd, kc.temp_c)}.lib"
 
 
 def regenerate(build_dir: Path, max_workers: int | None = None) -> dict[str, Path]:
@@ -432,23 +443,47 @@ class CheckResult:
 
 
 def condition_of(lib: Group, corner: str):
-    """The ngspice condition the library claims (its process corner's section, its nominal voltage and
-    temperature), checked against the corner it is named for."""
+    """The condition the independent check simulates a library on: the kit's corner of that name
+    (kit.kit_corner: its own statement of the section, supply and temperature, read back from the kit's
+    files), never the specification's table the characterizer used. The library's name, nom_voltage,
+    nom_temperature and operating-condition voltage and temperature must be the kit corner's."""
     from abrail.simulation.independent import Condition
 
-    if corner not in CORNERS:
-        raise AbrailError(f"unknown corner {corner!r} (corners: {', '.join(CORNERS)})")
-    c = CORNERS[corner]
-    if lib.args != [library_name(c)]:
-        raise AbrailError(f"the library is named {lib.args}, a {corner} library is {library_name(c)}")
     try:
-        vdd, temp = float(lib.attrs["nom_voltage"]), float(lib.attrs["nom_temperature"])
-    except (KeyError, ValueError):
-        raise AbrailError(f"{library_name(c)}: no readable nom_voltage / nom_temperature") from None
-    if abs(vdd - c.vdd) > 1e-9 or abs(temp - c.temp_c) > 1e-9:
-        raise AbrailError(f"{library_name(c)}: nom_voltage {vdd} V, nom_temperature {temp} C; the {corner} corner is "
-                          f"{c.vdd} V, {c.temp_c} C")
-    return Condition(c.lib_section, vdd, temp)
+        kc = kit.kit_corner(corner)
+    except KitError as e:
+        raise AbrailError(f"unknown corner {corner!r}: {e}") from None
+    name = _library_name(kc.name, kc.vdd, kc.temp_c)
+    if lib.args != [name]:
+        raise AbrailError(f"the library is named {lib.args}, a {corner} library of the kit's corner is {name}")
+    got = {}
+    cond = lib.find("operating_conditions")
+    for key, g, attr in (("nom_voltage", lib, "nom_voltage"), ("nom_temperature", lib, "nom_temperature"),
+                         ("operating voltage", cond[0] if len(cond) == 1 else None, "voltage"),
+                         ("operating temperature", cond[0] if len(cond) == 1 else None, "temperature")):
+        try:
+            got[key] = float(g.attrs[attr])
+        except (AttributeError, KeyError, ValueError):
+            raise AbrailError(f"{name}: no readable {key} (one operating_conditions group is needed)") from None
+    want = {"nom_voltage": kc.vdd, "nom_temperature": kc.temp_c, "operating voltage": kc.vdd,
+            "operating temperature": kc.temp_c}
+    off = [f"{k} {got[k]:g}" for k in want if abs(got[k] - want[k]) > 1e-9]
+    if off:
+        raise AbrailError(f"{name}: {', '.join(off)}; the kit's {corner} corner is {kc.vdd:g} V, {kc.temp_c:g} C")
+    return Condition(kc.section, kc.vdd, kc.temp_c)
+
+
+def corner_findings(corner: str) -> list[str]:
+    """The specification's corner `corner` (the characterizer's and the benches') against the kit's
+    (kit.kit_corner): one line per difference, empty when they agree."""
+    kc = kit.kit_corner(corner)
+    if corner not in CORNERS:
+        return [f"{corner}: the specification states no {corner} corner; the kit's is {kc.line()}"]
+    c = CORNERS[corner]
+    if (c.lib_section, c.vdd, c.temp_c) == (kc.section, kc.vdd, kc.temp_c):
+        return []
+    return [f"{corner}: the specification's {corner} corner (the characterizer's) is {c.lib_section}, {c.vdd:g} V, "
+            f"{c.temp_c:g} C; the kit's is {kc.section}, {kc.vdd:g} V, {kc.temp_c:g} C"]
 
 
 def _lib_cell(lib: Group, cell: str) -> Group:
@@ -545,7 +580,14 @@ def compare_static_cell(lib: Group, corner: str, cell: str, sims: CellSims) -> C
     """Every entry of one static cell in `lib` against its independent simulation `sims`: each arc's timing
     sense, its delay and transition tables at the grid points and between them, its internal-energy tables
     at the grid points, each input pin's capacitances and ranges, the leakage of every state and the cell's
-    leakage. A point the simulation does not hold (an index that moved) is a finding."""
+    leakage. A point the simulation does not hold (an index that moved) is a finding, and so is a
+    specification corner that is not the kit's (corner_findings)."""
+    res = _compare_static_cell(lib, corner, cell, sims)
+    res.findings += corner_findings(corner)
+    return res
+
+
+def _compare_static_cell(lib: Group, corner: str, cell: str, sims: CellSims) -> CheckResult:
     from abrail.netlists.circuit import load_cell
     from abrail.simulation import functional
 
@@ -704,7 +746,7 @@ def compare_library(lib_text: str, corner: str, sims: dict[str, CellSims]) -> Ch
             raise AbrailError(f"no independent simulation of {cell} at {corner}")
         r = compare_static_cell(lib, corner, cell, sims[cell])
         out.entries += r.entries
-        out.findings += r.findings
+        out.findings += [f for f in r.findings if f not in out.findings]
     return out
 
 

@@ -266,8 +266,18 @@ def independent_check(lib_text: str, corner: str, netlist: Path, work: Path, cel
 
 def compare(lib_text: str, corner: str, sims: HandshakeSims):
     """The handshake cell's entries in `lib_text` against its independent simulation `sims`; a
-    liberty.CheckResult whose findings are one line each. A library that does not parse, or lacks the
-    cell, its table template or the LReq slew its comment states, is an error (AbrailError)."""
+    liberty.CheckResult whose findings are one line each (a specification corner that is not the kit's,
+    liberty.corner_findings, is one). A library that does not parse, or lacks the cell, its table template
+    or the LReq slew its comment states, is an error (AbrailError)."""
+    from abrail.views import liberty
+
+    res = _compare(lib_text, corner, sims)
+    res.findings += liberty.corner_findings(corner)
+    return res
+
+
+def _compare(lib_text: str, corner: str, sims: HandshakeSims):
+    """compare without the corner comparison."""
     from abrail.errors import AbrailError
     from abrail.views import liberty
 

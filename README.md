@@ -49,13 +49,13 @@ under `Not yet met: N`, and `make release` refuses while N > 0.
 
 | folder | what it does |
 |---|---|
-| `technology/` | `kit.py` (paths into `$PDK_ROOT`), `layers.py` (layer map read from the kit's `sg13g2.lyp`), `rules.py` (rule values read from the kit's DRC rule files, by the kit's rule names), `tech.py` (the `TECH` object every generator reads through), `slice_spec.toml` (the slice numbers, stated once) |
+| `technology/` | `kit.py` (paths into `$PDK_ROOT`; the kit's corners, stated and read back from the kit's own files), `layers.py` (layer map read from the kit's `sg13g2.lyp`), `rules.py` (rule values read from the kit's DRC rule files, by the kit's rule names), `tech.py` (the `TECH` object every generator reads through), `slice_spec.toml` (the slice numbers and the corners, stated once) |
 | `netlists/` | `cells/*.cdl`: schematics written by hand, the LVS references; `circuit.py` reads them strictly |
 | `placement/` | `problem.py` (the grid model, floorplan included), `limits.py` (solver limits in counted units: CP-SAT deterministic time, z3 rlimit; "unknown" is an error), `cpsat.py` (solver placer), `greedy.py` (greedy placer), `z3check.py` (independent re-check), `router.py` (CP-SAT track router: one Metal1 trunk per net), `grid_router.py` (the Metal1/Metal2 grid: levels, columns, primitives, spacing argument), `spine_router.py` (CP-SAT router on that grid with doglegs anywhere, for the ADLBL), `route_hints/` (the spine router's committed solutions, see below) |
 | `layout/` | `geometry.py` (diffusion, contacts, gates, frame), `writer.py` (`create_cell_layout`: netlist to GDS), `patch.py` (same-net notches and minimum-area islands closed with the net's own metal) |
 | `verification/` | `kitrun.py` (kit DRC/LVS, and Magic+netgen LVS for a cell whose spec names it; every kit DRC deck runs on one thread, as KLayout's threaded DRC has been reported to crash at random on this kit's decks, and a runner that does not finish, or is killed, is an error carrying its own error lines, never a clean DRC or a match; both engines pair pins by name, so a cell's LVS first compares its schematic's `.SUBCKT` port order with the spec's and fails on any other order; tests also show each engine failing one device's W or L just past its tolerance: the KLayout deck's compare is exact, the netgen setup's 1 % is read from the kit's file), `ports.py` (a cell's ports in spec, schematic, Verilog, Liberty and LEF, name by name and direction by direction, and in the spec's order in the positional views: the `.SUBCKT` line and the Verilog header), `block.py` (the routed block), `adlbl_faults.py` (the ADLBL's planted faults in its layout), `xor.py` (copy check against every kit cell: a copy is within the spec's `[copy_check]` fraction of XOR area on Activ, GatPoly and Metal1, at any orientation and any translation: the least XOR over every translation on the manufacturing grid, found by branch and bound, KLayout's XOR at that place reported), `speccheck.py` (GDS against the spec; slice numbers measured on the GDS), `abutment.py`, `damage.py` (planted faults and the damage suite) |
-| `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order; `netcaps.py` (capacitance of schematic nets, internal ones found by their place in the circuit) |
-| `simulation/` | `ngspice.py` (runner, corners typ/slow), `bench.py` (delay, slew, energy, input cap, leakage; every figure settled: a largest step tied to the fastest edge of each deck), `characterize.py` (NLDM; `python -m abrail.simulation.characterize` measures how settled it is), `independent.py` (an independent bench for the Liberty check: its own decks, settings and measurements), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `balance.py` (the energy statistics both benches report: E0, E1, NED, NSD; a cycle without a finite positive energy is refused), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep; `adlbl_chain_tb.v` runs the same chain on the Verilog model) |
+| `extraction/` | `engines.py`: Magic (kit magicrc) and klayout-pex 2.5D, wrapped in the schematic's pin order and read back against the extractor's own file; `netcaps.py` (capacitance of schematic nets, internal ones found by their place in the circuit) |
+| `simulation/` | `ngspice.py` (runner, the spec's corners typ/slow; a deck that is not a kit corner is refused), `bench.py` (delay, slew, energy, input cap, leakage; every figure settled: a largest step tied to the fastest edge of each deck), `characterize.py` (NLDM; `python -m abrail.simulation.characterize` measures how settled it is), `independent.py` (an independent bench for the Liberty check: its own decks, settings, measurements and klayout-pex extraction; the reader that traces every wrapped netlist to the extractor's file), `functional.py` (extracted netlist vs Verilog model in Icarus, switch-level arcs), `wddl_bench.py` (WDDL precharge/evaluate pipeline and energy sweep), `balance.py` (the energy statistics both benches report: E0, E1, NED, NSD; a cycle without a finite positive energy is refused), `handshake.py` + `adlbl_energy.py` (ADLBL reactive handshake chain and energy sweep; `adlbl_chain_tb.v` runs the same chain on the Verilog model) |
 | `views/` | `lef.py` (LEF from the GDS: a pin's PORT is its net's Metal1, Via1 and Metal2; LEF-vs-GDS check both ways, every LEF shape on its GDS metal and all GDS metal in its pin's PORT or an OBS, and pin-access checks), `liberty.py` (Liberty writer, regeneration, the independent check of every entry), `liberty_handshake.py` (the ADLBL's handshake arcs from its bench, and their independent check), `verilog/` (models) |
 | `report/` | `not_met.toml` and `not_met.py` (the one list of what is not met), and the reports: `first_release.py`, `cells.py`, `comparison.py`, `placement.py`, `energy_compare.py` |
 
@@ -92,7 +92,24 @@ arcs, their senses and its LReq and RAck capacitances) with an independent simul
 setting or measurement with the characterizer, at the first, a middle and the last grid point and between grid
 points (the 10 % arc re-simulation of *abrail requirements*, CI), each within the tolerance the spec states
 for its type (`[liberty_check]`, with the reasons); a failure is one line naming the corner, cell, pin, table,
-point and both values.
+point and both values. Nor does it share the characterizer's corner or netlist: it simulates each library on
+the kit's corner of that name as `technology/kit.py` states it and reads it back, at every use, from the kit's
+own files (the MOS section by `cornerMOSlv.lib`'s corner naming scheme, the supply and temperature from the
+kit's standard-cell library of that corner; the library's name and nominal conditions must be the same), and
+on its own klayout-pex extraction of the cells built from source; a spec corner (`[corners]`, what the
+characterizer and every bench use) that differs from the kit's is a finding of every cell. Every ngspice deck
+the characterizer and the benches run must be one of the kit's corners (`ngspice.run` refuses a deck that
+puts one corner's process section with another's supply or temperature), and every parasitic netlist a bench
+simulates is read back against the extractor's own file, device by device and capacitor by capacitor, when it
+is written. Tests compare the spec's corners, the kit's and the committed libraries with the shared case
+c-corners and reproduce its known answers for abrail_buf_1 on each of its decks; they show a library checked
+against a simulation on another corner's process section, and against every parasitic capacitor halved,
+failing at every delay and transition entry (static cells: at every grid point for the section, at the first
+grid point for the capacitors, where every energy entry and pin capacitance fails too; the ADLBL: every
+entry); and two deliberate test bugs applied to a copy of the source (`tests/cases/planted_independent/`: the
+spec's slow corner on the typical section; the wrapper halving every capacitor) each failing the checks
+listed for them. Not compared with an independent simulation: the energy study's figures (a row of the
+not-met list); what they stand on, the deck's corner and the extracted netlist, is checked as above.
 The routed block lives in `block/` (config, constraints, Verilog generated from the spec's cell list; a
 chain's first inout pin is pulled low by a kit tri-state driver kept dont_touch, as a fanin stage would);
 `python -m abrail.verification.block` runs it alone, and it fails when an input or inout pin of our cells has
@@ -100,4 +117,6 @@ no driver (no cell output, no top-level input) in the flow's final netlist.
 
 Tests are numbered by level in `tests/` (technology, netlists, placement, layout, sign-off, damage);
 inputs the project wrote itself are in `tests/cases/` (`tests/cases/planted/`: min/max and sign exchanges that
-`tests/test_16_extremes.py` applies to copies of the code, each failing the checks listed for it).
+`tests/test_16_extremes.py` applies to copies of the code, each failing the checks listed for it;
+`tests/cases/planted_independent/`: a corner and a netlist error that `tests/test_17_corners_and_parasitics.py`
+applies to a copy of the source).

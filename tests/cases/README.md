@@ -8,3 +8,8 @@ GDS is kept here): tests/test_05_damage.py runs each through the `check-copy` co
 `planted/*.patch`: deliberate test bugs, one exchanged min/max, sign or first/second rail each, as unified
 diffs; tests/test_16_extremes.py applies each to a copy of the module in a temporary folder, never to the
 project.
+
+`planted_independent/*.patch`: deliberate test bugs in what every simulation stands on (the specification's slow
+corner on the typical process section; the extraction wrapper writing every capacitor at half its value), as
+unified diffs; tests/test_17_corners_and_parasitics.py applies each to a copy of the source in a temporary
+folder, never to the project.
