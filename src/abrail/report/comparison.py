@@ -105,7 +105,9 @@ def render(v: dict, command: str) -> str:
           "- Every entry type of every cell (delays, transitions, internal energy, input pin capacitances with "
           "their rise/fall values and ranges, leakage per state and the cell's; the handshake cell's four arcs, "
           "their senses and its LReq and RAck capacitances) compared with an independent simulation that shares "
-          "no deck, setting or measurement with the characterizer, at the first, a middle and the last grid "
+          "no deck, setting, measurement, corner or netlist with the characterizer (each library simulated on the "
+          "kit's corner of its name, read back from the kit's files, and on the check's own klayout-pex "
+          "extraction), at the first, a middle and the last grid "
           "point, each within the spec's tolerance for its type ([liberty_check]): " + "; ".join(
               f"{k} {c['entries']} entries, {len(c['findings'])} out of tolerance, largest differences: "
               + ", ".join(f"{g} {w} %" for g, w in _grouped(c["worst_pct"]).items())

@@ -3,6 +3,13 @@ code with the characterizer (abrail.simulation.bench, characterize and liberty_h
 of the characterizer's bench cannot sit in both numbers a check compares.
 
 What differs from the characterizer, on purpose:
+- its corner: the caller gives a Condition, and the Liberty check's is the kit's corner of the library's
+  name (abrail.views.liberty.condition_of: technology.kit.kit_corner, read back from the kit's own files),
+  never the specification's table the characterizer and the benches use;
+- its netlist: its own klayout-pex extraction of the cell (extract / extract_cells: its own command line,
+  the extractor's file read here, every number as the extractor wrote it), never the characterizer's
+  wrapped netlist; trace_findings reads a wrapped netlist back against the extractor's file (the
+  extraction wrapper calls it on every netlist it writes);
 - decks written here, one cell copy per deck and one input edge per deck (the cell starts from its DC
   operating point), the input a PULSE source (its 0-100 % time the 20-80 % slew / 0.6), the load a
   capacitor, side inputs on a supply of their own;

@@ -8,7 +8,8 @@
   every static cell (the four timing tables, both internal-energy tables, each input pin's capacitance,
   rise/fall capacitance and their ranges, each state's leakage and the cell's) against
   abrail.simulation.independent, a bench that shares no deck, setting or measurement with the
-  characterizer, at the first, a middle and the last grid point of the table's own index, each within the
+  characterizer, nor its corner (condition_of: the kit's corner of the library's name, read back from the
+  kit's files) or netlist (the check's own klayout-pex extraction), at the first, a middle and the last grid point of the table's own index, each within the
   spec's [liberty_check] tolerance, and between grid points (bilinear interpolation, ARC_TOLERANCE: the
   requirement's arc re-simulation, also `check_arc` for one arc). Each failure is one line naming the
   corner, cell, pin, table, point and both values.
@@ -390,7 +391,7 @@ def cell_tables(lib: Group, cell: str, related_pin: str | None = None, output: s
 # --- the independent check ----------------------------------------------------------------------------
 #
 # Every entry type of every static cell against abrail.simulation.independent (a bench that shares no deck,
-# setting or measurement with the characterizer), at the first, a middle and the last grid point of the
+# setting, measurement, corner or netlist with the characterizer), at the first, a middle and the last grid point of the
 # Liberty's own index, and between grid points (DEFAULT_ARC_POINT, bilinear interpolation, ARC_TOLERANCE:
 # the requirement's arc re-simulation). Tolerances: the spec's [liberty_check]. A finding is one line naming
 # the corner, cell, pin, table, point and both values.

@@ -36,7 +36,7 @@ docopt, for the kit's `run_drc.py` / `run_lvs.py`), `FLOW_HOME` (OpenROAD-flow-s
 openroad, sta, yosys, magic, netgen, ngspice, klayout, iverilog and vvp. `python -m abrail.technology.kit`
 checks them, one line for each that is missing; `make test` and `.ci/run` run that check first. The Python
 packages are a full pinned lock (`requirements.txt`, `requirements-kpex.txt`); abrail itself is put on the
-venv's path by a `.pth` file, so nothing is built for it. Measured on 2026-12-18 on 8 cores: `make install` about 1 minute, `make test` about 28 minutes, `make all` about 75 (its test suite 28, the main job 46, of which the ADLBL's two energy sweeps and its floor 31); `.ci/run` from a fresh clone of e451751 on 2 cores with an empty HOME, 27 minutes (644 tests, `make test` 1560 s). Build output (GDS, DRC and LVS databases) goes to
+venv's path by a `.pth` file, so nothing is built for it. Measured on 2026-12-18 on 8 cores: `make install` about 1 minute, `make test` about 28 minutes, `make all` about 75 (its test suite 28, the main job 46, of which the ADLBL's two energy sweeps and its floor 31); `.ci/run` from a fresh clone of 0c102fc on 2 cores with an empty HOME, 31 minutes (721 tests, `make test` 1797 s). Build output (GDS, DRC and LVS databases) goes to
 `build/`, which is never committed.
 
 **What is not met.** `src/abrail/report/not_met.toml` holds every row of abrail requirements (cells x drives,
