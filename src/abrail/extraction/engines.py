@@ -2,8 +2,8 @@
 subcircuit whose ports follow the hand-written schematic's pin order; the wrapped netlist is read back against
 the extractor's own file (abrail.simulation.independent.trace_findings) before any bench gets it.
 
-Magic 8.3.629 double-counts same-layer sidewall coupling (shared/notes/sg13g2-toolchain.md, trap 9), so the
-study simulates the klayout-pex netlist and reports Magic's beside it.
+Magic 8.3.629 double-counts same-layer sidewall coupling (the SG13G2 toolchain notes, "Read first: traps"),
+so the study simulates the klayout-pex netlist and reports Magic's beside it.
 """
 
 from __future__ import annotations

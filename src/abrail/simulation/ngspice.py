@@ -1,6 +1,7 @@
 """Run ngspice in batch on a deck, with the kit's .spiceinit copied beside it (and num_threads=1, which
-keeps parallel runs from stalling: shared/notes/sg13g2-toolchain.md, trap 2). Corners are the kit's Liberty
-corners."""
+keeps parallel runs from stalling: the SG13G2 toolchain notes, "Read first: traps", OpenMP spin barrier).
+Corners are the specification's ([corners] of the spec file); run() refuses a deck that is not one of the
+kit's corners (technology.kit.kit_corner, read back from the kit's files)."""
 
 from __future__ import annotations
 
