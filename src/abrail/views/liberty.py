@@ -4,15 +4,15 @@
   deterministic: fixed order, fixed number format (5 significant digits), no dates, no paths.
 - `regenerate` characterizes every cell again into build/ and writes the libraries there;
   `compare_with_committed` says how they differ from lib/*.lib (empty list: byte-identical).
-- the independent check (`simulate_library` / `compare_library`, `check_static_cell`): every entry type of
-  every static cell (the four timing tables, both internal-energy tables, each input pin's capacitance,
-  rise/fall capacitance and their ranges, each state's leakage and the cell's) against
-  abrail.simulation.independent, a bench that shares no deck, setting or measurement with the
-  characterizer, nor its corner (condition_of: the kit's corner of the library's name, read back from the
-  kit's files) or netlist (the check's own klayout-pex extraction), at the first, a middle and the last grid point of the table's own index, each within the
-  spec's [liberty_check] tolerance, and between grid points (bilinear interpolation, ARC_TOLERANCE: the
-  requirement's arc re-simulation, also `check_arc` for one arc). Each failure is one line naming the
-  corner, cell, pin, table, point and both values.
+- the independent check (`simulate_library` / `compare_library`, `check_static_cell`): every entry type of every
+  static cell (the four timing tables, both internal-energy tables, each input pin's capacitance, rise/fall
+  capacitance and their ranges, each state's leakage and the cell's) against abrail.simulation.independent, a
+  bench that shares no deck, setting or measurement with the characterizer, nor its corner (condition_of: the
+  kit's corner of the library's name, read back from the kit's files) or netlist (the check's own klayout-pex
+  extraction), at the first, a middle and the last grid point of the table's own index, each within the spec's
+  [liberty_check] tolerance, and between grid points (bilinear interpolation, ARC_TOLERANCE: the requirement's
+  arc re-simulation, also `check_arc` for one arc). Each failure is one line naming the corner, cell, pin,
+  table, point and both values.
 
 A cell may have several inputs and outputs: one `pin` group per input (its capacitance), one per output
 (its function, then one `timing` and one `internal_power` group per related input), one `leakage_power`
@@ -391,10 +391,10 @@ def cell_tables(lib: Group, cell: str, related_pin: str | None = None, output: s
 # --- the independent check ----------------------------------------------------------------------------
 #
 # Every entry type of every static cell against abrail.simulation.independent (a bench that shares no deck,
-# setting, measurement, corner or netlist with the characterizer), at the first, a middle and the last grid point of the
-# Liberty's own index, and between grid points (DEFAULT_ARC_POINT, bilinear interpolation, ARC_TOLERANCE:
-# the requirement's arc re-simulation). Tolerances: the spec's [liberty_check]. A finding is one line naming
-# the corner, cell, pin, table, point and both values.
+# setting, measurement, corner or netlist with the characterizer), at the first, a middle and the last grid
+# point of the Liberty's own index, and between grid points (DEFAULT_ARC_POINT, bilinear interpolation,
+# ARC_TOLERANCE: the requirement's arc re-simulation). Tolerances: the spec's [liberty_check]. A finding is one
+# line naming the corner, cell, pin, table, point and both values.
 
 DEFAULT_ARC_POINT = (0.2394, 0.0519)  # ns, pF: between grid points 3 and 4 of each index
 ENERGY_TABLES = ("rise_power", "fall_power")
