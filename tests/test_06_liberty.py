@@ -783,6 +783,20 @@ def test_a_corner_on_another_rows_section_fails_every_delay_and_transition(cell,
     assert want and not missing, "not found:\n" + "\n".join(missing)
 
 
+def _halved_copy(own: Path, cell: str) -> Path:
+    """A copy (made here, not the product's) of the check's own netlist `own` with every capacitor at half its
+    value; it must differ from `own`."""
+    lines = []
+    for ln in own.read_text().splitlines():
+        w = ln.split()
+        lines.append(" ".join(w[:3] + [f"{float(w[3]) / 2!r}"]) if w and w[0][0] in "Cc" and len(w) == 4 else ln)
+    halved = INDEPENDENT / "halved" / f"{cell}.halved.spice"
+    halved.parent.mkdir(parents=True, exist_ok=True)
+    halved.write_text("\n".join(lines) + "\n")
+    assert halved.read_text() != own.read_text()
+    return halved
+
+
 @pytest.mark.parametrize("cell", STATIC)
 def test_every_parasitic_capacitor_halved_fails_the_first_grid_point_and_the_pin_capacitances(cell, independent_sims,
                                                                                               independent_netlists):
@@ -791,17 +805,7 @@ def test_every_parasitic_capacitor_halved_fails_the_first_grid_point_and_the_pin
     netlist with every capacitor halved (a copy made here, not the product's): at the first grid point, where
     the cell's own capacitances weigh most, every delay, transition and internal-energy entry of every arc
     is a finding, and so is every input pin's capacitance."""
-    own = independent_netlists[cell]
-    lines = []
-    for ln in own.read_text().splitlines():
-        w = ln.split()
-        if w and w[0][0] in "Cc" and len(w) == 4:
-            w[3] = f"{float(w[3]) / 2!r}"
-        lines.append(" ".join(w) if w and w[0][0] in "Cc" else ln)
-    halved = INDEPENDENT / "halved" / f"{cell}.halved.spice"
-    halved.parent.mkdir(parents=True, exist_ok=True)
-    halved.write_text("\n".join(lines) + "\n")
-    assert halved.read_text() != own.read_text()
+    halved = _halved_copy(independent_netlists[cell], cell)
     sims = independent_sims["typ"][cell]
     moved = _resimulated(sims, halved, liberty.condition_of(liberty.parse_liberty(_committed("typ")), "typ"))
     text = _committed("typ")
@@ -855,15 +859,7 @@ def test_every_parasitic_capacitor_halved_fails_every_handshake_entry(cell, inde
     """The handshake cell's committed typ library against the independent ring on a copy of the check's own
     netlist with every capacitor halved (a copy made here): every entry (delays, transitions, the LReq slew,
     the pin capacitances) is a finding."""
-    own = independent_netlists[cell]
-    lines = []
-    for ln in own.read_text().splitlines():
-        w = ln.split()
-        lines.append(" ".join(w[:3] + [f"{float(w[3]) / 2!r}"]) if w and w[0][0] in "Cc" and len(w) == 4 else ln)
-    halved = INDEPENDENT / "halved" / f"{cell}.halved.spice"
-    halved.parent.mkdir(parents=True, exist_ok=True)
-    halved.write_text("\n".join(lines) + "\n")
-    assert halved.read_text() != own.read_text()
+    halved = _halved_copy(independent_netlists[cell], cell)
     cond = liberty.condition_of(liberty.parse_liberty(_committed("typ")), "typ")
     moved = _hs_resimulated(independent_sims["typ"][cell], halved, cond, "halved")
     res = lh.compare(_committed("typ"), "typ", moved)
